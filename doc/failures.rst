@@ -1,0 +1,35 @@
+Design failures
+===============
+
+Each entry names what failed, why, and what was changed. Figures name the run that showed them.
+
+Bias
+----
+
+Standard-threshold pfet mirrors
+  A 16/1 um standard pfet needed about 1.3 V of source-to-gate voltage at 50 uA, so no cascode fitted at 1.71 V. The cause is the kit's pfet threshold of about -1.0 V. The mirrors and cascodes are lvt pfets.
+
+Cascodes blocked start-up
+  While the block is disabled the cascode gate rests at the supply, so the cascodes are off and the start-up injection alone could not open them. A second start-up nfet now pulls the cascode gate down as well.
+
+Divider supply switch
+  A standard 20/0.15 um pfet dropped 13 to 16 mV and shifted vtail. An lvt replacement leaked enough that vtail floated to 0.58 V when disabled at ff and 125 C. The switch is a standard-threshold pfet of 40/0.25 um in 8 fingers (about 5 mV drop, under 0.2 mV when off).
+
+Temperature slope of vvar
+  The first vvar set its slope by mixing high_po and xhigh_po resistors in series, which gave almost no range because the xhigh_po model has no temperature coefficient in ngspice. The slope is now set by a PTAT current into a high_po resistor, with a supply-ratio share for the level.
+
+Pump
+----
+
+Zero-current state in the pump bias
+  The diode that makes the sink cascode bias was fed from the pfet reference, which was itself cascoded by that bias. ngspice found the zero-current state at tt and ff at 125 C (4.5 mW, no output current). The diode is now fed from a copy of the pfet diode.
+
+Dead band of the dump buffer
+  Standard pfets need about 1.2 V of source-to-gate voltage at 100 uA, which pushed the buffer's input pairs into triode with five-transistor loads, and the dump node ran up to 0.45 V off at high VCTRL. The buffer is a folded cascode with lvt complementary inputs and 0.5 um cascodes.
+
+Output stage leakage
+  An lvt pfet output device could not be turned off at ff and 125 C, which gave a 54 mV dump-node error. The output device is a standard-threshold pfet.
+
+Switch gates that did not overlap
+  The nfet switch needs about 1.35 V on its gate, so at the mid-supply crossing of dn and dnb both switches were off, the cascode drain collapsed, and each pulse pair left -29 fC (about 58 ps of static phase error). The local drivers are skewed so that each switch pair makes before it breaks.
+

@@ -1,0 +1,105 @@
+* beta-multiplier bias with enable, cascoded output currents and oscillator levels
+.subckt bias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar
+
+* enable
+xinverter_p disable bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, light load on bias_en
+xinverter_n disable bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+
+* core
+xmirror_left left vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ lvt for headroom at 1.71 V, same unit as every output
+xcascode_left vbn vbpc left vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same unit as the output cascodes
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ about 0.25 V overdrive at 50 uA
+xmirror_right right vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to xmirror_left
+xcascode_right vbp vbpc right vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ wide-swing diode connection
+xwide0 vbp vbn degenerate vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units of xdiode, k = 4
+xwide1 vbp vbn degenerate vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units of xdiode, k = 4
+xwide2 vbp vbn degenerate vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units of xdiode, k = 4
+xwide3 vbp vbn degenerate vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units of xdiode, k = 4
+xrs degenerate vss vss sky130_fd_pr__res_high_po w=1 l=5.17 $ about 2 kohm, trimmed for 50 uA at tt and 27 C
+
+* cascode bias
+xcascode_sink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xdiode, 12.5 uA
+xcascode_diode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/16 of the unit, leaves 0.2 to 0.4 V across the mirrors
+
+* start-up
+* xstart_cascode also pulls vbpc down, because the cascodes block the kick while vbpc rests at vdd
+xstart_load kick disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and weak, under 1 uA
+xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA at the running vbn, overrides the load
+xstart_clear kick disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds kick low while disabled
+xstart_inject vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate 0.8 V below source once running
+xstart_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, only has to beat xcascode_diode
+
+* disable clamps
+xclamp_vbp vbp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
+xclamp_vbpc vbpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
+xclamp_vbn vbn disable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
+
+* output currents
+xout_core_i mid_core_i vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
+xcascode_core_i ib_core_i vbpc mid_core_i vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_core_q mid_core_q vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
+xcascode_core_q ib_core_q vbpc mid_core_q vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_div1 mid_div1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
+xcascode_div1 ib_div1 vbpc mid_div1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_div2 mid_div2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
+xcascode_div2 ib_div2 vbpc mid_div2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_dummy mid_dummy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
+xcascode_dummy ib_dummy vbpc mid_dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_cp mid_cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
+xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+
+* divider supply
+xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 5 mV drop at 32 uA, standard vt and l=0.25 for low leakage when off
+
+* vtail
+* the level is the ratio of the two lengths, 1.45 V at 1.80 V with the switch drop
+xtail_top divider_supply vtail vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.47 $ about 17 kohm, 20 uA divider keeps the decap settling under 1 us
+xtail_bottom vtail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=23 $ about 73 kohm
+xtail_decap0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ five units, about 9 pF against the split tail gates
+xtail_decap1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
+xtail_decap2 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
+xtail_decap3 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
+xtail_decap4 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
+
+* vmid
+xmid_top divider_supply vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=30 $ about 95 kohm, 10 uA is plenty for a gate load
+xmid_bottom vmid vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=27 $ about 85 kohm
+xmid_decap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, filters supply noise into the hold level
+
+* vvar
+* the mirrored current sets the slope through xvar_bottom (about 0.8 mV/C at l=18.5), and xvar_top then adds a flat share to bring the level back to 0.30 V at 27 C
+* the kit model gives res_xhigh_po no temperature coefficient, so xvar_top is taken as flat here
+xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the unit, 12.5 uA
+xcascode_ptat vvar vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the unit cascode
+xvar_top divider_supply vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=71 $ about 530 kohm, 65 mV flat share
+xvar_bottom vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=18.5 $ about 19 kohm, positive tc adds to the current's slope
+xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns rf leaking through the varactor feeds
+
+* wire loads
+cwdisable disable vss 3f $ wire estimate
+cwvbn vbn vss 15f $ wire estimate
+cwvbp vbp vss 40f $ wire estimate, runs to all seven mirrors
+cwvbpc vbpc vss 40f $ wire estimate, runs to all seven cascodes
+cwkick kick vss 2f $ wire estimate
+cwleft left vss 3f $ wire estimate
+cwright right vss 3f $ wire estimate
+cwdegenerate degenerate vss 3f $ wire estimate
+cwdivider_supply divider_supply vss 10f $ wire estimate
+cwmid_core_i mid_core_i vss 2f $ wire estimate
+cwmid_core_q mid_core_q vss 2f $ wire estimate
+cwmid_div1 mid_div1 vss 2f $ wire estimate
+cwmid_div2 mid_div2 vss 2f $ wire estimate
+cwmid_dummy mid_dummy vss 2f $ wire estimate
+cwmid_cp mid_cp vss 2f $ wire estimate
+cwmid_ptat mid_ptat vss 2f $ wire estimate
+cwib_core_i ib_core_i vss 20f $ wire estimate, route to the core
+cwib_core_q ib_core_q vss 20f $ wire estimate, route to the core
+cwib_div1 ib_div1 vss 20f $ wire estimate, route to the divider
+cwib_div2 ib_div2 vss 20f $ wire estimate, route to the divider
+cwib_dummy ib_dummy vss 20f $ wire estimate, route to the dummy
+cwib_cp ib_cp vss 20f $ wire estimate, route to the pump
+cwvtail vtail vss 30f $ wire estimate
+cwvmid vmid vss 30f $ wire estimate
+cwvvar vvar vss 30f $ wire estimate
+
+.ends bias
