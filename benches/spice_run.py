@@ -1,0 +1,159 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ngspice often exits with code 0 after a failed analysis or measurement, so
+# the output is searched for these messages as well
+FAILURE_PATTERNS = [
+    re.compile(pattern)
+    for pattern in (
+        r"^\s*Error\b",
+        r"(?i)\berror\s*:",
+        r"(?i)could not find",
+        r"(?i)can't find",
+        r"(?i)timestep too small",
+        r"(?i)\baborted\b",
+        r"(?i)\bfailed!",
+        r"(?i)transient solution failed",
+        r"(?i)is not a valid",
+        r"(?i)no such (command|vector)",
+        r"(?i)not available or has zero length",
+    )
+]
+
+
+def failure_line(output):
+    for line in output.splitlines():
+        # the deck title is echoed and may contain any words
+        if line.startswith("Circuit:"):
+            continue
+        if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
+            return line.strip()
+    return None
+
+
+def run_ngspice(deck, cwd, timeout=None):
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    if not Path(cwd).is_dir():
+        raise SimulationError(f"working folder {cwd} does not exist")
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)],
+            cwd=cwd,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice still running after {timeout} s") from error
+
+    output = result.stdout
+    problem = failure_line(output)
+    if result.returncode != 0:
+        detail = f" ({problem})" if problem else ""
+        raise SimulationError(f"{deck}: ngspice exited with code {result.returncode}{detail}")
+    if problem:
+        raise SimulationError(f"{deck}: {problem}")
+    return output
+
+
+def parse_number(token, path, line_number):
+    try:
+        return float(token)
+    except ValueError:
+        raise SimulationError(f"{path}:{line_number}: non-numeric token {token!r}") from None
+
+
+def read_wrdata(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)]
+    lines = [(number, tokens) for number, tokens in lines if tokens]
+    if not lines:
+        raise SimulationError(f"{path}: empty file")
+
+    # header
+    header = lines[0][1]
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise SimulationError(f"{path}: no header line (set wr_vecnames before wrdata)")
+
+    # a complex vector is written as two columns (real, imaginary) under a repeated name
+    columns = {header[0].lower(): (0, False)}
+    index = 1
+    while index < len(header):
+        name = header[index].lower()
+        is_complex = index + 1 < len(header) and header[index + 1].lower() == name
+        if name in columns:
+            raise SimulationError(
+                f"{path}: column {name} appears twice (set wr_singlescale, write each vector once)"
+            )
+        columns[name] = (index, is_complex)
+        index += 2 if is_complex else 1
+
+    # rows
+    rows = []
+    for number, tokens in lines[1:]:
+        if len(tokens) != len(header):
+            raise SimulationError(
+                f"{path}:{number}: {len(tokens)} values in a row of {len(header)} columns"
+            )
+        rows.append([parse_number(token, path, number) for token in tokens])
+    if not rows:
+        raise SimulationError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: NaN or inf in the data")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path}: scale {header[0]} does not increase")
+
+    # requested vectors, with the scale always included
+    vectors = {header[0]: data[:, 0].copy()}
+    for name in names:
+        if name.lower() not in columns:
+            raise SimulationError(f"{path}: no column {name} (columns: {' '.join(columns)})")
+        index, is_complex = columns[name.lower()]
+        if is_complex:
+            vectors[name] = data[:, index] + 1j * data[:, index + 1]
+        else:
+            vectors[name] = data[:, index].copy()
+    return vectors
+
+
+def last_match(pattern, output):
+    found = re.findall(pattern, output, flags=re.MULTILINE)
+    return found[-1] if found else None
+
+
+def run_stats(output):
+    # ngspice built with OpenMP reports wall time as "Total elapsed time"
+    # instead of "Total CPU time"
+    seconds = last_match(r"^\s*Total (?:CPU|elapsed) time \(seconds\)\s*=\s*(\S+)", output)
+
+    # the transient counter of rusage is cumulative over the run, and a plain
+    # batch run prints only its row count
+    points = last_match(r"^\s*Transient timepoints\s*=\s*(\d+)", output)
+    if points is None:
+        points = last_match(r"^\s*No\. of Data Rows\s*:\s*(\d+)", output)
+
+    if seconds is None:
+        raise SimulationError("no run time in the ngspice output (add rusage all)")
+    if points is None:
+        raise SimulationError("no time point count in the ngspice output (add rusage all)")
+    return {"cpu_seconds": float(seconds), "time_points": int(points)}

@@ -1,0 +1,123 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from spice_run import SimulationError, read_wrdata, run_ngspice, run_stats
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_case(deck, folder):
+    shutil.copy(CASES / deck, folder)
+    return run_ngspice(deck, folder)
+
+
+def test_run_and_read_transient(tmp_path):
+    output = run_case("rc_tran.spice", tmp_path)
+    assert "rise_time" in output
+    assert run_stats(output)["time_points"] > 100
+
+    # tau of 1 ns from a step at 1.005 ns
+    vectors = read_wrdata(tmp_path / "rc_tran.txt", ["time", "V(OUT)"])
+    settled = np.interp(2.005e-9, vectors["time"], vectors["V(OUT)"])
+    assert settled == pytest.approx(1 - np.exp(-1), abs=2e-3)
+
+
+def test_title_is_not_searched(tmp_path):
+    assert "Circuit: * error: timestep too small" in run_case("title_words.spice", tmp_path)
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("missing_include.spice", "code 1.*include file"),
+    ("bad_instance.spice", "not a valid resistor"),
+    ("failed_meas.spice", "out of interval"),
+    ("timestep_too_small.spice", "code 1"),
+    ("missing_vector.spice", "no such vector"),
+])
+def test_failed_runs_raise(tmp_path, deck, message):
+    with pytest.raises(SimulationError, match=message):
+        run_case(deck, tmp_path)
+
+
+def test_timeout_stops_the_run(tmp_path):
+    shutil.copy(CASES / "endless_stepping.spice", tmp_path)
+    with pytest.raises(SimulationError, match="still running after 1 s"):
+        run_ngspice("endless_stepping.spice", tmp_path, timeout=1)
+
+
+def test_missing_deck_and_folder_raise(tmp_path):
+    with pytest.raises(SimulationError, match="code 1"):
+        run_ngspice("absent.spice", tmp_path)
+    with pytest.raises(SimulationError, match="does not exist"):
+        run_ngspice("rc_tran.spice", tmp_path / "absent")
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        run_case("rc_tran.spice", tmp_path)
+
+
+def test_read_transient_file():
+    vectors = read_wrdata(CASES / "rc_tran.txt", ["v(in)", "v(out)"])
+    assert set(vectors) == {"time", "v(in)", "v(out)"}
+    assert vectors["v(in)"].max() == pytest.approx(1.0)
+    assert np.interp(6e-9, vectors["time"], vectors["v(out)"]) == pytest.approx(
+        1 - np.exp(-4.995), abs=2e-3)
+
+
+def test_read_complex_ac_file():
+    vectors = read_wrdata(CASES / "rc_ac.txt", ["v(out)", "vdb(out)", "i(v1)"])
+    response = 1 / (1 + 2j * np.pi * vectors["frequency"] * 1e3 * 1e-9)
+    assert np.allclose(vectors["v(out)"], response, rtol=1e-6)
+    assert np.allclose(vectors["vdb(out)"], 20 * np.log10(np.abs(response)), atol=1e-6)
+    assert np.allclose(vectors["i(v1)"], -(1 - response) / 1e3, rtol=1e-6)
+
+
+def test_read_operating_point_file():
+    # an operating point has no scale, so the first node takes its place
+    vectors = read_wrdata(CASES / "op_pump.txt", ["i(vout)", "v(in)"])
+    assert vectors["i(vout)"] == pytest.approx([5e-4])
+    assert vectors["v(in)"] == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("header_only.txt", "no data rows"),
+    ("no_header.txt", "no header"),
+    ("ragged.txt", "2 values in a row of 3"),
+    ("garbled.txt", "non-numeric"),
+    ("nan.txt", "NaN"),
+    ("decreasing.txt", "does not increase"),
+    ("two_scales.txt", "appears twice"),
+])
+def test_bad_files_raise(name, message):
+    with pytest.raises(SimulationError, match=message):
+        read_wrdata(CASES / name, ["time", "v(out)"])
+
+
+def test_missing_column_raises():
+    with pytest.raises(SimulationError, match="no column v\\(mid\\)"):
+        read_wrdata(CASES / "rc_tran.txt", ["v(out)", "v(mid)"])
+
+
+def test_stats_from_rusage_and_batch_summary():
+    for log in ("rc_tran.out", "rc_batch.out"):
+        stats = run_stats((CASES / log).read_text())
+        assert stats == {"cpu_seconds": 0.006, "time_points": 267}
+
+
+def test_stats_missing_raise():
+    output = (CASES / "rc_batch.out").read_text()
+    without_time = output.replace("Total elapsed time", "Total time")
+    without_points = output.replace("No. of Data Rows", "Rows")
+    with pytest.raises(SimulationError, match="run time"):
+        run_stats(without_time)
+    with pytest.raises(SimulationError, match="time point"):
+        run_stats(without_points)
