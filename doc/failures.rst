@@ -33,3 +33,24 @@ Output stage leakage
 Switch gates that did not overlap
   The nfet switch needs about 1.35 V on its gate, so at the mid-supply crossing of dn and dnb both switches were off, the cascode drain collapsed, and each pulse pair left -29 fC (about 58 ps of static phase error). The local drivers are skewed so that each switch pair makes before it breaks.
 
+Divider and buffers
+-------------------
+
+Headroom of the three-high CML stack
+  With standard nfets at 0.15 um in the latch, clock and tail stack, the threshold with body effect was about 0.8 V and the tail sat at 0.1 V in triode. The pairs are lvt at 0.35 um, and a resistor level shift on ib sets the clock gate bias.
+
+Clock that did not steer
+  100 fF of coupling into two 6 um clock gates kept only 0.64 of the input swing, and the latch outputs stayed balanced. The coupling is 200 fF into 4 um clock devices.
+
+Second stage that would not toggle
+  With 1 kOhm loads the first stage gave 0.17 V peak single-ended, too little for the second. The loads are 1.3 kOhm.
+
+Symmetric divider in simulation
+  A divider started from its balanced operating point stays at its metastable point in ngspice. Benches of the divider alone break the symmetry with .ic on the master latch nodes.
+
+Buffer without gain at ss and -40 C
+  A standard-threshold self-biased inverter carried 2.7 uA at its trip point there (28 uA at tt), so it had no gain and the output stuck. The first and second stages are lvt.
+
+Buffer that latched at tt and -40 C
+  A cross-coupled pair at half the second stage's strength latched the buffer. It is now minimum size.
+

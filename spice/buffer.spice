@@ -1,0 +1,47 @@
+* cml-to-cmos clock buffer
+.subckt buffer vdd vss inp inn out
+
+* input coupling
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about five times the gate load
+xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xccp
+cwgp gp vss 2f $ wire and mim bottom plate estimate
+cwgn gn vss 2f $ wire and mim bottom plate estimate
+
+* self-biased input inverters
+* The first two stages are lvt because standard devices carry almost no current at the trip point at ss and -40 C.
+xrfp ap gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ about 70 kohm, holds the gate at the trip point
+xrfn an gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ matched to xrfp
+xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ small for input capacitance
+xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small for input capacitance
+xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ matched to the other side
+xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to the other side
+cwap ap vss 1f $ wire estimate
+cwan an vss 1f $ wire estimate
+
+* second stage
+xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ first stage ratio, so the same trip point
+xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out of about two
+xmp2n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ matched
+xmn2n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched
+cwbp bp vss 1f $ wire estimate
+cwbn bn vss 1f $ wire estimate
+
+* cross-coupled pair
+xmpxp bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ a quarter of the stage, aligns the crossings without latching
+xmnxp bn bp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum width
+xmpxn bp bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched
+xmnxn bp bn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ matched
+
+* third stage
+xmp3p cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 as=1.6 ad=1.6 ps=11.6 pd=11.6 $ ratio sets the trip point at the lvt stage output level
+xmn3p cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out of about three into the driver
+xmp3n cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 as=1.6 ad=1.6 ps=11.6 pd=11.6 $ loads bn like bp, output left on its wire load
+xmn3n cn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ loads bn like bp, output left on its wire load
+cwcp cp vss 2f $ wire estimate
+cwcn cn vss 2f $ wire estimate
+
+* output driver
+xmp4 out cp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=2.61 ad=2.61 ps=19 pd=19 $ 50 fF in about 30 ps
+xmn4 out cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.09 ad=1.09 ps=8.37 pd=8.37 $ 50 fF in about 30 ps
+cwout out vss 3f $ wire estimate
+.ends buffer

@@ -1,0 +1,43 @@
+* cml-to-cmos converter for the divided clock
+.subckt cml2cmos vdd vss inp inn out
+
+* input coupling
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, five times the gate load
+xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xccp
+cwgp gp vss 2f $ wire and mim bottom plate estimate
+cwgn gn vss 2f $ wire and mim bottom plate estimate
+
+* self-biased input inverters
+xrfp ap gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ about 140 kohm, high-pass corner well below 0.67 GHz
+xrfn an gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ matched to xrfp
+xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ light load on the divider
+xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ light load on the divider
+xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ matched
+xmn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched
+cwap ap vss 1f $ wire estimate
+cwan an vss 1f $ wire estimate
+
+* second stage
+xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ same ratio, so the same trip point
+xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ same ratio
+xmp2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ matched
+xmn2n bn an vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched
+cwbp bp vss 1f $ wire estimate
+cwbn bn vss 1f $ wire estimate
+
+* cross-coupled pair
+xmpxp bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ half the stage, aligns the crossings without latching
+xmnxp bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum width
+xmpxn bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched
+xmnxn bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ matched
+
+* output driver
+xmp3p out bp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 15 fF in about 25 ps
+xmn3p out bp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 15 fF in about 25 ps
+cwout out vss 3f $ wire estimate
+
+* replica driver
+xmp3n rep bn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ loads bn like bp
+xmn3n rep bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ loads bn like bp
+cwrep rep vss 1f $ wire estimate
+.ends cml2cmos
