@@ -54,3 +54,18 @@ Buffer without gain at ss and -40 C
 Buffer that latched at tt and -40 C
   A cross-coupled pair at half the second stage's strength latched the buffer. It is now minimum size.
 
+Oscillator
+----------
+
+Split tail in saturation at rest
+  With the pair and the split devices of equal size (12 um) and VTAIL at 1.4 V, each split device sat at the edge of saturation, about 1.1 kOhm in series with a pair source. The pair's effective transconductance fell to about 1 mS and the cores never started from rest. The split devices are lvt with 3.6 times the pair's W/L, and VTAIL tracks the supply at about VDD - 0.22 V, which raised the small-signal loop gain at rest from 0.8 to 1.3 at the worst case (ss, 125 C, code 7).
+
+Fixed VTAIL at the fast corner
+  A fixed VTAIL of 1.6 V gave a loop gain of 0.79 at ff and -40 C, because the pair's source rises with the supply while VTAIL stayed put. VTAIL is now a ratio of the supply.
+
+Wrong quadrature sequence
+  With the Q coil's secondary crossed into the I core, both starts (kicks a quarter period apart) settled with Q leading I. Crossing the I coil's secondary into the Q core instead leaves only Q lagging I, from both starts, at tt and 27 C.
+
+Frequency offset of the quadrature cores
+  The rest-state AC sweep put the resonance at 3.17 GHz while the running cores oscillated at 2.89 GHz, because quadrature operation pulls the cores off their tanks' resonance. The fixed capacitance is set from transient runs of both cores.
+

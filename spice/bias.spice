@@ -53,8 +53,8 @@ xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.
 
 * vtail
 * the level is the ratio of the two lengths, 1.45 V at 1.80 V with the switch drop
-xtail_top divider_supply vtail vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.47 $ about 17 kohm, 20 uA divider keeps the decap settling under 1 us
-xtail_bottom vtail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=23 $ about 73 kohm
+xtail_top divider_supply vtail vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.4 $ vtail near vdd - 0.22 V keeps the split tails in triode at rest and their gates within 1.95 V
+xtail_bottom vtail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.07 $ same total length, so about 20 uA
 xtail_decap0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ five units, about 9 pF against the split tail gates
 xtail_decap1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
 xtail_decap2 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
