@@ -69,3 +69,18 @@ Wrong quadrature sequence
 Frequency offset of the quadrature cores
   The rest-state AC sweep put the resonance at 3.17 GHz while the running cores oscillated at 2.89 GHz, because quadrature operation pulls the cores off their tanks' resonance. The fixed capacitance is set from transient runs of both cores.
 
+Detector and TSPC divider
+-------------------------
+
+Reset delay too long
+  The first reset chain of long-channel inverters (0.5 um) gave a minimum up and dn pulse of about 800 ps at tt. A minimum-size four-input reset NAND with one inverter and a driver gives 208 ps at ff and -40 C and 392 ps at ss and 125 C.
+
+Slow complementary outputs
+  A cross-coupled keeper between the up and upb paths, driven straight from the flip-flop, fought the drivers, so each stage took about 150 ps and the skew reached 18 ps. The keeper is gone, and each output pair is split after a buffer into an inverter path and a pass-gate path, with at most 7 ps of skew.
+
+Balanced reset stack
+  A second, input-swapped stack in the reset NAND, meant to balance the REF and FB loads, doubled the Miller load and the error step grew from about 3 to 8.6 ps. The single stack was kept.
+
+Slow FB edge
+  FB's 76 ps edge against REF gave a 13 ps offset in the detector. A sharper divider output and larger detector input inverters cut it to about 4 ps. A larger output pre-driver then pushed the divider's overshoot to 1.947 V at ff and -40 C, so it was made smaller again (1.936 V).
+
