@@ -84,3 +84,15 @@ Balanced reset stack
 Slow FB edge
   FB's 76 ps edge against REF gave a 13 ps offset in the detector. A sharper divider output and larger detector input inverters cut it to about 4 ps. A larger output pre-driver then pushed the divider's overshoot to 1.947 V at ff and -40 C, so it was made smaller again (1.936 V).
 
+Slow up-side switch
+  After the drivers were skewed, a weak 1 um pull-up on the 150 fF lvt switch gate kept the dump switch on for the whole up pulse, the up current peaked near 315 uA and never reached 90%, and the up charge per 200 ps pulse was 77 fC against 90 fC down. Two-stage drivers sized for the gate load switch the current in 6 to 23 ps over the corners and match the charges within 2.3 fC.
+
+Latching input pairs
+  Cross-coupled pairs at half the input stage's strength, meant to align up with upb and dn with dnb, latched against the detector and gave runt pulses at ss. They are a sixth to a quarter of the input stage.
+
+Dump buffer out of saturation
+  Doubling the buffer's input tails without scaling the folded cascode and its mirror took the pfet input pair out of saturation at 0.40 V and -40 C, and the dump error grew from 1.7 to 10 mV. The cascode branch and mirror are scaled with the current.
+
+Ringing buffer
+  A higher buffer transconductance made its loop ring with up to 21% overshoot. A 200 uA output sink and a larger nulling resistor damp it.
+

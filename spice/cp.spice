@@ -1,0 +1,162 @@
+.subckt cp vdd vss ib up upb dn dnb cp_en hold vmid out
+
+* control logic
+XMIE1 cp_enb cp_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
+XMIE2 cp_enb cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet for balanced edges
+XMIH1 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
+XMIH2 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet
+XMNOR1 en cp_enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
+XMNOR2 en hold vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
+XMNOR3 nor_mid cp_enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ series stack, doubled
+XMNOR4 en hold nor_mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ series stack, doubled
+XMIN1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
+XMIN2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet
+
+* nmos reference and cascode bias
+XMNR2 ib vcn nr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the sink cascode
+XMNR1 nr1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the sink, 1:10
+XMNCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ narrow so vcn leaves the sink about 0.2 V
+XMNCP vcp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA copy of the reference
+XMPCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow so vcp leaves the source about 0.2 V
+XMPCN vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the vcp diode, so vcn never waits on bias_p
+
+* pmos reference
+XMNQ1 nq1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the sink finger
+XMNQ2 bias_p vcn nq1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascoded like the sink
+XMPR2 bias_p vcp pr1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the source cascode
+XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ three fingers of the source, 1:10
+
+* enable on the mirror gates
+XMGN1 gn en ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
+XMGN2 gn enb ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
+XMGN3 gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off
+XMGP1 gp en bias_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
+XMGP2 gp enb bias_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
+XMGP3 gp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the source off
+
+* switch drivers
+* every switch gate has a stronger on edge than off edge, so each pair makes before it breaks
+* the cross-coupled pairs pull the complementary inputs onto one crossing, because the pfd's upb and dnb lead up and dn by about 40 ps
+XMUA1 upn up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUA2 upn up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUB1 upbn upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUB2 upbn upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUX1 upn upbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
+XMUX2 upn upbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
+XMUX3 upbn upn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
+XMUX4 upbn upn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
+XMUA3 upg upn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
+XMUA4 upg upn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
+XMUB3 upbg upbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
+XMUB4 upbg upbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
+XMDA1 dnn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF on the pfd
+XMDA2 dnn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF on the pfd
+XMDB1 dnbn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF on the pfd
+XMDB2 dnbn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF on the pfd
+XMDX1 dnn dnbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the input stage
+XMDX2 dnn dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the input stage
+XMDX3 dnbn dnn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the input stage
+XMDX4 dnbn dnn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the input stage
+XMDA3 dng dnn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off edge at about 0.7 of the on edge
+XMDA4 dng dnn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
+XMDB3 dnbg dnbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off edge at about 0.7 of the on edge
+XMDB4 dnbg dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
+
+* sink
+XMN1 ns gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 500 uA near 0.1 V overdrive for headroom at 0.40 V
+XMN2 nc vcn ns vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ cascode, low overdrive
+XMN3 out dng nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ switch, about 20 mV drop at 500 uA
+XMN4 dump dnbg nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as the out switch
+
+* source
+XMP1 ps gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 500 uA near 0.1 V overdrive for headroom at 1.30 V
+XMP2 pc vcp ps vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ cascode, low overdrive
+XMP3 out upbg pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ lvt so it turns on as far from the rail as the nfet switch
+XMP4 dump upg pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as the out switch
+
+* buffer input select
+XMS1 bin holdb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
+XMS2 bin hold out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load only
+XMS3 bin hold vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
+XMS4 bin holdb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load only
+
+* buffer feedback select
+* hold takes the feedback from out, so the drop across the hold gate carrying the filter current is inside the loop
+XMS7 fbk holdb dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the input select
+XMS8 fbk hold dump vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the input select
+XMS9 fbk hold out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the input select
+XMS10 fbk holdb out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the input select
+
+* hold drive into out
+XMS5 out hold dump vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ carries the filter slew current at about 100 ohm
+XMS6 out holdb dump vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=84.64 ps=95.22 $ twice the nfet, carries the filter slew current near vdd
+
+* buffer input pairs
+XMBN1 ft1 fbk tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt, area for under 2 mV sigma
+XMBN2 ft2 bin tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt, area for under 2 mV sigma
+XMBNT tn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA tail for recovery within a ref cycle
+XMBP1 fb1 fbk tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, area for under 2 mV sigma
+XMBP2 fb2 bin tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, area for under 2 mV sigma
+XMBPT tp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 50 uA tail for recovery within a ref cycle
+
+* buffer folded cascode
+XMT1 ft1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ more than the nmos tail
+XMT2 ft2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ more than the nmos tail
+XMTC1 fm vcp ft1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ density of the pump cascode
+XMTC2 x vcp ft2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ density of the pump cascode
+XMBC1 fm vcn fb1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ density of the pump cascode
+XMBC2 x vcn fb2 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ density of the pump cascode
+XMB1 fb1 fm vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ wide-swing mirror
+XMB2 fb2 fm vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ wide-swing mirror
+
+* buffer output
+XMPO dump x vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ standard vt so it turns off when hot, sources 600 uA
+XMNO dump ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 200 uA class-A sink, also raises the output pole
+XMNOH dump hb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ extra 500 uA sink while hold slews the filter
+XRZ x xr vss sky130_fd_pr__res_high_po w=1 l=6 $ nulling resistor, above 1/gm of the output for phase lead
+XCC xr dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller capacitor
+XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds dump through pulse skew
+
+* hold sink gate
+XMH1 hb hold ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
+XMH2 hb holdb ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
+XMH3 hb holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the extra sink off
+
+* wire loads
+Cwout out vss 20f $ wire estimate
+Cwdump dump vss 20f $ wire estimate
+Cwnc nc vss 10f $ wire estimate
+Cwpc pc vss 10f $ wire estimate
+Cwns ns vss 10f $ wire estimate
+Cwps ps vss 10f $ wire estimate
+Cwx x vss 5f $ wire estimate
+Cwbin bin vss 5f $ wire estimate
+Cwfbk fbk vss 5f $ wire estimate
+Cwgn gn vss 10f $ wire estimate
+Cwgp gp vss 10f $ wire estimate
+Cwvcn vcn vss 5f $ wire estimate
+Cwvcp vcp vss 5f $ wire estimate
+Cwib ib vss 10f $ wire estimate
+Cwbias_p bias_p vss 10f $ wire estimate
+Cwhb hb vss 5f $ wire estimate
+Cwtn tn vss 2f $ wire estimate
+Cwtp tp vss 2f $ wire estimate
+Cwft1 ft1 vss 2f $ wire estimate
+Cwft2 ft2 vss 2f $ wire estimate
+Cwfb1 fb1 vss 2f $ wire estimate
+Cwfb2 fb2 vss 2f $ wire estimate
+Cwfm fm vss 2f $ wire estimate
+Cwen en vss 2f $ wire estimate
+Cwenb enb vss 2f $ wire estimate
+Cwdng dng vss 5f $ wire estimate
+Cwdnbg dnbg vss 5f $ wire estimate
+Cwupg upg vss 5f $ wire estimate
+Cwupbg upbg vss 5f $ wire estimate
+Cwupn upn vss 2f $ wire estimate
+Cwupbn upbn vss 2f $ wire estimate
+Cwdnn dnn vss 2f $ wire estimate
+Cwdnbn dnbn vss 2f $ wire estimate
+Cwholdb holdb vss 5f $ wire estimate
+Cwcp_enb cp_enb vss 2f $ wire estimate
+
+.ends cp
