@@ -96,3 +96,15 @@ Dump buffer out of saturation
 Ringing buffer
   A higher buffer transconductance made its loop ring with up to 21% overshoot. A 200 uA output sink and a larger nulling resistor damp it.
 
+Second divide-by-2 running free at 125 C
+  The second stage oscillated by itself near 2.3 GHz instead of following its 1.6 GHz clock. Its swing (I R of 0.75 to 1.0 V at 125 C, where the bias current is highest) took the conducting pair devices and the clock pair into triode, so the clock no longer steered the current. A stronger clock pair alone did not help. The track and hold pairs are wider and equal, the loads are 0.95 kOhm, and the ib level shift is halved so that the clock pair keeps its headroom at ff and 125 C.
+
+Smaller hold pair
+  With the hold pair at half the track pair, the divider stuck in its balanced state. The hold pair equals the track pair.
+
+Converter stalled at ss and -40 C
+  The standard-threshold self-biased input of cml2cmos stopped toggling on about 0.19 V peak at 4 GHz tank input. Its first two stages are lvt.
+
+Clock buffer duty cycle
+  The buffer's duty cycle spans 45 to 52% over the corners against a 1% target, and its output reaches only 1.56 V at ss and 125 C with a 0.35 V input. Two lvt third stages were tried: a 5.5/2.2 um stage gave 38.6% at tt and stopped at 125 C, and a 10/4 um stage with a matching driver did not toggle at 0.35 V. This is still open.
+

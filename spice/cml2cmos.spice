@@ -2,7 +2,7 @@
 .subckt cml2cmos vdd vss inp inn out
 
 * input coupling
-xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, five times the gate load
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about four times the gate load
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xccp
 cwgp gp vss 2f $ wire and mim bottom plate estimate
 cwgn gn vss 2f $ wire and mim bottom plate estimate
@@ -10,18 +10,19 @@ cwgn gn vss 2f $ wire and mim bottom plate estimate
 * self-biased input inverters
 xrfp ap gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ about 140 kohm, high-pass corner well below 0.67 GHz
 xrfn an gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ matched to xrfp
-xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ light load on the divider
-xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ light load on the divider
-xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ matched
-xmn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched
+* The input and second stages are lvt because a standard inverter stops toggling on 0.2 V peak at ss and -40 C.
+xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ light load on the divider
+xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ light load on the divider
+xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched
+xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ matched
 cwap ap vss 1f $ wire estimate
 cwan an vss 1f $ wire estimate
 
 * second stage
-xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ same ratio, so the same trip point
-xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ same ratio
-xmp2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 as=0.362 ad=0.362 ps=3.08 pd=3.08 $ matched
-xmn2n bn an vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched
+xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same devices, so the same trip point
+xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ same devices
+xmp2n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched
+xmn2n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ matched
 cwbp bp vss 1f $ wire estimate
 cwbn bn vss 1f $ wire estimate
 

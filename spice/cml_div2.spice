@@ -2,7 +2,7 @@
 .subckt cml_div2 vdd vss ib clkp clkn outp outn
 
 * tail reference
-xrshift ib ref vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 0.27 V above the diode sets the clock gate bias and the tail headroom
+xrshift ib ref vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ about 0.14 V above the diode, low enough that the clock pair stays out of triode at 125 C
 xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long for matching
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the clock bias against kickback
 cwib ib vss 3f $ wire estimate
@@ -11,20 +11,20 @@ cwref ref vss 3f $ wire estimate
 * clock gate bias
 xrbp ib ckgp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 30 kohm, high-pass corner well below 1 GHz
 xrbn ib ckgn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ matched to xrbp
-xccp clkp ckgp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, keeps 0.9 of the tank swing on the gates
+xccp clkp ckgp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, keeps about 0.8 of the tank swing on the gates
 xccn clkn ckgn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xccp
 cwckgp ckgp vss 3f $ wire and mim bottom plate estimate
 cwckgn ckgn vss 3f $ wire and mim bottom plate estimate
 
 * master latch, tracks while clkp is high
-xrmp vdd mp vss sky130_fd_pr__res_high_po w=1 l=2.8 $ about 1.3 kohm, 0.6 V swing to clock the next stage
-xrmn vdd mn vss sky130_fd_pr__res_high_po w=1 l=2.8 $ matched load
-xmtmp mn outn mst vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ track pair, lvt for headroom in the three-high stack
-xmtmn mp outp mst vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ track pair
-xmhmp mn mp msh vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ hold pair, loop gain above 2
-xmhmn mp mn msh vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ hold pair
-xmcmt mst ckgp mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ clock pair, lvt, full steering on 0.3 V peak
-xmcmh msh ckgn mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ clock pair
+xrmp vdd mp vss sky130_fd_pr__res_high_po w=1 l=2 $ about 0.95 kohm, swing below the pair threshold at 125 C
+xrmn vdd mn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+xmtmp mn outn mst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair, lvt and wide for headroom in the three-high stack
+xmtmn mp outp mst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair
+xmhmp mn mp msh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ hold pair as strong as the track pair, so the latch holds at 125 C
+xmhmn mp mn msh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ hold pair
+xmcmt mst ckgp mtail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ clock pair, lvt, full steering on 0.2 V peak
+xmcmh msh ckgn mtail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ clock pair
 xmtailm mtail ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ ten times the reference
 cwmp mp vss 4f $ wire estimate
 cwmn mn vss 4f $ wire estimate
@@ -33,14 +33,14 @@ cwmsh msh vss 1f $ wire estimate
 cwmtail mtail vss 2f $ wire estimate
 
 * slave latch, tracks while clkn is high
-xrsp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2.8 $ matched load
-xrsn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2.8 $ matched load
-xmtsp outn mp sst vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ track pair
-xmtsn outp mn sst vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ track pair
-xmhsp outn outp ssh vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ hold pair
-xmhsn outp outn ssh vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ hold pair
-xmcst sst ckgn stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ clock pair
-xmcsh ssh ckgp stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ clock pair
+xrsp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+xrsn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+xmtsp outn mp sst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair
+xmtsn outp mn sst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair
+xmhsp outn outp ssh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ hold pair
+xmhsn outp outn ssh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ hold pair
+xmcst sst ckgn stail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ clock pair
+xmcsh ssh ckgp stail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ clock pair
 xmtails stail ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ ten times the reference
 cwoutp outp vss 6f $ wire estimate to the next stage
 cwoutn outn vss 6f $ wire estimate to the next stage

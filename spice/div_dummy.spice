@@ -2,7 +2,7 @@
 .subckt div_dummy vdd vss ib inp inn
 
 * tail reference
-xrshift ib ref vss sky130_fd_pr__res_high_po w=0.35 l=5 $ as in the divider, sets the clock gate bias
+xrshift ib ref vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ as in the divider, sets the clock gate bias
 xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as in the divider
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
 cwib ib vss 3f $ wire estimate
@@ -17,10 +17,10 @@ cwckgp ckgp vss 3f $ wire and mim bottom plate estimate
 cwckgn ckgn vss 3f $ wire and mim bottom plate estimate
 
 * clock pairs with their tails
-xmc1 d1 ckgp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ as in the divider
-xmc2 d2 ckgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ as in the divider
-xmc3 d3 ckgn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ as in the divider
-xmc4 d4 ckgp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=0.87 ad=0.87 ps=6.87 pd=6.87 $ as in the divider
+xmc1 d1 ckgp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
+xmc2 d2 ckgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
+xmc3 d3 ckgn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
+xmc4 d4 ckgp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
 xmtail1 tail1 ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in the divider
 xmtail2 tail2 ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in the divider
 cwtail1 tail1 vss 2f $ wire estimate
@@ -28,14 +28,14 @@ cwtail2 tail2 vss 2f $ wire estimate
 
 * pair replicas
 * Each clock drain carries one conducting device with its gate at the high output level and one cut-off device, as a latch pair does, so the drain swing and the feedback through the gate-drain overlap follow the divider.
-xmu1 vdd vdd d1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ conducting pair device
-xmo1 vdd d1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ cut-off pair device
-xmu2 vdd vdd d2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ conducting pair device
-xmo2 vdd d2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ cut-off pair device
-xmu3 vdd vdd d3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ conducting pair device
-xmo3 vdd d3 d3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ cut-off pair device
-xmu4 vdd vdd d4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ conducting pair device
-xmo4 vdd d4 d4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.3 ad=1.3 ps=9.87 pd=9.87 $ cut-off pair device
+xmu1 vdd vdd d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
+xmo1 vdd d1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
+xmu2 vdd vdd d2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
+xmo2 vdd d2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
+xmu3 vdd vdd d3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
+xmo3 vdd d3 d3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
+xmu4 vdd vdd d4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
+xmo4 vdd d4 d4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
 cwd1 d1 vss 1f $ wire estimate
 cwd2 d2 vss 1f $ wire estimate
 cwd3 d3 vss 1f $ wire estimate
