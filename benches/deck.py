@@ -1,0 +1,87 @@
+"""Corner context and deck writing shared by the bench scripts."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COIL = ROOT / "spice" / "coil.spice"
+TOP = ROOT / "spice" / "pilqa.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    temp: float
+
+
+def _number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {text!r}") from None
+
+
+def _path(name, directory=False):
+    text = os.environ.get(name)
+    if not text:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    path = Path(text)
+    if directory and not path.is_dir():
+        raise BenchError(f"{name} names no folder: {path}")
+    if not directory and not path.is_file():
+        raise BenchError(f"{name} names no file: {path}")
+    return path
+
+
+def corner_from_env():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise BenchError("SIGNOFF_CORNER is not set; run the bench through signoff")
+    return Corner(
+        name=name,
+        header=_path("SIGNOFF_HEADER"),
+        netlist=_path("SIGNOFF_NETLIST"),
+        workdir=_path("SIGNOFF_DIR", directory=True),
+        vdd=_number("SIGNOFF_VDD"),
+        temp=_number("SIGNOFF_TEMP"),
+    )
+
+
+def oscillator(ib_i="ib_core_i", ib_q="ib_core_q"):
+    """Both cores with their coils, wired as in the top."""
+    return [
+        f"xcore_i vdd 0 i_p i_n i_gp i_gn vctrl vvar band0 band1 band2 {ib_i} vco_core",
+        f"xcore_q vdd 0 q_p q_n q_gp q_gn vctrl vvar band0 band1 band2 {ib_q} vco_core",
+        "xcoil_i i_p i_n vdd q_gn q_gp vtail coil",
+        "xcoil_q q_p q_n vdd i_gp i_gn vtail coil",
+    ]
+
+
+def write_deck(path, title, corner, body, temp=None, top=True):
+    """Write a deck: models and cells of the corner, the coil model, the top, then body."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", f".include {COIL}"]
+    if top:
+        lines.append(f".include {TOP}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [".option method=trap", *body, ".end", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def control(*commands):
+    """A .control block that runs single-threaded and quits."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            *commands, "quit", ".endc"]
