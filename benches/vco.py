@@ -19,7 +19,10 @@ DWELL = 5e-9
 SETTLE = 2.5e-9
 # a 10 mV offset on one tank node gives about 0.1 V of initial swing
 KICK = 10e-3
-START_RUN = 80e-9
+# the bias itself takes up to about 100 ns to start at ss and -40 C; start-up needs no frequency
+# accuracy, so it runs at 20 steps a cycle
+START_RUN = 250e-9
+START_STEP = 15e-12
 # start-up from rest: one tank node 1 uV off balance, bias enabled at 1 ns
 START_IMBALANCE = 1e-6
 
@@ -112,7 +115,7 @@ def start_time(corner, temp):
     # the lowest band at the top of the control range has the least small-signal gain at rest
     body += [f"vband{k} band{k} 0 {vdd}" for k in range(3)]
     body += ["vforce vctrl 0 1.30", f".ic v(i_p)={vdd + START_IMBALANCE} v(bias_en)=0"]
-    body += control(f"tran 2p {START_RUN} 0 {MAX_STEP}", f"wrdata start_{temp}.txt v(i_p) v(i_n)")
+    body += control(f"tran 5p {START_RUN} 0 {START_STEP}", f"wrdata start_{temp}.txt v(i_p) v(i_n)")
     path = write_deck(corner.workdir / f"start_{temp}.sp", f"oscillator bench, start-up at {temp} C",
                       corner, body, temp=temp, top=False)
     run_ngspice(path, corner.workdir)

@@ -108,3 +108,6 @@ Converter stalled at ss and -40 C
 Clock buffer duty cycle
   The buffer's duty cycle spans 45 to 52% over the corners against a 1% target, and its output reaches only 1.56 V at ss and 125 C with a 0.35 V input. Two lvt third stages were tried: a 5.5/2.2 um stage gave 38.6% at tt and stopped at 125 C, and a 10/4 um stage with a matching driver did not toggle at 0.35 V. This is still open.
 
+Frequency drift after start-up
+  In the first loop run at tt the oscillator ran about 0.2% fast by the time of the phase step, so the phase error crossed zero at a steady 20 ps a cycle, overshot to -193 ps and had not settled after 40 REF cycles. The cause was VTAIL: as the cores start, the split tail gates' nonlinear capacitance pushes charge into the coil secondaries' centre tap, VTAIL rose by about 22 mV, and the high-resistance divider (about 14 kOhm on 9 pF) restored it with a time constant near 130 ns, moving the frequency by about 0.46 MHz per mV. The VTAIL divider is now high_po at about 0.9 kOhm, and the frequency settles within 0.1 MHz 40 ns after start-up.
+

@@ -49,12 +49,12 @@ xout_cp mid_cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=
 xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 
 * divider supply
-xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 5 mV drop at 32 uA, standard vt and l=0.25 for low leakage when off
+xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=170 ps=180 $ about 5 mV drop at 0.24 mA, standard vt and l=0.25 for low leakage when off
 
 * vtail
-* the level is the ratio of the two lengths, 1.45 V at 1.80 V with the switch drop
-xtail_top divider_supply vtail vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.4 $ vtail near vdd - 0.22 V keeps the split tails in triode at rest and their gates within 1.95 V
-xtail_bottom vtail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.07 $ same total length, so about 20 uA
+* the split tail gates pump charge into vtail as the cores start, so the divider is stiff (about 0.9 kohm) to recover within tens of ns
+xtail_top divider_supply vtail vss sky130_fd_pr__res_high_po w=1 l=2 $ vtail near vdd - 0.22 V keeps the split tails in triode at rest and their gates within 1.95 V
+xtail_bottom vtail vss vss sky130_fd_pr__res_high_po w=1 l=21.5 $ about 0.2 mA through the pair
 xtail_decap0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ five units, about 9 pF against the split tail gates
 xtail_decap1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
 xtail_decap2 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
