@@ -22,6 +22,8 @@ SETTLE = 50e-9
 MAX_STEP = 6e-12
 VCTRL_PROBES = (0.75, 0.95)
 VCTRL_MIN, VCTRL_MAX = 0.40, 1.30
+# 15% of the control range spare at each end
+WINDOW = (0.535, 1.165)
 # a 10 mV offset on one tank node at the operating point starts the cores with about 0.1 V of swing
 KICK = 10e-3
 
@@ -74,35 +76,55 @@ def simulate(corner, name, body, vectors):
     return data, output
 
 
-def oscillator_frequency(corner, vctrl):
-    """Free-running frequency at a forced VCTRL with the pump off."""
-    name = f"freq_{vctrl:.3f}"
-    body = top_lines(corner, [f"vforce vctrl 0 {vctrl}"], "0", "0", PRESET_CODE)
+def oscillator_frequency(corner, code, vctrl):
+    """Free-running tank frequency at a forced VCTRL with the pump off."""
+    name = f"freq_{code}_{vctrl:.3f}"
+    body = top_lines(corner, [f"vforce vctrl 0 {vctrl}"], "0", "0", code)
     body += control(f"tran 2p {SETTLE} 0 {MAX_STEP}",
-                    f"wrdata {name}.txt v(ck0)")
-    data, _ = simulate(corner, name, body, ["v(ck0)"])
-    return measure.mean_frequency(data["time"], data["v(ck0)"], corner.vdd / 2, SETTLE - 12e-9, SETTLE)
+                    f"wrdata {name}.txt v(xtop.i_p) v(xtop.i_n)")
+    data, _ = simulate(corner, name, body, ["v(xtop.i_p)", "v(xtop.i_n)"])
+    tank = data["v(xtop.i_p)"] - data["v(xtop.i_n)"]
+    return measure.mean_frequency(data["time"], tank, 0.0, SETTLE - 12e-9, SETTLE)
 
 
 def operating_point(corner):
-    """VCTRL that puts the preset code at the target, and the oscillator gain there."""
+    """Code and VCTRL that put the oscillator at the target inside the lock window, and the gain there.
+
+    The preset code is tried first, then its neighbour on the side the estimate points to, as the
+    band search would leave it.
+    """
+    code = PRESET_CODE
+    tried = []
+    while True:
+        vctrl, kvco = code_operating_point(corner, code)
+        tried.append(f"code {code} at {vctrl:.3f} V")
+        if WINDOW[0] <= vctrl <= WINDOW[1]:
+            return code, vctrl, kvco
+        # a high VCTRL means the band is too fast, so the next code (more capacitance) is tried
+        step = 1 if vctrl > WINDOW[1] else -1
+        if len(tried) == 3 or not 0 <= code + step <= 7:
+            raise BenchError(f"no code puts {F_TARGET / 1e9:.2f} GHz inside {WINDOW[0]} to {WINDOW[1]} V: "
+                             + ", ".join(tried))
+        code += step
+
+
+def code_operating_point(corner, code):
+    """VCTRL that puts one code at the target, and the oscillator gain there."""
     low, high = VCTRL_PROBES
-    f_low = oscillator_frequency(corner, low)
-    f_high = oscillator_frequency(corner, high)
+    f_low = oscillator_frequency(corner, code, low)
+    f_high = oscillator_frequency(corner, code, high)
     kvco = (f_high - f_low) / (high - low)
     if kvco == 0:
         raise BenchError("oscillator frequency does not move with VCTRL")
     vctrl = low + (F_TARGET - f_low) / kvco
     if not VCTRL_MIN <= vctrl <= VCTRL_MAX:
-        raise BenchError(f"code {PRESET_CODE} needs VCTRL {vctrl:.3f} V for {F_TARGET / 1e9:.2f} GHz, "
-                         f"outside {VCTRL_MIN} to {VCTRL_MAX} V")
+        return vctrl, kvco
     # a second point at the estimate, so that the gain is taken where the loop runs
-    f_mid = oscillator_frequency(corner, vctrl)
+    f_mid = oscillator_frequency(corner, code, vctrl)
     near = high if abs(high - vctrl) < abs(low - vctrl) else low
     f_near = f_high if near == high else f_low
     kvco = (f_mid - f_near) / (vctrl - near)
-    vctrl = vctrl + (F_TARGET - f_mid) / kvco
-    return vctrl, kvco
+    return vctrl + (F_TARGET - f_mid) / kvco, kvco
 
 
 def pump_current(corner, vctrl):
@@ -131,7 +153,7 @@ def pump_current(corner, vctrl):
     return (currents["up"] - currents["dn"]) / 2
 
 
-def filter_impedance(corner, vctrl):
+def filter_impedance(corner, code, vctrl):
     """Transimpedance from the pump node to VCTRL, with both cores loading VCTRL."""
     vdd = corner.vdd
     body = [
@@ -140,7 +162,7 @@ def filter_impedance(corner, vctrl):
         *oscillator("ibi", "ibq"),
         "xfilter 0 pump vctrl loop_filter",
         f"vsupply vdd 0 {vdd}",
-        *[f"vband{k} band{k} 0 {vdd * ((PRESET_CODE >> k) & 1)}" for k in range(3)],
+        *[f"vband{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(3)],
         "* the pump's output resistance is left out; 1 Gohm only sets the DC level",
         f"vlevel level 0 {vctrl}", "rlevel level pump 1g",
         "iinject 0 pump dc 0 ac 1",
@@ -152,12 +174,12 @@ def filter_impedance(corner, vctrl):
     return data["frequency"], data["v(vctrl)"]
 
 
-def loop_run(corner, vctrl):
+def loop_run(corner, code, vctrl):
     """Probe the free-running FB edges, then close the loop with REF a step ahead of them."""
     vdd = corner.vdd
     preset = [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl}"]
     probe_stop = SETTLE + 3 * T_REF
-    body = top_lines(corner, preset, "0", "0", PRESET_CODE)
+    body = top_lines(corner, preset, "0", "0", code)
     body += control(f"tran 2p {probe_stop} 0 {MAX_STEP}", "wrdata probe.txt v(fb)")
     data, _ = simulate(corner, "probe", body, ["v(fb)"])
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
@@ -174,8 +196,9 @@ def loop_run(corner, vctrl):
     stop = edges[-1] + 0.3 * T_REF
     cp_on = edges[start] - 2e-9
     cp_en = pwl([(0, 0), (cp_on, 0), (cp_on + 100e-12, vdd), (stop, vdd)])
-    body = top_lines(corner, preset, cp_en, reference_wave(edges, vdd, stop), PRESET_CODE)
-    vectors = ["v(ref)", "v(fb)", "v(ck0)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)", "v(vctrl)", "i(vsupply)"]
+    body = top_lines(corner, preset, cp_en, reference_wave(edges, vdd, stop), code)
+    vectors = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
+               "v(vctrl)", "i(vsupply)"]
     body += control(f"tran 2p {stop} 0 {MAX_STEP}", "rusage all", "wrdata loop.txt " + " ".join(vectors))
     # ngspice reports elapsed time only, so CPU time is taken from the child's usage
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -192,7 +215,7 @@ def evaluate(corner, data, start, kvco):
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")[start:]
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    vco = measure.crossings(t, data["v(ck0)"], vdd / 2, "rise")
+    vco = measure.crossings(t, data["v(xtop.i_p)"] - data["v(xtop.i_n)"], 0.0, "rise")
     errors = measure.phase_errors(ref, fb, T_REF)
     cycles = measure.cycles_between(vco, ref)
     errors = errors[:-1]
@@ -229,15 +252,16 @@ def evaluate(corner, data, start, kvco):
 
 def main():
     corner = corner_from_env()
-    vctrl, kvco = operating_point(corner)
+    code, vctrl, kvco = operating_point(corner)
     icp = pump_current(corner, vctrl)
-    frequency, impedance = filter_impedance(corner, vctrl)
+    frequency, impedance = filter_impedance(corner, code, vctrl)
     gain = loopgain.open_loop(frequency, impedance, icp, abs(kvco), N)
     crossover, margin = loopgain.crossover_margin(frequency, gain)
 
-    data, cpu_seconds, points, wall, start = loop_run(corner, vctrl)
+    data, cpu_seconds, points, wall, start = loop_run(corner, code, vctrl)
     figures = evaluate(corner, data, start, kvco)
     figures.update({
+        "code": code,
         "vctrl_v": vctrl,
         "icp_ua": icp * 1e6,
         "kvco_mhz_per_v": kvco / 1e6,

@@ -111,3 +111,6 @@ Clock buffer duty cycle
 Frequency drift after start-up
   In the first loop run at tt the oscillator ran about 0.2% fast by the time of the phase step, so the phase error crossed zero at a steady 20 ps a cycle, overshot to -193 ps and had not settled after 40 REF cycles. The cause was VTAIL: as the cores start, the split tail gates' nonlinear capacitance pushes charge into the coil secondaries' centre tap, VTAIL rose by about 22 mV, and the high-resistance divider (about 14 kOhm on 9 pF) restored it with a time constant near 130 ns, moving the frequency by about 0.46 MHz per mV. The VTAIL divider is now high_po at about 0.9 kOhm, and the frequency settles within 0.1 MHz 40 ns after start-up.
 
+Duty cycle of the clock buffer
+  The first cut's duty cycle spanned 45.3 to 52.1% over the corners. A slow duty-cycle loop now averages the output through a resistor and a 392 fF capacitor, compares it with a divider reference, and trims the first stage's bias with a balanced current (49.9 to 50.9% over the corners and temperatures run). On the way, current pushed into the self-biased gate was cancelled by the self-bias loop until the correction was made balanced, a two-stage integrator rang near 16 MHz because the first stage's gain for slow bias changes is about 20, and the loop together with the cross-coupled pair oscillated at ss with a 0.35 V input, so the pair was removed. The output average and the duty cycle measured at half supply differ by 0.5 to 0.9% because of overshoot, so the reference sits 0.7% below half supply.
+

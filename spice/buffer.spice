@@ -26,12 +26,6 @@ xmn2n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 
 cwbp bp vss 1f $ wire estimate
 cwbn bn vss 1f $ wire estimate
 
-* cross-coupled pair
-xmpxp bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ a quarter of the stage, aligns the crossings without latching
-xmnxp bn bp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum width
-xmpxn bp bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched
-xmnxn bp bn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ matched
-
 * third stage
 xmp3p cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 as=1.6 ad=1.6 ps=11.6 pd=11.6 $ ratio sets the trip point at the lvt stage output level
 xmn3p cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out of about three into the driver
@@ -44,4 +38,21 @@ cwcn cn vss 2f $ wire estimate
 xmp4 out cp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=2.61 ad=2.61 ps=19 pd=19 $ 50 fF in about 30 ps
 xmn4 out cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.09 ad=1.09 ps=8.37 pd=8.37 $ 50 fF in about 30 ps
 cwout out vss 3f $ wire estimate
+
+* duty-cycle loop
+* the loop trims the first-stage bias until out averages half the supply, which covers the trip-point spread of the later stages.
+* there is no cross-coupled pair on the second stage, because its hysteresis with this loop gave a relaxation oscillation at ss 125 C with 0.35 V input.
+xrra vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 0.7% below half supply for the edge shape of out
+xrrb vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=39.4 $ matched to xrra
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ supply ripple filter
+xrlp out fo vss sky130_fd_pr__res_xhigh_po w=0.35 l=40 $ output average, far above the gate load
+xclp fo vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ dominant loop pole, settles in about 40 ns
+xma1 gp fo sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long for offset and matching
+xma2 da vref sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xma1
+xrta sa vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 $ about 4 uA tail, loop gain near ten at tt
+xma3 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load
+xma4 gp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xma3
+cwfo fo vss 1f $ wire estimate
+cwda da vss 0.5f $ wire estimate
+cwsa sa vss 0.5f $ wire estimate
 .ends buffer
