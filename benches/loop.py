@@ -8,7 +8,7 @@ import numpy as np
 
 import loopgain
 import measure
-from deck import BenchError, control, corner_from_env, oscillator, write_deck
+from deck import BenchError, control, corner_from_env, oscillator, oscillator_lines, write_deck
 from spice_run import SimulationError, read_wrdata, run_ngspice, run_stats
 
 N = 32
@@ -18,7 +18,8 @@ F_TARGET = N * F_REF
 PRESET_CODE = 3
 STEP = 100e-12
 CYCLES = 40
-SETTLE = 50e-9
+# the varactor and tail bias settle within about 80 ns of start-up
+SETTLE = 80e-9
 MAX_STEP = 6e-12
 VCTRL_PROBES = (0.75, 0.95)
 VCTRL_MIN, VCTRL_MAX = 0.40, 1.30
@@ -69,21 +70,24 @@ def reference_wave(edges, vdd, stop):
     return pwl(points)
 
 
-def simulate(corner, name, body, vectors):
-    path = write_deck(corner.workdir / f"{name}.sp", f"loop bench, {name}", corner, body)
+def simulate(corner, name, body, vectors, top=True):
+    path = write_deck(corner.workdir / f"{name}.sp", f"loop bench, {name}", corner, body, top=top)
     output = run_ngspice(path, corner.workdir)
     data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
     return data, output
 
 
 def oscillator_frequency(corner, code, vctrl):
-    """Free-running tank frequency at a forced VCTRL with the pump off."""
+    """Free-running tank frequency at a forced VCTRL, with the oscillator's own loads only."""
+    vdd = corner.vdd
     name = f"freq_{code}_{vctrl:.3f}"
-    body = top_lines(corner, [f"vforce vctrl 0 {vctrl}"], "0", "0", code)
+    body = oscillator_lines(corner, vdd)
+    body += [f"vband{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(3)]
+    body += [f"vforce vctrl 0 {vctrl}", f".ic v(i_p)={vdd + KICK}"]
     body += control(f"tran 2p {SETTLE} 0 {MAX_STEP}",
-                    f"wrdata {name}.txt v(xtop.i_p) v(xtop.i_n)")
-    data, _ = simulate(corner, name, body, ["v(xtop.i_p)", "v(xtop.i_n)"])
-    tank = data["v(xtop.i_p)"] - data["v(xtop.i_n)"]
+                    f"wrdata {name}.txt v(i_p) v(i_n)")
+    data, _ = simulate(corner, name, body, ["v(i_p)", "v(i_n)"], top=False)
+    tank = data["v(i_p)"] - data["v(i_n)"]
     return measure.mean_frequency(data["time"], tank, 0.0, SETTLE - 12e-9, SETTLE)
 
 

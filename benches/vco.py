@@ -6,7 +6,7 @@ import numpy as np
 
 import bands
 import measure
-from deck import BenchError, control, corner_from_env, oscillator, write_deck
+from deck import BenchError, control, corner_from_env, oscillator_lines, write_deck
 from spice_run import SimulationError, read_wrdata, run_ngspice
 
 TEMPERATURES = (-40, 125)
@@ -25,26 +25,6 @@ START_RUN = 250e-9
 START_STEP = 15e-12
 # start-up from rest: one tank node 1 uV off balance, bias enabled at 1 ns
 START_IMBALANCE = 1e-6
-
-
-def oscillator_lines(corner, bias_en):
-    """Both cores with their coils, bias, and the loads that the top gives the tanks."""
-    vdd = corner.vdd
-    return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
-        "rconsumer_cp ib_cp 0 12k",
-        *oscillator(),
-        "xbuf0 vdd 0 i_p i_n ck0 buffer",
-        "xbuf180 vdd 0 i_n i_p ck180 buffer",
-        "xbuf90 vdd 0 q_p q_n ck90 buffer",
-        "xbuf270 vdd 0 q_n q_p ck270 buffer",
-        "cload0 ck0 0 50f", "cload90 ck90 0 50f", "cload180 ck180 0 50f", "cload270 ck270 0 50f",
-        "xdiv1 vdd 0 ib_div1 i_p i_n div1_p div1_n cml_div2",
-        "xdummy vdd 0 ib_dummy q_p q_n div_dummy",
-        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2",
-        f"vsupply vdd 0 {vdd}",
-        f"vbiasen biasensource 0 {bias_en}", "rbiasen biasensource bias_en 1k",
-    ]
 
 
 def tuning_table(corner, temp):

@@ -114,3 +114,6 @@ Frequency drift after start-up
 Duty cycle of the clock buffer
   The first cut's duty cycle spanned 45.3 to 52.1% over the corners. A slow duty-cycle loop now averages the output through a resistor and a 392 fF capacitor, compares it with a divider reference, and trims the first stage's bias with a balanced current (49.9 to 50.9% over the corners and temperatures run). On the way, current pushed into the self-biased gate was cancelled by the self-bias loop until the correction was made balanced, a two-stage integrator rang near 16 MHz because the first stage's gain for slow bias changes is about 20, and the loop together with the cross-coupled pair oscillated at ss with a 0.35 V input, so the pair was removed. The output average and the duty cycle measured at half supply differ by 0.5 to 0.9% because of overshoot, so the reference sits 0.7% below half supply.
 
+Slower drift from the varactor bias
+  With VTAIL stiff, the free-running frequency still fell by about 0.55 MHz every 100 ns for hundreds of ns. Runs with the buffers or the dividers replaced by capacitors drifted the same way, so the cause was in the cores and the bias. The varactors' RF nodes shift their DC level as the swing builds up, and they were fed through about 114 kOhm from a VVAR source of about 19 kOhm, so the charge settled with time constants near 0.3 us. The varactor feeds are about 8 kOhm (high_po), which costs under 1% of tank Q, and VVAR's generator runs at sixteen times the current into one sixteenth of the resistance (about 1.1 kOhm, the same level and slope). The frequency now moves less than 0.2 MHz after 120 ns.
+

@@ -68,11 +68,12 @@ xmid_decap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, filters
 
 * vvar
 * the mirrored current sets the slope through xvar_bottom (about 0.8 mV/C at l=18.5), and xvar_top then adds a flat share to bring the level back to 0.30 V at 27 C
+* the varactor feeds return rectified charge as the cores start, so vvar is kept near 1 kohm to settle within tens of ns
 * the kit model gives res_xhigh_po no temperature coefficient, so xvar_top is taken as flat here
-xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the unit, 12.5 uA
-xcascode_ptat vvar vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the unit cascode
-xvar_top divider_supply vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=71 $ about 530 kohm, 65 mV flat share
-xvar_bottom vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=18.5 $ about 19 kohm, positive tc adds to the current's slope
+xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=150 ps=168 $ sixteen fingers of the unit, 200 uA
+xcascode_ptat vvar vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=150 ps=168 $ sixteen fingers of the unit cascode
+xvar_top divider_supply vvar vss sky130_fd_pr__res_xhigh_po w=5.6 l=71 $ about 33 kohm, 65 mV flat share
+xvar_bottom vvar vss vss sky130_fd_pr__res_high_po w=5.6 l=18.5 $ about 1.1 kohm, positive tc adds to the current's slope
 xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns rf leaking through the varactor feeds
 
 * wire loads

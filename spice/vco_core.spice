@@ -25,10 +25,10 @@ xm6 tail ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80 ad=92.8 as=92.8 pd
 
 * varactors
 xccp outp vap sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.5 times the varactor maximum, sets the tuning range
-xrvp vap vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=20  $ bias feed, far above the varactor reactance
+xrvp vap vvar vss sky130_fd_pr__res_high_po w=0.35 l=8  $ bias feed, about 8 kohm, far above the varactor reactance yet settling in about 25 ns
 xvp vap vctrl vap vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234  $ inversion mode, l=0.5 for channel q
 xccn outn van sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrvn van vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xrvn van vvar vss sky130_fd_pr__res_high_po w=0.35 l=8
 xvn van vctrl van vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234
 
 * fixed capacitance
