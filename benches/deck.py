@@ -103,5 +103,6 @@ def write_deck(path, title, corner, body, temp=None, top=True):
 
 def control(*commands):
     """A .control block that runs single-threaded and quits."""
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # twelve digits, because steps at breakpoints late in a run are finer than the default print
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             *commands, "quit", ".endc"]
