@@ -17,6 +17,7 @@ T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 PRESET_CODE = 3
 STEP = 100e-12
+ENABLE_LEAD = 3
 CYCLES = 40
 # the varactor and tail bias settle within about 80 ns of start-up
 SETTLE = 80e-9
@@ -187,18 +188,20 @@ def loop_run(corner, code, vctrl):
     body += control(f"tran 2p {probe_stop} 0 {MAX_STEP}", "wrdata probe.txt v(fb)")
     data, _ = simulate(corner, "probe", body, ["v(fb)"])
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    settled = [k for k in range(2, len(fb))
+    settled = [k for k in range(ENABLE_LEAD, len(fb))
                if fb[k] >= SETTLE and all(abs(fb[j] - fb[j - 1] - T_REF) < 0.02 * T_REF for j in (k - 1, k))]
     if not settled:
         raise BenchError(f"FB did not settle to {T_REF * 1e9:.0f} ns with the pump off: edges at {fb}")
     start = settled[0]
 
     # REF follows the probed FB edges up to the start, then runs from the phase step on
-    edges = [fb[k] - STEP for k in range(start + 1)]
+    edges = [fb[k] for k in range(start)] + [fb[start] - STEP]
     edges += [edges[-1] + k * T_REF for k in range(1, CYCLES + 1)]
     # the run ends within the last REF pulse, after its FB edge
     stop = edges[-1] + 0.3 * T_REF
-    cp_on = edges[start] - 2e-9
+    # the pump's first pulses after enable carry a charge-sharing kick, so it is enabled in lock
+    # a few cycles ahead of the step
+    cp_on = edges[start - ENABLE_LEAD] - 2e-9
     cp_en = pwl([(0, 0), (cp_on, 0), (cp_on + 100e-12, vdd), (stop, vdd)])
     body = top_lines(corner, preset, cp_en, reference_wave(edges, vdd, stop), code)
     vectors = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
