@@ -117,3 +117,15 @@ Duty cycle of the clock buffer
 Slower drift from the varactor bias
   With VTAIL stiff, the free-running frequency still fell by about 0.55 MHz every 100 ns for hundreds of ns. Runs with the buffers or the dividers replaced by capacitors drifted the same way, so the cause was in the cores and the bias. The varactors' RF nodes shift their DC level as the swing builds up, and they were fed through about 114 kOhm from a VVAR source of about 19 kOhm, so the charge settled with time constants near 0.3 us. The varactor feeds are about 8 kOhm (high_po), which costs under 1% of tank Q, and VVAR's generator runs at sixteen times the current into one sixteenth of the resistance (about 1.1 kOhm, the same level and slope). The frequency now moves less than 0.2 MHz after 120 ns.
 
+Loop
+----
+
+Pump rebound in the first closed loop
+  The first closed loop used the behavioural oscillator and divider with the transistor detector, first-cut pump and filter (tt, scratch run). The phase error fell from 96 to 57 ps and then grew to 124 ps. After each pulse pair the pump node fell about 16 mV and then rose about 18 mV over 600 ps, so the net step had the wrong sign in 39 of 40 cycles. The up-side switch of the first-cut pump switched slowly and its skewed drivers left charge on the output. The reworked pump switches in 6 to 23 ps and matches its charges within 2.3 fC, and the same loop on transistors then corrected in the right direction from the first cycle.
+
+Bench waveforms with repeated times
+  The loop runs at tt and ss locked (the phase error fell from 104 ps to within 4 ps in 18 REF cycles), but the bench stopped on reading its waveform file, because ngspice's default print precision wrote two equal times for steps finer than 0.1 ps late in the run. The benches now set twelve digits.
+
+Wrong-sign kick at pump enable
+  With the pump enabled 2 ns before the phase step, the first pulse pair moved the pump node up by 5.4 mV while the detector asked for a pull-down, because the pump's internal nodes recharge on the first pulses after CP_EN rises. The loop bench now enables the pump three REF cycles before the step. The kick itself is listed as open.
+
