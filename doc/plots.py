@@ -1,0 +1,85 @@
+"""Draws the datasheet plots from the typical-corner runs of the oscillator and loop benches.
+
+Run `make vco` and `make lock` first; the plots are written to doc/ and committed with this script.
+"""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+VCO_LOG = RUNS / "pilqa.sim.vco" / "spec" / "vco" / "tt" / "command.log"
+LOOP_TABLE = RUNS / "pilqa.sim.loop" / "spec" / "loop" / "tt" / "cycles.csv"
+POINT = re.compile(r"^# (-?\d+) C code (\d) vctrl ([\d.]+): ([\d.]+) GHz$")
+
+
+def tuning(path):
+    if not path.is_file():
+        raise SystemExit(f"no oscillator bench log at {path}; run make vco")
+    curves = {}
+    for line in path.read_text().splitlines():
+        match = POINT.match(line)
+        if match:
+            temp, code, vctrl, frequency = match.groups()
+            curves.setdefault((int(temp), int(code)), []).append((float(vctrl), float(frequency)))
+    if len(curves) != 16:
+        raise SystemExit(f"{path} holds {len(curves)} tuning curves, not 16 (8 codes at 2 temperatures)")
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for (temp, code), points in sorted(curves.items()):
+        vctrl, frequency = zip(*sorted(points))
+        axes.plot(vctrl, frequency, "-o", markersize=3, color="tab:blue" if temp < 0 else "tab:red",
+                  label=f"{temp} C" if code == 0 else None)
+        axes.annotate(str(code), (vctrl[0], frequency[0]), fontsize=7, xytext=(-8, 0), textcoords="offset points")
+    axes.axhspan(3.12, 3.28, color="0.9", zorder=0, label="locked output")
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Tuning of the eight bands, tt, schematic")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tuning_tt.png")
+
+
+def lock(path):
+    if not path.is_file():
+        raise SystemExit(f"no loop bench table at {path}; run make lock")
+    with path.open() as table:
+        rows = list(csv.DictReader(table))
+    if len(rows) < 8:
+        raise SystemExit(f"{path} holds {len(rows)} REF cycles")
+    try:
+        cycle = [int(row["cycle"]) for row in rows]
+        error = [float(row["error_s"]) * 1e12 for row in rows]
+        vctrl = [float(row["vctrl_v"]) * 1e3 for row in rows]
+    except (KeyError, ValueError) as problem:
+        raise SystemExit(f"{path} is garbled: {problem}") from None
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(cycle, error, "-o", markersize=3)
+    top.axhspan(-20, 20, color="0.9", zorder=0, label="lock window")
+    top.set_ylabel("phase error (ps)")
+    top.legend(fontsize=8)
+    top.set_title("Phase step on the transistor loop, tt, schematic")
+    bottom.plot(cycle, vctrl, "-o", markersize=3, color="tab:green")
+    bottom.set_ylabel("VCTRL (mV)")
+    bottom.set_xlabel("REF cycle")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lock_tt.png")
+
+
+def main():
+    if len(sys.argv) != 1:
+        raise SystemExit("usage: python3 doc/plots.py")
+    tuning(VCO_LOG)
+    lock(LOOP_TABLE)
+
+
+if __name__ == "__main__":
+    main()
