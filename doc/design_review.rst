@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - The loop filter was sized with Icp in place of Icp/2pi. At 100 uA, 280 MHz/V, 2.3 kOhm, 140 pF and 12 pF the loop crossed at 0.44 MHz with 38 degrees, and the varactor load on VCTRL was as large as C3.
      - blocking
      - Pump 500 uA, R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF plus the varactor gates: 2.0 MHz and 65 degrees at 350 MHz/V.
-     - The loop bench prints crossover and margin from the pump current, the oscillator gain and the filter's transimpedance with both cores on VCTRL, all measured at the corner. The known answers (0.44 MHz and 37.7 degrees for the old values, 1.97 MHz and 65.0 degrees for the new) are tests of the loop-gain script. The model bench's margin over both temperature extremes is not built yet.
+     - The loop bench prints crossover and margin from the pump current, the oscillator gain and the filter's transimpedance with both cores on VCTRL, all measured at the corner. The known answers (0.44 MHz and 37.7 degrees for the old values, 1.97 MHz and 65.0 degrees for the new) are tests of the loop-gain script. At tt the loop bench measured 500.6 uA and -350 MHz/V and printed 1.96 MHz and 65.3 degrees. The model bench's margin over both temperature extremes is not built yet.
    * - R2
      - The pump current follows the beta multiplier (0.80 of its 27 C value at -40 C and 1.26 at 125 C at tt in the bias bench), but the model took the pump at one temperature per corner.
      - major
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - A 2 MHz loop still holds 7 to 15% of a phase step after 40 REF cycles, and the plan's CI sum left out corners and mismatch runs.
      - blocking
      - Lock on the 40-cycle run is 32 oscillator cycles and a phase error within 20 ps in each of the last 8 REF cycles, with a correction of the right sign throughout. The loop bench records its CPU time per point and wall time.
-     - Loop bench at tt (figures locked, cpu_s, time_points, cpu_us_per_point, wall_s). The lock rule is a tested function of the measurement script.
+     - Loop bench at tt (figures locked, cpu_s, time_points, cpu_us_per_point, wall_s). The lock rule is a tested function of the measurement script. At tt the loop run took 82,563 time points and 1,041 s of CPU (12.6 ms a point), and the whole bench 26 minutes on one thread, over its 20-minute budget and under the 30 minutes that would call for the two-run form.
    * - R4
      - The 15% spare left under 1% of frequency for drift after band search, and the coil's metal temperature coefficient moved frequency 0.8 to 2.9%.
      - major
