@@ -129,3 +129,6 @@ Bench waveforms with repeated times
 Wrong-sign kick at pump enable
   With the pump enabled 2 ns before the phase step, the first pulse pair moved the pump node up by 5.4 mV while the detector asked for a pull-down, because the pump's internal nodes recharge on the first pulses after CP_EN rises. The loop bench now enables the pump three REF cycles before the step. The kick itself is listed as open.
 
+The loop at ff
+  The loop bench did not finish at ff within its 45 minutes in the CI run: the 110 ns probe run of the whole top, which takes about 3 minutes with ngspice's default settings, ran for over 30 minutes under signoff's start-up file (HSPICE-compatible mode). The cause is not found yet. An earlier ff run also showed the operating-point search's second secant step extrapolating past the flat top of code 5's tuning curve, so the loop would have started 1.3% fast (3.241 GHz at 1.117 V). Both are open.
+

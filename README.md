@@ -18,7 +18,7 @@ The control logic, the real-number model, the jitter budget and the drawn oscill
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no extraction yet). The oscillator bench figures are from its runs at commit 98f5bd1 and the loop bench figures from its run at commit 40597f8, both through `signoff sim`; no circuit changed between the two.
+Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no extraction yet). The oscillator bench figures are from its runs at commit 98f5bd1 and the loop bench figures from its runs at commit 40597f8 through `signoff sim`, and were reproduced exactly by a whole `signoff run` of the CI script on a clean clone; no circuit changed between the two commits.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the schematic (hand-written SPICE with junction ar
 | band_overlap | at least 1 MHz | 97.1 (tt), 92.7 (ss), 100.0 (ff) MHz | vco bench | met |
 | lock_typical | locked | locked: error -2.4 ps worst over the last 8 cycles, -1.5 ps at the end, from an 88.5 ps start | loop bench at tt | met |
 | power | at most 50 mW | 30.2 mW | loop bench at tt, last 10 REF cycles | met |
-| lock_corners | locked at every corner | not shown at ss and ff | loop bench | pending |
+| lock_corners | locked at every corner | locked at tt and ss (-1.9 ps at the end of the ss run, code 2, VCTRL 0.664 V, 27.8 mW); at ff the bench did not finish within its 45 minutes | loop bench | pending |
 | varactor_spare, device_stress | | not reported by the bench yet | vco bench | pending |
 | spur, static_error, iq_error | | benches not built | | pending |
 | ramp_lock, ramp_error, jitter, loop_margin, cold_start, model_agreement | | model not built | | pending |
@@ -43,10 +43,10 @@ Other figures of the same runs:
 | crossover, phase margin | 1.96 MHz, 65.3 degrees | loop bench at tt, from the measured pump current, gain and filter transimpedance |
 | start from rest (1 uV, lowest band, VCTRL 1.30 V) | 87 ns (tt), 105 to 118 ns (ss), 71 to 75 ns (ff), from BIAS_EN | vco bench, -40 and 125 C |
 | quadrature sequence | Q lags I on every code at both temperatures, every corner | vco bench |
-| loop run cost at tt | 82,563 time points, 1,041 s of CPU (12.6 ms a point), 26 min for the whole bench on one thread | loop bench at tt |
+| loop run cost at tt | 82,563 time points, 938 to 1,041 s of CPU (11.4 to 12.6 ms a point), 16 to 26 min for the whole bench on one thread | loop bench at tt, in the CI run and alone |
 | oscillator bench cost | 8.3 (ss) to 9.5 (ff) min a corner on one thread | vco bench |
 
-The whole loop bench at tt takes 26 minutes, over its 20-minute budget but under the 30 minutes past which the two-run form would replace it. The oscillator bench takes 8 to 10 minutes a corner against a 5-minute budget. The loop bench's effective step is 88.5 ps, not 100 ps, because the pump's first pulses after CP_EN rises move VCTRL by about 10 mV in the three REF cycles before the step with no phase error to correct, so the oscillator gains 11.5 ps before the step (listed as open).
+The whole `make test` took 47 minutes on 8 cores, most of it waiting for the ff loop bench to reach its time limit. The whole loop bench at tt takes 16 to 26 minutes, over its 20-minute budget but under the 30 minutes past which the two-run form would replace it. The oscillator bench takes 8 to 10 minutes a corner against a 5-minute budget. The loop bench's effective step is 88.5 ps, not 100 ps, because the pump's first pulses after CP_EN rises move VCTRL by about 10 mV in the three REF cycles before the step with no phase error to correct, so the oscillator gains 11.5 ps before the step (listed as open).
 
 ![tuning](doc/tuning_tt.png)
 
@@ -95,6 +95,8 @@ Behavioural views of the oscillator and the divider chain are kept in model/spic
 | loop | benches/loop.py | the operating point at the corner (VCTRL for 3.2 GHz on code 3, oscillator gain, pump current, filter transimpedance with both cores on VCTRL), then the whole transistor top for 40 REF cycles with a 100 ps phase step |
 
 The loop run starts from the operating point with the pump off until the FB edges have settled, then REF (100 ohm source, 50 ps edges) leads FB by 100 ps. It counts as locked when each of the last 8 REF cycles holds 32 oscillator cycles and a phase error within 20 ps, and the correction has the right sign throughout: the detector's net pulse width whenever the error exceeds 5 ps, and the step of the pump node whenever it exceeds 30 ps.
+
+The benches run ngspice under signoff's own start-up file, which selects its HSPICE-compatible mode. The block designers' scratch runs outside signoff did not, and the same deck moved by about 6 MHz between the two, so the block figures in doc/failures.rst are indicative and the bench figures above are the ones that count.
 
 ## Sign-off
 
