@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - A 2 MHz loop still holds 7 to 15% of a phase step after 40 REF cycles, and the plan's CI sum left out corners and mismatch runs.
      - blocking
      - Lock on the 40-cycle run is 32 oscillator cycles and a phase error within 20 ps in each of the last 8 REF cycles, with a correction of the right sign throughout. The loop bench records its CPU time per point and wall time.
-     - Loop bench at tt (figures locked, cpu_s, time_points, cpu_us_per_point, wall_s). The lock rule is a tested function of the measurement script. At tt the loop run took 82,563 time points and 1,041 s of CPU (12.6 ms a point), and the whole bench 26 minutes on one thread, over its 20-minute budget and under the 30 minutes that would call for the two-run form.
+     - Loop bench at tt (figures locked, cpu_s, time_points, cpu_us_per_point, wall_s). The lock rule is a tested function of the measurement script. At tt the loop run took 82,563 time points and 938 to 1,041 s of CPU (11.4 to 12.6 ms a point), and the whole bench 24 to 26 minutes on one thread, over its 20-minute budget and under the 30 minutes that would call for the two-run form.
    * - R4
      - The 15% spare left under 1% of frequency for drift after band search, and the coil's metal temperature coefficient moved frequency 0.8 to 2.9%.
      - major

@@ -43,10 +43,10 @@ Other figures of the same runs:
 | crossover, phase margin | 1.96 MHz, 65.3 degrees | loop bench at tt, from the measured pump current, gain and filter transimpedance |
 | start from rest (1 uV, lowest band, VCTRL 1.30 V) | 87 ns (tt), 105 to 118 ns (ss), 71 to 75 ns (ff), from BIAS_EN | vco bench, -40 and 125 C |
 | quadrature sequence | Q lags I on every code at both temperatures, every corner | vco bench |
-| loop run cost at tt | 82,563 time points, 938 to 1,041 s of CPU (11.4 to 12.6 ms a point), 16 to 26 min for the whole bench on one thread | loop bench at tt, in the CI run and alone |
+| loop run cost at tt | 82,563 time points, 938 to 1,041 s of CPU (11.4 to 12.6 ms a point) for the closed-loop run, 24 to 26 min for the whole bench on one thread | loop bench at tt, in the CI run and alone |
 | oscillator bench cost | 8.3 (ss) to 9.5 (ff) min a corner on one thread | vco bench |
 
-The whole `make test` took 47 minutes on 8 cores, most of it waiting for the ff loop bench to reach its time limit. The whole loop bench at tt takes 16 to 26 minutes, over its 20-minute budget but under the 30 minutes past which the two-run form would replace it. The oscillator bench takes 8 to 10 minutes a corner against a 5-minute budget. The loop bench's effective step is 88.5 ps, not 100 ps, because the pump's first pulses after CP_EN rises move VCTRL by about 10 mV in the three REF cycles before the step with no phase error to correct, so the oscillator gains 11.5 ps before the step (listed as open).
+The whole `make test` took 47 minutes on 8 cores, most of it waiting for the ff loop bench to reach its time limit. The whole loop bench at tt takes 24 to 26 minutes, over its 20-minute budget but under the 30 minutes past which the two-run form would replace it. The oscillator bench takes 8 to 10 minutes a corner against a 5-minute budget. The loop bench's effective step is 88.5 ps, not 100 ps, because the pump's first pulses after CP_EN rises move VCTRL by about 10 mV in the three REF cycles before the step with no phase error to correct, so the oscillator gains 11.5 ps before the step (listed as open).
 
 ![tuning](doc/tuning_tt.png)
 
