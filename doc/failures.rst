@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry names what failed, why, and what was changed. Figures name the run that showed them.
+Each entry names what failed, why, and what was changed. All figures are from the schematic. Unless an entry names a bench, they come from the block designers' scratch runs, which ran ngspice outside signoff and so without its HSPICE-compatible mode.
 
 Bias
 ----
