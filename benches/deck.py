@@ -1,8 +1,11 @@
 """Corner context and deck writing shared by the bench scripts."""
 
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from spice_run import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "spice" / "coil.spice"
@@ -59,6 +62,16 @@ def corner_from_env():
     )
 
 
+def pwl(points):
+    """A piecewise-linear source value from (time, level) pairs."""
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def band_sources(code, vdd):
+    """Ideal sources for the three band bits of a code."""
+    return [f"vband{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(3)]
+
+
 def oscillator(ib_i="ib_core_i", ib_q="ib_core_q"):
     """Both cores with their coils, wired as in the top."""
     return [
@@ -99,6 +112,17 @@ def write_deck(path, title, corner, body, temp=None, top=True):
     lines += [".option method=trap", *body, ".end", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)
+
+
+def run_bench(main, label):
+    """Print the figures that main returns as name = number, or fail with the reason."""
+    try:
+        figures = main()
+    except (BenchError, SimulationError, ValueError) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def control(*commands):

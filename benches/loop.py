@@ -1,15 +1,15 @@
 """Loop bench: the whole transistor loop from a preset code and VCTRL with a phase step."""
 
 import resource
-import sys
 import time
 
 import numpy as np
 
 import loopgain
 import measure
-from deck import BenchError, control, corner_from_env, oscillator, oscillator_lines, write_deck
-from spice_run import SimulationError, read_wrdata, run_ngspice, run_stats
+from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, pwl,
+                  run_bench, write_deck)
+from spice_run import read_wrdata, run_ngspice, run_stats
 
 N = 32
 F_REF = 100e6
@@ -54,10 +54,6 @@ def top_lines(corner, vctrl_source, cp_en_wave, ref_wave, code):
     return lines
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
 def reference_wave(edges, vdd, stop):
     """REF rising at each given edge (50% point), high for half a period, 50 ps edges."""
     ramp = 50e-12
@@ -83,7 +79,7 @@ def oscillator_frequency(corner, code, vctrl):
     vdd = corner.vdd
     name = f"freq_{code}_{vctrl:.3f}"
     body = oscillator_lines(corner, vdd)
-    body += [f"vband{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(3)]
+    body += band_sources(code, vdd)
     body += [f"vforce vctrl 0 {vctrl}", f".ic v(i_p)={vdd + KICK}"]
     body += control(f"tran 2p {SETTLE} 0 {MAX_STEP}",
                     f"wrdata {name}.txt v(i_p) v(i_n)")
@@ -148,9 +144,7 @@ def pump_current(corner, vctrl):
             f"vout out 0 {vctrl}",
             *control("op", f"wrdata pump_{name}.txt i(vout)"),
         ]
-        path = write_deck(corner.workdir / f"pump_{name}.sp", f"loop bench, pump {name}", corner, body, top=False)
-        run_ngspice(path, corner.workdir)
-        data = read_wrdata(corner.workdir / f"pump_{name}.txt", ["i(vout)"])
+        data, _ = simulate(corner, f"pump_{name}", body, ["i(vout)"], top=False)
         currents[name] = float(data["i(vout)"][0])
     # current into the pinned source: the up current enters it, the down current leaves it
     if currents["up"] <= 0 or currents["dn"] >= 0:
@@ -167,15 +161,13 @@ def filter_impedance(corner, code, vctrl):
         *oscillator("ibi", "ibq"),
         "xfilter 0 pump vctrl loop_filter",
         f"vsupply vdd 0 {vdd}",
-        *[f"vband{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(3)],
+        *band_sources(code, vdd),
         "* the pump's output resistance is left out; 1 Gohm only sets the DC level",
         f"vlevel level 0 {vctrl}", "rlevel level pump 1g",
         "iinject 0 pump dc 0 ac 1",
         *control("ac dec 40 10k 1g", "wrdata impedance.txt v(vctrl)"),
     ]
-    path = write_deck(corner.workdir / "impedance.sp", "loop bench, filter impedance", corner, body, top=False)
-    run_ngspice(path, corner.workdir)
-    data = read_wrdata(corner.workdir / "impedance.txt", ["v(vctrl)"])
+    data, _ = simulate(corner, "impedance", body, ["v(vctrl)"], top=False)
     return data["frequency"], data["v(vctrl)"]
 
 
@@ -279,13 +271,8 @@ def main():
         "cpu_us_per_point": cpu_seconds / points * 1e6,
         "wall_s": wall,
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, SimulationError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop bench")

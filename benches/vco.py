@@ -1,13 +1,11 @@
 """Oscillator bench: tuning of every band at both temperature extremes, and start-up from rest."""
 
-import sys
-
 import numpy as np
 
 import bands
 import measure
-from deck import BenchError, control, corner_from_env, oscillator_lines, write_deck
-from spice_run import SimulationError, read_wrdata, run_ngspice
+from deck import band_sources, control, corner_from_env, oscillator_lines, pwl, run_bench, write_deck
+from spice_run import read_wrdata, run_ngspice
 
 TEMPERATURES = (-40, 125)
 VCTRL_POINTS = (0.40, 0.85, 1.30)
@@ -71,7 +69,7 @@ def stepped(levels, stop):
             points.append((edge, levels[index - 1]))
         points.append((edge + 100e-12, level))
     points.append((stop, levels[-1]))
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return pwl(points)
 
 
 def q_lags(t, i_diff, q_diff, frequency, window):
@@ -93,7 +91,7 @@ def start_time(corner, temp):
     enable = f"pwl(0 0 1n 0 1.1n {vdd})"
     body = oscillator_lines(corner, enable)
     # the lowest band at the top of the control range has the least small-signal gain at rest
-    body += [f"vband{k} band{k} 0 {vdd}" for k in range(3)]
+    body += band_sources(7, vdd)
     body += ["vforce vctrl 0 1.30", f".ic v(i_p)={vdd + START_IMBALANCE} v(bias_en)=0"]
     body += control(f"tran 5p {START_RUN} 0 {START_STEP}", f"wrdata start_{temp}.txt v(i_p) v(i_n)")
     path = write_deck(corner.workdir / f"start_{temp}.sp", f"oscillator bench, start-up at {temp} C",
@@ -128,13 +126,8 @@ def main():
         for code in CODES:
             for column, vctrl in enumerate(VCTRL_POINTS):
                 print(f"# {temp} C code {code} vctrl {vctrl:.2f}: {table[code, column] / 1e9:.4f} GHz")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, SimulationError, ValueError) as error:
-        print(f"oscillator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "oscillator bench")
