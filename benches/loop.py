@@ -28,6 +28,8 @@ VCTRL_MIN, VCTRL_MAX = 0.40, 1.30
 WINDOW = (0.535, 1.165)
 # a 10 mV offset on one tank node at the operating point starts the cores with about 0.1 V of swing
 KICK = 10e-3
+# ngspice time limit of one run, about twice the closed-loop run on a loaded machine
+RUN_LIMIT = 2700
 
 
 def top_lines(corner, vctrl_source, cp_en_wave, ref_wave, code):
@@ -69,7 +71,7 @@ def reference_wave(edges, vdd, stop):
 
 def simulate(corner, name, body, vectors, top=True):
     path = write_deck(corner.workdir / f"{name}.sp", f"loop bench, {name}", corner, body, top=top)
-    output = run_ngspice(path, corner.workdir)
+    output = run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
     data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
     return data, output
 

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -40,30 +41,64 @@ def failure_line(output):
     return None
 
 
-def run_ngspice(deck, cwd, timeout=None):
+# a failed operating point makes ngspice simulate the whole circuit for up to 10 us before its first
+# time point, so these stop the run as soon as they appear
+FALLBACK_PATTERNS = [
+    re.compile(pattern)
+    for pattern in (
+        r"(?i)source stepping failed",
+        r"(?i)transient op started",
+    )
+]
+
+
+def run_ngspice(deck, cwd, timeout):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     if not Path(cwd).is_dir():
         raise SimulationError(f"working folder {cwd} does not exist")
+    if not (timeout and timeout > 0):
+        raise SimulationError(f"{deck}: a positive time limit is required, got {timeout!r}")
 
+    process = subprocess.Popen(
+        ["ngspice", "-b", str(deck)],
+        cwd=cwd,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        errors="replace",
+    )
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    lines = []
+    fallback = None
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", str(deck)],
-            cwd=cwd,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            errors="replace",
-            timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: ngspice still running after {timeout} s") from error
+        for line in process.stdout:
+            lines.append(line)
+            if any(pattern.search(line) for pattern in FALLBACK_PATTERNS):
+                fallback = line.strip()
+                process.kill()
+                break
+        process.wait()
+    finally:
+        timer.cancel()
+        process.stdout.close()
 
-    output = result.stdout
+    if fallback:
+        raise SimulationError(f"{deck}: no operating point ({fallback})")
+    if expired.is_set():
+        raise SimulationError(f"{deck}: ngspice still running after {timeout} s")
+    output = "".join(lines)
     problem = failure_line(output)
-    if result.returncode != 0:
+    if process.returncode != 0:
         detail = f" ({problem})" if problem else ""
-        raise SimulationError(f"{deck}: ngspice exited with code {result.returncode}{detail}")
+        raise SimulationError(f"{deck}: ngspice exited with code {process.returncode}{detail}")
     if problem:
         raise SimulationError(f"{deck}: {problem}")
     return output

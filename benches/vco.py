@@ -23,6 +23,9 @@ START_RUN = 250e-9
 START_STEP = 15e-12
 # start-up from rest: one tank node 1 uV off balance, bias enabled at 1 ns
 START_IMBALANCE = 1e-6
+# ngspice time limits, about twice the longest run seen on a loaded machine
+TUNING_LIMIT = 900
+START_LIMIT = 600
 
 
 def tuning_table(corner, temp):
@@ -44,7 +47,7 @@ def tuning_table(corner, temp):
     body += control(f"tran 2p {stop} 0 {MAX_STEP}", f"wrdata tuning_{temp}.txt v(i_p) v(i_n) v(q_p) v(q_n)")
     path = write_deck(corner.workdir / f"tuning_{temp}.sp", f"oscillator bench, tuning at {temp} C",
                       corner, body, temp=temp, top=False)
-    run_ngspice(path, corner.workdir)
+    run_ngspice(path, corner.workdir, timeout=TUNING_LIMIT)
 
     data = read_wrdata(corner.workdir / f"tuning_{temp}.txt", ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
     t = data["time"]
@@ -96,7 +99,7 @@ def start_time(corner, temp):
     body += control(f"tran 5p {START_RUN} 0 {START_STEP}", f"wrdata start_{temp}.txt v(i_p) v(i_n)")
     path = write_deck(corner.workdir / f"start_{temp}.sp", f"oscillator bench, start-up at {temp} C",
                       corner, body, temp=temp, top=False)
-    run_ngspice(path, corner.workdir)
+    run_ngspice(path, corner.workdir, timeout=START_LIMIT)
     data = read_wrdata(corner.workdir / f"start_{temp}.txt", ["v(i_p)", "v(i_n)"])
     swing = np.abs(data["v(i_p)"] - data["v(i_n)"])
     final = swing[data["time"] >= START_RUN - 5e-9].max()

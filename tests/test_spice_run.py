@@ -12,9 +12,9 @@ from spice_run import SimulationError, read_wrdata, run_ngspice, run_stats
 CASES = Path(__file__).parent / "cases"
 
 
-def run_case(deck, folder):
+def run_case(deck, folder, timeout=60):
     shutil.copy(CASES / deck, folder)
-    return run_ngspice(deck, folder)
+    return run_ngspice(deck, folder, timeout=timeout)
 
 
 def test_run_and_read_transient(tmp_path):
@@ -50,11 +50,23 @@ def test_timeout_stops_the_run(tmp_path):
         run_ngspice("endless_stepping.spice", tmp_path, timeout=1)
 
 
+def test_operating_point_fallback_stops_the_run(tmp_path):
+    # the fallback would finish this small deck, so the run must stop on the message itself
+    with pytest.raises(SimulationError, match="no operating point .*source stepping failed"):
+        run_case("no_operating_point.spice", tmp_path)
+
+
+@pytest.mark.parametrize("timeout", [None, 0, -5])
+def test_time_limit_is_required(tmp_path, timeout):
+    with pytest.raises(SimulationError, match="positive time limit"):
+        run_case("rc_tran.spice", tmp_path, timeout=timeout)
+
+
 def test_missing_deck_and_folder_raise(tmp_path):
     with pytest.raises(SimulationError, match="code 1"):
-        run_ngspice("absent.spice", tmp_path)
+        run_ngspice("absent.spice", tmp_path, timeout=60)
     with pytest.raises(SimulationError, match="does not exist"):
-        run_ngspice("rc_tran.spice", tmp_path / "absent")
+        run_ngspice("rc_tran.spice", tmp_path / "absent", timeout=60)
 
 
 def test_missing_ngspice_raises(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-* switch that opens and closes on its own node
+* switch that opens and closes on its own node, started without an operating point
 i1 0 node 1m
 c1 node 0 1f
 s1 node 0 node 0 relax
@@ -6,6 +6,6 @@ s1 node 0 node 0 relax
 .option method=trap
 .control
 set num_threads=1
-tran 1p 5n
+tran 1p 5n uic
 .endc
 .end
