@@ -75,10 +75,10 @@ def band_sources(code, vdd):
 def oscillator(ib_i="ib_core_i", ib_q="ib_core_q"):
     """Both cores with their coils, wired as in the top."""
     return [
-        f"xcore_i vdd 0 i_p i_n i_gp i_gn vctrl vvar band0 band1 band2 {ib_i} vco_core",
-        f"xcore_q vdd 0 q_p q_n q_gp q_gn vctrl vvar band0 band1 band2 {ib_q} vco_core",
-        "xcoil_i i_p i_n vdd q_gn q_gp vtail coil",
-        "xcoil_q q_p q_n vdd i_gp i_gn vtail coil",
+        f"xcore_i vdd 0 i_p i_n i_gp i_gn i_ct vctrl vvar band0 band1 band2 {ib_i} vco_core",
+        f"xcore_q vdd 0 q_p q_n q_gp q_gn q_ct vctrl vvar band0 band1 band2 {ib_q} vco_core",
+        "xcoil_i i_p i_n i_ct q_gn q_gp vtail coil",
+        "xcoil_q q_p q_n q_ct i_gp i_gn vtail coil",
     ]
 
 

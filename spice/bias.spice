@@ -1,4 +1,4 @@
-* beta-multiplier bias with enable, cascoded output currents and oscillator levels
+* bias references with enable, cascoded output currents and oscillator levels
 .subckt bias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar
 
 * enable
@@ -34,27 +34,72 @@ xclamp_vbp vbp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xclamp_vbpc vbpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
 xclamp_vbn vbn disable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
 
+* flat reference
+* the beta multiplier's current rises about 60% from -40 to 125 C, so the pump and the cores take theirs from here
+* a weak-inversion loop on n-diffusion resistors gives a ptat current, and the split branch takes a ctat share from a copy of it, so twice the ptat current less the split diode's holds within 6% over process, supply and temperature
+xflat_mirror_left flat_left flat_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same unit as every output
+xflat_cascode_left flat_gate vbpc flat_left vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ l=1 against drain-induced mismatch at ff and 125 C
+xflat_diode flat_gate flat_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ weak inversion at 34 uA
+xflat_mirror_right flat_right flat_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to xflat_mirror_left
+xflat_cascode_right flat_bias vbpc flat_right vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide-swing diode connection
+xflat_wide_cascode flat_bias flat_cascode flat_wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ holds the wide device's drain near the diode's
+xflat_wide flat_wide_drain flat_gate flat_degenerate vss sky130_fd_pr__nfet_01v8 w=640 l=1 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ eight units of xflat_diode
+xflat_rs flat_degenerate vss vss sky130_fd_pr__res_generic_nd w=1 l=21 $ about 2.5 kohm, n-diffusion for its +0.14%/C and its corners of about 6%
+
+* nmos cascode bias
+xcascode_feed flat_feed flat_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit copy of the ptat current
+xcascode_feed_cascode flat_cascode vbpc flat_feed vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xflat_cascode_left
+xcascode_level flat_cascode flat_cascode flat_level vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one cascode vgs above the diode
+xcascode_base flat_level flat_level vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ copy of xflat_diode
+
+* split branch
+xsplit_sink split_low flat_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ copy of xflat_diode
+xsplit_sink_cascode split flat_cascode split_low vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as xflat_wide_cascode
+xsplit_resistor vdd split vss sky130_fd_pr__res_generic_nd w=1 l=280 $ about 33 kohm across the diode's vsg, the ctat share
+xsplit_diode split_mid split vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low density, so its vsg falls with temperature and rises at ss
+xsplit_cascode split vbpc split_mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide-swing diode connection
+
+* flat sum
+xsum_mirror sum_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit, 50 uA
+xsum_cascode sum vbpc sum_mid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide-swing diode connection
+xsum_split sum_split_mid split vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xsplit_diode
+xsum_split_cascode sum vbpc sum_split_mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xsplit_cascode
+xsum_ptat0 sum_low0 flat_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ copy of xflat_diode
+xsum_ptat_cascode0 sum flat_cascode sum_low0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as xflat_wide_cascode
+xsum_ptat1 sum_low1 flat_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ copy of xflat_diode
+xsum_ptat_cascode1 sum flat_cascode sum_low1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as xflat_wide_cascode
+
+* flat start-up
+* flat_gate sits near 0.6 V in weak inversion, too low for a sense gate, so a quarter copy of the diode pulls the kick down instead
+xflat_start_load flat_kick disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and weak, under 1 uA
+xflat_start_sense flat_kick flat_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter copy of xflat_diode, about 8 uA once running
+xflat_start_clear flat_kick disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the kick low while disabled
+xflat_start_inject flat_bias flat_kick flat_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once flat_kick falls
+xflat_clamp_bias flat_bias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
+xflat_clamp_gate flat_gate disable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
+xflat_clamp_sum sum bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt for low leakage when off
+
 * output currents
-xout_core_i mid_core_i vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
-xcascode_core_i ib_core_i vbpc mid_core_i vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
-xout_core_q mid_core_q vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
-xcascode_core_q ib_core_q vbpc mid_core_q vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_core_i mid_core_i sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror of the flat sum, 50 uA
+xcascode_core_i ib_core_i vbpc mid_core_i vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xsum_cascode
+xout_core_q mid_core_q sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror of the flat sum, 50 uA
+xcascode_core_q ib_core_q vbpc mid_core_q vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xsum_cascode
 xout_div1 mid_div1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
 xcascode_div1 ib_div1 vbpc mid_div1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 xout_div2 mid_div2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
 xcascode_div2 ib_div2 vbpc mid_div2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 xout_dummy mid_dummy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
 xcascode_dummy ib_dummy vbpc mid_dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
-xout_cp mid_cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
-xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_cp mid_cp sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror of the flat sum, 50 uA
+xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xsum_cascode
 
 * divider supply
 xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=170 ps=180 $ about 5 mV drop at 0.24 mA, standard vt and l=0.25 for low leakage when off
 
 * vtail
 * the split tail gates pump charge into vtail as the cores start, so the divider is stiff (about 0.9 kohm) to recover within tens of ns
-xtail_top divider_supply vtail vss sky130_fd_pr__res_high_po w=1 l=2 $ vtail near vdd - 0.22 V keeps the split tails in triode at rest and their gates within 1.95 V
-xtail_bottom vtail vss vss sky130_fd_pr__res_high_po w=1 l=21.5 $ about 0.2 mA through the pair
+xtail_top divider_supply vtail vss sky130_fd_pr__res_high_po w=1 l=3.8 $ vtail near 0.55 vdd keeps the split tails in triode at rest and lets them carry the core current near the swing's trough
+xtail_bottom vtail vss vss sky130_fd_pr__res_high_po w=1 l=5 $ about 0.5 mA through the pair
 xtail_decap0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ five units, about 9 pF against the split tail gates
 xtail_decap1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
 xtail_decap2 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
@@ -80,8 +125,14 @@ xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns
 cwdisable disable vss 3f $ wire estimate
 cwvbn vbn vss 15f $ wire estimate
 cwvbp vbp vss 40f $ wire estimate, runs to all seven mirrors
-cwvbpc vbpc vss 40f $ wire estimate, runs to all seven cascodes
+cwvbpc vbpc vss 60f $ wire estimate, runs to all the pfet cascodes
 cwkick kick vss 2f $ wire estimate
+cwflat_bias flat_bias vss 20f $ wire estimate
+cwflat_gate flat_gate vss 20f $ wire estimate
+cwflat_cascode flat_cascode vss 10f $ wire estimate
+cwflat_kick flat_kick vss 2f $ wire estimate
+cwsplit split vss 5f $ wire estimate
+cwsum sum vss 40f $ wire estimate, runs to the pump and core outputs
 cwleft left vss 3f $ wire estimate
 cwright right vss 3f $ wire estimate
 cwdegenerate degenerate vss 3f $ wire estimate

@@ -8,10 +8,10 @@ xbias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail v
 * quadrature cores
 * each coil's secondary drives the other core's split tails
 * the I coil's secondary is the crossed one, because that leaves only Q lagging I stable
-xcore_i vdd vss i_p i_n i_gp i_gn vctrl vvar band0 band1 band2 ib_core_i vco_core
-xcore_q vdd vss q_p q_n q_gp q_gn vctrl vvar band0 band1 band2 ib_core_q vco_core
-xcoil_i i_p i_n vdd q_gn q_gp vtail coil
-xcoil_q q_p q_n vdd i_gp i_gn vtail coil
+xcore_i vdd vss i_p i_n i_gp i_gn i_ct vctrl vvar band0 band1 band2 ib_core_i vco_core
+xcore_q vdd vss q_p q_n q_gp q_gn q_ct vctrl vvar band0 band1 band2 ib_core_q vco_core
+xcoil_i i_p i_n i_ct q_gn q_gp vtail coil
+xcoil_q q_p q_n q_ct i_gp i_gn vtail coil
 
 * clock buffers
 xbuf0 vdd vss i_p i_n ck0 buffer

@@ -1,4 +1,4 @@
-.subckt vco_core vdd vss outp outn gp gn vctrl vvar band0 band1 band2 ib
+.subckt vco_core vdd vss outp outn gp gn ct vctrl vvar band0 band1 band2 ib
 
 * bank unit cell
 .subckt bank_unit p n band vvar vss
@@ -12,16 +12,27 @@ cwy y vss 3f  $ wire estimate
 .ends bank_unit
 
 * cross-coupled pair
-xm1 outp outn sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=72.4 ps=72.4  $ wide for gm, but the rest source must stay low for the split tail
+xm1 outp outn sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=72.4 ps=72.4  $ wide for gm at rest
 xm2 outn outp sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=72.4 ps=72.4
 
 * split tail
-xm3 sp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=504 l=0.35 nf=72 ad=146 as=146 pd=539 ps=539  $ lvt and 3.6 times the pair w/l so it stays in triode at rest
-xm4 sn gn tail vss sky130_fd_pr__nfet_01v8_lvt w=504 l=0.35 nf=72 ad=146 as=146 pd=539 ps=539
+xm3 sp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.35 nf=24 ad=24.36 as=26.39 pd=175 ps=189.5  $ lvt, 1.2 times the pair w/l, in triode at rest with its gate at vtail
+xm4 sn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.35 nf=24 ad=24.36 as=26.39 pd=175 ps=189.5
 
-* tail mirror
-xm5 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference unit for 50 uA
-xm6 tail ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80 ad=92.8 as=92.8 pd=352 ps=352  $ 80 reference units, 4 mA
+* top current source
+* the core current is fed into the primary's centre tap, so the tank sits near 0.9 V and its peaks stay well under 1.95 V
+xreference reference_low ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ self-cascoded diode, so the copies match whatever their drain voltage
+xreference_cascode ib ib reference_low vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the w/l of xreference
+xcopy copy_low ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ four units, 200 uA, slews source_gate in about 15 ns at start-up
+xcopy_cascode source_gate ib copy_low vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+xcascode_copy cascode_low ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ two units, 100 uA for the large cascode gate
+xcascode_copy_cascode cascode_gate ib cascode_low vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xcascode_diode cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ leaves 0.25 to 0.45 V across the source mirror
+xsource_diode diode_mid source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.7 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74  $ four units of 14/0.7
+xsource_diode_cascode source_gate cascode_gate diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=4 ad=16.24 as=24.36 pd=113.2 ps=169.7  $ wide-swing diode connection
+xsource source_mid source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1092 l=0.7 nf=78 ad=158.3 as=162.4 pd=1115 ps=1143  $ 78 units, which centres the mirror's corner spread on 4 mA, and l=0.7 keeps the gate near 7 pF
+xsource_cascode ct cascode_gate source_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2184 l=0.35 nf=78 ad=316.7 as=324.8 pd=2206 ps=2263  $ twice the unit width, so it needs little of the 0.65 V left at ss
+xcentre_decap ct vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pF for the pair's second harmonic
 
 * varactors
 xccp outp vap sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.5 times the varactor maximum, sets the tuning range
@@ -32,7 +43,7 @@ xrvn van vvar vss sky130_fd_pr__res_high_po w=0.35 l=8
 xvn van vctrl van vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234
 
 * fixed capacitance
-xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4  $ sets the band centre, 3.2 GHz falls on code 1 or 2 at vctrl 0.85 V
+xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ sets the band centre, 3.2 GHz falls on code 1 or 2 at vctrl 0.85 V
 
 * band bank
 xb0u0 outp outn band0 vvar vss bank_unit
@@ -50,7 +61,12 @@ cwoutp outp vss 15f  $ wire estimate
 cwoutn outn vss 15f  $ wire estimate
 cwsp sp vss 5f  $ wire estimate
 cwsn sn vss 5f  $ wire estimate
-cwtail tail vss 10f  $ wire estimate
+cwct ct vss 20f  $ wire estimate
+cwsource_gate source_gate vss 20f  $ wire estimate
+cwcascode_gate cascode_gate vss 20f  $ wire estimate
+cwsource_mid source_mid vss 10f  $ wire estimate
+cwdiode_mid diode_mid vss 2f  $ wire estimate
+cwib ib vss 2f  $ wire estimate
 cwvap vap vss 5f  $ wire estimate
 cwvan van vss 5f  $ wire estimate
 .ends vco_core
