@@ -94,7 +94,7 @@ xout_cp mid_cp sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=
 xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xsum_cascode
 
 * divider supply
-xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=170 ps=180 $ about 5 mV drop at 0.24 mA, standard vt and l=0.25 for low leakage when off
+xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.25 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ about 7 mV drop at 0.7 mA, standard vt and l=0.25 for low leakage when off
 
 * vtail
 * the split tail gates pump charge into vtail as the cores start, so the divider is stiff (about 0.9 kohm) to recover within tens of ns
@@ -113,12 +113,12 @@ xmid_decap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, filters
 
 * vvar
 * the mirrored current sets the slope through xvar_bottom (about 0.8 mV/C at l=18.5), and xvar_top then adds a flat share to bring the level back to 0.30 V at 27 C
-* the varactor feeds return rectified charge as the cores start, so vvar is kept near 1 kohm to settle within tens of ns
+* the tank's common mode falls by about 0.15 V as the cores start, and the charge it couples into the varactor and bank feeds comes back through vvar, so vvar is kept near 0.27 kohm
 * the kit model gives res_xhigh_po no temperature coefficient, so xvar_top is taken as flat here
-xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=150 ps=168 $ sixteen fingers of the unit, 200 uA
-xcascode_ptat vvar vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=150 ps=168 $ sixteen fingers of the unit cascode
-xvar_top divider_supply vvar vss sky130_fd_pr__res_xhigh_po w=5.6 l=71 $ about 33 kohm, 65 mV flat share
-xvar_bottom vvar vss vss sky130_fd_pr__res_high_po w=5.6 l=18.5 $ about 1.1 kohm, positive tc adds to the current's slope
+xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit, 800 uA
+xcascode_ptat vvar vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit cascode
+xvar_top divider_supply vvar vss sky130_fd_pr__res_xhigh_po w=22.4 l=71 $ about 8.3 kohm, 65 mV flat share
+xvar_bottom vvar vss vss sky130_fd_pr__res_high_po w=22.4 l=18.5 $ about 0.27 kohm, positive tc adds to the current's slope
 xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns rf leaking through the varactor feeds
 
 * wire loads
