@@ -18,6 +18,18 @@ Divider supply switch
 Temperature slope of vvar
   The first vvar set its slope by mixing high_po and xhigh_po resistors in series, which gave almost no range because the xhigh_po model has no temperature coefficient in ngspice. The slope is now set by a PTAT current into a high_po resistor, with a supply-ratio share for the level.
 
+Pump and core currents following the beta multiplier
+  The beta multiplier's current goes as one over mobility times the resistor squared, so it rose 59% from -40 to 125 C and followed the high_po sheet resistance, which the corners move by +14% and -15%. ib_cp ran from 33.1 uA (ss, 1.71 V, -40 C, a pump current of about 331 uA) to 83.7 uA (ff, 1.89 V, 125 C), and the cores from 2.65 to 6.6 mA. A temperature-flat current from high_po alone would still have moved about 12% at ss and 17% at ff. The pump and core outputs now come from a second reference on n-diffusion resistors, whose corners move about 6%. A weak-inversion loop gives a ptat current, a split branch draws the ctat current Vsg/R of a low-density lvt pfet from a copy of it, and the outputs carry twice the ptat current less the split diode's current. The divider, dummy and vvar currents stay on the beta multiplier. These figures come from scratch runs in signoff's HSPICE-compatible mode.
+
+Ctat resistor across the loop diode
+  The first flat loop put its ctat resistor across its own nfet diode. The loop then had no self-sustaining state near 50 uA, so the start-up injector held it at 4 to 20 uA according to the kick's threshold, and in that arrangement the ctat share steepens the slope instead of cancelling it. The ctat share is drawn in a separate branch fed from a copy of the ptat current.
+
+Start-up sense on a weak-inversion gate
+  A minimum nfet sensing the loop's 0.5 to 0.6 V gate could not pull the kick node down, and the injector kept 12 uA flowing into the loop. A quarter copy of the loop diode now pulls the kick down once the loop runs.
+
+Copy errors in the flat sum
+  Plain nfet copies of the weak-inversion diode sat 0.4 to 0.7 V higher than the diode and carried 3.8 to 5.4% more than it, which the sum doubles. The output moved 2.7% between 1.71 and 1.89 V and reached 59.7 uA at ff, 1.89 V, 125 C. The copies and the loop's wide device have lvt cascodes biased one Vgs above a copy of the diode, and the pfet cascodes of the reference and of the pump and core outputs are 64/1 um against drain-induced mismatch. ib_cp now stays within 48.2 to 52.8 uA.
+
 Pump
 ----
 
@@ -68,6 +80,24 @@ Wrong quadrature sequence
 
 Frequency offset of the quadrature cores
   The rest-state AC sweep put the resonance at 3.17 GHz while the running cores oscillated at 2.89 GHz, because quadrature operation pulls the cores off their tanks' resonance. The fixed capacitance is set from transient runs of both cores.
+
+Tank above the stress limit
+  With the primary's centre tap at VDD each tank node swung about VDD and drove the other pair device's gate. At ff, 1.89 V, code 0, VCTRL 0.85 V a tank node peaked at 2.21 V (-40 C) and 2.40 V (125 C) and the split tail gates at 1.96 and 2.15 V, against the specification's 1.95 V. The core current now comes from a cascoded lvt pfet source into the centre tap, the split tails' sources are grounded and VTAIL is about 0.55 VDD, so the tank sits near 0.9 V. At ff and code 0, VCTRL 0.40 V the tank now peaks at 1.29 V (-40 C) and 1.32 V (125 C) and the split tail gates at 1.45 V. These figures come from scratch runs in signoff's HSPICE-compatible mode.
+
+Uncascoded top source
+  A plain 80:1 lvt pfet mirror of 0.5 um length gave 14 to 20% more than its ratio, because the output's source-drain voltage (about 0.9 V) was far above the diode's (about 0.5 V). The mirror is cascoded through a wide-swing diode and its nfet copies are self-cascoded. The cascoded mirror still gives 3 to 4% above its ratio at ff and 125 C, where its Vsg is smallest, so it has 78 output units for 80, which centres the corner spread on 4 mA.
+
+Slow start of the top source
+  With a 1 um mirror (13.6 pF of gate) fed by 50 uA and a cascode gate of 6.8 pF fed by 12.5 uA, the core current took about 200 ns to appear after the bias, and at ss and -40 C the cores had not started 250 ns after BIAS_EN. The mirror is 0.7 um long, its diode takes 200 uA and the cascode gate 100 uA, and the cores start within 130 ns at ss.
+
+Split tails loading the tank
+  Grounded and at their old size (3.6 times the pair's W/L), the split tails put about 1.6 pF on each 1 nH secondary half, which resonated near 4 GHz. The bands fell 5 to 6% below the previous core's, and the swing at ss, 125 C on code 7 was 0.22 V. At 1.2 times the pair's W/L the bands rose 15 to 19% and the swing about 0.1 V, and the fixed capacitor grew from 12.4 to 16 um to re-centre them. The split tails still start from rest because their gates rest at VTAIL, well above threshold.
+
+Tank common mode rising in oscillation
+  Each branch conducts for about a quarter cycle, so in oscillation the centre tap rises until the pair passes the core current. With VTAIL at 0.445 VDD it reached 1.06 V at ss, 125 C on code 7, left the source 0.65 V and cut the swing to 0.24 V. With VTAIL at 0.55 VDD the centre tap stays near 0.91 V there and the swing is 0.31 V.
+
+Frequency drift from the common-mode step
+  The tank's common mode falls by about 0.15 V as the cores start, and the MIMs couple that step into the varactor and bank feeds, whose charge returns through VVAR. At ss and -40 C VVAR sagged 38 mV and the frequency on code 0 rose 1.1% over the first 130 ns, with a time constant near 35 ns. The varactor feeds are 4 kOhm and the bank feeds about 57 kOhm (about 1% of swing), and VVAR's generator runs at four times the current into a quarter of the resistance, so the sag is 13 mV and the frequency is within 0.15% of its final value 50 ns after start and within 0.05% after 70 ns.
 
 Detector and TSPC divider
 -------------------------
