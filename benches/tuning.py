@@ -1,0 +1,183 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+import measure
+from deck import BenchError, band_sources, control, oscillator_lines, write_deck
+from spice_run import read_wrdata, run_ngspice
+
+TANK = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
+STRESSED = ["xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv1", "xdummy"]
+
+# 50 steps a cycle up to 4 GHz
+MAX_STEP = 5e-12
+# a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
+KICK = 10e-3
+POINT_RUN = 12e-9
+READ = 4e-9
+HELD_RUN = 100e-9
+HELD_READ = 10e-9
+MIN_SWING = 0.3
+# the swing must have stopped growing by the read window
+SWING_DRIFT = 0.02
+
+# start-up needs no frequency accuracy, so it runs at about 20 steps a cycle
+START_RUN = 200e-9
+START_STEP = 15e-12
+START_IMBALANCE = 1e-6
+START_ENABLE = 1e-9
+START_CODE = 7
+START_VCTRL = 1.30
+
+# ngspice time limits, about twice the runs seen on a loaded machine
+LIMIT_PER_NS = 6.0
+LIMIT_BASE = 60.0
+
+
+@dataclass
+class Reading:
+    frequency: float
+    swing: float
+    lag_deg: tuple
+
+
+def limit(simulated):
+    return LIMIT_BASE + LIMIT_PER_NS * simulated * 1e9
+
+
+def point_body(corner, code, vctrl, monitor):
+    vdd = corner.vdd
+    body = oscillator_lines(corner, vdd) + band_sources(code, vdd)
+    body += [f"vforce vctrl 0 {vctrl}", f".ic v(i_p)={vdd + KICK}"]
+    saves = monitor.save_lines() if monitor else []
+    body += [".save " + " ".join(TANK), *saves]
+    return body
+
+
+def alter_lines(code, vctrl, vdd):
+    lines = [f"alter vband{k} dc={vdd * ((code >> k) & 1)}" for k in range(3)]
+    return lines + [f"alter vforce dc={vctrl}"]
+
+
+def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN):
+    """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run."""
+    points = [(int(code), float(vctrl)) for code, vctrl in points]
+    if not points:
+        raise BenchError("no tuning points given")
+    for code, vctrl in points:
+        if not 0 <= code <= 7:
+            raise BenchError(f"band code {code} is outside 0 to 7")
+    vdd = corner.vdd
+    commands = []
+    for index, (code, vctrl) in enumerate(points):
+        commands += alter_lines(code, vctrl, vdd)
+        commands += [f"tran 2p {run} 0 {MAX_STEP}", f"wrdata {name}_{index}.txt " + " ".join(TANK)]
+        if monitor:
+            commands += monitor.commands(f"{name}_{index}.stress")
+        # a second operating point from the last one's state can land on a wrong solution, so every
+        # point starts from a fresh circuit
+        commands += ["destroy all", "reset"]
+    code, vctrl = points[0]
+    body = point_body(corner, code, vctrl, monitor) + control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=limit(run * len(points)))
+    for index, (code, vctrl) in enumerate(points):
+        if monitor:
+            monitor.take(read_text(corner.workdir / f"{name}_{index}.stress"), f"{name}, code {code} at {vctrl:.3f} V")
+
+    readings = {}
+    for index, point in enumerate(points):
+        data = read_wrdata(corner.workdir / f"{name}_{index}.txt", TANK)
+        readings[point] = read_point(data, run - READ, run, point)
+    return readings
+
+
+def held(corner, temp, code, vctrl, monitor=None, name="held"):
+    """One point held from the start for a long run: the early reading of the table method and the late one."""
+    vdd = corner.vdd
+    commands = [f"tran 2p {HELD_RUN} 0 {MAX_STEP}", f"wrdata {name}.txt " + " ".join(TANK)]
+    if monitor:
+        commands += monitor.commands(f"{name}.stress")
+    body = point_body(corner, code, vctrl, monitor) + control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator held at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=limit(HELD_RUN))
+    if monitor:
+        monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name}, code {code} at {vctrl:.3f} V")
+    data = read_wrdata(corner.workdir / f"{name}.txt", TANK)
+    early = read_point(data, POINT_RUN - READ, POINT_RUN, (code, vctrl))
+    late = read_point(data, HELD_RUN - HELD_READ, HELD_RUN, (code, vctrl))
+    return early, late
+
+
+def read_text(path):
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    return path.read_text()
+
+
+def read_point(data, start, stop, point):
+    t = data["time"]
+    i_diff = data["v(i_p)"] - data["v(i_n)"]
+    q_diff = data["v(q_p)"] - data["v(q_n)"]
+    label = f"code {point[0]} at {point[1]:.3f} V"
+    if t[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{label}: the run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+
+    swing = np.abs(i_diff[(t >= start) & (t <= stop)]).max()
+    before = np.abs(i_diff[(t >= 2 * start - stop) & (t < start)]).max()
+    if swing < MIN_SWING:
+        raise BenchError(f"{label}: tank swing {swing:.3f} V, the cores have not started")
+    if abs(swing - before) > SWING_DRIFT * swing:
+        raise BenchError(f"{label}: tank swing still moving ({before:.3f} to {swing:.3f} V) at {start:.3g} s")
+
+    frequency = measure.mean_frequency(t, i_diff, 0.0, start, stop)
+    return Reading(float(frequency), float(swing), quadrature_lag(t, i_diff, q_diff, frequency, start, stop))
+
+
+def quadrature_lag(t, i_diff, q_diff, frequency, start, stop):
+    """Smallest and largest lag of each Q rising crossing behind the last I one, in degrees."""
+    i_edges = measure.crossings(t, i_diff, 0.0, "rise")
+    q_edges = measure.crossings(t, q_diff, 0.0, "rise")
+    i_edges = i_edges[(i_edges >= start) & (i_edges <= stop)]
+    if i_edges.size < 2:
+        raise BenchError(f"{i_edges.size} I crossings between {start:.4g} and {stop:.4g} s")
+    q_edges = q_edges[(q_edges > i_edges[0]) & (q_edges <= stop)]
+    if not q_edges.size:
+        raise BenchError(f"no Q crossing between {start:.4g} and {stop:.4g} s")
+    lags = [(q - i_edges[i_edges < q][-1]) * frequency * 360 for q in q_edges]
+    return float(min(lags)), float(max(lags))
+
+
+def start_time(corner, temp, monitor=None, name="start"):
+    """Time from BIAS_EN to 90% of the final tank swing, from rest with a microvolt imbalance, or None."""
+    vdd = corner.vdd
+    enable = f"pwl(0 0 {START_ENABLE} 0 {START_ENABLE + 100e-12} {vdd})"
+    body = oscillator_lines(corner, enable) + band_sources(START_CODE, vdd)
+    body += [f"vforce vctrl 0 {START_VCTRL}", f".ic v(i_p)={vdd + START_IMBALANCE} v(bias_en)=0"]
+    saves = monitor.save_lines() if monitor else []
+    body += [".save v(i_p) v(i_n)", *saves]
+    commands = [f"tran 5p {START_RUN} 0 {START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)"]
+    if monitor:
+        commands += monitor.commands(f"{name}.stress")
+    body += control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=limit(START_RUN * MAX_STEP / START_STEP))
+    if monitor:
+        monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
+    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
+    return rise_time(data["time"], data["v(i_p)"] - data["v(i_n)"], START_ENABLE)
+
+
+def rise_time(t, swing, enable, tail=5e-9):
+    """Time from enable until the swing first reaches 90% of its final peak, or None if it stays small."""
+    t, swing = measure.as_waveform(t, swing)
+    swing = np.abs(swing)
+    if t[-1] - t[0] <= tail:
+        raise ValueError(f"the run is shorter than the {tail:.3g} s used for the final swing")
+    final = swing[t >= t[-1] - tail].max()
+    if final < MIN_SWING:
+        return None
+    return float(t[np.flatnonzero(swing >= 0.9 * final)[0]] - enable)

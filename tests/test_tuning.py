@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from deck import BenchError
+from tuning import quadrature_lag, read_point, rise_time
+
+F = 3.2e9
+
+
+def tank(lag_deg=90.0, swing=0.6, stop=12e-9, step=2e-12, growth=None):
+    t = np.arange(0, stop + step / 2, step)
+    amplitude = swing * np.ones_like(t) if growth is None else swing * (1 - np.exp(-t / growth))
+    phase = 2 * np.pi * F * t
+    i_diff = amplitude * np.sin(phase)
+    q_diff = amplitude * np.sin(phase - np.radians(lag_deg))
+    return {"time": t, "v(i_p)": 0.9 + i_diff / 2, "v(i_n)": 0.9 - i_diff / 2,
+            "v(q_p)": 0.9 + q_diff / 2, "v(q_n)": 0.9 - q_diff / 2}
+
+
+def test_reading_of_a_known_tank():
+    reading = read_point(tank(), 8e-9, 12e-9, (3, 0.85))
+    assert reading.frequency == pytest.approx(F, rel=1e-6)
+    assert reading.swing == pytest.approx(0.6, rel=1e-3)
+    assert reading.lag_deg[0] == pytest.approx(90, abs=0.1)
+    assert reading.lag_deg[1] == pytest.approx(90, abs=0.1)
+
+
+@pytest.mark.parametrize("lag", [60.0, 270.0])
+def test_lag_follows_the_sequence(lag):
+    data = tank(lag_deg=lag)
+    low, high = quadrature_lag(data["time"], data["v(i_p)"] - data["v(i_n)"],
+                               data["v(q_p)"] - data["v(q_n)"], F, 8e-9, 12e-9)
+    assert low == pytest.approx(lag, abs=0.1)
+    assert high == pytest.approx(lag, abs=0.1)
+
+
+def test_growing_swing_is_refused():
+    with pytest.raises(BenchError, match="still moving"):
+        read_point(tank(growth=3e-9), 4e-9, 8e-9, (7, 1.3))
+
+
+def test_small_swing_is_refused():
+    with pytest.raises(BenchError, match="have not started"):
+        read_point(tank(swing=0.05), 8e-9, 12e-9, (7, 1.3))
+
+
+def test_short_run_is_refused():
+    with pytest.raises(BenchError, match="before"):
+        read_point(tank(stop=10e-9), 8e-9, 12e-9, (0, 0.4))
+
+
+def test_rise_time_of_a_known_envelope():
+    t = np.arange(0, 200e-9, 10e-12)
+    # swing grows from 1 uV at 1/(4 ns) once enabled at 1 ns, and limits at 0.6 V
+    envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6)
+    swing = envelope * np.sin(2 * np.pi * F * t)
+    expected = 4e-9 * np.log(0.9 * 0.6 / 1e-6)
+    assert rise_time(t, swing, 1e-9) == pytest.approx(expected, abs=0.1e-9)
+
+
+def test_no_start_gives_none():
+    t = np.arange(0, 200e-9, 10e-12)
+    assert rise_time(t, 1e-3 * np.sin(2 * np.pi * F * t), 1e-9) is None
+
+
+def test_rise_time_needs_a_tail():
+    with pytest.raises(ValueError, match="shorter"):
+        rise_time(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.5, 0.5]), 0.0)
