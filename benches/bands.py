@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 BAND_CODES = 8
@@ -32,3 +34,159 @@ def tuning_figures(table):
         "fmax_ghz": min(highest) / 1e9,
         "overlap_mhz": min(overlaps) / 1e6,
     }
+
+
+N = 32
+WINDOW_CYCLES = 1024
+# the kept count may be this many counts off 1024 before CAL_FAIL (1.2%)
+CAL_FAIL_COUNTS = 12
+VCTRL_RANGE = (0.40, 1.30)
+VMID = 0.85
+
+
+def window_count(frequency, reference):
+    """FB rising edges over one search window of REF cycles."""
+    return int(np.floor(WINDOW_CYCLES * frequency / (N * reference)))
+
+
+def band_search(frequency_at_vmid, target):
+    """Code kept by the band search for a target, its window count, and whether CAL_FAIL is set."""
+    reference = target / N
+    counts = {}
+
+    def count(code):
+        if code not in counts:
+            if code not in frequency_at_vmid:
+                raise ValueError(f"no frequency for code {code} at VMID")
+            value = frequency_at_vmid[code]
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"code {code}: frequency {value!r} at VMID")
+            counts[code] = window_count(value, reference)
+        return counts[code]
+
+    # successive approximation from code 0, the fastest band
+    code = 0
+    for bit in (2, 1, 0):
+        trial = code | (1 << bit)
+        if count(trial) >= WINDOW_CYCLES:
+            code = trial
+
+    # one neighbour on the side the count points to; a tie keeps the first result
+    neighbour = code + 1 if count(code) >= WINDOW_CYCLES else code - 1
+    if 0 <= neighbour < BAND_CODES:
+        if abs(count(neighbour) - WINDOW_CYCLES) < abs(count(code) - WINDOW_CYCLES):
+            code = neighbour
+    kept = count(code)
+    return code, kept, abs(kept - WINDOW_CYCLES) > CAL_FAIL_COUNTS
+
+
+def targets(low=3.12e9, high=3.28e9):
+    """Targets from low to high one window count apart, high included."""
+    values = [low]
+    while values[-1] * (1 + 1 / WINDOW_CYCLES) < high:
+        values.append(values[-1] * (1 + 1 / WINDOW_CYCLES))
+    return values + [high]
+
+
+def vctrl_for(vctrl, frequency, target):
+    """Control voltage that puts one code's tuning curve at the target.
+
+    Inside the table it interpolates linearly, and where the curve crosses the target more than once
+    it takes the crossing nearest VMID, which the loop reaches first after band search. Outside, it
+    extends the end segment on the side the target lies, so an unreachable target lands outside the
+    control range; a flat or turned end puts it one whole range beyond that end.
+    """
+    vctrl = as_points(vctrl, frequency)
+    frequency = np.asarray(frequency, dtype=float)
+    crossings = []
+    for k in range(len(vctrl) - 1):
+        low, high = sorted((frequency[k], frequency[k + 1]))
+        if low <= target <= high and frequency[k] != frequency[k + 1]:
+            share = (target - frequency[k]) / (frequency[k + 1] - frequency[k])
+            crossings.append(float(vctrl[k] + share * (vctrl[k + 1] - vctrl[k])))
+    if crossings:
+        return min(crossings, key=lambda value: abs(value - VMID))
+
+    # frequency falls with vctrl, so a target above the curve lies below the range
+    below = target > frequency.max()
+    first, second = (0, 1) if below else (-2, -1)
+    slope = (frequency[second] - frequency[first]) / (vctrl[second] - vctrl[first])
+    end = vctrl[first] if below else vctrl[second]
+    if slope < 0:
+        return float(end + (target - frequency[first if below else second]) / slope)
+    span = VCTRL_RANGE[1] - VCTRL_RANGE[0]
+    return float(end - span if below else end + span)
+
+
+def as_points(vctrl, frequency):
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape:
+        raise ValueError(f"{vctrl.shape} control voltages for {frequency.shape} frequencies")
+    if vctrl.size < 2:
+        raise ValueError("a tuning curve needs at least 2 points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise ValueError("NaN or inf in a tuning curve")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("control voltages must increase")
+    return vctrl
+
+
+def spare_share(vctrl):
+    """Spare control range at the nearer end, as a share of the whole range (negative outside it)."""
+    low, high = VCTRL_RANGE
+    return min(vctrl - low, high - vctrl) / (high - low)
+
+
+@dataclass
+class Case:
+    spare: float
+    target: float
+    search_temp: float
+    code: int
+    temp: float
+    vctrl: float
+
+
+def varactor_spare(vctrl, tables, vmid, extremes):
+    """Worst spare over the targets and search temperatures, and every search result.
+
+    vctrl holds the table's control voltages, tables maps each temperature to a band code by vctrl
+    array of frequencies, vmid maps each search temperature to the frequency of every code at VMID,
+    and extremes names the temperatures at which the kept code must reach the target.
+    """
+    if not vmid:
+        raise ValueError("no search temperature")
+    for temp in extremes:
+        if temp not in tables:
+            raise ValueError(f"no tuning table at {temp} C")
+    worst, results = None, []
+    for search_temp, at_vmid in vmid.items():
+        for target in targets():
+            code, count, failed = band_search(at_vmid, target)
+            results.append((search_temp, target, code, count, failed))
+            for temp in extremes:
+                curve = np.asarray(tables[temp], dtype=float)[code]
+                needed = vctrl_for(vctrl, curve, target)
+                case = Case(spare_share(needed), target, search_temp, code, temp, needed)
+                if worst is None or case.spare < worst.spare:
+                    worst = case
+    return worst, results
+
+
+def gain_range(vctrl, tables, codes, span=(0.535, 1.165)):
+    """Smallest and largest magnitude of the segment slopes inside the span, over the codes and tables."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    inside = [k for k in range(len(vctrl)) if span[0] - 1e-9 <= vctrl[k] <= span[1] + 1e-9]
+    if len(inside) < 2:
+        raise ValueError(f"fewer than 2 table points within {span[0]} to {span[1]} V")
+    slopes = []
+    for table in tables.values():
+        table = np.asarray(table, dtype=float)
+        for code in codes:
+            curve = table[code]
+            for first, second in zip(inside[:-1], inside[1:]):
+                slopes.append(abs((curve[second] - curve[first]) / (vctrl[second] - vctrl[first])))
+    if not slopes:
+        raise ValueError("no code to take the gain of")
+    return min(slopes), max(slopes)

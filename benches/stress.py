@@ -17,7 +17,7 @@ THICK_GATE_RATING = 5.0
 THICK_DRAIN_RATING = 10.5
 
 
-class StressError(Exception):
+class StressError(ValueError):
     pass
 
 

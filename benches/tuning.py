@@ -13,8 +13,12 @@ STRESSED = ["xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv
 MAX_STEP = 5e-12
 # a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
 KICK = 10e-3
-POINT_RUN = 12e-9
-READ = 4e-9
+# each point runs 24 ns from its own start and is read in three 4 ns windows at the end
+POINT_RUN = 24e-9
+WINDOW = 4e-9
+WINDOWS = 3
+# past this ratio of successive window steps the extrapolation multiplies noise more than tenfold
+MAX_RATIO = 0.9
 HELD_RUN = 100e-9
 HELD_READ = 10e-9
 MIN_SWING = 0.3
@@ -37,6 +41,9 @@ LIMIT_BASE = 60.0
 @dataclass
 class Reading:
     frequency: float
+    last: float
+    means: tuple
+    extrapolated: bool
     swing: float
     lag_deg: tuple
 
@@ -89,7 +96,7 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     readings = {}
     for index, point in enumerate(points):
         data = read_wrdata(corner.workdir / f"{name}_{index}.txt", TANK)
-        readings[point] = read_point(data, run - READ, run, point)
+        readings[point] = read_point(data, run, point)
     return readings
 
 
@@ -106,8 +113,8 @@ def held(corner, temp, code, vctrl, monitor=None, name="held"):
     if monitor:
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name}, code {code} at {vctrl:.3f} V")
     data = read_wrdata(corner.workdir / f"{name}.txt", TANK)
-    early = read_point(data, POINT_RUN - READ, POINT_RUN, (code, vctrl))
-    late = read_point(data, HELD_RUN - HELD_READ, HELD_RUN, (code, vctrl))
+    early = read_point(data, POINT_RUN, (code, vctrl))
+    late = read_point(data, HELD_RUN, (code, vctrl), windows=1, width=HELD_READ)
     return early, late
 
 
@@ -117,23 +124,50 @@ def read_text(path):
     return path.read_text()
 
 
-def read_point(data, start, stop, point):
+def read_point(data, stop, point, windows=WINDOWS, width=WINDOW):
+    """Frequency settled from equal windows that end at stop, with the swing and quadrature lag there."""
     t = data["time"]
     i_diff = data["v(i_p)"] - data["v(i_n)"]
     q_diff = data["v(q_p)"] - data["v(q_n)"]
     label = f"code {point[0]} at {point[1]:.3f} V"
+    start = stop - windows * width
     if t[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{label}: the run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    last = stop - width
+    if min(start, last - width) < t[0] - 1e-15:
+        raise BenchError(f"{label}: {windows} windows of {width:.3g} s do not fit before {stop:.4g} s")
 
-    swing = np.abs(i_diff[(t >= start) & (t <= stop)]).max()
-    before = np.abs(i_diff[(t >= 2 * start - stop) & (t < start)]).max()
+    swing = np.abs(i_diff[(t >= last) & (t <= stop)]).max()
+    before = np.abs(i_diff[(t >= last - width) & (t < last)]).max()
     if swing < MIN_SWING:
         raise BenchError(f"{label}: tank swing {swing:.3f} V, the cores have not started")
     if abs(swing - before) > SWING_DRIFT * swing:
-        raise BenchError(f"{label}: tank swing still moving ({before:.3f} to {swing:.3f} V) at {start:.3g} s")
+        raise BenchError(f"{label}: tank swing still moving ({before:.3f} to {swing:.3f} V) at {last:.3g} s")
 
-    frequency = measure.mean_frequency(t, i_diff, 0.0, start, stop)
-    return Reading(float(frequency), float(swing), quadrature_lag(t, i_diff, q_diff, frequency, start, stop))
+    means = [measure.mean_frequency(t, i_diff, 0.0, start + k * width, start + (k + 1) * width)
+             for k in range(windows)]
+    frequency, extrapolated = settled(means)
+    lag = quadrature_lag(t, i_diff, q_diff, means[-1], last, stop)
+    return Reading(float(frequency), float(means[-1]), tuple(float(mean) for mean in means), extrapolated,
+                   float(swing), lag)
+
+
+def settled(means):
+    """Settled value of equal-window means that approach it as one exponential, or the last mean.
+
+    Three windows give the ratio of successive steps; a ratio outside 0 to MAX_RATIO (a turning or
+    noise-sized approach) leaves the last mean as it is.
+    """
+    if len(means) < 3:
+        return means[-1], False
+    first, second, third = means[-3:]
+    step, next_step = second - first, third - second
+    if step == 0:
+        return third, False
+    ratio = next_step / step
+    if not 0 < ratio < MAX_RATIO:
+        return third, False
+    return third + next_step * ratio / (1 - ratio), True
 
 
 def quadrature_lag(t, i_diff, q_diff, frequency, start, stop):

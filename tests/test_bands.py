@@ -45,3 +45,155 @@ def test_bad_tables_raise():
         tuning_figures({27: table[:7]})
     with pytest.raises(ValueError, match="1 vctrl points"):
         tuning_figures({27: table[:, :1]})
+
+
+# band search, spare and gain
+
+from bands import band_search, gain_range, spare_share, targets, varactor_spare, vctrl_for, window_count
+
+VCTRL = np.array([0.40, 0.535, 0.85, 1.165, 1.30])
+TARGET = 3.2e9
+
+
+def at_vmid(*ppm):
+    """Frequencies of codes 0 to 7 at VMID, each given as parts per million off the target."""
+    return {code: TARGET * (1 + value * 1e-6) for code, value in enumerate(ppm)}
+
+
+def test_window_count_floors():
+    reference = TARGET / 32
+    assert window_count(TARGET, reference) == 1024
+    assert window_count(TARGET * (1 - 1e-6), reference) == 1023
+    assert window_count(TARGET * (1 + 1.5 / 1024), reference) == 1025
+
+
+def test_search_walks_the_bits_and_keeps_the_nearer_neighbour():
+    # one count is about 977 ppm; code 3 counts 1026, code 4 counts 1023
+    frequencies = at_vmid(30000, 20000, 10000, 2500, -600, -10000, -20000, -30000)
+    code, count, failed = band_search(frequencies, TARGET)
+    assert (code, count, failed) == (4, 1023, False)
+    # a code 4 just as far below keeps the search result, code 3
+    frequencies[4] = TARGET * (1 - 2.1 * 977e-6)
+    assert band_search(frequencies, TARGET)[:2] == (3, 1026)
+
+
+def test_search_compares_the_slower_neighbour_after_a_high_count():
+    frequencies = at_vmid(30000, 20000, 10000, 5000, 3000, 100, -10000, -20000)
+    # code 5 counts 1024, its slower neighbour 6 counts 1013
+    assert band_search(frequencies, TARGET) == (5, 1024, False)
+
+
+def test_search_tie_keeps_the_first_result():
+    count_ppm = 977e-6
+    frequencies = {code: TARGET * (1 + (3.5 - code) * 2 * count_ppm) for code in range(8)}
+    # code 3 counts 1027 and code 4 counts 1020: 3 off either way after the flooring
+    frequencies[3] = TARGET * (1 + 3.2 * count_ppm)
+    frequencies[4] = TARGET * (1 - 2.8 * count_ppm)
+    assert band_search(frequencies, TARGET)[:2] == (3, 1027)
+
+
+def test_search_sets_cal_fail_beyond_twelve_counts():
+    frequencies = at_vmid(100000, 90000, 80000, 70000, 60000, 50000, 40000, 30000)
+    code, count, failed = band_search(frequencies, TARGET)
+    assert code == 7 and count > 1036 and failed
+
+
+def test_search_refuses_missing_or_garbled_codes():
+    frequencies = at_vmid(3, 2, 1, 0, -1, -2, -3, -4)
+    del frequencies[4]
+    with pytest.raises(ValueError, match="no frequency for code 4"):
+        band_search(frequencies, TARGET)
+    frequencies[4] = float("nan")
+    with pytest.raises(ValueError, match="code 4"):
+        band_search(frequencies, TARGET)
+
+
+def test_targets_are_one_count_apart():
+    values = targets()
+    assert values[0] == 3.12e9 and values[-1] == 3.28e9
+    steps = np.diff(values)[:-1] / np.array(values[:-2])
+    assert np.allclose(steps, 1 / 1024)
+    assert len(values) == 53
+
+
+def curve(top, slope=-0.35e9):
+    return top + slope * (VCTRL - 0.40)
+
+
+def test_vctrl_inside_and_beyond_the_curve():
+    frequencies = curve(3.4e9)
+    assert vctrl_for(VCTRL, frequencies, 3.4e9 - 0.35e9 * 0.6) == pytest.approx(1.0)
+    # 35 MHz above the top lies 0.1 V below the range, 35 MHz below the bottom 0.1 V above it
+    assert vctrl_for(VCTRL, frequencies, 3.435e9) == pytest.approx(0.30)
+    assert vctrl_for(VCTRL, frequencies, frequencies[-1] - 35e6) == pytest.approx(1.40)
+
+
+def test_vctrl_on_a_turned_curve():
+    frequencies = np.array([3.30, 3.25, 3.20, 3.18, 3.19]) * 1e9
+    # 3.185 GHz is crossed twice; the crossing nearer VMID is taken
+    assert vctrl_for(VCTRL, frequencies, 3.185e9) == pytest.approx(1.165 - 0.315 * 0.25)
+    # below a turned end the target lies a whole range beyond it
+    assert vctrl_for(VCTRL, frequencies, 3.17e9) == pytest.approx(2.20)
+
+
+def test_vctrl_refuses_garbled_curves():
+    with pytest.raises(ValueError, match="NaN"):
+        vctrl_for(VCTRL, np.array([3.3, np.nan, 3.2, 3.1, 3.0]) * 1e9, 3.2e9)
+    with pytest.raises(ValueError, match="increase"):
+        vctrl_for(VCTRL[::-1], curve(3.4e9), 3.2e9)
+    with pytest.raises(ValueError, match="frequencies"):
+        vctrl_for(VCTRL, curve(3.4e9)[:4], 3.2e9)
+
+
+def test_spare_share():
+    assert spare_share(0.535) == pytest.approx(0.15)
+    assert spare_share(1.165) == pytest.approx(0.15)
+    assert spare_share(0.85) == pytest.approx(0.5)
+    assert spare_share(1.39) == pytest.approx(-0.1)
+
+
+def tables(shift_cold, shift_hot):
+    # codes 45 MHz apart, 315 MHz over the range; code 4 passes 3.2 GHz at VMID
+    tops = 3.2e9 + 0.35e9 * 0.45 + 45e6 * (4 - np.arange(8))
+    base = np.array([curve(top) for top in tops])
+    return {-40: base + shift_cold, 125: base + shift_hot}
+
+
+def test_spare_worst_case_in_either_order():
+    table = tables(20e6, -20e6)
+    vmid = {27: {code: table[-40][code][2] - 20e6 for code in range(8)}}
+    worst, results = varactor_spare(VCTRL, table, vmid, (-40, 125))
+    assert len(results) == 53
+    # near 3.1753 GHz codes 4 and 5 count 1031 and 1017 at 27 C, the tie keeps code 4, and the
+    # cold curve, 20 MHz faster, needs 0.85 V + (3.22 - 3.1753) GHz / 0.35 GHz/V
+    assert worst.code == 4 and worst.temp == -40 and worst.search_temp == 27
+    assert worst.target == pytest.approx(3.1753e9, rel=2e-5)
+    assert worst.vctrl == pytest.approx(0.85 + (3.22e9 - worst.target) / 0.35e9)
+    assert worst.spare == pytest.approx((1.30 - worst.vctrl) / 0.9)
+    swapped = {125: table[125], -40: table[-40]}
+    assert varactor_spare(VCTRL, swapped, vmid, (125, -40))[0] == worst
+
+
+def test_unreachable_target_gives_negative_spare():
+    table = tables(0, 0)
+    vmid = {27: {code: table[-40][code][2] for code in range(8)}}
+    flat = {temp: values.copy() for temp, values in table.items()}
+    flat[125][:, 3:] = flat[125][:, 2:3]
+    worst, _ = varactor_spare(VCTRL, flat, vmid, (-40, 125))
+    assert worst.spare < 0 and worst.temp == 125
+
+
+def test_spare_needs_every_table():
+    with pytest.raises(ValueError, match="no tuning table at 125 C"):
+        varactor_spare(VCTRL, {-40: tables(0, 0)[-40]}, {27: {c: 3.2e9 for c in range(8)}}, (-40, 125))
+
+
+def test_gain_range_takes_magnitudes_in_the_window():
+    table = tables(0, 0)
+    steep = {temp: values.copy() for temp, values in table.items()}
+    steep[125][3, 3] -= 63e6
+    steep[-40][4, 3] += 63e6
+    low, high = gain_range(VCTRL, steep, [3, 4])
+    assert low == pytest.approx(0.15e9)
+    assert high == pytest.approx(0.55e9)
+    assert gain_range(VCTRL, {125: steep[125], -40: steep[-40]}, [4, 3]) == (low, high)

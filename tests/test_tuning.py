@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
-from tuning import quadrature_lag, read_point, rise_time
+from tuning import quadrature_lag, read_point, rise_time, settled
 
 F = 3.2e9
 
@@ -23,7 +23,7 @@ def tank(lag_deg=90.0, swing=0.6, stop=12e-9, step=2e-12, growth=None):
 
 
 def test_reading_of_a_known_tank():
-    reading = read_point(tank(), 8e-9, 12e-9, (3, 0.85))
+    reading = read_point(tank(), 12e-9, (3, 0.85), windows=2)
     assert reading.frequency == pytest.approx(F, rel=1e-6)
     assert reading.swing == pytest.approx(0.6, rel=1e-3)
     assert reading.lag_deg[0] == pytest.approx(90, abs=0.1)
@@ -41,17 +41,19 @@ def test_lag_follows_the_sequence(lag):
 
 def test_growing_swing_is_refused():
     with pytest.raises(BenchError, match="still moving"):
-        read_point(tank(growth=3e-9), 4e-9, 8e-9, (7, 1.3))
+        read_point(tank(growth=3e-9), 8e-9, (7, 1.3), windows=1)
 
 
 def test_small_swing_is_refused():
     with pytest.raises(BenchError, match="have not started"):
-        read_point(tank(swing=0.05), 8e-9, 12e-9, (7, 1.3))
+        read_point(tank(swing=0.05, stop=16e-9), 16e-9, (7, 1.3))
 
 
 def test_short_run_is_refused():
     with pytest.raises(BenchError, match="before"):
-        read_point(tank(stop=10e-9), 8e-9, 12e-9, (0, 0.4))
+        read_point(tank(stop=10e-9), 12e-9, (0, 0.4))
+    with pytest.raises(BenchError, match="do not fit"):
+        read_point(tank(stop=12e-9), 11e-9, (0, 0.4))
 
 
 def test_rise_time_of_a_known_envelope():
@@ -71,3 +73,36 @@ def test_no_start_gives_none():
 def test_rise_time_needs_a_tail():
     with pytest.raises(ValueError, match="shorter"):
         rise_time(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.5, 0.5]), 0.0)
+
+
+def test_settled_value_of_an_exponential_approach():
+    # 3.2 GHz approached from 0.3% below with a 15 ns time constant, read in 4 ns windows
+    final, tau, width = 3.2e9, 15e-9, 4e-9
+    means = []
+    for k in range(3):
+        a, b = 12e-9 + k * width, 12e-9 + (k + 1) * width
+        means.append(final * (1 - 0.003 * tau * (np.exp(-a / tau) - np.exp(-b / tau)) / width))
+    value, extrapolated = settled(means)
+    assert extrapolated
+    assert value == pytest.approx(final, rel=1e-9)
+    assert means[-1] < final * (1 - 0.0004)
+
+
+@pytest.mark.parametrize("means", [
+    [3.2000e9, 3.2010e9, 3.2015e9 - 1e3],
+    [3.2000e9, 3.2010e9, 3.2025e9],
+    [3.2000e9, 3.2010e9, 3.2005e9],
+    [3.2000e9, 3.2000e9, 3.2005e9],
+])
+def test_no_extrapolation_without_a_clean_approach(means):
+    value, extrapolated = settled(means)
+    if means[1] - means[0] and 0 < (means[2] - means[1]) / (means[1] - means[0]) < 0.9:
+        assert extrapolated
+    else:
+        assert not extrapolated and value == means[-1]
+
+
+def test_tank_read_in_windows_is_extrapolated_only_when_it_moves():
+    reading = read_point(tank(stop=24e-9), 24e-9, (3, 0.85))
+    assert not reading.extrapolated
+    assert reading.frequency == pytest.approx(F, rel=1e-6)
