@@ -98,7 +98,7 @@ def main():
 
     extrapolated = sum(reading.extrapolated for temp in readings for reading in readings[temp].values())
     total = sum(len(readings[temp]) for temp in readings)
-    print(f"# {extrapolated} of {total} points settled by extrapolation, the rest read in their last window")
+    print(f"# points settled by extrapolation: {extrapolated} of {total}, the others read in their last window")
     for temp in TEMPERATURES:
         for code in CODES:
             for vctrl in VCTRL_POINTS:

@@ -132,3 +132,18 @@ Wrong-sign kick at pump enable
 The loop at ff
   The loop bench did not finish at ff within its 45 minutes in the CI run: the 110 ns probe run of the whole top, which takes about 3 minutes with ngspice's default settings, ran for over 30 minutes under signoff's start-up file (HSPICE-compatible mode). The cause is not found yet. An earlier ff run also showed the operating-point search's second secant step extrapolating past the flat top of code 5's tuning curve, so the loop would have started 1.3% fast (3.241 GHz at 1.117 V). Both are open.
 
+
+Benches
+-------
+
+Tuning table read before the varactor bias settled
+  The first oscillator bench stepped VCTRL every 5 ns and read the last 2.5 ns. A step moves the varactor's RF node by about a third of the step through the varactor itself, and that node returns through its 8 kOhm feed and VVAR with a time constant near 26 ns, so the table read up to 0.9% off. At ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6337 GHz held from the start (scratch run, 195 ns), and the step from 0.40 V still left 0.11% after 58 ns. Code steps disturb VVAR as well: the bank switches inject charge through their 114 kOhm bias resistors, a step that turns on four units lifted VVAR by 15 mV, and in a run that stepped the codes at one VCTRL code 7 read 0.2% high after 12 ns. Every point of the table is now its own start with code and VCTRL held.
+
+Start-up drift of a held point
+  A point held from its own start still drifts as the swing builds up and VTAIL and the varactor nodes find their oscillating levels. In scratch runs the reading 4 to 8 ns after the start was 0.04% low at ff and -40 C and 0.34% low at ss and -40 C (code 0 at 0.40 V), and only fell within 0.05% after 20 to 30 ns. In a scratch run at ff and -40 C, presetting VTAIL, VVAR and the varactor and bank nodes to their oscillating levels with .ic did not shorten it. Each point is run for 24 ns and settled from three 4 ns windows at its end, and the point that moved most in its last window is run for 100 ns as a check.
+
+Second operating point in one ngspice session
+  Reading several points in one ngspice run with alter and a new tran left the second operating point on a wrong solution (tank nodes at -1.4 V at the start, 7 V between device terminals). Every point now follows a reset, which rebuilds the circuit before its alter and tran.
+
+Peak voltages mixed with ngspice notes
+  ngspice writes its notes to the error stream, and one of them landed inside a printed peak voltage, so a value could not be read. The peaks are written to a file of their own for each run.
