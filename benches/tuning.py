@@ -1,3 +1,5 @@
+import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -19,7 +21,7 @@ WINDOW = 4e-9
 WINDOWS = 3
 # past this ratio of successive window steps the extrapolation multiplies noise more than tenfold
 MAX_RATIO = 0.9
-HELD_RUN = 100e-9
+HELD_RUN = 80e-9
 HELD_READ = 10e-9
 MIN_SWING = 0.3
 # the swing must have stopped growing by the read window
@@ -52,13 +54,41 @@ def limit(simulated):
     return LIMIT_BASE + LIMIT_PER_NS * simulated * 1e9
 
 
-def point_body(corner, code, vctrl, monitor):
+def point_lines(corner, code, vctrl, bias_en=None):
     vdd = corner.vdd
-    body = oscillator_lines(corner, vdd) + band_sources(code, vdd)
-    body += [f"vforce vctrl 0 {vctrl}", f".ic v(i_p)={vdd + KICK}"]
+    lines = oscillator_lines(corner, vdd if bias_en is None else bias_en) + band_sources(code, vdd)
+    return lines + [f"vforce vctrl 0 {vctrl}"]
+
+
+def tank_level(corner, temp, lines, name):
+    """Operating point of the I tank's positive node, so that a kick can be given relative to it."""
+    body = lines + control("op", f"print v(i_p) > {name}.op")
+    deck = write_deck(corner.workdir / f"{name}_op.sp", f"oscillator operating point at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=LIMIT_BASE)
+    return printed_value(read_text(corner.workdir / f"{name}.op"), "v(i_p)")
+
+
+def printed_value(text, vector):
+    """The value that ngspice printed for one vector, as 'name = value'."""
+    found = re.findall(rf"^\s*{re.escape(vector)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} printed values of {vector}, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{vector} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{vector} is {found[0]}")
+    return value
+
+
+def point_body(corner, temp, code, vctrl, monitor, name):
+    lines = point_lines(corner, code, vctrl)
+    # the tank sits at its own level, so the kick is taken from the operating point
+    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + KICK}")
     saves = monitor.save_lines() if monitor else []
-    body += [".save " + " ".join(TANK), *saves]
-    return body
+    return lines + [".save " + " ".join(TANK), *saves]
 
 
 def alter_lines(code, vctrl, vdd):
@@ -85,7 +115,7 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
         # point starts from a fresh circuit
         commands += ["destroy all", "reset"]
     code, vctrl = points[0]
-    body = point_body(corner, code, vctrl, monitor) + control(*commands)
+    body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
                       temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=limit(run * len(points)))
@@ -102,11 +132,10 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
 
 def held(corner, temp, code, vctrl, monitor=None, name="held"):
     """One point held from the start for a long run: the early reading of the table method and the late one."""
-    vdd = corner.vdd
     commands = [f"tran 2p {HELD_RUN} 0 {MAX_STEP}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
-    body = point_body(corner, code, vctrl, monitor) + control(*commands)
+    body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator held at {temp:g} C", corner, body,
                       temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=limit(HELD_RUN))
@@ -188,8 +217,9 @@ def start_time(corner, temp, monitor=None, name="start"):
     """Time from BIAS_EN to 90% of the final tank swing, from rest with a microvolt imbalance, or None."""
     vdd = corner.vdd
     enable = f"pwl(0 0 {START_ENABLE} 0 {START_ENABLE + 100e-12} {vdd})"
-    body = oscillator_lines(corner, enable) + band_sources(START_CODE, vdd)
-    body += [f"vforce vctrl 0 {START_VCTRL}", f".ic v(i_p)={vdd + START_IMBALANCE} v(bias_en)=0"]
+    body = point_lines(corner, START_CODE, START_VCTRL, bias_en=enable)
+    level = tank_level(corner, temp, body, name)
+    body.append(f".ic v(i_p)={level + START_IMBALANCE} v(bias_en)=0")
     saves = monitor.save_lines() if monitor else []
     body += [".save v(i_p) v(i_n)", *saves]
     commands = [f"tran 5p {START_RUN} 0 {START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)"]

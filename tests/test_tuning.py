@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
-from tuning import quadrature_lag, read_point, rise_time, settled
+from tuning import printed_value, quadrature_lag, read_point, rise_time, settled
 
 F = 3.2e9
 
@@ -106,3 +106,11 @@ def test_tank_read_in_windows_is_extrapolated_only_when_it_moves():
     reading = read_point(tank(stop=24e-9), 24e-9, (3, 0.85))
     assert not reading.extrapolated
     assert reading.frequency == pytest.approx(F, rel=1e-6)
+
+
+def test_printed_value():
+    assert printed_value("v(i_p) = 1.234500000000e+00\n", "v(i_p)") == pytest.approx(1.2345)
+    for text, message in (("", "0 printed"), ("v(i_p) = x\n", "not a number"), ("v(i_p) = nan\n", "is nan"),
+                          ("v(i_p) = 1\nv(i_p) = 2\n", "2 printed")):
+        with pytest.raises(BenchError, match=message):
+            printed_value(text, "v(i_p)")
