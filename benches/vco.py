@@ -13,6 +13,7 @@ SEARCH_TEMPERATURES = (-40, 27, 125)
 VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
 CODES = range(8)
 LAG_LIMITS = (45.0, 135.0)
+CHECKED = (0, 0.85)
 
 
 def side(temp):
@@ -46,16 +47,18 @@ def main():
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
 
-    # held check at each extreme
+    # held checks at each extreme: the point that moved most at its end, and code 0 at VMID, where
+    # the stepped table read furthest off
     held_errors = []
     for temp in TEMPERATURES:
-        code, vctrl = least_settled(readings[temp])
-        _, late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}")
-        table = readings[temp][(code, vctrl)]
-        error = 100 * (table.frequency / late.frequency - 1)
-        held_errors.append(error)
-        print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
-              f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, {error:+.3f}%")
+        checked = [least_settled(readings[temp]), CHECKED]
+        for index, (code, vctrl) in enumerate(dict.fromkeys(checked)):
+            _, late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}_{index}")
+            table = readings[temp][(code, vctrl)]
+            error = 100 * (table.frequency / late.frequency - 1)
+            held_errors.append(error)
+            print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
+                  f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, {error:+.3f}%")
     figures["held_error_pct"] = max(abs(error) for error in held_errors)
 
     # band search and spare
