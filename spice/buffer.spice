@@ -9,8 +9,9 @@ cwgn gn vss 2f $ wire and mim bottom plate estimate
 
 * self-biased input inverters
 * The first two stages are lvt because standard devices carry almost no current at the trip point at ss and -40 C.
-xrfp ap gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ about 70 kohm, holds the gate at the trip point
-xrfn an gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ matched to xrfp
+* The feed resistors are the kit's linear high_po. Nodes fed only through the behavioural xhigh_po model made the top's operating point singular at ff.
+xrfp ap gp vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ about 73 kohm, holds the gate at the trip point
+xrfn an gn vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ matched to xrfp
 xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ small for input capacitance
 xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small for input capacitance
 xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ matched to the other side
@@ -42,14 +43,14 @@ cwout out vss 3f $ wire estimate
 * duty-cycle loop
 * the loop trims the first-stage bias until out averages half the supply, which covers the trip-point spread of the later stages.
 * there is no cross-coupled pair on the second stage, because its hysteresis with this loop gave a relaxation oscillation at ss 125 C with 0.35 V input.
-xrra vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 0.7% below half supply for the edge shape of out
-xrrb vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=39.4 $ matched to xrra
+xrra vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=298.3 $ 0.7% below half supply for the edge shape of out
+xrrb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=289.5 $ matched to xrra
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ supply ripple filter
-xrlp out fo vss sky130_fd_pr__res_xhigh_po w=0.35 l=40 $ output average, far above the gate load
+xrlp out fo vss sky130_fd_pr__res_high_po w=0.35 l=293.9 $ about 290 kohm output average, far above the gate load
 xclp fo vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ dominant loop pole, settles in about 40 ns
 xma1 gp fo sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long for offset and matching
 xma2 da vref sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xma1
-xrta sa vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 $ about 4 uA tail, loop gain near ten at tt
+xrta sa vss vss sky130_fd_pr__res_high_po w=0.35 l=109.5 $ about 110 kohm, 4 uA tail, loop gain near ten at tt
 xma3 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load
 xma4 gp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xma3
 cwfo fo vss 1f $ wire estimate

@@ -8,8 +8,8 @@ cwgp gp vss 2f $ wire and mim bottom plate estimate
 cwgn gn vss 2f $ wire and mim bottom plate estimate
 
 * self-biased input inverters
-xrfp ap gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ about 140 kohm, high-pass corner well below 0.67 GHz
-xrfn an gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ matched to xrfp
+xrfp ap gp vss sky130_fd_pr__res_high_po w=0.35 l=146.4 $ about 147 kohm, high-pass corner well below 0.67 GHz, linear for the operating point as in the buffer
+xrfn an gn vss sky130_fd_pr__res_high_po w=0.35 l=146.4 $ matched to xrfp
 * The input and second stages are lvt because a standard inverter stops toggling on 0.2 V peak at ss and -40 C.
 xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ light load on the divider
 xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 nf=1 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ light load on the divider

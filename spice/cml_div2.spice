@@ -9,8 +9,8 @@ cwib ib vss 3f $ wire estimate
 cwref ref vss 3f $ wire estimate
 
 * clock gate bias
-xrbp ib ckgp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 30 kohm, high-pass corner well below 1 GHz
-xrbn ib ckgn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ matched to xrbp
+xrbp ib ckgp vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ about 29 kohm, high-pass corner well below 1 GHz, linear for the operating point as in the buffer
+xrbn ib ckgn vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ matched to xrbp
 xccp clkp ckgp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, keeps about 0.8 of the tank swing on the gates
 xccn clkn ckgn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xccp
 cwckgp ckgp vss 3f $ wire and mim bottom plate estimate

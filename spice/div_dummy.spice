@@ -9,8 +9,8 @@ cwib ib vss 3f $ wire estimate
 cwref ref vss 3f $ wire estimate
 
 * clock gate bias
-xrbp ib ckgp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ as in the divider
-xrbn ib ckgn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ as in the divider
+xrbp ib ckgp vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in the divider
+xrbn ib ckgn vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in the divider
 xccp inp ckgp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
 xccn inn ckgn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
 cwckgp ckgp vss 3f $ wire and mim bottom plate estimate
