@@ -1,133 +1,129 @@
-"""Loop bench: the whole transistor loop from a preset code and VCTRL with a phase step."""
+"""Loop bench: the whole transistor loop, settled in lock at the preset code, then a phase step."""
 
+import itertools
 import resource
 import time
+from dataclasses import dataclass, field
 
 import numpy as np
 
 import loopgain
 import measure
-from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, pwl,
-                  run_bench, write_deck)
+import tuning
+from deck import BenchError, band_sources, control, corner_from_env, oscillator, run_bench, write_deck
 from spice_run import read_wrdata, run_ngspice, run_stats
 
 N = 32
 F_REF = 100e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
+REF_RANGE = (97.5e6, 102.5e6)
 PRESET_CODE = 3
 STEP = 100e-12
-ENABLE_LEAD = 3
 CYCLES = 40
-# the varactor and tail bias settle within about 80 ns of start-up
-SETTLE = 80e-9
-MAX_STEP = 6e-12
+# pump on and REF aligned with FB for this many cycles before the step, the last few judged for quiet
+LOCK_CYCLES = 5
+QUIET_CYCLES = 3
+STEPS_PER_CYCLE = 50
 VCTRL_PROBES = (0.75, 0.95)
-VCTRL_MIN, VCTRL_MAX = 0.40, 1.30
+# a line through the probes is trusted this far outside them, because tuning curves flatten near their top
+REACH = 0.1
 # 15% of the control range spare at each end
 WINDOW = (0.535, 1.165)
-# a 10 mV offset on one tank node at the operating point starts the cores with about 0.1 V of swing
+# a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
 KICK = 10e-3
-# ngspice time limit of one run, about twice the closed-loop run on a loaded machine
-RUN_LIMIT = 2700
+# the closed-loop deck runs with the pump off until here, then REF is aligned with the FB edges before it
+PROBE = 90e-9
+EDGE = 50e-12
+# ngspice time limits, about twice the longest run seen on a loaded machine
+LOOP_LIMIT = 3600
+SMALL_LIMIT = 120
+RUN_NUMBERS = itertools.count()
 
 
-def top_lines(corner, vctrl_source, cp_en_wave, ref_wave, code):
-    vdd = corner.vdd
-    bits = [(code >> k) & 1 for k in range(3)]
-    lines = [
-        "xtop vdd 0 ref ck0 ck90 ck180 ck270 fb band0 band1 band2 cp_en hold bias_en vctrl pilqa",
-        f"vsupply vdd 0 {vdd}",
-        "* serializer clock inputs and control logic",
-        "cload0 ck0 0 50f", "cload90 ck90 0 50f", "cload180 ck180 0 50f", "cload270 ck270 0 50f",
-        "cloadfb fb 0 5f",
-        "* reference driver with 100 ohm output and 50 ps edges",
-        f"vref refsource 0 {ref_wave}",
-        "rref refsource ref 100",
-        "* logic drivers",
-        f"vcpen cpensource 0 {cp_en_wave}", "rcpen cpensource cp_en 1k",
-        "vhold holdsource 0 0", "rhold holdsource hold 1k",
-        f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
-    ]
-    for k, bit in enumerate(bits):
-        lines += [f"vband{k} band{k}source 0 {vdd * bit}", f"rband{k} band{k}source band{k} 1k"]
-    lines += vctrl_source
-    lines.append(f".ic v(xtop.i_p)={vdd + KICK} v(xtop.up)=0 v(xtop.dn)=0")
-    return lines
+@dataclass
+class OperatingPoint:
+    code: int
+    vctrl: float
+    frequency: float
+    kvco: float
+    runs: list = field(default_factory=list)
 
 
-def reference_wave(edges, vdd, stop):
-    """REF rising at each given edge (50% point), high for half a period, 50 ps edges."""
-    ramp = 50e-12
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        start = rise - ramp / 2
-        fall = start + T_REF / 2
-        points += [(start, 0.0), (start + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
-    points = [point for point in points if point[0] < stop]
-    points.append((stop, points[-1][1]))
-    return pwl(points)
-
-
-def simulate(corner, name, body, vectors, top=True):
+def simulate(corner, name, body, vectors, top=True, limit=SMALL_LIMIT):
     path = write_deck(corner.workdir / f"{name}.sp", f"loop bench, {name}", corner, body, top=top)
-    output = run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
+    output = run_ngspice(path, corner.workdir, timeout=limit)
+    (corner.workdir / f"{name}.log").write_text(output)
+    print(f"# {name}: operating point {stepping(output)}")
     data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
     return data, output
 
 
-def oscillator_frequency(corner, code, vctrl):
-    """Free-running tank frequency at a forced VCTRL, with the oscillator's own loads only."""
-    vdd = corner.vdd
-    name = f"freq_{code}_{vctrl:.3f}"
-    body = oscillator_lines(corner, vdd)
-    body += band_sources(code, vdd)
-    body += [f"vforce vctrl 0 {vctrl}", f".ic v(i_p)={vdd + KICK}"]
-    body += control(f"tran 2p {SETTLE} 0 {MAX_STEP}",
-                    f"wrdata {name}.txt v(i_p) v(i_n)")
-    data, _ = simulate(corner, name, body, ["v(i_p)", "v(i_n)"], top=False)
-    tank = data["v(i_p)"] - data["v(i_n)"]
-    return measure.mean_frequency(data["time"], tank, 0.0, SETTLE - 12e-9, SETTLE)
+def stepping(output):
+    """How ngspice reached the operating point, from its notes."""
+    if "Starting source stepping" in output:
+        return "by source stepping"
+    if "gmin stepping" in output:
+        return "by gmin stepping"
+    return "direct"
 
 
-def operating_point(corner):
-    """Code and VCTRL that put the oscillator at the target inside the lock window, and the gain there.
+def max_step(frequency):
+    return 1 / (STEPS_PER_CYCLE * frequency)
 
-    The preset code is tried first, then its neighbour on the side the estimate points to, as the
-    band search would leave it.
+
+def settled_frequencies(corner, points):
+    """Settled tank frequency at each (code, VCTRL) point, with the top's tank loads."""
+    readings = tuning.frequencies(corner, corner.temp, points, name=f"operating_{next(RUN_NUMBERS)}")
+    return [readings[point].frequency for point in points]
+
+
+def operating_point(corner, frequency_at=settled_frequencies):
+    """Code and VCTRL for the target inside the lock window, and the gain there.
+
+    The preset code is tried first, then its neighbour on the side the runs point to, as the band
+    search would leave it. A VCTRL outside the probes' reach is run before it is used, and the target
+    is then taken only between two runs.
     """
-    code = PRESET_CODE
-    tried = []
-    while True:
-        vctrl, kvco = code_operating_point(corner, code)
-        tried.append(f"code {code} at {vctrl:.3f} V")
-        if WINDOW[0] <= vctrl <= WINDOW[1]:
-            return code, vctrl, kvco
-        # a high VCTRL means the band is too fast, so the next code (more capacitance) is tried
-        step = 1 if vctrl > WINDOW[1] else -1
-        if len(tried) == 3 or not 0 <= code + step <= 7:
-            raise BenchError(f"no code puts {F_TARGET / 1e9:.2f} GHz inside {WINDOW[0]} to {WINDOW[1]} V: "
-                             + ", ".join(tried))
-        code += step
+    runs = []
 
+    def run(*points):
+        frequencies = frequency_at(corner, list(points))
+        runs.extend((code, vctrl, frequency) for (code, vctrl), frequency in zip(points, frequencies))
+        return frequencies
 
-def code_operating_point(corner, code):
-    """VCTRL that puts one code at the target, and the oscillator gain there."""
     low, high = VCTRL_PROBES
-    f_low = oscillator_frequency(corner, code, low)
-    f_high = oscillator_frequency(corner, code, high)
-    kvco = (f_high - f_low) / (high - low)
-    if kvco == 0:
-        raise BenchError("oscillator frequency does not move with VCTRL")
-    vctrl = low + (F_TARGET - f_low) / kvco
-    if not VCTRL_MIN <= vctrl <= VCTRL_MAX:
-        return vctrl, kvco
-    # a second point at the estimate, so that the gain is taken where the loop runs
-    f_mid = oscillator_frequency(corner, code, vctrl)
-    near = high if abs(high - vctrl) < abs(low - vctrl) else low
-    f_near = f_high if near == high else f_low
-    kvco = (f_mid - f_near) / (vctrl - near)
-    return vctrl + (F_TARGET - f_mid) / kvco, kvco
+    code = PRESET_CODE
+    for _ in range(3):
+        f_low, f_high = run((code, low), (code, high))
+        kvco = slope(code, low, f_low, high, f_high)
+        vctrl = low + (F_TARGET - f_low) / kvco
+        if low - REACH <= vctrl <= high + REACH and WINDOW[0] <= vctrl <= WINDOW[1]:
+            return OperatingPoint(code, vctrl, F_TARGET, kvco, runs)
+
+        edge = min(max(vctrl, WINDOW[0]), WINDOW[1])
+        near, f_near = (high, f_high) if edge > high else (low, f_low)
+        (f_edge,) = run((code, edge))
+        if min(f_edge, f_near) <= F_TARGET <= max(f_edge, f_near):
+            kvco = slope(code, near, f_near, edge, f_edge)
+            vctrl = near + (F_TARGET - f_near) / kvco
+            return OperatingPoint(code, vctrl, F_TARGET, kvco, runs)
+
+        # a band too fast needs more capacitance, so the next code up is tried
+        step = 1 if vctrl > high else -1
+        if not 0 <= code + step <= 7:
+            break
+        code += step
+    tried = ", ".join(f"code {c} at {v:.3f} V: {f / 1e9:.4f} GHz" for c, v, f in runs)
+    raise BenchError(f"no code reaches {F_TARGET / 1e9:.2f} GHz inside {WINDOW[0]} to {WINDOW[1]} V ({tried})")
+
+
+def slope(code, v1, f1, v2, f2):
+    kvco = (f2 - f1) / (v2 - v1)
+    if not kvco < 0:
+        raise BenchError(f"code {code}: frequency does not fall with VCTRL "
+                         f"({f1 / 1e9:.4f} GHz at {v1:.3f} V, {f2 / 1e9:.4f} GHz at {v2:.3f} V)")
+    return kvco
 
 
 def pump_current(corner, vctrl):
@@ -173,105 +169,184 @@ def filter_impedance(corner, code, vctrl):
     return data["frequency"], data["v(vctrl)"]
 
 
-def loop_run(corner, code, vctrl):
-    """Probe the free-running FB edges, then close the loop with REF a step ahead of them."""
-    vdd = corner.vdd
-    preset = [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl}"]
-    probe_stop = SETTLE + 3 * T_REF
-    body = top_lines(corner, preset, "0", "0", code)
-    body += control(f"tran 2p {probe_stop} 0 {MAX_STEP}", "wrdata probe.txt v(fb)")
-    data, _ = simulate(corner, "probe", body, ["v(fb)"])
-    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    settled = [k for k in range(ENABLE_LEAD, len(fb))
-               if fb[k] >= SETTLE and all(abs(fb[j] - fb[j - 1] - T_REF) < 0.02 * T_REF for j in (k - 1, k))]
-    if not settled:
-        raise BenchError(f"FB did not settle to {T_REF * 1e9:.0f} ns with the pump off: edges at {fb}")
-    start = settled[0]
+def stimulus(vdd, first=1e6, period=10.0, step_at=1e6, cp_on=1e6):
+    """REF and CP_EN for the closed-loop run, timed by DC sources that the run sets at the probe.
 
-    # REF follows the probed FB edges up to the start, then runs from the phase step on
-    edges = [fb[k] for k in range(start)] + [fb[start] - STEP]
-    edges += [edges[-1] + k * T_REF for k in range(1, CYCLES + 1)]
-    # the run ends within the last REF pulse, after its FB edge
-    stop = edges[-1] + 0.3 * T_REF
-    # the pump's first pulses after enable carry a charge-sharing kick, so it is enabled in lock
-    # a few cycles ahead of the step
-    cp_on = edges[start - ENABLE_LEAD] - 2e-9
-    cp_en = pwl([(0, 0), (cp_on, 0), (cp_on + 100e-12, vdd), (stop, vdd)])
-    body = top_lines(corner, preset, cp_en, reference_wave(edges, vdd, stop), code)
-    vectors = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
-               "v(vctrl)", "i(vsupply)"]
-    body += control(f"tran 2p {stop} 0 {MAX_STEP}", "rusage all", "wrdata loop.txt " + " ".join(vectors))
+    Times are held in ns as volts. REF is low until a quarter period before its first edge, rises
+    through vdd/2 at every edge with 50 ps ramps, and moves STEP earlier after the step time, which
+    falls in its low half.
+    """
+    edge = EDGE * 1e9
+    step = STEP * 1e9
+    phase = f"(time*1e9 - v(ref_first) + {step}*(time*1e9 > v(ref_step) ? 1 : 0)) / v(ref_period)"
+    fraction = f"({phase} - floor({phase}))"
+    centred = f"({fraction} > 0.75 ? {fraction} - 1 : {fraction})"
+    level = (f"min(1, max(0, min({centred}*v(ref_period)/{edge} + 0.5, "
+             f"(0.5 - {centred})*v(ref_period)/{edge} + 0.5)))")
+    return [
+        "* REF timing, set at the probe",
+        f"vref_first ref_first 0 {first:.9g}", f"vref_period ref_period 0 {period:.9g}",
+        f"vref_step ref_step 0 {step_at:.9g}", f"vcp_on cp_on 0 {cp_on:.9g}",
+        f"bref refsource 0 v = {vdd} * ({phase} > -0.25 ? {level} : 0)",
+        "rref refsource ref 100",
+        f"bcpen cpensource 0 v = {vdd} * min(1, max(0, (time*1e9 - v(cp_on)) / 0.1))",
+        "rcpen cpensource cp_en 1k",
+    ]
+
+
+def top_lines(corner, code, vctrl):
+    vdd = corner.vdd
+    lines = [
+        "xtop vdd 0 ref ck0 ck90 ck180 ck270 fb band0 band1 band2 cp_en hold bias_en vctrl pilqa",
+        f"vsupply vdd 0 {vdd}",
+        "* serializer clock inputs and control logic",
+        "cload0 ck0 0 50f", "cload90 ck90 0 50f", "cload180 ck180 0 50f", "cload270 ck270 0 50f",
+        "cloadfb fb 0 5f",
+        *stimulus(vdd),
+        "vhold holdsource 0 0", "rhold holdsource hold 1k",
+        f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
+    ]
+    for k in range(3):
+        lines += [f"vband{k} band{k}source 0 {vdd * ((code >> k) & 1)}", f"rband{k} band{k}source band{k} 1k"]
+    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl} v(xtop.i_p)={vdd + KICK} v(xtop.up)=0 v(xtop.dn)=0"]
+    return lines
+
+
+def alignment(vdd):
+    """Control lines that take the FB period at the probe and set REF, CP_EN and the step from it."""
+    half = vdd / 2
+    since = (PROBE - 3.1 * T_REF) * 1e9
+    return [
+        f"meas tran fb_first when v(fb)={half} rise=1 td={since:.4f}n",
+        f"meas tran fb_third when v(fb)={half} rise=3 td={since:.4f}n",
+        "let period = (fb_third - fb_first) / 2 * 1e9",
+        "let first = fb_third * 1e9 + 2 * period",
+        "let cp_on = first + 0.5 * period",
+        f"let step_at = first + {LOCK_CYCLES + 0.75} * period",
+        f"let finish = (first + {LOCK_CYCLES + CYCLES + 1.3} * period - {STEP * 1e9}) * 1e-9",
+        "echo \"alignment period $&period ns, first REF edge $&first ns\"",
+        "alter vref_period dc = $&period",
+        "alter vref_first dc = $&first",
+        "alter vcp_on dc = $&cp_on",
+        "alter vref_step dc = $&step_at",
+        "stop when time = $&finish",
+        "resume",
+    ]
+
+
+@dataclass
+class LoopRun:
+    data: dict
+    cpu_seconds: float
+    points: int
+    wall_seconds: float
+
+
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
+                "v(vctrl)", "i(vsupply)"]
+
+
+def closed_loop(corner, code, vctrl, frequency):
+    """Pump off until the probe, then REF aligned with FB and the pump on, then the step."""
+    # a generous end, because the run itself stops after the last REF cycle
+    bound = PROBE + (LOCK_CYCLES + CYCLES + 4) / REF_RANGE[0]
+    body = top_lines(corner, code, vctrl)
+    body += control(f"stop when time = {PROBE}",
+                    f"tran 2p {bound:.6g} 0 {max_step(frequency * 1.01):.4g}",
+                    *alignment(corner.vdd),
+                    "rusage all",
+                    "wrdata loop.txt " + " ".join(LOOP_VECTORS))
     # ngspice reports elapsed time only, so CPU time is taken from the child's usage
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
-    data, output = simulate(corner, "loop", body, vectors)
+    data, output = simulate(corner, "loop", body, LOOP_VECTORS, limit=LOOP_LIMIT)
     wall = time.monotonic() - wall
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = (used.ru_utime - cpu.ru_utime) + (used.ru_stime - cpu.ru_stime)
-    return data, cpu_seconds, run_stats(output)["time_points"], wall, start
+    return LoopRun(data, cpu_seconds, run_stats(output)["time_points"], wall)
 
 
-def evaluate(corner, data, start, kvco):
+def evaluate(corner, run, kvco):
+    """Lock, power and the phase error of every cycle from the step on."""
     vdd = corner.vdd
+    data = run.data
     t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")[start:]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    expected = LOCK_CYCLES + CYCLES + 2
+    if ref.size != expected:
+        raise BenchError(f"{ref.size} REF edges in the loop run, expected {expected}")
+    period = float(np.median(np.diff(ref)))
+    if not REF_RANGE[0] <= 1 / period <= REF_RANGE[1]:
+        raise BenchError(f"FB ran at {1 / period / 1e6:.2f} MHz at the probe, outside the reference range")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     vco = measure.crossings(t, data["v(xtop.i_p)"] - data["v(xtop.i_n)"], 0.0, "rise")
-    errors = measure.phase_errors(ref, fb, T_REF)
-    cycles = measure.cycles_between(vco, ref)
-    errors = errors[:-1]
+    errors = measure.phase_errors(ref, fb, period)
+    step = measure.step_figures(errors, LOCK_CYCLES + 1, QUIET_CYCLES, CYCLES)
+
+    after = ref[LOCK_CYCLES + 1:]
+    cycles = measure.cycles_between(vco, after)
+    response = step["response"]
 
     # PFD: up wider than dn speeds the oscillator up
-    window = T_REF / 2
-    starts = np.minimum(ref[:-1], ref[:-1] + errors) - 0.5e-9
+    window = period / 2
+    starts = np.minimum(after[:-1], after[:-1] + response) - 0.5e-9
     up = measure.high_time(t, data["v(xtop.up)"], vdd / 2, starts, window)
     dn = measure.high_time(t, data["v(xtop.dn)"], vdd / 2, starts, window)
-    detector = measure.lock_report(errors, cycles, up - dn)
+    detector = measure.lock_report(response, cycles, up - dn)
 
     # pump and filter: the step of the pump node over the pulses, in the sense of frequency
     before = np.interp(starts, t, data["v(xtop.vcp)"])
-    after = np.interp(starts + 2.5e-9, t, data["v(xtop.vcp)"])
-    pump = measure.lock_report(errors, cycles, np.sign(kvco) * (after - before), min_error=30e-12)
+    later = np.interp(starts + 2.5e-9, t, data["v(xtop.vcp)"])
+    pump = measure.lock_report(response, cycles, np.sign(kvco) * (later - before), min_error=30e-12)
 
     power = -measure.time_average(t, data["i(vsupply)"], ref[-11], ref[-1]) * vdd
-    locked = detector["locked"] and pump["locked"]
-    vctrl = np.interp(ref[:-1], t, data["v(vctrl)"])
+    vctrl = np.interp(ref, t, data["v(vctrl)"])
+    quiet = vctrl[LOCK_CYCLES + 1 - QUIET_CYCLES - 1:LOCK_CYCLES + 1]
     with open(corner.workdir / "cycles.csv", "w") as table:
-        table.write("cycle,ref_s,error_s,cycles,vctrl_v\n")
-        for k, (edge, error, count, level) in enumerate(zip(ref[:-1], errors, cycles, vctrl)):
-            table.write(f"{k},{edge:.6e},{error:.6e},{count:.5f},{level:.6f}\n")
+        table.write("cycle,ref_s,error_s,vctrl_v\n")
+        for k, (edge, error, level) in enumerate(zip(ref[:-1], errors[:-1], vctrl[:-1])):
+            table.write(f"{k - LOCK_CYCLES - 1},{edge:.6e},{error:.6e},{level:.6f}\n")
     return {
-        "locked": int(locked),
+        "locked": int(detector["locked"] and pump["locked"]),
         "final_error_ps": detector["final_error_ps"],
         "worst_last_error_ps": detector["worst_error_ps"],
-        "initial_error_ps": errors[0] * 1e12,
+        "pre_step_error_ps": step["pre_step_error_ps"],
+        "pre_step_vctrl_mv": float(np.ptp(quiet) * 1e3),
+        "effective_step_ps": step["effective_step_ps"],
         "wrong_sign_detector": detector["wrong_sign_cycles"],
         "wrong_sign_pump": pump["wrong_sign_cycles"],
+        "f_ref_mhz": 1 / period / 1e6,
         "power_mw": power * 1e3,
-    }
+    }, response
 
 
 def main():
     corner = corner_from_env()
-    code, vctrl, kvco = operating_point(corner)
-    icp = pump_current(corner, vctrl)
-    frequency, impedance = filter_impedance(corner, code, vctrl)
-    gain = loopgain.open_loop(frequency, impedance, icp, abs(kvco), N)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    point = operating_point(corner)
+    icp = pump_current(corner, point.vctrl)
+    frequency, impedance = filter_impedance(corner, point.code, point.vctrl)
+    gain = loopgain.open_loop(frequency, impedance, icp, abs(point.kvco), N)
     crossover, margin = loopgain.crossover_margin(frequency, gain)
 
-    data, cpu_seconds, points, wall, start = loop_run(corner, code, vctrl)
-    figures = evaluate(corner, data, start, kvco)
+    run = closed_loop(corner, point.code, point.vctrl, point.frequency)
+    figures, _ = evaluate(corner, run, point.kvco)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for code, vctrl, tank in point.runs:
+        print(f"# oscillator run: code {code} at {vctrl:.3f} V, {tank / 1e9:.5f} GHz")
     figures.update({
-        "code": code,
-        "vctrl_v": vctrl,
+        "code": point.code,
+        "vctrl_v": point.vctrl,
         "icp_ua": icp * 1e6,
-        "kvco_mhz_per_v": kvco / 1e6,
+        "kvco_mhz_per_v": point.kvco / 1e6,
         "crossover_mhz": crossover / 1e6,
         "margin_deg": margin,
-        "cpu_s": cpu_seconds,
-        "time_points": points,
-        "cpu_us_per_point": cpu_seconds / points * 1e6,
-        "wall_s": wall,
+        "oscillator_runs": len(point.runs),
+        "cpu_s": run.cpu_seconds,
+        "time_points": run.points,
+        "ms_per_point": run.cpu_seconds / run.points * 1e3,
+        "wall_s": run.wall_seconds,
+        "bench_cpu_s": (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime),
     })
     return figures
 

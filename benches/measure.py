@@ -155,3 +155,18 @@ def time_average(t, v, t_from, t_to):
     times = np.concatenate(([t_from], t[inside], [t_to]))
     values = np.interp(times, t, v)
     return float(np.sum(np.diff(times) * (values[:-1] + values[1:]) / 2) / (t_to - t_from))
+
+
+def step_figures(errors, step_index, quiet, cycles):
+    errors = as_series(errors, "errors")
+    if not 1 <= quiet < step_index:
+        raise ValueError(f"{quiet} quiet cycles do not fit before the step at REF edge {step_index}")
+    if errors.size < step_index + cycles:
+        raise ValueError(f"{errors.size} REF edges, fewer than the step at {step_index} and {cycles} cycles after it")
+
+    before = errors[step_index - quiet:step_index]
+    return {
+        "pre_step_error_ps": float(before[np.argmax(np.abs(before))] * 1e12),
+        "effective_step_ps": float((errors[step_index] - errors[step_index - 1]) * 1e12),
+        "response": errors[step_index:step_index + cycles],
+    }

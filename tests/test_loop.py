@@ -1,0 +1,144 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop
+from deck import BenchError, control
+from measure import crossings, step_figures
+from spice_run import read_wrdata, run_ngspice
+
+PS = 1e-12
+NS = 1e-9
+GAIN = -350e6
+
+
+def curves(table):
+    """A frequency function for operating_point from a dict of code to f(vctrl)."""
+    def frequency_at(corner, points):
+        for code, _ in points:
+            if code not in table:
+                raise AssertionError(f"code {code} was not expected to run")
+        return [table[code](vctrl) for code, vctrl in points]
+    return frequency_at
+
+
+def line(crossing, gain=GAIN):
+    return lambda vctrl: loop.F_TARGET + gain * (vctrl - crossing)
+
+
+def test_operating_point_between_the_probes():
+    point = loop.operating_point(None, curves({3: line(0.85)}))
+    assert point.code == 3
+    assert point.vctrl == pytest.approx(0.85)
+    assert point.kvco == pytest.approx(GAIN)
+    assert [run[:2] for run in point.runs] == [(3, 0.75), (3, 0.95)]
+
+
+def test_operating_point_does_not_extrapolate_past_a_flat_top():
+    # the line through the probes of code 3 crosses at 1.117 V, but the curve is flat above 1.0 V
+    flat = lambda base: (lambda vctrl: base + GAIN * min(vctrl, 1.0))
+    base = loop.F_TARGET - GAIN * 1.117
+    point = loop.operating_point(None, curves({3: flat(base), 4: flat(base - 60e6)}))
+    assert point.code == 4
+    assert point.vctrl == pytest.approx(1.117 - 60e6 / -GAIN, abs=1e-6)
+    assert (3, pytest.approx(1.117, abs=1e-3)) == point.runs[2][:2]
+
+
+def test_operating_point_interpolates_between_runs_beyond_the_probes():
+    # the gain doubles above 0.95 V, so the line reaches 1.10 V and the target lies at 1.025 V
+    def steepening(vctrl):
+        at_probe = loop.F_TARGET - GAIN * 0.15
+        return at_probe + GAIN * (vctrl - 0.95) * (2 if vctrl > 0.95 else 1)
+    point = loop.operating_point(None, curves({3: steepening}))
+    assert point.code == 3
+    assert point.vctrl == pytest.approx(1.025)
+    assert point.kvco == pytest.approx(2 * GAIN)
+    assert len(point.runs) == 3
+
+
+@pytest.mark.parametrize("crossing, codes, expected", [(1.4, (3, 4), 4), (0.3, (3, 2), 2)])
+def test_operating_point_steps_the_code(crossing, codes, expected):
+    # a band step of 1.8% moves the crossing by about 0.16 V
+    shift = 0.165 if expected > 3 else -0.165
+    table = {codes[0]: line(crossing), codes[1]: line(crossing - 3 * shift)}
+    point = loop.operating_point(None, curves(table))
+    assert point.code == expected
+    assert loop.WINDOW[0] <= point.vctrl <= loop.WINDOW[1]
+    assert point.vctrl == pytest.approx(crossing - 3 * shift)
+
+
+def test_operating_point_rising_curve_fails():
+    with pytest.raises(BenchError, match="does not fall"):
+        loop.operating_point(None, curves({3: line(0.85, gain=-GAIN)}))
+
+
+def test_operating_point_out_of_reach_fails():
+    far = {code: line(2.5) for code in range(8)}
+    with pytest.raises(BenchError, match="no code reaches .*code 5"):
+        loop.operating_point(None, curves(far))
+
+
+def step_errors():
+    # five pump-on cycles, then a step of 98 ps decaying
+    before = np.array([0.0, 1.0, -2.0, 2.5, -1.5, 0.5]) * PS
+    after = 98 * PS * 0.8 ** np.arange(10)
+    return np.concatenate((before, after))
+
+
+def test_step_figures_known_answer():
+    figures = step_figures(step_errors(), 6, 3, 10)
+    assert figures["pre_step_error_ps"] == pytest.approx(2.5)
+    assert figures["effective_step_ps"] == pytest.approx(97.5)
+    assert figures["response"] == pytest.approx(98 * PS * 0.8 ** np.arange(10))
+
+
+def test_step_figures_worst_keeps_sign_in_both_orders():
+    errors = step_errors()
+    errors[3], errors[4] = 3 * PS, -2 * PS
+    assert step_figures(errors, 6, 3, 10)["pre_step_error_ps"] == pytest.approx(3)
+    errors[3], errors[4] = 2 * PS, -3 * PS
+    assert step_figures(errors, 6, 3, 10)["pre_step_error_ps"] == pytest.approx(-3)
+
+
+def test_step_figures_bad_input_raise():
+    with pytest.raises(ValueError, match="quiet"):
+        step_figures(step_errors(), 3, 3, 10)
+    with pytest.raises(ValueError, match="fewer than"):
+        step_figures(step_errors(), 6, 3, 11)
+    errors = step_errors()
+    errors[2] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        step_figures(errors, 6, 3, 10)
+
+
+def test_stimulus_edges(tmp_path):
+    # REF from 20 ns every 9.8 ns and 100 ps earlier from its sixth edge on, CP_EN at 25 ns
+    body = loop.stimulus(1.8, first=20, period=9.8, step_at=20 + 4.75 * 9.8, cp_on=25)
+    body += ["rloadref ref 0 1meg", "rloadcp cp_en 0 1meg"]
+    body += control("tran 2p 110n 0 5p", "wrdata stimulus.txt v(ref) v(cp_en)")
+    deck = tmp_path / "stimulus.sp"
+    deck.write_text("\n".join(["* stimulus", *body, ".end", ""]))
+    run_ngspice(deck, tmp_path, timeout=60)
+    data = read_wrdata(tmp_path / "stimulus.txt", ["v(ref)", "v(cp_en)"])
+
+    expected = 20 + 9.8 * np.arange(10)
+    expected[5:] -= 0.1
+    assert crossings(data["time"], data["v(ref)"], 0.9, "rise") / NS == pytest.approx(expected, abs=1e-3)
+    falls = crossings(data["time"], data["v(ref)"], 0.9, "fall") / NS
+    assert falls == pytest.approx(expected[:falls.size] + 4.9, abs=1e-3)
+    assert data["v(ref)"][data["time"] < 17 * NS].max() == 0
+    assert crossings(data["time"], data["v(cp_en)"], 0.9, "rise") / NS == pytest.approx([25.05], abs=1e-3)
+
+
+@pytest.mark.parametrize("notes, expected", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "by gmin stepping"),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n",
+     "by source stepping"),
+    ("Doing analysis at TEMP = 27.000000\n", "direct"),
+])
+def test_stepping_read_from_the_notes(notes, expected):
+    assert loop.stepping(notes) == expected
