@@ -28,6 +28,8 @@ STEPS_PER_CYCLE = 50
 VCTRL_PROBES = (0.75, 0.95)
 # a line through the probes is trusted this far outside them, because tuning curves flatten near their top
 REACH = 0.1
+BAND_STEP = 0.018
+CODE_TRIES = 4
 # 15% of the control range spare at each end
 WINDOW = (0.535, 1.165)
 # a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
@@ -81,9 +83,8 @@ def settled_frequencies(corner, points):
 def operating_point(corner, frequency_at=settled_frequencies):
     """Code and VCTRL for the target inside the lock window, and the gain there.
 
-    The preset code is tried first, then its neighbour on the side the runs point to, as the band
-    search would leave it. A VCTRL outside the probes' reach is run before it is used, and the target
-    is then taken only between two runs.
+    The preset code is tried first. A VCTRL outside the probes' reach is run before it is used, and
+    the target is then taken only between two runs. Another code is chosen from the band step.
     """
     runs = []
 
@@ -94,26 +95,29 @@ def operating_point(corner, frequency_at=settled_frequencies):
 
     low, high = VCTRL_PROBES
     code = PRESET_CODE
-    for _ in range(3):
+    for _ in range(CODE_TRIES):
         f_low, f_high = run((code, low), (code, high))
         kvco = slope(code, low, f_low, high, f_high)
         vctrl = low + (F_TARGET - f_low) / kvco
         if low - REACH <= vctrl <= high + REACH and WINDOW[0] <= vctrl <= WINDOW[1]:
             return OperatingPoint(code, vctrl, F_TARGET, kvco, runs)
 
-        edge = min(max(vctrl, WINDOW[0]), WINDOW[1])
-        near, f_near = (high, f_high) if edge > high else (low, f_low)
-        (f_edge,) = run((code, edge))
-        if min(f_edge, f_near) <= F_TARGET <= max(f_edge, f_near):
-            kvco = slope(code, near, f_near, edge, f_edge)
-            vctrl = near + (F_TARGET - f_near) / kvco
-            return OperatingPoint(code, vctrl, F_TARGET, kvco, runs)
+        # the curve flattens towards both ends of the control range, so a line that leaves the window
+        # before the target shows a code that cannot reach it
+        if WINDOW[0] <= vctrl <= WINDOW[1]:
+            near, f_near = (high, f_high) if vctrl > high else (low, f_low)
+            (f_far,) = run((code, vctrl))
+            if min(f_far, f_near) <= F_TARGET <= max(f_far, f_near):
+                kvco = slope(code, near, f_near, vctrl, f_far)
+                return OperatingPoint(code, near + (F_TARGET - f_near) / kvco, F_TARGET, kvco, runs)
 
-        # a band too fast needs more capacitance, so the next code up is tried
-        step = 1 if vctrl > high else -1
-        if not 0 <= code + step <= 7:
+        # code 0 is the fastest band, so a band too fast needs a higher code
+        codes = np.log((f_low + f_high) / 2 / F_TARGET) / np.log(1 + BAND_STEP)
+        step = int(round(codes)) or (1 if vctrl > high else -1)
+        following = min(max(code + step, 0), 7)
+        if following == code:
             break
-        code += step
+        code = following
     tried = ", ".join(f"code {c} at {v:.3f} V: {f / 1e9:.4f} GHz" for c, v, f in runs)
     raise BenchError(f"no code reaches {F_TARGET / 1e9:.2f} GHz inside {WINDOW[0]} to {WINDOW[1]} V ({tried})")
 

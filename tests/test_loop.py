@@ -38,14 +38,29 @@ def test_operating_point_between_the_probes():
     assert [run[:2] for run in point.runs] == [(3, 0.75), (3, 0.95)]
 
 
+def bands(centre, top=None):
+    """Codes a band step apart, each at centre(code) at 0.85 V, flat above top."""
+    def frequency(code):
+        return lambda vctrl: centre * 1.018 ** -code + GAIN * (min(vctrl, top or vctrl) - 0.85)
+    return {code: frequency(code) for code in range(8)}
+
+
 def test_operating_point_does_not_extrapolate_past_a_flat_top():
     # the line through the probes of code 3 crosses at 1.117 V, but the curve is flat above 1.0 V
-    flat = lambda base: (lambda vctrl: base + GAIN * min(vctrl, 1.0))
-    base = loop.F_TARGET - GAIN * 1.117
-    point = loop.operating_point(None, curves({3: flat(base), 4: flat(base - 60e6)}))
-    assert point.code == 4
-    assert point.vctrl == pytest.approx(1.117 - 60e6 / -GAIN, abs=1e-6)
+    at_centre = loop.F_TARGET + GAIN * (0.85 - 1.117)
+    point = loop.operating_point(None, curves(bands(at_centre * 1.018 ** 3, top=1.0)))
     assert (3, pytest.approx(1.117, abs=1e-3)) == point.runs[2][:2]
+    assert point.code == 5
+    assert point.vctrl == pytest.approx(0.85 + (loop.F_TARGET - at_centre / 1.018 ** 2) / GAIN)
+
+
+@pytest.mark.parametrize("code, crossing", [(6, 0.90), (1, 0.80)])
+def test_operating_point_jumps_by_the_band_step(code, crossing):
+    at_centre = loop.F_TARGET + GAIN * (0.85 - crossing)
+    point = loop.operating_point(None, curves(bands(at_centre * 1.018 ** code)))
+    assert point.code == code
+    assert point.vctrl == pytest.approx(crossing)
+    assert len(point.runs) == 4
 
 
 def test_operating_point_interpolates_between_runs_beyond_the_probes():
@@ -60,17 +75,6 @@ def test_operating_point_interpolates_between_runs_beyond_the_probes():
     assert len(point.runs) == 3
 
 
-@pytest.mark.parametrize("crossing, codes, expected", [(1.4, (3, 4), 4), (0.3, (3, 2), 2)])
-def test_operating_point_steps_the_code(crossing, codes, expected):
-    # a band step of 1.8% moves the crossing by about 0.16 V
-    shift = 0.165 if expected > 3 else -0.165
-    table = {codes[0]: line(crossing), codes[1]: line(crossing - 3 * shift)}
-    point = loop.operating_point(None, curves(table))
-    assert point.code == expected
-    assert loop.WINDOW[0] <= point.vctrl <= loop.WINDOW[1]
-    assert point.vctrl == pytest.approx(crossing - 3 * shift)
-
-
 def test_operating_point_rising_curve_fails():
     with pytest.raises(BenchError, match="does not fall"):
         loop.operating_point(None, curves({3: line(0.85, gain=-GAIN)}))
@@ -78,7 +82,7 @@ def test_operating_point_rising_curve_fails():
 
 def test_operating_point_out_of_reach_fails():
     far = {code: line(2.5) for code in range(8)}
-    with pytest.raises(BenchError, match="no code reaches .*code 5"):
+    with pytest.raises(BenchError, match="no code reaches .*code 7 at 0.950 V"):
         loop.operating_point(None, curves(far))
 
 
