@@ -198,7 +198,8 @@ def stimulus(vdd, first=1e6, period=10.0, step_at=1e6, cp_on=1e6):
     ]
 
 
-def top_lines(corner, code, vctrl):
+def top_lines(corner, code, vctrl, tank=None):
+    """The top with its loads, drivers and preset VCTRL, and one tank node held at tank at the start."""
     vdd = corner.vdd
     lines = [
         "xtop vdd 0 ref ck0 ck90 ck180 ck270 fb band0 band1 band2 cp_en hold bias_en vctrl pilqa",
@@ -212,8 +213,21 @@ def top_lines(corner, code, vctrl):
     ]
     for k in range(3):
         lines += [f"vband{k} band{k}source 0 {vdd * ((code >> k) & 1)}", f"rband{k} band{k}source band{k} 1k"]
-    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl} v(xtop.i_p)={vdd + KICK} v(xtop.up)=0 v(xtop.dn)=0"]
+    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl} v(xtop.up)=0 v(xtop.dn)=0"]
+    if tank is not None:
+        lines += [f".ic v(xtop.i_p)={tank}"]
     return lines
+
+
+def tank_level(corner, code, vctrl):
+    """The tank's level at rest in the top, where the closed-loop run kicks it from."""
+    body = top_lines(corner, code, vctrl)
+    body += control("tran 2p 4p 0 2p", "wrdata rest.txt v(xtop.i_p) v(xtop.i_n)")
+    data, _ = simulate(corner, "rest", body, ["v(xtop.i_p)", "v(xtop.i_n)"])
+    level, other = data["v(xtop.i_p)"][0], data["v(xtop.i_n)"][0]
+    if abs(level - other) > 1e-3:
+        raise BenchError(f"the tank is unbalanced at rest ({level:.4f} and {other:.4f} V)")
+    return float(level)
 
 
 def alignment(vdd):
@@ -254,7 +268,7 @@ def closed_loop(corner, code, vctrl, frequency):
     """Pump off until the probe, then REF aligned with FB and the pump on, then the step."""
     # a generous end, because the run itself stops after the last REF cycle
     bound = PROBE + (LOCK_CYCLES + CYCLES + 4) / REF_RANGE[0]
-    body = top_lines(corner, code, vctrl)
+    body = top_lines(corner, code, vctrl, tank_level(corner, code, vctrl) + KICK)
     body += control(f"stop when time = {PROBE}",
                     f"tran 2p {bound:.6g} 0 {max_step(frequency * 1.01):.4g}",
                     *alignment(corner.vdd),
