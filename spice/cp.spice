@@ -26,21 +26,18 @@ XMNQ2 bias_p vcn nq1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 p
 XMPR2 bias_p vcp pr1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the source cascode
 XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ three fingers of the source, 1:10
 
-* enable on the mirror gates
-XMGN1 gn en ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
-XMGN2 gn enb ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
-XMGN3 gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off
-XMGP1 gp en bias_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
-XMGP2 gp enb bias_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, static
-XMGP3 gp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the source off
-
 * switch drivers
 * every switch gate has a stronger on edge than off edge, so each pair makes before it breaks
 * the cross-coupled pairs pull the complementary inputs onto one crossing, because the pfd's upb and dnb lead up and dn by about 40 ps
-XMUA1 upn up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+* en gates the first stage and parks both switch pairs on dump, so the current sources run on and nothing recharges at enable
+XMUA1 upn up upe vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUAE upe en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ static enable, four times the input device so the stack barely slows the edge
 XMUA2 upn up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUAP upn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the source dump switch on while disabled
 XMUB1 upbn upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
-XMUB2 upbn upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUBN upbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the source out switch off while disabled
+XMUB2 upbn upb upbe vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUBE upbe enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static enable, four times the input device
 XMUX1 upn upbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
 XMUX2 upn upbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
 XMUX3 upbn upn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
@@ -49,10 +46,14 @@ XMUA3 upg upn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 p
 XMUA4 upg upn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
 XMUB3 upbg upbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
 XMUB4 upbg upbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
-XMDA1 dnn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF on the pfd
+XMDA1 dnn dn dne vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF on the pfd
+XMDAE dne en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ static enable, four times the input device
 XMDA2 dnn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF on the pfd
+XMDAP dnn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink out switch off while disabled
 XMDB1 dnbn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF on the pfd
-XMDB2 dnbn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF on the pfd
+XMDBN dnbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sink dump switch on while disabled
+XMDB2 dnbn dnb dnbe vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF on the pfd
+XMDBE dnbe enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ static enable, four times the input device
 XMDX1 dnn dnbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the input stage
 XMDX2 dnn dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the input stage
 XMDX3 dnbn dnn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the input stage
@@ -63,13 +64,13 @@ XMDB3 dnbg dnbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 XMDB4 dnbg dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
 
 * sink
-XMN1 ns gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 500 uA near 0.1 V overdrive for headroom at 0.40 V
+XMN1 ns ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 500 uA near 0.1 V overdrive for headroom at 0.40 V
 XMN2 nc vcn ns vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ cascode, low overdrive
 XMN3 out dng nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ switch, about 20 mV drop at 500 uA
 XMN4 dump dnbg nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as the out switch
 
 * source
-XMP1 ps gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 500 uA near 0.1 V overdrive for headroom at 1.30 V
+XMP1 ps bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 500 uA near 0.1 V overdrive for headroom at 1.30 V
 XMP2 pc vcp ps vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ cascode, low overdrive
 XMP3 out upbg pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ lvt so it turns on as far from the rail as the nfet switch
 XMP4 dump upg pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as the out switch
@@ -132,8 +133,6 @@ Cwps ps vss 10f $ wire estimate
 Cwx x vss 5f $ wire estimate
 Cwbin bin vss 5f $ wire estimate
 Cwfbk fbk vss 5f $ wire estimate
-Cwgn gn vss 10f $ wire estimate
-Cwgp gp vss 10f $ wire estimate
 Cwvcn vcn vss 5f $ wire estimate
 Cwvcp vcp vss 5f $ wire estimate
 Cwib ib vss 10f $ wire estimate
@@ -158,5 +157,9 @@ Cwdnn dnn vss 2f $ wire estimate
 Cwdnbn dnbn vss 2f $ wire estimate
 Cwholdb holdb vss 5f $ wire estimate
 Cwcp_enb cp_enb vss 2f $ wire estimate
+Cwupe upe vss 1f $ wire estimate
+Cwupbe upbe vss 1f $ wire estimate
+Cwdne dne vss 1f $ wire estimate
+Cwdnbe dnbe vss 1f $ wire estimate
 
 .ends cp
