@@ -28,7 +28,7 @@ XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 p
 
 * switch drivers
 * every switch gate has a stronger on edge than off edge, so each pair makes before it breaks
-* the cross-coupled pairs pull the complementary inputs onto one crossing, because the pfd's upb and dnb lead up and dn by about 40 ps
+* the cross-coupled pairs pull each complementary pair of inputs onto one crossing
 * en gates the first stage and parks both switch pairs on dump, so the current sources run on and nothing recharges at enable
 XMUA1 upn up upe vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
 XMUAE upe en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ static enable, four times the input device so the stack barely slows the edge

@@ -1,0 +1,553 @@
+"""Pump bench: detector, pump and filter, with the oscillator gain measured in the same run."""
+
+import os
+import resource
+import time
+
+import numpy as np
+
+import measure
+import stress
+import tuning
+from deck import BenchError, band_sources, control, corner_from_env, oscillator, pwl, run_bench, write_deck
+from spice_run import read_wrdata, run_ngspice
+
+N = 32
+F_REF = 100e6
+T_REF = 1 / F_REF
+F_TARGET = N * F_REF
+EDGE = 50e-12
+VMID = 0.85
+BAND_CODES = 8
+# a locked oscillator counts 1024 FB edges in a window of 1024 REF cycles
+WINDOW_COUNT = 1024
+# more than 1.2% off after the search sets CAL_FAIL
+COUNT_TOLERANCE = 12
+# the first guess of the gain, only to place the second tuning point
+KVCO_GUESS = -350e6
+CONTROL_RANGE = (0.40, 1.30)
+CONTROL_STEP = 0.05
+LOCK_WINDOW = (0.535, 0.85, 1.165)
+LOW_SUPPLY = 1.71
+EXTREMES = (-40, 125)
+# HOLD must settle within 96 cycles of the fastest reference
+HOLD_TIME = 96 / 102.5e6
+KICK_CYCLES = 10
+OFFSET_CYCLES = 5
+# nominal filter capacitors weight the three nodes, and the measured total sets the scale
+CHARGE_WEIGHTS = {"v(xfilter.zero)": 200e-12, "v(vcp)": 5.6e-12, "v(vctrl)": 3.0e-12}
+RUN_LIMIT = 600
+
+
+# measurements
+
+def stored_charge(t, nodes, weights, total, samples):
+    """Charge held by the filter at each sample time, scaled so that the weights add up to total."""
+    samples = measure.as_increasing(samples, "samples", 2)
+    if not total > 0:
+        raise ValueError(f"total capacitance must be positive, got {total}")
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise ValueError("a sample falls outside the waveform")
+    charge = np.zeros(samples.size)
+    for name, weight in weights.items():
+        if name not in nodes:
+            raise ValueError(f"no waveform {name}")
+        charge += weight * np.interp(samples, t, nodes[name])
+    return charge * total / sum(weights.values())
+
+
+def charge_per_cycle(t, nodes, weights, total, samples):
+    """Net charge a cycle into the filter, averaged over whole cycles between the first and last sample."""
+    charge = stored_charge(t, nodes, weights, total, samples)
+    return (charge[-1] - charge[0]) / (charge.size - 1)
+
+
+def static_offset(charge, source, sink):
+    """FB-to-REF offset (FB late positive) at which the net charge a cycle is zero.
+
+    A late FB widens the detector's up pulse, which drives the pump's sink, so a positive charge is
+    cancelled by a positive offset at the sink current, and a negative one by a negative offset at the
+    source current.
+    """
+    if not (source > 0 and sink > 0):
+        raise ValueError(f"pump currents must be positive, got source {source} and sink {sink}")
+    return charge / sink if charge > 0 else charge / source
+
+
+def tone_amplitude(t, v, frequency, t_from, cycles, points=1000):
+    """Amplitude of the component of v at frequency over whole cycles from t_from, drift removed."""
+    t, v = measure.as_waveform(t, v)
+    if cycles < 1:
+        raise ValueError(f"at least one cycle is needed, got {cycles}")
+    t_to = t_from + cycles / frequency
+    if t_from < t[0] or t_to > t[-1]:
+        raise ValueError(f"window {t_from:.6g} to {t_to:.6g} s reaches outside the waveform")
+    grid = t_from + np.arange(cycles * points) / (points * frequency)
+    values = np.interp(grid, t, v)
+    # the ends are one phase, so the line through them is the drift alone
+    drift = np.interp(t_to, t, v) - values[0]
+    values = values - drift * (grid - t_from) / (t_to - t_from)
+    return float(2 * np.abs(np.mean(values * np.exp(-2j * np.pi * frequency * grid))))
+
+
+def spur_dbc(kvco, amplitude, f_ref):
+    """Reference sideband of a sinusoidal control ripple, narrowband FM."""
+    if not (amplitude > 0 and f_ref > 0 and kvco != 0):
+        raise ValueError(f"no spur from gain {kvco}, amplitude {amplitude} and reference {f_ref}")
+    return 20 * np.log10(abs(kvco) * amplitude / (2 * f_ref))
+
+
+def output_skew(t, true, complement, level):
+    """Delay of each complementary edge after its true edge (rise against fall and fall against rise)."""
+    skews = []
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        first = measure.crossings(t, true, level, edge)
+        second = measure.crossings(t, complement, level, other)
+        if first.size == 0 or first.size != second.size:
+            raise ValueError(f"{first.size} {edge} edges against {second.size} complementary {other} edges")
+        skew = second - first
+        if np.any(np.abs(skew) > 0.5 * np.min(np.diff(first), initial=np.inf)):
+            raise ValueError(f"complementary {other} edges do not pair with the {edge} edges")
+        skews.append(skew)
+    return np.concatenate(skews)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = measure.as_series(values, "values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def largest_movement(t, v, t_from, t_to):
+    """Largest distance of v from its value at t_from, over t_from to t_to."""
+    t, v = measure.as_waveform(t, v)
+    if not t_to > t_from:
+        raise ValueError(f"empty window {t_from:.6g} to {t_to:.6g} s")
+    if t_from < t[0] or t_to > t[-1]:
+        raise ValueError(f"window {t_from:.6g} to {t_to:.6g} s reaches outside the waveform")
+    inside = (t > t_from) & (t < t_to)
+    start = np.interp(t_from, t, v)
+    values = np.concatenate(([start], v[inside], [np.interp(t_to, t, v)]))
+    return float(np.max(np.abs(values - start)))
+
+
+def current_figures(source, sink):
+    """Range of both currents and the worst difference between them, as a share of their mean."""
+    source = measure.as_series(source, "source")
+    sink = measure.as_series(sink, "sink")
+    if source.size != sink.size:
+        raise ValueError(f"{source.size} source currents against {sink.size} sink currents")
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise ValueError("a pump current is zero or has the wrong sign")
+    both = np.concatenate((source, sink))
+    mismatch = (source - sink) / ((source + sink) / 2)
+    return {
+        "icp_min_ua": float(both.min() * 1e6),
+        "icp_max_ua": float(both.max() * 1e6),
+        "updn_mismatch_pct": float(np.max(np.abs(mismatch)) * 100),
+    }
+
+
+
+def window_count(frequency, f_ref=F_REF):
+    return int(np.floor(WINDOW_COUNT * frequency / (N * f_ref)))
+
+
+def band_search(count):
+    """Code kept by the band search, asking count(code) for each window it needs."""
+    code = 0
+    for bit in (4, 2, 1):
+        if count(code | bit) >= WINDOW_COUNT:
+            code |= bit
+    kept = count(code)
+    neighbour = code + 1 if kept >= WINDOW_COUNT else code - 1
+    if 0 <= neighbour < BAND_CODES and abs(count(neighbour) - WINDOW_COUNT) < abs(kept - WINDOW_COUNT):
+        return neighbour
+    return code
+
+
+# operating point
+
+def operating_point(corner):
+    """Code kept by the band search at VMID, the VCTRL that gives the target on it, and the gain there."""
+    readings = {}
+
+    def frequency(code, vctrl):
+        if (code, vctrl) not in readings:
+            name = f"tuning_{len(readings)}"
+            result = tuning.frequencies(corner, corner.temp, [(code, vctrl)], name=name)
+            readings[code, vctrl] = result[code, vctrl].frequency
+        return readings[code, vctrl]
+
+    code = band_search(lambda code: window_count(frequency(code, VMID)))
+    count = window_count(frequency(code, VMID))
+    print("# band search at VMID: " + ", ".join(f"code {key[0]} {value / 1e9:.4f} GHz"
+                                                for key, value in sorted(readings.items())))
+    if abs(count - WINDOW_COUNT) > COUNT_TOLERANCE:
+        raise BenchError(f"the band search keeps code {code} at {count} counts, which would set CAL_FAIL")
+
+    # the second point lies at least 0.1 V away, so that the gain is read over a measurable step
+    low, high = CONTROL_RANGE
+    first = frequency(code, VMID)
+    step = (F_TARGET - first) / KVCO_GUESS
+    step = np.sign(step or 1.0) * max(abs(step), 0.1)
+    second = float(np.clip(round(VMID + step, 3), low, high))
+    kvco = (frequency(code, second) - first) / (second - VMID)
+    if not kvco < 0:
+        raise BenchError(f"code {code}: frequency does not fall from {VMID} to {second} V")
+    vctrl = second + (F_TARGET - frequency(code, second)) / kvco
+    if not low <= vctrl <= high:
+        raise BenchError(f"code {code} reaches {F_TARGET / 1e9:.2f} GHz only at {vctrl:.3f} V")
+    return code, vctrl, kvco
+
+
+# circuits
+
+def clock(name, node, vdd, first):
+    """A 50% clock through 100 ohm with 50 ps edges, first rising through mid-supply at first."""
+    start = first - EDGE / 2
+    return [f"v{name} {name}source 0 pulse(0 {vdd} {start:.6e} {EDGE:.6e} {EDGE:.6e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+            f"r{name} {name}source {node} 100"]
+
+
+def logic(name, node, wave):
+    return [f"v{name} {name}source 0 {wave}", f"r{name} {name}source {node} 1k"]
+
+
+def step(vdd, at, rising):
+    low, high = (0, vdd) if rising else (vdd, 0)
+    return f"pwl(0 {low} {at:.6e} {low} {at + 100e-12:.6e} {high})"
+
+
+def blocks(code, vdd):
+    """Bias, detector, pump and filter, with both cores on VCTRL."""
+    return [
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
+        # no tail current, so the cores load VCTRL with their varactor gates and never start
+        *oscillator("0", "0"),
+        *band_sources(code, vdd),
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "cloadfb fb 0 5f",
+        "* frequency falls as vctrl rises, so up drives the pump's sink and dn its source",
+        "xcp vdd 0 ib_cp dn dnb up upb cp_en hold vmid vcp cp",
+        "xfilter 0 vcp vctrl loop_filter",
+        f"vsupply vdd 0 {vdd}",
+        *logic("biasen", "bias_en", f"{vdd}"),
+    ]
+
+
+def stress_monitor(corner, body, instances):
+    """Peak voltage across every transistor under the instances of a deck's body."""
+    netlist = stress.Netlist.read([corner.netlist, "\n".join(body)])
+    return stress.Monitor(netlist.devices(instances))
+
+
+def watch(monitor, name, vectors):
+    """Deck lines and control lines that keep the vectors and write the run's peaks, if monitored."""
+    if monitor is None:
+        return [], []
+    return monitor.save_lines() + [".save " + " ".join(vectors)], monitor.commands(f"{name}.stress")
+
+
+def take(monitor, corner, name):
+    if monitor is None:
+        return
+    path = corner.workdir / f"{name}.stress"
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    monitor.take(path.read_text(), name)
+
+
+def simulate(corner, name, body, vectors):
+    path = write_deck(corner.workdir / f"{name}.sp", f"pump bench, {name}", corner, body, top=False)
+    output = run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
+    return read_wrdata(corner.workdir / f"{name}.txt", vectors), output
+
+
+def transient(corner, name, body, stop, max_step, vectors, monitor=None):
+    # the net charge a cycle is under a femtocoulomb out of tens moved, and at the default reltol the
+    # integration alone leaves about 5 fC a cycle
+    saves, peaks = watch(monitor, name, vectors)
+    body = body + [".option reltol=1e-4"] + saves
+    body += control(f"tran 2p {stop:.6e} 0 {max_step}", f"wrdata {name}.txt " + " ".join(vectors), *peaks)
+    data, _ = simulate(corner, name, body, vectors)
+    take(monitor, corner, name)
+    return data
+
+
+# pump current, mismatch and dump node
+# a DC sweep of the pinned output falls back to gmin stepping at most points, so the output is ramped
+# slowly up and down instead, and each figure is the mean of the two ramps to cancel the buffer's lag
+RAMP_RATE = 1e5
+RAMP_SETTLE = 200e-9
+
+
+def output_ramp():
+    low, high = CONTROL_RANGE
+    span = (high - low) / RAMP_RATE
+    points = [(0, low), (RAMP_SETTLE, low), (RAMP_SETTLE + span, high), (2 * RAMP_SETTLE + span, high),
+              (2 * RAMP_SETTLE + 2 * span, low)]
+    return pwl(points), 2 * RAMP_SETTLE + 2 * span
+
+
+def ramp_times(levels):
+    """Times at which the output ramp passes each level, going up and coming down."""
+    low, high = CONTROL_RANGE
+    levels = np.asarray(levels, dtype=float)
+    if np.any(levels < low - 1e-9) or np.any(levels > high + 1e-9):
+        raise BenchError(f"levels {levels} fall outside the control range {low} to {high} V")
+    span = (high - low) / RAMP_RATE
+    return RAMP_SETTLE + (levels - low) / RAMP_RATE, 2 * RAMP_SETTLE + span + (high - levels) / RAMP_RATE
+
+
+def dc_lines(vdd, wave):
+    return [
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
+        "xcp vdd 0 ib_cp up upb dn dnb cp_en hold vmid out cp",
+        f"vsupply vdd 0 {vdd}",
+        f"vbiasen bias_en 0 {vdd}", f"vcpen cp_en 0 {vdd}", "vhold hold 0 0",
+        "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+        f"vout out 0 {wave}",
+    ]
+
+
+def switch_states(vdd):
+    """Alter commands for the source alone, both switches on, and neither, at supply vdd.
+
+    The sink is taken as the difference of the first two, because with the sink alone the buffer must
+    take the whole source current from the dump node, which then rails.
+    """
+    commands = {}
+    for state, up, dn in (("source", vdd, 0), ("both", vdd, vdd), ("idle", 0, 0)):
+        commands[state] = [f"alter vsupply dc={vdd}", f"alter vbiasen dc={vdd}", f"alter vcpen dc={vdd}",
+                           f"alter vup dc={up}", f"alter vupb dc={vdd - up}",
+                           f"alter vdn dc={dn}", f"alter vdnb dc={vdd - dn}"]
+    return commands
+
+
+def pump_sweeps(corner, cases, watched=False):
+    """Pump output current and dump node, output pinned, at the levels of each case.
+
+    A case is (label, supply, temperature, levels). The current is positive when the pump drives the
+    pinning source. Each state gives the mean of the up and down ramps.
+    """
+    wave, stop = output_ramp()
+    body = dc_lines(corner.vdd, wave)
+    monitor = stress_monitor(corner, body, ["xcp"]) if watched else None
+    vectors = ["i(vout)", "v(xcp.dump)"]
+    commands = []
+    files = []
+    for label, supply, temperature, levels in cases:
+        for state, alters in switch_states(supply).items():
+            name = f"ramp_{label}_{state}"
+            saves, peaks = watch(monitor, name, vectors)
+            commands += [f"option temp={temperature:g}", *alters, f"tran 10n {stop:.6e} 0 100n",
+                         f"wrdata {name}.txt " + " ".join(vectors), *peaks]
+            files.append((label, state, name, levels))
+    path = write_deck(corner.workdir / "ramp.sp", "pump bench, pump current", corner,
+                      body + saves + control(*commands), top=False)
+    run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
+
+    results = {}
+    for label, state, name, levels in files:
+        data = read_wrdata(corner.workdir / f"{name}.txt", ["i(vout)", "v(xcp.dump)"])
+        up, down = ramp_times(levels)
+        figures = {"vctrl": np.asarray(levels, dtype=float)}
+        for key, vector in (("current", "i(vout)"), ("dump", "v(xcp.dump)")):
+            values = data[vector]
+            figures[key] = (np.interp(up, data["time"], values) + np.interp(down, data["time"], values)) / 2
+        results[label, state] = figures
+        take(monitor, corner, name)
+    return results, monitor
+
+
+# filter capacitance
+
+def filter_capacitance(corner, code, levels, frequency=1e3):
+    """Capacitance at the pump node at each VCTRL level, from its admittance at a low frequency."""
+    vdd = corner.vdd
+    body = blocks(code, vdd) + logic("ref", "ref", "0") + logic("fb", "fb", "0")
+    body += logic("cpen", "cp_en", f"{vdd}") + logic("hold", "hold", "0")
+    # 10 Mohm only sets the DC level against the pump's leakage
+    body += [f"vlevel level 0 {levels[0]}", "rlevel level vcp 10meg", "iprobe 0 vcp dc 0 ac 1"]
+    commands = []
+    for k, level in enumerate(levels):
+        commands += [f"alter vlevel dc={level}", f"ac lin 1 {frequency:g} {frequency:g}",
+                     f"wrdata capacitance_{k}.txt v(vcp)"]
+    path = write_deck(corner.workdir / "capacitance.sp", "pump bench, filter capacitance", corner,
+                      body + control(*commands), top=False)
+    run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
+    capacitance = []
+    for k in range(len(levels)):
+        impedance = read_wrdata(corner.workdir / f"capacitance_{k}.txt", ["v(vcp)"])["v(vcp)"][0]
+        value = (1 / impedance).imag / (2 * np.pi * frequency)
+        if not 100e-12 < value < 1e-9:
+            raise BenchError(f"capacitance at the pump node reads {value:.4g} F at {levels[k]} V")
+        capacitance.append(value)
+    return capacitance
+
+
+# transient runs
+
+CHARGE_VECTORS = list(CHARGE_WEIGHTS)
+DETECTOR_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)"]
+
+
+def offset_run(corner, name, code, vctrl, offset, cycles, monitor=None):
+    """REF and FB offset by a fixed time (FB late positive) into the pump at VCTRL."""
+    vdd = corner.vdd
+    first = 2e-9
+    body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first + offset)
+    body += logic("cpen", "cp_en", f"{vdd}") + logic("hold", "hold", "0")
+    body.append(f".ic v(vctrl)={vctrl} v(vcp)={vctrl} v(xfilter.zero)={vctrl}")
+    stop = cycles * T_REF + 1e-9
+    data = transient(corner, name, body, stop, "100p", CHARGE_VECTORS + DETECTOR_VECTORS, monitor)
+    # two ns ahead of each REF edge, where the pulses have long died away
+    samples = first - 2e-9 + T_REF * np.arange(1, cycles + 1)
+    return data, samples
+
+
+def handover_run(corner, code, monitor=None):
+    """HOLD falls and CP_EN rises together with REF and FB aligned, as at the end of a band search."""
+    vdd = corner.vdd
+    first = 2e-9
+    enable = first + 2 * T_REF + 1e-9
+    body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first)
+    body += logic("cpen", "cp_en", step(vdd, enable, rising=True))
+    body += logic("hold", "hold", step(vdd, enable, rising=False))
+    stop = enable + KICK_CYCLES * T_REF
+    data = transient(corner, "handover", body, stop, "100p", ["v(vctrl)", "v(vmid)"], monitor)
+    return largest_movement(data["time"], data["v(vctrl)"], enable, stop)
+
+
+def hold_run(corner, code, start, monitor=None):
+    """HOLD from VCTRL at start, with the error against VMID after 96 cycles of the fastest reference."""
+    vdd = corner.vdd
+    # REF and FB stay low, because en keeps both switch pairs on the dump node during HOLD
+    body = blocks(code, vdd) + logic("ref", "ref", "0") + logic("fb", "fb", "0")
+    body += logic("cpen", "cp_en", "0") + logic("hold", "hold", f"{vdd}")
+    body.append(f".ic v(vctrl)={start} v(vcp)={start} v(xfilter.zero)={start}")
+    name = f"hold_{start:g}".replace(".", "p")
+    data = transient(corner, name, body, HOLD_TIME, "1n", ["v(vctrl)", "v(vmid)"], monitor)
+    t = data["time"]
+    return float(np.interp(HOLD_TIME, t, data["v(vctrl)"]) - np.interp(HOLD_TIME, t, data["v(vmid)"]))
+
+
+# figures
+
+def static_error(corner, code, vctrl, capacitance, source, sink, locked_run, monitor=None):
+    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned.
+
+    With locked_run, a second run at that offset corrects the estimate for any bend in the charge,
+    and is returned for the ripple and the detector's skew.
+    """
+    data, samples = offset_run(corner, "aligned", code, vctrl, 0.0, OFFSET_CYCLES, monitor)
+    charge = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, samples)
+    offset = static_offset(charge, source, sink)
+    if not locked_run:
+        return offset, None, None
+    data, samples = offset_run(corner, "locked", code, vctrl, offset, OFFSET_CYCLES, monitor)
+    residual = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, samples)
+    return offset + static_offset(residual, source, sink), data, samples
+
+
+def pump_currents(results, label):
+    source = results[label, "source"]["current"]
+    sink = source - results[label, "both"]["current"]
+    return source, sink
+
+
+def sample_run(corner):
+    print("# mismatch sample: static_ps alone, the worst over the lock window's ends and centre "
+          f"({', '.join(f'{level:g}' for level in LOCK_WINDOW)} V), which bounds it wherever the band search "
+          "leaves VCTRL; the cores are on code 3, whose bank hardly changes their load on VCTRL")
+    code = 3
+    results, _ = pump_sweeps(corner, [("corner", corner.vdd, corner.temp, LOCK_WINDOW)])
+    source, sink = pump_currents(results, "corner")
+    capacitance = filter_capacitance(corner, code, LOCK_WINDOW)
+    offsets = []
+    for k, level in enumerate(LOCK_WINDOW):
+        offset, _, _ = static_error(corner, code, level, capacitance[k], source[k], sink[k], locked_run=False)
+        offsets.append(offset)
+        print(f"# static error {offset * 1e12:.2f} ps at {level:g} V")
+    return {"static_ps": abs(worst(offsets)) * 1e12}
+
+
+def control_levels():
+    low, high = CONTROL_RANGE
+    count = int(round((high - low) / CONTROL_STEP)) + 1
+    return list(np.round(low + CONTROL_STEP * np.arange(count), 6))
+
+
+def corner_run(corner):
+    code, vctrl, kvco = operating_point(corner)
+    print(f"# operating point: code {code}, VCTRL {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V at {corner.temp:g} C")
+    figures = {"code": code, "vctrl_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
+    monitor = stress_monitor(corner, blocks(code, corner.vdd), ["xpfd", "xcp", "xfilter"])
+
+    # current, matching and dump node at the low supply
+    levels = control_levels()
+    cases = [(f"t{temperature:g}".replace("-", "m"), LOW_SUPPLY, temperature, levels) for temperature in EXTREMES]
+    results, ramp_monitor = pump_sweeps(corner, cases + [("corner", corner.vdd, corner.temp, [vctrl])], watched=True)
+    sources, sinks, errors = [], [], []
+    for label, _, temperature, _ in cases:
+        source, sink = pump_currents(results, label)
+        sources.append(source)
+        sinks.append(sink)
+        errors.append(results[label, "idle"]["dump"] - results[label, "idle"]["vctrl"])
+        print(f"# {temperature:g} C at {LOW_SUPPLY} V: source {source.min() * 1e6:.1f} to {source.max() * 1e6:.1f} uA, "
+              f"sink {sink.min() * 1e6:.1f} to {sink.max() * 1e6:.1f} uA, dump error {worst(errors[-1]) * 1e3:.2f} mV")
+    figures.update(current_figures(np.concatenate(sources), np.concatenate(sinks)))
+    figures["dump_error_mv"] = abs(worst(np.concatenate(errors))) * 1e3
+
+    # static error, then the ripple and the detector's skew at that offset
+    source, sink = pump_currents(results, "corner")
+    capacitance = filter_capacitance(corner, code, [vctrl])[0]
+    static, data, samples = static_error(corner, code, vctrl, capacitance, source[0], sink[0], True, monitor)
+    ripple = tone_amplitude(data["time"], data["v(vctrl)"], F_REF, samples[1], OFFSET_CYCLES - 2)
+    skews = {}
+    for true, complement in (("up", "upb"), ("dn", "dnb")):
+        values = output_skew(data["time"], data[f"v({true})"], data[f"v({complement})"], corner.vdd / 2)
+        skews[true] = worst(values)
+    print(f"# static offset {static * 1e12:.2f} ps (FB late positive) into {capacitance * 1e12:.1f} pF, "
+          f"ripple {ripple * 1e6:.1f} uV at {F_REF / 1e6:g} MHz; complement after true output: "
+          f"upb {skews['up'] * 1e12:.1f} ps, dnb {skews['dn'] * 1e12:.1f} ps")
+    figures.update({
+        "static_ps": abs(static) * 1e12,
+        "spur_dbc": spur_dbc(kvco, ripple, F_REF),
+        "skew_ps": abs(worst(list(skews.values()))) * 1e12,
+    })
+
+    # hand-over from HOLD and settling in HOLD
+    figures["kick_mv"] = handover_run(corner, code, monitor) * 1e3
+    holds = {start: hold_run(corner, code, start, monitor) for start in (0.0, corner.vdd)}
+    print("# VCTRL less VMID after HOLD: " + ", ".join(f"{error * 1e3:.3f} mV from {start:g} V"
+                                                       for start, error in holds.items()))
+    figures["hold_error_mv"] = abs(worst(list(holds.values()))) * 1e3
+
+    # device stress over every run but the tuning points
+    peaks = [found for found in (monitor.worst(), ramp_monitor.worst()) if found is not None]
+    highest = max(peaks, key=lambda found: found.volts)
+    print(f"# largest device voltage: {highest.describe()}")
+    thick = [found for found in (monitor.worst(thick=True), ramp_monitor.worst(thick=True)) if found is not None]
+    for found in thick:
+        print(f"# thick oxide: {found.describe()}")
+    figures["stress_v"] = highest.volts
+    return figures
+
+
+def main():
+    corner = corner_from_env()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic()
+    figures = sample_run(corner) if os.environ.get("SIGNOFF_SEED") else corner_run(corner)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (used.ru_utime - cpu.ru_utime) + (used.ru_stime - cpu.ru_stime)
+    figures["wall_s"] = time.monotonic() - wall
+    return figures
+
+
+if __name__ == "__main__":
+    run_bench(main, "pump bench")

@@ -1,0 +1,192 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from pump import (band_search, charge_per_cycle, current_figures, largest_movement, output_skew, spur_dbc, static_offset,
+                  tone_amplitude, window_count, worst)
+
+PS = 1e-12
+NS = 1e-9
+T_REF = 10 * NS
+WEIGHTS = {"v(zero)": 200e-12, "v(pump)": 5.6e-12, "v(vctrl)": 3.0e-12}
+
+
+def filter_waveforms(charge, cycles=6, points=4000):
+    """Filter nodes that gain a fixed charge each cycle, with a ripple on the small nodes."""
+    t = np.linspace(0, cycles * T_REF, cycles * points + 1)
+    total = sum(WEIGHTS.values())
+    level = 0.9 + charge * t / T_REF / total
+    ripple = 2e-3 * np.sin(2 * np.pi * t / T_REF) ** 2
+    return t, {"v(zero)": level, "v(pump)": level + ripple, "v(vctrl)": level - ripple}
+
+
+def pulse_train(t, rises, width, edge=20 * PS, vdd=1.8):
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.interp(t, [rise - edge / 2, rise + edge / 2, rise + width - edge / 2,
+                                        rise + width + edge / 2], [0, vdd, vdd, 0], left=0, right=0))
+    return v
+
+
+def test_charge_per_cycle_of_a_known_drift():
+    t, nodes = filter_waveforms(-3e-15)
+    samples = T_REF * np.arange(1, 6) - 2 * NS
+    assert charge_per_cycle(t, nodes, WEIGHTS, 208.6e-12, samples) == pytest.approx(-3e-15, rel=1e-3)
+
+    # a total twice as large reads twice the charge
+    assert charge_per_cycle(t, nodes, WEIGHTS, 417.2e-12, samples) == pytest.approx(-6e-15, rel=1e-3)
+
+
+def test_charge_per_cycle_rejects_bad_input():
+    t, nodes = filter_waveforms(1e-15)
+    samples = T_REF * np.arange(1, 6) - 2 * NS
+    with pytest.raises(ValueError, match="no waveform v\\(zero\\)"):
+        charge_per_cycle(t, {key: nodes[key] for key in ("v(pump)", "v(vctrl)")}, WEIGHTS, 1e-10, samples)
+    with pytest.raises(ValueError, match="outside"):
+        charge_per_cycle(t, nodes, WEIGHTS, 1e-10, samples + 20 * NS)
+    with pytest.raises(ValueError, match="at least 2"):
+        charge_per_cycle(t, nodes, WEIGHTS, 1e-10, samples[:1])
+    with pytest.raises(ValueError, match="positive"):
+        charge_per_cycle(t, nodes, WEIGHTS, 0.0, samples)
+
+
+def test_static_offset_takes_the_side_that_cancels():
+    # 5 fC of net charge is taken out by a late FB at the sink current
+    assert static_offset(5e-15, 480e-6, 520e-6) == pytest.approx(5e-15 / 520e-6)
+    assert static_offset(5e-15, 520e-6, 480e-6) == pytest.approx(5e-15 / 480e-6)
+    assert static_offset(-5e-15, 480e-6, 520e-6) == pytest.approx(-5e-15 / 480e-6)
+    assert static_offset(-5e-15, 520e-6, 480e-6) == pytest.approx(-5e-15 / 520e-6)
+    with pytest.raises(ValueError, match="positive"):
+        static_offset(1e-15, -500e-6, 500e-6)
+
+
+def test_tone_amplitude_picks_the_reference_component():
+    t = np.linspace(0, 80 * NS, 80001)
+    v = 0.9 + 1e-6 * t / NS + 1e-3 * np.sin(2 * np.pi * 100e6 * t + 0.3) + 4e-3 * np.sin(2 * np.pi * 300e6 * t)
+    assert tone_amplitude(t, v, 100e6, 20 * NS, 4) == pytest.approx(1e-3, rel=1e-3)
+    assert tone_amplitude(t, v, 300e6, 20 * NS, 12) == pytest.approx(4e-3, rel=1e-3)
+    with pytest.raises(ValueError, match="outside"):
+        tone_amplitude(t, v, 100e6, 50 * NS, 4)
+    with pytest.raises(ValueError, match="NaN"):
+        tone_amplitude(t, np.where(t > 30 * NS, np.nan, v), 100e6, 20 * NS, 4)
+
+
+def test_spur_of_the_architecture_ripple():
+    # 4.5 mV of ripple at 350 MHz/V sits at the -42 dBc limit
+    assert spur_dbc(-350e6, 4.5e-3, 100e6) == pytest.approx(-42.07, abs=0.01)
+    assert spur_dbc(350e6, 9e-3, 100e6) == pytest.approx(-42.07 + 6.02, abs=0.01)
+    with pytest.raises(ValueError, match="no spur"):
+        spur_dbc(350e6, 0.0, 100e6)
+
+
+def test_output_skew_pairs_each_edge():
+    t = np.linspace(0, 30 * NS, 300001)
+    rises = 2 * NS + T_REF * np.arange(3)
+    true = pulse_train(t, rises, 300 * PS)
+    # the complement falls 3 ps before the true rise and rises 5 ps after the true fall
+    complement = 1.8 - pulse_train(t, rises - 3 * PS, 308 * PS)
+    skews = output_skew(t, true, complement, 0.9)
+    assert skews[:3] == pytest.approx([-3 * PS] * 3, abs=0.05 * PS)
+    assert skews[3:] == pytest.approx([5 * PS] * 3, abs=0.05 * PS)
+    assert worst(skews) == pytest.approx(5 * PS, abs=0.05 * PS)
+
+
+def test_output_skew_rejects_unpaired_edges():
+    t = np.linspace(0, 30 * NS, 300001)
+    rises = 2 * NS + T_REF * np.arange(3)
+    true = pulse_train(t, rises, 300 * PS)
+    with pytest.raises(ValueError, match="3 rise edges against 2"):
+        output_skew(t, true, 1.8 - pulse_train(t, rises[:2], 300 * PS), 0.9)
+    with pytest.raises(ValueError, match="do not pair"):
+        output_skew(t, true, 1.8 - pulse_train(t, rises + 5 * NS, 300 * PS), 0.9)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert worst([1.0, -3.0, 2.0]) == -3.0
+    assert worst([-1.0, 3.0, -2.0]) == 3.0
+    with pytest.raises(ValueError):
+        worst([])
+
+
+def test_largest_movement_from_the_start_value():
+    t = np.linspace(0, 100 * NS, 1001)
+    v = 0.85 + 2e-3 * np.exp(-((t - 60 * NS) / (5 * NS)) ** 2) - 1e-3 * (t > 80 * NS)
+    assert largest_movement(t, v, 20 * NS, 100 * NS) == pytest.approx(2e-3, rel=1e-3)
+    assert largest_movement(t, -v, 20 * NS, 100 * NS) == pytest.approx(2e-3, rel=1e-3)
+    assert largest_movement(t, v, 20 * NS, 50 * NS) < 0.5e-3
+    with pytest.raises(ValueError, match="outside"):
+        largest_movement(t, v, 20 * NS, 120 * NS)
+
+
+def test_current_figures_in_either_order():
+    source = np.array([500e-6, 510e-6, 470e-6])
+    sink = np.array([505e-6, 500e-6, 495e-6])
+    figures = current_figures(source, sink)
+    assert figures["icp_min_ua"] == pytest.approx(470)
+    assert figures["icp_max_ua"] == pytest.approx(510)
+    assert figures["updn_mismatch_pct"] == pytest.approx(25 / 482.5 * 100)
+    swapped = current_figures(sink, source)
+    assert swapped == pytest.approx(figures)
+
+
+def test_current_figures_reject_bad_currents():
+    with pytest.raises(ValueError, match="wrong sign"):
+        current_figures([500e-6, -1e-6], [500e-6, 500e-6])
+    with pytest.raises(ValueError, match="2 source currents against 1"):
+        current_figures([500e-6, 500e-6], [500e-6])
+    with pytest.raises(ValueError, match="NaN"):
+        current_figures([500e-6, np.nan], [500e-6, 500e-6])
+
+
+def counter(counts):
+    asked = []
+
+    def count(code):
+        asked.append(code)
+        return counts[code]
+    return count, asked
+
+
+def test_band_search_keeps_the_nearer_neighbour():
+    # frequency falls as the code rises; code 3 is the last at or above target
+    counts = [1110, 1088, 1066, 1030, 1019, 1000, 980, 960]
+    count, asked = counter(counts)
+    assert band_search(count) == 4
+    assert asked[:3] == [4, 2, 3]
+
+    counts[4] = 1015
+    count, _ = counter(counts)
+    assert band_search(count) == 3
+
+
+def test_band_search_tie_keeps_the_successive_approximation():
+    counts = [1110, 1088, 1066, 1030, 1018, 1000, 980, 960]
+    count, _ = counter(counts)
+    assert band_search(count) == 3
+
+
+def test_band_search_at_the_ends():
+    # only code 0 reaches the target, and its slower neighbour is farther
+    count, asked = counter([1030, 1000, 990, 980, 970, 960, 950, 940])
+    assert band_search(count) == 0
+    assert asked == [4, 2, 1, 0, 1]
+
+    # every code slow: code 0 has no faster neighbour
+    count, asked = counter([1020, 1000, 990, 980, 970, 960, 950, 940])
+    assert band_search(count) == 0
+    assert asked == [4, 2, 1, 0]
+
+    # every code fast: code 7 has no slower neighbour
+    count, _ = counter([1200, 1180, 1160, 1140, 1120, 1100, 1080, 1060])
+    assert band_search(count) == 7
+
+
+def test_window_count_of_the_target():
+    assert window_count(3.2e9) == 1024
+    assert window_count(3.2e9 * (1 - 1e-6)) == 1023
+    assert window_count(3.2e9 * 1.012) == 1036
+    assert window_count(3.2e9, 102.5e6) == 999
