@@ -6,6 +6,7 @@ import time
 
 import numpy as np
 
+import bands
 import measure
 import stress
 import tuning
@@ -17,12 +18,6 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 EDGE = 50e-12
-VMID = 0.85
-BAND_CODES = 8
-# a locked oscillator counts 1024 FB edges in a window of 1024 REF cycles
-WINDOW_COUNT = 1024
-# more than 1.2% off after the search sets CAL_FAIL
-COUNT_TOLERANCE = 12
 # the first guess of the gain, only to place the second tuning point
 KVCO_GUESS = -350e6
 CONTROL_RANGE = (0.40, 1.30)
@@ -149,52 +144,54 @@ def current_figures(source, sink):
 
 
 
-def window_count(frequency, f_ref=F_REF):
-    return int(np.floor(WINDOW_COUNT * frequency / (N * f_ref)))
-
-
-def band_search(count):
-    """Code kept by the band search, asking count(code) for each window it needs."""
-    code = 0
-    for bit in (4, 2, 1):
-        if count(code | bit) >= WINDOW_COUNT:
-            code |= bit
-    kept = count(code)
-    neighbour = code + 1 if kept >= WINDOW_COUNT else code - 1
-    if 0 <= neighbour < BAND_CODES and abs(count(neighbour) - WINDOW_COUNT) < abs(kept - WINDOW_COUNT):
-        return neighbour
-    return code
-
-
 # operating point
+
+class Tuning:
+    """Oscillator frequency at (code, VCTRL) points at the corner temperature, each read once when first asked."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.readings = {}
+
+    def __call__(self, code, vctrl):
+        if (code, vctrl) not in self.readings:
+            name = f"tuning_{len(self.readings)}"
+            reading = tuning.frequencies(self.corner, self.corner.temp, [(code, vctrl)], name=name)
+            self.readings[code, vctrl] = reading[code, vctrl].frequency
+        return self.readings[code, vctrl]
+
+
+class AtVmid:
+    """The codes' frequencies at VMID as the band search asks for them, so that it runs only the codes it visits."""
+
+    def __init__(self, frequency):
+        self.frequency = frequency
+
+    def __contains__(self, code):
+        return 0 <= code < bands.BAND_CODES
+
+    def __getitem__(self, code):
+        return self.frequency(code, bands.VMID)
+
 
 def operating_point(corner):
     """Code kept by the band search at VMID, the VCTRL that gives the target on it, and the gain there."""
-    readings = {}
-
-    def frequency(code, vctrl):
-        if (code, vctrl) not in readings:
-            name = f"tuning_{len(readings)}"
-            result = tuning.frequencies(corner, corner.temp, [(code, vctrl)], name=name)
-            readings[code, vctrl] = result[code, vctrl].frequency
-        return readings[code, vctrl]
-
-    code = band_search(lambda code: window_count(frequency(code, VMID)))
-    count = window_count(frequency(code, VMID))
+    frequency = Tuning(corner)
+    code, count, cal_fail = bands.band_search(AtVmid(frequency), F_TARGET)
     print("# band search at VMID: " + ", ".join(f"code {key[0]} {value / 1e9:.4f} GHz"
-                                                for key, value in sorted(readings.items())))
-    if abs(count - WINDOW_COUNT) > COUNT_TOLERANCE:
-        raise BenchError(f"the band search keeps code {code} at {count} counts, which would set CAL_FAIL")
+                                                for key, value in sorted(frequency.readings.items())))
+    if cal_fail:
+        raise BenchError(f"the band search keeps code {code} at {count} counts, which sets CAL_FAIL")
 
     # the second point lies at least 0.1 V away, so that the gain is read over a measurable step
-    low, high = CONTROL_RANGE
-    first = frequency(code, VMID)
+    low, high = bands.VCTRL_RANGE
+    first = frequency(code, bands.VMID)
     step = (F_TARGET - first) / KVCO_GUESS
     step = np.sign(step or 1.0) * max(abs(step), 0.1)
-    second = float(np.clip(round(VMID + step, 3), low, high))
-    kvco = (frequency(code, second) - first) / (second - VMID)
+    second = float(np.clip(round(bands.VMID + step, 3), low, high))
+    kvco = (frequency(code, second) - first) / (second - bands.VMID)
     if not kvco < 0:
-        raise BenchError(f"code {code}: frequency does not fall from {VMID} to {second} V")
+        raise BenchError(f"code {code}: frequency does not fall from {bands.VMID} to {second} V")
     vctrl = second + (F_TARGET - frequency(code, second)) / kvco
     if not low <= vctrl <= high:
         raise BenchError(f"code {code} reaches {F_TARGET / 1e9:.2f} GHz only at {vctrl:.3f} V")

@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from pump import (band_search, charge_per_cycle, current_figures, largest_movement, output_skew, spur_dbc, static_offset,
-                  tone_amplitude, window_count, worst)
+import bands
+from pump import (AtVmid, charge_per_cycle, current_figures, largest_movement, output_skew, spur_dbc, static_offset,
+                  tone_amplitude, worst)
 
 PS = 1e-12
 NS = 1e-9
@@ -142,51 +143,17 @@ def test_current_figures_reject_bad_currents():
         current_figures([500e-6, np.nan], [500e-6, 500e-6])
 
 
-def counter(counts):
+
+def test_band_search_reads_only_the_codes_it_visits():
+    # code 3 is the last at or above 3.2 GHz, and code 4 is nearer the target
+    table = [3.55e9, 3.48e9, 3.41e9, 3.215e9, 3.195e9, 3.13e9, 3.07e9, 3.01e9]
     asked = []
 
-    def count(code):
-        asked.append(code)
-        return counts[code]
-    return count, asked
+    def frequency(code, vctrl):
+        asked.append((code, vctrl))
+        return table[code]
 
-
-def test_band_search_keeps_the_nearer_neighbour():
-    # frequency falls as the code rises; code 3 is the last at or above target
-    counts = [1110, 1088, 1066, 1030, 1019, 1000, 980, 960]
-    count, asked = counter(counts)
-    assert band_search(count) == 4
-    assert asked[:3] == [4, 2, 3]
-
-    counts[4] = 1015
-    count, _ = counter(counts)
-    assert band_search(count) == 3
-
-
-def test_band_search_tie_keeps_the_successive_approximation():
-    counts = [1110, 1088, 1066, 1030, 1018, 1000, 980, 960]
-    count, _ = counter(counts)
-    assert band_search(count) == 3
-
-
-def test_band_search_at_the_ends():
-    # only code 0 reaches the target, and its slower neighbour is farther
-    count, asked = counter([1030, 1000, 990, 980, 970, 960, 950, 940])
-    assert band_search(count) == 0
-    assert asked == [4, 2, 1, 0, 1]
-
-    # every code slow: code 0 has no faster neighbour
-    count, asked = counter([1020, 1000, 990, 980, 970, 960, 950, 940])
-    assert band_search(count) == 0
-    assert asked == [4, 2, 1, 0]
-
-    # every code fast: code 7 has no slower neighbour
-    count, _ = counter([1200, 1180, 1160, 1140, 1120, 1100, 1080, 1060])
-    assert band_search(count) == 7
-
-
-def test_window_count_of_the_target():
-    assert window_count(3.2e9) == 1024
-    assert window_count(3.2e9 * (1 - 1e-6)) == 1023
-    assert window_count(3.2e9 * 1.012) == 1036
-    assert window_count(3.2e9, 102.5e6) == 999
+    code, count, cal_fail = bands.band_search(AtVmid(frequency), 3.2e9)
+    assert (code, count, cal_fail) == (4, 1022, False)
+    assert sorted(set(asked)) == [(2, 0.85), (3, 0.85), (4, 0.85)]
+    assert 8 not in AtVmid(frequency) and -1 not in AtVmid(frequency)
