@@ -143,7 +143,6 @@ def current_figures(source, sink):
     }
 
 
-
 # operating point
 
 class Tuning:
@@ -263,8 +262,8 @@ def simulate(corner, name, body, vectors):
 
 
 def transient(corner, name, body, stop, max_step, vectors, monitor=None):
-    # the net charge a cycle is under a femtocoulomb out of tens moved, and at the default reltol the
-    # integration alone leaves about 5 fC a cycle
+    # reltol is tightened because at the default the integration alone leaves about 5 fC a cycle,
+    # against a net charge under 1 fC
     saves, peaks = watch(monitor, name, vectors)
     body = body + [".option reltol=1e-4"] + saves
     body += control(f"tran 2p {stop:.6e} 0 {max_step}", f"wrdata {name}.txt " + " ".join(vectors), *peaks)
