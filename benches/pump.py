@@ -220,7 +220,7 @@ def blocks(code, vdd):
     return [
         "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
         *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
-        # no tail current, so the cores load VCTRL with their varactor gates and never start
+        # ib grounded, so the cores carry no current, load VCTRL with their varactor gates and never start
         *oscillator("0", "0"),
         *band_sources(code, vdd),
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
