@@ -215,16 +215,19 @@ def step(vdd, at, rising):
     return f"pwl(0 {low} {at:.6e} {low} {at + 100e-12:.6e} {high})"
 
 
-def blocks(code, vdd):
-    """Bias, detector, pump and filter, with both cores on VCTRL."""
+def blocks(code, vdd, detector=True):
+    """Bias, detector, pump and filter, with both cores on VCTRL, or the pump's inputs held idle."""
+    if detector:
+        inputs = ["xpfd vdd 0 ref fb up upb dn dnb pfd", "cloadfb fb 0 5f"]
+    else:
+        inputs = logic("up", "up", "0") + logic("upb", "upb", f"{vdd}") + logic("dn", "dn", "0") + logic("dnb", "dnb", f"{vdd}")
     return [
         "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
         *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
         # ib grounded, so the cores carry no current, load VCTRL with their varactor gates and never start
         *oscillator("0", "0"),
         *band_sources(code, vdd),
-        "xpfd vdd 0 ref fb up upb dn dnb pfd",
-        "cloadfb fb 0 5f",
+        *inputs,
         "* frequency falls as vctrl rises, so up drives the pump's sink and dn its source",
         "xcp vdd 0 ib_cp dn dnb up upb cp_en hold vmid vcp cp",
         "xfilter 0 vcp vctrl loop_filter",
@@ -364,7 +367,8 @@ def pump_sweeps(corner, cases, watched=False):
 def filter_capacitance(corner, code, levels, frequency=1e3):
     """Capacitance at the pump node at each VCTRL level, from its admittance at a low frequency."""
     vdd = corner.vdd
-    body = blocks(code, vdd) + logic("ref", "ref", "0") + logic("fb", "fb", "0")
+    # the detector's latches have no preferred state at DC, so the pump's inputs are held idle here
+    body = blocks(code, vdd, detector=False)
     body += logic("cpen", "cp_en", f"{vdd}") + logic("hold", "hold", "0")
     # 10 Mohm only sets the DC level against the pump's leakage
     body += [f"vlevel level 0 {levels[0]}", "rlevel level vcp 10meg", "iprobe 0 vcp dc 0 ac 1"]
@@ -389,6 +393,9 @@ def filter_capacitance(corner, code, levels, frequency=1e3):
 
 CHARGE_VECTORS = list(CHARGE_WEIGHTS)
 DETECTOR_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)"]
+# the detector's latches have no preferred state at DC, and an operating point with up asserted put the
+# sink on the filter and railed the dump node, which took about 100 ns to recover
+DETECTOR_RESET = "v(up)=0 v(dn)=0"
 
 
 def offset_run(corner, name, code, vctrl, offset, cycles, monitor=None):
@@ -397,7 +404,7 @@ def offset_run(corner, name, code, vctrl, offset, cycles, monitor=None):
     first = 2e-9
     body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first + offset)
     body += logic("cpen", "cp_en", f"{vdd}") + logic("hold", "hold", "0")
-    body.append(f".ic v(vctrl)={vctrl} v(vcp)={vctrl} v(xfilter.zero)={vctrl}")
+    body.append(f".ic v(vctrl)={vctrl} v(vcp)={vctrl} v(xfilter.zero)={vctrl} {DETECTOR_RESET}")
     stop = cycles * T_REF + 1e-9
     data = transient(corner, name, body, stop, "100p", CHARGE_VECTORS + DETECTOR_VECTORS, monitor)
     # two ns ahead of each REF edge, where the pulses have long died away
@@ -413,6 +420,7 @@ def handover_run(corner, code, monitor=None):
     body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first)
     body += logic("cpen", "cp_en", step(vdd, enable, rising=True))
     body += logic("hold", "hold", step(vdd, enable, rising=False))
+    body.append(f".ic {DETECTOR_RESET}")
     stop = enable + KICK_CYCLES * T_REF
     data = transient(corner, "handover", body, stop, "100p", ["v(vctrl)", "v(vmid)"], monitor)
     return largest_movement(data["time"], data["v(vctrl)"], enable, stop)
@@ -424,7 +432,7 @@ def hold_run(corner, code, start, monitor=None):
     # REF and FB stay low, because en keeps both switch pairs on the dump node during HOLD
     body = blocks(code, vdd) + logic("ref", "ref", "0") + logic("fb", "fb", "0")
     body += logic("cpen", "cp_en", "0") + logic("hold", "hold", f"{vdd}")
-    body.append(f".ic v(vctrl)={start} v(vcp)={start} v(xfilter.zero)={start}")
+    body.append(f".ic v(vctrl)={start} v(vcp)={start} v(xfilter.zero)={start} {DETECTOR_RESET}")
     name = f"hold_{start:g}".replace(".", "p")
     data = transient(corner, name, body, HOLD_TIME, "1n", ["v(vctrl)", "v(vmid)"], monitor)
     t = data["time"]
