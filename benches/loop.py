@@ -213,7 +213,9 @@ def top_lines(corner, code, vctrl, tank=None):
     ]
     for k in range(3):
         lines += [f"vband{k} band{k}source 0 {vdd * ((code >> k) & 1)}", f"rband{k} band{k}source band{k} 1k"]
-    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl} v(xtop.up)=0 v(xtop.dn)=0"]
+    # the detector is left free at the start, because up and dn held low fought its outputs and stopped
+    # source stepping at ff; the first REF edge resets it before the pump is enabled
+    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl}"]
     if tank is not None:
         lines += [f".ic v(xtop.i_p)={tank}"]
     return lines
