@@ -69,6 +69,9 @@ Buffer without gain at ss and -40 C
 Buffer that latched at tt and -40 C
   A cross-coupled pair at half the second stage's strength latched the buffer. It is now minimum size.
 
+Operating point singular at ff
+  At ff and -40 C the top found no operating point by Newton or by either gmin method, and source stepping stopped on a singular matrix at the buffers' gn, so ngspice fell back to its transient operating point. The nodes named were fed only through xhigh_po resistors (buffer gp, gn and vref, converter gp and gn, divider ckgp and ckgn). The kit models the xhigh_po body as a behavioural resistor whose value follows its terminal and substrate voltages. Every such resistor in the buffer, converter, divider and dummy is now a linear high_po of the same value at 27 C. Nodesets on the self-biased nodes were tried first and did not help, because at ff and -40 C Newton from the default start fails even on one nfet driven at 1.89 V into 100 kOhm, and nodesets made source stepping fail at points where it had passed.
+
 Oscillator
 ----------
 
@@ -147,3 +150,15 @@ Wrong-sign kick at pump enable
 The loop at ff
   The loop bench did not finish at ff within its 45 minutes in the CI run: the 110 ns probe run of the whole top, which takes about 3 minutes with ngspice's default settings, ran for over 30 minutes under signoff's start-up file (HSPICE-compatible mode). The cause is not found yet. An earlier ff run also showed the operating-point search's second secant step extrapolating past the flat top of code 5's tuning curve, so the loop would have started 1.3% fast (3.241 GHz at 1.117 V). Both are open.
 
+
+Transient operating point at ff
+  The unfinished ff run was spent in ngspice's transient operating point, which simulates the whole top for up to 10 us before the first time point. Newton and both gmin methods fail on the top at ff and -40 C, and source stepping then failed at some codes and control voltages (code 5 at 1.08 V, and every code at 1.30 V). Two things stopped it: nodes fed only through xhigh_po resistors (Divider and buffers, "Operating point singular at ff"), and the bench's .ic holding up and dn low, which fought the detector's outputs while the supplies were stepped. With the resistors linear and the detector left free, the top's operating point was reached on every code at 0.40, 0.85 and 1.30 V (and at 1.073 and 1.08 V on code 5) by source stepping at ff and by gmin stepping at tt and ss (scratch runs of the bench's top deck, commit 4277238). The loop bench locked at ff on code 7 at 0.815 V (commit eef5f04).
+
+Search past a flat tuning curve
+  The operating-point search took VCTRL from a line through two probes, and at ff its second step went past the flat top of code 5's curve. The search now runs any VCTRL more than 0.1 V beyond its probes before using it, takes the target only between two runs, and moves to another code by the band step (about 1.8%) when they do not bracket it. Because the tuning curve flattens towards both ends of the control range, a line that leaves the lock window before the target also marks a code that cannot reach it, so such a code is left without a run. At ff the preset code 3 ran at 3.377 GHz at 0.95 V and the search reached code 7 in four runs. REF now takes its period from FB at the end of the pump-off part of the run, so a residual frequency error of the operating point no longer becomes a phase ramp.
+
+Error before the step from the enable kick
+  With REF aligned with FB and the pump enabled five cycles before the step, the landed pump's enable kick moved VCTRL by 6 to 7 mV in those cycles, and the error before the step reached -12.2 ps at tt, -29.1 ps at ss and -18.4 ps at ff (loop bench, commits 9c60990 to 179e3d1, schematic). The kick is removed in the pump itself (Pump, "Kick at pump enable").
+
+Detector offset against the lock rule at ss
+  At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked.
