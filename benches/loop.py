@@ -9,8 +9,8 @@ import numpy as np
 
 import loopgain
 import measure
-import tuning
-from deck import BenchError, band_sources, control, corner_from_env, oscillator, run_bench, write_deck
+from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, run_bench,
+                  write_deck)
 from spice_run import read_wrdata, run_ngspice, run_stats
 
 N = 32
@@ -32,13 +32,16 @@ BAND_STEP = 0.018
 CODE_TRIES = 4
 # 15% of the control range spare at each end
 WINDOW = (0.535, 1.165)
-# a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
-KICK = 10e-3
+# the cores are started by 60 fC into one tank node, which needs no knowledge of the tank's level at rest
+KICK = "pulse(0 1m 0 10p 10p 50p 1)"
+# the cores reach full swing within about 10 ns, and the second half of the run is measured
+OSCILLATOR_RUN = 32e-9
 # the closed-loop deck runs with the pump off until here, then REF is aligned with the FB edges before it
 PROBE = 90e-9
 EDGE = 50e-12
 # ngspice time limits, about twice the longest run seen on a loaded machine
 LOOP_LIMIT = 3600
+OSCILLATOR_LIMIT = 600
 SMALL_LIMIT = 120
 RUN_NUMBERS = itertools.count()
 
@@ -74,13 +77,22 @@ def max_step(frequency):
     return 1 / (STEPS_PER_CYCLE * frequency)
 
 
-def settled_frequencies(corner, points):
-    """Settled tank frequency at each (code, VCTRL) point, with the top's tank loads."""
-    readings = tuning.frequencies(corner, corner.temp, points, name=f"operating_{next(RUN_NUMBERS)}")
-    return [readings[point].frequency for point in points]
+def oscillator_frequencies(corner, points):
+    """Tank frequency at each (code, VCTRL) point over the second half of a short run, with the top's loads."""
+    frequencies = []
+    for code, vctrl in points:
+        name = f"oscillator_{next(RUN_NUMBERS)}"
+        body = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd)
+        body += [f"vforce vctrl 0 {vctrl}", f"ikick 0 i_p {KICK}"]
+        body += control(f"tran 2p {OSCILLATOR_RUN} 0 {max_step(REF_RANGE[1] * N):.4g}",
+                        f"wrdata {name}.txt v(i_p) v(i_n)")
+        data, _ = simulate(corner, name, body, ["v(i_p)", "v(i_n)"], top=False, limit=OSCILLATOR_LIMIT)
+        tank = data["v(i_p)"] - data["v(i_n)"]
+        frequencies.append(measure.mean_frequency(data["time"], tank, 0.0, OSCILLATOR_RUN / 2, OSCILLATOR_RUN))
+    return frequencies
 
 
-def operating_point(corner, frequency_at=settled_frequencies):
+def operating_point(corner, frequency_at=oscillator_frequencies):
     """Code and VCTRL for the target inside the lock window, and the gain there.
 
     The preset code is tried first. A VCTRL outside the probes' reach is run before it is used, and
@@ -198,8 +210,7 @@ def stimulus(vdd, first=1e6, period=10.0, step_at=1e6, cp_on=1e6):
     ]
 
 
-def top_lines(corner, code, vctrl, tank=None):
-    """The top with its loads, drivers and preset VCTRL, and one tank node held at tank at the start."""
+def top_lines(corner, code, vctrl):
     vdd = corner.vdd
     lines = [
         "xtop vdd 0 ref ck0 ck90 ck180 ck270 fb band0 band1 band2 cp_en hold bias_en vctrl pilqa",
@@ -215,21 +226,8 @@ def top_lines(corner, code, vctrl, tank=None):
         lines += [f"vband{k} band{k}source 0 {vdd * ((code >> k) & 1)}", f"rband{k} band{k}source band{k} 1k"]
     # the detector is left free at the start, because up and dn held low fought its outputs and stopped
     # source stepping at ff; the first REF edge resets it before the pump is enabled
-    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl}"]
-    if tank is not None:
-        lines += [f".ic v(xtop.i_p)={tank}"]
+    lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl}", f"ikick 0 xtop.i_p {KICK}"]
     return lines
-
-
-def tank_level(corner, code, vctrl):
-    """The tank's level at rest in the top, where the closed-loop run kicks it from."""
-    body = top_lines(corner, code, vctrl)
-    body += control("tran 2p 4p 0 2p", "wrdata rest.txt v(xtop.i_p) v(xtop.i_n)")
-    data, _ = simulate(corner, "rest", body, ["v(xtop.i_p)", "v(xtop.i_n)"])
-    level, other = data["v(xtop.i_p)"][0], data["v(xtop.i_n)"][0]
-    if abs(level - other) > 1e-3:
-        raise BenchError(f"the tank is unbalanced at rest ({level:.4f} and {other:.4f} V)")
-    return float(level)
 
 
 def alignment(vdd):
@@ -270,7 +268,7 @@ def closed_loop(corner, code, vctrl, frequency):
     """Pump off until the probe, then REF aligned with FB and the pump on, then the step."""
     # a generous end, because the run itself stops after the last REF cycle
     bound = PROBE + (LOCK_CYCLES + CYCLES + 4) / REF_RANGE[0]
-    body = top_lines(corner, code, vctrl, tank_level(corner, code, vctrl) + KICK)
+    body = top_lines(corner, code, vctrl)
     body += control(f"stop when time = {PROBE}",
                     f"tran 2p {bound:.6g} 0 {max_step(frequency * 1.01):.4g}",
                     *alignment(corner.vdd),
