@@ -42,7 +42,7 @@ OSCILLATOR_RUN = 32e-9
 PROBE = 220e-9
 EDGE = 50e-12
 # ngspice time limits, about twice the longest run seen on a loaded machine
-LOOP_LIMIT = 3600
+LOOP_LIMIT = 4200
 OSCILLATOR_LIMIT = 600
 SMALL_LIMIT = 120
 RUN_NUMBERS = itertools.count()

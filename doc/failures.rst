@@ -152,7 +152,7 @@ The loop at ff
 
 
 Transient operating point at ff
-  The unfinished ff run was spent in ngspice's transient operating point, which simulates the whole top for up to 10 us before the first time point. Newton and both gmin methods fail on the top at ff and -40 C, and source stepping then failed at some codes and control voltages (code 5 at 1.08 V, and every code at 1.30 V). Two things stopped it: nodes fed only through xhigh_po resistors (Divider and buffers, "Operating point singular at ff"), and the bench's .ic holding up and dn low, which fought the detector's outputs while the supplies were stepped. With the resistors linear and the detector left free, the top's operating point was reached on every code at 0.40, 0.85 and 1.30 V (and at 1.073 and 1.08 V on code 5) by source stepping at ff and by gmin stepping at tt and ss (scratch runs of the bench's top deck, commit 4277238). The loop bench locked at ff on code 7 at 0.815 V (commit eef5f04).
+  The unfinished ff run was spent in ngspice's transient operating point, which simulates the whole top for up to 10 us before the first time point. Newton and both gmin methods fail on the top at ff and -40 C, and source stepping then failed at some codes and control voltages (code 5 at 1.08 V, and every code at 1.30 V). Two things stopped it: nodes fed only through xhigh_po resistors (Divider and buffers, "Operating point singular at ff"), and the bench's .ic holding up and dn low, which fought the detector's outputs while the supplies were stepped. With the resistors linear and the detector left free, the top's operating point was reached on every code at 0.40, 0.85 and 1.30 V (and at 1.073 and 1.08 V on code 5) by source stepping at ff and by gmin stepping at tt and ss (scratch runs of the loop bench's top deck with the detector free, on the cells of commit 4277238). The loop bench locked at ff on code 7 at 0.815 V (commit eef5f04).
 
 Search past a flat tuning curve
   The operating-point search took VCTRL from a line through two probes, and at ff its second step went past the flat top of code 5's curve. The search now runs any VCTRL more than 0.1 V beyond its probes before using it, takes the target only between two runs, and moves to another code by the band step (about 1.8%) when they do not bracket it. Because the tuning curve flattens towards both ends of the control range, a line that leaves the lock window before the target also marks a code that cannot reach it, so such a code is left without a run. At ff the preset code 3 ran at 3.377 GHz at 0.95 V and the search reached code 7 in four runs. REF now takes its period from FB at the end of the pump-off part of the run, so a residual frequency error of the operating point no longer becomes a phase ramp.
@@ -162,3 +162,9 @@ Error before the step from the enable kick
 
 Detector offset against the lock rule at ss
   At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked.
+
+Tank kick from the supply
+  The loop bench and the tuning module held one tank node at VDD plus 10 mV at the start. The re-centred cores rest near 0.78 V at tt, so the hold became a kick of about 1 V, and the tuning module's 24 ns points stopped on a tank swing that was still moving (0.861 to 0.884 V, tt, commit 4fd9c68). The loop bench now starts the cores with a 60 fC current pulse into one tank node and takes its operating point from its own 32 ns runs.
+
+Start-up drift of the re-centred cores
+  On the merged design the first tt run did not lock (error down to -147 ps, commit f137f4c). At the 90 ns probe FB's period still shortened by about 0.02% a cycle. A 200 ns run of the cores alone (tt, code 3 at 0.757 V, scratch run) showed VVAR dipping from 0.282 to 0.272 V as the swing builds and recovering over about 200 ns, which took the frequency from 3.194 to 3.223 GHz. In lock, a drift of 0.1 MHz a REF cycle needs about 100 ps of phase error, because C1 has to follow it. The pump-off part of the closed-loop run is now 220 ns, and the tt run then locked with -6.3 ps before the step and -18.1 ps worst over the last 8 cycles (commit e60b51e). The drift itself belongs to the oscillator and its bias.
