@@ -45,6 +45,21 @@ Output stage leakage
 Switch gates that did not overlap
   The nfet switch needs about 1.35 V on its gate, so at the mid-supply crossing of dn and dnb both switches were off, the cascode drain collapsed, and each pulse pair left -29 fC (about 58 ps of static phase error). The local drivers are skewed so that each switch pair makes before it breaks.
 
+Kick at pump enable
+  When CP_EN rose, VCTRL fell from 0.9584 to 0.9417 V within 20 ns (loop bench at tt), and the pump bench's hand-over run of the same pump moved it by 16.3 mV (tt, scratch run of the bench's decks). The enable switched both mirror gates to the rails. On enable the source mirror's gate, about 1.2 pF, recharged from the 50 uA pfet reference for about 20 ns, bias_p sagged with it, and because bias_p also sets the buffer's tail and folded cascode, the dump node fell to 0.79 V and the first pulses shared that error into the filter. The current sources now run whenever the bias runs, and the enable gates the first stage of the switch drivers, which parks both switch pairs on the dump node. In the pump bench the hand-over now moves VCTRL by 1.05 mV at tt and 0.95 mV at ss (commit 5461d2c) and 1.17 mV at ff (commit ff3fd55).
+
+Integration error in the net charge
+  At ngspice's default reltol of 1e-3 the net charge a cycle at tt read -5.1 fC with a 100 ps step limit and -0.8 fC with 20 ps, against -0.14 fC with reltol 1e-5 (scratch runs). One femtocoulomb is 2 ps of static error. The pump bench runs its transients at reltol 1e-4, where the charge reads within 0.2 fC of the tighter run.
+
+Stalled DC sweeps of the pump output
+  A DC sweep of the pinned pump output fell back to gmin stepping at most points, about 34,000 iterations for 120 points. The pump bench ramps the output up and down at 0.1 V/us and takes the mean of the two ramps, which matches the DC points within 0.1 mV and 0.1 uA in a quarter of the time.
+
+Detector latched at the operating point
+  The first mismatch run of the pump bench (20 samples at tt, commit e4364eb) gave static errors up to 39 ps that jumped between neighbouring control voltages in one sample. With REF and FB low the detector's latches have no preferred DC state, and in those runs the operating point had up asserted, so the sink drove the filter, the source railed the dump node at 1.69 V, and the buffer took about 100 ns to bring it back, which polluted every measured cycle. The bench now starts its transients with up and dn held low and measures the filter capacitance with the pump's inputs held idle. The same sample then gave 8.1 ps.
+
+Detector nodes over the stress limit
+  In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt and 1.94 V at ss (commit 5461d2c), and 2.14 V at ff (commit ff3fd55). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
+
 Divider and buffers
 -------------------
 
@@ -65,6 +80,9 @@ Buffer without gain at ss and -40 C
 
 Buffer that latched at tt and -40 C
   A cross-coupled pair at half the second stage's strength latched the buffer. It is now minimum size.
+
+Operating point singular at ff
+  At ff and -40 C the top found no operating point by Newton or by either gmin method, and source stepping stopped on a singular matrix at the buffers' gn, so ngspice fell back to its transient operating point. The nodes named were fed only through xhigh_po resistors (buffer gp, gn and vref, converter gp and gn, divider ckgp and ckgn). The kit models the xhigh_po body as a behavioural resistor whose value follows its terminal and substrate voltages. Every such resistor in the buffer, converter, divider and dummy is now a linear high_po of the same value at 27 C. Nodesets on the self-biased nodes were tried first and did not help, because at ff and -40 C Newton from the default start fails even on one nfet driven at 1.89 V into 100 kOhm, and nodesets made source stepping fail at points where it had passed.
 
 Oscillator
 ----------
@@ -177,3 +195,21 @@ Second operating point in one ngspice session
 
 Peak voltages mixed with ngspice notes
   ngspice writes its notes to the error stream, and one of them landed inside a printed peak voltage, so a value could not be read. The peaks are written to a file of their own for each run.
+
+Transient operating point at ff
+  The unfinished ff run was spent in ngspice's transient operating point, which simulates the whole top for up to 10 us before the first time point. Newton and both gmin methods fail on the top at ff and -40 C, and source stepping then failed at some codes and control voltages (code 5 at 1.08 V, and every code at 1.30 V). Two things stopped it: nodes fed only through xhigh_po resistors (Divider and buffers, "Operating point singular at ff"), and the bench's .ic holding up and dn low, which fought the detector's outputs while the supplies were stepped. With the resistors linear and the detector left free, the top's operating point was reached on every code at 0.40, 0.85 and 1.30 V (and at 1.073 and 1.08 V on code 5) by source stepping at ff and by gmin stepping at tt and ss (scratch runs of the loop bench's top deck with the detector free, on the cells of commit 4277238). The loop bench locked at ff on code 7 at 0.815 V (commit eef5f04).
+
+Search past a flat tuning curve
+  The operating-point search took VCTRL from a line through two probes, and at ff its second step went past the flat top of code 5's curve. The search now runs any VCTRL more than 0.1 V beyond its probes before using it, takes the target only between two runs, and moves to another code by the band step (about 1.8%) when they do not bracket it. Because the tuning curve flattens towards both ends of the control range, a line that leaves the lock window before the target also marks a code that cannot reach it, so such a code is left without a run. At ff the preset code 3 ran at 3.377 GHz at 0.95 V and the search reached code 7 in four runs. REF now takes its period from FB at the end of the pump-off part of the run, so a residual frequency error of the operating point no longer becomes a phase ramp.
+
+Error before the step from the enable kick
+  With REF aligned with FB and the pump enabled five cycles before the step, the landed pump's enable kick moved VCTRL by 6 to 7 mV in those cycles, and the error before the step reached -12.2 ps at tt, -29.1 ps at ss and -18.4 ps at ff (loop bench, commits 9c60990 to 179e3d1, schematic). The kick is removed in the pump itself (Pump, "Kick at pump enable").
+
+Detector offset against the lock rule at ss
+  At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked.
+
+Tank kick from the supply
+  The loop bench and the tuning module held one tank node at VDD plus 10 mV at the start. The re-centred cores rest near 0.78 V at tt, so the hold became a kick of about 1 V, and the tuning module's 24 ns points stopped on a tank swing that was still moving (0.861 to 0.884 V, tt, commit 4fd9c68). The loop bench now starts the cores with a 60 fC current pulse into one tank node and takes its operating point from its own 32 ns runs.
+
+Start-up drift of the re-centred cores
+  On the merged design the first tt run did not lock (error down to -147 ps, commit f137f4c). At the 90 ns probe FB's period still shortened by about 0.02% a cycle. A 200 ns run of the cores alone (tt, code 3 at 0.757 V, scratch run) showed VVAR dipping from 0.282 to 0.272 V as the swing builds and recovering over about 200 ns, which took the frequency from 3.194 to 3.223 GHz. In lock, a drift of 0.1 MHz a REF cycle needs about 100 ps of phase error, because C1 has to follow it. The pump-off part of the closed-loop run is now 220 ns, and the tt run then locked with -6.3 ps before the step and -18.1 ps worst over the last 8 cycles (commit e60b51e). The drift itself belongs to the oscillator and its bias.
