@@ -393,9 +393,10 @@ def filter_capacitance(corner, code, levels, frequency=1e3):
 
 CHARGE_VECTORS = list(CHARGE_WEIGHTS)
 DETECTOR_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)"]
-# the detector's latches have no preferred state at DC, and an operating point with up asserted put the
-# sink on the filter and railed the dump node, which took about 100 ns to recover
-DETECTOR_RESET = "v(up)=0 v(dn)=0"
+# the detector's flip-flops have no preferred state at DC, so a and e are set low, the state that REF and FB
+# leave them in after a reset, because an operating point with up or dn asserted put one current on the
+# filter and railed the dump node, which took about 100 ns to recover
+DETECTOR_RESET = "v(xpfd.a)=0 v(xpfd.e)=0"
 
 
 def offset_run(corner, name, code, vctrl, offset, cycles, monitor=None):

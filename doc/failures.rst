@@ -43,7 +43,7 @@ Stalled DC sweeps of the pump output
   A DC sweep of the pinned pump output fell back to gmin stepping at most points, about 34,000 iterations for 120 points. The pump bench ramps the output up and down at 0.1 V/us and takes the mean of the two ramps, which matches the DC points within 0.1 mV and 0.1 uA in a quarter of the time.
 
 Detector latched at the operating point
-  The first mismatch run of the pump bench (20 samples at tt, commit e4364eb) gave static errors up to 39 ps that jumped between neighbouring control voltages in one sample. With REF and FB low the detector's latches have no preferred DC state, and in those runs the operating point had up asserted, so the sink drove the filter, the source railed the dump node at 1.69 V, and the buffer took about 100 ns to bring it back, which polluted every measured cycle. The bench now starts its transients with up and dn held low and measures the filter capacitance with the pump's inputs held idle. The same sample then gave 8.1 ps.
+  The first mismatch run of the pump bench (20 samples at tt, commit e4364eb) gave static errors up to 39 ps that jumped between neighbouring control voltages in one sample. With REF and FB low the detector's latches have no preferred DC state, and in those runs the operating point had up asserted, so the sink drove the filter, the source railed the dump node at 1.69 V, and the buffer took about 100 ns to bring it back, which polluted every measured cycle. Holding up and dn low at the operating point was not enough, because the flip-flops kept their state and asserted dn within 1 ns of release. The bench now sets the flip-flop nodes a and e low, the state that REF and FB leave after a reset, and measures the filter capacitance with the pump's inputs held idle. Sample 7 at 0.535 V then read -3.0 ps in place of -33.4 ps (scratch run of the bench's deck).
 
 Detector nodes over the stress limit
   In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt and 1.94 V at ss (commit 5461d2c), and 2.14 V at ff (commit ff3fd55). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
