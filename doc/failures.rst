@@ -34,7 +34,7 @@ Switch gates that did not overlap
   The nfet switch needs about 1.35 V on its gate, so at the mid-supply crossing of dn and dnb both switches were off, the cascode drain collapsed, and each pulse pair left -29 fC (about 58 ps of static phase error). The local drivers are skewed so that each switch pair makes before it breaks.
 
 Kick at pump enable
-  When CP_EN rose, VCTRL fell from 0.9584 to 0.9417 V within 20 ns (loop bench at tt), and the pump bench's hand-over run of the same pump moved it by 16.3 mV (tt, scratch run of the bench's decks). The enable switched both mirror gates to the rails. On enable the source mirror's gate, about 1.2 pF, recharged from the 50 uA pfet reference for about 20 ns, bias_p sagged with it, and because bias_p also sets the buffer's tail and folded cascode, the dump node fell to 0.79 V and the first pulses shared that error into the filter. The current sources now run whenever the bias runs, and the enable gates the first stage of the switch drivers, which parks both switch pairs on the dump node. In the pump bench the hand-over now moves VCTRL by 1.05 mV at tt and 0.95 mV at ss (commit 5461d2c) and 1.17 mV at ff (commit ff3fd55).
+  When CP_EN rose, VCTRL fell from 0.9584 to 0.9417 V within 20 ns (loop bench at tt), and the pump bench's hand-over run of the same pump moved it by 16.3 mV (tt, scratch run of the bench's decks). The enable switched both mirror gates to the rails. On enable the source mirror's gate, about 1.2 pF, recharged from the 50 uA pfet reference for about 20 ns, bias_p sagged with it, and because bias_p also sets the buffer's tail and folded cascode, the dump node fell to 0.79 V and the first pulses shared that error into the filter. The current sources now run whenever the bias runs, and the enable gates the first stage of the switch drivers, which parks both switch pairs on the dump node. In the pump bench the hand-over now moves VCTRL by 1.10 mV at tt, 0.98 mV at ss and 1.26 mV at ff (commit 374ebd8).
 
 Integration error in the net charge
   At ngspice's default reltol of 1e-3 the net charge a cycle at tt read -5.1 fC with a 100 ps step limit and -0.8 fC with 20 ps, against -0.14 fC with reltol 1e-5 (scratch runs). One femtocoulomb is 2 ps of static error. The pump bench runs its transients at reltol 1e-4, where the charge reads within 0.2 fC of the tighter run.
@@ -46,7 +46,7 @@ Detector latched at the operating point
   The first mismatch run of the pump bench (20 samples at tt, commit e4364eb) gave static errors up to 39 ps that jumped between neighbouring control voltages in one sample. With REF and FB low the detector's latches have no preferred DC state, and in those runs the operating point had up asserted, so the sink drove the filter, the source railed the dump node at 1.69 V, and the buffer took about 100 ns to bring it back, which polluted every measured cycle. Holding up and dn low at the operating point was not enough, because the flip-flops kept their state and asserted dn within 1 ns of release. The bench now sets the flip-flop nodes a and e low, the state that REF and FB leave after a reset, and measures the filter capacitance with the pump's inputs held idle. Sample 7 at 0.535 V then read -3.0 ps in place of -33.4 ps (scratch run of the bench's deck).
 
 Detector nodes over the stress limit
-  In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt and 1.94 V at ss (commit 5461d2c), and 2.14 V at ff (commit ff3fd55). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
+  In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt, 1.94 V at ss and 2.14 V at ff (commit 374ebd8). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
 
 Divider and buffers
 -------------------
