@@ -1,0 +1,157 @@
+"""Self-checking testbench of pilqa_ctrl around the real-number model, and the reset test."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTBENCH = ROOT / "tb" / "tb.f"
+RESET_TEST = ROOT / "tb" / "reset.f"
+
+# every case is a separate run, so one that hangs or stops costs only itself
+CASES = [
+    ("cold_97m5", ["+case=cold", "+variant=nominal", "+fref=97.5e6"]),
+    ("cold_100m", ["+case=cold", "+variant=nominal", "+fref=100e6"]),
+    ("cold_102m5", ["+case=cold", "+variant=nominal", "+fref=102.5e6"]),
+    ("cold_low", ["+case=cold", "+variant=low", "+fref=97.5e6"]),
+    ("cold_high", ["+case=cold", "+variant=high", "+fref=102.5e6"]),
+    ("cold_low_gain_high_pump", ["+case=cold", "+variant=low_gain_high_pump", "+fref=100e6"]),
+    ("cold_high_gain_low_pump", ["+case=cold", "+variant=high_gain_low_pump", "+fref=100e6"]),
+    ("restart_code1", ["+case=restart", "+variant=low", "+code=1"]),
+    ("restart_code4", ["+case=restart", "+variant=nominal", "+code=4"]),
+    ("restart_code5", ["+case=restart", "+variant=high", "+code=5"]),
+    ("no_calibration_75m", ["+case=no_calibration", "+variant=nominal"]),
+    ("ref_stuck_low", ["+case=ref_stop", "+variant=nominal", "+level=0"]),
+    ("ref_stuck_high", ["+case=ref_stop", "+variant=nominal", "+level=1"]),
+    ("offset_sweep", ["+case=offset_sweep", "+variant=nominal"]),
+    ("pinned_0p2", ["+case=pinned", "+variant=nominal", "+error_pct=0.2"]),
+    ("pinned_0p5", ["+case=pinned", "+variant=nominal", "+error_pct=0.5"]),
+    ("pinned_1p0", ["+case=pinned", "+variant=nominal", "+error_pct=1.0"]),
+    ("pinned_1p5", ["+case=pinned", "+variant=nominal", "+error_pct=1.5"]),
+    ("never_starts", ["+case=never_starts", "+variant=nominal"]),
+    ("registers", ["+case=registers", "+variant=nominal"]),
+    ("ramp_cold_start", ["+case=ramp", "+variant=nominal", "+start_temp=-40", "+ramp_us=250"]),
+]
+
+CASE_SECONDS = 300
+COMPILE_SECONDS = 120
+RESET_EDGES = 2200
+
+SUMMARY = re.compile(r"^case (\S+) checks (\d+) failures (\d+) time \S+ us$")
+RESET_SUMMARY = re.compile(r"^reset unknowns (\d+) edges (\d+)$")
+
+
+class LogicError(Exception):
+    pass
+
+
+def case_failures(text, case):
+    """Failed checks of one testbench run, from its summary line."""
+    summaries = [SUMMARY.match(line.strip()) for line in text.splitlines() if line.startswith("case ")]
+    if len(summaries) != 1 or summaries[0] is None:
+        raise LogicError(f"no single summary line in the output of {case}")
+    _, checks, failures = summaries[0].groups()
+    checks, failures = int(checks), int(failures)
+    listed = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+    if checks == 0:
+        raise LogicError(f"{case} made no checks")
+    if listed != failures:
+        raise LogicError(f"{case} lists {listed} failed checks but its summary says {failures}")
+    return failures
+
+
+def reset_unknowns(text):
+    """Outputs seen unknown after reset, from the reset test's summary line."""
+    matches = [RESET_SUMMARY.match(line.strip()) for line in text.splitlines() if line.startswith("reset ")]
+    if len(matches) != 1 or matches[0] is None:
+        raise LogicError("no single summary line in the output of the reset test")
+    unknowns, edges = (int(group) for group in matches[0].groups())
+    if edges < RESET_EDGES:
+        raise LogicError(f"the reset test saw {edges} ref edges, fewer than {RESET_EDGES}")
+    listed = sum(1 for line in text.splitlines() if line.startswith("unknown "))
+    if listed != unknowns:
+        raise LogicError(f"the reset test lists {listed} unknown outputs but its summary says {unknowns}")
+    return unknowns
+
+
+def run(command, cwd, timeout):
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{' '.join(map(str, command[:2]))} still running after {timeout} s") from None
+    except OSError as error:
+        raise LogicError(f"cannot run {command[0]}: {error}") from None
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise LogicError(f"{command[0]} exited with code {result.returncode}: {' | '.join(tail)}")
+    return result.stdout
+
+
+def compile_bench(command_file, output, workdir):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"{tool} is not on PATH")
+    if not command_file.is_file():
+        raise LogicError(f"missing command file {command_file}")
+    run(["iverilog", "-g2012", "-o", str(output), "-f", str(command_file)], ROOT, COMPILE_SECONDS)
+
+
+def count_case(image, case, plusargs, workdir):
+    """Failed checks of a case; a case that cannot run counts as one failure."""
+    try:
+        text = run(["vvp", "-n", str(image), *plusargs, f"+workdir={workdir}"], workdir, CASE_SECONDS)
+        (workdir / f"{case}.out").write_text(text)
+        return case_failures(text, case), None
+    except LogicError as error:
+        return 1, str(error)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise LogicError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    workdir = Path(folder)
+    testbench = workdir / "pilqa_tb.vvp"
+    reset_test = workdir / "pilqa_reset_tb.vvp"
+    compile_bench(TESTBENCH, testbench, workdir)
+    compile_bench(RESET_TEST, reset_test, workdir)
+
+    failures = 0
+    broken = []
+    start_wall = time.monotonic()
+    for case, plusargs in CASES:
+        wall, cpu = time.monotonic(), cpu_seconds()
+        count, problem = count_case(testbench, case, plusargs, workdir)
+        failures += count
+        if problem:
+            broken.append(case)
+            print(f"# {case} could not run: {problem}")
+        else:
+            print(f"# {case}: {count} failed, {cpu_seconds() - cpu:.1f} s cpu, {time.monotonic() - wall:.1f} s wall")
+
+    text = run(["vvp", "-n", str(reset_test)], workdir, CASE_SECONDS)
+    unknowns = reset_unknowns(text)
+    print(f"# {len(CASES)} cases, {cpu_seconds():.1f} s cpu, {time.monotonic() - start_wall:.1f} s wall")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    if broken:
+        print(f"logic bench: {len(broken)} cases could not run: {', '.join(broken)}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LogicError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
