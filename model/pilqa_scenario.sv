@@ -200,6 +200,12 @@ module pilqa_scenario;
     if (lock_time < 0.0)
       lock_time = $realtime;
 
+  // a wait on an expression of $realtime would never wake, so the limit is polled
+  task automatic wait_for_lock();
+    while (lock_time < 0.0 && $realtime < LOCK_LIMIT_US * 1e3)
+      #(period_ns);
+  endtask
+
   task automatic cold_scenario();
     real_arg("temp", temp);
     check_temp("temp", temp);
@@ -208,9 +214,7 @@ module pilqa_scenario;
       run_ref();
     join_none
     release_reset();
-    wait (lock_time >= 0.0 || $realtime > LOCK_LIMIT_US * 1e3);
-    if (lock_time < 0.0)
-      #(LOCK_LIMIT_US * 1e3 - $realtime);
+    wait_for_lock();
     $display("cold_start_locked = %0d", lock_time >= 0.0);
     if (lock_time >= 0.0)
       $display("lock_time_us = %.3f", (lock_time - bias_time) * 1e-3);
@@ -267,7 +271,7 @@ module pilqa_scenario;
       run_ref();
     join_none
     release_reset();
-    wait (lock_time >= 0.0 || $realtime > LOCK_LIMIT_US * 1e3);
+    wait_for_lock();
     #(RAMP_SETTLE_US * 1e3);
     kept_band = ctrl_band;
     $display("ramp_locked = %0d", locked);

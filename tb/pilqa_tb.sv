@@ -299,6 +299,8 @@ module pilqa_tb;
   real peak_error_ps;
   bit  track_peak;
   int  kept_band;
+  int  searched_band;
+  bit  search_failed;
 
   function automatic string output_name(input int index);
     case (index)
@@ -344,6 +346,10 @@ module pilqa_tb;
     end
     if (previous_state == LOCKED && state != LOCKED)
       losses++;
+    if (dut.search_done) begin
+      searched_band = dut.search_band;
+      search_failed = dut.search_fail;
+    end
     previous_state = state;
   end
 
@@ -441,7 +447,8 @@ module pilqa_tb;
     analog.filter.preset(1.8);
     bus_write_reg(CONTROL, 8'h05);
     shortest_hold = 1 << 30;
-    wait (state == HOLD_SETTLE);
+    while (state != HOLD_SETTLE && $realtime < 1e6)
+      @(posedge ref_clk);
     check(hold && !cp_en && !locked, "restart_high_hold");
     wait_locked(LOCK_LIMIT_US, ok);
     check(ok, "restart_high_locked");
@@ -458,7 +465,8 @@ module pilqa_tb;
     set_fref(75e6);
     ref_running = 1;
     power_up();
-    wait (cal_fail_rises >= 1 || $realtime > 300e3);
+    while (cal_fail_rises < 1 && $realtime < 300e3)
+      @(posedge ref_clk);
     check(cal_fail, "no_cal_fail_set");
     check(kept_band == 0 && handovers == 0, "no_cal_no_handover", $sformatf("%0d hand-overs", handovers));
     bus_read_reg(STATUS, status);
@@ -468,12 +476,14 @@ module pilqa_tb;
     bus_write_reg(STATUS, 8'h02);
     @(posedge ref_clk);
     check(!cal_fail, "no_cal_cleared");
-    wait (searches >= 3 || $realtime > 600e3);
-    wait (cal_fail || $realtime > 700e3);
+    while (searches < 3 && $realtime < 600e3)
+      @(posedge ref_clk);
+    while (!cal_fail && $realtime < 700e3)
+      @(posedge ref_clk);
     check(searches >= 3, "no_cal_retried", $sformatf("%0d searches", searches));
     check(cal_fail, "no_cal_set_again");
     check(!locked && losses == 0 && handovers == 0, "no_cal_never_locked");
-    check(band == 7, "no_cal_slowest_band", $sformatf("band %0d", band));
+    check(searched_band == 7 && search_failed, "no_cal_slowest_band", $sformatf("search kept %0d", searched_band));
   endtask
 
   task automatic ref_stop_case();
@@ -559,10 +569,12 @@ module pilqa_tb;
     pinned_hz = curve_at(pinned_band, temp, points[0]) * (1.0 + 0.01 * error_pct) / 32.0;
     set_fref(pinned_hz);
     lost_time = $realtime;
-    wait (losses > 0 || $realtime > lost_time + 100e3);
+    while (losses == 0 && $realtime < lost_time + 100e3)
+      @(posedge ref_clk);
     check(losses > 0, "pinned_lock_lost", $sformatf("%.1f%% error", error_pct));
     lost_time = $realtime - lost_time;
-    wait (searches >= 2 || $realtime > 500e3);
+    while (searches < 2 && $realtime < 500e3)
+      @(posedge ref_clk);
     check(searches >= 2, "pinned_new_search");
     wait_locked(LOCK_LIMIT_US, ok);
     check(ok, "pinned_relocked");
@@ -575,7 +587,8 @@ module pilqa_tb;
     set_fref(100e6);
     ref_running = 1;
     power_up();
-    wait (cal_fail_rises >= 1 || $realtime > 100e3);
+    while (cal_fail_rises < 1 && $realtime < 100e3)
+      @(posedge ref_clk);
     check(cal_fail, "never_cal_fail");
     entries = searches;
     #(20e3);
@@ -637,7 +650,8 @@ module pilqa_tb;
     bus_write_reg(CONTROL, 8'h07);
     bus_read_reg(CONTROL, value);
     check(value == 8'h03, "regs_restart_self_clears", $sformatf("%h", value));
-    wait (cal_fail_rises >= 1 || $realtime > 600e3);
+    while (cal_fail_rises < 1 && $realtime < 600e3)
+      @(posedge ref_clk);
     check(cal_fail && searches == 1, "regs_manual_timeout", $sformatf("%0d searches", searches));
     check(band == 7, "regs_manual_band_used", $sformatf("band %0d", band));
     bus_write_reg(STATUS, 8'h02);
@@ -713,6 +727,8 @@ module pilqa_tb;
     track_peak = 0;
     peak_error_ps = 0.0;
     kept_band = 0;
+    searched_band = -1;
+    search_failed = 0;
     checks = 0;
     failures = 0;
 
