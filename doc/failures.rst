@@ -132,3 +132,26 @@ Wrong-sign kick at pump enable
 The loop at ff
   The loop bench did not finish at ff within its 45 minutes in the CI run: the 110 ns probe run of the whole top, which takes about 3 minutes with ngspice's default settings, ran for over 30 minutes under signoff's start-up file (HSPICE-compatible mode). The cause is not found yet. An earlier ff run also showed the operating-point search's second secant step extrapolating past the flat top of code 5's tuning curve, so the loop would have started 1.3% fast (3.241 GHz at 1.117 V). Both are open.
 
+
+Control logic and model
+-----------------------
+
+These entries come from Icarus runs of the RTL and the real-number model.
+
+FB-domain registers unknown in the first closed loop
+  The Gray count stayed unknown and the FB-missing check failed every search, because rst_n was held low from time zero. Icarus saw no falling edge, so the asynchronous resets never acted, and FB had not run. In silicon the reset acts on its level, so the benches now drive rst_n from unknown to low after 1 ns, as the reset test does.
+
+Spurious FB edge at time zero
+  The first phase steps of the model started 8.6 ns off. The divider model took the oscillator mark's initial value as an edge, so DN stayed on for 20 ns before the first REF edge and VCTRL rose to 1.39 V. The divider model now acts only on changes of the mark.
+
+Phase lost when the filter changed
+  After the oscillator model was restructured, the loop wandered by up to 500 ps at a steady count of 1024. Adopting a new filter waveform subtracted the area under the old one a second time. The filter now publishes the running area under VCTRL and the oscillator works from it.
+
+Cost of the model
+  The first closed loop took 0.9 ms of CPU a REF cycle in Icarus, where an operation on a real costs about 0.3 us. The oscillator solved its next mark by Newton steps at every change of the filter, four times a cycle. It now first wakes at the earliest time the band's fastest frequency allows and solves only then, the filter's modes and the temperature-dependent values are cached, and the model takes about 0.2 ms a cycle.
+
+Waits that never woke
+  The cold start with an oscillator that never starts ran without end, because a wait on an expression of $realtime is evaluated only when its other terms change. Time limits are now polled once a REF cycle.
+
+Comments not stripped from the parameter file
+  A break inside a loop whose body declares a variable is ignored by Icarus 13, so comment text was read as values. The loops that break or continue declare nothing inside.
