@@ -237,7 +237,7 @@ The FB registers must reset without a clock edge, because FB is still during res
 Timing
 ------
 
-At 100 MHz a window is 10.24 us. The search takes five windows (four when no neighbour is measured) and the lock at least four more, so a cold start reaches LOCKED about 9,350 REF cycles (93.5 us) after reset is released, of which 32 are bias settle and 96 hold settle. A failed calibration is retried after its own hold settle. Loss of lock from a window error is seen at the end of the window in which it occurs. With REF stopped, the outputs are forced within about 11 FB cycles.
+At 100 MHz a window is 10.24 us. The search takes five windows (four when no neighbour is measured) and the lock at least four more, so a cold start reaches LOCKED about 9,360 REF cycles (93.6 us) after reset is released, of which 32 are bias settle and 96 hold settle. A failed calibration is retried after its own hold settle. Loss of lock from a window error is seen at the end of the window in which it occurs. With REF stopped, the outputs are forced about 11 FB cycles after the last REF edge.
 
 Synthesis with Yosys (read_slang, synth -top pilqa_ctrl) gives 807 cells, 162 of them flip-flops, and no latches (tests/test_rtl.py checks that it synthesises without warnings or latches).
 
