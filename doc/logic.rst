@@ -331,7 +331,30 @@ The scenario top is compiled from the project root with ``iverilog -g2012 -o OUT
    
 The step scenario runs without pilqa_ctrl (CP_EN high, HOLD low). It sets every filter node to V and starts the oscillator so that FB meets REF, runs three REF cycles at zero phase error and then moves REF P ps earlier. A free-running offset between the code at V and 32 times fref is printed as a comment. The cold and ramp scenarios run pilqa_ctrl on the model from reset and allow 600 us for the lock. The ramp starts 20 us after LOCKED, at an end of the file's temperature range, moves the temperature in 0.5 us steps to the other end over M ms and back over M ms, and counts falls of LOCKED and the peak phase error at FB edges during the ramps. If the loop is not locked before the ramp, only ramp_locked = 0 and band are printed.
 
-The model costs about 0.2 ms of CPU time a REF cycle in Icarus on this machine with pilqa_ctrl in the loop, so a 1 ms ramp each way takes about 45 s.
+The model costs about 0.2 ms of CPU time a REF cycle in Icarus with pilqa_ctrl in the loop. The table gives the scenarios' CPU time on the testbench's nominal table (below) at 100 MHz, run at commit b66465f, one thread on this machine. These are model figures of that table, not of a corner's block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Scenario
+     - Printed
+     - CPU time
+   * - step, code 3, 0.9067 V, 27 C, 100 ps, 40 cycles
+     - error 100.064 ps in cycle 0
+     - 0.07 s
+   * - cold at -40, 27 and 125 C
+     - locked, 93.59 us, band 3
+     - 1.3 to 2.0 s
+   * - cold with start never, 27 C
+     - not locked, cal_fail 1
+     - 1.5 s
+   * - ramp from -40 C, 1 ms each way
+     - no loss, 0.925 ps, band 3
+     - 44.8 s
+   * - ramp from 125 C, 1 ms each way
+     - no loss, 0.926 ps, band 3
+     - 38.2 s
 
 Testbench
 ---------
@@ -407,3 +430,59 @@ Every case also checks that no output of pilqa_ctrl is unknown at any REF edge a
 tb/pilqa_reset_tb.sv is the reset test. It holds rst_n low for 20 REF cycles with FB still, keeps FB still for 200 REF cycles after the release and then runs FB for 2,000 more, reads every register twice, and counts each output of pilqa_ctrl that is ever unknown at a REF edge after the release.
 
 The logic bench (benches/logic.py) compiles both, runs the 21 cases listed in it one after another, and prints failures (failed checks over all cases, a case that cannot run counting as one) and reset_unknowns.
+
+Results
+-------
+
+The logic bench was run through ``signoff sim signoff/pilqa.toml logic --corner tt`` at commit b66465f on the RTL and the model. It printed failures = 0 and reset_unknowns = 0, with 211 checks over 21 cases, in 76 s of CPU time and 77 s of wall time on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Case
+     - Checks
+     - Failed
+     - Note
+   * - cold at 97.5, 100 and 102.5 MHz, nominal
+     - 3 x 11
+     - 0
+     -
+   * - cold on low, high, low_gain_high_pump and high_gain_low_pump
+     - 4 x 11
+     - 0
+     -
+   * - restart, right code 1, 4 and 5
+     - 3 x 17
+     - 0
+     -
+   * - no_calibration at 75 MHz
+     - 9
+     - 0
+     -
+   * - ref_stop, REF held low and held high
+     - 2 x 11
+     - 0
+     - outputs forced 113 ns after the last REF edge (REF held high)
+   * - offset_sweep
+     - 4
+     - 0
+     -
+   * - pinned at 0.2, 0.5, 1.0 and 1.5%
+     - 4 x 6
+     - 0
+     - lock lost 10.3, 5.4, 2.7 and 1.9 us after REF moved
+   * - never_starts
+     - 4
+     - 0
+     -
+   * - registers
+     - 15
+     - 0
+     -
+   * - ramp from -40 C, 250 us each way
+     - 5
+     - 0
+     -
+
+With the band search patch of tests/faults/neighbour_direction.patch applied to a copy at commit dedf20b, the bench printed failures = 12 (cold at 97.5 and 102.5 MHz and on low and high, and pinned at 1.5%).
