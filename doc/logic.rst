@@ -463,7 +463,7 @@ The logic bench was run through ``signoff sim signoff/pilqa.toml logic --corner 
    * - ref_stop, REF held low and held high
      - 2 x 11
      - 0
-     - outputs forced 113 ns after the last REF edge (REF held high)
+     - outputs forced 113 ns after the last REF edge, seen in a separate run of the REF-held-high case with a timing probe
    * - offset_sweep
      - 4
      - 0
@@ -485,4 +485,4 @@ The logic bench was run through ``signoff sim signoff/pilqa.toml logic --corner 
      - 0
      -
 
-With the band search patch of tests/faults/neighbour_direction.patch applied to a copy at commit dedf20b, the bench printed failures = 12 (cold at 97.5 and 102.5 MHz and on low and high, and pinned at 1.5%).
+With the band search patch of tests/faults/neighbour_direction.patch applied to a copy of commit d8da61b (the same RTL and testbench), the bench printed failures = 12 (cold at 97.5 and 102.5 MHz and on low and high, and pinned at 1.5%).
