@@ -198,9 +198,9 @@ module pilqa_filter_model (
       end
     end
 
-    // Re-evaluate the buffer and the pump while either drives the filter. The pump is first looked at
-    // again after the detector's reset pulse, to keep locked cycles cheap, and only coarsely once its
-    // output has left the control range, where a pinned loop would otherwise cost most of a run.
+    // re-evaluate the buffer and the pump while either drives the filter. the pump is looked at again
+    // only after the detector's reset pulse, to keep locked cycles cheap, and coarsely once its output
+    // has left the control range, where a pinned loop would otherwise cost most of a run.
     generation++;
     if (clamp != 0)
       wake <= #(HOLD_TICK_NS) generation;

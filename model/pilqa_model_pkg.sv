@@ -62,7 +62,7 @@ package pilqa_model_pkg;
     $fatal(1, "model parameters %s line %0d: %s", param_path, line_number, message);
   endtask
 
-  // no declarations inside loops that break or continue, which icarus mishandles
+  // declare nothing inside loops that break or continue, because icarus 13 then ignores the break
   task automatic split(input string line);
     string word;
     byte   c;

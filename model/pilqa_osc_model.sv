@@ -121,8 +121,8 @@ module pilqa_osc_model (
     end
   endtask
 
-  // The mark time is solved by newton steps on the exact phase, which costs most of the model's time.
-  // A wake at the earliest time the band's fastest frequency allows comes first, so changes of vctrl
+  // the mark time is solved by newton steps on the exact phase, which costs most of the model's time.
+  // a wake at the earliest time the band's fastest frequency allows comes first, so changes of vctrl
   // before it need no solution.
   task automatic schedule();
     real tau, t, e1, e2, v, area, error, rate, correction;
