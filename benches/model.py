@@ -1,0 +1,963 @@
+"""Model bench: the blocks measured at three temperatures, the real-number model's parameters, and its scenarios."""
+
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import loopgain
+import measure
+import tuning
+from deck import BenchError, band_sources, control, corner_from_env, oscillator, pwl, run_bench, write_deck
+from spice_run import read_wrdata, run_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+SCENARIO_FILES = ROOT / "model" / "scenario.f"
+
+N = 32
+TEMPS = (-40.0, 27.0, 125.0)
+VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
+WINDOW = (0.535, 1.165)
+CODES = tuple(range(8))
+REFERENCE_RANGE = (97.5e6, 102.5e6)
+COLD_REFERENCES = (97.5e6, 100e6, 102.5e6)
+WINDOW_COUNT = 1024
+CAL_LIMIT = 12
+RAMP_MS = 1.0
+
+# oscillator fit: one code's curve over the control range, and the bank step from three more points
+CURVE_CODE = 3
+CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
+CHECK_POINTS = ((7, 1.30),)
+# two counts of a 1024-cycle search window
+FIT_TOLERANCE = 2e-3
+
+# filter fit
+FIT_BAND = (10e3, 200e6)
+FILTER_TOLERANCE = 0.01
+FILTER_LEVEL = 0.85
+# the varactor gates are taken as a capacitance at the loop's crossover
+LOAD_FREQUENCY = 2e6
+
+# detector and divider transients
+DETECTOR_EDGES = (2e-9, 6e-9, 10e-9)
+DETECTOR_STOP = 12e-9
+DETECTOR_STEP = 10e-12
+MAX_STEP = 6e-12
+# the second fb edge comes 10 ns after the first, which comes within 10 ns
+DIVIDER_STOP = 21e-9
+TANK_FREQUENCY = 3.2e9
+# about the swing of one tank node
+TANK_AMPLITUDE = 0.5
+TANK_RESISTANCE = 200
+
+# time limits a run, about three times the longest seen
+DC_LIMIT = 300
+TRANSIENT_LIMIT = 600
+COMPILE_LIMIT = 120
+SCENARIO_LIMIT = 300
+
+
+class CpuClock:
+    """CPU time of this process and its children, by part."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def part(self, name):
+        clock = self
+
+        class Part:
+            def __enter__(self):
+                self.start = clock.now()
+
+            def __exit__(self, *exc):
+                clock.parts[name] = clock.parts.get(name, 0.0) + clock.now() - self.start
+
+        return Part()
+
+
+# dc and ac characterisation
+# each block goes in its own deck, because ngspice's operating point slows down far more than in proportion
+# when the copies share one matrix
+
+def run_deck(corner, name, body, timeout):
+    path = write_deck(corner.workdir / f"{name}.sp", f"model bench, {name}", corner, body, top=False)
+    return run_ngspice(path, corner.workdir, timeout=timeout)
+
+
+def logic_level(bit):
+    return "vdd" if bit else "0"
+
+
+def pump_copy(name, up=0, dn=0, cp_en=0, hold=0):
+    """A pump with its own bias, switched by fixed levels; its output is named NAME_out."""
+    lines = [f"xbias_{name} vdd 0 vdd {name}_a {name}_b {name}_c {name}_d {name}_e {name}_ib "
+             f"{name}_vtail {name}_vmid {name}_vvar bias"]
+    lines += [f"rload_{name}_{k} {name}_{k} 0 12k" for k in "abcde"]
+    levels = [logic_level(up), logic_level(not up), logic_level(dn), logic_level(not dn), logic_level(cp_en),
+              logic_level(hold)]
+    lines.append(f"xcp_{name} vdd 0 {name}_ib {' '.join(levels)} {name}_vmid {name}_out cp")
+    return lines
+
+
+def pump_currents(corner, temps, points, name="pump"):
+    """Sink and source currents into an output pinned at each point."""
+    # the detector's up output drives the pump's dn input, which switches the sink
+    body = [f"vsupply vdd 0 {corner.vdd}", *pump_copy("sink", dn=1, cp_en=1), *pump_copy("source", up=1, cp_en=1),
+            f"vpin pin 0 {points[0]}", "vsense_sink pin sink_out 0", "vsense_source pin source_out 0"]
+    commands = []
+    for t_index, temp in enumerate(temps):
+        commands.append(f"option temp={temp:g}")
+        for v_index, vctrl in enumerate(points):
+            commands += [f"alter vpin dc={vctrl}", "op",
+                         f"wrdata {name}_{t_index}_{v_index}.txt v(pin) i(vsense_sink) i(vsense_source)"]
+    run_deck(corner, name, body + control(*commands), DC_LIMIT)
+
+    shape = (len(temps), len(points))
+    sink, source = np.zeros(shape), np.zeros(shape)
+    for t_index, temp in enumerate(temps):
+        for v_index, vctrl in enumerate(points):
+            data = read_wrdata(corner.workdir / f"{name}_{t_index}_{v_index}.txt",
+                               ["i(vsense_sink)", "i(vsense_source)"])
+            sink[t_index, v_index] = float(data["i(vsense_sink)"][0])
+            source[t_index, v_index] = -float(data["i(vsense_source)"][0])
+            if sink[t_index, v_index] <= 0 or source[t_index, v_index] <= 0:
+                raise BenchError(f"pump currents have the wrong sign at {temp:g} C and {vctrl} V: sink "
+                                 f"{sink[t_index, v_index]:.3e} A, source {source[t_index, v_index]:.3e} A")
+    return sink, source
+
+
+def hold_buffer(corner, temps, name="hold"):
+    """Current the hold buffer drives from the ends of the control range, and its level into the filter."""
+    low, high = VCTRL_POINTS[0], VCTRL_POINTS[-1]
+    body = [f"vsupply vdd 0 {corner.vdd}",
+            *pump_copy("low", hold=1), f"vpin_low low_out 0 {low}",
+            *pump_copy("high", hold=1), f"vpin_high high_out 0 {high}",
+            *pump_copy("level", hold=1), "xfilter_level 0 level_out level_vctrl loop_filter"]
+    commands = []
+    for t_index, temp in enumerate(temps):
+        commands += [f"option temp={temp:g}", "op",
+                     f"wrdata {name}_{t_index}.txt v(level_out) i(vpin_low) i(vpin_high)"]
+    run_deck(corner, name, body + control(*commands), DC_LIMIT)
+
+    current, level = np.zeros(len(temps)), np.zeros(len(temps))
+    for t_index, temp in enumerate(temps):
+        data = read_wrdata(corner.workdir / f"{name}_{t_index}.txt", ["v(level_out)", "i(vpin_low)", "i(vpin_high)"])
+        up, down = float(data["i(vpin_low)"][0]), -float(data["i(vpin_high)"][0])
+        if up <= 0 or down <= 0:
+            raise BenchError(f"hold buffer does not drive towards its level at {temp:g} C: "
+                             f"{up:.3e} A at {low} V, {-down:.3e} A at {high} V")
+        current[t_index] = min(up, down)
+        level[t_index] = float(data["v(level_out)"][0])
+    return current, level
+
+
+def filter_and_load(corner, temps, points, code, name="filter"):
+    """The filter's own impedances at each temperature, and the admittance of the cores on vctrl at each point."""
+    vdd = corner.vdd
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        "xfilter 0 filter_in filter_ctrl loop_filter",
+        "* 1 Gohm only sets the dc level",
+        f"vlevel level 0 {FILTER_LEVEL}", "rlevel level filter_in 1g",
+        "iinject 0 filter_in dc 0 ac 1",
+        "xbias vdd 0 vdd ib_core_i ib_core_q f_c f_d f_e f_f vtail f_vmid vvar bias",
+        *[f"rload_f_{k} f_{k} 0 12k" for k in "cdef"],
+        *oscillator(),
+        *band_sources(code, vdd),
+        f"vdrive vctrl 0 dc {points[0]} ac 1",
+    ]
+    commands = []
+    for t_index, temp in enumerate(temps):
+        commands.append(f"option temp={temp:g}")
+        for v_index, vctrl in enumerate(points):
+            commands += [f"alter vdrive dc={vctrl}", "ac dec 20 10k 1g",
+                         f"wrdata {name}_{t_index}_{v_index}.txt v(filter_in) v(filter_ctrl) i(vdrive)"]
+    run_deck(corner, name, body + control(*commands), DC_LIMIT)
+
+    filters = []
+    load = [[None] * len(points) for _ in temps]
+    frequency = None
+    for t_index in range(len(temps)):
+        for v_index in range(len(points)):
+            path = corner.workdir / f"{name}_{t_index}_{v_index}.txt"
+            data = read_wrdata(path, ["v(filter_in)", "v(filter_ctrl)", "i(vdrive)"])
+            if frequency is None:
+                frequency = data["frequency"]
+            elif data["frequency"].shape != frequency.shape or np.any(data["frequency"] != frequency):
+                raise BenchError(f"{path.name}: frequency points differ between runs")
+            # the source's current flows out of vctrl into the cores
+            load[t_index][v_index] = -data["i(vdrive)"]
+            if v_index == 0:
+                filters.append(fit_filter(frequency, data["v(filter_in)"], data["v(filter_ctrl)"]))
+    return frequency, filters, load
+
+
+@dataclass
+class BlockTables:
+    """Pump, hold and filter figures on a grid of temperatures and control voltages."""
+    temps: tuple
+    points: tuple
+    isink: np.ndarray
+    isource: np.ndarray
+    hold: np.ndarray
+    vmid: np.ndarray
+    frequency: np.ndarray
+    filters: list
+    # admittance of the cores' varactor gates on vctrl, by temperature and control voltage
+    load: list
+
+    def load_capacitance(self, t_index, v_index, at=LOAD_FREQUENCY):
+        admittance = np.interp(at, self.frequency, self.load[t_index][v_index].imag)
+        return float(admittance / (2 * np.pi * at))
+
+    def c3(self, t_index, v_index):
+        return self.filters[t_index]["c3"] + self.load_capacitance(t_index, v_index)
+
+    def impedance(self, t_index, v_index, frequency):
+        """Transimpedance from the pump node to vctrl with the varactor gates as measured."""
+        values = self.filters[t_index]
+        load = self.load[t_index][v_index]
+        # the gates' capacitance and loss are smooth in frequency, so they are interpolated on a log scale
+        scale = np.log(self.frequency)
+        capacitance = np.interp(np.log(frequency), scale, load.imag / (2 * np.pi * self.frequency))
+        conductance = np.interp(np.log(frequency), scale, load.real)
+        admittance = conductance + 2j * np.pi * np.asarray(frequency) * capacitance
+        return transimpedance(frequency, values["r1"], values["c1"], values["c2"], values["r3"], values["c3"],
+                              admittance)
+
+
+def characterise_blocks(corner, temps, points, code, clock):
+    with clock.part("pump"):
+        isink, isource = pump_currents(corner, temps, points)
+        hold, vmid = hold_buffer(corner, temps)
+    with clock.part("filter"):
+        frequency, filters, load = filter_and_load(corner, temps, points, code)
+    return BlockTables(tuple(temps), tuple(points), isink, isource, hold, vmid, frequency, filters, load)
+
+
+# filter fit
+
+def filter_model(f, r1, c1, c2, r3, c3):
+    """Input and transfer impedance of the pump node: R1 and C1 in series, C2, and R3 into C3."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    ctrl_ratio = 1 / (1 + s * r3 * c3)
+    admittance = s * c1 / (1 + s * r1 * c1) + s * c2 + s * c3 * ctrl_ratio
+    z_in = 1 / admittance
+    return z_in, z_in * ctrl_ratio
+
+
+def transimpedance(f, r1, c1, c2, r3, c3, load):
+    """Pump node to vctrl, with a measured admittance on vctrl beside C3."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    pump_node = s * c1 / (1 + s * r1 * c1) + s * c2 + 1 / r3
+    ctrl_node = 1 / r3 + s * c3 + np.asarray(load, dtype=complex)
+    return (1 / r3) / (pump_node * ctrl_node - 1 / r3 ** 2)
+
+
+def _capacitors(s, admittance, ratio, r1, c1):
+    """C2 and C3 by least squares once R1 and C1 are chosen, since the rest is linear in them."""
+    rest = admittance - s * c1 / (1 + s * r1 * c1)
+    basis = np.column_stack([s, s * ratio])
+    matrix = np.vstack([basis.real, basis.imag])
+    target = np.concatenate([rest.real, rest.imag])
+    weights = 1 / np.abs(np.concatenate([admittance, admittance]))
+    solution, *_ = np.linalg.lstsq(matrix * weights[:, None], target * weights, rcond=None)
+    return solution
+
+
+def fit_filter(f, z_in, z_ctrl, band=FIT_BAND, tolerance=FILTER_TOLERANCE):
+    """R1, C1, C2, R3 and C3 from the measured input and transfer impedance of the pump node."""
+    f = measure.as_increasing(f, "f", 8)
+    z_in, z_ctrl = np.asarray(z_in, dtype=complex), np.asarray(z_ctrl, dtype=complex)
+    if z_in.shape != f.shape or z_ctrl.shape != f.shape:
+        raise ValueError("impedances and frequencies differ in length")
+    if not (np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_ctrl))) or np.any(z_in == 0):
+        raise ValueError("impedances must be finite and nonzero")
+    inside = (f >= band[0]) & (f <= band[1])
+    if inside.sum() < 8:
+        raise ValueError(f"fewer than 8 points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    f, z_in, z_ctrl = f[inside], z_in[inside], z_ctrl[inside]
+    s = 2j * np.pi * f
+    ratio = z_ctrl / z_in
+    admittance = 1 / z_in
+
+    # R3 C3 from the transfer ratio, then R1 and C1 by Gauss-Newton on a log scale
+    tau3 = float(np.median(((1 / ratio - 1) / s).real))
+    total = float(np.median((admittance / s).real[:3]))
+    resistive = admittance.real.max()
+    if not (tau3 > 0 and total > 0 and resistive > 0):
+        raise ValueError("the impedances do not look like a passive third-order filter")
+    start = np.log([1 / resistive, 0.95 * total])
+
+    def residual(x):
+        r1, c1 = np.exp(x)
+        c2, c3 = _capacitors(s, admittance, ratio, r1, c1)
+        model = s * c1 / (1 + s * r1 * c1) + s * c2 + s * c3 * ratio
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    x = start
+    damping = 1e-3
+    cost = np.sum(residual(x) ** 2)
+    for _ in range(100):
+        r = residual(x)
+        jacobian = np.column_stack([(residual(x + step) - r) / 1e-6 for step in np.eye(2) * 1e-6])
+        normal = jacobian.T @ jacobian
+        proposal = x - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ r)
+        new_cost = np.sum(residual(proposal) ** 2)
+        if new_cost < cost:
+            if cost - new_cost < 1e-14 * max(cost, 1e-30):
+                x, cost = proposal, new_cost
+                break
+            x, cost, damping = proposal, new_cost, damping / 3
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
+    r1, c1 = (float(value) for value in np.exp(x))
+    c2, c3 = (float(value) for value in _capacitors(s, admittance, ratio, r1, c1))
+    if c2 <= 0 or c3 <= 0:
+        raise ValueError(f"filter fit gave a capacitance that is not positive: c2 {c2:.3e}, c3 {c3:.3e} F")
+    r3 = tau3 / c3
+    fitted = dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3)
+    model_in, model_ctrl = filter_model(f, **fitted)
+    miss = max(np.max(np.abs(model_in / z_in - 1)), np.max(np.abs(model_ctrl / z_ctrl - 1)))
+    if miss > tolerance:
+        raise ValueError(f"filter fit misses the measured impedance by {miss * 100:.1f}% "
+                         f"(R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}, R3 {r3:.4g}, C3 {c3:.4g})")
+    fitted["miss"] = float(miss)
+    return fitted
+
+
+# detector and divider
+
+def reference_wave(edges, vdd, stop, ramp=50e-12, high=1.5e-9):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        start = edge - ramp / 2
+        points += [(start, 0.0), (start + ramp, vdd), (start + high, vdd), (start + high + ramp, 0.0)]
+    points.append((stop, 0.0))
+    return pwl(points)
+
+
+def detector_body(corner, temps):
+    vdd = corner.vdd
+    edges = reference_wave(DETECTOR_EDGES, vdd, DETECTOR_STOP)
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd p_a p_b p_c p_d p_e p_ib p_vtail p_vmid p_vvar bias",
+        *[f"rload_p_{k} p_{k} 0 12k" for k in "abcde"],
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 p_ib dn dnb up upb vdd 0 p_vmid pump_out cp",
+        "vpin pump_out 0 0.85",
+        f"vref refsource 0 {edges}", "rref refsource ref 100",
+        f"vfb fbsource 0 {edges}", "rfb fbsource fb 100",
+    ]
+    commands = []
+    for t_index, temp in enumerate(temps):
+        commands += [f"option temp={temp:g}", f"tran 1p {DETECTOR_STOP} 0 {DETECTOR_STEP}",
+                     f"wrdata detector_{t_index}.txt v(up) v(dn)"]
+    return body + control(*commands)
+
+
+def divider_body(corner, temps):
+    vdd = corner.vdd
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd d_a d_b ib_div1 ib_div2 d_e d_f d_vtail d_vmid d_vvar bias",
+        *[f"rload_d_{k} d_{k} 0 12k" for k in "abef"],
+        f"vtank_p tank_source_p 0 sin({vdd} {TANK_AMPLITUDE} {TANK_FREQUENCY:g} 0 0 0)",
+        f"vtank_n tank_source_n 0 sin({vdd} {TANK_AMPLITUDE} {TANK_FREQUENCY:g} 0 0 180)",
+        f"rtank_p tank_source_p tank_p {TANK_RESISTANCE}", f"rtank_n tank_source_n tank_n {TANK_RESISTANCE}",
+        "xdiv1 vdd 0 ib_div1 tank_p tank_n div1_p div1_n cml_div2",
+        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2",
+        "xconvert vdd 0 div2_p div2_n clk8 cml2cmos",
+        "xdiv8 vdd 0 clk8 fb tspc_div8",
+        "* the detector's fb input as load",
+        "xpfd vdd 0 0 fb load_up load_upb load_dn load_dnb pfd",
+        "* a divider started balanced stays at its metastable point",
+        f".ic v(xdiv1.mp)={vdd} v(xdiv1.mn)={vdd - 0.3} v(xdiv2.mp)={vdd} v(xdiv2.mn)={vdd - 0.3}",
+    ]
+    vectors = "v(tank_p) v(tank_n) v(div1_p) v(div1_n) v(div2_p) v(div2_n) v(clk8) v(fb)"
+    commands = []
+    for t_index, temp in enumerate(temps):
+        commands += [f"option temp={temp:g}", f"tran 2p {DIVIDER_STOP} 0 {MAX_STEP}",
+                     f"wrdata divider_{t_index}.txt {vectors}"]
+    return body + control(*commands)
+
+
+def reset_width(t, up, dn, level, edges):
+    """Mean width of the up and dn pulses that REF and FB give together, from the later edges."""
+    widths = []
+    for wave, name in ((up, "up"), (dn, "dn")):
+        rises = measure.crossings(t, wave, level, "rise")
+        falls = measure.crossings(t, wave, level, "fall")
+        for edge in edges:
+            rise = rises[(rises > edge - 0.5e-9) & (rises < edge + 2e-9)]
+            if rise.size != 1:
+                raise ValueError(f"{name}: {rise.size} rising edges after the edge at {edge * 1e9:.1f} ns")
+            fall = falls[falls > rise[0]]
+            if fall.size == 0 or fall[0] - rise[0] > 2e-9:
+                raise ValueError(f"{name}: no reset within 2 ns of the edge at {edge * 1e9:.1f} ns")
+            widths.append(fall[0] - rise[0])
+    return float(np.mean(widths))
+
+
+def latest_before(edges, moment, name):
+    earlier = edges[edges < moment]
+    if earlier.size == 0:
+        raise ValueError(f"no {name} edge before {moment * 1e9:.3f} ns")
+    return earlier[-1]
+
+
+def divider_delay(t, tank, div1, div2, clk8, fb, vdd, ratio=N):
+    """Tank edge to FB edge, traced back stage by stage from the last FB edge.
+
+    Each stage is taken to switch within half a period of its own input, which holds by a wide margin
+    for every stage of the chain.
+    """
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    tank_edges = measure.crossings(t, tank, 0.0, "rise")
+    if fb_edges.size < 2:
+        raise ValueError(f"{fb_edges.size} FB edges, at least 2 needed")
+    # the chain's delay still drifts by tens of ps while its bias settles, and a miscount is a whole cycle
+    counted = np.interp(fb_edges[-2:], tank_edges, np.arange(tank_edges.size))
+    if abs(counted[1] - counted[0] - ratio) > 0.5:
+        raise ValueError(f"FB period holds {counted[1] - counted[0]:.2f} tank cycles, not {ratio}")
+
+    def both(wave, level):
+        return np.sort(np.concatenate([measure.crossings(t, wave, level, "rise"),
+                                       measure.crossings(t, wave, level, "fall")]))
+
+    moment = fb_edges[-1]
+    moment = latest_before(measure.crossings(t, clk8, vdd / 2, "rise"), moment, "clk8")
+    moment = latest_before(both(div2, 0.0), moment, "second divide-by-2")
+    moment = latest_before(both(div1, 0.0), moment, "first divide-by-2")
+    moment = latest_before(both(tank, 0.0), moment, "tank")
+    return float(fb_edges[-1] - moment)
+
+
+def characterise_transients(corner, temps, clock):
+    vdd = corner.vdd
+    with clock.part("detector"):
+        run_deck(corner, "detector", detector_body(corner, temps), TRANSIENT_LIMIT)
+        widths = []
+        for t_index in range(len(temps)):
+            data = read_wrdata(corner.workdir / f"detector_{t_index}.txt", ["v(up)", "v(dn)"])
+            widths.append(reset_width(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, DETECTOR_EDGES[1:]))
+
+    with clock.part("divider"):
+        run_deck(corner, "divider", divider_body(corner, temps), TRANSIENT_LIMIT)
+        delays = []
+        names = ["v(tank_p)", "v(tank_n)", "v(div1_p)", "v(div1_n)", "v(div2_p)", "v(div2_n)", "v(clk8)", "v(fb)"]
+        for t_index in range(len(temps)):
+            data = read_wrdata(corner.workdir / f"divider_{t_index}.txt", names)
+            delays.append(divider_delay(data["time"], data["v(tank_p)"] - data["v(tank_n)"],
+                                        data["v(div1_p)"] - data["v(div1_n)"], data["v(div2_p)"] - data["v(div2_n)"],
+                                        data["v(clk8)"], data["v(fb)"], vdd))
+    return np.array(widths), np.array(delays)
+
+
+# oscillator
+
+def tuning_points(curve_code=CURVE_CODE):
+    """The curve code at every control point, then the points that set the code step, then the checks."""
+    points = [(curve_code, v) for v in VCTRL_POINTS] + list(CODE_POINTS) + list(CHECK_POINTS)
+    return list(dict.fromkeys(points))
+
+
+def fit_tuning(measured, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=FIT_TOLERANCE):
+    """Frequency of every code at every control point, from the curve code's measured curve.
+
+    Each bank step adds a fixed capacitance, so the step in frequency grows with the band's frequency:
+    f(c, v) = f_k(v) + d (b0 + b1 (f_k(v) - f_k(vmid))) + q d^2 with d = c - k. measured maps
+    (code, vctrl) to Hz. Returns the table (code by point) and the relative miss at each check point;
+    a miss over the tolerance raises.
+    """
+    vmid = points[2]
+    needed = [(curve_code, v) for v in points] + list(CODE_POINTS) + list(CHECK_POINTS)
+    missing = [point for point in needed if point not in measured]
+    if missing:
+        raise ValueError(f"no measured frequency at {missing}")
+    for point, value in measured.items():
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"frequency at {point} is not a positive number: {value}")
+        if point[1] not in points:
+            raise ValueError(f"measured point {point[1]} V is not a control point of the table")
+
+    curve = np.array([measured[(curve_code, v)] for v in points])
+    shift = curve - curve[points.index(vmid)]
+    rows, values = [], []
+    for code, vctrl in CODE_POINTS:
+        step = code - curve_code
+        index = points.index(vctrl)
+        rows.append([step, step * shift[index], step * step])
+        values.append(measured[(code, vctrl)] - curve[index])
+    rows = np.array(rows, dtype=float)
+    scale = np.abs(rows).max(axis=0)
+    if np.any(scale == 0) or np.linalg.cond(rows / scale) > 1e6:
+        raise ValueError(f"the points {CODE_POINTS} do not set the code step")
+    b0, b1, q = np.linalg.solve(rows, np.array(values))
+    steps = np.array(CODES)[:, None] - curve_code
+    table = curve[None, :] + steps * (b0 + b1 * shift[None, :]) + q * steps ** 2
+    if np.any(np.diff(table, axis=0) >= 0):
+        raise ValueError("the fitted frequency does not fall as the code rises")
+
+    misses = {point: table[point[0], points.index(point[1])] / measured[point] - 1 for point in CHECK_POINTS}
+    worst = max(misses, key=lambda point: abs(misses[point]))
+    if abs(misses[worst]) > tolerance:
+        raise ValueError(f"tuning fit misses code {worst[0]} at {worst[1]} V by {misses[worst] * 100:.2f}%, "
+                         f"more than {tolerance * 100:.2f}%")
+    return table, misses
+
+
+# band search and loop margin, on the model's own interpolation
+
+def curve_value(points, values, v):
+    return float(np.interp(v, points, values))
+
+
+def band_search(count):
+    """Code kept by the band search, its count and whether it fails, for a count of each code."""
+    code = 0
+    for bit in (4, 2, 1):
+        if count(code | bit) >= WINDOW_COUNT:
+            code |= bit
+    kept, kept_count = code, count(code)
+    neighbour = code + 1 if kept_count >= WINDOW_COUNT else code - 1
+    if 0 <= neighbour <= 7:
+        other = count(neighbour)
+        if abs(other - WINDOW_COUNT) < abs(kept_count - WINDOW_COUNT):
+            kept, kept_count = neighbour, other
+    return kept, kept_count, abs(kept_count - WINDOW_COUNT) > CAL_LIMIT
+
+
+def window_count(frequency, reference):
+    return int(np.floor(WINDOW_COUNT * frequency / (N * reference)))
+
+
+@dataclass
+class Parameters:
+    temps: tuple
+    points: tuple
+    fvco: np.ndarray          # temperature, code, point
+    isink: np.ndarray         # temperature, point
+    isource: np.ndarray
+    reset: np.ndarray
+    hold: np.ndarray
+    vmid: np.ndarray
+    r1: np.ndarray
+    r3: np.ndarray
+    c1: float
+    c2: float
+    c3: float
+    start: list               # seconds, or None for never
+    divider_delay: np.ndarray
+
+    def at_temp(self, values, temp):
+        """Linear in temperature, as in the model."""
+        values = np.asarray(values, dtype=float)
+        if len(self.temps) == 1:
+            return values[0]
+        index = min(int(np.searchsorted(self.temps, temp, side="right")) - 1, len(self.temps) - 2)
+        index = max(index, 0)
+        weight = (temp - self.temps[index]) / (self.temps[index + 1] - self.temps[index])
+        weight = min(max(weight, 0.0), 1.0)
+        return (1 - weight) * values[index] + weight * values[index + 1]
+
+    def search(self, temp, reference):
+        vmid = self.at_temp(self.vmid, temp)
+        fvco = self.at_temp(self.fvco, temp)
+        return band_search(lambda code: window_count(curve_value(self.points, fvco[code], vmid), reference))
+
+    def control_voltage(self, code, temp, frequency):
+        """VCTRL that puts the code at the frequency, or None when the curve does not reach it."""
+        curve = self.at_temp(self.fvco, temp)[code]
+        if not curve[-1] <= frequency <= curve[0]:
+            return None
+        # frequency falls as vctrl rises
+        return float(np.interp(frequency, curve[::-1], np.array(self.points)[::-1]))
+
+
+def search_temps(temps, step=5.0):
+    return np.unique(np.concatenate([np.arange(temps[0], temps[-1], step), [temps[-1]]]))
+
+
+def references(step=0.01e6):
+    return np.arange(REFERENCE_RANGE[0], REFERENCE_RANGE[1] + step / 2, step)
+
+
+def kept_codes(parameters):
+    """Every code that the band search keeps at some temperature and reference frequency."""
+    codes = set()
+    for temp in search_temps(parameters.temps):
+        for reference in references():
+            code, _, failed = parameters.search(temp, reference)
+            if not failed:
+                codes.add(code)
+    return sorted(codes)
+
+
+@dataclass
+class MarginCase:
+    margin: float
+    crossover: float
+    code: int
+    vctrl: float
+    temp: float
+    gain: float
+    current: float
+
+
+def loop_margin(parameters, blocks, codes, temps, frequency=None):
+    """Worst phase margin over the codes, the window's control points with the gain of the segment on
+    either side, and the temperatures; blocks gives the pump current and the filter with its load."""
+    if frequency is None:
+        frequency = np.logspace(4, 9, 501)
+    if not codes:
+        raise BenchError("the band search keeps no code at any temperature and reference frequency")
+    points = np.array(parameters.points)
+    cases = []
+    for temp in temps:
+        t_index = parameters.temps.index(temp)
+        block_index = blocks.temps.index(temp)
+        for code in codes:
+            curve = parameters.fvco[t_index][code]
+            slopes = np.diff(curve) / np.diff(points)
+            for v_index, vctrl in enumerate(points):
+                if not WINDOW[0] - 1e-9 <= vctrl <= WINDOW[1] + 1e-9:
+                    continue
+                current = (blocks.isink[block_index, v_index] + blocks.isource[block_index, v_index]) / 2
+                impedance = blocks.impedance(block_index, v_index, frequency)
+                for segment in (v_index - 1, v_index):
+                    if not 0 <= segment < slopes.size:
+                        continue
+                    gain = abs(slopes[segment])
+                    if gain == 0:
+                        raise BenchError(f"code {code} does not tune between {points[segment]} and "
+                                         f"{points[segment + 1]} V at {temp:g} C")
+                    open_loop = loopgain.open_loop(frequency, impedance, current, gain, N)
+                    crossover, margin = loopgain.crossover_margin(frequency, open_loop)
+                    cases.append(MarginCase(margin, crossover, code, float(vctrl), temp, gain, current))
+    return min(cases, key=lambda case: case.margin)
+
+
+def ramp_reference(parameters, start_temp):
+    """Reference frequency whose search at start_temp leaves VCTRL nearest an end of the control range
+    somewhere along the ramp, with the code and the VCTRL span it needs."""
+    low, high = parameters.points[0], parameters.points[-1]
+    worst = None
+    for reference in references():
+        code, _, failed = parameters.search(start_temp, reference)
+        if failed:
+            continue
+        levels = [parameters.control_voltage(code, temp, N * reference) for temp in search_temps(parameters.temps)]
+        room = -1.0 if None in levels else min(min(levels) - low, high - max(levels))
+        span = None if None in levels else (min(levels), max(levels))
+        if worst is None or room < worst[0]:
+            worst = (room, float(reference), code, span)
+    return worst
+
+
+# parameter file
+
+def number_text(value):
+    return f"{value:.6e}"
+
+
+def parameter_lines(parameters, comments=()):
+    lines = [f"# {comment}" for comment in comments]
+    lines += [f"n {N}",
+              "temps " + " ".join(f"{temp:g}" for temp in parameters.temps),
+              "vctrl " + " ".join(f"{v:g}" for v in parameters.points)]
+    for t_index, temp in enumerate(parameters.temps):
+        for code in CODES:
+            values = parameters.fvco[t_index][code]
+            lines.append(f"fvco {code} {temp:g} " + " ".join(number_text(value) for value in values))
+    for t_index, temp in enumerate(parameters.temps):
+        lines.append(f"isink {temp:g} " + " ".join(number_text(value) for value in parameters.isink[t_index]))
+        lines.append(f"isource {temp:g} " + " ".join(number_text(value) for value in parameters.isource[t_index]))
+        lines.append(f"reset {temp:g} {number_text(parameters.reset[t_index])}")
+        lines.append(f"hold {temp:g} {number_text(parameters.hold[t_index])}")
+        lines.append(f"vmid {temp:g} {number_text(parameters.vmid[t_index])}")
+        lines.append(f"r1 {temp:g} {number_text(parameters.r1[t_index])}")
+        lines.append(f"r3 {temp:g} {number_text(parameters.r3[t_index])}")
+        start = parameters.start[t_index]
+        lines.append(f"start {temp:g} " + ("never" if start is None else number_text(start)))
+        lines.append(f"divider_delay {temp:g} {number_text(parameters.divider_delay[t_index])}")
+    lines += [f"c1 {number_text(parameters.c1)}", f"c2 {number_text(parameters.c2)}",
+              f"c3 {number_text(parameters.c3)}"]
+    return lines
+
+
+def write_parameters(path, parameters, comments=()):
+    Path(path).write_text("\n".join(parameter_lines(parameters, comments)) + "\n")
+    return Path(path)
+
+
+# scenarios in icarus
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_tool(command, cwd, timeout):
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{Path(command[0]).name} still running after {timeout} s") from None
+    except OSError as error:
+        raise BenchError(f"cannot run {command[0]}: {error}") from None
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise BenchError(f"{Path(command[0]).name} exited with code {result.returncode}: {' | '.join(tail)}")
+    return result.stdout
+
+
+def compile_scenarios(workdir):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    image = Path(workdir) / "scenario.vvp"
+    run_tool(["iverilog", "-g2012", "-o", str(image), "-f", str(SCENARIO_FILES)], ROOT, COMPILE_LIMIT)
+    return image
+
+
+def run_scenario(image, params, scenario, reference, **plusargs):
+    if not Path(image).is_file():
+        raise BenchError(f"no compiled scenario at {image}")
+    if not Path(params).is_file():
+        raise BenchError(f"no parameter file at {params}")
+    command = ["vvp", "-n", str(image), f"+params={params}", f"+scenario={scenario}", f"+fref={reference!r}"]
+    command += [f"+{name}={value}" for name, value in plusargs.items()]
+    return run_tool(command, Path(params).parent, SCENARIO_LIMIT)
+
+
+def scenario_figures(text, required):
+    """The figures a scenario prints; every required one must be there, once, as a number."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise BenchError(f"the scenario printed {name} twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"the scenario printed {name} = {value!r}, not a number") from None
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise BenchError(f"the scenario printed no {', '.join(missing)}")
+    return figures
+
+
+STEP_LINE = re.compile(r"^error (\d+) (\S+)$")
+
+
+def step_errors(text, cycles):
+    """Phase error in seconds for each REF cycle of a step scenario's output."""
+    errors = []
+    for line in text.splitlines():
+        match = STEP_LINE.match(line.strip())
+        if not match:
+            continue
+        index, value = int(match.group(1)), match.group(2)
+        if index != len(errors):
+            raise BenchError(f"step scenario printed cycle {index} where cycle {len(errors)} was due")
+        try:
+            errors.append(float(value) * 1e-12)
+        except ValueError:
+            raise BenchError(f"step scenario printed {value!r} for cycle {index}") from None
+    if len(errors) != cycles:
+        raise BenchError(f"step scenario printed {len(errors)} cycles, not {cycles}")
+    return np.array(errors)
+
+
+def step_error_pct(transistor_errors, model_errors, step):
+    """Largest difference in phase error per REF cycle, as a share of the step in percent."""
+    transistor = measure.as_series(transistor_errors, "transistor errors")
+    model = measure.as_series(model_errors, "model errors")
+    if transistor.size != model.size:
+        raise ValueError(f"{transistor.size} transistor cycles against {model.size} model cycles")
+    if not step > 0:
+        raise ValueError(f"step must be positive, got {step}")
+    return float(np.max(np.abs(transistor - model)) / step * 100)
+
+
+# the model bench
+
+def characterise_oscillator(corner, temps, clock):
+    tables, misses, starts = [], [], []
+    with clock.part("oscillator tuning"):
+        for t_index, temp in enumerate(temps):
+            readings = tuning.frequencies(corner, temp, tuning_points(), name=f"tuning_{t_index}")
+            try:
+                table, miss = fit_tuning({point: reading.frequency for point, reading in readings.items()})
+            except ValueError as error:
+                raise BenchError(f"at {temp:g} C: {error}") from None
+            tables.append(table)
+            misses.append(miss)
+    with clock.part("oscillator start"):
+        for t_index, temp in enumerate(temps):
+            starts.append(tuning.start_time(corner, temp, name=f"start_{t_index}"))
+    return np.array(tables), misses, starts
+
+
+def block_parameters(blocks, fvco, widths, delays, starts, c3):
+    filters = blocks.filters
+    return Parameters(
+        temps=tuple(blocks.temps), points=tuple(blocks.points), fvco=np.asarray(fvco),
+        isink=blocks.isink, isource=blocks.isource, reset=np.asarray(widths), hold=blocks.hold, vmid=blocks.vmid,
+        r1=np.array([values["r1"] for values in filters]), r3=np.array([values["r3"] for values in filters]),
+        c1=float(np.mean([values["c1"] for values in filters])), c2=float(np.mean([values["c2"] for values in filters])),
+        c3=float(c3), start=list(starts), divider_delay=np.asarray(delays))
+
+
+def model_figures(corner):
+    clock = CpuClock()
+    blocks = characterise_blocks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE, clock)
+    widths, delays = characterise_transients(corner, TEMPS, clock)
+    fvco, misses, starts = characterise_oscillator(corner, TEMPS, clock)
+    vmid_index = VCTRL_POINTS.index(0.85)
+    c3 = np.mean([blocks.c3(t_index, vmid_index) for t_index in range(len(TEMPS))])
+    parameters = block_parameters(blocks, fvco, widths, delays, starts, c3)
+
+    worst_miss = max(((abs(miss), point, temp) for temp, table in zip(TEMPS, misses) for point, miss in table.items()))
+    c3_all = [blocks.c3(t, v) for t in range(len(TEMPS)) for v in range(len(VCTRL_POINTS))]
+    notes = [
+        f"model parameters at corner {corner.name}, {corner.vdd:g} V, from block runs at "
+        + ", ".join(f"{temp:g}" for temp in TEMPS) + " C",
+        "measured: pump sink and source currents into a pinned output at each vctrl point, hold current and level, "
+        "filter R and C from its impedances, varactor gate load on vctrl, detector reset width, divider delay, "
+        f"oscillator frequency at {len(tuning_points())} points and start from rest at each temperature",
+        f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step that grows with frequency, "
+        f"worst check miss "
+        f"{worst_miss[0] * 100:.3f}% at code {worst_miss[1][0]}, {worst_miss[1][1]} V, {worst_miss[2]:g} C; "
+        f"c1 and c2 averaged over temperature; c3 is the filter's own plus the varactor gates at {LOAD_FREQUENCY / 1e6:g} "
+        f"MHz at vmid, averaged over temperature ({min(c3_all) * 1e12:.2f} to {max(c3_all) * 1e12:.2f} pF over the table)",
+    ]
+    path = write_parameters(corner.workdir / "model_params.txt", parameters, notes)
+    for note in notes:
+        print(f"# {note}")
+    for t_index, temp in enumerate(TEMPS):
+        start = starts[t_index]
+        print(f"# {temp:g} C: code 0 {fvco[t_index][0][0] / 1e9:.4f} to {fvco[t_index][0][-1] / 1e9:.4f} GHz, "
+              f"code 7 {fvco[t_index][7][0] / 1e9:.4f} to {fvco[t_index][7][-1] / 1e9:.4f} GHz, "
+              f"pump {blocks.isink[t_index].min() * 1e6:.0f} to {blocks.isource[t_index].max() * 1e6:.0f} uA, "
+              f"hold {blocks.hold[t_index] * 1e6:.0f} uA at {blocks.vmid[t_index]:.4f} V, "
+              f"R1 {parameters.r1[t_index]:.0f}, R3 {parameters.r3[t_index]:.0f} ohm, "
+              f"reset {widths[t_index] * 1e12:.0f} ps, divider {delays[t_index] * 1e12:.0f} ps, "
+              + ("never starts" if start is None else f"start {start * 1e9:.1f} ns"))
+
+    # loop margin
+    with clock.part("margin"):
+        codes = kept_codes(parameters)
+        worst = loop_margin(parameters, blocks, codes, (TEMPS[0], TEMPS[-1]))
+    print(f"# codes the band search can keep: {', '.join(map(str, codes))}")
+    print(f"# worst margin {worst.margin:.1f} degrees on code {worst.code} at {worst.vctrl} V and {worst.temp:g} C, "
+          f"crossover {worst.crossover / 1e6:.2f} MHz, gain {worst.gain / 1e6:.0f} MHz/V, pump {worst.current * 1e6:.0f} uA")
+    figures = {"margin_deg": worst.margin}
+
+    # scenarios
+    with clock.part("model"):
+        image = compile_scenarios(corner.workdir)
+        cold = []
+        for reference in COLD_REFERENCES:
+            text = run_scenario(image, path, "cold", reference, temp=f"{corner.temp:g}")
+            cold.append(scenario_figures(text, ["cold_start_locked", "band", "cal_fail"]))
+            print(f"# cold start at {corner.temp:g} C and {reference / 1e6:g} MHz: locked "
+                  f"{int(cold[-1]['cold_start_locked'])}, band {int(cold[-1]['band'])}"
+                  + (f", {cold[-1]['lock_time_us']:.2f} us" if "lock_time_us" in cold[-1] else ""))
+        figures["cold_start_locked"] = min(int(result["cold_start_locked"]) for result in cold)
+        if figures["cold_start_locked"]:
+            figures["lock_time_us"] = max(result["lock_time_us"] for result in cold)
+
+        ramps = []
+        for start_temp in (TEMPS[0], TEMPS[-1]):
+            choice = ramp_reference(parameters, start_temp)
+            reference = choice[1] if choice else 100e6
+            text = run_scenario(image, path, "ramp", reference, start_temp=f"{start_temp:g}", ramp_ms=RAMP_MS)
+            result = scenario_figures(text, ["ramp_locked", "band"])
+            if result["ramp_locked"]:
+                result = scenario_figures(text, ["ramp_locked", "band", "ramp_losses", "ramp_error_ps"])
+            span = choice[3] if choice else None
+            print(f"# ramp from {start_temp:g} C at {reference / 1e6:.2f} MHz, code {int(result['band'])}"
+                  + (f", VCTRL {span[0]:.3f} to {span[1]:.3f} V in the table" if span else "")
+                  + (f": {int(result['ramp_losses'])} losses, {result['ramp_error_ps']:.2f} ps"
+                     if result["ramp_locked"] else ": not locked before the ramp"))
+            ramps.append(result)
+    if all(result["ramp_locked"] for result in ramps):
+        figures["ramp_losses"] = max(int(result["ramp_losses"]) for result in ramps)
+        figures["ramp_error_ps"] = max(result["ramp_error_ps"] for result in ramps)
+    else:
+        print("# a ramp did not lock before it started, so no ramp figures are printed")
+
+    print("# cpu " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in clock.parts.items()))
+    figures["cpu_s"] = sum(clock.parts.values())
+    return figures
+
+
+# comparison with the transistor loop
+
+STEP_SPAN = 0.05
+
+
+def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning_readings=None):
+    """Largest difference between the transistor and model phase errors after the same step, in percent of it.
+
+    tuning_readings maps vctrl to Hz on the code at temp, from the same run; without it two points
+    STEP_SPAN either side of vctrl are measured.
+    """
+    errors = measure.as_series(transistor_errors, "transistor errors")
+    clock = CpuClock()
+    if tuning_readings is None:
+        points = (round(vctrl - STEP_SPAN, 4), round(vctrl + STEP_SPAN, 4))
+        with clock.part("oscillator tuning"):
+            readings = tuning.frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
+        tuning_readings = {v: readings[(code, v)].frequency for v in points}
+    points = tuple(sorted(float(v) for v in tuning_readings))
+    if len(points) < 2 or not points[0] < vctrl < points[-1]:
+        raise BenchError(f"tuning points {points} do not surround {vctrl} V")
+    curve = np.array([tuning_readings[v] for v in points])
+
+    blocks = characterise_blocks(corner, (temp,), points, code, clock)
+    widths, delays = characterise_transients(corner, (temp,), clock)
+    c3 = np.interp(vctrl, points, [blocks.c3(0, v_index) for v_index in range(len(points))])
+    parameters = block_parameters(blocks, np.array([[curve] * len(CODES)]), widths, delays, [None], c3)
+    notes = [
+        f"step comparison at corner {corner.name}, code {code}, {vctrl:.4f} V, {temp:g} C",
+        f"only code {code} is measured, and the step scenario reads no other code, so every code carries its curve",
+        "the step scenario starts the oscillator in lock, so no start time is measured",
+    ]
+    path = write_parameters(corner.workdir / "step_params.txt", parameters, notes)
+
+    with clock.part("model"):
+        image = compile_scenarios(corner.workdir)
+        # the reference is the code's own frequency at vctrl, so the model starts settled
+        reference = curve_value(points, curve, vctrl) / N
+        text = run_scenario(image, path, "step", reference, code=code, vctrl=f"{vctrl:.6f}", temp=f"{temp:g}",
+                            step_ps=f"{step_s * 1e12:.4f}", cycles=errors.size)
+        model = step_errors(text, errors.size)
+    error = step_error_pct(errors, model, step_s)
+    worst = int(np.argmax(np.abs(errors - model)))
+    print(f"# model step: {model[0] * 1e12:.1f} ps in cycle 0, {model[-1] * 1e12:.1f} ps in cycle {errors.size - 1}; "
+          f"largest difference {(errors[worst] - model[worst]) * 1e12:.1f} ps in cycle {worst}")
+    print("# model step cpu " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in clock.parts.items()))
+    return error
+
+
+if __name__ == "__main__":
+    run_bench(lambda: model_figures(corner_from_env()), "model bench")

@@ -1,0 +1,408 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loopgain
+import model
+from deck import BenchError
+
+CASES = Path(__file__).parent / "cases"
+FILTER = dict(r1=2400.0, c1=200e-12, c2=5.6e-12, r3=800.0, c3=3.0e-12)
+SWEEP = np.logspace(4, 9, 101)
+
+
+# filter
+
+def test_filter_fit_recovers_known_values():
+    z_in, z_ctrl = model.filter_model(SWEEP, **FILTER)
+    fitted = model.fit_filter(SWEEP, z_in, z_ctrl)
+    for name, value in FILTER.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4)
+
+
+def test_filter_fit_finds_a_resistor_ten_times_small():
+    values = dict(FILTER, r1=240.0)
+    fitted = model.fit_filter(SWEEP, *model.filter_model(SWEEP, **values))
+    assert fitted["r1"] == pytest.approx(240.0, rel=1e-4)
+    assert fitted["c3"] == pytest.approx(3.0e-12, rel=1e-4)
+
+
+def test_filter_fit_fails_on_a_load_it_cannot_represent():
+    z_in, z_ctrl = model.filter_model(SWEEP, **FILTER)
+    # a resonance on the pump node near the loop's bandwidth
+    s = 2j * np.pi * SWEEP
+    extra = s * 1e-12 / (1 + s * 1e-6 * 1e-12 + (s ** 2) * 1e-6 * 1e-12 * 1e-2)
+    z_in = 1 / (1 / z_in + extra)
+    with pytest.raises(ValueError, match="misses"):
+        model.fit_filter(SWEEP, z_in, z_ctrl)
+
+
+@pytest.mark.parametrize("bad", ["nan", "zero", "short"])
+def test_filter_fit_rejects_bad_input(bad):
+    z_in, z_ctrl = model.filter_model(SWEEP, **FILTER)
+    frequency = SWEEP
+    if bad == "nan":
+        z_in = z_in.copy()
+        z_in[5] = np.nan
+    elif bad == "zero":
+        z_in = np.zeros_like(z_in)
+    else:
+        frequency = SWEEP[:4]
+        z_in, z_ctrl = z_in[:4], z_ctrl[:4]
+    with pytest.raises(ValueError):
+        model.fit_filter(frequency, z_in, z_ctrl)
+
+
+def test_transimpedance_with_a_capacitive_load_adds_to_c3():
+    load = 2j * np.pi * SWEEP * 2.0e-12
+    result = model.transimpedance(SWEEP, **dict(FILTER, c3=1.0e-12), load=load)
+    assert result == pytest.approx(model.filter_model(SWEEP, **FILTER)[1], rel=1e-9)
+    # and it is the loop-gain script's filter
+    assert result == pytest.approx(loopgain.filter_impedance(SWEEP, **FILTER), rel=1e-9)
+
+
+# oscillator
+
+POINTS = model.VCTRL_POINTS
+
+
+def synthetic_tuning(cross=0.0):
+    """Code 3's curve, a bank step that grows with frequency and a curvature in the code; cross adds a
+    term the fit cannot follow."""
+    curve = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9
+    shift = curve - curve[2]
+    table = {}
+    for code in model.CODES:
+        step = code - 3
+        values = curve + step * (-63e6 + 0.06 * shift) + 1.1e6 * step ** 2 + cross * step ** 2 * shift
+        for v, value in zip(POINTS, values):
+            table[(code, v)] = value
+    return table
+
+
+def test_tuning_fit_rebuilds_every_code():
+    full = synthetic_tuning()
+    measured = {point: full[point] for point in model.tuning_points()}
+    assert len(measured) == 9
+    table, misses = model.fit_tuning(measured)
+    for code in model.CODES:
+        for index, v in enumerate(POINTS):
+            assert table[code, index] == pytest.approx(full[(code, v)], rel=1e-12)
+    assert max(abs(miss) for miss in misses.values()) < 1e-12
+    # code 0 is the fastest
+    assert np.all(np.diff(table[:, 2]) < 0)
+
+
+def test_tuning_fit_fails_on_a_bank_it_cannot_follow():
+    full = synthetic_tuning(cross=0.01)
+    measured = {point: full[point] for point in model.tuning_points()}
+    with pytest.raises(ValueError, match="misses code 7 at 1.3 V"):
+        model.fit_tuning(measured)
+
+
+def test_tuning_fit_fails_when_the_check_point_is_off():
+    full = synthetic_tuning()
+    measured = {point: full[point] for point in model.tuning_points()}
+    check = model.CHECK_POINTS[0]
+    measured[check] *= 1.003
+    with pytest.raises(ValueError, match=f"code {check[0]} at {check[1]} V"):
+        model.fit_tuning(measured)
+
+
+def test_tuning_fit_needs_its_points():
+    full = synthetic_tuning()
+    measured = {point: full[point] for point in model.tuning_points() if point != (7, 0.85)}
+    with pytest.raises(ValueError, match="no measured frequency"):
+        model.fit_tuning(measured)
+    measured = {point: full[point] for point in model.tuning_points()}
+    measured[(3, 0.40)] = float("nan")
+    with pytest.raises(ValueError, match="not a positive number"):
+        model.fit_tuning(measured)
+
+
+# band search
+
+def counts(values):
+    return lambda code: values[code]
+
+
+def test_band_search_follows_the_bits_and_the_nearer_neighbour():
+    # frequency falls as the code rises; the target lies between codes 4 and 5
+    values = [1200, 1150, 1100, 1060, 1030, 1020, 980, 950]
+    assert model.band_search(counts(values)) == (5, 1020, False)
+    values = [1200, 1150, 1100, 1060, 1027, 1022, 1018, 950]
+    # successive approximation ends on 4 (1027), and its slower neighbour 5 (1022) is nearer
+    assert model.band_search(counts(values)) == (5, 1022, False)
+
+
+def test_band_search_tie_keeps_the_search_result():
+    values = [1200, 1150, 1100, 1060, 1030, 1026, 1022, 950]
+    assert model.band_search(counts(values)) == (5, 1026, False)
+    values = [1200, 1150, 1100, 1060, 1026, 1022, 1018, 950]
+    assert model.band_search(counts(values)) == (4, 1026, False)
+
+
+def test_band_search_fails_beyond_twelve_counts():
+    values = [1300, 1280, 1260, 1240, 1220, 1200, 1180, 1037]
+    assert model.band_search(counts(values)) == (7, 1037, True)
+    values = [1011, 990, 970, 950, 930, 910, 890, 870]
+    assert model.band_search(counts(values)) == (0, 1011, True)
+
+
+def test_window_count_rounds_down():
+    assert model.window_count(3.2e9, 100e6) == 1024
+    assert model.window_count(3.2e9 * (1 - 1e-6), 100e6) == 1023
+    assert model.window_count(3.3e9, 100e6) == 1056
+
+
+# parameters, margin and ramps
+
+def linear_parameters(gains=(-350e6,) * 8, current=500e-6):
+    temps = (-40.0, 27.0, 125.0)
+    points = np.array(POINTS)
+    fvco = np.array([[3.40e9 * (1 - 0.018 * code) + gains[code] * (points - 0.85) for code in model.CODES]
+                     for _ in temps])
+    flat = np.full((3, len(POINTS)), current)
+    return model.Parameters(temps=temps, points=POINTS, fvco=fvco, isink=flat, isource=flat,
+                            reset=np.full(3, 300e-12), hold=np.full(3, 600e-6), vmid=np.full(3, 0.85),
+                            r1=np.full(3, 2400.0), r3=np.full(3, 800.0), c1=200e-12, c2=5.6e-12, c3=0.5e-12,
+                            start=[100e-9] * 3, divider_delay=np.full(3, 0.9e-9))
+
+
+class Blocks:
+    """Pump and filter tables as the bench measures them, with the varactor gates as a plain capacitor."""
+
+    def __init__(self, current=500e-6, gate=2.5e-12):
+        self.temps = (-40.0, 27.0, 125.0)
+        self.isink = np.full((3, len(POINTS)), current)
+        self.isource = self.isink
+        self.gate = gate
+
+    def impedance(self, t_index, v_index, frequency):
+        load = 2j * np.pi * frequency * self.gate
+        return model.transimpedance(frequency, 2400.0, 200e-12, 5.6e-12, 800.0, 0.5e-12, load)
+
+
+def test_margin_matches_the_loop_gain_script():
+    parameters = linear_parameters()
+    worst = model.loop_margin(parameters, Blocks(), [3], (-40.0, 125.0))
+    frequency = np.logspace(4, 9, 501)
+    gain = loopgain.open_loop(frequency, loopgain.filter_impedance(frequency, **FILTER), 500e-6, 350e6, 32)
+    crossover, margin = loopgain.crossover_margin(frequency, gain)
+    assert worst.margin == pytest.approx(margin, abs=1e-6)
+    assert worst.crossover == pytest.approx(crossover, rel=1e-6)
+    assert 60 < worst.margin < 70
+    assert worst.gain == pytest.approx(350e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("weak", [2, 5])
+def test_margin_takes_the_worst_code_in_either_order(weak):
+    gains = [-350e6] * 8
+    gains[weak] = -60e6
+    parameters = linear_parameters(gains)
+    worst = model.loop_margin(parameters, Blocks(), [2, 5], (-40.0, 125.0))
+    assert worst.code == weak
+    assert worst.gain == pytest.approx(60e6, rel=1e-9)
+    strong = model.loop_margin(parameters, Blocks(), [7 - weak], (-40.0, 125.0))
+    assert worst.margin < strong.margin - 10
+
+
+def test_margin_falls_with_a_small_r1():
+    class SmallR1(Blocks):
+        def impedance(self, t_index, v_index, frequency):
+            load = 2j * np.pi * frequency * self.gate
+            return model.transimpedance(frequency, 240.0, 200e-12, 5.6e-12, 800.0, 0.5e-12, load)
+
+    worst = model.loop_margin(linear_parameters(), SmallR1(), [3], (-40.0, 125.0))
+    assert worst.margin < 45
+
+
+def test_margin_needs_a_kept_code():
+    with pytest.raises(BenchError, match="keeps no code"):
+        model.loop_margin(linear_parameters(), Blocks(), [], (-40.0, 125.0))
+
+
+def test_kept_codes_span_the_reference_range():
+    # bands 1.8% apart at vmid: 3.28 GHz is nearest code 2 and 3.12 GHz code 5
+    codes = model.kept_codes(linear_parameters())
+    assert codes == [2, 3, 4, 5]
+
+
+def test_control_voltage_inverts_the_curve():
+    parameters = linear_parameters()
+    target = 3.40e9 * (1 - 0.018 * 3) + (-350e6) * (1.0 - 0.85)
+    assert parameters.control_voltage(3, 27.0, target) == pytest.approx(1.0, abs=1e-9)
+    assert parameters.control_voltage(3, 27.0, 4e9) is None
+
+
+def test_ramp_reference_picks_the_end_of_the_range():
+    gains = [-350e6] * 8
+    parameters = linear_parameters(gains)
+    # a hot oscillator 3% slower needs a lower vctrl on the same code
+    parameters.fvco[2] *= 0.97
+    room, reference, code, span = model.ramp_reference(parameters, -40.0)
+    assert span[0] < 0.6
+    assert room == pytest.approx(span[0] - 0.40)
+    for other in model.references()[::50]:
+        searched, _, failed = parameters.search(-40.0, other)
+        if failed:
+            continue
+        levels = [parameters.control_voltage(searched, temp, 32 * other) for temp in (-40.0, 125.0)]
+        if None not in levels:
+            assert room <= min(min(levels) - 0.40, 1.30 - max(levels)) + 1e-12
+
+
+def test_parameter_file_round_trip_through_the_scenario(scenario, tmp_path):
+    parameters = linear_parameters()
+    path = model.write_parameters(tmp_path / "params.txt", parameters, ["test table"])
+    text = model.run_scenario(scenario, path, "cold", 100e6, temp="27")
+    figures = model.scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+    assert figures["cold_start_locked"] == 1
+    # the emulated search keeps the same code as the control logic
+    assert figures["band"] == parameters.search(27.0, 100e6)[0] == 3
+
+
+def test_never_start_is_written_and_fails_the_cold_start(scenario, tmp_path):
+    parameters = linear_parameters()
+    parameters.start = [100e-9, None, 100e-9]
+    path = model.write_parameters(tmp_path / "params.txt", parameters)
+    assert "start 27 never" in path.read_text()
+    text = model.run_scenario(scenario, path, "cold", 100e6, temp="27")
+    figures = model.scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+    assert figures["cold_start_locked"] == 0
+    assert "lock_time_us" not in figures
+
+
+@pytest.fixture(scope="module")
+def scenario(tmp_path_factory):
+    return model.compile_scenarios(tmp_path_factory.mktemp("scenario"))
+
+
+# detector and divider
+
+def pulses(t, edges, width, level=1.8):
+    wave = np.zeros_like(t)
+    for edge in edges:
+        wave[(t >= edge) & (t < edge + width)] = level
+    return wave
+
+
+def test_reset_width_of_known_pulses():
+    t = np.arange(0, 12e-9, 1e-12)
+    up = pulses(t, model.DETECTOR_EDGES, 250e-12)
+    dn = pulses(t, model.DETECTOR_EDGES, 290e-12)
+    assert model.reset_width(t, up, dn, 0.9, model.DETECTOR_EDGES[1:]) == pytest.approx(270e-12, abs=2e-12)
+
+
+def test_reset_width_fails_without_a_reset():
+    t = np.arange(0, 12e-9, 1e-12)
+    up = pulses(t, model.DETECTOR_EDGES, 250e-12)
+    dn = pulses(t, model.DETECTOR_EDGES[:1], 11e-9)
+    with pytest.raises(ValueError, match="dn"):
+        model.reset_width(t, up, dn, 0.9, model.DETECTOR_EDGES[1:])
+
+
+def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-9, step=1e-12):
+    """Ideal chain: each stage toggles its delay after the input edges that clock it."""
+    t = np.arange(0, stop, step)
+    period = 1 / 3.2e9
+    tank = np.sin(2 * np.pi * t / period)
+
+    def divided(edges, divide, delay, start_high=False):
+        wave = np.full(t.size, -1.0)
+        state = start_high
+        for edge in edges[::divide // 2] if divide > 1 else edges:
+            wave[t >= edge + delay] = 1.0 if not state else -1.0
+            state = not state
+        return wave
+
+    # both edges of the tank clock the first stage
+    tank_edges = np.arange(period / 2, stop, period / 2)
+    div1 = divided(tank_edges, 2, delays[0])
+    div1_edges = tank_edges[::2] + delays[0]
+    div2 = divided(div1_edges, 2, delays[1])
+    div2_edges = div1_edges[::2] + delays[1]
+    clk8 = (divided(div2_edges, 1, delays[2]) + 1) * 0.9
+    clk8_rises = div2_edges[::2] + delays[2]
+    fb = np.zeros(t.size)
+    for index, rise in enumerate(clk8_rises[::ratio // 4]):
+        fb[(t >= rise + delays[3]) & (t < rise + delays[3] + 5e-9)] = 1.8
+    return t, tank, div1, div2, clk8, fb
+
+
+def test_divider_delay_of_an_ideal_chain():
+    t, tank, div1, div2, clk8, fb = divider_waves()
+    assert model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8) == pytest.approx(425e-12, abs=3e-12)
+
+
+def test_divider_delay_fails_on_a_wrong_ratio():
+    t, tank, div1, div2, clk8, fb = divider_waves(ratio=28)
+    with pytest.raises(ValueError, match="tank cycles"):
+        model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8)
+
+
+# the step comparison
+
+def test_identical_errors_give_zero():
+    errors = np.linspace(100e-12, -5e-12, 40)
+    assert model.step_error_pct(errors, errors.copy(), 100e-12) == 0
+
+
+def test_ten_ps_in_one_cycle_of_a_hundred_ps_step_gives_ten_percent():
+    errors = np.linspace(100e-12, -5e-12, 40)
+    model_errors = errors.copy()
+    model_errors[17] -= 10e-12
+    assert model.step_error_pct(errors, model_errors, 100e-12) == pytest.approx(10.0, rel=1e-9)
+    assert model.step_error_pct(model_errors, errors, 100e-12) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(ValueError, match="40 transistor cycles against 39"):
+        model.step_error_pct(np.zeros(40), np.zeros(39), 100e-12)
+
+
+def test_missing_parameter_file_fails(scenario, tmp_path):
+    with pytest.raises(BenchError, match="no parameter file"):
+        model.run_scenario(scenario, tmp_path / "absent.txt", "step", 100e6, code=3)
+    with pytest.raises(BenchError, match="no compiled scenario"):
+        model.run_scenario(tmp_path / "absent.vvp", CASES / "model_linear.txt", "step", 100e6, code=3)
+
+
+def test_step_output_is_read_in_order():
+    text = "# free-running offset 0.000 ppm\nerror 0 100.0000\nerror 1 95.9240\nerror 2 88.6190\n"
+    assert model.step_errors(text, 3) == pytest.approx([100e-12, 95.924e-12, 88.619e-12])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("error 0 100.0\nerror 2 90.0\n", "cycle 2 where cycle 1"),
+    ("error 0 100.0\nerror 1 9x.0\n", "'9x.0'"),
+    ("error 0 100.0\n", "1 cycles, not 2"),
+    ("", "0 cycles, not 2"),
+])
+def test_garbled_step_output_fails(text, message):
+    with pytest.raises(BenchError, match=re.escape(message)):
+        model.step_errors(text, 2)
+
+
+def test_step_scenario_against_the_linear_table(scenario, tmp_path):
+    text = model.run_scenario(scenario, CASES / "model_linear.txt", "step", 100e6, code=3, vctrl=0.81, temp=27,
+                              step_ps=100, cycles=40)
+    errors = model.step_errors(text, 40)
+    assert errors[0] == pytest.approx(100e-12, abs=1e-12)
+    # the loop has corrected most of the step by the end
+    assert abs(errors[-1]) < 20e-12
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cold_start_locked = 1\nband = 3\n", "no cal_fail"),
+    ("cold_start_locked = 1\ncold_start_locked = 1\nband = 3\ncal_fail = 0\n", "twice"),
+    ("cold_start_locked = yes\nband = 3\ncal_fail = 0\n", "not a number"),
+])
+def test_scenario_figures_must_all_be_numbers(text, message):
+    with pytest.raises(BenchError, match=message):
+        model.scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
