@@ -33,6 +33,11 @@ RAMP_MS = 1.0
 CURVE_CODE = 3
 CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
 CHECK_POINTS = ((7, 1.30),)
+STEP_TEMP = 27.0
+# gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the
+# window's ends and higher in its middle
+GAIN_POINTS = ((0.535, 0.505), (0.85, 0.88), (1.165, 1.195))
+MARGIN_TEMPS = (-40.0, 125.0)
 # two counts of a 1024-cycle search window
 FIT_TOLERANCE = 2e-3
 
@@ -44,8 +49,8 @@ FILTER_LEVEL = 0.85
 LOAD_FREQUENCY = 2e6
 
 # detector and divider transients
-DETECTOR_EDGES = (2e-9, 6e-9, 10e-9)
-DETECTOR_STOP = 12e-9
+DETECTOR_EDGES = (2e-9, 5e-9)
+DETECTOR_STOP = 6.5e-9
 DETECTOR_STEP = 10e-12
 MAX_STEP = 6e-12
 # the second fb edge comes 10 ns after the first, which comes within 10 ns
@@ -472,33 +477,25 @@ def characterise_transients(corner, temps, clock):
 
 # oscillator
 
-def tuning_points(curve_code=CURVE_CODE):
-    """The curve code at every control point, then the points that set the code step, then the checks."""
-    points = [(curve_code, v) for v in VCTRL_POINTS] + list(CODE_POINTS) + list(CHECK_POINTS)
+def tuning_points(with_step, curve_code=CURVE_CODE):
+    """The curve code at every control point, the points that set the code step where it is measured,
+    and the checks."""
+    points = [(curve_code, v) for v in VCTRL_POINTS] + (list(CODE_POINTS) if with_step else []) + list(CHECK_POINTS)
     return list(dict.fromkeys(points))
 
 
-def fit_tuning(measured, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=FIT_TOLERANCE):
-    """Frequency of every code at every control point, from the curve code's measured curve.
+@dataclass
+class CodeStep:
+    """f(c, v) = f_k(v) + d (b0 + b1 (f_k(v) - f_k(vmid))) + q d^2, with d = c - k, at a curve code k
+    running at reference at vmid."""
+    b0: float
+    b1: float
+    q: float
+    reference: float
 
-    Each bank step adds a fixed capacitance, so the step in frequency grows with the band's frequency:
-    f(c, v) = f_k(v) + d (b0 + b1 (f_k(v) - f_k(vmid))) + q d^2 with d = c - k. measured maps
-    (code, vctrl) to Hz. Returns the table (code by point) and the relative miss at each check point;
-    a miss over the tolerance raises.
-    """
-    vmid = points[2]
-    needed = [(curve_code, v) for v in points] + list(CODE_POINTS) + list(CHECK_POINTS)
-    missing = [point for point in needed if point not in measured]
-    if missing:
-        raise ValueError(f"no measured frequency at {missing}")
-    for point, value in measured.items():
-        if not (np.isfinite(value) and value > 0):
-            raise ValueError(f"frequency at {point} is not a positive number: {value}")
-        if point[1] not in points:
-            raise ValueError(f"measured point {point[1]} V is not a control point of the table")
 
-    curve = np.array([measured[(curve_code, v)] for v in points])
-    shift = curve - curve[points.index(vmid)]
+def code_step(measured, curve, curve_code, points):
+    shift = curve - curve[points.index(points[2])]
     rows, values = [], []
     for code, vctrl in CODE_POINTS:
         step = code - curve_code
@@ -510,8 +507,37 @@ def fit_tuning(measured, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=F
     if np.any(scale == 0) or np.linalg.cond(rows / scale) > 1e6:
         raise ValueError(f"the points {CODE_POINTS} do not set the code step")
     b0, b1, q = np.linalg.solve(rows, np.array(values))
+    return CodeStep(float(b0), float(b1), float(q), float(curve[2]))
+
+
+def fit_tuning(measured, step=None, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=FIT_TOLERANCE):
+    """Frequency of every code at every control point, from the curve code's measured curve.
+
+    Each bank bit adds a fixed capacitance, so the step in frequency grows with the band's frequency.
+    Without step, the code step is fitted from CODE_POINTS; with a step measured at another temperature,
+    its offset and curvature are scaled by the cube of the frequency ratio at vmid, as a fixed capacitance
+    moves the frequency. measured maps (code, vctrl) to Hz. Returns the table (code by point), the
+    relative miss at each check point and the code step; a miss over the tolerance raises.
+    """
+    needed = [(curve_code, v) for v in points] + (list(CODE_POINTS) if step is None else []) + list(CHECK_POINTS)
+    missing = [point for point in needed if point not in measured]
+    if missing:
+        raise ValueError(f"no measured frequency at {missing}")
+    for point, value in measured.items():
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"frequency at {point} is not a positive number: {value}")
+        if point[1] not in points:
+            raise ValueError(f"measured point {point[1]} V is not a control point of the table")
+
+    curve = np.array([measured[(curve_code, v)] for v in points])
+    if step is None:
+        step = code_step(measured, curve, curve_code, points)
+        ratio = 1.0
+    else:
+        ratio = (curve[2] / step.reference) ** 3
+    shift = curve - curve[2]
     steps = np.array(CODES)[:, None] - curve_code
-    table = curve[None, :] + steps * (b0 + b1 * shift[None, :]) + q * steps ** 2
+    table = curve[None, :] + steps * (step.b0 * ratio + step.b1 * shift[None, :]) + step.q * ratio * steps ** 2
     if np.any(np.diff(table, axis=0) >= 0):
         raise ValueError("the fitted frequency does not fall as the code rises")
 
@@ -520,7 +546,7 @@ def fit_tuning(measured, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=F
     if abs(misses[worst]) > tolerance:
         raise ValueError(f"tuning fit misses code {worst[0]} at {worst[1]} V by {misses[worst] * 100:.2f}%, "
                          f"more than {tolerance * 100:.2f}%")
-    return table, misses
+    return table, misses, step
 
 
 # band search and loop margin, on the model's own interpolation
@@ -621,36 +647,47 @@ class MarginCase:
     current: float
 
 
-def loop_margin(parameters, blocks, codes, temps, frequency=None):
-    """Worst phase margin over the codes, the window's control points with the gain of the segment on
-    either side, and the temperatures; blocks gives the pump current and the filter with its load."""
+def local_gains(measured, curve_code=CURVE_CODE):
+    """The curve code's gain at each window point, from the secant to its gain point."""
+    gains = {}
+    for vctrl, other in GAIN_POINTS:
+        for point in ((curve_code, vctrl), (curve_code, other)):
+            if point not in measured:
+                raise ValueError(f"no measured frequency at {point}")
+        gain = (measured[(curve_code, other)] - measured[(curve_code, vctrl)]) / (other - vctrl)
+        if not gain < 0:
+            raise ValueError(f"frequency does not fall between {vctrl} and {other} V")
+        gains[vctrl] = float(-gain)
+    return gains
+
+
+def loop_margin(blocks, codes, gains, b1, curve_code=CURVE_CODE, frequency=None):
+    """Worst phase margin over the codes, the window points and the temperatures of gains.
+
+    gains maps a temperature to the curve code's gain at each window point; another code's gain is
+    that times 1 + (code - curve_code) b1, the derivative of the tuning fit. blocks gives the pump
+    current and the filter with its load at the same points.
+    """
     if frequency is None:
         frequency = np.logspace(4, 9, 501)
     if not codes:
         raise BenchError("the band search keeps no code at any temperature and reference frequency")
-    points = np.array(parameters.points)
     cases = []
-    for temp in temps:
-        t_index = parameters.temps.index(temp)
-        block_index = blocks.temps.index(temp)
-        for code in codes:
-            curve = parameters.fvco[t_index][code]
-            slopes = np.diff(curve) / np.diff(points)
-            for v_index, vctrl in enumerate(points):
-                if not WINDOW[0] - 1e-9 <= vctrl <= WINDOW[1] + 1e-9:
-                    continue
-                current = (blocks.isink[block_index, v_index] + blocks.isource[block_index, v_index]) / 2
-                impedance = blocks.impedance(block_index, v_index, frequency)
-                for segment in (v_index - 1, v_index):
-                    if not 0 <= segment < slopes.size:
-                        continue
-                    gain = abs(slopes[segment])
-                    if gain == 0:
-                        raise BenchError(f"code {code} does not tune between {points[segment]} and "
-                                         f"{points[segment + 1]} V at {temp:g} C")
-                    open_loop = loopgain.open_loop(frequency, impedance, current, gain, N)
-                    crossover, margin = loopgain.crossover_margin(frequency, open_loop)
-                    cases.append(MarginCase(margin, crossover, code, float(vctrl), temp, gain, current))
+    for temp, table in gains.items():
+        t_index = blocks.temps.index(temp)
+        for vctrl, curve_gain in table.items():
+            v_index = blocks.points.index(vctrl)
+            current = (blocks.isink[t_index, v_index] + blocks.isource[t_index, v_index]) / 2
+            impedance = blocks.impedance(t_index, v_index, frequency)
+            for code in codes:
+                gain = curve_gain * (1 + (code - curve_code) * b1)
+                if not gain > 0:
+                    raise BenchError(f"code {code} does not tune at {vctrl} V and {temp:g} C")
+                open_loop = loopgain.open_loop(frequency, impedance, current, gain, N)
+                crossover, margin = loopgain.crossover_margin(frequency, open_loop)
+                cases.append(MarginCase(margin, crossover, code, float(vctrl), temp, gain, current))
+    if not cases:
+        raise BenchError("no margin case: no gain was measured")
     return min(cases, key=lambda case: case.margin)
 
 
@@ -800,20 +837,31 @@ def step_error_pct(transistor_errors, model_errors, step):
 # the model bench
 
 def characterise_oscillator(corner, temps, clock):
-    tables, misses, starts = [], [], []
+    """Tuning tables, the local gains at the margin temperatures, and start times; the code step is
+    measured at STEP_TEMP alone and scaled elsewhere."""
+    order = sorted(range(len(temps)), key=lambda index: temps[index] != STEP_TEMP)
+    if temps[order[0]] != STEP_TEMP:
+        raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
+    extra = [(CURVE_CODE, other) for _, other in GAIN_POINTS]
+    tables, misses, gains, starts = [None] * len(temps), [None] * len(temps), {}, []
+    step = None
     with clock.part("oscillator tuning"):
-        for t_index, temp in enumerate(temps):
-            readings = tuning.frequencies(corner, temp, tuning_points(), name=f"tuning_{t_index}")
+        for t_index in order:
+            temp = temps[t_index]
+            points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
+            readings = tuning.frequencies(corner, temp, points, name=f"tuning_{t_index}")
+            measured = {point: reading.frequency for point, reading in readings.items()}
             try:
-                table, miss = fit_tuning({point: reading.frequency for point, reading in readings.items()})
+                tables[t_index], misses[t_index], step = fit_tuning(
+                    {point: value for point, value in measured.items() if point not in extra}, step)
+                if temp in MARGIN_TEMPS:
+                    gains[temp] = local_gains(measured)
             except ValueError as error:
                 raise BenchError(f"at {temp:g} C: {error}") from None
-            tables.append(table)
-            misses.append(miss)
     with clock.part("oscillator start"):
         for t_index, temp in enumerate(temps):
             starts.append(tuning.start_time(corner, temp, name=f"start_{t_index}"))
-    return np.array(tables), misses, starts
+    return np.array(tables), misses, step, gains, starts
 
 
 def block_parameters(blocks, fvco, widths, delays, starts, c3):
@@ -830,7 +878,7 @@ def model_figures(corner):
     clock = CpuClock()
     blocks = characterise_blocks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE, clock)
     widths, delays = characterise_transients(corner, TEMPS, clock)
-    fvco, misses, starts = characterise_oscillator(corner, TEMPS, clock)
+    fvco, misses, step, gains, starts = characterise_oscillator(corner, TEMPS, clock)
     vmid_index = VCTRL_POINTS.index(0.85)
     c3 = np.mean([blocks.c3(t_index, vmid_index) for t_index in range(len(TEMPS))])
     parameters = block_parameters(blocks, fvco, widths, delays, starts, c3)
@@ -842,9 +890,10 @@ def model_figures(corner):
         + ", ".join(f"{temp:g}" for temp in TEMPS) + " C",
         "measured: pump sink and source currents into a pinned output at each vctrl point, hold current and level, "
         "filter R and C from its impedances, varactor gate load on vctrl, detector reset width, divider delay, "
-        f"oscillator frequency at {len(tuning_points())} points and start from rest at each temperature",
+        f"oscillator frequency at {len(tuning_points(True))} points at {STEP_TEMP:g} C and "
+        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, and its start from rest at each temperature",
         f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step that grows with frequency, "
-        f"worst check miss "
+        f"measured at {STEP_TEMP:g} C and scaled as the cube of frequency elsewhere, worst check miss "
         f"{worst_miss[0] * 100:.3f}% at code {worst_miss[1][0]}, {worst_miss[1][1]} V, {worst_miss[2]:g} C; "
         f"c1 and c2 averaged over temperature; c3 is the filter's own plus the varactor gates at {LOAD_FREQUENCY / 1e6:g} "
         f"MHz at vmid, averaged over temperature ({min(c3_all) * 1e12:.2f} to {max(c3_all) * 1e12:.2f} pF over the table)",
@@ -865,8 +914,11 @@ def model_figures(corner):
     # loop margin
     with clock.part("margin"):
         codes = kept_codes(parameters)
-        worst = loop_margin(parameters, blocks, codes, (TEMPS[0], TEMPS[-1]))
+        worst = loop_margin(blocks, codes, gains, step.b1)
     print(f"# codes the band search can keep: {', '.join(map(str, codes))}")
+    for temp, table in gains.items():
+        print(f"# code {CURVE_CODE} gain at {temp:g} C: "
+              + ", ".join(f"{gain / 1e6:.0f} MHz/V at {vctrl} V" for vctrl, gain in table.items()))
     print(f"# worst margin {worst.margin:.1f} degrees on code {worst.code} at {worst.vctrl} V and {worst.temp:g} C, "
           f"crossover {worst.crossover / 1e6:.2f} MHz, gain {worst.gain / 1e6:.0f} MHz/V, pump {worst.current * 1e6:.0f} uA")
     figures = {"margin_deg": worst.margin}

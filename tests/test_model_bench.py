@@ -71,15 +71,16 @@ def test_transimpedance_with_a_capacitive_load_adds_to_c3():
 POINTS = model.VCTRL_POINTS
 
 
-def synthetic_tuning(cross=0.0):
+def synthetic_tuning(cross=0.0, scale=1.0, step_power=3):
     """Code 3's curve, a bank step that grows with frequency and a curvature in the code; cross adds a
-    term the fit cannot follow."""
-    curve = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9
+    term the fit cannot follow, and scale moves every frequency with the step as its power."""
+    curve = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9 * scale
     shift = curve - curve[2]
+    ratio = scale ** step_power
     table = {}
     for code in model.CODES:
         step = code - 3
-        values = curve + step * (-63e6 + 0.06 * shift) + 1.1e6 * step ** 2 + cross * step ** 2 * shift
+        values = curve + step * (-63e6 * ratio + 0.06 * shift) + 1.1e6 * ratio * step ** 2 + cross * step ** 2 * shift
         for v, value in zip(POINTS, values):
             table[(code, v)] = value
     return table
@@ -87,27 +88,50 @@ def synthetic_tuning(cross=0.0):
 
 def test_tuning_fit_rebuilds_every_code():
     full = synthetic_tuning()
-    measured = {point: full[point] for point in model.tuning_points()}
+    measured = {point: full[point] for point in model.tuning_points(True)}
     assert len(measured) == 9
-    table, misses = model.fit_tuning(measured)
+    table, misses, step = model.fit_tuning(measured)
     for code in model.CODES:
         for index, v in enumerate(POINTS):
             assert table[code, index] == pytest.approx(full[(code, v)], rel=1e-12)
     assert max(abs(miss) for miss in misses.values()) < 1e-12
+    assert step.b0 == pytest.approx(-63e6, rel=1e-9)
     # code 0 is the fastest
     assert np.all(np.diff(table[:, 2]) < 0)
 
 
+def test_tuning_fit_scales_the_step_to_another_temperature():
+    _, _, step = model.fit_tuning({point: value for point, value in synthetic_tuning().items()
+                                   if point in model.tuning_points(True)})
+    hot = synthetic_tuning(scale=0.99)
+    measured = {point: hot[point] for point in model.tuning_points(False)}
+    assert len(measured) == 6
+    table, misses, kept = model.fit_tuning(measured, step)
+    assert kept is step
+    for code in model.CODES:
+        for index, v in enumerate(POINTS):
+            assert table[code, index] == pytest.approx(hot[(code, v)], rel=1e-12)
+
+
+def test_tuning_fit_fails_when_the_step_does_not_scale():
+    _, _, step = model.fit_tuning({point: value for point, value in synthetic_tuning().items()
+                                   if point in model.tuning_points(True)})
+    hot = synthetic_tuning(scale=0.95, step_power=-3)
+    measured = {point: hot[point] for point in model.tuning_points(False)}
+    with pytest.raises(ValueError, match="misses code 7 at 1.3 V"):
+        model.fit_tuning(measured, step)
+
+
 def test_tuning_fit_fails_on_a_bank_it_cannot_follow():
     full = synthetic_tuning(cross=0.01)
-    measured = {point: full[point] for point in model.tuning_points()}
+    measured = {point: full[point] for point in model.tuning_points(True)}
     with pytest.raises(ValueError, match="misses code 7 at 1.3 V"):
         model.fit_tuning(measured)
 
 
 def test_tuning_fit_fails_when_the_check_point_is_off():
     full = synthetic_tuning()
-    measured = {point: full[point] for point in model.tuning_points()}
+    measured = {point: full[point] for point in model.tuning_points(True)}
     check = model.CHECK_POINTS[0]
     measured[check] *= 1.003
     with pytest.raises(ValueError, match=f"code {check[0]} at {check[1]} V"):
@@ -116,10 +140,10 @@ def test_tuning_fit_fails_when_the_check_point_is_off():
 
 def test_tuning_fit_needs_its_points():
     full = synthetic_tuning()
-    measured = {point: full[point] for point in model.tuning_points() if point != (7, 0.85)}
+    measured = {point: full[point] for point in model.tuning_points(True) if point != (7, 0.85)}
     with pytest.raises(ValueError, match="no measured frequency"):
         model.fit_tuning(measured)
-    measured = {point: full[point] for point in model.tuning_points()}
+    measured = {point: full[point] for point in model.tuning_points(True)}
     measured[(3, 0.40)] = float("nan")
     with pytest.raises(ValueError, match="not a positive number"):
         model.fit_tuning(measured)
@@ -177,20 +201,27 @@ def linear_parameters(gains=(-350e6,) * 8, current=500e-6):
 class Blocks:
     """Pump and filter tables as the bench measures them, with the varactor gates as a plain capacitor."""
 
-    def __init__(self, current=500e-6, gate=2.5e-12):
+    def __init__(self, current=(500e-6, 500e-6), gate=2.5e-12, r1=2400.0):
         self.temps = (-40.0, 27.0, 125.0)
-        self.isink = np.full((3, len(POINTS)), current)
+        self.points = POINTS
+        self.isink = np.array([np.full(len(POINTS), value) for value in (current[0], 500e-6, current[1])])
         self.isource = self.isink
         self.gate = gate
+        self.r1 = r1
 
     def impedance(self, t_index, v_index, frequency):
         load = 2j * np.pi * frequency * self.gate
-        return model.transimpedance(frequency, 2400.0, 200e-12, 5.6e-12, 800.0, 0.5e-12, load)
+        return model.transimpedance(frequency, self.r1, 200e-12, 5.6e-12, 800.0, 0.5e-12, load)
+
+
+def flat_gains(gain=350e6, cold=None, hot=None):
+    cold = cold or {v: gain for v in (0.535, 0.85, 1.165)}
+    hot = hot or {v: gain for v in (0.535, 0.85, 1.165)}
+    return {-40.0: cold, 125.0: hot}
 
 
 def test_margin_matches_the_loop_gain_script():
-    parameters = linear_parameters()
-    worst = model.loop_margin(parameters, Blocks(), [3], (-40.0, 125.0))
+    worst = model.loop_margin(Blocks(), [3], flat_gains(), 0.0)
     frequency = np.logspace(4, 9, 501)
     gain = loopgain.open_loop(frequency, loopgain.filter_impedance(frequency, **FILTER), 500e-6, 350e6, 32)
     crossover, margin = loopgain.crossover_margin(frequency, gain)
@@ -200,31 +231,50 @@ def test_margin_matches_the_loop_gain_script():
     assert worst.gain == pytest.approx(350e6, rel=1e-9)
 
 
-@pytest.mark.parametrize("weak", [2, 5])
-def test_margin_takes_the_worst_code_in_either_order(weak):
-    gains = [-350e6] * 8
-    gains[weak] = -60e6
-    parameters = linear_parameters(gains)
-    worst = model.loop_margin(parameters, Blocks(), [2, 5], (-40.0, 125.0))
-    assert worst.code == weak
+@pytest.mark.parametrize("weak", [-40.0, 125.0])
+def test_margin_takes_the_worst_temperature_in_either_order(weak):
+    low = {0.535: 350e6, 0.85: 350e6, 1.165: 60e6}
+    gains = flat_gains(cold=low) if weak < 0 else flat_gains(hot=low)
+    worst = model.loop_margin(Blocks(), [3], gains, 0.0)
+    assert (worst.temp, worst.vctrl) == (weak, 1.165)
     assert worst.gain == pytest.approx(60e6, rel=1e-9)
-    strong = model.loop_margin(parameters, Blocks(), [7 - weak], (-40.0, 125.0))
-    assert worst.margin < strong.margin - 10
+    assert worst.margin < model.loop_margin(Blocks(), [3], flat_gains(), 0.0).margin - 10
+
+
+@pytest.mark.parametrize("codes", [[2, 5], [5, 2]])
+def test_margin_scales_the_gain_to_each_code(codes):
+    # b1 below zero lowers the gain of the slower codes, so code 5 is the worst
+    worst = model.loop_margin(Blocks(), codes, flat_gains(100e6), -0.05)
+    assert worst.code == 5
+    assert worst.gain == pytest.approx(100e6 * (1 - 2 * 0.05), rel=1e-9)
+
+
+def test_margin_takes_the_pump_current_of_its_temperature():
+    worst = model.loop_margin(Blocks(current=(250e-6, 500e-6)), [3], flat_gains(100e6), 0.0)
+    assert worst.temp == -40.0
+    assert worst.current == pytest.approx(250e-6)
 
 
 def test_margin_falls_with_a_small_r1():
-    class SmallR1(Blocks):
-        def impedance(self, t_index, v_index, frequency):
-            load = 2j * np.pi * frequency * self.gate
-            return model.transimpedance(frequency, 240.0, 200e-12, 5.6e-12, 800.0, 0.5e-12, load)
-
-    worst = model.loop_margin(linear_parameters(), SmallR1(), [3], (-40.0, 125.0))
+    worst = model.loop_margin(Blocks(r1=240.0), [3], flat_gains(), 0.0)
     assert worst.margin < 45
 
 
 def test_margin_needs_a_kept_code():
     with pytest.raises(BenchError, match="keeps no code"):
-        model.loop_margin(linear_parameters(), Blocks(), [], (-40.0, 125.0))
+        model.loop_margin(Blocks(), [], flat_gains(), 0.0)
+
+
+def test_local_gains_from_the_secants():
+    measured = {(3, v): 3.2e9 - 300e6 * (v - 0.85) for v in (0.505, 0.535, 0.85, 0.88, 1.165, 1.195)}
+    measured[(3, 1.195)] = measured[(3, 1.165)] - 80e6 * 0.03
+    gains = model.local_gains(measured)
+    assert gains[0.535] == pytest.approx(300e6)
+    assert gains[0.85] == pytest.approx(300e6)
+    assert gains[1.165] == pytest.approx(80e6)
+    del measured[(3, 0.88)]
+    with pytest.raises(ValueError, match="no measured frequency"):
+        model.local_gains(measured)
 
 
 def test_kept_codes_span_the_reference_range():
@@ -293,16 +343,16 @@ def pulses(t, edges, width, level=1.8):
 
 
 def test_reset_width_of_known_pulses():
-    t = np.arange(0, 12e-9, 1e-12)
+    t = np.arange(0, model.DETECTOR_STOP, 1e-12)
     up = pulses(t, model.DETECTOR_EDGES, 250e-12)
     dn = pulses(t, model.DETECTOR_EDGES, 290e-12)
     assert model.reset_width(t, up, dn, 0.9, model.DETECTOR_EDGES[1:]) == pytest.approx(270e-12, abs=2e-12)
 
 
 def test_reset_width_fails_without_a_reset():
-    t = np.arange(0, 12e-9, 1e-12)
+    t = np.arange(0, model.DETECTOR_STOP, 1e-12)
     up = pulses(t, model.DETECTOR_EDGES, 250e-12)
-    dn = pulses(t, model.DETECTOR_EDGES[:1], 11e-9)
+    dn = pulses(t, model.DETECTOR_EDGES[:1], 6e-9)
     with pytest.raises(ValueError, match="dn"):
         model.reset_width(t, up, dn, 0.9, model.DETECTOR_EDGES[1:])
 
