@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+import bands
 import loopgain
 import measure
 import tuning
@@ -25,8 +26,6 @@ WINDOW = (0.535, 1.165)
 CODES = tuple(range(8))
 REFERENCE_RANGE = (97.5e6, 102.5e6)
 COLD_REFERENCES = (97.5e6, 100e6, 102.5e6)
-WINDOW_COUNT = 1024
-CAL_LIMIT = 12
 RAMP_MS = 1.0
 
 # oscillator fit: one code's curve over the control range, and the bank step from three more points
@@ -555,25 +554,6 @@ def curve_value(points, values, v):
     return float(np.interp(v, points, values))
 
 
-def band_search(count):
-    """Code kept by the band search, its count and whether it fails, for a count of each code."""
-    code = 0
-    for bit in (4, 2, 1):
-        if count(code | bit) >= WINDOW_COUNT:
-            code |= bit
-    kept, kept_count = code, count(code)
-    neighbour = code + 1 if kept_count >= WINDOW_COUNT else code - 1
-    if 0 <= neighbour <= 7:
-        other = count(neighbour)
-        if abs(other - WINDOW_COUNT) < abs(kept_count - WINDOW_COUNT):
-            kept, kept_count = neighbour, other
-    return kept, kept_count, abs(kept_count - WINDOW_COUNT) > CAL_LIMIT
-
-
-def window_count(frequency, reference):
-    return int(np.floor(WINDOW_COUNT * frequency / (N * reference)))
-
-
 @dataclass
 class Parameters:
     temps: tuple
@@ -604,9 +584,10 @@ class Parameters:
         return (1 - weight) * values[index] + weight * values[index + 1]
 
     def search(self, temp, reference):
+        """Code kept by the band search with HOLD at the hold level, its count and whether it fails."""
         vmid = self.at_temp(self.vmid, temp)
         fvco = self.at_temp(self.fvco, temp)
-        return band_search(lambda code: window_count(curve_value(self.points, fvco[code], vmid), reference))
+        return bands.band_search({code: curve_value(self.points, fvco[code], vmid) for code in CODES}, N * reference)
 
     def control_voltage(self, code, temp, frequency):
         """VCTRL that puts the code at the frequency, or None when the curve does not reach it."""

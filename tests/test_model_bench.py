@@ -149,41 +149,6 @@ def test_tuning_fit_needs_its_points():
         model.fit_tuning(measured)
 
 
-# band search
-
-def counts(values):
-    return lambda code: values[code]
-
-
-def test_band_search_follows_the_bits_and_the_nearer_neighbour():
-    # frequency falls as the code rises; the target lies between codes 4 and 5
-    values = [1200, 1150, 1100, 1060, 1030, 1020, 980, 950]
-    assert model.band_search(counts(values)) == (5, 1020, False)
-    values = [1200, 1150, 1100, 1060, 1027, 1022, 1018, 950]
-    # successive approximation ends on 4 (1027), and its slower neighbour 5 (1022) is nearer
-    assert model.band_search(counts(values)) == (5, 1022, False)
-
-
-def test_band_search_tie_keeps_the_search_result():
-    values = [1200, 1150, 1100, 1060, 1030, 1026, 1022, 950]
-    assert model.band_search(counts(values)) == (5, 1026, False)
-    values = [1200, 1150, 1100, 1060, 1026, 1022, 1018, 950]
-    assert model.band_search(counts(values)) == (4, 1026, False)
-
-
-def test_band_search_fails_beyond_twelve_counts():
-    values = [1300, 1280, 1260, 1240, 1220, 1200, 1180, 1037]
-    assert model.band_search(counts(values)) == (7, 1037, True)
-    values = [1011, 990, 970, 950, 930, 910, 890, 870]
-    assert model.band_search(counts(values)) == (0, 1011, True)
-
-
-def test_window_count_rounds_down():
-    assert model.window_count(3.2e9, 100e6) == 1024
-    assert model.window_count(3.2e9 * (1 - 1e-6), 100e6) == 1023
-    assert model.window_count(3.3e9, 100e6) == 1056
-
-
 # parameters, margin and ramps
 
 def linear_parameters(gains=(-350e6,) * 8, current=500e-6):
