@@ -692,7 +692,7 @@ def ramp_reference(parameters, start_temp):
 # parameter file
 
 def number_text(value):
-    return f"{value:.6e}"
+    return f"{value:.9e}"
 
 
 def parameter_lines(parameters, comments=()):
@@ -802,6 +802,13 @@ def step_errors(text, cycles):
     if len(errors) != cycles:
         raise BenchError(f"step scenario printed {len(errors)} cycles, not {cycles}")
     return np.array(errors)
+
+
+def check_step_cycle(model_errors, step):
+    """The first cycle after the step must show the step, before the loop has acted on it."""
+    if not 0.8 * step <= model_errors[0] <= 1.2 * step:
+        raise BenchError(f"the model's first cycle after a {step * 1e12:.1f} ps step shows "
+                         f"{model_errors[0] * 1e12:.1f} ps, so its step landed in another cycle")
 
 
 def step_error_pct(transistor_errors, model_errors, step):
@@ -951,20 +958,26 @@ STEP_SPAN = 0.05
 def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning_readings=None):
     """Largest difference between the transistor and model phase errors after the same step, in percent of it.
 
-    tuning_readings maps vctrl to Hz on the code at temp, from the same run; without it two points
-    STEP_SPAN either side of vctrl are measured.
+    tuning_readings maps vctrl to Hz on the code at temp, from the same run; unless they surround vctrl,
+    two points STEP_SPAN either side of it are measured instead.
     """
     errors = measure.as_series(transistor_errors, "transistor errors")
     clock = CpuClock()
-    if tuning_readings is None:
+    given = sorted(float(v) for v in (tuning_readings or {}))
+    if len(given) < 2 or not given[0] < vctrl < given[-1]:
         points = (round(vctrl - STEP_SPAN, 4), round(vctrl + STEP_SPAN, 4))
         with clock.part("oscillator tuning"):
             readings = tuning.frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
         tuning_readings = {v: readings[(code, v)].frequency for v in points}
     points = tuple(sorted(float(v) for v in tuning_readings))
-    if len(points) < 2 or not points[0] < vctrl < points[-1]:
-        raise BenchError(f"tuning points {points} do not surround {vctrl} V")
     curve = np.array([tuning_readings[v] for v in points])
+
+    # the reference is the code's own frequency at vctrl, so the model starts settled; it is rounded to
+    # whole kHz and the curve moved with it, because the step scenario sets its step at the instant it
+    # schedules the next REF edge and some periods resolve that tie after the edge
+    reference = round(curve_value(points, curve, vctrl) / N, -3)
+    move = N * reference - curve_value(points, curve, vctrl)
+    curve = curve + move
 
     blocks = characterise_blocks(corner, (temp,), points, code, clock)
     widths, delays = characterise_transients(corner, (temp,), clock)
@@ -973,17 +986,17 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     notes = [
         f"step comparison at corner {corner.name}, code {code}, {vctrl:.4f} V, {temp:g} C",
         f"only code {code} is measured, and the step scenario reads no other code, so every code carries its curve",
+        f"the curve is moved by {move / 1e3:+.1f} kHz to meet 32 times the reference",
         "the step scenario starts the oscillator in lock, so no start time is measured",
     ]
     path = write_parameters(corner.workdir / "step_params.txt", parameters, notes)
 
     with clock.part("model"):
         image = compile_scenarios(corner.workdir)
-        # the reference is the code's own frequency at vctrl, so the model starts settled
-        reference = curve_value(points, curve, vctrl) / N
         text = run_scenario(image, path, "step", reference, code=code, vctrl=f"{vctrl:.6f}", temp=f"{temp:g}",
                             step_ps=f"{step_s * 1e12:.4f}", cycles=errors.size)
         model = step_errors(text, errors.size)
+    check_step_cycle(model, step_s)
     error = step_error_pct(errors, model, step_s)
     worst = int(np.argmax(np.abs(errors - model)))
     print(f"# model step: {model[0] * 1e12:.1f} ps in cycle 0, {model[-1] * 1e12:.1f} ps in cycle {errors.size - 1}; "

@@ -167,3 +167,29 @@ Waits that never woke
 
 Comments not stripped from the parameter file
   A break inside a loop whose body declares a variable is ignored by Icarus 13, so comment text was read as values. The loops that break or continue declare nothing inside.
+
+Model
+-----
+
+These entries come from the model bench's runs at tt through signoff sim, on the design before the oscillator core was re-centred unless an entry says otherwise.
+
+One deck for every block
+  The pump copies, the hold buffer, the filter and the cores first shared one deck. Each operating point then took about 2.4 s with gmin stepping, against about 0.1 s for each block alone, and the DC and AC part took 80 s of CPU. Each block now has its own deck, and the part takes about 11 s.
+
+Varactor gates fitted as C3
+  A fit of the filter with both cores on VCTRL missed the measured impedances by 8.9% at 0.85 V and 18% at 1.30 V, because the gates' capacitance at 1.30 V falls by about a fifth between 2 and 20 MHz. The filter is now fitted alone (within 0.01%), the gates' admittance is measured on its own, and the parameter file takes the gates at 2 MHz.
+
+One varactor curve for every code
+  1/f\ :sup:`2` linear in the code with code 3's curve for every code missed a full table of 40 points (tt, 27 C) by 0.44% at code 0 and 0.40 V, because the bank step depends on the band's frequency. The fit now adds a step that grows with the curve's frequency and a curvature in the code, and missed the same table by 0.05%.
+
+Bank step carried to another temperature
+  The bank step fitted at 27 C and used unchanged at 125 C missed the full 125 C table by 0.25%. Scaled by the cube of the frequency ratio at 0.85 V it missed by 0.08%.
+
+Gain taken from the table's segments
+  The first complete run printed a margin of 43.5 degrees, on code 5 at 1.165 V and -40 C with the gain of the segment from 1.165 to 1.30 V (59 MHz/V). The tuning curve is an S shape, and a run of code 5 at -40 C measured 94 MHz/V across 1.135 to 1.195 V and 464 MHz/V across 0.82 to 0.88 V, where the segments beside them give 299 and 341 MHz/V. The gain is now read from three more points, 30 mV beside the window's points, at both temperature extremes.
+
+Divider count check too tight
+  The check that an FB period holds 32 tank cycles failed at 32.29 in the first run, because the chain's delay drifts by tens of ps while its AC-coupled clock bias settles. A miscount moves a whole cycle, so the check allows half a cycle.
+
+Tuning of the re-centred core
+  On the design with the re-centred core (merged at commit 47668dd), the tuning module stopped on its own swing check at code 3 and 0.40 V, tt and 27 C. Run for 60 ns from its kick, that point's swing dipped from 0.89 to 0.69 V and then rose to 0.95 V, and its frequency rose from 3.256 to 3.287 GHz, still 0.1% every 4 ns at 60 ns. Code 7 at 1.30 V rose 0.25% over the same time. The model bench cannot build its table on that design until the points settle. This is open.

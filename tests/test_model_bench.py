@@ -376,6 +376,12 @@ def test_ten_ps_in_one_cycle_of_a_hundred_ps_step_gives_ten_percent():
     assert model.step_error_pct(model_errors, errors, 100e-12) == pytest.approx(10.0, rel=1e-9)
 
 
+def test_a_step_in_the_wrong_cycle_fails():
+    model.check_step_cycle(np.array([99.8e-12, 95e-12]), 100e-12)
+    with pytest.raises(BenchError, match="landed in another cycle"):
+        model.check_step_cycle(np.array([-0.2e-12, 99.7e-12]), 100e-12)
+
+
 def test_unequal_lengths_fail():
     with pytest.raises(ValueError, match="40 transistor cycles against 39"):
         model.step_error_pct(np.zeros(40), np.zeros(39), 100e-12)

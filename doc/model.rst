@@ -1,0 +1,113 @@
+Model bench
+===========
+
+The model bench (benches/model.py) measures the analog blocks at its corner's process and supply at -40, 27 and 125 C, writes the parameter file of the real-number model in its own run folder, and runs the model's scenarios on it. Nothing is carried over from another bench or another run. The same module serves the loop bench, which runs the model's phase step from the state of its transistor run and compares the two.
+
+Characterisation
+----------------
+
+Each block is simulated in its own deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and each deck steps the temperature with ``option temp`` between its analyses. Every deck copies the top's wiring and loads, and takes its bias currents and levels from its own bias block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Measurement
+   * - isink, isource
+     - DC operating point of the pump with its sink (detector up) or source (detector dn) switched on and its output pinned at each control point
+   * - hold
+     - the smaller of the currents that the hold buffer drives into an output pinned at 0.40 and at 1.30 V
+   * - vmid
+     - the hold buffer's level into a filter with no other load
+   * - r1, r3, c1, c2, c3
+     - AC impedance and transfer of the filter alone from the pump node, fitted
+   * - varactor load
+     - AC admittance of both cores, with their coils and bias, on a VCTRL source at each control point
+   * - reset
+     - width of up and dn at VDD/2 when REF and FB rise together through 100 ohm with 50 ps edges, with the pump as load
+   * - divider_delay
+     - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load; the delay is traced back stage by stage from the last FB edge to the tank crossing that clocked it
+   * - fvco
+     - frequency read by the oscillator bench's tuning module, each point from its own start with code and VCTRL held
+   * - start
+     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance) to 90% of the final swing, or ``never``
+
+The pump table has a point at every control point of the tuning table (0.40, 0.535, 0.85, 1.165 and 1.30 V).
+
+Fits
+----
+
+The tank's frequency moves with the bank code and with the varactor in ways that one code's curve and a few other points describe. Code 3 is read at every control point. At 27 C three more points (code 0 at 0.85 and 0.40 V, code 7 at 0.85 V) set the bank step, written as
+
+    f(c, v) = f3(v) + d (b0 + b1 (f3(v) - f3(0.85))) + q d\ :sup:`2`, with d = c - 3.
+
+Each bank bit adds a fixed capacitance, so the step grows with the band's own frequency (the b1 term), and the step is close to linear in the code (the q term). At -40 and 125 C b0 and q are scaled by the cube of the frequency ratio of code 3 at 0.85 V, because a fixed capacitance moves the frequency as its cube, and b1 is kept. At every temperature code 7 at 1.30 V is read as a check, and the bench fails if the table misses it by more than 0.2% (two counts of a search window). The fit rebuilt full tables of all 40 points at tt, 27 and 125 C, within 0.05% and 0.08%.
+
+The filter alone is an exact RC network, so R1, C1, C2, R3 and its own C3 are fitted to its input impedance and transfer over 10 kHz to 200 MHz and must match within 1%. The varactor gates are not a plain capacitor: their capacitance at 1.30 V falls by about 20% from 2 to 20 MHz, because the gate charge reaches the tank through the varactor's feed resistors and coupling capacitors. The parameter file takes c3 as the filter's own C3 plus the gates' capacitance at 2 MHz (the loop's crossover) at VMID, averaged over the three temperatures. C1 and C2 are averaged over temperature, and R1 and R3 are written at each temperature. The loop margin uses the measured admittance of the gates at each control point, not the fitted c3.
+
+Loop margin
+-----------
+
+The codes that the band search can keep are found by the oscillator bench's band search (benches/bands.py) on the parameter table, at the hold level, at every 5 C from -40 to 125 C and every 10 kHz from 97.5 to 102.5 MHz. Searches that would set CAL_FAIL are left out.
+
+The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The gain of another code is code 3's times 1 + b1 (c - 3), the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
+
+At each window point, code and temperature extreme, the open-loop gain is Icp/(2 pi) times the filter's transimpedance with the measured gate admittance, times Kvco/(s N), with Icp the mean of the sink and source currents at that point (benches/loopgain.py). The bench prints the worst margin and, on a comment line, its code, VCTRL, temperature, crossover, gain and pump current.
+
+Scenarios
+---------
+
+The scenario top of model/scenario.f is compiled once into the run folder and run with the parameter file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Scenario
+     - Runs
+   * - cold
+     - at the corner's temperature with REF at 97.5, 100 and 102.5 MHz; cold_start_locked is the smallest result and lock_time_us the longest lock time, printed only when all three lock
+   * - ramp
+     - from -40 C and from 125 C, 1 ms each way, each at the reference frequency whose search at the starting temperature leaves VCTRL nearest an end of the control range somewhere over -40 to 125 C on the parameter table; ramp_losses and ramp_error_ps are the larger of the two, and neither is printed if either ramp did not lock before it started
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Figure
+     - Row
+     - Meaning
+   * - margin_deg
+     - loop_margin
+     - worst phase margin over the kept codes, the lock window and both temperature extremes
+   * - ramp_losses
+     - ramp_lock
+     - falls of LOCKED during the ramps
+   * - ramp_error_ps
+     - ramp_error
+     - peak phase error at FB edges during the ramps
+   * - cold_start_locked
+     - cold_start
+     - 1 when every cold start locked
+   * - lock_time_us
+     -
+     - time from BIAS_EN to LOCKED, the longest of the cold starts
+   * - cpu_s
+     -
+     - CPU time of the bench and its simulators
+
+A comment line says what was measured and what was fitted, one line per temperature gives the main parameters, and the last comment line gives the CPU time by part.
+
+Step comparison
+---------------
+
+``step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning_readings)`` is called by the loop bench after its transistor run. It measures the pump, hold buffer, filter, varactor load, reset width and divider delay at the run's temperature only, takes the operating code's tuning from readings the loop bench passes in (or reads two points 50 mV either side of VCTRL), and writes a one-temperature parameter file (step_params.txt). Every code carries the operating code's curve there, because the step scenario reads no other, and the start is ``never`` because the step scenario starts the oscillator in lock. The reference is the code's own frequency at VCTRL divided by 32, so the model starts settled. The step scenario runs for as many REF cycles as the transistor run has errors, and step_error_pct is the largest difference between the two per cycle, as a share of the step. Sequences of unequal length fail.
+
+Fault
+-----
+
+tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be. The model bench's margin must fall below 45 degrees with it.
