@@ -59,7 +59,7 @@ TANK_FREQUENCY = 3.2e9
 TANK_AMPLITUDE = 0.5
 TANK_RESISTANCE = 200
 
-# time limits a run, about three times the longest seen
+# time limits a run, several times the longest seen on a loaded machine
 DC_LIMIT = 300
 TRANSIENT_LIMIT = 600
 COMPILE_LIMIT = 120
@@ -429,8 +429,8 @@ def latest_before(edges, moment, name):
 def divider_delay(t, tank, div1, div2, clk8, fb, vdd, ratio=N):
     """Tank edge to FB edge, traced back stage by stage from the last FB edge.
 
-    Each stage is taken to switch within half a period of its own input, which holds by a wide margin
-    for every stage of the chain.
+    Each stage is taken to switch within half a period of its input, or within a whole one for the
+    divide-by-8, which acts on rising edges only.
     """
     fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
     tank_edges = measure.crossings(t, tank, 0.0, "rise")
@@ -917,10 +917,13 @@ def model_figures(corner):
         cold = []
         for reference in COLD_REFERENCES:
             text = run_scenario(image, path, "cold", reference, temp=f"{corner.temp:g}")
-            cold.append(scenario_figures(text, ["cold_start_locked", "band", "cal_fail"]))
+            result = scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+            if result["cold_start_locked"]:
+                result = scenario_figures(text, ["cold_start_locked", "band", "cal_fail", "lock_time_us"])
+            cold.append(result)
             print(f"# cold start at {corner.temp:g} C and {reference / 1e6:g} MHz: locked "
-                  f"{int(cold[-1]['cold_start_locked'])}, band {int(cold[-1]['band'])}"
-                  + (f", {cold[-1]['lock_time_us']:.2f} us" if "lock_time_us" in cold[-1] else ""))
+                  f"{int(result['cold_start_locked'])}, band {int(result['band'])}"
+                  + (f", {result['lock_time_us']:.2f} us" if "lock_time_us" in result else ""))
         figures["cold_start_locked"] = min(int(result["cold_start_locked"]) for result in cold)
         if figures["cold_start_locked"]:
             figures["lock_time_us"] = max(result["lock_time_us"] for result in cold)
