@@ -42,9 +42,9 @@ The tank's frequency moves with the bank code and with the varactor in ways that
 
     f(c, v) = f3(v) + d (b0 + b1 (f3(v) - f3(0.85))) + q d\ :sup:`2`, with d = c - 3.
 
-Each bank bit adds a fixed capacitance, so the step grows with the band's own frequency (the b1 term), and the step is close to linear in the code (the q term). At -40 and 125 C b0 and q are scaled by the cube of the frequency ratio of code 3 at 0.85 V, because a fixed capacitance moves the frequency as its cube, and b1 is kept. At every temperature code 7 at 1.30 V is read as a check, and the bench fails if the table misses it by more than 0.2% (two counts of a search window). The fit rebuilt full tables of all 40 points at tt, 27 and 125 C, within 0.05% and 0.08%.
+Each bank bit adds a fixed capacitance, so the step grows with the band's own frequency (the b1 term), and the step is close to linear in the code (the q term). At -40 and 125 C b0 and q are scaled by the cube of the frequency ratio of code 3 at 0.85 V, because a fixed capacitance moves the frequency as its cube, and b1 is kept. At every temperature code 7 at 1.30 V is read as a check, and the bench fails if the table misses it by more than 0.2% (two counts of a search window). Full tables of all 40 points, read at tt at 27 and 125 C in scratch runs of the tuning module at commit 0c928e6 on the core before it was re-centred, were rebuilt by this fit within 0.05% at 27 C and 0.08% at 125 C with the step scaled from 27 C.
 
-The filter alone is an exact RC network, so R1, C1, C2, R3 and its own C3 are fitted to its input impedance and transfer over 10 kHz to 200 MHz and must match within 1%. The varactor gates are not a plain capacitor: their capacitance at 1.30 V falls by about 20% from 2 to 20 MHz, because the gate charge reaches the tank through the varactor's feed resistors and coupling capacitors. The parameter file takes c3 as the filter's own C3 plus the gates' capacitance at 2 MHz (the loop's crossover) at VMID, averaged over the three temperatures. C1 and C2 are averaged over temperature, and R1 and R3 are written at each temperature. The loop margin uses the measured admittance of the gates at each control point, not the fitted c3.
+The filter alone is an exact RC network, so R1, C1, C2, R3 and its own C3 are fitted to its input impedance and transfer over 10 kHz to 200 MHz and must match within 1%. The varactor gates are not a plain capacitor, because their capacitance falls with frequency through the loop's band (Design failures, Model). The parameter file takes c3 as the filter's own C3 plus the gates' capacitance at 2 MHz (the loop's crossover) at VMID, averaged over the three temperatures. C1 and C2 are averaged over temperature, and R1 and R3 are written at each temperature. The loop margin uses the measured admittance of the gates at each control point, not the fitted c3.
 
 Loop margin
 -----------
@@ -110,4 +110,140 @@ Step comparison
 Fault
 -----
 
-tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be. The model bench's margin must fall below 45 degrees with it.
+tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be (l=0.921 for l=9.21). The contact heads keep their length, so about a fifth of R1 remains (490 ohm at 27 C in the fault run below) and the zero moves from 0.33 to about 1.6 MHz, above the crossover. The loop margin must fall below 45 degrees with it.
+
+Results
+-------
+
+Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads). The runs went through ``signoff sim signoff/pilqa.toml model`` on scratch copies of the project that hold the circuits of commit 3ade0fa, from before the oscillator core was re-centred, with the benches of the commit named in the table. On the merged design the tuning module stops before the table is built (Design failures, Model), so no figure of that design is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt with the fault
+     - Row
+   * - margin_deg
+     - 48.6
+     - 52.6
+     - 48.0
+     - 11.1
+     - loop_margin, at least 45
+   * - worst case
+     - code 5, 1.165 V, -40 C, 79 MHz/V, 397 uA, 0.44 MHz
+     - code 3, 1.165 V, -40 C, 83 MHz/V, 331 uA, 0.41 MHz
+     - code 7, 1.165 V, -40 C, 94 MHz/V, 497 uA, 0.57 MHz
+     - code 5, 1.165 V, -40 C, 0.35 MHz
+     -
+   * - kept codes
+     - 2 to 5
+     - 0 to 3
+     - 4 to 7
+     - 2 to 5
+     -
+   * - ramp_losses
+     - 0
+     - 0
+     - 0
+     - 0
+     - ramp_lock, at most 0
+   * - ramp_error_ps
+     - 2.93
+     - 5.15
+     - 4.44
+     - 2.93
+     - ramp_error, at most 30 ps
+   * - cold_start_locked
+     - 1
+     - 1
+     - 0 (97.5 MHz)
+     - 1
+     - cold_start, at least 1
+   * - lock_time_us
+     - 95.99
+     - 95.99
+     - not printed
+     - 95.99
+     -
+   * - tuning check miss
+     - 0.056%
+     - 0.030%
+     - 0.036%
+     - 0.056%
+     -
+   * - commit of the benches
+     - b93026c
+     - fb51437
+     - fb51437
+     - 3dd05a3
+     -
+
+At ff the cold start at 97.5 MHz and -40 C did not lock. In the parameter table code 7, the slowest band, counts 1042 at the hold level, more than 12 counts above 1024, so CAL_FAIL was set and every search repeated it. The cold starts at 100 and 102.5 MHz locked in 93.59 and 91.31 us.
+
+The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part
+     - tt
+     - ss
+     - ff
+     - tt with the fault
+   * - pump and hold buffer (2 decks)
+     - 8.2
+     - 9.7
+     - 8.7
+     - 10.0
+   * - filter and varactor load
+     - 2.1
+     - 1.6
+     - 3.2
+     - 2.4
+   * - detector
+     - 7.0
+     - 9.5
+     - 7.8
+     - 7.6
+   * - divider
+     - 31.9
+     - 36.0
+     - 52.6
+     - 34.2
+   * - oscillator tuning (27 points)
+     - 907
+     - 946
+     - 1117
+     - 819
+   * - oscillator start (3 runs)
+     - 396
+     - 311
+     - 521
+     - 347
+   * - band search and margin
+     - 1.0
+     - 1.6
+     - 1.6
+     - 0.9
+   * - model (compile, 3 cold starts, 2 ramps)
+     - 84.8
+     - 106.4
+     - 122.0
+     - 102.5
+   * - whole bench
+     - 1438
+     - 1422
+     - 1834
+     - 1323
+   * - wall time
+     - 1440
+     - 1424
+     - 1845
+     - 1326
+
+The bench is far over its budget of 5 CPU-minutes a corner. The oscillator's tuning points (about 34 s each, 24 ns from a kick at 5 ps steps) and its three starts from rest (200 ns at 15 ps steps) take close to nine tenths of it.
