@@ -42,6 +42,9 @@ Integration error in the net charge
 Stalled DC sweeps of the pump output
   A DC sweep of the pinned pump output fell back to gmin stepping at most points, about 34,000 iterations for 120 points. The pump bench ramps the output up and down at 0.1 V/us and takes the mean of the two ramps, which matches the DC points within 0.1 mV and 0.1 uA in a quarter of the time.
 
+Detector latched at the operating point
+  The first mismatch run of the pump bench (20 samples at tt, commit e4364eb) gave static errors up to 39 ps that jumped between neighbouring control voltages in one sample. With REF and FB low the detector's latches have no preferred DC state, and in those runs the operating point had up asserted, so the sink drove the filter, the source railed the dump node at 1.69 V, and the buffer took about 100 ns to bring it back, which polluted every measured cycle. Holding up and dn low at the operating point was not enough, because the flip-flops kept their state and asserted dn within 1 ns of release. The bench now sets the flip-flop nodes a and e low, the state that REF and FB leave after a reset, and measures the filter capacitance with the pump's inputs held idle. Sample 7 at 0.535 V then read -3.0 ps in place of -33.4 ps (scratch run of the bench's deck).
+
 Detector nodes over the stress limit
   In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt and 1.94 V at ss (commit 5461d2c), and 2.14 V at ff (commit ff3fd55). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
 
@@ -196,3 +199,18 @@ Tuning of the re-centred core
 
 Cold start at ff and 97.5 MHz
   In the model bench's ff run (circuits of commit 3ade0fa), the cold start at -40 C with REF at 97.5 MHz never locked. Code 7, the slowest band, counts 1042 at the hold level in that run's parameter table, 18 counts above 1024, so every search ended in CAL_FAIL. The bands at ff and -40 C sit too high for the bottom of the reference range. The re-centred core changes the bands, and the run must be repeated on it. This is open.
+
+Benches
+-------
+
+Tuning table read before the varactor bias settled
+  The first oscillator bench stepped VCTRL every 5 ns and read the last 2.5 ns. A step moves the varactor's RF node by about a third of the step through the varactor itself, and that node returns through its 8 kOhm feed and VVAR with a time constant near 26 ns, so the table read up to 0.9% off. At ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6337 GHz held from the start (scratch run, 195 ns), and the step from 0.40 V still left 0.11% after 58 ns. Code steps disturb VVAR as well: the bank switches inject charge through their 114 kOhm bias resistors, a step that turns on four units lifted VVAR by 15 mV, and in a run that stepped the codes at one VCTRL code 7 read 0.2% high after 12 ns. Every point of the table is now its own start with code and VCTRL held.
+
+Start-up drift of a held point
+  A point held from its own start still drifts as the swing builds up and VTAIL and the varactor nodes find their oscillating levels. In scratch runs the reading 4 to 8 ns after the start was 0.04% low at ff and -40 C and 0.34% low at ss and -40 C (code 0 at 0.40 V), and only fell within 0.05% after 20 to 30 ns. In a scratch run at ff and -40 C, presetting VTAIL, VVAR and the varactor and bank nodes to their oscillating levels with .ic did not shorten it. Each point is run for 24 ns and settled from three 4 ns windows at its end, and the point that moved most in its last window is run for 100 ns as a check.
+
+Second operating point in one ngspice session
+  Reading several points in one ngspice run with alter and a new tran left the second operating point on a wrong solution (tank nodes at -1.4 V at the start, 7 V between device terminals). Every point now follows a reset, which rebuilds the circuit before its alter and tran.
+
+Peak voltages mixed with ngspice notes
+  ngspice writes its notes to the error stream, and one of them landed inside a printed peak voltage, so a value could not be read. The peaks are written to a file of their own for each run.
