@@ -115,7 +115,7 @@ tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be (l=
 Results
 -------
 
-Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads). The runs went through ``signoff sim signoff/pilqa.toml model`` on scratch copies of the project that hold the circuits of commit 3ade0fa, from before the oscillator core was re-centred, with the benches of the commit named in the table. On the merged design the tuning module stops before the table is built (Design failures, Model), so no figure of that design is given.
+Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads). The runs went through ``signoff sim signoff/pilqa.toml model`` on scratch copies of the project that hold the circuits of commit 3ade0fa, from before the oscillator core was re-centred, with the benches of the commit named in the table. On the design with the re-centred core the oscillator's points do not settle within the tuning module's run and the table's check fails (Design failures, Model), so no figure of that design is given.
 
 .. list-table::
    :header-rows: 1
