@@ -30,6 +30,9 @@ Start-up sense on a weak-inversion gate
 Copy errors in the flat sum
   Plain nfet copies of the weak-inversion diode sat 0.4 to 0.7 V higher than the diode and carried 3.8 to 5.4% more than it, which the sum doubles. The output moved 2.7% between 1.71 and 1.89 V and reached 59.7 uA at ff, 1.89 V, 125 C. The copies and the loop's wide device have lvt cascodes biased one Vgs above a copy of the diode, and the pfet cascodes of the reference and of the pump and core outputs are 64/1 um against drain-induced mismatch. ib_cp now stays within 48.2 to 52.8 uA.
 
+Sag of VVAR from the feed return
+  The resistive VVAR generator had about 0.29 kOhm of output resistance, and the varactor and bank feeds of both cores hang about 28 pF of coupled capacitance on it. When the cores started, the charge of the tank's common-mode step came back through VVAR, which sagged 14 mV at tt and 27 C (21 mV at ss and -40 C) and recovered with the feeds over some 30 ns. VVAR is now driven by an lvt source follower at about 2 mA. Its gate comes from a replica diode that carries the PTAT current above xvar_bottom, so the follower's Vgs cancels, and the level moved by -3.9 to +4.0 mV over the corners at -40 and 125 C (scratch operating points in signoff's HSPICE-compatible mode). The sag is now 7 mV at 7 ns and under 2 mV from 11 ns (tt, 27 C, code 3).
+
 Pump
 ----
 
@@ -116,6 +119,9 @@ Tank common mode rising in oscillation
 
 Frequency drift from the common-mode step
   The tank's common mode falls by about 0.15 V as the cores start, and the MIMs couple that step into the varactor and bank feeds, whose charge returns through VVAR. At ss and -40 C VVAR sagged 38 mV and the frequency on code 0 rose 1.1% over the first 130 ns, with a time constant near 35 ns. The varactor feeds are 4 kOhm and the bank feeds about 57 kOhm (about 1% of swing), and VVAR's generator runs at four times the current into a quarter of the resistance, so the sag is 13 mV and the frequency is within 0.15% of its final value 50 ns after start and within 0.05% after 70 ns.
+
+Slow settling after start
+  From the operating point the frequency kept rising long after the swing had settled, by about 0.07% every 2 ns at 22 ns (tt, 27 C, code 3, VCTRL 0.85 V), with a time constant near 20 ns. A run with VVAR held by a source in place of its generator drifted almost as much, so the feeds carried most of it. The tank's common mode falls by about 0.13 V as the cores start, and the MIMs carry that step into the varactor nodes (4.9 kOhm feeds on about 2.7 pF) and the bank's off plates (73 kOhm on about 0.16 pF), which both took about 14 ns to recover. The varactor feeds are now 1.35 kOhm and the bank feeds 13 kOhm, and VVAR has a follower (see Bias). The lower feed resistances cost about 7% of swing at tt on code 3.
 
 Detector and TSPC divider
 -------------------------

@@ -113,12 +113,18 @@ xmid_decap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, filters
 
 * vvar
 * the mirrored current sets the slope through xvar_bottom (about 0.8 mV/C at l=18.5), and xvar_top then adds a flat share to bring the level back to 0.30 V at 27 C
-* the tank's common mode falls by about 0.15 V as the cores start, and the charge it couples into the varactor and bank feeds comes back through vvar, so vvar is kept near 0.27 kohm
 * the kit model gives res_xhigh_po no temperature coefficient, so xvar_top is taken as flat here
 xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit, 800 uA
-xcascode_ptat vvar vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit cascode
-xvar_top divider_supply vvar vss sky130_fd_pr__res_xhigh_po w=22.4 l=71 $ about 8.3 kohm, 65 mV flat share
-xvar_bottom vvar vss vss sky130_fd_pr__res_high_po w=22.4 l=18.5 $ about 0.27 kohm, positive tc adds to the current's slope
+xcascode_ptat vvar_gate vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit cascode
+xvar_top divider_supply vvar_reference vss sky130_fd_pr__res_xhigh_po w=22.4 l=71 $ about 8.3 kohm, 65 mV flat share
+xvar_bottom vvar_reference vss vss sky130_fd_pr__res_high_po w=22.4 l=18.5 $ about 0.29 kohm, positive tc adds to the current's slope
+
+* vvar follower
+* the tank's common mode falls by about 0.13 V as the cores start, and the feeds return that charge from about 28 pF of coupled plates
+* a source follower drives vvar so that the return does not sag it, and a replica diode carrying the ptat current cancels its vgs
+xvar_replica vvar_gate vvar_gate vvar_reference vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ lvt for headroom under the ptat cascode at ss and -40 C
+xvar_follower vdd vvar_gate vvar vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2 $ 2.5 replica units at twice the reference current, about 50 ohm out
+xvar_load vvar vss vss sky130_fd_pr__res_high_po w=44.8 l=18.5 $ half of xvar_bottom, about 2 mA at the replica's current density
 xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns rf leaking through the varactor feeds
 
 * wire loads
@@ -153,5 +159,7 @@ cwib_cp ib_cp vss 20f $ wire estimate, route to the pump
 cwvtail vtail vss 30f $ wire estimate
 cwvmid vmid vss 30f $ wire estimate
 cwvvar vvar vss 30f $ wire estimate
+cwvvar_gate vvar_gate vss 10f $ wire estimate
+cwvvar_reference vvar_reference vss 5f $ wire estimate
 
 .ends bias

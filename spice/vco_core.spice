@@ -5,8 +5,8 @@
 xcp p x sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ about 1.8% of frequency per unit
 xcn n y sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 xsw x band y vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=50.4 ps=50.4  $ wide for on-resistance, the unit q dominates the low band loss
-xrx x vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=10  $ holds the off plates at vvar so the switch never sees more than vdd, and settles them in about 10 ns
-xry y vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
+xrx x vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ about 13 kohm, holds the off plates at vvar so the switch never sees more than vdd, and settles them in about 3 ns
+xry y vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
 cwx x vss 3f  $ wire estimate
 cwy y vss 3f  $ wire estimate
 .ends bank_unit
@@ -36,10 +36,10 @@ xcentre_decap ct vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pF for th
 
 * varactors
 xccp outp vap sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.5 times the varactor maximum, sets the tuning range
-xrvp vap vvar vss sky130_fd_pr__res_high_po w=0.35 l=4  $ bias feed, about 4 kohm, far above the varactor reactance yet settling in about 12 ns
+xrvp vap vvar vss sky130_fd_pr__res_high_po w=0.7 l=1.8  $ bias feed, about 1.35 kohm, settles the common-mode step in about 4 ns for about 4% of tank q
 xvp vap vctrl vap vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234  $ inversion mode, l=0.5 for channel q
 xccn outn van sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrvn van vvar vss sky130_fd_pr__res_high_po w=0.35 l=4
+xrvn van vvar vss sky130_fd_pr__res_high_po w=0.7 l=1.8
 xvn van vctrl van vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234
 
 * fixed capacitance
