@@ -36,7 +36,7 @@ xclamp_vbn vbn disable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 
 * flat reference
 * the beta multiplier's current rises about 60% from -40 to 125 C, so the pump and the cores take theirs from here
-* a weak-inversion loop on n-diffusion resistors gives a ptat current, and the split branch takes a ctat share from a copy of it, so twice the ptat current less the split diode's holds within 6% over process, supply and temperature
+* a weak-inversion loop on n-diffusion resistors gives a ptat current, and the split branch takes a ctat share from a copy of it, so twice the ptat current less the split diode's stays within -4.1% and +7.9% of 50 uA over process, supply and temperature
 xflat_mirror_left flat_left flat_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same unit as every output
 xflat_cascode_left flat_gate vbpc flat_left vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ l=1 against drain-induced mismatch at ff and 125 C
 xflat_diode flat_gate flat_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ weak inversion at 34 uA
@@ -97,9 +97,9 @@ xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9
 xdivider_switch divider_supply disable vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.25 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ about 7 mV drop at 0.7 mA, standard vt and l=0.25 for low leakage when off
 
 * vtail
-* the split tail gates pump charge into vtail as the cores start, so the divider is stiff (about 0.9 kohm) to recover within tens of ns
-xtail_top divider_supply vtail vss sky130_fd_pr__res_high_po w=1 l=3.8 $ vtail near 0.55 vdd keeps the split tails in triode at rest and lets them carry the core current near the swing's trough
-xtail_bottom vtail vss vss sky130_fd_pr__res_high_po w=1 l=5 $ about 0.5 mA through the pair
+* the split tail gates pump charge into vtail as the cores start, so the divider is stiff (about 0.7 kohm) to recover within tens of ns
+xtail_top divider_supply vtail vss sky130_fd_pr__res_high_po w=1 l=2.15 $ vtail near 0.65 vdd keeps the split tails deep in triode at rest and lets them carry the core current near the swing's trough
+xtail_bottom vtail vss vss sky130_fd_pr__res_high_po w=1 l=5 $ about 0.58 mA through the pair
 xtail_decap0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ five units, about 9 pF against the split tail gates
 xtail_decap1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
 xtail_decap2 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit

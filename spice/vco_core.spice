@@ -12,15 +12,15 @@ cwy y vss 3f  $ wire estimate
 .ends bank_unit
 
 * cross-coupled pair
-xm1 outp outn sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=72.4 ps=72.4  $ wide for gm at rest
-xm2 outn outp sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=72.4 ps=72.4
+xm1 outp outn sp vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=115.84 ps=115.84  $ wide for gm at rest, which sets the start-up margin at ss, 125 C on code 7
+xm2 outn outp sn vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=115.84 ps=115.84
 
 * split tail
-xm3 sp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.35 nf=24 ad=24.36 as=26.39 pd=175 ps=189.5  $ lvt, 1.2 times the pair w/l, in triode at rest with its gate at vtail
-xm4 sn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.35 nf=24 ad=24.36 as=26.39 pd=175 ps=189.5
+xm3 sp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=252 l=0.35 nf=36 ad=36.54 as=38.57 pd=262 ps=276.5  $ lvt, 1.1 times the pair w/l, deep in triode at rest so it barely degenerates the pair
+xm4 sn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=252 l=0.35 nf=36 ad=36.54 as=38.57 pd=262 ps=276.5
 
 * top current source
-* the core current is fed into the primary's centre tap, so the tank sits near 0.9 V and its peaks stay well under 1.95 V
+* the core current is fed into the primary's centre tap, so the tank sits near 0.8 V and its peaks stay well under 1.95 V
 xreference reference_low ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ self-cascoded diode, so the copies match whatever their drain voltage
 xreference_cascode ib ib reference_low vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the w/l of xreference
 xcopy copy_low ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ four units, 200 uA, slews source_gate in about 15 ns at start-up
@@ -31,7 +31,7 @@ xcascode_diode cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8
 xsource_diode diode_mid source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.7 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74  $ four units of 14/0.7
 xsource_diode_cascode source_gate cascode_gate diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=4 ad=16.24 as=24.36 pd=113.2 ps=169.7  $ wide-swing diode connection
 xsource source_mid source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1092 l=0.7 nf=78 ad=158.3 as=162.4 pd=1115 ps=1143  $ 78 units, which centres the mirror's corner spread on 4 mA, and l=0.7 keeps the gate near 7 pF
-xsource_cascode ct cascode_gate source_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2184 l=0.35 nf=78 ad=316.7 as=324.8 pd=2206 ps=2263  $ twice the unit width, so it needs little of the 0.65 V left at ss
+xsource_cascode ct cascode_gate source_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2184 l=0.35 nf=78 ad=316.7 as=324.8 pd=2206 ps=2263  $ twice the unit width, so it needs little of the 0.9 V left at ss
 xcentre_decap ct vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pF for the pair's second harmonic
 
 * varactors
@@ -43,7 +43,7 @@ xrvn van vvar vss sky130_fd_pr__res_high_po w=0.7 l=1.8
 xvn van vctrl van vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234
 
 * fixed capacitance
-xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ sets the band centre, 3.2 GHz falls on code 1 or 2 at vctrl 0.85 V
+xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2  $ sets the band centre, 3.2 GHz falls between codes 2 and 3 at vctrl 0.85 V
 
 * band bank
 xb0u0 outp outn band0 vvar vss bank_unit
