@@ -124,7 +124,7 @@ Slow settling after start
   From the operating point the frequency kept rising long after the swing had settled, by about 0.07% every 2 ns at 22 ns (tt, 27 C, code 3, VCTRL 0.85 V), with a time constant near 20 ns. A run with VVAR held by a source in place of its generator drifted almost as much, so the feeds carried most of it. The tank's common mode falls by about 0.13 V as the cores start, and the MIMs carry that step into the varactor nodes (4.9 kOhm feeds on about 2.7 pF) and the bank's off plates (73 kOhm on about 0.16 pF), which both took about 14 ns to recover. The varactor feeds are now 1.35 kOhm and the bank feeds 13 kOhm, and VVAR has a follower (see Bias). The lower feed resistances cost about 7% of swing at tt on code 3. With both cores and the bias alone, the frequency is within 0.05% of its value at 150 ns by 11.5 to 18.5 ns after the kick at tt and 27 C and at ss and ff at -40 and 125 C, on codes 0 and 7 at VCTRL 0.40 and 1.30 V, and 12 ns after the kick it is at most 0.19% low (ss, 125 C, code 0, 0.40 V). The remaining error is the swing's own rise at ss and the varactor feeds, whose resistance could only fall further at the cost of tank Q. These figures come from scratch runs of the schematic in signoff's HSPICE-compatible mode.
 
 Start-up margin at ss and 125 C
-  At ss, 125 C, 1.71 V, code 7, VCTRL 1.30 V the cores had a loop gain of about 1.27 at rest, and with the coil's Q lowered to 7.2 they did not start within 200 ns of BIAS_EN. The 60 um pair ran at a large overdrive, and the split tails, with VTAIL at 0.55 VDD, still degenerated it. The pair is now 96 um, the split tails 252 um, and VTAIL 0.65 VDD, which also brings the tank's common mode down by about 0.1 V and leaves the top source more headroom. The fixed capacitor went from 16 to 14.2 um to put the bands back where they were. At rest the swing's envelope now grows at 0.89 per ns there, against 0.31 before, which puts the loop gain at rest near 1.8 if the other losses are unchanged. With the coil's Q at 7.2 the envelope still grows at 0.52 per ns and the swing reaches 90% 128 ns after BIAS_EN. From the two growth rates the coil's loss could rise 1.9 times before the cores stop starting. The cores start from rest within 58 to 110 ns at ss, tt and ff at -40 and 125 C. These figures come from scratch runs of the schematic in signoff's HSPICE-compatible mode, with the buffers and divider as loads.
+  At ss, 125 C, 1.71 V, code 7, VCTRL 1.30 V the cores had a loop gain of about 1.27 at rest, and with the coil's Q lowered to 7.2 they did not start within 200 ns of BIAS_EN. The 60 um pair ran at a large overdrive, and the split tails, with VTAIL at 0.55 VDD, still degenerated it. The pair is now 96 um, the split tails 252 um, and VTAIL 0.65 VDD, which also brings the tank's common mode down by about 0.1 V and leaves the top source more headroom. The fixed capacitor went from 16 to 14.2 um to put the bands back where they were. At rest the swing's envelope now grows at 0.89 per ns there, against 0.31 before, which puts the loop gain at rest near 1.8 if the other losses are unchanged. With the coil's Q at 7.2 the envelope still grows at 0.52 per ns and the swing reaches 90% 128 ns after BIAS_EN. From the two growth rates the coil's loss could rise 1.9 times before the cores stop starting. The cores start from rest within 58 to 116 ns of BIAS_EN at ss, tt and ff at -40 and 125 C. These figures come from scratch runs of the schematic in signoff's HSPICE-compatible mode, with the buffers and divider as loads.
 
 Detector and TSPC divider
 -------------------------
