@@ -10,7 +10,8 @@ import bands
 import measure
 import stress
 import tuning
-from deck import BenchError, band_sources, control, corner_from_env, oscillator, pwl, run_bench, write_deck
+from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, pwl, run_bench,
+                  write_deck)
 from spice_run import read_wrdata, run_ngspice
 
 N = 32
@@ -28,7 +29,7 @@ EXTREMES = (-40, 125)
 # HOLD must settle within 96 cycles of the fastest reference
 HOLD_TIME = 96 / 102.5e6
 KICK_CYCLES = 10
-OFFSET_CYCLES = 5
+ALIGNED_CYCLES = 5
 # nominal filter capacitors weight the three nodes, and the measured total sets the scale
 CHARGE_WEIGHTS = {"v(xfilter.zero)": 200e-12, "v(vcp)": 5.6e-12, "v(vctrl)": 3.0e-12}
 RUN_LIMIT = 600
@@ -145,8 +146,18 @@ def current_figures(source, sink):
 
 # operating point
 
+# each point starts from 60 fC into one tank node, which needs no operating point of its own beforehand,
+# and is read over two short windows at its end once the swing has settled
+KICK = "pulse(0 1m 0 10p 10p 50p 1)"
+POINT_RUN = 10e-9
+POINT_WINDOW = 2e-9
+POINT_LIMIT = 300
+# the gain is read across at least this span, centred on the operating VCTRL where the range allows
+GAIN_SPAN = 0.1
+
+
 class Tuning:
-    """Oscillator frequency at (code, VCTRL) points at the corner temperature, each read once when first asked."""
+    """Oscillator frequency at (code, VCTRL) points at the corner temperature, each run once when first asked."""
 
     def __init__(self, corner):
         self.corner = corner
@@ -154,10 +165,19 @@ class Tuning:
 
     def __call__(self, code, vctrl):
         if (code, vctrl) not in self.readings:
-            name = f"tuning_{len(self.readings)}"
-            reading = tuning.frequencies(self.corner, self.corner.temp, [(code, vctrl)], name=name)
-            self.readings[code, vctrl] = reading[code, vctrl].frequency
+            self.readings[code, vctrl] = self.run(code, vctrl, f"tuning_{len(self.readings)}")
         return self.readings[code, vctrl]
+
+    def run(self, code, vctrl, name):
+        corner = self.corner
+        body = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd)
+        body += [f"vforce vctrl 0 {vctrl}", f"ikick 0 i_p {KICK}", ".save " + " ".join(tuning.TANK)]
+        body += control(f"tran 2p {POINT_RUN:.6e} 0 {tuning.MAX_STEP}", f"wrdata {name}.txt " + " ".join(tuning.TANK))
+        path = write_deck(corner.workdir / f"{name}.sp", f"pump bench, oscillator at code {code} and {vctrl:.3f} V",
+                          corner, body, top=False)
+        run_ngspice(path, corner.workdir, timeout=POINT_LIMIT)
+        data = read_wrdata(corner.workdir / f"{name}.txt", tuning.TANK)
+        return tuning.read_point(data, POINT_RUN, (code, vctrl), windows=2, width=POINT_WINDOW).frequency
 
 
 class AtVmid:
@@ -173,27 +193,41 @@ class AtVmid:
         return self.frequency(code, bands.VMID)
 
 
-def operating_point(corner):
+def gain_level(frequency_at_vmid, target, guess=KVCO_GUESS, span=GAIN_SPAN, limits=bands.VCTRL_RANGE):
+    """Second VCTRL for the gain, placed so that the expected operating VCTRL lies midway from VMID."""
+    if not (np.isfinite(frequency_at_vmid) and frequency_at_vmid > 0):
+        raise ValueError(f"frequency at VMID is {frequency_at_vmid!r}")
+    offset = 2 * (target - frequency_at_vmid) / guess
+    offset = (np.sign(offset) or 1.0) * max(abs(offset), span)
+    return float(np.clip(round(bands.VMID + offset, 3), *limits))
+
+
+def operating_point(corner, frequency=None):
     """Code kept by the band search at VMID, the VCTRL that gives the target on it, and the gain there."""
-    frequency = Tuning(corner)
-    code, count, cal_fail = bands.band_search(AtVmid(frequency), F_TARGET)
+    frequency = frequency or Tuning(corner)
+    readings = {}
+
+    def reading(code, vctrl):
+        readings[code, vctrl] = frequency(code, vctrl)
+        return readings[code, vctrl]
+
+    code, count, cal_fail = bands.band_search(AtVmid(reading), F_TARGET)
     print("# band search at VMID: " + ", ".join(f"code {key[0]} {value / 1e9:.4f} GHz"
-                                                for key, value in sorted(frequency.readings.items())))
+                                                for key, value in sorted(readings.items())))
     if cal_fail:
         raise BenchError(f"the band search keeps code {code} at {count} counts, which sets CAL_FAIL")
 
-    # the second point lies at least 0.1 V away, so that the gain is read over a measurable step
-    low, high = bands.VCTRL_RANGE
-    first = frequency(code, bands.VMID)
-    step = (F_TARGET - first) / KVCO_GUESS
-    step = np.sign(step or 1.0) * max(abs(step), 0.1)
-    second = float(np.clip(round(bands.VMID + step, 3), low, high))
-    kvco = (frequency(code, second) - first) / (second - bands.VMID)
+    first = reading(code, bands.VMID)
+    second = gain_level(first, F_TARGET)
+    kvco = (reading(code, second) - first) / (second - bands.VMID)
     if not kvco < 0:
         raise BenchError(f"code {code}: frequency does not fall from {bands.VMID} to {second} V")
-    vctrl = second + (F_TARGET - frequency(code, second)) / kvco
+    vctrl = bands.VMID + (F_TARGET - first) / kvco
+    low, high = bands.VCTRL_RANGE
     if not low <= vctrl <= high:
         raise BenchError(f"code {code} reaches {F_TARGET / 1e9:.2f} GHz only at {vctrl:.3f} V")
+    print(f"# gain from code {code} at {bands.VMID} and {second} V: {first / 1e9:.4f} and "
+          f"{readings[code, second] / 1e9:.4f} GHz")
     return code, vctrl, kvco
 
 
@@ -399,15 +433,15 @@ DETECTOR_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)"]
 DETECTOR_RESET = "v(xpfd.a)=0 v(xpfd.e)=0"
 
 
-def offset_run(corner, name, code, vctrl, offset, cycles, monitor=None):
-    """REF and FB offset by a fixed time (FB late positive) into the pump at VCTRL."""
+def aligned_run(corner, code, vctrl, cycles, monitor=None):
+    """REF and FB aligned into the pump at VCTRL."""
     vdd = corner.vdd
     first = 2e-9
-    body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first + offset)
+    body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first)
     body += logic("cpen", "cp_en", f"{vdd}") + logic("hold", "hold", "0")
     body.append(f".ic v(vctrl)={vctrl} v(vcp)={vctrl} v(xfilter.zero)={vctrl} {DETECTOR_RESET}")
     stop = cycles * T_REF + 1e-9
-    data = transient(corner, name, body, stop, "100p", CHARGE_VECTORS + DETECTOR_VECTORS, monitor)
+    data = transient(corner, "aligned", body, stop, "100p", CHARGE_VECTORS + DETECTOR_VECTORS, monitor)
     # two ns ahead of each REF edge, where the pulses have long died away
     samples = first - 2e-9 + T_REF * np.arange(1, cycles + 1)
     return data, samples
@@ -442,20 +476,11 @@ def hold_run(corner, code, start, monitor=None):
 
 # figures
 
-def static_error(corner, code, vctrl, capacitance, source, sink, locked_run, monitor=None):
-    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned.
-
-    With locked_run, a second run at that offset corrects the estimate for any bend in the charge,
-    and is returned for the ripple and the detector's skew.
-    """
-    data, samples = offset_run(corner, "aligned", code, vctrl, 0.0, OFFSET_CYCLES, monitor)
+def static_error(corner, code, vctrl, capacitance, source, sink, monitor=None):
+    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned, and that run."""
+    data, samples = aligned_run(corner, code, vctrl, ALIGNED_CYCLES, monitor)
     charge = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, samples)
-    offset = static_offset(charge, source, sink)
-    if not locked_run:
-        return offset, None, None
-    data, samples = offset_run(corner, "locked", code, vctrl, offset, OFFSET_CYCLES, monitor)
-    residual = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, samples)
-    return offset + static_offset(residual, source, sink), data, samples
+    return static_offset(charge, source, sink), data, samples
 
 
 def pump_currents(results, label):
@@ -474,7 +499,7 @@ def sample_run(corner):
     capacitance = filter_capacitance(corner, code, LOCK_WINDOW)
     offsets = []
     for k, level in enumerate(LOCK_WINDOW):
-        offset, _, _ = static_error(corner, code, level, capacitance[k], source[k], sink[k], locked_run=False)
+        offset, _, _ = static_error(corner, code, level, capacitance[k], source[k], sink[k])
         offsets.append(offset)
         print(f"# static error {offset * 1e12:.2f} ps at {level:g} V")
     return {"static_ps": abs(worst(offsets)) * 1e12}
@@ -507,11 +532,11 @@ def corner_run(corner):
     figures.update(current_figures(np.concatenate(sources), np.concatenate(sinks)))
     figures["dump_error_mv"] = abs(worst(np.concatenate(errors))) * 1e3
 
-    # static error, then the ripple and the detector's skew at that offset
+    # static error, ripple and the detector's skew from one run with REF and FB aligned
     source, sink = pump_currents(results, "corner")
     capacitance = filter_capacitance(corner, code, [vctrl])[0]
-    static, data, samples = static_error(corner, code, vctrl, capacitance, source[0], sink[0], True, monitor)
-    ripple = tone_amplitude(data["time"], data["v(vctrl)"], F_REF, samples[1], OFFSET_CYCLES - 2)
+    static, data, samples = static_error(corner, code, vctrl, capacitance, source[0], sink[0], monitor)
+    ripple = tone_amplitude(data["time"], data["v(vctrl)"], F_REF, samples[1], ALIGNED_CYCLES - 2)
     skews = {}
     for true, complement in (("up", "upb"), ("dn", "dnb")):
         values = output_skew(data["time"], data[f"v({true})"], data[f"v({complement})"], corner.vdd / 2)

@@ -7,8 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import bands
-from pump import (AtVmid, charge_per_cycle, current_figures, largest_movement, output_skew, spur_dbc, static_offset,
-                  tone_amplitude, worst)
+from deck import BenchError
+from pump import (AtVmid, charge_per_cycle, current_figures, gain_level, largest_movement, operating_point, output_skew,
+                  spur_dbc, static_offset, tone_amplitude, worst)
 
 PS = 1e-12
 NS = 1e-9
@@ -157,3 +158,44 @@ def test_band_search_reads_only_the_codes_it_visits():
     assert (code, count, cal_fail) == (4, 1022, False)
     assert sorted(set(asked)) == [(2, 0.85), (3, 0.85), (4, 0.85)]
     assert 8 not in AtVmid(frequency) and -1 not in AtVmid(frequency)
+
+
+def test_gain_level_puts_the_operating_point_midway():
+    # 35 MHz slow at VMID is 0.1 V below it at -350 MHz/V, so the second point is 0.2 V below
+    assert gain_level(3.165e9, 3.2e9) == pytest.approx(0.65)
+    assert gain_level(3.235e9, 3.2e9) == pytest.approx(1.05)
+    # close to the target the span stays 0.1 V, on the side of the target
+    assert gain_level(3.199e9, 3.2e9) == pytest.approx(0.75)
+    assert gain_level(3.201e9, 3.2e9) == pytest.approx(0.95)
+    assert gain_level(3.0e9, 3.2e9) == pytest.approx(0.40)
+    with pytest.raises(ValueError, match="frequency at VMID"):
+        gain_level(float("nan"), 3.2e9)
+
+
+def linear_tuning(at_vmid, gain):
+    asked = []
+
+    def frequency(code, vctrl):
+        asked.append((code, vctrl))
+        return at_vmid[code] + gain * (vctrl - 0.85)
+    return frequency, asked
+
+
+def test_operating_point_on_a_straight_curve():
+    at_vmid = [3.55e9, 3.48e9, 3.41e9, 3.18e9, 3.12e9, 3.06e9, 3.0e9, 2.94e9]
+    frequency, asked = linear_tuning(at_vmid, -300e6)
+    code, vctrl, kvco = operating_point(None, frequency)
+    assert code == 3
+    assert kvco == pytest.approx(-300e6)
+    assert vctrl == pytest.approx(0.85 - 20e6 / 300e6)
+    assert (3, round(0.85 - 2 * 20e6 / 350e6, 3)) in asked
+
+
+def test_operating_point_rejects_a_rising_curve_and_a_failed_search():
+    at_vmid = [3.55e9, 3.48e9, 3.41e9, 3.18e9, 3.12e9, 3.06e9, 3.0e9, 2.94e9]
+    frequency, _ = linear_tuning(at_vmid, 300e6)
+    with pytest.raises(BenchError, match="does not fall"):
+        operating_point(None, frequency)
+    frequency, _ = linear_tuning([3.35e9, 3.3e9, 3.25e9, 3.15e9, 3.1e9, 3.05e9, 3.0e9, 2.95e9], -300e6)
+    with pytest.raises(BenchError, match="CAL_FAIL"):
+        operating_point(None, frequency)
