@@ -469,7 +469,7 @@ def hold_run(corner, code, start, monitor=None):
     body += logic("cpen", "cp_en", "0") + logic("hold", "hold", f"{vdd}")
     body.append(f".ic v(vctrl)={start} v(vcp)={start} v(xfilter.zero)={start} {DETECTOR_RESET}")
     name = f"hold_{start:g}".replace(".", "p")
-    data = transient(corner, name, body, HOLD_TIME, "1n", ["v(vctrl)", "v(vmid)"], monitor)
+    data = transient(corner, name, body, HOLD_TIME, "5n", ["v(vctrl)", "v(vmid)"], monitor)
     t = data["time"]
     return float(np.interp(HOLD_TIME, t, data["v(vctrl)"]) - np.interp(HOLD_TIME, t, data["v(vmid)"]))
 
