@@ -146,9 +146,10 @@ def current_figures(source, sink):
 
 # operating point
 
-# each point starts from 60 fC into one tank node, which needs no operating point of its own beforehand,
-# and is read over two short windows at its end once the swing has settled
-KICK = "pulse(0 1m 0 10p 10p 50p 1)"
+# each point starts from 0.6 pC into one tank node, which needs no operating point of its own beforehand and
+# gives about a third of the final swing, so that the swing settles within 8 ns at ss; the point is read
+# over two short windows at its end
+KICK = "pulse(0 10m 0 10p 10p 50p 1)"
 POINT_RUN = 10e-9
 POINT_WINDOW = 2e-9
 POINT_LIMIT = 300
