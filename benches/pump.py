@@ -153,7 +153,7 @@ KICK = "pulse(0 10m 0 10p 10p 50p 1)"
 POINT_RUN = 10e-9
 POINT_WINDOW = 2e-9
 POINT_LIMIT = 300
-# the gain is read across at least this span, centred on the operating VCTRL where the range allows
+# the gain is read across at least this span
 GAIN_SPAN = 0.1
 
 
@@ -195,7 +195,7 @@ class AtVmid:
 
 
 def gain_level(frequency_at_vmid, target, guess=KVCO_GUESS, span=GAIN_SPAN, limits=bands.VCTRL_RANGE):
-    """Second VCTRL for the gain, placed so that the expected operating VCTRL lies midway from VMID."""
+    """Second VCTRL for the gain, twice as far from VMID as the expected operating VCTRL and at least span away."""
     if not (np.isfinite(frequency_at_vmid) and frequency_at_vmid > 0):
         raise ValueError(f"frequency at VMID is {frequency_at_vmid!r}")
     offset = 2 * (target - frequency_at_vmid) / guess

@@ -160,7 +160,7 @@ def test_band_search_reads_only_the_codes_it_visits():
     assert 8 not in AtVmid(frequency) and -1 not in AtVmid(frequency)
 
 
-def test_gain_level_puts_the_operating_point_midway():
+def test_gain_level_brackets_the_operating_point():
     # 35 MHz slow at VMID is 0.1 V below it at -350 MHz/V, so the second point is 0.2 V below
     assert gain_level(3.165e9, 3.2e9) == pytest.approx(0.65)
     assert gain_level(3.235e9, 3.2e9) == pytest.approx(1.05)
