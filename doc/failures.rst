@@ -64,10 +64,10 @@ Detector nodes over the stress limit
   In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt, 1.94 V at ss and 2.14 V at ff (commit 374ebd8). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
 
 Latch nodes lifted at the start of a reset
-  When rstd falls, c and upn (g and dnn on the FB side) rise together, and both couple into b (f) through the gates that b drives and through xpb2 as it turns off, while b has neither pull-up on and its pull-down has not yet started. At ff and -40 C b and f reached 2.142 V. Three changes were tried in turn, each on top of the last, in scratch runs of the pump bench's hand-over and aligned decks at code 3 and 0.85 V. Moving c and g to the drain-side nfet of the b and f stacks and halving xpc2 and xpg2 took b and f to 2.108 V, and the largest voltage became 2.124 V across xna1, because sa fell 0.23 V below ground as xna2 turned off with xna1 already off. Halving xnt2, which slows the falling edge of rstd, gave 2.121 V and widened the shortest up pulse at ff from 208 to 239 ps. About 9 fF of MIM on b, f, sa and se gave 2.031 V at ff, 1.930 V at tt and 1.838 V at ss, with the output skew unchanged (-4.4 and -3.7 ps at ff) and up pulses of 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss. The detector keeps all three changes. At ff every fast node still rises 110 to 140 mV above the 1.89 V supply (b and f, rst and t1, refb and fbb, and the pump's cross-coupled driver pair dnn and dnbn), against 60 mV of room, so the pump_stress row is still missed at ff.
+  When rstd falls, c and upn (g and dnn on the FB side) rise together, and both couple into b (f) through the gates that b drives and through xpb2 as it turns off, while b has neither pull-up on and its pull-down has not yet started. At ff and -40 C b and f reached 2.142 V. Three changes were tried in turn, each on top of the last, in scratch runs of the pump bench's hand-over and aligned decks at code 3 and 0.85 V. Moving c and g to the drain-side nfet of the b and f stacks and halving xpc2 and xpg2 took b and f to 2.108 V, and the largest voltage became 2.124 V across xna1, because sa fell 0.23 V below ground as xna2 turned off with xna1 already off. Halving xnt2, which slows the falling edge of rstd, gave 2.121 V and widened the shortest up pulse at ff from 208 to 239 ps. About 9 fF of MIM on b, f, sa and se gave 2.031 V at ff, 1.930 V at tt and 1.838 V at ss, with the output skew unchanged (-4.4 and -3.7 ps at ff) and up pulses of 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss. The detector keeps all three changes. At ff every fast node still rises 110 to 140 mV above the 1.89 V supply (b and f, rst and t1, refb and fbb, and the pump's cross-coupled driver pair dnn and dnbn), against 60 mV of room, so the pump_stress row is still missed at ff. In the pump bench (commit 0aeab02, schematic) the largest device voltage is 1.926 V at tt (xnr1 in the hand-over run), 1.838 V at ss and 2.032 V at ff (xnf1, drain to bulk).
 
 Pump bench over its time budget
-  The pump bench took 381 to 474 s of CPU a corner against its 2-minute budget, most of it in four oscillator points of 24 ns, each preceded by its own operating-point run, at about 3 s of CPU a simulated ns. The bench now starts each point with 0.6 pC into one tank node, runs it for 10 ns and reads the last two 2 ns windows once the swing has settled. A first kick of 60 fC left the swing still growing at 8 ns at ss (0.53 to 0.70 V over the last two windows), and the larger kick brings it within 1% of its final value by 7 ns there. Because the cores still drift, the points at tt read 0.1 to 0.7% below the 24 ns readings, and the search kept code 2 in place of code 3, but the drift is common to both points of the gain. The gain is read from the searched code's VMID point and one point twice as far from VMID as the expected operating VCTRL (at least 0.1 V away), so that the operating VCTRL lies between them. The static error, the ripple and the skew come from the aligned run alone, as in the mismatch samples, and the HOLD runs use a 5 ns step limit, which changed the error by under 0.1 uV.
+  The pump bench took 381 to 474 s of CPU a corner against its 2-minute budget, most of it in four oscillator points of 24 ns, each preceded by its own operating-point run, at about 3 s of CPU a simulated ns. The bench now starts each point with 0.6 pC into one tank node, runs it for 10 ns and reads the last two 2 ns windows once the swing has settled. A first kick of 60 fC left the swing still growing at 8 ns at ss (0.53 to 0.70 V over the last two windows), and the larger kick brings it within 1% of its final value by 7 ns there. On the cores of commit ea2c318, which still drifted, the points at tt read 0.1 to 0.7% below the 24 ns readings and the search kept code 2 in place of code 3. With the cores that settle within 10 to 20 ns (commit 0aeab02) it keeps code 3 at tt, as the 24 ns points did. A drift common to both points of the gain cancels in it. The gain is read from the searched code's VMID point and one point twice as far from VMID as the expected operating VCTRL (at least 0.1 V away), so that the operating VCTRL lies between them. The static error, the ripple and the skew come from the aligned run alone, as in the mismatch samples, and the HOLD runs use a 5 ns step limit, which changed the error by under 0.1 uV. At commit 0aeab02 the bench takes 164 s of CPU at tt, 148 s at ss and 136 s at ff, each on one thread.
 
 Divider and buffers
 -------------------
