@@ -1,7 +1,9 @@
-"""Loop bench: the whole transistor loop, settled in lock at the preset code, then a phase step."""
+"""Model and loop benches: the real-number model at the corner, or the whole transistor loop through a
+phase step compared with the model on the same step."""
 
 import itertools
 import resource
+import sys
 import time
 from dataclasses import dataclass, field
 
@@ -9,6 +11,7 @@ import numpy as np
 
 import loopgain
 import measure
+import model
 from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, run_bench,
                   write_deck)
 from spice_run import read_wrdata, run_ngspice, run_stats
@@ -302,22 +305,27 @@ def evaluate(corner, run, kvco):
     vco = measure.crossings(t, data["v(xtop.i_p)"] - data["v(xtop.i_n)"], 0.0, "rise")
     errors = measure.phase_errors(ref, fb, period)
     step = measure.step_figures(errors, LOCK_CYCLES + 1, QUIET_CYCLES, CYCLES)
+    response = step["response"]
 
     after = ref[LOCK_CYCLES + 1:]
     cycles = measure.cycles_between(vco, after)
-    response = step["response"]
 
     # PFD: up wider than dn speeds the oscillator up
     window = period / 2
     starts = np.minimum(after[:-1], after[:-1] + response) - 0.5e-9
     up = measure.high_time(t, data["v(xtop.up)"], vdd / 2, starts, window)
     dn = measure.high_time(t, data["v(xtop.dn)"], vdd / 2, starts, window)
-    detector = measure.lock_report(response, cycles, up - dn)
+
+    # the correction's sign is judged about the error at which the detector's net output is zero,
+    # because its REF and FB paths differ by about 10 ps and the loop settles there
+    balance = measure.detector_balance(response, up - dn)
+    detector = measure.lock_report(response, cycles, up - dn, balance=balance)
 
     # pump and filter: the step of the pump node over the pulses, in the sense of frequency
     before = np.interp(starts, t, data["v(xtop.vcp)"])
     later = np.interp(starts + 2.5e-9, t, data["v(xtop.vcp)"])
-    pump = measure.lock_report(response, cycles, np.sign(kvco) * (later - before), min_error=30e-12)
+    pump = measure.lock_report(response, cycles, np.sign(kvco) * (later - before), min_error=30e-12,
+                              balance=balance)
 
     power = -measure.time_average(t, data["i(vsupply)"], ref[-11], ref[-1]) * vdd
     vctrl = np.interp(ref, t, data["v(vctrl)"])
@@ -330,6 +338,7 @@ def evaluate(corner, run, kvco):
         "locked": int(detector["locked"] and pump["locked"]),
         "final_error_ps": detector["final_error_ps"],
         "worst_last_error_ps": detector["worst_error_ps"],
+        "balance_error_ps": balance * 1e12,
         "pre_step_error_ps": step["pre_step_error_ps"],
         "pre_step_vctrl_mv": float(np.ptp(quiet) * 1e3),
         "effective_step_ps": step["effective_step_ps"],
@@ -337,11 +346,20 @@ def evaluate(corner, run, kvco):
         "wrong_sign_pump": pump["wrong_sign_cycles"],
         "f_ref_mhz": 1 / period / 1e6,
         "power_mw": power * 1e3,
-    }, response
+    }, step
 
 
-def main():
-    corner = corner_from_env()
+def comparison_errors(step, cycles=CYCLES):
+    """Transistor phase error of each REF cycle from the step on, less the settled error before it.
+
+    The model has no detector offset and starts at zero error, so the standing error before the step
+    is taken off the transistor series.
+    """
+    response = measure.as_series(step["response"], "response", cycles)
+    return response[:cycles] - step["baseline"]
+
+
+def loop_figures(corner, compare=model.step_comparison):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     point = operating_point(corner)
     icp = pump_current(corner, point.vctrl)
@@ -350,7 +368,12 @@ def main():
     crossover, margin = loopgain.crossover_margin(frequency, gain)
 
     run = closed_loop(corner, point.code, point.vctrl, point.frequency)
-    figures, _ = evaluate(corner, run, point.kvco)
+    figures, step = evaluate(corner, run, point.kvco)
+    loop_used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    readings = {vctrl: tank for code, vctrl, tank in point.runs if code == point.code}
+    figures["step_error_pct"] = compare(corner, point.code, point.vctrl, corner.temp, STEP,
+                                        comparison_errors(step, CYCLES), readings)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     for code, vctrl, tank in point.runs:
         print(f"# oscillator run: code {code} at {vctrl:.3f} V, {tank / 1e9:.5f} GHz")
@@ -366,10 +389,22 @@ def main():
         "time_points": run.points,
         "ms_per_point": run.cpu_seconds / run.points * 1e3,
         "wall_s": run.wall_seconds,
+        "loop_cpu_s": (loop_used.ru_utime - start.ru_utime) + (loop_used.ru_stime - start.ru_stime),
         "bench_cpu_s": (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime),
     })
     return figures
 
 
+BENCHES = {"model": model.model_figures, "loop": loop_figures}
+
+
+def main(arguments, corner_from=corner_from_env):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        given = " ".join(arguments) or "nothing"
+        raise BenchError(f"the mode must be one of {', '.join(BENCHES)}, got {given}")
+    return BENCHES[arguments[0]](corner_from())
+
+
 if __name__ == "__main__":
-    run_bench(main, "loop bench")
+    label = f"{sys.argv[1]} bench" if sys.argv[1:2] and sys.argv[1] in BENCHES else "benches/loop.py"
+    run_bench(lambda: main(sys.argv[1:]), label)

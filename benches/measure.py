@@ -112,7 +112,7 @@ def high_time(t, v, level, starts, window):
 
 
 def lock_report(errors, cycles, correction, n_last=8, cycles_expected=32,
-                window=20e-12, min_error=5e-12):
+                window=20e-12, min_error=5e-12, balance=0.0):
     errors = as_series(errors, "errors")
     cycles = as_series(cycles, "cycles")
     correction = as_series(correction, "correction")
@@ -124,15 +124,20 @@ def lock_report(errors, cycles, correction, n_last=8, cycles_expected=32,
     if errors.size < n_last:
         raise ValueError(f"{errors.size} REF cycles, fewer than the {n_last} judged")
 
+    if not np.isfinite(balance):
+        raise ValueError(f"balance must be finite, got {balance}")
+
     # a zero correction on a large error counts as wrong
-    large = np.abs(errors) > min_error
-    wrong_sign = large & (np.sign(correction) != np.sign(errors))
+    offset = errors - balance
+    large = np.abs(offset) > min_error
+    wrong_sign = large & (np.sign(correction) != np.sign(offset))
 
     last_errors = errors[-n_last:]
     last_cycles = cycles[-n_last:]
     settled = (
         np.all(np.abs(last_cycles - cycles_expected) < 0.25)
         and np.all(np.abs(last_errors) <= window)
+        and abs(balance) <= window
     )
     return {
         "locked": int(settled and not wrong_sign.any()),
@@ -140,6 +145,20 @@ def lock_report(errors, cycles, correction, n_last=8, cycles_expected=32,
         "worst_error_ps": float(last_errors[np.argmax(np.abs(last_errors))] * 1e12),
         "wrong_sign_cycles": int(wrong_sign.sum()),
     }
+
+
+def detector_balance(errors, net_width):
+    """Phase error at which a line fitted to the detector's net pulse width against error crosses zero."""
+    errors = as_series(errors, "errors", 2)
+    net_width = as_series(net_width, "net_width", 2)
+    if errors.size != net_width.size:
+        raise ValueError(f"{errors.size} errors and {net_width.size} net widths")
+    if np.ptp(errors) == 0:
+        raise ValueError("the errors do not vary, so no line can be fitted")
+    slope, intercept = np.polyfit(errors, net_width, 1)
+    if not slope > 0:
+        raise ValueError(f"the detector's net pulse width falls as the error rises (slope {slope:.3g})")
+    return float(-intercept / slope)
 
 
 def time_average(t, v, t_from, t_to):
@@ -167,6 +186,7 @@ def step_figures(errors, step_index, quiet, cycles):
     before = errors[step_index - quiet:step_index]
     return {
         "pre_step_error_ps": float(before[np.argmax(np.abs(before))] * 1e12),
+        "baseline": float(np.mean(before)),
         "effective_step_ps": float((errors[step_index] - errors[step_index - 1]) * 1e12),
         "response": errors[step_index:step_index + cycles],
     }

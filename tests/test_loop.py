@@ -1,4 +1,6 @@
+import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -146,3 +148,68 @@ def test_stimulus_edges(tmp_path):
 ])
 def test_stepping_read_from_the_notes(notes, expected):
     assert loop.stepping(notes) == expected
+
+
+# one script for the model and loop benches
+
+@pytest.mark.parametrize("mode", ["model", "loop"])
+def test_mode_runs_its_bench(monkeypatch, mode):
+    called = []
+    monkeypatch.setitem(loop.BENCHES, mode, lambda corner: called.append((mode, corner)) or {"ran": 1})
+    assert loop.main([mode], corner_from=lambda: "tt") == {"ran": 1}
+    assert called == [(mode, "tt")]
+
+
+@pytest.mark.parametrize("arguments", [[], ["lop"], ["loop", "model"], ["LOOP"]])
+def test_unknown_or_missing_mode_fails(arguments):
+    with pytest.raises(BenchError, match="mode must be one of model, loop"):
+        loop.main(arguments, corner_from=lambda: pytest.fail("no corner may be read"))
+
+
+@pytest.mark.parametrize("arguments", [[], ["nomode"]])
+def test_script_exits_non_zero_on_a_bad_mode(arguments):
+    script = Path(loop.__file__)
+    result = subprocess.run([sys.executable, str(script), *arguments], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "mode must be one of" in result.stderr
+    assert result.stdout == ""
+
+
+def test_comparison_errors_take_off_the_error_before_the_step():
+    figures = step_figures(step_errors(), 6, 3, 10)
+    expected = 98 * PS * 0.8 ** np.arange(10) - 0.5 * PS
+    assert loop.comparison_errors(figures, cycles=10) == pytest.approx(expected, abs=1e-18)
+    assert loop.comparison_errors(figures, cycles=4) == pytest.approx(expected[:4], abs=1e-18)
+
+
+def test_comparison_errors_too_short_fail():
+    figures = step_figures(step_errors(), 6, 3, 10)
+    with pytest.raises(ValueError, match="at least 11"):
+        loop.comparison_errors(figures, cycles=11)
+
+
+def test_loop_hands_the_step_series_to_the_model(monkeypatch):
+    corner = types.SimpleNamespace(temp=125.0)
+    point = loop.OperatingPoint(5, 0.9, loop.F_TARGET, GAIN,
+                                [(3, 0.75, 3.3e9), (3, 0.95, 3.25e9), (5, 0.75, 3.22e9), (5, 0.95, 3.18e9)])
+    errors = step_errors()
+    monkeypatch.setattr(loop, "operating_point", lambda c: point)
+    monkeypatch.setattr(loop, "pump_current", lambda c, v: 500e-6)
+    monkeypatch.setattr(loop, "filter_impedance", lambda c, code, v: (np.array([1e5, 1e9]), np.array([1e5, 1.0])))
+    monkeypatch.setattr(loop.loopgain, "crossover_margin", lambda f, g: (2e6, 65.0))
+    monkeypatch.setattr(loop, "closed_loop", lambda c, code, v, f: loop.LoopRun({}, 1.0, 10, 1.0))
+    monkeypatch.setattr(loop, "CYCLES", 10)
+    monkeypatch.setattr(loop, "evaluate",
+                        lambda c, run, kvco: ({"locked": 1}, step_figures(errors, 6, 3, 10)))
+    handed = []
+
+    def compare(*arguments):
+        handed.append(arguments)
+        return 7.5
+
+    figures = loop.loop_figures(corner, compare=compare)
+    assert figures["step_error_pct"] == 7.5
+    (arguments,) = handed
+    assert arguments[:5] == (corner, 5, 0.9, 125.0, loop.STEP)
+    assert arguments[5] == pytest.approx(98 * PS * 0.8 ** np.arange(10) - 0.5 * PS, abs=1e-18)
+    assert arguments[6] == {0.75: 3.22e9, 0.95: 3.18e9}

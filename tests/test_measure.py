@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (crossings, cycles_between, high_time, lock_report, mean_frequency,
+from measure import (crossings, cycles_between, detector_balance, high_time, lock_report, mean_frequency,
                      phase_errors, time_average)
 
 PS = 1e-12
@@ -134,6 +134,55 @@ def test_lock_report_ignores_sign_of_small_errors():
     correction[-1] = 0
     errors[-1] = 6 * PS
     assert lock_report(errors, cycles, correction)["wrong_sign_cycles"] == 1
+
+
+def offset_loop():
+    # settles near -6 ps, where a detector with a -10 ps offset still pulses up
+    errors = np.concatenate((64 * 0.5 ** np.arange(6), np.full(8, -5.5))) * PS
+    return errors, np.full(errors.size, 32.0), errors / PS + 10
+
+
+def test_lock_report_judges_sign_about_the_balance():
+    errors, cycles, correction = offset_loop()
+    assert lock_report(errors, cycles, correction)["wrong_sign_cycles"] == 8
+    report = lock_report(errors, cycles, correction, balance=-10 * PS)
+    assert report["locked"] == 1
+    assert report["wrong_sign_cycles"] == 0
+
+
+def test_lock_report_balance_keeps_wrong_signs():
+    errors, cycles, correction = offset_loop()
+    correction[1] = -correction[1]
+    assert lock_report(errors, cycles, correction, balance=-10 * PS)["wrong_sign_cycles"] == 1
+    # a balance of the other sign also makes the settled cycles and the 4 and 2 ps cycles wrong
+    assert lock_report(errors, cycles, correction, balance=10 * PS)["wrong_sign_cycles"] == 11
+
+
+def test_lock_report_balance_outside_the_window_is_not_locked():
+    errors, cycles, correction = settled_loop()
+    assert lock_report(errors, cycles, correction, balance=21 * PS)["locked"] == 0
+    with pytest.raises(ValueError, match="finite"):
+        lock_report(errors, cycles, correction, balance=np.nan)
+
+
+@pytest.mark.parametrize("offset", [-10, 4])
+def test_detector_balance_known_answer(offset):
+    errors = np.array([100, 60, 30, 12, 3, -2, -8, -11]) * PS
+    assert detector_balance(errors, errors - offset * PS) == pytest.approx(offset * PS)
+    assert detector_balance(errors[::-1], (errors - offset * PS)[::-1]) == pytest.approx(offset * PS)
+    assert detector_balance(errors, 2 * (errors - offset * PS)) == pytest.approx(offset * PS)
+
+
+def test_detector_balance_bad_input_raise():
+    errors = np.array([100, 60, 30, 12]) * PS
+    with pytest.raises(ValueError, match="falls"):
+        detector_balance(errors, -errors)
+    with pytest.raises(ValueError, match="4 errors and 3"):
+        detector_balance(errors, errors[:3])
+    with pytest.raises(ValueError, match="do not vary"):
+        detector_balance(np.full(4, PS), errors)
+    with pytest.raises(ValueError, match="NaN"):
+        detector_balance(errors, [1, np.nan, 2, 3])
 
 
 def test_lock_report_bad_input_raise():
