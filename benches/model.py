@@ -32,6 +32,8 @@ RAMP_MS = 1.0
 CURVE_CODE = 3
 CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
 CHECK_POINTS = ((7, 1.30),)
+# each point runs this long from its kick and is read in the tuning module's three windows at its end
+POINT_RUN = tuning.POINT_RUN
 STEP_TEMP = 27.0
 # gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the
 # window's ends and higher in its middle
@@ -58,6 +60,11 @@ TANK_FREQUENCY = 3.2e9
 # about the swing of one tank node
 TANK_AMPLITUDE = 0.5
 TANK_RESISTANCE = 200
+
+# start from rest: the run stops once the swing reaches this share of the settled swing that the
+# tuning run read on the same code and vctrl, or gives up at the limit
+START_SHARE = 0.9
+START_LIMIT = 300e-9
 
 # time limits a run, several times the longest seen on a loaded machine
 DC_LIMIT = 300
@@ -831,25 +838,64 @@ def characterise_oscillator(corner, temps, clock):
     if temps[order[0]] != STEP_TEMP:
         raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
     extra = [(CURVE_CODE, other) for _, other in GAIN_POINTS]
-    tables, misses, gains, starts = [None] * len(temps), [None] * len(temps), {}, []
+    start_point = (tuning.START_CODE, tuning.START_VCTRL)
+    tables, misses, gains, starts = [None] * len(temps), [None] * len(temps), {}, [None] * len(temps)
     step = None
-    with clock.part("oscillator tuning"):
-        for t_index in order:
-            temp = temps[t_index]
-            points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
-            readings = tuning.frequencies(corner, temp, points, name=f"tuning_{t_index}")
-            measured = {point: reading.frequency for point, reading in readings.items()}
-            try:
-                tables[t_index], misses[t_index], step = fit_tuning(
-                    {point: value for point, value in measured.items() if point not in extra}, step)
-                if temp in MARGIN_TEMPS:
-                    gains[temp] = local_gains(measured)
-            except ValueError as error:
-                raise BenchError(f"at {temp:g} C: {error}") from None
-    with clock.part("oscillator start"):
-        for t_index, temp in enumerate(temps):
-            starts.append(tuning.start_time(corner, temp, name=f"start_{t_index}"))
+    for t_index in order:
+        temp = temps[t_index]
+        points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
+        if start_point not in points:
+            raise BenchError(f"code {start_point[0]} at {start_point[1]} V is not read, so the start has no swing")
+        with clock.part("oscillator tuning"):
+            readings = tuning.frequencies(corner, temp, points, name=f"tuning_{t_index}", run=POINT_RUN)
+        measured = {point: reading.frequency for point, reading in readings.items()}
+        try:
+            tables[t_index], misses[t_index], step = fit_tuning(
+                {point: value for point, value in measured.items() if point not in extra}, step)
+            if temp in MARGIN_TEMPS:
+                gains[temp] = local_gains(measured)
+        except ValueError as error:
+            raise BenchError(f"at {temp:g} C: {error}") from None
+        with clock.part("oscillator start"):
+            starts[t_index] = start_time(corner, temp, readings[start_point].swing, name=f"start_{t_index}")
     return np.array(tables), misses, step, gains, starts
+
+
+def start_time(corner, temp, settled_swing, name="start"):
+    """Time from BIAS_EN until the tank swing first reaches START_SHARE of settled_swing, or None.
+
+    The deck is the oscillator bench's start from rest, but the run stops at the crossing instead of
+    running on to find the final swing, which the tuning run has already read.
+    """
+    if not settled_swing > tuning.MIN_SWING:
+        raise BenchError(f"settled swing {settled_swing:.3f} V at {temp:g} C is below {tuning.MIN_SWING} V")
+    vdd = corner.vdd
+    threshold = START_SHARE * settled_swing
+    enable = f"pwl(0 0 {tuning.START_ENABLE} 0 {tuning.START_ENABLE + 100e-12} {vdd})"
+    body = tuning.point_lines(corner, tuning.START_CODE, tuning.START_VCTRL, bias_en=enable)
+    level = tuning.tank_level(corner, temp, body, name)
+    body += [f".ic v(i_p)={level + tuning.START_IMBALANCE} v(bias_en)=0",
+             "* the difference drives no node; it only gives the stop condition one vector",
+             "bswing swing 0 v=v(i_p)-v(i_n)",
+             ".save v(i_p) v(i_n) v(swing)"]
+    body += control(f"stop when v(swing) > {threshold:.6f}",
+                    f"tran 5p {START_LIMIT} 0 {tuning.START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)")
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=tuning.limit(START_LIMIT * tuning.MAX_STEP / tuning.START_STEP))
+    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
+    return crossing_time(data["time"], data["v(i_p)"] - data["v(i_n)"], threshold, tuning.START_ENABLE)
+
+
+def crossing_time(t, swing, threshold, enable):
+    """Time from enable until |swing| first reaches threshold, or None when it never does."""
+    t, swing = measure.as_waveform(t, swing)
+    if not threshold > 0:
+        raise ValueError(f"threshold must be positive, got {threshold}")
+    reached = np.flatnonzero(np.abs(swing) >= threshold)
+    if reached.size == 0:
+        return None
+    return float(t[reached[0]] - enable)
 
 
 def block_parameters(blocks, fvco, widths, delays, starts, c3):
@@ -879,7 +925,9 @@ def model_figures(corner):
         "measured: pump sink and source currents into a pinned output at each vctrl point, hold current and level, "
         "filter R and C from its impedances, varactor gate load on vctrl, detector reset width, divider delay, "
         f"oscillator frequency at {len(tuning_points(True))} points at {STEP_TEMP:g} C and "
-        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, and its start from rest at each temperature",
+        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from its kick, and "
+        f"its start from rest at each temperature, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} "
+        f"at {tuning.START_VCTRL} V",
         f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step that grows with frequency, "
         f"measured at {STEP_TEMP:g} C and scaled as the cube of frequency elsewhere, worst check miss "
         f"{worst_miss[0] * 100:.3f}% at code {worst_miss[1][0]}, {worst_miss[1][1]} V, {worst_miss[2]:g} C; "
@@ -1008,5 +1056,9 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     return error
 
 
-if __name__ == "__main__":
+def main():
     run_bench(lambda: model_figures(corner_from_env()), "model bench")
+
+
+if __name__ == "__main__":
+    main()
