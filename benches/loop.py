@@ -40,9 +40,9 @@ KICK = "pulse(0 1m 0 10p 10p 50p 1)"
 # the cores reach full swing within about 10 ns, and the second half of the run is measured
 OSCILLATOR_RUN = 32e-9
 # the closed-loop deck runs with the pump off until here, then REF is aligned with the FB edges before it;
-# VVAR dips about 10 mV as the cores start and recovers over about 200 ns, and a drift of 0.1 MHz a REF
-# cycle left in lock costs about 100 ps of phase error
-PROBE = 220e-9
+# after the kick the tank frequency peaks near 20 ns and then falls by about 0.07% with a time constant
+# near 20 ns, so at 100 ns the FB period of the last three cycles is within about 0.003% of its final value
+PROBE = 100e-9
 EDGE = 50e-12
 # ngspice time limits, about twice the longest run seen on a loaded machine
 LOOP_LIMIT = 4200
