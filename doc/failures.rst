@@ -212,7 +212,13 @@ Error before the step from the enable kick
   With REF aligned with FB and the pump enabled five cycles before the step, the landed pump's enable kick moved VCTRL by 6 to 7 mV in those cycles, and the error before the step reached -12.2 ps at tt, -29.1 ps at ss and -18.4 ps at ff (loop bench, commits 9c60990 to 179e3d1, schematic). The kick is removed in the pump itself (Pump, "Kick at pump enable").
 
 Detector offset against the lock rule at ss
-  At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked.
+  At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked. The rule now judges each correction's sign about the detector's balance, the error at which a line fitted to the net pulse width against the error over the 40 cycles after the step crosses zero, and a balance more than 20 ps from zero is not lock. The balance read -5.95 ps at tt and -9.76 ps at ss, and neither run then had a cycle of the wrong sign (loop bench, commit 2cb5c8d, schematic).
+
+Cost of the closed-loop run
+  With REF aligned 220 ns after the kick, the closed-loop run at tt took 112,990 time points and 2,135 s of CPU (18.9 ms a point on a machine running six to eight simulations), and the whole loop bench with its model comparison 2,282 s (commit 2cb5c8d). The oscillator that settles within about 20 ns allowed alignment at 100 ns, and the run then took 92,530 points and 1,751 s at tt and 93,905 points and 1,920 s at ff, with 1,906 s and 2,194 s for the whole bench (commit 70e4ccf). Both are over 30 CPU-minutes a corner, past which the specification's two-run form replaces the whole-transistor run. This is open.
+
+Model gain at ss read from drifting points
+  At ss on the oscillator before commit df120cc, the model's step differed from the transistors' by 45.7 ps in cycle 15, so step_error_pct read 45.7% (loop bench, commit 2cb5c8d). The loop ran on code 0 at 1.034 V, above the loop's own tuning runs at 0.75 and 0.95 V, so the comparison measured its own points at 0.984 and 1.084 V and read -129 MHz/V there, against -363 MHz/V from the loop's runs. The transistor loop crossed zero error 13 cycles after the step, and its VCTRL fell about 11 mV while the error shrank by about 9 ps a cycle, which puts its gain near 250 MHz/V, while the model at -129 MHz/V was still at 38 ps in cycle 15. Both sets of points came from short runs of a core whose frequency was still moving by tenths of a percent. At tt, where the loop's runs bracket the operating point and are handed to the comparison, it read 4.95%.
 
 Tank kick from the supply
   The loop bench and the tuning module held one tank node at VDD plus 10 mV at the start. The re-centred cores rest near 0.78 V at tt, so the hold became a kick of about 1 V, and the tuning module's 24 ns points stopped on a tank swing that was still moving (0.861 to 0.884 V, tt, commit 4fd9c68). The loop bench now starts the cores with a 60 fC current pulse into one tank node and takes its operating point from its own 32 ns runs.
