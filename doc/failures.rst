@@ -217,6 +217,9 @@ Detector offset against the lock rule at ss
 Cost of the closed-loop run
   With REF aligned 220 ns after the kick, the closed-loop run at tt took 112,990 time points and 2,135 s of CPU (18.9 ms a point on a machine running six to eight simulations), and the whole loop bench with its model comparison 2,282 s (commit 2cb5c8d). The oscillator that settles within about 20 ns allowed alignment at 100 ns, and the run then took 92,530 points and 1,751 s at tt and 93,905 points and 1,920 s at ff, with 1,906 s and 2,194 s for the whole bench (commit 70e4ccf). Both are over 30 CPU-minutes a corner, past which the specification's two-run form replaces the whole-transistor run. This is open.
 
+Undershoot at ss before the oscillator settled
+  At ss on the oscillator before commit df120cc, with REF aligned 220 ns after the kick, the loop corrected the step with no cycle of the wrong sign but undershot to -23.4 ps and still read -21.7 ps in the last 8 cycles, so it was not locked (loop bench, code 0 at 1.034 V, commit 2cb5c8d). The error before the step still moved by about 0.4 ps a cycle. On the oscillator that settles within about 20 ns, the ss run chose code 1 at 0.852 V, undershot to -14.0 ps and locked with -10.0 ps worst over the last 8 cycles (commit 70e4ccf). Both the oscillator and the operating point changed between the two runs, so the share of each in the fix was not separated.
+
 Model gain at ss read from drifting points
   At ss on the oscillator before commit df120cc, the model's step differed from the transistors' by 45.7 ps in cycle 15, so step_error_pct read 45.7% (loop bench, commit 2cb5c8d). The loop ran on code 0 at 1.034 V, above the loop's own tuning runs at 0.75 and 0.95 V, so the comparison measured its own points at 0.984 and 1.084 V and read -129 MHz/V there, against -363 MHz/V from the loop's runs. The transistor loop crossed zero error 13 cycles after the step, and its VCTRL fell about 11 mV while the error shrank by about 9 ps a cycle, which puts its gain near 250 MHz/V, while the model at -129 MHz/V was still at 38 ps in cycle 15. Both sets of points came from short runs of a core whose frequency was still moving by tenths of a percent. At tt, where the loop's runs bracket the operating point and are handed to the comparison, it read 4.95%.
 
