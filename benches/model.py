@@ -65,6 +65,8 @@ TANK_RESISTANCE = 200
 # tuning run read on the same code and vctrl, or gives up at the limit
 START_SHARE = 0.9
 START_LIMIT = 300e-9
+# the start at a temperature that no scenario starts from is left out of the run and the file
+UNMEASURED = "unmeasured"
 
 # time limits a run, several times the longest seen on a loaded machine
 DC_LIMIT = 300
@@ -576,7 +578,7 @@ class Parameters:
     c1: float
     c2: float
     c3: float
-    start: list               # seconds, or None for never
+    start: list               # seconds, None for never, or UNMEASURED
     divider_delay: np.ndarray
 
     def at_temp(self, values, temp):
@@ -720,7 +722,12 @@ def parameter_lines(parameters, comments=()):
         lines.append(f"r1 {temp:g} {number_text(parameters.r1[t_index])}")
         lines.append(f"r3 {temp:g} {number_text(parameters.r3[t_index])}")
         start = parameters.start[t_index]
-        lines.append(f"start {temp:g} " + ("never" if start is None else number_text(start)))
+        if start is None:
+            lines.append(f"start {temp:g} never")
+        elif start == UNMEASURED:
+            lines.append(f"start {temp:g} {UNMEASURED}")
+        else:
+            lines.append(f"start {temp:g} {number_text(start)}")
         lines.append(f"divider_delay {temp:g} {number_text(parameters.divider_delay[t_index])}")
     lines += [f"c1 {number_text(parameters.c1)}", f"c2 {number_text(parameters.c2)}",
               f"c3 {number_text(parameters.c3)}"]
@@ -831,15 +838,16 @@ def step_error_pct(transistor_errors, model_errors, step):
 
 # the model bench
 
-def characterise_oscillator(corner, temps, clock):
-    """Tuning tables, the local gains at the margin temperatures, and start times; the code step is
-    measured at STEP_TEMP alone and scaled elsewhere."""
+def characterise_oscillator(corner, temps, start_temps, clock):
+    """Tuning tables, the local gains at the margin temperatures, and start times at start_temps; the
+    code step is measured at STEP_TEMP alone and scaled elsewhere."""
     order = sorted(range(len(temps)), key=lambda index: temps[index] != STEP_TEMP)
     if temps[order[0]] != STEP_TEMP:
         raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
     extra = [(CURVE_CODE, other) for _, other in GAIN_POINTS]
     start_point = (tuning.START_CODE, tuning.START_VCTRL)
-    tables, misses, gains, starts = [None] * len(temps), [None] * len(temps), {}, [None] * len(temps)
+    tables, misses, gains = [None] * len(temps), [None] * len(temps), {}
+    starts = [UNMEASURED] * len(temps)
     step = None
     for t_index in order:
         temp = temps[t_index]
@@ -856,8 +864,9 @@ def characterise_oscillator(corner, temps, clock):
                 gains[temp] = local_gains(measured)
         except ValueError as error:
             raise BenchError(f"at {temp:g} C: {error}") from None
-        with clock.part("oscillator start"):
-            starts[t_index] = start_time(corner, temp, readings[start_point].swing, name=f"start_{t_index}")
+        if temp in start_temps:
+            with clock.part("oscillator start"):
+                starts[t_index] = start_time(corner, temp, readings[start_point].swing, name=f"start_{t_index}")
     return np.array(tables), misses, step, gains, starts
 
 
@@ -912,7 +921,11 @@ def model_figures(corner):
     clock = CpuClock()
     blocks = characterise_blocks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE, clock)
     widths, delays = characterise_transients(corner, TEMPS, clock)
-    fvco, misses, step, gains, starts = characterise_oscillator(corner, TEMPS, clock)
+    # the cold start runs at the corner's temperature and the ramps start from both ends
+    if corner.temp not in TEMPS:
+        raise BenchError(f"the corner's {corner.temp:g} C is not among the bench's temperatures")
+    start_temps = {TEMPS[0], TEMPS[-1], corner.temp}
+    fvco, misses, step, gains, starts = characterise_oscillator(corner, TEMPS, start_temps, clock)
     vmid_index = VCTRL_POINTS.index(0.85)
     c3 = np.mean([blocks.c3(t_index, vmid_index) for t_index in range(len(TEMPS))])
     parameters = block_parameters(blocks, fvco, widths, delays, starts, c3)
@@ -926,8 +939,8 @@ def model_figures(corner):
         "filter R and C from its impedances, varactor gate load on vctrl, detector reset width, divider delay, "
         f"oscillator frequency at {len(tuning_points(True))} points at {STEP_TEMP:g} C and "
         f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from its kick, and "
-        f"its start from rest at each temperature, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} "
-        f"at {tuning.START_VCTRL} V",
+        f"its start from rest at " + ", ".join(f"{temp:g}" for temp in sorted(start_temps))
+        + f" C, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} at {tuning.START_VCTRL} V",
         f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step that grows with frequency, "
         f"measured at {STEP_TEMP:g} C and scaled as the cube of frequency elsewhere, worst check miss "
         f"{worst_miss[0] * 100:.3f}% at code {worst_miss[1][0]}, {worst_miss[1][1]} V, {worst_miss[2]:g} C; "
@@ -945,7 +958,8 @@ def model_figures(corner):
               f"hold {blocks.hold[t_index] * 1e6:.0f} uA at {blocks.vmid[t_index]:.4f} V, "
               f"R1 {parameters.r1[t_index]:.0f}, R3 {parameters.r3[t_index]:.0f} ohm, "
               f"reset {widths[t_index] * 1e12:.0f} ps, divider {delays[t_index] * 1e12:.0f} ps, "
-              + ("never starts" if start is None else f"start {start * 1e9:.1f} ns"))
+              + ("never starts" if start is None else "start not run" if start == UNMEASURED
+                 else f"start {start * 1e9:.1f} ns"))
 
     # loop margin
     with clock.part("margin"):

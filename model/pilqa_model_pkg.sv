@@ -27,6 +27,7 @@ package pilqa_model_pkg;
   real   curve [0:CURVES*MAX_TEMPS*MAX_POINTS-1];
   real   scalar [0:SCALARS*MAX_TEMPS-1];
   bit    never_starts [0:MAX_TEMPS-1];
+  bit    start_unmeasured [0:MAX_TEMPS-1];
   real   c1;
   real   c2;
   real   c3;
@@ -252,7 +253,8 @@ package pilqa_model_pkg;
           stop($sformatf("%s %s given twice", words[0], words[1]));
         seen_scalar[key*MAX_TEMPS + t] = 1;
         never_starts[t] = (key == START_TIME) ? (words[2] == "never") : never_starts[t];
-        if (key == START_TIME && words[2] == "never")
+        start_unmeasured[t] = (key == START_TIME) ? (words[2] == "unmeasured") : start_unmeasured[t];
+        if (key == START_TIME && (words[2] == "never" || words[2] == "unmeasured"))
           value = 0.0;
         else if (key == START_TIME || key == DIVIDER_DELAY) begin
           number(words[2], value);
@@ -348,6 +350,8 @@ package pilqa_model_pkg;
     real weight;
     low = temp_low(temp);
     weight = temp_weight(temp, low);
+    if ((weight < 1.0 && start_unmeasured[low]) || (weight > 0.0 && start_unmeasured[low+1]))
+      $fatal(1, "the start from rest at %g C needs a start time that the parameter file leaves unmeasured", temp);
     if (weight == 0.0)
       return !never_starts[low];
     if (weight == 1.0)

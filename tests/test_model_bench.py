@@ -293,6 +293,25 @@ def test_never_start_is_written_and_fails_the_cold_start(scenario, tmp_path):
     assert "lock_time_us" not in figures
 
 
+def test_unmeasured_start_is_written_and_left_alone_elsewhere(scenario, tmp_path):
+    parameters = linear_parameters()
+    parameters.start = [100e-9, model.UNMEASURED, 100e-9]
+    path = model.write_parameters(tmp_path / "params.txt", parameters)
+    assert "start 27 unmeasured" in path.read_text()
+    text = model.run_scenario(scenario, path, "cold", 100e6, temp="-40")
+    figures = model.scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+    assert figures["cold_start_locked"] == 1
+
+
+@pytest.mark.parametrize("temp", ["27", "100"])
+def test_a_start_that_reads_an_unmeasured_time_stops(scenario, tmp_path, temp):
+    parameters = linear_parameters()
+    parameters.start = [100e-9, model.UNMEASURED, 100e-9]
+    path = model.write_parameters(tmp_path / "params.txt", parameters)
+    with pytest.raises(BenchError, match="unmeasured"):
+        model.run_scenario(scenario, path, "cold", 100e6, temp=temp)
+
+
 @pytest.fixture(scope="module")
 def scenario(tmp_path_factory):
     return model.compile_scenarios(tmp_path_factory.mktemp("scenario"))
