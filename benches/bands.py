@@ -181,9 +181,15 @@ def gain_range(vctrl, tables, codes, span=(0.535, 1.165)):
     if len(inside) < 2:
         raise ValueError(f"fewer than 2 table points within {span[0]} to {span[1]} V")
     slopes = []
-    for table in tables.values():
+    for temp, table in tables.items():
         table = np.asarray(table, dtype=float)
+        if table.shape != (BAND_CODES, len(vctrl)):
+            raise ValueError(f"{temp} C: table of shape {table.shape} for {len(vctrl)} control voltages")
+        if not np.all(np.isfinite(table)):
+            raise ValueError(f"{temp} C: NaN or inf in the table")
         for code in codes:
+            if not 0 <= code < BAND_CODES:
+                raise ValueError(f"band code {code} is outside 0 to {BAND_CODES - 1}")
             curve = table[code]
             for first, second in zip(inside[:-1], inside[1:]):
                 slopes.append(abs((curve[second] - curve[first]) / (vctrl[second] - vctrl[first])))

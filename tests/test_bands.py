@@ -197,3 +197,19 @@ def test_gain_range_takes_magnitudes_in_the_window():
     assert low == pytest.approx(0.15e9)
     assert high == pytest.approx(0.55e9)
     assert gain_range(VCTRL, {125: steep[125], -40: steep[-40]}, [4, 3]) == (low, high)
+
+
+def test_gain_range_refuses_garbled_tables():
+    table = tables(0, 0)
+    broken = table[125].copy()
+    broken[5, 2] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        gain_range(VCTRL, {-40: table[-40], 125: broken}, [4, 5])
+    with pytest.raises(ValueError, match="shape"):
+        gain_range(VCTRL, {-40: table[-40][:7]}, [4])
+    with pytest.raises(ValueError, match="outside"):
+        gain_range(VCTRL, table, [8])
+    with pytest.raises(ValueError, match="no code"):
+        gain_range(VCTRL, table, [])
+    with pytest.raises(ValueError, match="fewer than 2"):
+        gain_range(VCTRL, table, [4], span=(0.60, 0.80))
