@@ -69,18 +69,25 @@ module pilqa_osc_model (
   endfunction
 
   // vctrl and the area under it now, on the filter's present waveform
+  // every read of a real port goes through icarus's vpi, so each port is read once into a local
   task automatic sample(input real now);
-    real t, e1, e2;
+    real t, e1, e2, base, slope, amp1, amp2, rate1, rate2;
     t = now - wave_start;
+    base = vctrl_base;
+    amp1 = vctrl_amp1;
+    amp2 = vctrl_amp2;
     if (t == 0.0) begin
-      v_now = vctrl_base + vctrl_amp1 + vctrl_amp2;
+      v_now = base + amp1 + amp2;
       area_now = vctrl_area;
     end else begin
-      e1 = $exp(wave_rate1 * t);
-      e2 = $exp(wave_rate2 * t);
-      v_now = vctrl_base + wave_slope * t + vctrl_amp1 * e1 + vctrl_amp2 * e2;
-      area_now = vctrl_area + vctrl_base * t + 0.5 * wave_slope * t * t
-               + vctrl_amp1 * decay_integral(wave_rate1, t) + vctrl_amp2 * decay_integral(wave_rate2, t);
+      slope = wave_slope;
+      rate1 = wave_rate1;
+      rate2 = wave_rate2;
+      e1 = $exp(rate1 * t);
+      e2 = $exp(rate2 * t);
+      v_now = base + slope * t + amp1 * e1 + amp2 * e2;
+      area_now = vctrl_area + base * t + 0.5 * slope * t * t
+               + amp1 * decay_integral(rate1, t) + amp2 * decay_integral(rate2, t);
     end
   endtask
 
@@ -126,6 +133,7 @@ module pilqa_osc_model (
   // before it need no solution.
   task automatic schedule();
     real tau, t, e1, e2, v, area, error, rate, correction;
+    real start, base, slope, amp1, amp2, rate1, rate2, area_start;
     int  steps;
     generation++;
     if (!running)
@@ -139,14 +147,22 @@ module pilqa_osc_model (
       tau = remaining / rate;
       correction = 1.0;
       steps = 0;
+      start = wave_start;
+      base = vctrl_base;
+      slope = wave_slope;
+      amp1 = vctrl_amp1;
+      amp2 = vctrl_amp2;
+      rate1 = wave_rate1;
+      rate2 = wave_rate2;
+      area_start = vctrl_area;
       while (gain != 0.0 && steps < 6 && (correction > 1e-17 || correction < -1e-17)) begin
-        t = last_time + tau - wave_start;
-        e1 = $exp(wave_rate1 * t);
-        e2 = $exp(wave_rate2 * t);
-        v = vctrl_base + wave_slope * t + vctrl_amp1 * e1 + vctrl_amp2 * e2;
-        area = vctrl_area + vctrl_base * t + 0.5 * wave_slope * t * t
-             + (wave_rate1 == 0.0 ? vctrl_amp1 * t : vctrl_amp1 * (e1 - 1.0) / wave_rate1)
-             + (wave_rate2 == 0.0 ? vctrl_amp2 * t : vctrl_amp2 * (e2 - 1.0) / wave_rate2);
+        t = last_time + tau - start;
+        e1 = $exp(rate1 * t);
+        e2 = $exp(rate2 * t);
+        v = base + slope * t + amp1 * e1 + amp2 * e2;
+        area = area_start + base * t + 0.5 * slope * t * t
+             + (rate1 == 0.0 ? amp1 * t : amp1 * (e1 - 1.0) / rate1)
+             + (rate2 == 0.0 ? amp2 * t : amp2 * (e2 - 1.0) / rate2);
         error = offset * tau + gain * (area - last_area) - remaining;
         correction = error / (offset + gain * v);
         tau = tau - correction;
