@@ -441,25 +441,28 @@ def divider_delay(t, tank, div1, div2, clk8, fb, vdd, ratio=N):
     Each stage is taken to switch within half a period of its input, or within a whole one for the
     divide-by-8, which acts on rising edges only.
     """
-    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_rises = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_falls = measure.crossings(t, fb, vdd / 2, "fall")
     tank_edges = measure.crossings(t, tank, 0.0, "rise")
-    if fb_edges.size < 2:
-        raise ValueError(f"{fb_edges.size} FB edges, at least 2 needed")
-    # the chain's delay still drifts by tens of ps while its bias settles, and a miscount is a whole cycle
-    counted = np.interp(fb_edges[-2:], tank_edges, np.arange(tank_edges.size))
-    if abs(counted[1] - counted[0] - ratio) > 0.5:
-        raise ValueError(f"FB period holds {counted[1] - counted[0]:.2f} tank cycles, not {ratio}")
+    if fb_rises.size == 0 or fb_falls.size == 0:
+        raise ValueError(f"{fb_rises.size} rising and {fb_falls.size} falling FB edges, at least one of each needed")
+    # the count is taken over the last half period, because the divide-by-8 can toggle once from its
+    # operating point before its first clock edge; the chain's delay still drifts by tens of ps while
+    # its bias settles, and a miscount is a whole cycle
+    counted = np.interp([fb_rises[-1], fb_falls[-1]], tank_edges, np.arange(tank_edges.size))
+    if abs(abs(counted[1] - counted[0]) - ratio / 2) > 0.5:
+        raise ValueError(f"FB half period holds {abs(counted[1] - counted[0]):.2f} tank cycles, not {ratio / 2:g}")
 
     def both(wave, level):
         return np.sort(np.concatenate([measure.crossings(t, wave, level, "rise"),
                                        measure.crossings(t, wave, level, "fall")]))
 
-    moment = fb_edges[-1]
+    moment = fb_rises[-1]
     moment = latest_before(measure.crossings(t, clk8, vdd / 2, "rise"), moment, "clk8")
     moment = latest_before(both(div2, 0.0), moment, "second divide-by-2")
     moment = latest_before(both(div1, 0.0), moment, "first divide-by-2")
     moment = latest_before(both(tank, 0.0), moment, "tank")
-    return float(fb_edges[-1] - moment)
+    return float(fb_rises[-1] - moment)
 
 
 def characterise_transients(corner, temps, clock):

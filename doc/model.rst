@@ -31,9 +31,11 @@ Each block is simulated in its own deck through $SIGNOFF_HEADER and $SIGNOFF_NET
    * - fvco
      - frequency read by the oscillator bench's tuning module, each point from its own start with code and VCTRL held
    * - start
-     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance) to 90% of the final swing, or ``never``
+     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance, BIAS_EN at 1 ns) to 90% of the settled swing that the tuning run read on the same code and VCTRL at that temperature, or ``never`` when the swing has not reached it 300 ns after BIAS_EN, or ``unmeasured``
 
 The pump table has a point at every control point of the tuning table (0.40, 0.535, 0.85, 1.165 and 1.30 V).
+
+The start from rest is run only at the temperatures that a scenario starts from: the corner's own for the cold start, and -40 and 125 C for the ramps. The parameter file marks the others ``unmeasured``, and the model stops with an error if a start ever reads one. The start run ends as soon as the swing crosses its threshold, because the settled swing is already known from the tuning run of the same code and VCTRL (code 7 at 1.30 V is the fit's check point at every temperature).
 
 Fits
 ----

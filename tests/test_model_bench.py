@@ -384,7 +384,7 @@ def test_reset_width_fails_without_a_reset():
         model.reset_width(t, up, dn, 0.9, model.DETECTOR_EDGES[1:])
 
 
-def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-9, step=1e-12):
+def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-9, step=1e-12, early=False):
     """Ideal chain: each stage toggles its delay after the input edges that clock it."""
     t = np.arange(0, stop, step)
     period = 1 / 3.2e9
@@ -406,9 +406,13 @@ def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-
     div2_edges = div1_edges[::2] + delays[1]
     clk8 = (divided(div2_edges, 1, delays[2]) + 1) * 0.9
     clk8_rises = div2_edges[::2] + delays[2]
+    # fb toggles on every (ratio / 8)th rise of clk8
     fb = np.zeros(t.size)
-    for index, rise in enumerate(clk8_rises[::ratio // 4]):
-        fb[(t >= rise + delays[3]) & (t < rise + delays[3] + 5e-9)] = 1.8
+    for index, edge in enumerate(clk8_rises[::ratio // 8]):
+        fb[t >= edge + delays[3]] = 1.8 if index % 2 == 0 else 0.0
+    if early:
+        # a toggle from the operating point before the first clock edge
+        fb[(t >= 0.05e-9) & (t < clk8_rises[0])] = 1.8
     return t, tank, div1, div2, clk8, fb
 
 
@@ -417,10 +421,22 @@ def test_divider_delay_of_an_ideal_chain():
     assert model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8) == pytest.approx(425e-12, abs=3e-12)
 
 
-def test_divider_delay_fails_on_a_wrong_ratio():
-    t, tank, div1, div2, clk8, fb = divider_waves(ratio=28)
+def test_divider_delay_ignores_a_toggle_before_the_first_clock():
+    t, tank, div1, div2, clk8, fb = divider_waves(early=True)
+    assert model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8) == pytest.approx(425e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("ratio", [24, 40])
+def test_divider_delay_fails_on_a_wrong_ratio(ratio):
+    t, tank, div1, div2, clk8, fb = divider_waves(ratio=ratio, stop=30e-9)
     with pytest.raises(ValueError, match="tank cycles"):
         model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8)
+
+
+def test_divider_delay_needs_both_fb_edges():
+    t, tank, div1, div2, clk8, fb = divider_waves()
+    with pytest.raises(ValueError, match="falling"):
+        model.divider_delay(t, tank, div1, div2, clk8, np.where(t < 10e-9, 0.0, 1.8), 1.8)
 
 
 # the step comparison
