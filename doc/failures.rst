@@ -266,3 +266,5 @@ Tuning of the re-centred core
 Cold start at ff and 97.5 MHz
   In the model bench's ff run (circuits of commit 3ade0fa), the cold start at -40 C with REF at 97.5 MHz never locked. Code 7, the slowest band, counts 1042 at the hold level in that run's parameter table, 18 counts above 1024, so every search ended in CAL_FAIL. The bands at ff and -40 C sit too high for the bottom of the reference range. The re-centred core changes the bands, and the run must be repeated on it. This is open.
 
+Divider toggle before its first clock
+  A scratch run of the model bench at tt through signoff sim (benches of commit 6180290, on the merged design with the faster varactor bias) stopped in the divider deck at 125 C, because the FB period held 30.07 tank cycles. The divide-by-8 toggled from its operating point at 2.32 ns, before the first clk8 edge at 2.46 ns, so the first of the two FB rises was not clocked. The clocked edges were 5.0 ns apart, as 16 tank cycles should be. The count is now taken over the last half period, between the last rise and the last fall of FB, which both come after the chain is clocked.
