@@ -32,8 +32,9 @@ RAMP_MS = 1.0
 CURVE_CODE = 3
 CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
 CHECK_POINTS = ((7, 1.30),)
-# each point runs this long from its kick and is read in the tuning module's three windows at its end
-POINT_RUN = tuning.POINT_RUN
+# each point runs this long from its kick and is settled from three windows at its end
+POINT_RUN = 16e-9
+POINT_WINDOW = 2e-9
 STEP_TEMP = 27.0
 # gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the
 # window's ends and higher in its middle
@@ -858,7 +859,7 @@ def characterise_oscillator(corner, temps, start_temps, clock):
         if start_point not in points:
             raise BenchError(f"code {start_point[0]} at {start_point[1]} V is not read, so the start has no swing")
         with clock.part("oscillator tuning"):
-            readings = tuning.frequencies(corner, temp, points, name=f"tuning_{t_index}", run=POINT_RUN)
+            readings = frequencies(corner, temp, points, name=f"tuning_{t_index}")
         measured = {point: reading.frequency for point, reading in readings.items()}
         try:
             tables[t_index], misses[t_index], step = fit_tuning(
@@ -871,6 +872,36 @@ def characterise_oscillator(corner, temps, start_temps, clock):
             with clock.part("oscillator start"):
                 starts[t_index] = start_time(corner, temp, readings[start_point].swing, name=f"start_{t_index}")
     return np.array(tables), misses, step, gains, starts
+
+
+def frequencies(corner, temp, points, name="tuning"):
+    """Frequency of each (code, vctrl) point, each from its own kick with both held, in one ngspice run.
+
+    The points are those of the oscillator bench's tuning module, run for POINT_RUN and read in windows
+    of POINT_WINDOW, which a point settles within at every corner.
+    """
+    points = [(int(code), float(vctrl)) for code, vctrl in points]
+    if not points:
+        raise BenchError("no tuning points given")
+    for code, _ in points:
+        if not 0 <= code <= 7:
+            raise BenchError(f"band code {code} is outside 0 to 7")
+    commands = []
+    for index, (code, vctrl) in enumerate(points):
+        commands += tuning.alter_lines(code, vctrl, corner.vdd)
+        commands += [f"tran 2p {POINT_RUN} 0 {tuning.MAX_STEP}", f"wrdata {name}_{index}.txt " + " ".join(tuning.TANK)]
+        # a second operating point from the last one's state can land on a wrong solution
+        commands += ["destroy all", "reset"]
+    code, vctrl = points[0]
+    body = tuning.point_body(corner, temp, code, vctrl, None, name) + control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=tuning.limit(POINT_RUN * len(points)))
+    readings = {}
+    for index, point in enumerate(points):
+        data = read_wrdata(corner.workdir / f"{name}_{index}.txt", tuning.TANK)
+        readings[point] = tuning.read_point(data, POINT_RUN, point, width=POINT_WINDOW)
+    return readings
 
 
 def start_time(corner, temp, settled_swing, name="start"):
@@ -1035,7 +1066,7 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     if len(given) < 2 or not given[0] < vctrl < given[-1]:
         points = (round(vctrl - STEP_SPAN, 4), round(vctrl + STEP_SPAN, 4))
         with clock.part("oscillator tuning"):
-            readings = tuning.frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
+            readings = frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
         tuning_readings = {v: readings[(code, v)].frequency for v in points}
     points = tuple(sorted(float(v) for v in tuning_readings))
     curve = np.array([tuning_readings[v] for v in points])
