@@ -33,7 +33,7 @@ CURVE_CODE = 3
 CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
 CHECK_POINTS = ((7, 1.30),)
 # each point runs this long from its kick and is settled from three windows at its end
-POINT_RUN = 16e-9
+POINT_RUN = 20e-9
 POINT_WINDOW = 2e-9
 STEP_TEMP = 27.0
 # gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the

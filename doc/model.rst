@@ -29,7 +29,7 @@ Each block is simulated in its own deck through $SIGNOFF_HEADER and $SIGNOFF_NET
    * - divider_delay
      - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load; the delay is traced back stage by stage from the last FB rise to the tank crossing that clocked it, and the last half period of FB must hold 16 tank cycles within half a cycle
    * - fvco
-     - frequency of each point from its own kick with code and VCTRL held, as the oscillator bench's tuning module starts it, run for 16 ns and settled from three 2 ns windows at its end
+     - frequency of each point from its own kick with code and VCTRL held, as the oscillator bench's tuning module starts it, run for 20 ns and settled from three 2 ns windows at its end
    * - start
      - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance, BIAS_EN at 1 ns) to 90% of the settled swing that the tuning run read on the same code and VCTRL at that temperature, or ``never`` when the swing has not reached it 300 ns after BIAS_EN, or ``unmeasured``
 
