@@ -30,8 +30,9 @@ RAMP_MS = 1.0
 
 # oscillator fit: one code's curve over the control range, and the bank step from three more points
 CURVE_CODE = 3
-CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
+CODE_POINTS = ((0, 0.85), (7, 0.85))
 CHECK_POINTS = ((7, 1.30),)
+STEP_CHECKS = ((0, 0.40),)
 # each point runs this long from its kick and is settled from three windows at its end
 POINT_RUN = 20e-9
 POINT_WINDOW = 2e-9
@@ -492,46 +493,53 @@ def characterise_transients(corner, temps, clock):
 def tuning_points(with_step, curve_code=CURVE_CODE):
     """The curve code at every control point, the points that set the code step where it is measured,
     and the checks."""
-    points = [(curve_code, v) for v in VCTRL_POINTS] + (list(CODE_POINTS) if with_step else []) + list(CHECK_POINTS)
+    points = [(curve_code, v) for v in VCTRL_POINTS] + (list(CODE_POINTS + STEP_CHECKS) if with_step else [])
+    points += list(CHECK_POINTS)
     return list(dict.fromkeys(points))
 
 
 @dataclass
 class CodeStep:
-    """f(c, v) = f_k(v) + d (b0 + b1 (f_k(v) - f_k(vmid))) + q d^2, with d = c - k, at a curve code k
-    running at reference at vmid."""
+    """f(c, v) = f_k(v) + (b0 d + q d^2) (f_k(v) / reference)^3, with d = c - k, at a curve code k whose
+    frequency at vmid is reference where the step is measured."""
     b0: float
-    b1: float
     q: float
     reference: float
 
+    def factor(self, code, frequency, curve_code=CURVE_CODE):
+        """Gain of a code against the curve code's at the same vctrl, where the curve runs at frequency."""
+        steps = code - curve_code
+        return 1 + 3 * (self.b0 * steps + self.q * steps ** 2) * frequency ** 2 / self.reference ** 3
+
 
 def code_step(measured, curve, curve_code, points):
-    shift = curve - curve[points.index(points[2])]
+    vmid = points[2]
     rows, values = [], []
     for code, vctrl in CODE_POINTS:
+        if vctrl != vmid:
+            raise ValueError(f"the step point {code} at {vctrl} V is not at {vmid} V")
         step = code - curve_code
-        index = points.index(vctrl)
-        rows.append([step, step * shift[index], step * step])
-        values.append(measured[(code, vctrl)] - curve[index])
+        rows.append([step, step * step])
+        values.append(measured[(code, vctrl)] - curve[2])
     rows = np.array(rows, dtype=float)
     scale = np.abs(rows).max(axis=0)
     if np.any(scale == 0) or np.linalg.cond(rows / scale) > 1e6:
         raise ValueError(f"the points {CODE_POINTS} do not set the code step")
-    b0, b1, q = np.linalg.solve(rows, np.array(values))
-    return CodeStep(float(b0), float(b1), float(q), float(curve[2]))
+    b0, q = np.linalg.solve(rows, np.array(values))
+    return CodeStep(float(b0), float(q), float(curve[2]))
 
 
 def fit_tuning(measured, step=None, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=FIT_TOLERANCE):
     """Frequency of every code at every control point, from the curve code's measured curve.
 
-    Each bank bit adds a fixed capacitance, so the step in frequency grows with the band's frequency.
-    Without step, the code step is fitted from CODE_POINTS; with a step measured at another temperature,
-    its offset and curvature are scaled by the cube of the frequency ratio at vmid, as a fixed capacitance
-    moves the frequency. measured maps (code, vctrl) to Hz. Returns the table (code by point), the
-    relative miss at each check point and the code step; a miss over the tolerance raises.
+    Each bank bit adds a fixed capacitance, which moves the frequency as its cube, so the code step
+    measured at vmid is carried along the curve and to another temperature as the cube of the curve
+    code's frequency. Without step, the step is fitted from CODE_POINTS and checked at STEP_CHECKS as
+    well. measured maps (code, vctrl) to Hz. Returns the table (code by point), the relative miss at
+    each check point and the code step; a miss over the tolerance raises.
     """
-    needed = [(curve_code, v) for v in points] + (list(CODE_POINTS) if step is None else []) + list(CHECK_POINTS)
+    checks = list(CHECK_POINTS) + (list(STEP_CHECKS) if step is None else [])
+    needed = [(curve_code, v) for v in points] + (list(CODE_POINTS) if step is None else []) + checks
     missing = [point for point in needed if point not in measured]
     if missing:
         raise ValueError(f"no measured frequency at {missing}")
@@ -544,16 +552,12 @@ def fit_tuning(measured, step=None, curve_code=CURVE_CODE, points=VCTRL_POINTS, 
     curve = np.array([measured[(curve_code, v)] for v in points])
     if step is None:
         step = code_step(measured, curve, curve_code, points)
-        ratio = 1.0
-    else:
-        ratio = (curve[2] / step.reference) ** 3
-    shift = curve - curve[2]
     steps = np.array(CODES)[:, None] - curve_code
-    table = curve[None, :] + steps * (step.b0 * ratio + step.b1 * shift[None, :]) + step.q * ratio * steps ** 2
+    table = curve[None, :] + (step.b0 * steps + step.q * steps ** 2) * (curve[None, :] / step.reference) ** 3
     if np.any(np.diff(table, axis=0) >= 0):
         raise ValueError("the fitted frequency does not fall as the code rises")
 
-    misses = {point: table[point[0], points.index(point[1])] / measured[point] - 1 for point in CHECK_POINTS}
+    misses = {point: table[point[0], points.index(point[1])] / measured[point] - 1 for point in checks}
     worst = max(misses, key=lambda point: abs(misses[point]))
     if abs(misses[worst]) > tolerance:
         raise ValueError(f"tuning fit misses code {worst[0]} at {worst[1]} V by {misses[worst] * 100:.2f}%, "
@@ -655,11 +659,11 @@ def local_gains(measured, curve_code=CURVE_CODE):
     return gains
 
 
-def loop_margin(blocks, codes, gains, b1, curve_code=CURVE_CODE, frequency=None):
+def loop_margin(blocks, codes, gains, code_factor, frequency=None):
     """Worst phase margin over the codes, the window points and the temperatures of gains.
 
     gains maps a temperature to the curve code's gain at each window point; another code's gain is
-    that times 1 + (code - curve_code) b1, the derivative of the tuning fit. blocks gives the pump
+    that times code_factor(code, temp, vctrl), the derivative of the tuning fit. blocks gives the pump
     current and the filter with its load at the same points.
     """
     if frequency is None:
@@ -674,7 +678,7 @@ def loop_margin(blocks, codes, gains, b1, curve_code=CURVE_CODE, frequency=None)
             current = (blocks.isink[t_index, v_index] + blocks.isource[t_index, v_index]) / 2
             impedance = blocks.impedance(t_index, v_index, frequency)
             for code in codes:
-                gain = curve_gain * (1 + (code - curve_code) * b1)
+                gain = curve_gain * code_factor(code, temp, vctrl)
                 if not gain > 0:
                     raise BenchError(f"code {code} does not tune at {vctrl} V and {temp:g} C")
                 open_loop = loopgain.open_loop(frequency, impedance, current, gain, N)
@@ -998,7 +1002,10 @@ def model_figures(corner):
     # loop margin
     with clock.part("margin"):
         codes = kept_codes(parameters)
-        worst = loop_margin(blocks, codes, gains, step.b1)
+        curve_index = {(temp, vctrl): fvco[TEMPS.index(temp)][CURVE_CODE][VCTRL_POINTS.index(vctrl)]
+                       for temp in gains for vctrl in gains[temp]}
+        worst = loop_margin(blocks, codes, gains,
+                            lambda code, temp, vctrl: step.factor(code, curve_index[(temp, vctrl)]))
     print(f"# codes the band search can keep: {', '.join(map(str, codes))}")
     for temp, table in gains.items():
         print(f"# code {CURVE_CODE} gain at {temp:g} C: "

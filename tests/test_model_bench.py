@@ -72,15 +72,17 @@ POINTS = model.VCTRL_POINTS
 
 
 def synthetic_tuning(cross=0.0, scale=1.0, step_power=3):
-    """Code 3's curve, a bank step that grows with frequency and a curvature in the code; cross adds a
-    term the fit cannot follow, and scale moves every frequency with the step as its power."""
-    curve = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9 * scale
+    """Code 3's curve and a bank step that grows as the cube of its frequency, with a curvature in the
+    code; cross adds a term the fit cannot follow, and scale moves every frequency with the step as
+    its power."""
+    base = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9
+    curve = base * scale
+    ratio = (curve / base[2]) ** step_power
     shift = curve - curve[2]
-    ratio = scale ** step_power
     table = {}
     for code in model.CODES:
         step = code - 3
-        values = curve + step * (-63e6 * ratio + 0.06 * shift) + 1.1e6 * ratio * step ** 2 + cross * step ** 2 * shift
+        values = curve + (-63e6 * step + 1.1e6 * step ** 2) * ratio + cross * step ** 2 * shift
         for v, value in zip(POINTS, values):
             table[(code, v)] = value
     return table
@@ -100,6 +102,17 @@ def test_tuning_fit_rebuilds_every_code():
     assert np.all(np.diff(table[:, 2]) < 0)
 
 
+@pytest.mark.parametrize("code", [0, 7])
+def test_code_factor_is_the_derivative_of_the_fit(code):
+    step = model.CodeStep(b0=-63e6, q=1.1e6, reference=3.237e9)
+    curve = lambda v: 3.5e9 - 400e6 * v
+    fitted = lambda v: curve(v) + (step.b0 * (code - 3) + step.q * (code - 3) ** 2) * (curve(v) / step.reference) ** 3
+    slope = (fitted(0.851) - fitted(0.849)) / (curve(0.851) - curve(0.849))
+    assert step.factor(code, curve(0.85)) == pytest.approx(slope, rel=1e-6)
+    # the faster codes tune harder
+    assert (step.factor(code, curve(0.85)) > 1) == (code < 3)
+
+
 def test_tuning_fit_scales_the_step_to_another_temperature():
     _, _, step = model.fit_tuning({point: value for point, value in synthetic_tuning().items()
                                    if point in model.tuning_points(True)})
@@ -116,7 +129,7 @@ def test_tuning_fit_scales_the_step_to_another_temperature():
 def test_tuning_fit_fails_when_the_step_does_not_scale():
     _, _, step = model.fit_tuning({point: value for point, value in synthetic_tuning().items()
                                    if point in model.tuning_points(True)})
-    hot = synthetic_tuning(scale=0.95, step_power=-3)
+    hot = synthetic_tuning(scale=0.95, step_power=-6)
     measured = {point: hot[point] for point in model.tuning_points(False)}
     with pytest.raises(ValueError, match="misses code 7 at 1.3 V"):
         model.fit_tuning(measured, step)
@@ -185,8 +198,12 @@ def flat_gains(gain=350e6, cold=None, hot=None):
     return {-40.0: cold, 125.0: hot}
 
 
+def SAME(code, temp, vctrl):
+    return 1.0
+
+
 def test_margin_matches_the_loop_gain_script():
-    worst = model.loop_margin(Blocks(), [3], flat_gains(), 0.0)
+    worst = model.loop_margin(Blocks(), [3], flat_gains(), SAME)
     frequency = np.logspace(4, 9, 501)
     gain = loopgain.open_loop(frequency, loopgain.filter_impedance(frequency, **FILTER), 500e-6, 350e6, 32)
     crossover, margin = loopgain.crossover_margin(frequency, gain)
@@ -200,34 +217,34 @@ def test_margin_matches_the_loop_gain_script():
 def test_margin_takes_the_worst_temperature_in_either_order(weak):
     low = {0.535: 350e6, 0.85: 350e6, 1.165: 60e6}
     gains = flat_gains(cold=low) if weak < 0 else flat_gains(hot=low)
-    worst = model.loop_margin(Blocks(), [3], gains, 0.0)
+    worst = model.loop_margin(Blocks(), [3], gains, SAME)
     assert (worst.temp, worst.vctrl) == (weak, 1.165)
     assert worst.gain == pytest.approx(60e6, rel=1e-9)
-    assert worst.margin < model.loop_margin(Blocks(), [3], flat_gains(), 0.0).margin - 10
+    assert worst.margin < model.loop_margin(Blocks(), [3], flat_gains(), SAME).margin - 10
 
 
 @pytest.mark.parametrize("codes", [[2, 5], [5, 2]])
 def test_margin_scales_the_gain_to_each_code(codes):
-    # b1 below zero lowers the gain of the slower codes, so code 5 is the worst
-    worst = model.loop_margin(Blocks(), codes, flat_gains(100e6), -0.05)
+    # a factor that falls with the code lowers the gain of the slower codes, so code 5 is the worst
+    worst = model.loop_margin(Blocks(), codes, flat_gains(100e6), lambda code, temp, vctrl: 1 - 0.05 * (code - 3))
     assert worst.code == 5
     assert worst.gain == pytest.approx(100e6 * (1 - 2 * 0.05), rel=1e-9)
 
 
 def test_margin_takes_the_pump_current_of_its_temperature():
-    worst = model.loop_margin(Blocks(current=(250e-6, 500e-6)), [3], flat_gains(100e6), 0.0)
+    worst = model.loop_margin(Blocks(current=(250e-6, 500e-6)), [3], flat_gains(100e6), SAME)
     assert worst.temp == -40.0
     assert worst.current == pytest.approx(250e-6)
 
 
 def test_margin_falls_with_a_small_r1():
-    worst = model.loop_margin(Blocks(r1=240.0), [3], flat_gains(), 0.0)
+    worst = model.loop_margin(Blocks(r1=240.0), [3], flat_gains(), SAME)
     assert worst.margin < 45
 
 
 def test_margin_needs_a_kept_code():
     with pytest.raises(BenchError, match="keeps no code"):
-        model.loop_margin(Blocks(), [], flat_gains(), 0.0)
+        model.loop_margin(Blocks(), [], flat_gains(), SAME)
 
 
 def test_local_gains_from_the_secants():
