@@ -274,3 +274,6 @@ Cold start at ff and 97.5 MHz
 
 Divider toggle before its first clock
   A scratch run of the model bench at tt through signoff sim (benches of commit 6180290, on the merged design with the faster varactor bias) stopped in the divider deck at 125 C, because the FB period held 30.07 tank cycles. The divide-by-8 toggled from its operating point at 2.32 ns, before the first clk8 edge at 2.46 ns, so the first of the two FB rises was not clocked. The clocked edges were 5.0 ns apart, as 16 tank cycles should be. The count is now taken over the last half period, between the last rise and the last fall of FB, which both come after the chain is clocked.
+
+Code step at ff
+  The model bench at ff (commit db3571e) stopped on its fit check at 27 C, where code 7 at 1.30 V missed by 0.26%, although every point there was settled (the last three 2 ns windows moved by under 0.03%). The step was fitted as b0 + b1 (f3(v) - f3(0.85)) + q d, from codes 0 and 7 at 0.85 V and code 0 at 0.40 V, and the b1 term, which is linear in frequency, does not follow the step at the far end of the curve. Carrying the step measured at 0.85 V along the curve as the cube of code 3's frequency, as a fixed bank capacitance gives, misses code 7 at 1.30 V by 0.028% and code 0 at 0.40 V by 0.035% on the same ff readings, and by 0.008% and 0.100% on the tt readings. The bench now uses that form, with code 0 at 0.40 V as a second check at 27 C.

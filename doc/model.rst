@@ -40,11 +40,11 @@ The start from rest is run only at the temperatures that a scenario starts from:
 Fits
 ----
 
-The tank's frequency moves with the bank code and with the varactor in ways that one code's curve and a few other points describe. Code 3 is read at every control point. At 27 C three more points (code 0 at 0.85 and 0.40 V, code 7 at 0.85 V) set the bank step, written as
+The tank's frequency moves with the bank code and with the varactor in ways that one code's curve and a few other points describe. Code 3 is read at every control point, and at 27 C codes 0 and 7 are read at 0.85 V. Each bank bit adds a fixed capacitance, which moves the frequency as its cube, so the step measured at 0.85 V is carried along the curve and to the other temperatures as the cube of code 3's frequency:
 
-    f(c, v) = f3(v) + d (b0 + b1 (f3(v) - f3(0.85))) + q d\ :sup:`2`, with d = c - 3.
+    f(c, v) = f3(v) + (b0 d + q d\ :sup:`2`) (f3(v) / f3,27(0.85))\ :sup:`3`, with d = c - 3,
 
-Each bank bit adds a fixed capacitance, so the step grows with the band's own frequency (the b1 term), and the step is close to linear in the code (the q term). At -40 and 125 C b0 and q are scaled by the cube of the frequency ratio of code 3 at 0.85 V, because a fixed capacitance moves the frequency as its cube, and b1 is kept. At every temperature code 7 at 1.30 V is read as a check, and the bench fails if the table misses it by more than 0.2% (two counts of a search window). Full tables of all 40 points, read at tt at 27 and 125 C in scratch runs of the tuning module at commit 0c928e6 on the core before it was re-centred, were rebuilt by this fit within 0.05% at 27 C and 0.08% at 125 C with the step scaled from 27 C.
+where f3,27(0.85) is code 3's frequency at 0.85 V and 27 C, and b0 and q come from codes 0 and 7 at 0.85 V and 27 C. Code 7 at 1.30 V is read as a check at every temperature, and code 0 at 0.40 V at 27 C as well. The bench fails if the table misses a check by more than 0.2% (two counts of a search window). Two other forms were tried on the 27 C readings of the tt and ff runs. A step that adds a term proportional to f3(v) - f3(0.85), fitted from three points, missed code 7 at 1.30 V by 0.26% at ff and 27 C (Design failures, Model). A step that is fixed in 1/f\ :sup:`2`, as an ideal LC tank would give, missed code 0 at 0.40 V by 0.16% at tt and 27 C.
 
 The filter alone is an exact RC network, so R1, C1, C2, R3 and its own C3 are fitted to its input impedance and transfer over 10 kHz to 200 MHz and must match within 1%. The varactor gates are not a plain capacitor, because their capacitance falls with frequency through the loop's band (Design failures, Model). The parameter file takes c3 as the filter's own C3 plus the gates' capacitance at 2 MHz (the loop's crossover) at VMID, averaged over the three temperatures. C1 and C2 are averaged over temperature, and R1 and R3 are written at each temperature. The loop margin uses the measured admittance of the gates at each control point, not the fitted c3.
 
@@ -53,7 +53,7 @@ Loop margin
 
 The codes that the band search can keep are found by the oscillator bench's band search (benches/bands.py) on the parameter table, at the hold level, at every 5 C from -40 to 125 C and every 10 kHz from 97.5 to 102.5 MHz. Searches that would set CAL_FAIL are left out.
 
-The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The gain of another code is code 3's times 1 + b1 (c - 3), the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
+The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The gain of another code is code 3's times 1 + 3 (b0 d + q d\ :sup:`2`) f3(v)\ :sup:`2` / f3,27(0.85)\ :sup:`3`, the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
 
 At each window point, code and temperature extreme, the open-loop gain is Icp/(2 pi) times the filter's transimpedance with the measured gate admittance, times Kvco/(s N), with Icp the mean of the sink and source currents at that point (benches/loopgain.py). The bench prints the worst margin and, on a comment line, its code, VCTRL, temperature, crossover, gain and pump current.
 
