@@ -979,8 +979,9 @@ def model_figures(corner):
         f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from its kick, and "
         f"its start from rest at " + ", ".join(f"{temp:g}" for temp in sorted(start_temps))
         + f" C, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} at {tuning.START_VCTRL} V",
-        f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step that grows with frequency, "
-        f"measured at {STEP_TEMP:g} C and scaled as the cube of frequency elsewhere, worst check miss "
+        f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step measured at {STEP_TEMP:g} C "
+        f"and {VCTRL_POINTS[2]} V, carried along the curve and across temperature as the cube of its frequency, "
+        f"worst check miss "
         f"{worst_miss[0] * 100:.3f}% at code {worst_miss[1][0]}, {worst_miss[1][1]} V, {worst_miss[2]:g} C; "
         f"c1 and c2 averaged over temperature; c3 is the filter's own plus the varactor gates at {LOAD_FREQUENCY / 1e6:g} "
         f"MHz at vmid, averaged over temperature ({min(c3_all) * 1e12:.2f} to {max(c3_all) * 1e12:.2f} pF over the table)",

@@ -270,7 +270,7 @@ Tuning of the re-centred core
   On the design with the re-centred core (merged at commit 47668dd), the tuning module stopped on its own swing check at code 3 and 0.40 V, tt and 27 C. Run for 60 ns from its kick, that point's swing dipped from 0.89 to 0.69 V and then rose to 0.95 V, and its frequency rose from 3.256 to 3.287 GHz, still 0.1% every 4 ns at 60 ns. The kick was taken from the supply, where the re-centred tank no longer sits. With the kick taken from the tank's own operating point (merged at commit d1b0f9b), the model bench at tt stopped on its fit check instead: code 7 at 1.30 V missed by 0.42% at 27 C. The three 4 ns windows of each point still rose by about 0.08% a window at 24 ns, and the tuning module extrapolated some points (code 7 at 0.85 V by 0.46%) and left others at their last window, a difference that alone exceeds the fit's 0.2%. The model bench cannot build its table on that design until the points settle within their run. With the faster varactor and bank feeds and the follower-driven VVAR (merged at commit df120cc), the points settle as one exponential with a time constant of about 4 ns. A first model bench run at tt that read each point for 16 ns in three 2 ns windows (commit 42912b4) still missed code 7 at 1.30 V by 0.22% at 27 C, because that point moved about 0.02% a window too slowly to be extrapolated while code 3 at 0.85 V was extrapolated by 0.13%. Scratch runs of 48 ns through signoff sim put the 16 ns readings up to 0.036% off at tt and 27 C and the 20 ns readings within 0.004% at tt and 27 C and at ss and -40 C (codes 0, 3 and 7). The bench now reads each point for 20 ns, and the tt run then fitted every temperature with a worst check miss of 0.148% (commit db3571e).
 
 Cold start at ff and 97.5 MHz
-  In the model bench's ff run (circuits of commit 3ade0fa), the cold start at -40 C with REF at 97.5 MHz never locked. Code 7, the slowest band, counts 1042 at the hold level in that run's parameter table, 18 counts above 1024, so every search ended in CAL_FAIL. The bands at ff and -40 C sit too high for the bottom of the reference range. The re-centred core changes the bands, and the run must be repeated on it. This is open.
+  In the model bench's ff run (circuits of commit 3ade0fa), the cold start at -40 C with REF at 97.5 MHz never locked. Code 7, the slowest band, counts 1042 at the hold level in that run's parameter table, 18 counts above 1024, so every search ended in CAL_FAIL. The bands at ff and -40 C sit too high for the bottom of the reference range. The re-centred core changes the bands, and the run must be repeated on it. On the merged design (model bench at ff, commit a85c217) code 7 counts 1015 and code 6 counts 1032 at the hold level at -40 C with REF at 97.5 MHz, and the cold start there locked on code 6 in 95.99 us, as did those at 100 and 102.5 MHz.
 
 Divider toggle before its first clock
   A scratch run of the model bench at tt through signoff sim (benches of commit 6180290, on the merged design with the faster varactor bias) stopped in the divider deck at 125 C, because the FB period held 30.07 tank cycles. The divide-by-8 toggled from its operating point at 2.32 ns, before the first clk8 edge at 2.46 ns, so the first of the two FB rises was not clocked. The clocked edges were 5.0 ns apart, as 16 tank cycles should be. The count is now taken over the last half period, between the last rise and the last fall of FB, which both come after the chain is clocked.

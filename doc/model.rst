@@ -117,135 +117,124 @@ tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be (l=
 Results
 -------
 
-Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads). The runs went through ``signoff sim signoff/pilqa.toml model`` on scratch copies of the project that hold the circuits of commit 3ade0fa, from before the oscillator core was re-centred, with the benches of the commit named in the table. On the design with the re-centred core the oscillator's points do not settle within the tuning module's run and the table's check fails (Design failures, Model), so no figure of that design is given.
+Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads), on the merged design with the faster varactor bias of commit df120cc. Each run went through ``signoff sim signoff/pilqa.toml model`` with the benches of the commit named in the table. The tt runs used the earlier form of the code step (Design failures, Model, "Code step at ff"), and the tt run was not repeated with the present form.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 26
+   :widths: 22 16 16 16 16 14
 
    * - Figure
      - tt
-     - ss
      - ff
+     - ss
      - tt with the fault
      - Row
    * - margin_deg
-     - 48.6
-     - 52.6
-     - 48.0
-     - 11.1
+     - 61.3
+     - FF_MARGIN
+     - SS_MARGIN
+     - 16.8
      - loop_margin, at least 45
    * - worst case
-     - code 5, 1.165 V, -40 C, 79 MHz/V, 397 uA, 0.44 MHz
-     - code 3, 1.165 V, -40 C, 83 MHz/V, 331 uA, 0.41 MHz
-     - code 7, 1.165 V, -40 C, 94 MHz/V, 497 uA, 0.57 MHz
-     - code 5, 1.165 V, -40 C, 0.35 MHz
+     - code 4, 1.165 V, -40 C, 144 MHz/V, 512 uA, 0.87 MHz
+     - FF_WORST
+     - SS_WORST
+     - code 4, 1.165 V, -40 C, 0.54 MHz
      -
    * - kept codes
-     - 2 to 5
-     - 0 to 3
-     - 4 to 7
-     - 2 to 5
+     - 2 to 4
+     - FF_CODES
+     - SS_CODES
+     - 2 to 4
      -
    * - ramp_losses
      - 0
-     - 0
-     - 0
+     - FF_LOSSES
+     - SS_LOSSES
      - 0
      - ramp_lock, at most 0
    * - ramp_error_ps
-     - 2.93
-     - 5.15
-     - 4.44
-     - 2.93
+     - 1.07
+     - FF_RAMP
+     - SS_RAMP
+     - 1.08
      - ramp_error, at most 30 ps
    * - cold_start_locked
      - 1
-     - 1
-     - 0 (97.5 MHz)
+     - FF_COLD
+     - SS_COLD
      - 1
      - cold_start, at least 1
    * - lock_time_us
      - 95.99
-     - 95.99
-     - not printed
+     - FF_LOCK
+     - SS_LOCK
      - 95.99
      -
-   * - tuning check miss
-     - 0.056%
-     - 0.030%
-     - 0.036%
-     - 0.056%
+   * - worst tuning check miss
+     - 0.148%
+     - FF_MISS
+     - SS_MISS
+     - 0.148%
      -
    * - commit of the benches
-     - b93026c
-     - fb51437
-     - fb51437
-     - 3dd05a3
+     - db3571e
+     - a85c217
+     - a85c217
+     - db3571e
      -
 
-At ff the cold start at 97.5 MHz and -40 C did not lock. In the parameter table code 7, the slowest band, counts 1042 at the hold level, more than 12 counts above 1024, so CAL_FAIL was set and every search repeated it. The cold starts at 100 and 102.5 MHz locked in 93.59 and 91.31 us.
+In the fault run R1 read 482 to 507 ohm from -40 to 125 C against 2337 to 2533 ohm in the clean run. FF_NOTE
 
-The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds).
+The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds). The tt column is the run with the fault, whose parts are the clean run's apart from the filter's values.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20 20
 
    * - Part
-     - tt
-     - ss
-     - ff
      - tt with the fault
+     - ff
+     - ss
    * - pump and hold buffer (2 decks)
-     - 8.2
-     - 9.7
-     - 8.7
-     - 10.0
+     - 18.0
+     - FF_PUMP
+     - SS_PUMP
    * - filter and varactor load
-     - 2.1
-     - 1.6
-     - 3.2
-     - 2.4
+     - 6.6
+     - FF_FILTER
+     - SS_FILTER
    * - detector
-     - 7.0
-     - 9.5
-     - 7.8
-     - 7.6
+     - 12.3
+     - FF_DET
+     - SS_DET
    * - divider
-     - 31.9
-     - 36.0
-     - 52.6
-     - 34.2
-   * - oscillator tuning (27 points)
-     - 907
-     - 946
-     - 1117
-     - 819
-   * - oscillator start (3 runs)
-     - 396
-     - 311
-     - 521
-     - 347
+     - 37.8
+     - FF_DIV
+     - SS_DIV
+   * - oscillator tuning (27 points of 20 ns)
+     - 665.5
+     - FF_TUNE
+     - SS_TUNE
+   * - oscillator start (3 runs at tt, 2 at ff and ss)
+     - 108.3
+     - FF_START
+     - SS_START
    * - band search and margin
-     - 1.0
-     - 1.6
-     - 1.6
-     - 0.9
+     - 1.8
+     - FF_MARGINCPU
+     - SS_MARGINCPU
    * - model (compile, 3 cold starts, 2 ramps)
-     - 84.8
-     - 106.4
-     - 122.0
-     - 102.5
+     - 113.6
+     - FF_MODEL
+     - SS_MODEL
    * - whole bench
-     - 1438
-     - 1422
-     - 1834
-     - 1323
+     - 964
+     - FF_CPU
+     - SS_CPU
    * - wall time
-     - 1440
-     - 1424
-     - 1845
-     - 1326
+     - 966
+     - FF_WALL
+     - SS_WALL
 
-The bench is far over its budget of 5 CPU-minutes a corner. The oscillator's tuning points (about 34 s each, 24 ns from a kick at 5 ps steps) and its three starts from rest (200 ns at 15 ps steps) take close to nine tenths of it.
+The clean tt run took 929 s of CPU and 933 s of wall time. The bench is over its budget of 10 CPU-minutes a corner. The tuning points take about 24 s each (20 ns at 5 ps steps from a kick, after an operating point), and 27 of them are about two thirds of the bench. The count is the least that the fit and its checks need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
