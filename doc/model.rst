@@ -237,4 +237,4 @@ The bench's CPU time by part, on one thread of a machine shared with other simul
      - 951
      - SS_WALL
 
-The clean tt run took 929 s of CPU and 933 s of wall time. The bench is over its budget of 10 CPU-minutes a corner. The tuning points take about 24 s each (20 ns at 5 ps steps from a kick, after an operating point), and 27 of them are about two thirds of the bench. The count is the least that the fit and its checks need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
+The clean tt run took 929 s of CPU and 933 s of wall time. The bench is over its budget of 10 CPU-minutes a corner. The tuning points take about 24 s each (20 ns at 5 ps steps from a kick, after an operating point), and 27 of them are about two thirds of the bench. The count is the fewest that this fit and its checks need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
