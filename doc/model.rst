@@ -27,22 +27,24 @@ Each block is simulated in its own deck through $SIGNOFF_HEADER and $SIGNOFF_NET
    * - reset
      - width of up and dn at VDD/2 when REF and FB rise together through 100 ohm with 50 ps edges, with the pump as load
    * - divider_delay
-     - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load; the delay is traced back stage by stage from the last FB edge to the tank crossing that clocked it
+     - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load; the delay is traced back stage by stage from the last FB rise to the tank crossing that clocked it, and the last half period of FB must hold 16 tank cycles within half a cycle
    * - fvco
-     - frequency read by the oscillator bench's tuning module, each point from its own start with code and VCTRL held
+     - frequency of each point from its own kick with code and VCTRL held, as the oscillator bench's tuning module starts it, run for 20 ns and settled from three 2 ns windows at its end
    * - start
-     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance) to 90% of the final swing, or ``never``
+     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance, BIAS_EN at 1 ns) to 90% of the settled swing that the tuning run read on the same code and VCTRL at that temperature, or ``never`` when the swing has not reached it 300 ns after BIAS_EN, or ``unmeasured``
 
 The pump table has a point at every control point of the tuning table (0.40, 0.535, 0.85, 1.165 and 1.30 V).
+
+The start from rest is run only at the temperatures that a scenario starts from: the corner's own for the cold start, and -40 and 125 C for the ramps. The parameter file marks the others ``unmeasured``, and the model stops with an error if a start ever reads one. The start run ends as soon as the swing crosses its threshold, because the settled swing is already known from the tuning run of the same code and VCTRL (code 7 at 1.30 V is the fit's check point at every temperature).
 
 Fits
 ----
 
-The tank's frequency moves with the bank code and with the varactor in ways that one code's curve and a few other points describe. Code 3 is read at every control point. At 27 C three more points (code 0 at 0.85 and 0.40 V, code 7 at 0.85 V) set the bank step, written as
+The tank's frequency moves with the bank code and with the varactor in ways that one code's curve and a few other points describe. Code 3 is read at every control point, and at 27 C codes 0 and 7 are read at 0.85 V. Each bank bit adds a fixed capacitance, which moves the frequency as its cube, so the step measured at 0.85 V is carried along the curve and to the other temperatures as the cube of code 3's frequency:
 
-    f(c, v) = f3(v) + d (b0 + b1 (f3(v) - f3(0.85))) + q d\ :sup:`2`, with d = c - 3.
+    f(c, v) = f3(v) + (b0 d + q d\ :sup:`2`) (f3(v) / f3,27(0.85))\ :sup:`3`, with d = c - 3,
 
-Each bank bit adds a fixed capacitance, so the step grows with the band's own frequency (the b1 term), and the step is close to linear in the code (the q term). At -40 and 125 C b0 and q are scaled by the cube of the frequency ratio of code 3 at 0.85 V, because a fixed capacitance moves the frequency as its cube, and b1 is kept. At every temperature code 7 at 1.30 V is read as a check, and the bench fails if the table misses it by more than 0.2% (two counts of a search window). Full tables of all 40 points, read at tt at 27 and 125 C in scratch runs of the tuning module at commit 0c928e6 on the core before it was re-centred, were rebuilt by this fit within 0.05% at 27 C and 0.08% at 125 C with the step scaled from 27 C.
+where f3,27(0.85) is code 3's frequency at 0.85 V and 27 C, and b0 and q come from codes 0 and 7 at 0.85 V and 27 C. Code 7 at 1.30 V is read as a check at every temperature, and code 0 at 0.40 V at 27 C as well. The bench fails if the table misses a check by more than 0.2% (two counts of a search window). Two other forms were tried on the 27 C readings of the tt and ff runs. A step that adds a term proportional to f3(v) - f3(0.85), fitted from three points, missed code 7 at 1.30 V by 0.26% at ff and 27 C (Design failures, Model). A step that is fixed in 1/f\ :sup:`2`, as an ideal LC tank would give, missed code 0 at 0.40 V by 0.16% at tt and 27 C.
 
 The filter alone is an exact RC network, so R1, C1, C2, R3 and its own C3 are fitted to its input impedance and transfer over 10 kHz to 200 MHz and must match within 1%. The varactor gates are not a plain capacitor, because their capacitance falls with frequency through the loop's band (Design failures, Model). The parameter file takes c3 as the filter's own C3 plus the gates' capacitance at 2 MHz (the loop's crossover) at VMID, averaged over the three temperatures. C1 and C2 are averaged over temperature, and R1 and R3 are written at each temperature. The loop margin uses the measured admittance of the gates at each control point, not the fitted c3.
 
@@ -51,7 +53,7 @@ Loop margin
 
 The codes that the band search can keep are found by the oscillator bench's band search (benches/bands.py) on the parameter table, at the hold level, at every 5 C from -40 to 125 C and every 10 kHz from 97.5 to 102.5 MHz. Searches that would set CAL_FAIL are left out.
 
-The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The gain of another code is code 3's times 1 + b1 (c - 3), the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
+The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The gain of another code is code 3's times 1 + 3 (b0 d + q d\ :sup:`2`) f3(v)\ :sup:`2` / f3,27(0.85)\ :sup:`3`, the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
 
 At each window point, code and temperature extreme, the open-loop gain is Icp/(2 pi) times the filter's transimpedance with the measured gate admittance, times Kvco/(s N), with Icp the mean of the sink and source currents at that point (benches/loopgain.py). The bench prints the worst margin and, on a comment line, its code, VCTRL, temperature, crossover, gain and pump current.
 
@@ -115,135 +117,124 @@ tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be (l=
 Results
 -------
 
-Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads). The runs went through ``signoff sim signoff/pilqa.toml model`` on scratch copies of the project that hold the circuits of commit 3ade0fa, from before the oscillator core was re-centred, with the benches of the commit named in the table. On the design with the re-centred core the oscillator's points do not settle within the tuning module's run and the table's check fails (Design failures, Model), so no figure of that design is given.
+Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads), on the merged design with the faster varactor bias of commit df120cc. Each run went through ``signoff sim signoff/pilqa.toml model`` with the benches of the commit named in the table. The tt runs used the earlier form of the code step (Design failures, Model, "Code step at ff"), and the tt run was not repeated with the present form.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 26
+   :widths: 22 16 16 16 16 14
 
    * - Figure
      - tt
-     - ss
      - ff
+     - ss
      - tt with the fault
      - Row
    * - margin_deg
-     - 48.6
-     - 52.6
-     - 48.0
-     - 11.1
+     - 61.3
+     - 56.0
+     - SS_MARGIN
+     - 16.8
      - loop_margin, at least 45
    * - worst case
-     - code 5, 1.165 V, -40 C, 79 MHz/V, 397 uA, 0.44 MHz
-     - code 3, 1.165 V, -40 C, 83 MHz/V, 331 uA, 0.41 MHz
-     - code 7, 1.165 V, -40 C, 94 MHz/V, 497 uA, 0.57 MHz
-     - code 5, 1.165 V, -40 C, 0.35 MHz
+     - code 4, 1.165 V, -40 C, 144 MHz/V, 512 uA, 0.87 MHz
+     - code 7, 1.165 V, -40 C, 146 MHz/V, 526 uA, 0.83 MHz
+     - SS_WORST
+     - code 4, 1.165 V, -40 C, 0.54 MHz
      -
    * - kept codes
-     - 2 to 5
-     - 0 to 3
+     - 2 to 4
      - 4 to 7
-     - 2 to 5
+     - SS_CODES
+     - 2 to 4
      -
    * - ramp_losses
      - 0
      - 0
-     - 0
+     - SS_LOSSES
      - 0
      - ramp_lock, at most 0
    * - ramp_error_ps
-     - 2.93
-     - 5.15
-     - 4.44
-     - 2.93
+     - 1.07
+     - 3.13
+     - SS_RAMP
+     - 1.08
      - ramp_error, at most 30 ps
    * - cold_start_locked
      - 1
      - 1
-     - 0 (97.5 MHz)
+     - SS_COLD
      - 1
      - cold_start, at least 1
    * - lock_time_us
      - 95.99
      - 95.99
-     - not printed
+     - SS_LOCK
      - 95.99
      -
-   * - tuning check miss
-     - 0.056%
-     - 0.030%
-     - 0.036%
-     - 0.056%
+   * - worst tuning check miss
+     - 0.148%
+     - 0.035%
+     - SS_MISS
+     - 0.148%
      -
    * - commit of the benches
-     - b93026c
-     - fb51437
-     - fb51437
-     - 3dd05a3
+     - db3571e
+     - a85c217
+     - a85c217
+     - db3571e
      -
 
-At ff the cold start at 97.5 MHz and -40 C did not lock. In the parameter table code 7, the slowest band, counts 1042 at the hold level, more than 12 counts above 1024, so CAL_FAIL was set and every search repeated it. The cold starts at 100 and 102.5 MHz locked in 93.59 and 91.31 us.
+In the fault run R1 read 482 to 507 ohm from -40 to 125 C against 2337 to 2533 ohm in the clean run. At ff the cold start at -40 C with REF at 97.5 MHz locked on code 6, where code 7 counts 1015 and code 6 counts 1032 at the hold level.
 
-The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds).
+The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds). The tt column is the run with the fault, whose parts are the clean run's apart from the filter's values.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20 20
 
    * - Part
-     - tt
-     - ss
-     - ff
      - tt with the fault
+     - ff
+     - ss
    * - pump and hold buffer (2 decks)
-     - 8.2
-     - 9.7
-     - 8.7
-     - 10.0
+     - 18.0
+     - 19.5
+     - SS_PUMP
    * - filter and varactor load
-     - 2.1
-     - 1.6
-     - 3.2
-     - 2.4
+     - 6.6
+     - 6.9
+     - SS_FILTER
    * - detector
-     - 7.0
-     - 9.5
+     - 12.3
      - 7.8
-     - 7.6
+     - SS_DET
    * - divider
-     - 31.9
-     - 36.0
-     - 52.6
-     - 34.2
-   * - oscillator tuning (27 points)
-     - 907
-     - 946
-     - 1117
-     - 819
-   * - oscillator start (3 runs)
-     - 396
-     - 311
-     - 521
-     - 347
+     - 37.8
+     - 38.6
+     - SS_DIV
+   * - oscillator tuning (27 points of 20 ns)
+     - 665.5
+     - 692.1
+     - SS_TUNE
+   * - oscillator start (3 runs at tt, 2 at ff and ss)
+     - 108.3
+     - 74.7
+     - SS_START
    * - band search and margin
-     - 1.0
-     - 1.6
-     - 1.6
-     - 0.9
+     - 1.8
+     - 2.1
+     - SS_MARGINCPU
    * - model (compile, 3 cold starts, 2 ramps)
-     - 84.8
-     - 106.4
-     - 122.0
-     - 102.5
+     - 113.6
+     - 106.5
+     - SS_MODEL
    * - whole bench
-     - 1438
-     - 1422
-     - 1834
-     - 1323
+     - 964
+     - 948
+     - SS_CPU
    * - wall time
-     - 1440
-     - 1424
-     - 1845
-     - 1326
+     - 966
+     - 951
+     - SS_WALL
 
-The bench is far over its budget of 5 CPU-minutes a corner. The oscillator's tuning points (about 34 s each, 24 ns from a kick at 5 ps steps) and its three starts from rest (200 ns at 15 ps steps) take close to nine tenths of it.
+The clean tt run took 929 s of CPU and 933 s of wall time. The bench is over its budget of 10 CPU-minutes a corner. The tuning points take about 24 s each (20 ns at 5 ps steps from a kick, after an operating point), and 27 of them are about two thirds of the bench. The count is the fewest that this fit and its checks need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
