@@ -30,8 +30,12 @@ RAMP_MS = 1.0
 
 # oscillator fit: one code's curve over the control range, and the bank step from three more points
 CURVE_CODE = 3
-CODE_POINTS = ((0, 0.85), (7, 0.85), (0, 0.40))
+CODE_POINTS = ((0, 0.85), (7, 0.85))
 CHECK_POINTS = ((7, 1.30),)
+STEP_CHECKS = ((0, 0.40),)
+# each point runs this long from its kick and is settled from three windows at its end
+POINT_RUN = 20e-9
+POINT_WINDOW = 2e-9
 STEP_TEMP = 27.0
 # gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the
 # window's ends and higher in its middle
@@ -58,6 +62,13 @@ TANK_FREQUENCY = 3.2e9
 # about the swing of one tank node
 TANK_AMPLITUDE = 0.5
 TANK_RESISTANCE = 200
+
+# start from rest: the run stops once the swing reaches this share of the settled swing that the
+# tuning run read on the same code and vctrl, or gives up at the limit
+START_SHARE = 0.9
+START_LIMIT = 300e-9
+# the start at a temperature that no scenario starts from is left out of the run and the file
+UNMEASURED = "unmeasured"
 
 # time limits a run, several times the longest seen on a loaded machine
 DC_LIMIT = 300
@@ -432,25 +443,28 @@ def divider_delay(t, tank, div1, div2, clk8, fb, vdd, ratio=N):
     Each stage is taken to switch within half a period of its input, or within a whole one for the
     divide-by-8, which acts on rising edges only.
     """
-    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_rises = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_falls = measure.crossings(t, fb, vdd / 2, "fall")
     tank_edges = measure.crossings(t, tank, 0.0, "rise")
-    if fb_edges.size < 2:
-        raise ValueError(f"{fb_edges.size} FB edges, at least 2 needed")
-    # the chain's delay still drifts by tens of ps while its bias settles, and a miscount is a whole cycle
-    counted = np.interp(fb_edges[-2:], tank_edges, np.arange(tank_edges.size))
-    if abs(counted[1] - counted[0] - ratio) > 0.5:
-        raise ValueError(f"FB period holds {counted[1] - counted[0]:.2f} tank cycles, not {ratio}")
+    if fb_rises.size == 0 or fb_falls.size == 0:
+        raise ValueError(f"{fb_rises.size} rising and {fb_falls.size} falling FB edges, at least one of each needed")
+    # the count is taken over the last half period, because the divide-by-8 can toggle once from its
+    # operating point before its first clock edge; the chain's delay still drifts by tens of ps while
+    # its bias settles, and a miscount is a whole cycle
+    counted = np.interp([fb_rises[-1], fb_falls[-1]], tank_edges, np.arange(tank_edges.size))
+    if abs(abs(counted[1] - counted[0]) - ratio / 2) > 0.5:
+        raise ValueError(f"FB half period holds {abs(counted[1] - counted[0]):.2f} tank cycles, not {ratio / 2:g}")
 
     def both(wave, level):
         return np.sort(np.concatenate([measure.crossings(t, wave, level, "rise"),
                                        measure.crossings(t, wave, level, "fall")]))
 
-    moment = fb_edges[-1]
+    moment = fb_rises[-1]
     moment = latest_before(measure.crossings(t, clk8, vdd / 2, "rise"), moment, "clk8")
     moment = latest_before(both(div2, 0.0), moment, "second divide-by-2")
     moment = latest_before(both(div1, 0.0), moment, "first divide-by-2")
     moment = latest_before(both(tank, 0.0), moment, "tank")
-    return float(fb_edges[-1] - moment)
+    return float(fb_rises[-1] - moment)
 
 
 def characterise_transients(corner, temps, clock):
@@ -479,46 +493,53 @@ def characterise_transients(corner, temps, clock):
 def tuning_points(with_step, curve_code=CURVE_CODE):
     """The curve code at every control point, the points that set the code step where it is measured,
     and the checks."""
-    points = [(curve_code, v) for v in VCTRL_POINTS] + (list(CODE_POINTS) if with_step else []) + list(CHECK_POINTS)
+    points = [(curve_code, v) for v in VCTRL_POINTS] + (list(CODE_POINTS + STEP_CHECKS) if with_step else [])
+    points += list(CHECK_POINTS)
     return list(dict.fromkeys(points))
 
 
 @dataclass
 class CodeStep:
-    """f(c, v) = f_k(v) + d (b0 + b1 (f_k(v) - f_k(vmid))) + q d^2, with d = c - k, at a curve code k
-    running at reference at vmid."""
+    """f(c, v) = f_k(v) + (b0 d + q d^2) (f_k(v) / reference)^3, with d = c - k, at a curve code k whose
+    frequency at vmid is reference where the step is measured."""
     b0: float
-    b1: float
     q: float
     reference: float
 
+    def factor(self, code, frequency, curve_code=CURVE_CODE):
+        """Gain of a code against the curve code's at the same vctrl, where the curve runs at frequency."""
+        steps = code - curve_code
+        return 1 + 3 * (self.b0 * steps + self.q * steps ** 2) * frequency ** 2 / self.reference ** 3
+
 
 def code_step(measured, curve, curve_code, points):
-    shift = curve - curve[points.index(points[2])]
+    vmid = points[2]
     rows, values = [], []
     for code, vctrl in CODE_POINTS:
+        if vctrl != vmid:
+            raise ValueError(f"the step point {code} at {vctrl} V is not at {vmid} V")
         step = code - curve_code
-        index = points.index(vctrl)
-        rows.append([step, step * shift[index], step * step])
-        values.append(measured[(code, vctrl)] - curve[index])
+        rows.append([step, step * step])
+        values.append(measured[(code, vctrl)] - curve[2])
     rows = np.array(rows, dtype=float)
     scale = np.abs(rows).max(axis=0)
     if np.any(scale == 0) or np.linalg.cond(rows / scale) > 1e6:
         raise ValueError(f"the points {CODE_POINTS} do not set the code step")
-    b0, b1, q = np.linalg.solve(rows, np.array(values))
-    return CodeStep(float(b0), float(b1), float(q), float(curve[2]))
+    b0, q = np.linalg.solve(rows, np.array(values))
+    return CodeStep(float(b0), float(q), float(curve[2]))
 
 
 def fit_tuning(measured, step=None, curve_code=CURVE_CODE, points=VCTRL_POINTS, tolerance=FIT_TOLERANCE):
     """Frequency of every code at every control point, from the curve code's measured curve.
 
-    Each bank bit adds a fixed capacitance, so the step in frequency grows with the band's frequency.
-    Without step, the code step is fitted from CODE_POINTS; with a step measured at another temperature,
-    its offset and curvature are scaled by the cube of the frequency ratio at vmid, as a fixed capacitance
-    moves the frequency. measured maps (code, vctrl) to Hz. Returns the table (code by point), the
-    relative miss at each check point and the code step; a miss over the tolerance raises.
+    Each bank bit adds a fixed capacitance, which moves the frequency as its cube, so the code step
+    measured at vmid is carried along the curve and to another temperature as the cube of the curve
+    code's frequency. Without step, the step is fitted from CODE_POINTS and checked at STEP_CHECKS as
+    well. measured maps (code, vctrl) to Hz. Returns the table (code by point), the relative miss at
+    each check point and the code step; a miss over the tolerance raises.
     """
-    needed = [(curve_code, v) for v in points] + (list(CODE_POINTS) if step is None else []) + list(CHECK_POINTS)
+    checks = list(CHECK_POINTS) + (list(STEP_CHECKS) if step is None else [])
+    needed = [(curve_code, v) for v in points] + (list(CODE_POINTS) if step is None else []) + checks
     missing = [point for point in needed if point not in measured]
     if missing:
         raise ValueError(f"no measured frequency at {missing}")
@@ -531,16 +552,12 @@ def fit_tuning(measured, step=None, curve_code=CURVE_CODE, points=VCTRL_POINTS, 
     curve = np.array([measured[(curve_code, v)] for v in points])
     if step is None:
         step = code_step(measured, curve, curve_code, points)
-        ratio = 1.0
-    else:
-        ratio = (curve[2] / step.reference) ** 3
-    shift = curve - curve[2]
     steps = np.array(CODES)[:, None] - curve_code
-    table = curve[None, :] + steps * (step.b0 * ratio + step.b1 * shift[None, :]) + step.q * ratio * steps ** 2
+    table = curve[None, :] + (step.b0 * steps + step.q * steps ** 2) * (curve[None, :] / step.reference) ** 3
     if np.any(np.diff(table, axis=0) >= 0):
         raise ValueError("the fitted frequency does not fall as the code rises")
 
-    misses = {point: table[point[0], points.index(point[1])] / measured[point] - 1 for point in CHECK_POINTS}
+    misses = {point: table[point[0], points.index(point[1])] / measured[point] - 1 for point in checks}
     worst = max(misses, key=lambda point: abs(misses[point]))
     if abs(misses[worst]) > tolerance:
         raise ValueError(f"tuning fit misses code {worst[0]} at {worst[1]} V by {misses[worst] * 100:.2f}%, "
@@ -569,7 +586,7 @@ class Parameters:
     c1: float
     c2: float
     c3: float
-    start: list               # seconds, or None for never
+    start: list               # seconds, None for never, or UNMEASURED
     divider_delay: np.ndarray
 
     def at_temp(self, values, temp):
@@ -642,11 +659,11 @@ def local_gains(measured, curve_code=CURVE_CODE):
     return gains
 
 
-def loop_margin(blocks, codes, gains, b1, curve_code=CURVE_CODE, frequency=None):
+def loop_margin(blocks, codes, gains, code_factor, frequency=None):
     """Worst phase margin over the codes, the window points and the temperatures of gains.
 
     gains maps a temperature to the curve code's gain at each window point; another code's gain is
-    that times 1 + (code - curve_code) b1, the derivative of the tuning fit. blocks gives the pump
+    that times code_factor(code, temp, vctrl), the derivative of the tuning fit. blocks gives the pump
     current and the filter with its load at the same points.
     """
     if frequency is None:
@@ -661,7 +678,7 @@ def loop_margin(blocks, codes, gains, b1, curve_code=CURVE_CODE, frequency=None)
             current = (blocks.isink[t_index, v_index] + blocks.isource[t_index, v_index]) / 2
             impedance = blocks.impedance(t_index, v_index, frequency)
             for code in codes:
-                gain = curve_gain * (1 + (code - curve_code) * b1)
+                gain = curve_gain * code_factor(code, temp, vctrl)
                 if not gain > 0:
                     raise BenchError(f"code {code} does not tune at {vctrl} V and {temp:g} C")
                 open_loop = loopgain.open_loop(frequency, impedance, current, gain, N)
@@ -713,7 +730,12 @@ def parameter_lines(parameters, comments=()):
         lines.append(f"r1 {temp:g} {number_text(parameters.r1[t_index])}")
         lines.append(f"r3 {temp:g} {number_text(parameters.r3[t_index])}")
         start = parameters.start[t_index]
-        lines.append(f"start {temp:g} " + ("never" if start is None else number_text(start)))
+        if start is None:
+            lines.append(f"start {temp:g} never")
+        elif start == UNMEASURED:
+            lines.append(f"start {temp:g} {UNMEASURED}")
+        else:
+            lines.append(f"start {temp:g} {number_text(start)}")
         lines.append(f"divider_delay {temp:g} {number_text(parameters.divider_delay[t_index])}")
     lines += [f"c1 {number_text(parameters.c1)}", f"c2 {number_text(parameters.c2)}",
               f"c3 {number_text(parameters.c3)}"]
@@ -824,32 +846,103 @@ def step_error_pct(transistor_errors, model_errors, step):
 
 # the model bench
 
-def characterise_oscillator(corner, temps, clock):
-    """Tuning tables, the local gains at the margin temperatures, and start times; the code step is
-    measured at STEP_TEMP alone and scaled elsewhere."""
+def characterise_oscillator(corner, temps, start_temps, clock):
+    """Tuning tables, the local gains at the margin temperatures, and start times at start_temps; the
+    code step is measured at STEP_TEMP alone and scaled elsewhere."""
     order = sorted(range(len(temps)), key=lambda index: temps[index] != STEP_TEMP)
     if temps[order[0]] != STEP_TEMP:
         raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
     extra = [(CURVE_CODE, other) for _, other in GAIN_POINTS]
-    tables, misses, gains, starts = [None] * len(temps), [None] * len(temps), {}, []
+    start_point = (tuning.START_CODE, tuning.START_VCTRL)
+    tables, misses, gains = [None] * len(temps), [None] * len(temps), {}
+    starts = [UNMEASURED] * len(temps)
     step = None
-    with clock.part("oscillator tuning"):
-        for t_index in order:
-            temp = temps[t_index]
-            points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
-            readings = tuning.frequencies(corner, temp, points, name=f"tuning_{t_index}")
-            measured = {point: reading.frequency for point, reading in readings.items()}
-            try:
-                tables[t_index], misses[t_index], step = fit_tuning(
-                    {point: value for point, value in measured.items() if point not in extra}, step)
-                if temp in MARGIN_TEMPS:
-                    gains[temp] = local_gains(measured)
-            except ValueError as error:
-                raise BenchError(f"at {temp:g} C: {error}") from None
-    with clock.part("oscillator start"):
-        for t_index, temp in enumerate(temps):
-            starts.append(tuning.start_time(corner, temp, name=f"start_{t_index}"))
+    for t_index in order:
+        temp = temps[t_index]
+        points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
+        if start_point not in points:
+            raise BenchError(f"code {start_point[0]} at {start_point[1]} V is not read, so the start has no swing")
+        with clock.part("oscillator tuning"):
+            readings = frequencies(corner, temp, points, name=f"tuning_{t_index}")
+        measured = {point: reading.frequency for point, reading in readings.items()}
+        try:
+            tables[t_index], misses[t_index], step = fit_tuning(
+                {point: value for point, value in measured.items() if point not in extra}, step)
+            if temp in MARGIN_TEMPS:
+                gains[temp] = local_gains(measured)
+        except ValueError as error:
+            raise BenchError(f"at {temp:g} C: {error}") from None
+        if temp in start_temps:
+            with clock.part("oscillator start"):
+                starts[t_index] = start_time(corner, temp, readings[start_point].swing, name=f"start_{t_index}")
     return np.array(tables), misses, step, gains, starts
+
+
+def frequencies(corner, temp, points, name="tuning"):
+    """Frequency of each (code, vctrl) point, each from its own kick with both held, in one ngspice run.
+
+    The points are those of the oscillator bench's tuning module, run for POINT_RUN and read in windows
+    of POINT_WINDOW, which a point settles within at every corner.
+    """
+    points = [(int(code), float(vctrl)) for code, vctrl in points]
+    if not points:
+        raise BenchError("no tuning points given")
+    for code, _ in points:
+        if not 0 <= code <= 7:
+            raise BenchError(f"band code {code} is outside 0 to 7")
+    commands = []
+    for index, (code, vctrl) in enumerate(points):
+        commands += tuning.alter_lines(code, vctrl, corner.vdd)
+        commands += [f"tran 2p {POINT_RUN} 0 {tuning.MAX_STEP}", f"wrdata {name}_{index}.txt " + " ".join(tuning.TANK)]
+        # a second operating point from the last one's state can land on a wrong solution
+        commands += ["destroy all", "reset"]
+    code, vctrl = points[0]
+    body = tuning.point_body(corner, temp, code, vctrl, None, name) + control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=tuning.limit(POINT_RUN * len(points)))
+    readings = {}
+    for index, point in enumerate(points):
+        data = read_wrdata(corner.workdir / f"{name}_{index}.txt", tuning.TANK)
+        readings[point] = tuning.read_point(data, POINT_RUN, point, width=POINT_WINDOW)
+    return readings
+
+
+def start_time(corner, temp, settled_swing, name="start"):
+    """Time from BIAS_EN until the tank swing first reaches START_SHARE of settled_swing, or None.
+
+    The deck is the oscillator bench's start from rest, but the run stops at the crossing instead of
+    running on to find the final swing, which the tuning run has already read.
+    """
+    if not settled_swing > tuning.MIN_SWING:
+        raise BenchError(f"settled swing {settled_swing:.3f} V at {temp:g} C is below {tuning.MIN_SWING} V")
+    vdd = corner.vdd
+    threshold = START_SHARE * settled_swing
+    enable = f"pwl(0 0 {tuning.START_ENABLE} 0 {tuning.START_ENABLE + 100e-12} {vdd})"
+    body = tuning.point_lines(corner, tuning.START_CODE, tuning.START_VCTRL, bias_en=enable)
+    level = tuning.tank_level(corner, temp, body, name)
+    body += [f".ic v(i_p)={level + tuning.START_IMBALANCE} v(bias_en)=0",
+             "* the difference drives no node; it only gives the stop condition one vector",
+             "bswing swing 0 v=v(i_p)-v(i_n)",
+             ".save v(i_p) v(i_n) v(swing)"]
+    body += control(f"stop when v(swing) > {threshold:.6f}",
+                    f"tran 5p {START_LIMIT} 0 {tuning.START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)")
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=tuning.limit(START_LIMIT * tuning.MAX_STEP / tuning.START_STEP))
+    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
+    return crossing_time(data["time"], data["v(i_p)"] - data["v(i_n)"], threshold, tuning.START_ENABLE)
+
+
+def crossing_time(t, swing, threshold, enable):
+    """Time from enable until |swing| first reaches threshold, or None when it never does."""
+    t, swing = measure.as_waveform(t, swing)
+    if not threshold > 0:
+        raise ValueError(f"threshold must be positive, got {threshold}")
+    reached = np.flatnonzero(np.abs(swing) >= threshold)
+    if reached.size == 0:
+        return None
+    return float(t[reached[0]] - enable)
 
 
 def block_parameters(blocks, fvco, widths, delays, starts, c3):
@@ -866,7 +959,11 @@ def model_figures(corner):
     clock = CpuClock()
     blocks = characterise_blocks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE, clock)
     widths, delays = characterise_transients(corner, TEMPS, clock)
-    fvco, misses, step, gains, starts = characterise_oscillator(corner, TEMPS, clock)
+    # the cold start runs at the corner's temperature and the ramps start from both ends
+    if corner.temp not in TEMPS:
+        raise BenchError(f"the corner's {corner.temp:g} C is not among the bench's temperatures")
+    start_temps = {TEMPS[0], TEMPS[-1], corner.temp}
+    fvco, misses, step, gains, starts = characterise_oscillator(corner, TEMPS, start_temps, clock)
     vmid_index = VCTRL_POINTS.index(0.85)
     c3 = np.mean([blocks.c3(t_index, vmid_index) for t_index in range(len(TEMPS))])
     parameters = block_parameters(blocks, fvco, widths, delays, starts, c3)
@@ -879,9 +976,12 @@ def model_figures(corner):
         "measured: pump sink and source currents into a pinned output at each vctrl point, hold current and level, "
         "filter R and C from its impedances, varactor gate load on vctrl, detector reset width, divider delay, "
         f"oscillator frequency at {len(tuning_points(True))} points at {STEP_TEMP:g} C and "
-        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, and its start from rest at each temperature",
-        f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step that grows with frequency, "
-        f"measured at {STEP_TEMP:g} C and scaled as the cube of frequency elsewhere, worst check miss "
+        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from its kick, and "
+        f"its start from rest at " + ", ".join(f"{temp:g}" for temp in sorted(start_temps))
+        + f" C, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} at {tuning.START_VCTRL} V",
+        f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step measured at {STEP_TEMP:g} C "
+        f"and {VCTRL_POINTS[2]} V, carried along the curve and across temperature as the cube of its frequency, "
+        f"worst check miss "
         f"{worst_miss[0] * 100:.3f}% at code {worst_miss[1][0]}, {worst_miss[1][1]} V, {worst_miss[2]:g} C; "
         f"c1 and c2 averaged over temperature; c3 is the filter's own plus the varactor gates at {LOAD_FREQUENCY / 1e6:g} "
         f"MHz at vmid, averaged over temperature ({min(c3_all) * 1e12:.2f} to {max(c3_all) * 1e12:.2f} pF over the table)",
@@ -897,12 +997,16 @@ def model_figures(corner):
               f"hold {blocks.hold[t_index] * 1e6:.0f} uA at {blocks.vmid[t_index]:.4f} V, "
               f"R1 {parameters.r1[t_index]:.0f}, R3 {parameters.r3[t_index]:.0f} ohm, "
               f"reset {widths[t_index] * 1e12:.0f} ps, divider {delays[t_index] * 1e12:.0f} ps, "
-              + ("never starts" if start is None else f"start {start * 1e9:.1f} ns"))
+              + ("never starts" if start is None else "start not run" if start == UNMEASURED
+                 else f"start {start * 1e9:.1f} ns"))
 
     # loop margin
     with clock.part("margin"):
         codes = kept_codes(parameters)
-        worst = loop_margin(blocks, codes, gains, step.b1)
+        curve_index = {(temp, vctrl): fvco[TEMPS.index(temp)][CURVE_CODE][VCTRL_POINTS.index(vctrl)]
+                       for temp in gains for vctrl in gains[temp]}
+        worst = loop_margin(blocks, codes, gains,
+                            lambda code, temp, vctrl: step.factor(code, curve_index[(temp, vctrl)]))
     print(f"# codes the band search can keep: {', '.join(map(str, codes))}")
     for temp, table in gains.items():
         print(f"# code {CURVE_CODE} gain at {temp:g} C: "
@@ -970,7 +1074,7 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     if len(given) < 2 or not given[0] < vctrl < given[-1]:
         points = (round(vctrl - STEP_SPAN, 4), round(vctrl + STEP_SPAN, 4))
         with clock.part("oscillator tuning"):
-            readings = tuning.frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
+            readings = frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
         tuning_readings = {v: readings[(code, v)].frequency for v in points}
     points = tuple(sorted(float(v) for v in tuning_readings))
     curve = np.array([tuning_readings[v] for v in points])
@@ -1008,5 +1112,9 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     return error
 
 
-if __name__ == "__main__":
+def main():
     run_bench(lambda: model_figures(corner_from_env()), "model bench")
+
+
+if __name__ == "__main__":
+    main()

@@ -221,7 +221,16 @@ Error before the step from the enable kick
   With REF aligned with FB and the pump enabled five cycles before the step, the landed pump's enable kick moved VCTRL by 6 to 7 mV in those cycles, and the error before the step reached -12.2 ps at tt, -29.1 ps at ss and -18.4 ps at ff (loop bench, commits 9c60990 to 179e3d1, schematic). The kick is removed in the pump itself (Pump, "Kick at pump enable").
 
 Detector offset against the lock rule at ss
-  At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked.
+  At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked. The rule now judges each correction's sign about the detector's balance, the error at which a line fitted to the net pulse width against the error over the 40 cycles after the step crosses zero, and a balance more than 20 ps from zero is not lock. The balance read -5.95 ps at tt and -9.76 ps at ss, and neither run then had a cycle of the wrong sign (loop bench, commit 2cb5c8d, schematic).
+
+Cost of the closed-loop run
+  With REF aligned 220 ns after the kick, the closed-loop run at tt took 112,990 time points and 2,135 s of CPU (18.9 ms a point on a machine running six to eight simulations), and the whole loop bench with its model comparison 2,282 s (commit 2cb5c8d). The oscillator that settles within about 20 ns allowed alignment at 100 ns, and the run then took 92,530 points and 1,751 s at tt and 93,905 points and 1,920 s at ff, with 1,906 s and 2,194 s for the whole bench (commit 70e4ccf). Both are over 30 CPU-minutes a corner, past which the specification's two-run form replaces the whole-transistor run. This is open.
+
+Undershoot at ss before the oscillator settled
+  At ss on the oscillator before commit df120cc, with REF aligned 220 ns after the kick, the loop corrected the step with no cycle of the wrong sign but undershot to -23.4 ps and still read -21.7 ps in the last 8 cycles, so it was not locked (loop bench, code 0 at 1.034 V, commit 2cb5c8d). The error before the step still moved by about 0.4 ps a cycle. On the oscillator that settles within about 20 ns, the ss run chose code 1 at 0.852 V, undershot to -14.0 ps and locked with -10.0 ps worst over the last 8 cycles (commit 70e4ccf). Both the oscillator and the operating point changed between the two runs, so the share of each in the fix was not separated.
+
+Model gain at ss read from drifting points
+  At ss on the oscillator before commit df120cc, the model's step differed from the transistors' by 45.7 ps in cycle 15, so step_error_pct read 45.7% (loop bench, commit 2cb5c8d). The loop ran on code 0 at 1.034 V, above the loop's own tuning runs at 0.75 and 0.95 V, so the comparison measured its own points at 0.984 and 1.084 V and read -129 MHz/V there, against -363 MHz/V from the loop's runs. The transistor loop crossed zero error 13 cycles after the step, and its VCTRL fell about 11 mV while the error shrank by about 9 ps a cycle, which puts its gain near 250 MHz/V, while the model at -129 MHz/V was still at 38 ps in cycle 15. Both sets of points came from short runs of a core whose frequency was still moving by tenths of a percent. At tt, where the loop's runs bracket the operating point and are handed to the comparison, it read 4.95%.
 
 Tank kick from the supply
   The loop bench and the tuning module held one tank node at VDD plus 10 mV at the start. The re-centred cores rest near 0.78 V at tt, so the hold became a kick of about 1 V, and the tuning module's 24 ns points stopped on a tank swing that was still moving (0.861 to 0.884 V, tt, commit 4fd9c68). The loop bench now starts the cores with a 60 fC current pulse into one tank node and takes its operating point from its own 32 ns runs.
@@ -276,8 +285,13 @@ Divider count check too tight
   The check that an FB period holds 32 tank cycles failed at 32.29 in the first run, because the chain's delay drifts by tens of ps while its AC-coupled clock bias settles. A miscount moves a whole cycle, so the check allows half a cycle.
 
 Tuning of the re-centred core
-  On the design with the re-centred core (merged at commit 47668dd), the tuning module stopped on its own swing check at code 3 and 0.40 V, tt and 27 C. Run for 60 ns from its kick, that point's swing dipped from 0.89 to 0.69 V and then rose to 0.95 V, and its frequency rose from 3.256 to 3.287 GHz, still 0.1% every 4 ns at 60 ns. The kick was taken from the supply, where the re-centred tank no longer sits. With the kick taken from the tank's own operating point (merged at commit d1b0f9b), the model bench at tt stopped on its fit check instead: code 7 at 1.30 V missed by 0.42% at 27 C. The three 4 ns windows of each point still rose by about 0.08% a window at 24 ns, and the tuning module extrapolated some points (code 7 at 0.85 V by 0.46%) and left others at their last window, a difference that alone exceeds the fit's 0.2%. The model bench cannot build its table on that design until the points settle within their run. This is open.
+  On the design with the re-centred core (merged at commit 47668dd), the tuning module stopped on its own swing check at code 3 and 0.40 V, tt and 27 C. Run for 60 ns from its kick, that point's swing dipped from 0.89 to 0.69 V and then rose to 0.95 V, and its frequency rose from 3.256 to 3.287 GHz, still 0.1% every 4 ns at 60 ns. The kick was taken from the supply, where the re-centred tank no longer sits. With the kick taken from the tank's own operating point (merged at commit d1b0f9b), the model bench at tt stopped on its fit check instead: code 7 at 1.30 V missed by 0.42% at 27 C. The three 4 ns windows of each point still rose by about 0.08% a window at 24 ns, and the tuning module extrapolated some points (code 7 at 0.85 V by 0.46%) and left others at their last window, a difference that alone exceeds the fit's 0.2%. The model bench cannot build its table on that design until the points settle within their run. With the faster varactor and bank feeds and the follower-driven VVAR (merged at commit df120cc), the points settle as one exponential with a time constant of about 4 ns. A first model bench run at tt that read each point for 16 ns in three 2 ns windows (commit 42912b4) still missed code 7 at 1.30 V by 0.22% at 27 C, because that point moved about 0.02% a window too slowly to be extrapolated while code 3 at 0.85 V was extrapolated by 0.13%. Scratch runs of 48 ns through signoff sim put the 16 ns readings up to 0.036% off at tt and 27 C and the 20 ns readings within 0.004% at tt and 27 C and at ss and -40 C (codes 0, 3 and 7). The bench now reads each point for 20 ns, and the tt run then fitted every temperature with a worst check miss of 0.148% (commit db3571e).
 
 Cold start at ff and 97.5 MHz
-  In the model bench's ff run (circuits of commit 3ade0fa), the cold start at -40 C with REF at 97.5 MHz never locked. Code 7, the slowest band, counts 1042 at the hold level in that run's parameter table, 18 counts above 1024, so every search ended in CAL_FAIL. The bands at ff and -40 C sit too high for the bottom of the reference range. The re-centred core changes the bands, and the run must be repeated on it. This is open.
+  In the model bench's ff run (circuits of commit 3ade0fa), the cold start at -40 C with REF at 97.5 MHz never locked. Code 7, the slowest band, counts 1042 at the hold level in that run's parameter table, 18 counts above 1024, so every search ended in CAL_FAIL. The bands at ff and -40 C sit too high for the bottom of the reference range. The re-centred core changes the bands, and the run must be repeated on it. On the merged design (model bench at ff, commit a85c217) code 7 counts 1015 and code 6 counts 1032 at the hold level at -40 C with REF at 97.5 MHz, and the cold start there locked on code 6 in 95.99 us, as did those at 100 and 102.5 MHz.
 
+Divider toggle before its first clock
+  A scratch run of the model bench at tt through signoff sim (benches of commit 6180290, on the merged design with the faster varactor bias) stopped in the divider deck at 125 C, because the FB period held 30.07 tank cycles. The divide-by-8 toggled from its operating point at 2.32 ns, before the first clk8 edge at 2.46 ns, so the first of the two FB rises was not clocked. The clocked edges were 5.0 ns apart, as 16 tank cycles should be. The count is now taken over the last half period, between the last rise and the last fall of FB, which both come after the chain is clocked.
+
+Code step at ff
+  The model bench at ff (commit db3571e) stopped on its fit check at 27 C, where code 7 at 1.30 V missed by 0.26%, although every point there was settled (the last three 2 ns windows moved by under 0.03%). The step was fitted as b0 + b1 (f3(v) - f3(0.85)) + q d, from codes 0 and 7 at 0.85 V and code 0 at 0.40 V, and the b1 term, which is linear in frequency, does not follow the step at the far end of the curve. Carrying the step measured at 0.85 V along the curve as the cube of code 3's frequency, as a fixed bank capacitance gives, misses code 7 at 1.30 V by 0.028% and code 0 at 0.40 V by 0.035% on the same ff readings, and by 0.008% and 0.100% on the tt readings. The bench now uses that form, with code 0 at 0.40 V as a second check at 27 C.

@@ -72,15 +72,17 @@ POINTS = model.VCTRL_POINTS
 
 
 def synthetic_tuning(cross=0.0, scale=1.0, step_power=3):
-    """Code 3's curve, a bank step that grows with frequency and a curvature in the code; cross adds a
-    term the fit cannot follow, and scale moves every frequency with the step as its power."""
-    curve = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9 * scale
+    """Code 3's curve and a bank step that grows as the cube of its frequency, with a curvature in the
+    code; cross adds a term the fit cannot follow, and scale moves every frequency with the step as
+    its power."""
+    base = np.array([3.356, 3.336, 3.237, 3.143, 3.129]) * 1e9
+    curve = base * scale
+    ratio = (curve / base[2]) ** step_power
     shift = curve - curve[2]
-    ratio = scale ** step_power
     table = {}
     for code in model.CODES:
         step = code - 3
-        values = curve + step * (-63e6 * ratio + 0.06 * shift) + 1.1e6 * ratio * step ** 2 + cross * step ** 2 * shift
+        values = curve + (-63e6 * step + 1.1e6 * step ** 2) * ratio + cross * step ** 2 * shift
         for v, value in zip(POINTS, values):
             table[(code, v)] = value
     return table
@@ -100,6 +102,17 @@ def test_tuning_fit_rebuilds_every_code():
     assert np.all(np.diff(table[:, 2]) < 0)
 
 
+@pytest.mark.parametrize("code", [0, 7])
+def test_code_factor_is_the_derivative_of_the_fit(code):
+    step = model.CodeStep(b0=-63e6, q=1.1e6, reference=3.237e9)
+    curve = lambda v: 3.5e9 - 400e6 * v
+    fitted = lambda v: curve(v) + (step.b0 * (code - 3) + step.q * (code - 3) ** 2) * (curve(v) / step.reference) ** 3
+    slope = (fitted(0.851) - fitted(0.849)) / (curve(0.851) - curve(0.849))
+    assert step.factor(code, curve(0.85)) == pytest.approx(slope, rel=1e-6)
+    # the faster codes tune harder
+    assert (step.factor(code, curve(0.85)) > 1) == (code < 3)
+
+
 def test_tuning_fit_scales_the_step_to_another_temperature():
     _, _, step = model.fit_tuning({point: value for point, value in synthetic_tuning().items()
                                    if point in model.tuning_points(True)})
@@ -116,7 +129,7 @@ def test_tuning_fit_scales_the_step_to_another_temperature():
 def test_tuning_fit_fails_when_the_step_does_not_scale():
     _, _, step = model.fit_tuning({point: value for point, value in synthetic_tuning().items()
                                    if point in model.tuning_points(True)})
-    hot = synthetic_tuning(scale=0.95, step_power=-3)
+    hot = synthetic_tuning(scale=0.95, step_power=-6)
     measured = {point: hot[point] for point in model.tuning_points(False)}
     with pytest.raises(ValueError, match="misses code 7 at 1.3 V"):
         model.fit_tuning(measured, step)
@@ -185,8 +198,12 @@ def flat_gains(gain=350e6, cold=None, hot=None):
     return {-40.0: cold, 125.0: hot}
 
 
+def SAME(code, temp, vctrl):
+    return 1.0
+
+
 def test_margin_matches_the_loop_gain_script():
-    worst = model.loop_margin(Blocks(), [3], flat_gains(), 0.0)
+    worst = model.loop_margin(Blocks(), [3], flat_gains(), SAME)
     frequency = np.logspace(4, 9, 501)
     gain = loopgain.open_loop(frequency, loopgain.filter_impedance(frequency, **FILTER), 500e-6, 350e6, 32)
     crossover, margin = loopgain.crossover_margin(frequency, gain)
@@ -200,34 +217,34 @@ def test_margin_matches_the_loop_gain_script():
 def test_margin_takes_the_worst_temperature_in_either_order(weak):
     low = {0.535: 350e6, 0.85: 350e6, 1.165: 60e6}
     gains = flat_gains(cold=low) if weak < 0 else flat_gains(hot=low)
-    worst = model.loop_margin(Blocks(), [3], gains, 0.0)
+    worst = model.loop_margin(Blocks(), [3], gains, SAME)
     assert (worst.temp, worst.vctrl) == (weak, 1.165)
     assert worst.gain == pytest.approx(60e6, rel=1e-9)
-    assert worst.margin < model.loop_margin(Blocks(), [3], flat_gains(), 0.0).margin - 10
+    assert worst.margin < model.loop_margin(Blocks(), [3], flat_gains(), SAME).margin - 10
 
 
 @pytest.mark.parametrize("codes", [[2, 5], [5, 2]])
 def test_margin_scales_the_gain_to_each_code(codes):
-    # b1 below zero lowers the gain of the slower codes, so code 5 is the worst
-    worst = model.loop_margin(Blocks(), codes, flat_gains(100e6), -0.05)
+    # a factor that falls with the code lowers the gain of the slower codes, so code 5 is the worst
+    worst = model.loop_margin(Blocks(), codes, flat_gains(100e6), lambda code, temp, vctrl: 1 - 0.05 * (code - 3))
     assert worst.code == 5
     assert worst.gain == pytest.approx(100e6 * (1 - 2 * 0.05), rel=1e-9)
 
 
 def test_margin_takes_the_pump_current_of_its_temperature():
-    worst = model.loop_margin(Blocks(current=(250e-6, 500e-6)), [3], flat_gains(100e6), 0.0)
+    worst = model.loop_margin(Blocks(current=(250e-6, 500e-6)), [3], flat_gains(100e6), SAME)
     assert worst.temp == -40.0
     assert worst.current == pytest.approx(250e-6)
 
 
 def test_margin_falls_with_a_small_r1():
-    worst = model.loop_margin(Blocks(r1=240.0), [3], flat_gains(), 0.0)
+    worst = model.loop_margin(Blocks(r1=240.0), [3], flat_gains(), SAME)
     assert worst.margin < 45
 
 
 def test_margin_needs_a_kept_code():
     with pytest.raises(BenchError, match="keeps no code"):
-        model.loop_margin(Blocks(), [], flat_gains(), 0.0)
+        model.loop_margin(Blocks(), [], flat_gains(), SAME)
 
 
 def test_local_gains_from_the_secants():
@@ -293,9 +310,71 @@ def test_never_start_is_written_and_fails_the_cold_start(scenario, tmp_path):
     assert "lock_time_us" not in figures
 
 
+def test_unmeasured_start_is_written_and_left_alone_elsewhere(scenario, tmp_path):
+    parameters = linear_parameters()
+    parameters.start = [100e-9, model.UNMEASURED, 100e-9]
+    path = model.write_parameters(tmp_path / "params.txt", parameters)
+    assert "start 27 unmeasured" in path.read_text()
+    text = model.run_scenario(scenario, path, "cold", 100e6, temp="-40")
+    figures = model.scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+    assert figures["cold_start_locked"] == 1
+
+
+@pytest.mark.parametrize("temp", ["27", "100"])
+def test_a_start_that_reads_an_unmeasured_time_stops(scenario, tmp_path, temp):
+    parameters = linear_parameters()
+    parameters.start = [100e-9, model.UNMEASURED, 100e-9]
+    path = model.write_parameters(tmp_path / "params.txt", parameters)
+    with pytest.raises(BenchError, match="unmeasured"):
+        model.run_scenario(scenario, path, "cold", 100e6, temp=temp)
+
+
 @pytest.fixture(scope="module")
 def scenario(tmp_path_factory):
     return model.compile_scenarios(tmp_path_factory.mktemp("scenario"))
+
+
+# start from rest
+
+def growing_swing(start=80e-9, rate=0.4e9, final=0.85, stop=120e-9, step=5e-12):
+    """A 3 GHz swing that grows from nothing at start towards final."""
+    t = np.arange(0, stop, step)
+    envelope = final * (1 - np.exp(-np.clip(t - start, 0, None) * rate))
+    return t, envelope * np.sin(2 * np.pi * 3e9 * t)
+
+
+def test_start_crosses_ninety_percent_of_the_swing():
+    t, swing = growing_swing()
+    # 0.9 of the final envelope is reached ln(10)/rate after the start, and a peak of |swing| follows
+    # within half a cycle
+    expected = 80e-9 + np.log(10) / 0.4e9 - 1e-9
+    assert model.crossing_time(t, swing, 0.9 * 0.85, 1e-9) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_start_is_taken_on_either_polarity():
+    t, swing = growing_swing()
+    assert model.crossing_time(t, -swing, 0.5, 0.0) == pytest.approx(model.crossing_time(t, swing, 0.5, 0.0),
+                                                                     abs=0.2e-9)
+
+
+def test_a_swing_short_of_the_threshold_never_starts():
+    t, swing = growing_swing(final=0.5)
+    assert model.crossing_time(t, swing, 0.9 * 0.85, 1e-9) is None
+
+
+@pytest.mark.parametrize("threshold", [0.0, -0.5, float("nan")])
+def test_start_needs_a_positive_threshold(threshold):
+    t, swing = growing_swing()
+    with pytest.raises(ValueError):
+        model.crossing_time(t, swing, threshold, 1e-9)
+
+
+def test_start_rejects_a_garbled_waveform():
+    t, swing = growing_swing()
+    with pytest.raises(ValueError):
+        model.crossing_time(t[::-1], swing, 0.5, 1e-9)
+    with pytest.raises(ValueError):
+        model.crossing_time(t, swing[:-3], 0.5, 1e-9)
 
 
 # detector and divider
@@ -322,7 +401,7 @@ def test_reset_width_fails_without_a_reset():
         model.reset_width(t, up, dn, 0.9, model.DETECTOR_EDGES[1:])
 
 
-def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-9, step=1e-12):
+def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-9, step=1e-12, early=False):
     """Ideal chain: each stage toggles its delay after the input edges that clock it."""
     t = np.arange(0, stop, step)
     period = 1 / 3.2e9
@@ -344,9 +423,13 @@ def divider_waves(ratio=32, delays=(30e-12, 45e-12, 150e-12, 200e-12), stop=21e-
     div2_edges = div1_edges[::2] + delays[1]
     clk8 = (divided(div2_edges, 1, delays[2]) + 1) * 0.9
     clk8_rises = div2_edges[::2] + delays[2]
+    # fb toggles on every (ratio / 8)th rise of clk8
     fb = np.zeros(t.size)
-    for index, rise in enumerate(clk8_rises[::ratio // 4]):
-        fb[(t >= rise + delays[3]) & (t < rise + delays[3] + 5e-9)] = 1.8
+    for index, edge in enumerate(clk8_rises[::ratio // 8]):
+        fb[t >= edge + delays[3]] = 1.8 if index % 2 == 0 else 0.0
+    if early:
+        # a toggle from the operating point before the first clock edge
+        fb[(t >= 0.05e-9) & (t < clk8_rises[0])] = 1.8
     return t, tank, div1, div2, clk8, fb
 
 
@@ -355,10 +438,22 @@ def test_divider_delay_of_an_ideal_chain():
     assert model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8) == pytest.approx(425e-12, abs=3e-12)
 
 
-def test_divider_delay_fails_on_a_wrong_ratio():
-    t, tank, div1, div2, clk8, fb = divider_waves(ratio=28)
+def test_divider_delay_ignores_a_toggle_before_the_first_clock():
+    t, tank, div1, div2, clk8, fb = divider_waves(early=True)
+    assert model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8) == pytest.approx(425e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("ratio", [24, 40])
+def test_divider_delay_fails_on_a_wrong_ratio(ratio):
+    t, tank, div1, div2, clk8, fb = divider_waves(ratio=ratio, stop=30e-9)
     with pytest.raises(ValueError, match="tank cycles"):
         model.divider_delay(t, tank, div1, div2, clk8, fb, 1.8)
+
+
+def test_divider_delay_needs_both_fb_edges():
+    t, tank, div1, div2, clk8, fb = divider_waves()
+    with pytest.raises(ValueError, match="falling"):
+        model.divider_delay(t, tank, div1, div2, clk8, np.where(t < 10e-9, 0.0, 1.8), 1.8)
 
 
 # the step comparison
