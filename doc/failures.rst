@@ -277,3 +277,6 @@ Divider toggle before its first clock
 
 Code step at ff
   The model bench at ff (commit db3571e) stopped on its fit check at 27 C, where code 7 at 1.30 V missed by 0.26%, although every point there was settled (the last three 2 ns windows moved by under 0.03%). The step was fitted as b0 + b1 (f3(v) - f3(0.85)) + q d, from codes 0 and 7 at 0.85 V and code 0 at 0.40 V, and the b1 term, which is linear in frequency, does not follow the step at the far end of the curve. Carrying the step measured at 0.85 V along the curve as the cube of code 3's frequency, as a fixed bank capacitance gives, misses code 7 at 1.30 V by 0.028% and code 0 at 0.40 V by 0.035% on the same ff readings, and by 0.008% and 0.100% on the tt readings. The bench now uses that form, with code 0 at 0.40 V as a second check at 27 C.
+
+Slow start of code 7 at ss and 125 C
+  The model bench at ss (commit a85c217) stopped at 125 C on the tuning module's swing check, because code 7 at 1.30 V, the band with the least gain at rest, still grew from 0.286 to 0.425 V between its last two windows at 20 ns after its kick. The points at 27 and -40 C, and every point at tt and ff, had settled by then. That point needs a longer run or a larger kick at ss and 125 C, and the bench gives no figure at ss until it has one. This is open.

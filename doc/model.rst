@@ -132,49 +132,49 @@ Every figure here comes from the model, with parameters measured on the schemati
    * - margin_deg
      - 61.3
      - 56.0
-     - SS_MARGIN
+     - not reached
      - 16.8
      - loop_margin, at least 45
    * - worst case
      - code 4, 1.165 V, -40 C, 144 MHz/V, 512 uA, 0.87 MHz
      - code 7, 1.165 V, -40 C, 146 MHz/V, 526 uA, 0.83 MHz
-     - SS_WORST
+     -
      - code 4, 1.165 V, -40 C, 0.54 MHz
      -
    * - kept codes
      - 2 to 4
      - 4 to 7
-     - SS_CODES
+     -
      - 2 to 4
      -
    * - ramp_losses
      - 0
      - 0
-     - SS_LOSSES
+     - not reached
      - 0
      - ramp_lock, at most 0
    * - ramp_error_ps
      - 1.07
      - 3.13
-     - SS_RAMP
+     - not reached
      - 1.08
      - ramp_error, at most 30 ps
    * - cold_start_locked
      - 1
      - 1
-     - SS_COLD
+     - not reached
      - 1
      - cold_start, at least 1
    * - lock_time_us
      - 95.99
      - 95.99
-     - SS_LOCK
+     - not reached
      - 95.99
      -
    * - worst tuning check miss
      - 0.148%
      - 0.035%
-     - SS_MISS
+     - within 0.2% at 27 and -40 C
      - 0.148%
      -
    * - commit of the benches
@@ -184,7 +184,7 @@ Every figure here comes from the model, with parameters measured on the schemati
      - db3571e
      -
 
-In the fault run R1 read 482 to 507 ohm from -40 to 125 C against 2337 to 2533 ohm in the clean run. At ff the cold start at -40 C with REF at 97.5 MHz locked on code 6, where code 7 counts 1015 and code 6 counts 1032 at the hold level.
+The ss run stopped at 125 C, where code 7 at 1.30 V still had a growing swing (0.286 to 0.425 V) in its last two windows at 20 ns (Design failures, Model, "Slow start of code 7 at ss and 125 C"), so no figure of ss is given. In the fault run R1 read 482 to 507 ohm from -40 to 125 C against 2337 to 2533 ohm in the clean run. At ff the cold start at -40 C with REF at 97.5 MHz locked on code 6, where code 7 counts 1015 and code 6 counts 1032 at the hold level.
 
 The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds). The tt column is the run with the fault, whose parts are the clean run's apart from the filter's values.
 
@@ -199,42 +199,42 @@ The bench's CPU time by part, on one thread of a machine shared with other simul
    * - pump and hold buffer (2 decks)
      - 18.0
      - 19.5
-     - SS_PUMP
+     - not printed
    * - filter and varactor load
      - 6.6
      - 6.9
-     - SS_FILTER
+     - not printed
    * - detector
      - 12.3
      - 7.8
-     - SS_DET
+     - not printed
    * - divider
      - 37.8
      - 38.6
-     - SS_DIV
+     - not printed
    * - oscillator tuning (27 points of 20 ns)
      - 665.5
      - 692.1
-     - SS_TUNE
+     - not printed
    * - oscillator start (3 runs at tt, 2 at ff and ss)
      - 108.3
      - 74.7
-     - SS_START
+     - not printed
    * - band search and margin
      - 1.8
      - 2.1
-     - SS_MARGINCPU
+     - not reached
    * - model (compile, 3 cold starts, 2 ramps)
      - 113.6
      - 106.5
-     - SS_MODEL
+     - not reached
    * - whole bench
      - 964
      - 948
-     - SS_CPU
+     - 677 (stopped)
    * - wall time
      - 966
      - 951
-     - SS_WALL
+     - 679
 
 The clean tt run took 929 s of CPU and 933 s of wall time. The bench is over its budget of 10 CPU-minutes a corner. The tuning points take about 24 s each (20 ns at 5 ps steps from a kick, after an operating point), and 27 of them are about two thirds of the bench. The count is the fewest that this fit and its checks need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
