@@ -21,6 +21,7 @@ WINDOW = 4e-9
 WINDOWS = 3
 # past this ratio of successive window steps the extrapolation multiplies noise more than tenfold
 MAX_RATIO = 0.9
+SLOW_RATIO = 0.95
 HELD_RUN = 80e-9
 HELD_READ = 10e-9
 MIN_SWING = 0.3
@@ -130,21 +131,34 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     return readings
 
 
-def held(corner, temp, code, vctrl, monitor=None, name="held"):
-    """One point held from the start for a long run: the early reading of the table method and the late one."""
-    commands = [f"tran 2p {HELD_RUN} 0 {MAX_STEP}", f"wrdata {name}.txt " + " ".join(TANK)]
+def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, width=HELD_READ):
+    """One point held from its start for a long run, read in its last two windows."""
+    commands = [f"tran 2p {run} 0 {MAX_STEP}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
     body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator held at {temp:g} C", corner, body,
                       temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=limit(HELD_RUN))
+    run_ngspice(deck, corner.workdir, timeout=limit(run))
     if monitor:
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name}, code {code} at {vctrl:.3f} V")
     data = read_wrdata(corner.workdir / f"{name}.txt", TANK)
-    early = read_point(data, POINT_RUN, (code, vctrl))
-    late = read_point(data, HELD_RUN, (code, vctrl), windows=1, width=HELD_READ)
-    return early, late
+    return read_point(data, run, (code, vctrl), windows=2, width=width)
+
+
+def held_error(table, late):
+    """Table error against a held reading, widened by the held run's own movement in its last window.
+
+    The held run is read in two windows, and a run that still moves leaves its settled value
+    uncertain by about that movement, so the movement is added to the error instead of trusting it.
+    """
+    for reading in (table, late):
+        if not (np.isfinite(reading.frequency) and reading.frequency > 0):
+            raise BenchError(f"frequency {reading.frequency!r} in a held check")
+    if len(late.means) < 2:
+        raise BenchError("a held reading needs two windows")
+    movement = abs(late.means[-1] / late.means[-2] - 1)
+    return abs(table.frequency / late.frequency - 1) + movement, movement
 
 
 def read_text(path):
@@ -236,12 +250,40 @@ def start_time(corner, temp, monitor=None, name="start"):
 
 
 def rise_time(t, swing, enable, tail=5e-9):
-    """Time from enable until the swing first reaches 90% of its final peak, or None if it stays small."""
+    """Time from enable until the swing first reaches 90% of its final peak.
+
+    None when the swing stays small or is still growing over the last two tails of the run, because
+    a start that has not finished within the run is not counted as a start.
+    """
     t, swing = measure.as_waveform(t, swing)
     swing = np.abs(swing)
-    if t[-1] - t[0] <= tail:
-        raise ValueError(f"the run is shorter than the {tail:.3g} s used for the final swing")
+    if t[-1] - t[0] <= 2 * tail:
+        raise ValueError(f"the run is shorter than the two {tail:.3g} s tails used for the final swing")
     final = swing[t >= t[-1] - tail].max()
-    if final < MIN_SWING:
+    before = swing[(t >= t[-1] - 2 * tail) & (t < t[-1] - tail)].max()
+    if final < MIN_SWING or final > before * (1 + SWING_DRIFT):
         return None
     return float(t[np.flatnonzero(swing >= 0.9 * final)[0]] - enable)
+
+
+def least_settled(readings):
+    """The point whose last window lies furthest from the value its windows approach.
+
+    The approach is projected from the last three windows with the step ratio held to at most
+    SLOW_RATIO, so a slow approach that settled() leaves unextrapolated still ranks by what it has
+    left to move, and a turning approach ranks by its last step.
+    """
+    if not readings:
+        raise BenchError("no tuning points to choose a held check from")
+
+    def remaining(point):
+        means = readings[point].means
+        if len(means) < 2 or not all(np.isfinite(means)) or min(means) <= 0:
+            raise BenchError(f"code {point[0]} at {point[1]:.3f} V: window means {means!r}")
+        step = means[-1] - means[-2]
+        ratio = 0.0
+        if len(means) >= 3 and means[-2] != means[-3]:
+            ratio = min(max(step / (means[-2] - means[-3]), 0.0), SLOW_RATIO)
+        return abs(step) * max(ratio / (1 - ratio), 1.0) / means[-1]
+
+    return max(readings, key=remaining)

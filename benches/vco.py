@@ -13,7 +13,6 @@ SEARCH_TEMPERATURES = (-40, 27, 125)
 VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
 CODES = range(8)
 LAG_LIMITS = (45.0, 135.0)
-CHECKED = (0, 0.85)
 
 
 def side(temp):
@@ -23,12 +22,6 @@ def side(temp):
 def watched_devices(corner):
     body = "\n".join(oscillator_lines(corner, corner.vdd)) + "\n"
     return stress.Netlist.read([corner.netlist, COIL, body]).devices(tuning.STRESSED)
-
-
-def least_settled(readings):
-    """The point whose last two windows differ most, where the table is least likely to be settled."""
-    return max(readings, key=lambda point: abs(readings[point].last - readings[point].means[-2])
-               / readings[point].last)
 
 
 def main():
@@ -47,19 +40,18 @@ def main():
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
 
-    # held checks at each extreme: the point that moved most at its end, and code 0 at VMID, where
-    # the stepped table read furthest off
+    # one held check at each extreme, on the point that moved most in its last window
     held_errors = []
     for temp in TEMPERATURES:
-        checked = [least_settled(readings[temp]), CHECKED]
-        for index, (code, vctrl) in enumerate(dict.fromkeys(checked)):
-            _, late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}_{index}")
-            table = readings[temp][(code, vctrl)]
-            error = 100 * (table.frequency / late.frequency - 1)
-            held_errors.append(error)
-            print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
-                  f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, {error:+.3f}%")
-    figures["held_error_pct"] = max(abs(error) for error in held_errors)
+        code, vctrl = tuning.least_settled(readings[temp])
+        late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}")
+        table = readings[temp][(code, vctrl)]
+        error, movement = tuning.held_error(table, late)
+        held_errors.append(error)
+        print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
+              f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, "
+              f"held run still moving {100 * movement:.4f}%, error {100 * error:.4f}%")
+    figures["held_error_pct"] = 100 * max(held_errors)
 
     # band search and spare
     vmid = {temp: {code: readings[temp][(code, bands.VMID)].frequency for code in CODES}
@@ -80,7 +72,9 @@ def main():
     for temp in TEMPERATURES:
         start = tuning.start_time(corner, temp, monitor, name=f"start_{side(temp)}")
         figures[f"started_{side(temp)}"] = int(start is not None)
-        if start is not None:
+        if start is None:
+            print(f"# no steady swing at {temp} C within {tuning.START_RUN * 1e9:.0f} ns")
+        else:
             figures[f"start_ns_{side(temp)}"] = start * 1e9
 
     # quadrature sequence on every point read

@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
-from tuning import printed_value, quadrature_lag, read_point, rise_time, settled
+from tuning import (Reading, held_error, least_settled, printed_value, quadrature_lag, read_point, rise_time,
+                    settled)
 
 F = 3.2e9
 
@@ -73,6 +74,16 @@ def test_no_start_gives_none():
 def test_rise_time_needs_a_tail():
     with pytest.raises(ValueError, match="shorter"):
         rise_time(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.5, 0.5]), 0.0)
+    with pytest.raises(ValueError, match="shorter"):
+        rise_time(np.arange(0, 9e-9, 10e-12), 0.6 * np.ones(900), 0.0)
+
+
+def test_swing_still_growing_at_the_end_is_no_start():
+    t = np.arange(0, 100e-9, 10e-12)
+    # the same 4 ns growth as above, then a slow climb that lasts to the end of the run
+    envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6 * t / 100e-9)
+    assert rise_time(t, envelope * np.sin(2 * np.pi * F * t), 1e-9) is None
+    assert rise_time(t[t < 60e-9], envelope[t < 60e-9] * np.sin(2 * np.pi * F * t[t < 60e-9]), 1e-9) is None
 
 
 def test_settled_value_of_an_exponential_approach():
@@ -114,3 +125,52 @@ def test_printed_value():
                           ("v(i_p) = 1\nv(i_p) = 2\n", "2 printed")):
         with pytest.raises(BenchError, match=message):
             printed_value(text, "v(i_p)")
+
+
+def reading(*means):
+    return Reading(frequency=means[-1], last=means[-1], means=tuple(means), extrapolated=False, swing=0.8,
+                   lag_deg=(90.0, 90.0))
+
+
+def test_least_settled_point_in_either_order():
+    f = 3.2e9
+    # a fast approach that moved 0.04% in its last window and has about as much left to go, a slow
+    # one that moved 0.01% with a ratio of 0.95 and nearly 0.2% left, and a turning one
+    points = {(0, 0.40): reading(f * 0.9992, f * 0.9996, f * 0.9998),
+              (7, 1.30): reading(f * (1 - 0.00390), f * (1 - 0.00380), f * (1 - 0.003705)),
+              (3, 0.85): reading(f, f * 1.0003, f * 1.0001)}
+    assert least_settled(points) == (7, 1.30)
+    assert least_settled(dict(reversed(points.items()))) == (7, 1.30)
+    del points[(7, 1.30)]
+    assert least_settled(points) == (0, 0.40)
+    assert least_settled(dict(reversed(points.items()))) == (0, 0.40)
+    points[(3, 0.85)] = reading(f, f * 1.0003, f * 0.9996)
+    assert least_settled(points) == (3, 0.85)
+    assert least_settled(dict(reversed(points.items()))) == (3, 0.85)
+
+
+def test_least_settled_refuses_garbled_readings():
+    with pytest.raises(BenchError, match="no tuning points"):
+        least_settled({})
+    for means in ((3.2e9,), (3.2e9, np.nan), (3.2e9, 0.0), (-3.2e9, 3.2e9, 3.2e9)):
+        with pytest.raises(BenchError, match="window means"):
+            least_settled({(3, 0.85): reading(*means)})
+
+
+def test_held_error_adds_the_held_run_movement():
+    table = reading(3.2e9 * 1.0005)
+    late = reading(3.2e9 * (1 - 0.0002), 3.2e9)
+    error, movement = held_error(table, late)
+    assert movement == pytest.approx(0.0002, rel=1e-3)
+    assert error == pytest.approx(0.0005 + 0.0002, rel=1e-3)
+    low, _ = held_error(reading(3.2e9 * (1 - 0.0005)), late)
+    assert low == pytest.approx(error, rel=1e-3)
+
+
+def test_held_error_refuses_garbled_readings():
+    with pytest.raises(BenchError, match="two windows"):
+        held_error(reading(3.2e9), reading(3.2e9))
+    with pytest.raises(BenchError, match="frequency"):
+        held_error(reading(np.nan), reading(3.2e9, 3.2e9))
+    with pytest.raises(BenchError, match="frequency"):
+        held_error(reading(3.2e9), reading(3.2e9, -1.0))
