@@ -13,6 +13,9 @@ STRESSED = ["xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv
 
 # 50 steps a cycle up to 4 GHz
 MAX_STEP = 5e-12
+STEPS_PER_CYCLE = 50
+# a step taken from a neighbouring point's frequency keeps 2% in hand for a tuning curve that turns
+STEP_MARGIN = 1.02
 # a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
 KICK = 10e-3
 # each point runs 24 ns from its own start and is read in three 4 ns windows at the end
@@ -97,19 +100,43 @@ def alter_lines(code, vctrl, vdd):
     return lines + [f"alter vforce dc={vctrl}"]
 
 
-def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN):
-    """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run."""
+def step_for(frequency):
+    """Largest time step that keeps STEPS_PER_CYCLE steps in a cycle of a point no faster than frequency."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"no time step for a frequency of {frequency!r}")
+    return 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
+
+
+def check_steps(reading, step, label):
+    """Fail a point whose fastest window had fewer than STEPS_PER_CYCLE steps a cycle."""
+    cycle_steps = 1 / (max(reading.means) * step)
+    if cycle_steps < STEPS_PER_CYCLE * (1 - 1e-9):
+        raise BenchError(f"{label}: {cycle_steps:.1f} steps a cycle at a {step * 1e12:.2f} ps step, "
+                         f"fewer than {STEPS_PER_CYCLE}")
+
+
+def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN, steps=None):
+    """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run.
+
+    steps may give a point its own largest time step in place of MAX_STEP.
+    """
     points = [(int(code), float(vctrl)) for code, vctrl in points]
     if not points:
         raise BenchError("no tuning points given")
     for code, vctrl in points:
         if not 0 <= code <= 7:
             raise BenchError(f"band code {code} is outside 0 to 7")
+    if steps is None:
+        steps = {point: MAX_STEP for point in points}
+    for code, vctrl in points:
+        step = steps.get((code, vctrl))
+        if step is None or not (np.isfinite(step) and step > 0):
+            raise BenchError(f"code {code} at {vctrl:.3f} V: time step {step!r}")
     vdd = corner.vdd
     commands = []
     for index, (code, vctrl) in enumerate(points):
         commands += alter_lines(code, vctrl, vdd)
-        commands += [f"tran 2p {run} 0 {MAX_STEP}", f"wrdata {name}_{index}.txt " + " ".join(TANK)]
+        commands += [f"tran 2p {run} 0 {steps[(code, vctrl)]:.6g}", f"wrdata {name}_{index}.txt " + " ".join(TANK)]
         if monitor:
             commands += monitor.commands(f"{name}_{index}.stress")
         # a second operating point from the last one's state can land on a wrong solution, so every
@@ -128,12 +155,13 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     for index, point in enumerate(points):
         data = read_wrdata(corner.workdir / f"{name}_{index}.txt", TANK)
         readings[point] = read_point(data, run, point)
+        check_steps(readings[point], steps[point], f"code {point[0]} at {point[1]:.3f} V")
     return readings
 
 
-def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, width=HELD_READ):
+def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, width=HELD_READ, step=MAX_STEP):
     """One point held from its start for a long run, read in its last two windows."""
-    commands = [f"tran 2p {run} 0 {MAX_STEP}", f"wrdata {name}.txt " + " ".join(TANK)]
+    commands = [f"tran 2p {run} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
     body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
@@ -143,7 +171,9 @@ def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, wid
     if monitor:
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name}, code {code} at {vctrl:.3f} V")
     data = read_wrdata(corner.workdir / f"{name}.txt", TANK)
-    return read_point(data, run, (code, vctrl), windows=2, width=width)
+    reading = read_point(data, run, (code, vctrl), windows=2, width=width)
+    check_steps(reading, step, f"held code {code} at {vctrl:.3f} V")
+    return reading
 
 
 def held_error(table, late):

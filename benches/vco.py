@@ -30,22 +30,36 @@ def main():
     monitor = stress.Monitor(watched_devices(corner))
     figures = {}
 
-    # settled tuning table at both extremes, and VMID at 27 C for the search
-    points = [(code, vctrl) for code in CODES for vctrl in VCTRL_POINTS]
-    readings = {temp: tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}")
-                for temp in TEMPERATURES}
-    readings[27] = tuning.frequencies(corner, 27, [(code, bands.VMID) for code in CODES], monitor,
-                                      name="search_27")
+    # settled tuning table at both extremes, one control voltage at a time
+    # frequency falls as vctrl rises, so each code's point sets the time step of its next one
+    readings = {}
+    for temp in TEMPERATURES:
+        readings[temp], bound = {}, None
+        for index, vctrl in enumerate(VCTRL_POINTS):
+            points = [(code, vctrl) for code in CODES]
+            steps = {(code, vctrl): tuning.step_for(bound[code]) for code in CODES} if bound else None
+            found = tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}_{index}",
+                                       steps=steps)
+            readings[temp].update(found)
+            bound = {code: max(found[(code, vctrl)].means) for code in CODES}
+
+    # VMID at 27 C for the search, stepped from the faster of the two extremes at the next lower point
+    lower = VCTRL_POINTS[VCTRL_POINTS.index(bands.VMID) - 1]
+    points = [(code, bands.VMID) for code in CODES]
+    steps = {(code, bands.VMID): tuning.step_for(max(max(readings[temp][(code, lower)].means)
+                                                     for temp in TEMPERATURES)) for code in CODES}
+    readings[27] = tuning.frequencies(corner, 27, points, monitor, name="search_27", steps=steps)
     tables = {temp: np.array([[readings[temp][(code, vctrl)].frequency for vctrl in VCTRL_POINTS]
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
 
-    # one held check at each extreme, on the point that moved most in its last window
+    # one held check at each extreme, on the point furthest from settled
     held_errors = []
     for temp in TEMPERATURES:
         code, vctrl = tuning.least_settled(readings[temp])
-        late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}")
         table = readings[temp][(code, vctrl)]
+        late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}",
+                           step=tuning.step_for(max(table.means)))
         error, movement = tuning.held_error(table, late)
         held_errors.append(error)
         print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
-from tuning import (Reading, held_error, least_settled, printed_value, quadrature_lag, read_point, rise_time,
-                    settled)
+from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
+                    read_point, rise_time, settled, step_for)
 
 F = 3.2e9
 
@@ -174,3 +174,27 @@ def test_held_error_refuses_garbled_readings():
         held_error(reading(np.nan), reading(3.2e9, 3.2e9))
     with pytest.raises(BenchError, match="frequency"):
         held_error(reading(3.2e9), reading(3.2e9, -1.0))
+
+
+def test_step_keeps_fifty_steps_a_cycle_with_margin():
+    assert step_for(3.2e9) == pytest.approx(1 / (50 * 1.02 * 3.2e9))
+    assert step_for(2.9e9) > step_for(3.6e9)
+    for bad in (0.0, -3.2e9, np.nan):
+        with pytest.raises(BenchError, match="no time step"):
+            step_for(bad)
+
+
+def test_too_few_steps_a_cycle_fail():
+    point = reading(3.2e9, 3.3e9, 3.25e9)
+    check_steps(point, 1 / (50 * 3.3e9), "code 0")
+    with pytest.raises(BenchError, match="fewer than 50"):
+        check_steps(point, 1 / (50 * 3.25e9), "code 0")
+    with pytest.raises(BenchError, match="fewer than 50"):
+        check_steps(reading(3.3e9, 3.2e9, 3.25e9), 1 / (50 * 3.25e9), "code 0")
+
+
+def test_missing_or_garbled_steps_fail_before_any_run():
+    points = [(0, 0.40), (1, 0.40)]
+    for steps in ({(0, 0.40): 5e-12}, {(0, 0.40): 5e-12, (1, 0.40): np.nan}, {(0, 0.40): 5e-12, (1, 0.40): 0.0}):
+        with pytest.raises(BenchError, match="code 1 at 0.400 V: time step"):
+            frequencies(None, 27, points, steps=steps)
