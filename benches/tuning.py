@@ -25,8 +25,9 @@ WINDOWS = 3
 # past this ratio of successive window steps the extrapolation multiplies noise more than tenfold
 MAX_RATIO = 0.9
 SLOW_RATIO = 0.95
-HELD_RUN = 80e-9
-HELD_READ = 10e-9
+# the held run is read in two windows at its end, and their difference shows whether it settled
+HELD_RUN = 40e-9
+HELD_READ = 4e-9
 MIN_SWING = 0.3
 # the swing must have stopped growing by the read window
 SWING_DRIFT = 0.02
