@@ -116,7 +116,7 @@ def check_steps(reading, step, label):
                          f"fewer than {STEPS_PER_CYCLE}")
 
 
-def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN, steps=None):
+def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN, steps=None, width=WINDOW):
     """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run.
 
     steps may give a point its own largest time step in place of MAX_STEP.
@@ -155,7 +155,7 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     readings = {}
     for index, point in enumerate(points):
         data = read_wrdata(corner.workdir / f"{name}_{index}.txt", TANK)
-        readings[point] = read_point(data, run, point)
+        readings[point] = read_point(data, run, point, width=width)
         check_steps(readings[point], steps[point], f"code {point[0]} at {point[1]:.3f} V")
     return readings
 

@@ -13,6 +13,9 @@ SEARCH_TEMPERATURES = (-40, 27, 125)
 VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
 CODES = range(8)
 LAG_LIMITS = (45.0, 135.0)
+# the slowest point sampled (ss, 125 C, code 7 at 1.30 V) read 0.05% from its held value at 22 ns
+POINT_RUN = 22e-9
+WINDOW = 2e-9
 
 
 def side(temp):
@@ -39,7 +42,7 @@ def main():
             points = [(code, vctrl) for code in CODES]
             steps = {(code, vctrl): tuning.step_for(bound[code]) for code in CODES} if bound else None
             found = tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}_{index}",
-                                       steps=steps)
+                                       run=POINT_RUN, steps=steps, width=WINDOW)
             readings[temp].update(found)
             bound = {code: max(found[(code, vctrl)].means) for code in CODES}
 
@@ -48,7 +51,8 @@ def main():
     points = [(code, bands.VMID) for code in CODES]
     steps = {(code, bands.VMID): tuning.step_for(max(max(readings[temp][(code, lower)].means)
                                                      for temp in TEMPERATURES)) for code in CODES}
-    readings[27] = tuning.frequencies(corner, 27, points, monitor, name="search_27", steps=steps)
+    readings[27] = tuning.frequencies(corner, 27, points, monitor, name="search_27", run=POINT_RUN, steps=steps,
+                                      width=WINDOW)
     tables = {temp: np.array([[readings[temp][(code, vctrl)].frequency for vctrl in VCTRL_POINTS]
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
