@@ -88,10 +88,10 @@ def printed_value(text, vector):
     return value
 
 
-def point_body(corner, temp, code, vctrl, monitor, name):
+def point_body(corner, temp, code, vctrl, monitor, name, kick=KICK):
     lines = point_lines(corner, code, vctrl)
     # the tank sits at its own level, so the kick is taken from the operating point
-    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + KICK}")
+    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + kick}")
     saves = monitor.save_lines() if monitor else []
     return lines + [".save " + " ".join(TANK), *saves]
 
@@ -116,7 +116,8 @@ def check_steps(reading, step, label):
                          f"fewer than {STEPS_PER_CYCLE}")
 
 
-def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN, steps=None, width=WINDOW):
+def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN, steps=None, width=WINDOW,
+                kick=KICK):
     """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run.
 
     steps may give a point its own largest time step in place of MAX_STEP.
@@ -144,7 +145,7 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
         # point starts from a fresh circuit
         commands += ["destroy all", "reset"]
     code, vctrl = points[0]
-    body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
+    body = point_body(corner, temp, code, vctrl, monitor, name, kick) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
                       temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=limit(run * len(points)))
@@ -160,12 +161,13 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     return readings
 
 
-def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, width=HELD_READ, step=MAX_STEP):
+def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, width=HELD_READ, step=MAX_STEP,
+         kick=KICK):
     """One point held from its start for a long run, read in its last two windows."""
     commands = [f"tran 2p {run} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
-    body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
+    body = point_body(corner, temp, code, vctrl, monitor, name, kick) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator held at {temp:g} C", corner, body,
                       temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=limit(run))

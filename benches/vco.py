@@ -16,6 +16,8 @@ LAG_LIMITS = (45.0, 135.0)
 # the slowest point sampled (ss, 125 C, code 7 at 1.30 V) read 0.05% from its held value at 22 ns
 POINT_RUN = 22e-9
 WINDOW = 2e-9
+# at ss and 125 C a 10 mV kick left code 7 at 0.85 V still growing at 22 ns, so the tank starts further off
+KICK = 0.1
 
 
 def side(temp):
@@ -42,7 +44,7 @@ def main():
             points = [(code, vctrl) for code in CODES]
             steps = {(code, vctrl): tuning.step_for(bound[code]) for code in CODES} if bound else None
             found = tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}_{index}",
-                                       run=POINT_RUN, steps=steps, width=WINDOW)
+                                       run=POINT_RUN, steps=steps, width=WINDOW, kick=KICK)
             readings[temp].update(found)
             bound = {code: max(found[(code, vctrl)].means) for code in CODES}
 
@@ -52,7 +54,7 @@ def main():
     steps = {(code, bands.VMID): tuning.step_for(max(max(readings[temp][(code, lower)].means)
                                                      for temp in TEMPERATURES)) for code in CODES}
     readings[27] = tuning.frequencies(corner, 27, points, monitor, name="search_27", run=POINT_RUN, steps=steps,
-                                      width=WINDOW)
+                                      width=WINDOW, kick=KICK)
     tables = {temp: np.array([[readings[temp][(code, vctrl)].frequency for vctrl in VCTRL_POINTS]
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
@@ -63,7 +65,7 @@ def main():
         code, vctrl = tuning.least_settled(readings[temp])
         table = readings[temp][(code, vctrl)]
         late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}",
-                           step=tuning.step_for(max(table.means)))
+                           step=tuning.step_for(max(table.means)), kick=KICK)
         error, movement = tuning.held_error(table, late)
         held_errors.append(error)
         print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "

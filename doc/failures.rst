@@ -220,6 +220,12 @@ Tank kick from the supply
 Start-up drift of the re-centred cores
   On the merged design the first tt run did not lock (error down to -147 ps, commit f137f4c). At the 90 ns probe FB's period still shortened by about 0.02% a cycle. A 200 ns run of the cores alone (tt, code 3 at 0.757 V, scratch run) showed VVAR dipping from 0.282 to 0.272 V as the swing builds and recovering over about 200 ns, which took the frequency from 3.194 to 3.223 GHz. In lock, a drift of 0.1 MHz a REF cycle needs about 100 ps of phase error, because C1 has to follow it. The pump-off part of the closed-loop run is now 220 ns, and the tt run then locked with -6.3 ps before the step and -18.1 ps worst over the last 8 cycles (commit e60b51e). The drift itself belongs to the oscillator and its bias.
 
+Held point chosen by its last step
+  The held check took the point that moved most in its last window. In scratch runs of the bench's held deck for 80 ns (tt, commit 2a79434), code 0 at 0.40 V moved most, and its three 4 ns windows at 24 ns extrapolated to within 0.02% of the held value. At 125 C code 7 at 1.30 V approached with a time constant near 20 ns, which three 4 ns windows do not extrapolate, and its 24 ns reading stayed 0.10% below the held value, so the check passed a table that was off by the whole limit at another point. The held point is now the one whose last window lies furthest from the value its windows approach, with a slow approach projected at a step ratio of at most 0.95.
+
+Oscillator bench over its budget
+  The bench simulated about 2,800 ns a corner of both cores with bias, buffers and divider input: every tuning point for 24 ns at a 5 ps step, two points at each temperature extreme held for 80 ns, and two 200 ns starts from rest. An earlier ff run, on the core before it was re-centred, took 84 minutes and 5,059 s of CPU. Each extreme now holds one point for 40 ns, read in two 4 ns windows. Every point above 0.40 V runs at 50 steps a cycle of the same code's point at the next lower control voltage, about 5.6 to 7 ps in place of 5 ps, and each point's own windows are checked against that rule. The points run for 22 ns, read in three 2 ns windows. On the cores of commit df120cc, scratch runs of the held deck for 80 ns at ss put code 0 at 0.40 V and code 7 at 1.30 V, at both extremes, within 0.052% of their held values at 22 ns and within 0.090% at 20 ns, the slowest being code 7 at 1.30 V and 125 C. The starts from rest keep their 200 ns, because at ss and 125 C the cores took 155 ns to start.
+
 Control logic and model
 -----------------------
 
