@@ -226,6 +226,9 @@ Held point chosen by its last step
 Oscillator bench over its budget
   The bench simulated about 2,800 ns a corner of both cores with bias, buffers and divider input: every tuning point for 24 ns at a 5 ps step, two points at each temperature extreme held for 80 ns, and two 200 ns starts from rest. An earlier ff run, on the core before it was re-centred, took 84 minutes and 5,059 s of CPU. Each extreme now holds one point for 40 ns, read in two 4 ns windows. Every point above 0.40 V runs at 50 steps a cycle of the same code's point at the next lower control voltage, about 5.6 to 7 ps in place of 5 ps, and each point's own windows are checked against that rule. The points run for 22 ns, read in three 2 ns windows. On the cores of commit df120cc, scratch runs of the held deck for 80 ns at ss put code 0 at 0.40 V and code 7 at 1.30 V, at both extremes, within 0.052% of their held values at 22 ns and within 0.090% at 20 ns, the slowest being code 7 at 1.30 V and 125 C. The starts from rest keep their 200 ns, because at ss and 125 C the cores took 155 ns to start.
 
+Swing still growing at the end of a point
+  The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick. The tuning module keeps 10 mV for the other benches that call it.
+
 Control logic and model
 -----------------------
 
