@@ -224,10 +224,10 @@ Held point chosen by its last step
   The held check took the point that moved most in its last window. In scratch runs of the bench's held deck for 80 ns (tt, commit 2a79434), code 0 at 0.40 V moved most, and its three 4 ns windows at 24 ns extrapolated to within 0.02% of the held value. At 125 C code 7 at 1.30 V approached with a time constant near 20 ns, which three 4 ns windows do not extrapolate, and its 24 ns reading stayed 0.10% below the held value, so the check passed a table that was off by the whole limit at another point. The held point is now the one whose last window lies furthest from the value its windows approach, with a slow approach projected at a step ratio of at most 0.95.
 
 Oscillator bench over its budget
-  The bench simulated about 2,800 ns a corner of both cores with bias, buffers and divider input: every tuning point for 24 ns at a 5 ps step, two points at each temperature extreme held for 80 ns, and two 200 ns starts from rest. An earlier ff run, on the core before it was re-centred, took 84 minutes and 5,059 s of CPU. Each extreme now holds one point for 40 ns, read in two 4 ns windows. Every point above 0.40 V runs at 50 steps a cycle of the same code's point at the next lower control voltage, about 5.6 to 7 ps in place of 5 ps, and each point's own windows are checked against that rule. The points run for 22 ns, read in three 2 ns windows. On the cores of commit df120cc, scratch runs of the held deck for 80 ns at ss put code 0 at 0.40 V and code 7 at 1.30 V, at both extremes, within 0.052% of their held values at 22 ns and within 0.090% at 20 ns, the slowest being code 7 at 1.30 V and 125 C. The starts from rest keep their 200 ns, because at ss and 125 C the cores took 155 ns to start.
+  The bench simulated about 2,800 ns a corner of both cores with bias, buffers and divider input: every tuning point for 24 ns at a 5 ps step, two points at each temperature extreme held for 80 ns, and two 200 ns starts from rest. An earlier ff run, on the core before it was re-centred, took 84 minutes and 5,059 s of CPU. Each extreme now holds one point for 40 ns, read in two 4 ns windows. Every point above 0.40 V runs at 50 steps a cycle of the same code's point at the next lower control voltage, about 5.6 to 7 ps in place of 5 ps, and each point's own windows are checked against that rule. The points run for 22 ns, read in three 2 ns windows. On the cores of commit df120cc, scratch runs of the held deck for 80 ns at ss put code 0 at 0.40 V and code 7 at 1.30 V, at both extremes, within 0.052% of their held values at 22 ns and within 0.090% at 20 ns, the slowest being code 7 at 1.30 V and 125 C. The starts from rest keep their 200 ns, because at ss and 125 C the cores took 155 ns to start. The bench then took 43.7 minutes at tt (2,610 s of CPU, commit ab37339) 41.1 minutes at ss (2,472 s, commit 350bb2b) and 41.9 minutes at ff (2,518 s, commit 350bb2b), against a budget of 25. At ss the 88 points took 37 of the 41 minutes (about 25 s a point, 34 s at the 5 ps step and 19 s at 6.5 ps), the two held checks 1.5 minutes and the two starts 2.8 minutes, so the budget cannot be met while every point starts from its own operating point and runs for 22 ns. This is open.
 
 Swing still growing at the end of a point
-  The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick. The tuning module keeps 10 mV for the other benches that call it.
+  The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick, and the ss run then read every point (commit 350bb2b), the held check on that point finding 0.069%. The tuning module keeps 10 mV for the other benches that call it.
 
 Control logic and model
 -----------------------
