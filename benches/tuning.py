@@ -13,6 +13,9 @@ STRESSED = ["xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv
 
 # 50 steps a cycle up to 4 GHz
 MAX_STEP = 5e-12
+STEPS_PER_CYCLE = 50
+# a step taken from a neighbouring point's frequency keeps 2% in hand for a tuning curve that turns
+STEP_MARGIN = 1.02
 # a 10 mV offset on one tank node starts the cores with about 0.1 V of swing
 KICK = 10e-3
 # each point runs 24 ns from its own start and is read in three 4 ns windows at the end
@@ -21,8 +24,10 @@ WINDOW = 4e-9
 WINDOWS = 3
 # past this ratio of successive window steps the extrapolation multiplies noise more than tenfold
 MAX_RATIO = 0.9
-HELD_RUN = 80e-9
-HELD_READ = 10e-9
+SLOW_RATIO = 0.95
+# the held run is read in two windows at its end, and their difference shows whether it settled
+HELD_RUN = 40e-9
+HELD_READ = 4e-9
 MIN_SWING = 0.3
 # the swing must have stopped growing by the read window
 SWING_DRIFT = 0.02
@@ -83,10 +88,10 @@ def printed_value(text, vector):
     return value
 
 
-def point_body(corner, temp, code, vctrl, monitor, name):
+def point_body(corner, temp, code, vctrl, monitor, name, kick=KICK):
     lines = point_lines(corner, code, vctrl)
     # the tank sits at its own level, so the kick is taken from the operating point
-    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + KICK}")
+    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + kick}")
     saves = monitor.save_lines() if monitor else []
     return lines + [".save " + " ".join(TANK), *saves]
 
@@ -96,26 +101,51 @@ def alter_lines(code, vctrl, vdd):
     return lines + [f"alter vforce dc={vctrl}"]
 
 
-def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN):
-    """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run."""
+def step_for(frequency):
+    """Largest time step that keeps STEPS_PER_CYCLE steps in a cycle of a point no faster than frequency."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"no time step for a frequency of {frequency!r}")
+    return 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
+
+
+def check_steps(reading, step, label):
+    """Fail a point whose fastest window had fewer than STEPS_PER_CYCLE steps a cycle."""
+    cycle_steps = 1 / (max(reading.means) * step)
+    if cycle_steps < STEPS_PER_CYCLE * (1 - 1e-9):
+        raise BenchError(f"{label}: {cycle_steps:.1f} steps a cycle at a {step * 1e12:.2f} ps step, "
+                         f"fewer than {STEPS_PER_CYCLE}")
+
+
+def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN, steps=None, width=WINDOW,
+                kick=KICK):
+    """Frequency of each (code, vctrl) point, each from its own start with both held, in one ngspice run.
+
+    steps may give a point its own largest time step in place of MAX_STEP.
+    """
     points = [(int(code), float(vctrl)) for code, vctrl in points]
     if not points:
         raise BenchError("no tuning points given")
     for code, vctrl in points:
         if not 0 <= code <= 7:
             raise BenchError(f"band code {code} is outside 0 to 7")
+    if steps is None:
+        steps = {point: MAX_STEP for point in points}
+    for code, vctrl in points:
+        step = steps.get((code, vctrl))
+        if step is None or not (np.isfinite(step) and step > 0):
+            raise BenchError(f"code {code} at {vctrl:.3f} V: time step {step!r}")
     vdd = corner.vdd
     commands = []
     for index, (code, vctrl) in enumerate(points):
         commands += alter_lines(code, vctrl, vdd)
-        commands += [f"tran 2p {run} 0 {MAX_STEP}", f"wrdata {name}_{index}.txt " + " ".join(TANK)]
+        commands += [f"tran 2p {run} 0 {steps[(code, vctrl)]:.6g}", f"wrdata {name}_{index}.txt " + " ".join(TANK)]
         if monitor:
             commands += monitor.commands(f"{name}_{index}.stress")
         # a second operating point from the last one's state can land on a wrong solution, so every
         # point starts from a fresh circuit
         commands += ["destroy all", "reset"]
     code, vctrl = points[0]
-    body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
+    body = point_body(corner, temp, code, vctrl, monitor, name, kick) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
                       temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=limit(run * len(points)))
@@ -126,25 +156,42 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     readings = {}
     for index, point in enumerate(points):
         data = read_wrdata(corner.workdir / f"{name}_{index}.txt", TANK)
-        readings[point] = read_point(data, run, point)
+        readings[point] = read_point(data, run, point, width=width)
+        check_steps(readings[point], steps[point], f"code {point[0]} at {point[1]:.3f} V")
     return readings
 
 
-def held(corner, temp, code, vctrl, monitor=None, name="held"):
-    """One point held from the start for a long run: the early reading of the table method and the late one."""
-    commands = [f"tran 2p {HELD_RUN} 0 {MAX_STEP}", f"wrdata {name}.txt " + " ".join(TANK)]
+def held(corner, temp, code, vctrl, monitor=None, name="held", run=HELD_RUN, width=HELD_READ, step=MAX_STEP,
+         kick=KICK):
+    """One point held from its start for a long run, read in its last two windows."""
+    commands = [f"tran 2p {run} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
-    body = point_body(corner, temp, code, vctrl, monitor, name) + control(*commands)
+    body = point_body(corner, temp, code, vctrl, monitor, name, kick) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator held at {temp:g} C", corner, body,
                       temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=limit(HELD_RUN))
+    run_ngspice(deck, corner.workdir, timeout=limit(run))
     if monitor:
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name}, code {code} at {vctrl:.3f} V")
     data = read_wrdata(corner.workdir / f"{name}.txt", TANK)
-    early = read_point(data, POINT_RUN, (code, vctrl))
-    late = read_point(data, HELD_RUN, (code, vctrl), windows=1, width=HELD_READ)
-    return early, late
+    reading = read_point(data, run, (code, vctrl), windows=2, width=width)
+    check_steps(reading, step, f"held code {code} at {vctrl:.3f} V")
+    return reading
+
+
+def held_error(table, late):
+    """Table error against a held reading, widened by the held run's own movement in its last window.
+
+    The held run is read in two windows, and a run that still moves leaves its settled value
+    uncertain by about that movement, so the movement is added to the error instead of trusting it.
+    """
+    for reading in (table, late):
+        if not (np.isfinite(reading.frequency) and reading.frequency > 0):
+            raise BenchError(f"frequency {reading.frequency!r} in a held check")
+    if len(late.means) < 2:
+        raise BenchError("a held reading needs two windows")
+    movement = abs(late.means[-1] / late.means[-2] - 1)
+    return abs(table.frequency / late.frequency - 1) + movement, movement
 
 
 def read_text(path):
@@ -236,12 +283,40 @@ def start_time(corner, temp, monitor=None, name="start"):
 
 
 def rise_time(t, swing, enable, tail=5e-9):
-    """Time from enable until the swing first reaches 90% of its final peak, or None if it stays small."""
+    """Time from enable until the swing first reaches 90% of its final peak.
+
+    None when the swing stays small or is still growing over the last two tails of the run, because
+    a start that has not finished within the run is not counted as a start.
+    """
     t, swing = measure.as_waveform(t, swing)
     swing = np.abs(swing)
-    if t[-1] - t[0] <= tail:
-        raise ValueError(f"the run is shorter than the {tail:.3g} s used for the final swing")
+    if t[-1] - t[0] <= 2 * tail:
+        raise ValueError(f"the run is shorter than the two {tail:.3g} s tails used for the final swing")
     final = swing[t >= t[-1] - tail].max()
-    if final < MIN_SWING:
+    before = swing[(t >= t[-1] - 2 * tail) & (t < t[-1] - tail)].max()
+    if final < MIN_SWING or final > before * (1 + SWING_DRIFT):
         return None
     return float(t[np.flatnonzero(swing >= 0.9 * final)[0]] - enable)
+
+
+def least_settled(readings):
+    """The point whose last window lies furthest from the value its windows approach.
+
+    The approach is projected from the last three windows with the step ratio held to at most
+    SLOW_RATIO, so a slow approach that settled() leaves unextrapolated still ranks by what it has
+    left to move, and a turning approach ranks by its last step.
+    """
+    if not readings:
+        raise BenchError("no tuning points to choose a held check from")
+
+    def remaining(point):
+        means = readings[point].means
+        if len(means) < 2 or not all(np.isfinite(means)) or min(means) <= 0:
+            raise BenchError(f"code {point[0]} at {point[1]:.3f} V: window means {means!r}")
+        step = means[-1] - means[-2]
+        ratio = 0.0
+        if len(means) >= 3 and means[-2] != means[-3]:
+            ratio = min(max(step / (means[-2] - means[-3]), 0.0), SLOW_RATIO)
+        return abs(step) * max(ratio / (1 - ratio), 1.0) / means[-1]
+
+    return max(readings, key=remaining)

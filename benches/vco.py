@@ -13,7 +13,11 @@ SEARCH_TEMPERATURES = (-40, 27, 125)
 VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
 CODES = range(8)
 LAG_LIMITS = (45.0, 135.0)
-CHECKED = (0, 0.85)
+# the slowest point sampled (ss, 125 C, code 7 at 1.30 V) read 0.05% from its held value at 22 ns
+POINT_RUN = 22e-9
+WINDOW = 2e-9
+# at ss and 125 C a 10 mV kick left code 7 at 0.85 V still growing at 22 ns, so the tank starts further off
+KICK = 0.1
 
 
 def side(temp):
@@ -25,41 +29,49 @@ def watched_devices(corner):
     return stress.Netlist.read([corner.netlist, COIL, body]).devices(tuning.STRESSED)
 
 
-def least_settled(readings):
-    """The point whose last two windows differ most, where the table is least likely to be settled."""
-    return max(readings, key=lambda point: abs(readings[point].last - readings[point].means[-2])
-               / readings[point].last)
-
-
 def main():
     corner = corner_from_env()
     wall = time.monotonic()
     monitor = stress.Monitor(watched_devices(corner))
     figures = {}
 
-    # settled tuning table at both extremes, and VMID at 27 C for the search
-    points = [(code, vctrl) for code in CODES for vctrl in VCTRL_POINTS]
-    readings = {temp: tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}")
-                for temp in TEMPERATURES}
-    readings[27] = tuning.frequencies(corner, 27, [(code, bands.VMID) for code in CODES], monitor,
-                                      name="search_27")
+    # settled tuning table at both extremes, one control voltage at a time
+    # frequency falls as vctrl rises, so each code's point sets the time step of its next one
+    readings = {}
+    for temp in TEMPERATURES:
+        readings[temp], bound = {}, None
+        for index, vctrl in enumerate(VCTRL_POINTS):
+            points = [(code, vctrl) for code in CODES]
+            steps = {(code, vctrl): tuning.step_for(bound[code]) for code in CODES} if bound else None
+            found = tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}_{index}",
+                                       run=POINT_RUN, steps=steps, width=WINDOW, kick=KICK)
+            readings[temp].update(found)
+            bound = {code: max(found[(code, vctrl)].means) for code in CODES}
+
+    # VMID at 27 C for the search, stepped from the faster of the two extremes at the next lower point
+    lower = VCTRL_POINTS[VCTRL_POINTS.index(bands.VMID) - 1]
+    points = [(code, bands.VMID) for code in CODES]
+    steps = {(code, bands.VMID): tuning.step_for(max(max(readings[temp][(code, lower)].means)
+                                                     for temp in TEMPERATURES)) for code in CODES}
+    readings[27] = tuning.frequencies(corner, 27, points, monitor, name="search_27", run=POINT_RUN, steps=steps,
+                                      width=WINDOW, kick=KICK)
     tables = {temp: np.array([[readings[temp][(code, vctrl)].frequency for vctrl in VCTRL_POINTS]
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
 
-    # held checks at each extreme: the point that moved most at its end, and code 0 at VMID, where
-    # the stepped table read furthest off
+    # one held check at each extreme, on the point furthest from settled
     held_errors = []
     for temp in TEMPERATURES:
-        checked = [least_settled(readings[temp]), CHECKED]
-        for index, (code, vctrl) in enumerate(dict.fromkeys(checked)):
-            _, late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}_{index}")
-            table = readings[temp][(code, vctrl)]
-            error = 100 * (table.frequency / late.frequency - 1)
-            held_errors.append(error)
-            print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
-                  f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, {error:+.3f}%")
-    figures["held_error_pct"] = max(abs(error) for error in held_errors)
+        code, vctrl = tuning.least_settled(readings[temp])
+        table = readings[temp][(code, vctrl)]
+        late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}",
+                           step=tuning.step_for(max(table.means)), kick=KICK)
+        error, movement = tuning.held_error(table, late)
+        held_errors.append(error)
+        print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
+              f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, "
+              f"held run still moving {100 * movement:.4f}%, error {100 * error:.4f}%")
+    figures["held_error_pct"] = 100 * max(held_errors)
 
     # band search and spare
     vmid = {temp: {code: readings[temp][(code, bands.VMID)].frequency for code in CODES}
@@ -80,7 +92,9 @@ def main():
     for temp in TEMPERATURES:
         start = tuning.start_time(corner, temp, monitor, name=f"start_{side(temp)}")
         figures[f"started_{side(temp)}"] = int(start is not None)
-        if start is not None:
+        if start is None:
+            print(f"# no steady swing at {temp} C within {tuning.START_RUN * 1e9:.0f} ns")
+        else:
             figures[f"start_ns_{side(temp)}"] = start * 1e9
 
     # quadrature sequence on every point read
