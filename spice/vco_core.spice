@@ -32,6 +32,7 @@ xsource_diode diode_mid source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0
 xsource_diode_cascode source_gate cascode_gate diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=4 ad=16.24 as=24.36 pd=113.2 ps=169.7  $ wide-swing diode connection
 xsource source_mid source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1092 l=0.7 nf=78 ad=158.3 as=162.4 pd=1115 ps=1143  $ 78 units, which centres the mirror's corner spread on 4 mA, and l=0.7 keeps the gate near 7 pF
 xsource_cascode ct cascode_gate source_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2184 l=0.35 nf=78 ad=316.7 as=324.8 pd=2206 ps=2263  $ twice the unit width, so it needs little of the 0.9 V left at ss
+xrest ct vss vss sky130_fd_pr__res_high_po w=0.35 l=22  $ about 20 kohm, about 1% of the core current; holds the tank near ground while the top source is off, because the off source's leakage otherwise lifts it to vdd and the bias step then drives the bank plates below ground
 xcentre_decap ct vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pF for the pair's second harmonic
 
 * varactors
