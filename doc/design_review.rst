@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage. A second reading of the plan and the specification added cases C1 and C2. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68).
+
+The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +18,12 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - The loop filter was sized with Icp in place of Icp/2pi. At 100 uA, 280 MHz/V, 2.3 kOhm, 140 pF and 12 pF the loop crossed at 0.44 MHz with 38 degrees, and the varactor load on VCTRL was as large as C3.
      - blocking
      - Pump 500 uA, R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF plus the varactor gates: 2.0 MHz and 65 degrees at 350 MHz/V.
-     - The loop bench prints crossover and margin from the pump current, the oscillator gain and the filter's transimpedance with both cores on VCTRL, all measured at the corner. The known answers (0.44 MHz and 37.7 degrees for the old values, 1.97 MHz and 65.0 degrees for the new) are tests of the loop-gain script. At tt the loop bench measured 500.6 uA and -350 MHz/V and printed 1.96 MHz and 65.3 degrees. The model bench's margin over both temperature extremes is not built yet.
+     - The loop bench prints crossover and margin from the pump current, the oscillator gain and the filter's transimpedance with both cores on VCTRL, all measured at the corner. The known answers (0.44 MHz and 37.7 degrees for the old values, 1.97 MHz and 65.0 degrees for the new) are tests of the loop-gain script. On the first loop at tt the loop bench measured 500.6 uA and -350 MHz/V and printed 1.96 MHz and 65.3 degrees. The model bench gives the margin worst over the lock window and both temperature extremes (row loop_margin).
    * - R2
      - The pump current follows the beta multiplier (0.80 of its 27 C value at -40 C and 1.26 at 125 C at tt in the bias bench), but the model took the pump at one temperature per corner.
      - major
      - Pump and reset width are to be characterised at -40, 27 and 125 C and interpolated during a ramp.
-     - Not built yet: the model and its ramp runs are pending.
+     - The model bench characterises the pump current and reset width at -40, 27 and 125 C at each corner and interpolates them through the ramps (rows ramp_lock and ramp_error). The pump and core currents now come from a temperature-flat reference (R16).
    * - R3
      - A 2 MHz loop still holds 7 to 15% of a phase step after 40 REF cycles, and the plan's CI sum left out corners and mismatch runs.
      - blocking
@@ -31,7 +33,7 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - The 15% spare left under 1% of frequency for drift after band search, and the coil's metal temperature coefficient moved frequency 0.8 to 2.9%.
      - major
      - One band spans about 10%, the bank steps about 2%, search windows are 1024 REF cycles, and VVAR's temperature slope cancels the measured drift.
-     - The band search by the RTL rule and the spare figure of the oscillator bench are not built yet (varactor_spare is pending).
+     - The oscillator bench searches bands by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart and prints the worst spare (row varactor_spare). The coil's metal temperature coefficient is left to the crossing runs (listed).
    * - R5
      - The kit's lvt MOS varactor carries about 1.6% capacitance mismatch per unit, which gives 1.1 to 1.8 degrees sigma of I/Q error.
      - blocking
@@ -46,27 +48,27 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - A standard-threshold complementary buffer input has a dead band at 1.71 V and -40 C, so the dump node sat up to 0.25 V off VCTRL.
      - major
      - The charge-sharing buffer has an lvt complementary input, and the dump node follows VCTRL within 5 mV over 0.40 to 1.30 V at both temperature extremes.
-     - Pump block runs at 1.71 V at -40 and 125 C at every corner (listed in the pump's design notes). The pump bench is not built yet.
+     - Row pump_dump_error (pump bench, 0.40 to 1.30 V at 1.71 V at -40 and 125 C at every corner, at most 5 mV).
    * - R8
      - After loss of lock the search began with VCTRL at a rail, and a search always returned a code.
      - blocking
      - Hold settle of 96 REF cycles with VMID driven into the filter, and CAL_FAIL.
-     - HOLD is built into the pump. The logic and its bench are not built yet.
+     - Row pump_hold_error (pump bench, HOLD from either rail). The logic bench's restart cases with VCTRL at 0 V and 1.8 V, and its 75 MHz case where CAL_FAIL must be set and the search retried (row logic_bench).
    * - R9
      - With REF stopped, LOCKED stayed high forever.
      - major
      - A watchdog in the FB domain.
-     - Not built yet (logic).
+     - The logic bench's cases with REF stuck low and stuck high for 20 us (row logic_bench).
    * - R10
      - A standing frequency error of 0.4 to 1.2% stayed LOCKED.
      - major
      - A cycle-slip accumulator and a window error of 2 are loss of lock.
-     - Not built yet (logic).
+     - The logic bench's cases with the loop pinned at the end of its range at 0.2 to 1.5% frequency error, and its offset sweep with no false loss of lock (row logic_bench).
    * - R11
      - FB-domain registers stayed unknown in Icarus during reset.
      - major
      - Asynchronous reset released through two FB flip-flops.
-     - Not built yet (logic).
+     - The Icarus reset test, which counts any unknown on any output once reset is released (row logic_reset).
    * - R12
      - The jitter table assumed a brick-wall loop.
      - minor
@@ -81,4 +83,49 @@ The plan was reviewed before any circuit existed by reviewers who had no part in
      - No figure showed that the transistor oscillator starts from rest. A saturated split tail device shows kilohms to the pair's source and stops start-up, while a bench with a large kick still oscillates.
      - major
      - The case held: with pair and split devices of equal size and VTAIL at 1.4 V, each split device sat at the edge of saturation (about 1.1 kOhm) and the cores never started from rest. The split devices are lvt at 3.6 times the pair's W/L and VTAIL tracks the supply at about VDD - 0.22 V, so they sit in triode at rest.
-     - The oscillator bench starts both cores from BIAS_EN with a 1 uV imbalance on the lowest band at VCTRL 1.30 V (the least gain at rest) at -40 and 125 C at each corner, and prints started_cold, started_hot and the start times. Passing the start time to the model, so that cold_start can fail, is not built yet (listed).
+     - The oscillator bench starts both cores from BIAS_EN with a 1 uV imbalance on the lowest band at VCTRL 1.30 V (the least gain at rest) at -40 and 125 C at each corner, and prints started_cold, started_hot and the start times, which rows start_cold and start_hot judge (R17). The model bench measures the start time from rest in its own run, and its cold start fails when a core never starts (row cold_start).
+   * - R13
+     - Oscillator stress. With the primary's centre tap at VDD each tank node swung about VDD and drove the other pair device's gate. At ff, 1.89 V, code 0, VCTRL 0.85 V a tank node peaked at 2.21 V at -40 C and 2.40 V at 125 C, and the split-tail gates at 1.96 and 2.15 V, against 1.95 V between any two terminals of a 1.8 V device. The swing grew hot because the core current followed the beta multiplier.
+     - blocking
+     - The case held (scratch runs of the landed core). The core current is now fed into the primary's centre tap from a cascoded lvt pfet source, the split tails' sources are grounded and VTAIL is about 0.55 VDD, so the tank sits near 0.9 V, and the core current comes from a temperature-flat reference (R16). No thick-oxide device was needed.
+     - Row device_stress (vco.stress_v over every 1.8 V device of the oscillator, buffers and divider input, in every tuning, held and start-up run at -40 and 125 C, worst device and terminal pair on a comment line). In the CI run of commit b38db13 the worst was 1.918 V at tt, 1.837 V at ss and 2.022 V at ff (drain to bulk of the first divider's clock device at 125 C), so the row is met at tt and ss and pending at ff. The oscillator's own devices stay within the supply since the tank is held near ground while its source is off (Design failures, Oscillator).
+   * - R14
+     - The tuning table was read 5 ns after each VCTRL step, before the varactor feed and VVAR had settled: at ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6336 GHz held, and the flat top of code 4 above 1.165 V was missed.
+     - major
+     - The case held (scratch run, 195 ns held point). Every point of the table is its own start from the DC operating point with code and VCTRL held, read from equal windows at its end and settled by an exponential fit, at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V on every code.
+     - Row tuning_settled (vco.held_error_pct): the table against the same point held from its start, at -40 and 125 C, within 0.1%. In the CI run of commit b38db13 the table agreed with the held point within 0.016% (tt), 0.038% (ss) and 0.026% (ff).
+   * - R15
+     - The loop bench never finished at ff. The top's operating point failed (Newton and gmin stepping failed and source stepping failed near VCTRL 1.08 V on code 5), so ngspice fell back to its transient operating point and simulated the top for 10 us. The singular nodes were fed only through xhigh_po resistors.
+     - blocking
+     - The case held. The buffers' vref and gn, the CML-to-CMOS converter's gn and the first divider's ckgp are fed through linear high_po resistors, and the loop bench leaves the detector free at its start. Every bench script stops ngspice at once with an error on "source stepping failed" or "Transient op started", and every ngspice run has a time limit.
+     - The measurement-script tests run a deck that cannot find its operating point and one that steps without end, and both must fail. The loop bench at ff. In the CI run of commit b38db13 the loop bench found the top's operating point at every corner and locked at tt, ss and ff.
+   * - R16
+     - The pump and core currents followed the beta multiplier: the pump gave 328 to 334 uA at ss, 1.71 V, -40 C and 498 to 517 uA at ss, 125 C, and the cores took 1.26 times their current at 125 C.
+     - major
+     - The case held. The pump and core currents come from a second reference on n-diffusion resistors that sums a ptat and a ctat current. Over tt, ss and ff, 1.71 to 1.89 V and -40 to 125 C the core current stays within -4.1 to +7.9% of 4 mA and ib_cp within 48.1 to 52.7 uA (scratch runs). The divider, dummy and VVAR currents stay on the beta multiplier.
+     - Rows pump_current_low and pump_current_high (pump bench, 1.71 V at -40 and 125 C at every corner, within 10% of 500 uA) and loop_margin (model bench, worst over the lock window and both temperature extremes). In the CI run of commit b38db13 the pump gave 483.2 to 511.5 uA (tt), 469.8 to 502.5 uA (ss) and 512.8 to 525.8 uA (ff) at 1.71 V at -40 and 125 C, and the model's margin was 61.4, 60.9 and 56.7 degrees.
+   * - R17
+     - The second review's cases gated nothing: the oscillator bench printed started_cold, started_hot and q_lags_i, but no row judged them.
+     - major
+     - Rows start_cold, start_hot and quadrature_sequence of the project's configuration, at least 1 at every corner.
+     - The vco bench at tt, ss and ff. All three rows met at tt, ss and ff in the CI run of commit b38db13.
+   * - R18
+     - The pump's enable kick moved VCTRL from 0.9584 to 0.9417 V within 20 ns of CP_EN rising, so the loop bench's step started from a moving oscillator (88.5 ps instead of 100) and the correction came partly from the kick's charge returning.
+     - major
+     - The case held (16.3 mV in a pump block run). The pump's current sources now run while it is disabled, CP_EN gates the first driver stage, and both switch pairs are parked on the dump node, so nothing recharges when CP_EN rises. The loop bench starts its step from a settled lock, and the model is compared with the transistors from the same state.
+     - Row pump_kick (pump bench, at most 2 mV over the 10 REF cycles after HOLD falls and CP_EN rises) and model_agreement (loop bench). In the CI run of commit b38db13 the kick was 1.13 mV (tt), 1.08 mV (ss) and 1.24 mV (ff). The loop's error before the step was 0.9, 0.6 and 0.8 ps, the effective step 100.1, 99.7 and 100.3 ps, and the model followed the transistors within 3.4, 2.0 and 3.2% of the step.
+   * - R19
+     - The core and pump currents are flat only where the process and resistor corners cancel. At the crossings, ff devices with high resistors at 27 C and 1.8 V gave 3.314 mA in the core (-16.3%) and a pump 17% low, and ss devices with low resistors at -40 C and 1.89 V gave 4.874 mA (+23%) and a pump 24% high. The pump current times R1 then moves the loop's zero and margin.
+     - major
+     - Not fixed in this round. Within the specification's corners the currents hold (R16). The crossings are run outside CI with the crossing runs, where the suggested fix, the pump's reference on the same kit resistor as R1 so that the pump current times R1 holds, is to be weighed.
+     - Crossing runs (listed as crossings on the pending list).
+   * - R20
+     - Start-up margin at ss, 125 C, 1.71 V on code 7 at VCTRL 1.30 V: the loaded tank is about 245 Ohm differential with a Q near 7, the loop gain at rest is about 1.27 (one core alone 1.06), and with the coil's Q at 7.2 (a warm coil) the cores do not start.
+     - major
+     - The case held (scratch runs). The pair grows from 60 to 96 um, the split tails from 168 to 252 um and VTAIL from 0.55 to 0.65 VDD, and the fixed capacitor shrinks from 16 to 14.2 um to keep the bands. In that case the envelope's growth rate from rest rose from 0.31 to 0.89 per ns, which scales to a gain at rest of about 1.8, and with the coil's Q at 7.2 the cores now start, reaching 90% of their swing 128 ns after BIAS_EN (scratch run with only the coil model changed). The tank's common mode falls to about 0.75 V at ss and 0.65 V at ff, which leaves the top source about 0.9 V at ss.
+     - Rows start_cold and start_hot (vco bench, 1 uV imbalance, code 7 at VCTRL 1.30 V, -40 and 125 C at every corner). Met at tt, ss and ff in the CI run of commit b38db13, with starts of 81 and 79 ns (tt), 114 and 106 ns (ss) and 57 and 61 ns (ff) at -40 and 125 C.
+   * - R21
+     - The plan and the core's size comments still described the core before it was re-centred, and the bias comment claimed the currents within 6% where the corners give -4.1 to +7.9%.
+     - minor
+     - The size comments of the core and bias now describe the re-centred design and give the flat reference's spread as -4.1 to +7.9%. The README's block table describes the core as it is.
+     - Read against the netlists.

@@ -1,6 +1,7 @@
 """Draws the datasheet plots from the typical-corner runs of the oscillator and loop benches.
 
-Run `make vco` and `make lock` first; the plots are written to doc/ and committed with this script.
+Run `make vco` and `make lock` first, or name the folder of a whole `signoff run` (build/signoff/pilqa);
+the plots are written to doc/ and committed with this script.
 """
 
 import csv
@@ -75,10 +76,17 @@ def lock(path):
 
 
 def main():
-    if len(sys.argv) != 1:
-        raise SystemExit("usage: python3 doc/plots.py")
-    tuning(VCO_LOG)
-    lock(LOOP_TABLE)
+    if len(sys.argv) == 1:
+        tuning(VCO_LOG)
+        lock(LOOP_TABLE)
+    elif len(sys.argv) == 2:
+        run = Path(sys.argv[1]) / "spec"
+        if not run.is_dir():
+            raise SystemExit(f"{sys.argv[1]} holds no spec folder of a signoff run")
+        tuning(run / "vco" / "tt" / "command.log")
+        lock(run / "loop" / "tt" / "cycles.csv")
+    else:
+        raise SystemExit("usage: python3 doc/plots.py [folder of a whole signoff run]")
 
 
 if __name__ == "__main__":

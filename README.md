@@ -14,45 +14,63 @@ The oscillator is two balanced LC cores locked in quadrature by their switched t
  bias (beta multiplier) ──► every block        BAND[2:0], CP_EN, HOLD, BIAS_EN from the control logic
 ```
 
-The control logic, the real-number model, the jitter budget and the drawn oscillator cores are not built yet. They are listed in signoff/pending.
+The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequences bias start, a hold settle, a binary band search on the divided clock and the hand-over to the pump, and it watches lock and REF. Real-number SystemVerilog models of the oscillator, pump, filter and dividers in model/ are fitted at each corner to block simulations made in the same bench run, and they close the loop around the logic for the cold start, the temperature ramps and the loop margin. The jitter budget, the drawn oscillator cores, the logic's flow run and the datasheet are not built yet. They are listed in signoff/pending.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no extraction yet). The oscillator bench figures are from its runs at commit 98f5bd1 and the loop bench figures from its runs at commit 40597f8 through `signoff sim`, and were reproduced exactly by a whole `signoff run` of the CI script on a clean clone; no circuit changed between the two commits.
+Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit b38db13 (schematic, hand-written SPICE with junction areas and estimated wire loads, no extraction yet) or, where the row says model, from the real-number model fitted in the same bench run. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| tuning_low | at most 3.12 GHz | 2.931 (tt), 2.787 (ss), 3.094 (ff) GHz | vco bench, each corner, worst of -40 and 125 C | met |
-| tuning_high | at least 3.28 GHz | 3.539 (tt), 3.408 (ss), 3.688 (ff) GHz | vco bench | met |
-| band_overlap | at least 1 MHz | 97.1 (tt), 92.7 (ss), 100.0 (ff) MHz | vco bench | met |
-| lock_typical | locked | locked: error -2.4 ps worst over the last 8 cycles, -1.5 ps at the end, from an 88.5 ps start | loop bench at tt | met |
-| power | at most 50 mW | 30.2 mW | loop bench at tt, last 10 REF cycles | met |
-| lock_corners | locked at every corner | locked at tt and ss (-1.9 ps at the end of the ss run, code 2, VCTRL 0.664 V, 27.8 mW); at ff the bench did not finish within its 45 minutes | loop bench | pending |
-| varactor_spare, device_stress | | not reported by the bench yet | vco bench | pending |
-| spur, static_error, iq_error | | benches not built | | pending |
-| ramp_lock, ramp_error, jitter, loop_margin, cold_start, model_agreement | | model not built | | pending |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | logic not built | | pending |
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| tuning_low | at most 3.12 GHz | 2.863 | 2.742 | 2.996 | vco, schematic | met |
+| tuning_high | at least 3.28 GHz | 3.542 | 3.421 | 3.674 | vco, schematic | met |
+| band_overlap | at least 1 MHz | 138.9 | 124.6 | 153.9 | vco, schematic | met |
+| varactor_spare | at least 15% | 37.0 | 35.2 | 35.9 | vco, schematic | met |
+| device_stress | at most 1.95 V | 1.918 | 1.837 | 2.022 | vco, schematic | missed at ff (pending) |
+| start_cold, start_hot | started | 81, 79 ns | 114, 106 ns | 57, 61 ns | vco, schematic, from BIAS_EN | met |
+| quadrature_sequence | Q lags I | 87.3 to 89.6 deg | 86.9 to 89.6 deg | 87.9 to 89.7 deg | vco, schematic | met |
+| tuning_settled | at most 0.1% | 0.016 | 0.038 | 0.026 | vco, schematic | met |
+| static_error | at most 50 ps, 20 samples | 28.0 (worst sample) | | | pump, schematic, mismatch | met |
+| static_error_corners | at most 50 ps | 0.63 | 0.59 | 1.23 | pump, schematic | met |
+| spur | at most -42 dBc | -77.4 | -70.4 | -80.3 | pump, schematic | met |
+| pump_current_low, pump_current_high | 450 to 550 uA | 483.2 to 511.5 | 469.8 to 502.5 | 512.8 to 525.8 | pump, schematic, 1.71 V, -40 and 125 C | met |
+| pump_matching | at most 5% | 2.51 | 3.15 | 2.19 | pump, schematic | met |
+| pump_dump_error | at most 5 mV | 2.42 | 2.71 | 2.11 | pump, schematic | met |
+| pump_hold_error | at most 2 mV | 0.35 | 0.37 | 0.28 | pump, schematic | met |
+| pump_kick | at most 2 mV | 1.13 | 1.08 | 1.24 | pump, schematic | met |
+| pump_stress | at most 1.95 V | 1.927 | 1.838 | 2.032 | pump, schematic | missed at ff (pending) |
+| loop_margin | at least 45 deg | 61.4 | 60.9 | 56.7 | model | met |
+| ramp_lock | 0 losses | 0 | 0 | 0 | model | met |
+| ramp_error | at most 30 ps | 1.38 | 5.18 | 3.50 | model | met |
+| cold_start | locked | locked | locked | locked | model, at 97.5, 100 and 102.5 MHz | met |
+| lock_typical, lock_corners | locked | locked, -8.4 ps | locked, -11.2 ps | locked, -11.3 ps | loop, schematic, worst of the last 8 cycles | met |
+| power | at most 50 mW | 37.5 | 33.6 | 41.9 | loop, schematic, last 10 REF cycles | met |
+| model_agreement | at most 20% | 3.43 | 1.98 | 3.18 | loop, schematic against model | met |
+| logic_bench | 0 failures | 0 | | | logic, RTL and model in Icarus | met |
+| logic_reset | 0 unknowns | 0 | | | logic, Icarus | met |
+| jitter, fom_stretch, iq_error, iq_error_corners, flow_route, flow_setup, flow_hold | | not built | | | | pending |
 
 Other figures of the same runs:
 
-| Figure | Value | Run |
-|---|---|---|
-| operating point at tt | code 3, VCTRL 0.958 V | loop bench at tt |
-| pump current | 500.6 uA | loop bench at tt, pinned at VCTRL |
-| oscillator gain | -350 MHz/V | loop bench at tt, code 3 at VCTRL |
-| crossover, phase margin | 1.96 MHz, 65.3 degrees | loop bench at tt, from the measured pump current, gain and filter transimpedance |
-| start from rest (1 uV, lowest band, VCTRL 1.30 V) | 87 ns (tt), 105 to 118 ns (ss), 71 to 75 ns (ff), from BIAS_EN | vco bench, -40 and 125 C |
-| quadrature sequence | Q lags I on every code at both temperatures, every corner | vco bench |
-| loop run cost at tt | 82,563 time points, 938 to 1,041 s of CPU (11.4 to 12.6 ms a point) for the closed-loop run, 24 to 26 min for the whole bench on one thread | loop bench at tt, in the CI run and alone |
-| oscillator bench cost | 8.3 (ss) to 9.5 (ff) min a corner on one thread | vco bench |
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| operating point (code, VCTRL) | 3, 0.814 V | 1, 0.862 V | 5, 0.849 V | loop |
+| pump current, oscillator gain at the operating point | 501.7 uA, -371 MHz/V | 483.1 uA, -356 MHz/V | 525.5 uA, -369 MHz/V | loop |
+| crossover, phase margin at the operating point | 2.09 MHz, 66.0 deg | 2.23 MHz, 62.9 deg | 1.88 MHz, 65.8 deg | loop |
+| final phase error after the 100 ps step, and the detector's balance | -6.4 ps, -6.0 ps | -9.4 ps, -9.8 ps | -9.2 ps, -3.7 ps | loop |
+| gain range over the codes the search keeps | 274 to 361 MHz/V | 283 to 391 MHz/V | 244 to 342 MHz/V | vco |
+| worst loop margin case | code 4, 1.165 V, -40 C | code 0, 0.85 V, 125 C | code 6, 1.165 V, -40 C | model |
+| cold-start lock time | 96.0 us | 96.0 us | 96.0 us | model, 97.5 MHz |
 
-The whole `make test` took 47 minutes on 8 cores, most of it waiting for the ff loop bench to reach its time limit. The whole loop bench at tt takes 24 to 26 minutes, over its 20-minute budget but under the 30 minutes past which the two-run form would replace it. The oscillator bench takes 8 to 10 minutes a corner against a 5-minute budget. The loop bench's effective step is 88.5 ps, not 100 ps, because the pump's first pulses after CP_EN rises move VCTRL by about 10 mV in the three REF cycles before the step with no phase error to correct, so the oscillator gains 11.5 ps before the step (listed as open).
+The three faults of the configuration were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 16.9 (tt), 20.4 (ss) and 14.3 degrees (ff); sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,459 and 1,692 ps; neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench.
 
 ![tuning](doc/tuning_tt.png)
 
 ![lock](doc/lock_tt.png)
 
-Both plots are generated by doc/plots.py (`make plots`) from the tt runs of the oscillator and loop benches named above.
+Both plots are drawn by doc/plots.py from the tt runs of the vco and loop benches in the same CI run (`python3 doc/plots.py build/signoff/pilqa` after a whole `signoff run`, or `make plots` after `make vco` and `make lock`).
+
+Bench cost in the same run, single-threaded CPU per run: vco 2,516 s (tt), 2,372 s (ss), 2,711 s (ff); loop 1,822, 1,781 and 2,161 s; model 934, 950 and 915 s; pump 183, 200 and 160 s and about 55 s a mismatch sample; logic about 105 s. The whole CI script took 88 minutes of wall time on 8 cores and about 361 CPU-minutes (21,505 s user and 130 s system, of which the spec check took 51 minutes of wall time and the faults 36), against the 35 minutes and 150 CPU-minutes asked for; the budgets missed are on the pending list.
 
 ## Ports
 
@@ -70,19 +88,58 @@ Both plots are generated by doc/plots.py (`make plots`) from the tt runs of the 
 
 The oscillator gain is negative (frequency falls as VCTRL rises), so the detector's up output drives the pump's sink.
 
+### Control logic
+
+pilqa_ctrl runs on REF except for a small part on FB (the FB edge counter and the REF watchdog). Its ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | in | REF, 97.5 to 102.5 MHz |
+| fb_clk | in | FB from the divider |
+| rst_n | in | asynchronous reset, active low |
+| bus_addr[1:0] | in | register address |
+| bus_wdata[7:0] | in | write data |
+| bus_write | in | write strobe, one REF cycle |
+| bus_read | in | read strobe, one REF cycle |
+| bus_rdata[7:0] | out | read data, valid after the REF edge that samples bus_read |
+| band[2:0] | out | BAND, code 0 is the highest band |
+| cp_en | out | CP_EN |
+| hold | out | HOLD |
+| bias_en | out | BIAS_EN |
+| locked | out | LOCKED |
+| cal_fail | out | CAL_FAIL, sticky until cleared through the status register |
+| ref_missing | out | REF_MISSING, set while REF is missing and kept until the status register is read |
+
+Its registers, all on REF (the bus is ready two REF cycles after rst_n is released; unused bits read as 0):
+
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | control | [0] | 1 | enable; clearing it turns the bias off and returns the sequencer to its off state |
+| 0 | control | [1] | 0 | manual band mode: the search is skipped and the manual band is handed to the loop |
+| 0 | control | [2] | 0 | restart: writing 1 starts a hold settle and a new search; reads as 0 |
+| 1 | manual band | [2:0] | 3 | code used in manual band mode |
+| 2 | status | [0] | 0 | LOCKED |
+| 2 | status | [1] | 0 | CAL_FAIL; a write with this bit set clears it |
+| 2 | status | [2] | 0 | REF_MISSING; a read of the status register clears it |
+| 2 | status | [5:3] | 0 | BAND |
+| 2 | status | [7:6] | 0 | phase: 0 off or bias settle, 1 hold settle or search, 2 loop settle, 3 locked |
+| 3 | configuration | [3:0] | 1 | bias settle of (value + 1) times 16 REF cycles |
+
+doc/logic.rst describes the sequence, the band search, the lock detector, the watchdog and the model.
+
 ## Blocks
 
 | Block | File | Circuit |
 |---|---|---|
-| bias | spice/bias.spice | beta multiplier with start-up, six cascoded 50 uA outputs, VTAIL (about VDD - 0.22 V), VMID (0.85 V), VVAR (0.30 V with a positive temperature slope) |
-| vco_core | spice/vco_core.spice | cross-coupled nfet pair, lvt split tails in series below it on one 4 mA source, 3-bit binary MIM bank of repeated unit cells, inversion-mode nfet varactors AC-coupled and biased from VVAR |
+| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.85 V), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast) |
+| vco_core | spice/vco_core.spice | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated unit cells, inversion-mode nfet varactors AC-coupled and biased from VVAR |
 | coil | spice/coil.spice | coupled pi model, Q of 10, 2 nH differential primary, secondary to the other core's split tails (a model, never drawn) |
 | buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF |
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
 | div_dummy | spice/div_dummy.spice | the divider's input load on the Q tank |
 | cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
 | tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
-| pfd | spice/pfd.spice | nine-NAND detector, minimum pulse 208 ps at ff and 392 ps at ss |
+| pfd | spice/pfd.spice | nine-NAND detector, reset pulse 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss (pump bench runs at commit 0aeab02, schematic) |
 | cp | spice/cp.spice | 500 uA cascoded current-steering pump, lvt folded-cascode charge-sharing buffer, HOLD |
 | loop_filter | spice/loop_filter.spice | R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF, kit resistors and MIM |
 | pilqa | spice/pilqa.spice | the top |
@@ -93,10 +150,13 @@ Behavioural views of the oscillator and the divider chain are kept in model/spic
 
 | Bench | Script | What it runs |
 |---|---|---|
-| vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; every code at VCTRL 0.40, 0.85 and 1.30 V at -40 and 125 C, stepped in one run per temperature; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures |
-| loop | benches/loop.py | the operating point at the corner (VCTRL for 3.2 GHz on code 3, oscillator gain, pump current, filter transimpedance with both cores on VCTRL), then the whole transistor top for 40 REF cycles with a 100 ps phase step |
+| vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; every code at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V at -40 and 125 C, each point its own start from the operating point and settled from equal windows at its end; the band search by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart; a held point at each temperature extreme against the table; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures; device stress over every run |
+| pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
+| model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus |
+| loop | benches/loop.py loop | the operating point at the corner, then the whole transistor top from a settled lock through a 100 ps phase step, and the model on the same step |
+| logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
 
-The loop run starts from the operating point with the pump off until the FB edges have settled, then REF (100 ohm source, 50 ps edges) leads FB by 100 ps. It counts as locked when each of the last 8 REF cycles holds 32 oscillator cycles and a phase error within 20 ps, and the correction has the right sign throughout: the detector's net pulse width whenever the error exceeds 5 ps, and the step of the pump node whenever it exceeds 30 ps.
+The loop run starts from the operating point with the cores kicked by a current pulse and the pump off. REF (100 ohm source, 50 ps edges) is aligned with FB 100 ns after the kick, the pump is enabled, and after five REF cycles in lock REF steps 100 ps ahead. The run counts as locked when each of the last 8 of the 40 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The model then runs the same step from the same state, and the largest difference in phase error per REF cycle, as a share of the step, is step_error_pct.
 
 The benches run ngspice under signoff's own start-up file, which selects its HSPICE-compatible mode. The block designers' scratch runs outside signoff did not, and the same deck moved by about 6 MHz between the two, so the block figures in doc/failures.rst are indicative and the bench figures above are the ones that count.
 
@@ -113,7 +173,7 @@ The project needs the `signoff` command, which judges what the project has built
 | `make test` | the measurement-script tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make plots` | the tuning and lock plots in doc/ from the last `make vco` and `make lock` |
 
-Tools: ngspice 45, the `signoff` command, Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, and runs `make test`.
+Tools: ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the logic and model benches), Yosys (the synthesis test of pilqa_ctrl), the `signoff` command, Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, checks that the other tools are there, and runs `make test`.
 
 ## Design records
 
