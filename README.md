@@ -11,7 +11,7 @@ The oscillator is two balanced LC cores locked in quadrature by their switched t
          FB ◄── TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄── I tank (equal dummy load on Q)
                                                  │
                                            4 × CML→CMOS buffer ──► CK0 CK90 CK180 CK270 (50 fF each)
- bias (beta multiplier) ──► every block        BAND[2:0], CP_EN, HOLD, BIAS_EN from the control logic
+ bias (beta multiplier, flat reference) ──► every block   BAND[2:0], CP_EN, HOLD, BIAS_EN from the control logic
 ```
 
 The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequences bias start, a hold settle, a binary band search on the divided clock and the hand-over to the pump, and it watches lock and REF. Real-number SystemVerilog models of the oscillator, pump, filter and dividers in model/ are fitted at each corner to block simulations made in the same bench run, and they close the loop around the logic for the cold start, the temperature ramps and the loop margin. The jitter budget, the drawn oscillator cores, the logic's flow run and the datasheet are not built yet. They are listed in signoff/pending.
