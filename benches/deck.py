@@ -1,6 +1,8 @@
 """Corner context and deck writing shared by the bench scripts."""
 
 import os
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -130,3 +132,29 @@ def control(*commands):
     # twelve digits, because steps at breakpoints late in a run are finer than the default print
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             *commands, "quit", ".endc"]
+
+
+def run_tool(command, cwd, timeout):
+    """Standard output of a tool that must exit with code 0 within timeout seconds."""
+    name = Path(command[0]).name
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} still running after {timeout} s") from None
+    except OSError as error:
+        raise BenchError(f"cannot run {command[0]}: {error}") from None
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise BenchError(f"{name} exited with code {result.returncode}: {' | '.join(tail)}")
+    return result.stdout
+
+
+def compile_icarus(command_file, output, timeout):
+    """Compile the SystemVerilog that command_file lists into an Icarus image at output."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    if not Path(command_file).is_file():
+        raise BenchError(f"missing command file {command_file}")
+    run_tool(["iverilog", "-g2012", "-o", str(output), "-f", str(command_file)], ROOT, timeout)
+    return Path(output)

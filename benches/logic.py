@@ -3,11 +3,11 @@
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+from deck import BenchError, compile_icarus, run_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tb" / "tb.f"
@@ -46,7 +46,7 @@ SUMMARY = re.compile(r"^case (\S+) checks (\d+) failures (\d+) time \S+ us$")
 RESET_SUMMARY = re.compile(r"^reset unknowns (\d+) edges (\d+)$")
 
 
-class LogicError(Exception):
+class LogicError(BenchError):
     pass
 
 
@@ -79,35 +79,13 @@ def reset_unknowns(text):
     return unknowns
 
 
-def run(command, cwd, timeout):
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{' '.join(map(str, command[:2]))} still running after {timeout} s") from None
-    except OSError as error:
-        raise LogicError(f"cannot run {command[0]}: {error}") from None
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise LogicError(f"{command[0]} exited with code {result.returncode}: {' | '.join(tail)}")
-    return result.stdout
-
-
-def compile_bench(command_file, output, workdir):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise LogicError(f"{tool} is not on PATH")
-    if not command_file.is_file():
-        raise LogicError(f"missing command file {command_file}")
-    run(["iverilog", "-g2012", "-o", str(output), "-f", str(command_file)], ROOT, COMPILE_SECONDS)
-
-
 def count_case(image, case, plusargs, workdir):
     """Failed checks of a case; a case that cannot run counts as one failure."""
     try:
-        text = run(["vvp", "-n", str(image), *plusargs, f"+workdir={workdir}"], workdir, CASE_SECONDS)
+        text = run_tool(["vvp", "-n", str(image), *plusargs, f"+workdir={workdir}"], workdir, CASE_SECONDS)
         (workdir / f"{case}.out").write_text(text)
         return case_failures(text, case), None
-    except LogicError as error:
+    except BenchError as error:
         return 1, str(error)
 
 
@@ -123,8 +101,8 @@ def main():
     workdir = Path(folder)
     testbench = workdir / "pilqa_tb.vvp"
     reset_test = workdir / "pilqa_reset_tb.vvp"
-    compile_bench(TESTBENCH, testbench, workdir)
-    compile_bench(RESET_TEST, reset_test, workdir)
+    compile_icarus(TESTBENCH, testbench, COMPILE_SECONDS)
+    compile_icarus(RESET_TEST, reset_test, COMPILE_SECONDS)
 
     failures = 0
     broken = []
@@ -139,7 +117,7 @@ def main():
         else:
             print(f"# {case}: {count} failed, {cpu_seconds() - cpu:.1f} s cpu, {time.monotonic() - wall:.1f} s wall")
 
-    text = run(["vvp", "-n", str(reset_test)], workdir, CASE_SECONDS)
+    text = run_tool(["vvp", "-n", str(reset_test)], workdir, CASE_SECONDS)
     unknowns = reset_unknowns(text)
     print(f"# {len(CASES)} cases, {cpu_seconds():.1f} s cpu, {time.monotonic() - start_wall:.1f} s wall")
     print(f"failures = {failures}")
@@ -152,6 +130,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except LogicError as error:
+    except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,8 +2,6 @@
 
 import re
 import resource
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +11,8 @@ import bands
 import loopgain
 import measure
 import tuning
-from deck import BenchError, band_sources, control, corner_from_env, oscillator, pwl, run_bench, write_deck
+from deck import (BenchError, band_sources, compile_icarus, control, corner_from_env, oscillator, pwl, run_bench,
+                  run_tool, write_deck)
 from spice_run import read_wrdata, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -752,26 +751,8 @@ def write_parameters(path, parameters, comments=()):
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_tool(command, cwd, timeout):
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{Path(command[0]).name} still running after {timeout} s") from None
-    except OSError as error:
-        raise BenchError(f"cannot run {command[0]}: {error}") from None
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise BenchError(f"{Path(command[0]).name} exited with code {result.returncode}: {' | '.join(tail)}")
-    return result.stdout
-
-
 def compile_scenarios(workdir):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
-    image = Path(workdir) / "scenario.vvp"
-    run_tool(["iverilog", "-g2012", "-o", str(image), "-f", str(SCENARIO_FILES)], ROOT, COMPILE_LIMIT)
-    return image
+    return compile_icarus(SCENARIO_FILES, Path(workdir) / "scenario.vvp", COMPILE_LIMIT)
 
 
 def run_scenario(image, params, scenario, reference, **plusargs):
