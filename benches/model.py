@@ -860,33 +860,9 @@ def characterise_oscillator(corner, temps, start_temps, clock):
 
 
 def frequencies(corner, temp, points, name="tuning"):
-    """Frequency of each (code, vctrl) point, each from its own kick with both held, in one ngspice run.
-
-    The points are those of the oscillator bench's tuning module, run for POINT_RUN and read in windows
-    of POINT_WINDOW, which a point settles within at every corner.
-    """
-    points = [(int(code), float(vctrl)) for code, vctrl in points]
-    if not points:
-        raise BenchError("no tuning points given")
-    for code, _ in points:
-        if not 0 <= code <= 7:
-            raise BenchError(f"band code {code} is outside 0 to 7")
-    commands = []
-    for index, (code, vctrl) in enumerate(points):
-        commands += tuning.alter_lines(code, vctrl, corner.vdd)
-        commands += [f"tran 2p {POINT_RUN} 0 {tuning.MAX_STEP}", f"wrdata {name}_{index}.txt " + " ".join(tuning.TANK)]
-        # a second operating point from the last one's state can land on a wrong solution
-        commands += ["destroy all", "reset"]
-    code, vctrl = points[0]
-    body = tuning.point_body(corner, temp, code, vctrl, None, name) + control(*commands)
-    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator tuning at {temp:g} C", corner, body,
-                      temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=tuning.limit(POINT_RUN * len(points)))
-    readings = {}
-    for index, point in enumerate(points):
-        data = read_wrdata(corner.workdir / f"{name}_{index}.txt", tuning.TANK)
-        readings[point] = tuning.read_point(data, POINT_RUN, point, width=POINT_WINDOW)
-    return readings
+    """Frequency of each (code, vctrl) point from the tuning module, run for POINT_RUN and read in
+    windows of POINT_WINDOW, which a point settles within at every corner."""
+    return tuning.frequencies(corner, temp, points, name=name, run=POINT_RUN, width=POINT_WINDOW)
 
 
 def start_time(corner, temp, settled_swing, name="start"):
