@@ -153,6 +153,9 @@ KICK = "pulse(0 10m 0 10p 10p 50p 1)"
 POINT_RUN = 10e-9
 POINT_WINDOW = 2e-9
 POINT_LIMIT = 300
+# 50 steps a cycle up to 3.3 GHz takes 16% fewer time points than a 5 ps step, and every code that the search
+# has visited read 3.27 GHz or less; a faster point is run again at its own step
+POINT_STEP = tuning.step_for(3.3e9)
 # the gain is read across at least this span
 GAIN_SPAN = 0.1
 
@@ -170,15 +173,35 @@ class Tuning:
         return self.readings[code, vctrl]
 
     def run(self, code, vctrl, name):
+        max_step = POINT_STEP
+        reading = self.point(code, vctrl, name, max_step)
+        finer = finer_step(reading.means, max_step)
+        if finer is not None:
+            max_step = finer
+            reading = self.point(code, vctrl, name, max_step)
+        tuning.check_steps(reading, max_step, f"code {code} at {vctrl:.3f} V")
+        return reading.frequency
+
+    def point(self, code, vctrl, name, max_step):
         corner = self.corner
         body = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd)
         body += [f"vforce vctrl 0 {vctrl}", f"ikick 0 i_p {KICK}", ".save " + " ".join(tuning.TANK)]
-        body += control(f"tran 2p {POINT_RUN:.6e} 0 {tuning.MAX_STEP}", f"wrdata {name}.txt " + " ".join(tuning.TANK))
+        body += control(f"tran 2p {POINT_RUN:.6e} 0 {max_step:.6g}", f"wrdata {name}.txt " + " ".join(tuning.TANK))
         path = write_deck(corner.workdir / f"{name}.sp", f"pump bench, oscillator at code {code} and {vctrl:.3f} V",
                           corner, body, top=False)
         run_ngspice(path, corner.workdir, timeout=POINT_LIMIT)
         data = read_wrdata(corner.workdir / f"{name}.txt", tuning.TANK)
-        return tuning.read_point(data, POINT_RUN, (code, vctrl), windows=2, width=POINT_WINDOW).frequency
+        return tuning.read_point(data, POINT_RUN, (code, vctrl), windows=2, width=POINT_WINDOW)
+
+
+def finer_step(means, max_step):
+    """Step that gives the fastest window its 50 steps a cycle, or None when max_step already does."""
+    fastest = measure.as_series(means, "window frequencies").max()
+    if not (max_step > 0 and fastest > 0):
+        raise ValueError(f"no step check for a {max_step!r} s step at {fastest!r} Hz")
+    if fastest * max_step * tuning.STEPS_PER_CYCLE <= 1:
+        return None
+    return tuning.step_for(fastest)
 
 
 class AtVmid:
@@ -234,10 +257,10 @@ def operating_point(corner, frequency=None):
 
 # circuits
 
-def clock(name, node, vdd, first):
-    """A 50% clock through 100 ohm with 50 ps edges, first rising through mid-supply at first."""
-    start = first - EDGE / 2
-    return [f"v{name} {name}source 0 pulse(0 {vdd} {start:.6e} {EDGE:.6e} {EDGE:.6e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+def clock(name, node, vdd, delay):
+    """A 50% clock through 100 ohm with 50 ps edges, its first edge starting after delay (seconds or an expression)."""
+    delay = delay if isinstance(delay, str) else f"{delay:.6e}"
+    return [f"v{name} {name}source 0 pulse(0 {vdd} {delay} {EDGE:.6e} {EDGE:.6e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
             f"r{name} {name}source {node} 100"]
 
 
@@ -299,15 +322,45 @@ def simulate(corner, name, body, vectors):
     return read_wrdata(corner.workdir / f"{name}.txt", vectors), output
 
 
+# the default reltol leaves about 5 fC a cycle from the integration alone, against a net charge under 1 fC
+RELTOL = ".option reltol=1e-4"
+
+
 def transient(corner, name, body, stop, max_step, vectors, monitor=None):
-    # reltol is tightened because at the default the integration alone leaves about 5 fC a cycle,
-    # against a net charge under 1 fC
     saves, peaks = watch(monitor, name, vectors)
-    body = body + [".option reltol=1e-4"] + saves
+    body = body + [RELTOL] + saves
     body += control(f"tran 2p {stop:.6e} 0 {max_step}", f"wrdata {name}.txt " + " ".join(vectors), *peaks)
     data, _ = simulate(corner, name, body, vectors)
     take(monitor, corner, name)
     return data
+
+
+def session(corner, name, body, runs, vectors, monitor=None):
+    """Transients of one circuit in one ngspice run, as runs of (label, parameters, stop, max_step).
+
+    Every run sets the same parameters and rebuilds the circuit before its transient, so that each starts
+    from its own operating point. The waveforms come back by label.
+    """
+    if not runs:
+        raise BenchError(f"{name}: no runs")
+    names = list(runs[0][1])
+    commands = []
+    for label, parameters, stop, max_step in runs:
+        if sorted(parameters) != sorted(names):
+            raise BenchError(f"{name}: run {label} sets {sorted(parameters)}, not {sorted(names)}")
+        commands += [f"alterparam {key}={value:.9g}" for key, value in parameters.items()]
+        commands += ["reset", f"tran 2p {stop:.6e} 0 {max_step}", f"wrdata {label}.txt " + " ".join(vectors)]
+        commands += watch(monitor, label, vectors)[1]
+    saves, _ = watch(monitor, name, vectors)
+    defaults = ".param " + " ".join(f"{key}={value:.9g}" for key, value in runs[0][1].items())
+    path = write_deck(corner.workdir / f"{name}.sp", f"pump bench, {name}", corner,
+                      [defaults, *body, RELTOL, *saves, *control(*commands)], top=False)
+    run_ngspice(path, corner.workdir, timeout=RUN_LIMIT * len(runs))
+    waves = {}
+    for label, _, _, _ in runs:
+        waves[label] = read_wrdata(corner.workdir / f"{label}.txt", vectors)
+        take(monitor, corner, label)
+    return waves
 
 
 # pump current, mismatch and dump node
@@ -428,60 +481,79 @@ def filter_capacitance(corner, code, levels, frequency=1e3):
 
 CHARGE_VECTORS = list(CHARGE_WEIGHTS)
 DETECTOR_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)"]
+HOLD_VECTORS = ["v(vctrl)", "v(vmid)"]
+HELD_VECTORS = CHARGE_VECTORS + DETECTOR_VECTORS + ["v(vmid)"]
+# REF and FB rise through mid-supply together here
+FIRST_EDGE = 2e-9
 # the detector's flip-flops have no preferred state at DC, so a and e are set low, the state that REF and FB
 # leave them in after a reset, because an operating point with up or dn asserted put one current on the
 # filter and railed the dump node, which took about 100 ns to recover
 DETECTOR_RESET = "v(xpfd.a)=0 v(xpfd.e)=0"
 
 
-def aligned_run(corner, code, vctrl, cycles, monitor=None):
-    """REF and FB aligned into the pump at VCTRL."""
-    vdd = corner.vdd
-    first = 2e-9
-    body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first)
-    body += logic("cpen", "cp_en", f"{vdd}") + logic("hold", "hold", "0")
-    body.append(f".ic v(vctrl)={vctrl} v(vcp)={vctrl} v(xfilter.zero)={vctrl} {DETECTOR_RESET}")
-    stop = cycles * T_REF + 1e-9
-    data = transient(corner, "aligned", body, stop, "100p", CHARGE_VECTORS + DETECTOR_VECTORS, monitor)
+def held_circuit(code, vdd):
+    """The blocks with the clock delay, CP_EN, HOLD and the filter's starting level set by parameters."""
+    body = blocks(code, vdd) + clock("ref", "ref", vdd, "{clock_delay}") + clock("fb", "fb", vdd, "{clock_delay}")
+    body += logic("cpen", "cp_en", "{enable_level}") + logic("hold", "hold", "{hold_level}")
+    body.append(f".ic v(vctrl)={{start_level}} v(vcp)={{start_level}} v(xfilter.zero)={{start_level}} {DETECTOR_RESET}")
+    return body
+
+
+def aligned_run(label, vdd, vctrl):
+    """REF and FB aligned into the enabled pump, the filter starting at VCTRL."""
+    parameters = {"clock_delay": FIRST_EDGE - EDGE / 2, "enable_level": vdd, "hold_level": 0, "start_level": vctrl}
+    return label, parameters, ALIGNED_CYCLES * T_REF + 1e-9, "100p"
+
+
+def hold_run(label, vdd, start):
+    """HOLD from VCTRL at start, over 96 cycles of the fastest reference."""
+    # REF and FB stay low until after the run, because en keeps both switch pairs on the dump node during HOLD
+    parameters = {"clock_delay": 2 * HOLD_TIME, "enable_level": 0, "hold_level": vdd, "start_level": start}
+    return label, parameters, HOLD_TIME, "5n"
+
+
+def hold_label(start):
+    return f"hold_{start:g}".replace(".", "p")
+
+
+def aligned_samples():
     # two ns ahead of each REF edge, where the pulses have long died away
-    samples = first - 2e-9 + T_REF * np.arange(1, cycles + 1)
-    return data, samples
+    return FIRST_EDGE - 2e-9 + T_REF * np.arange(1, ALIGNED_CYCLES + 1)
+
+
+def hold_error(data):
+    """VCTRL less VMID at the end of a HOLD run."""
+    for name in HOLD_VECTORS:
+        if name not in data:
+            raise ValueError(f"no waveform {name}")
+    t, vctrl = measure.as_waveform(data["time"], data["v(vctrl)"])
+    _, vmid = measure.as_waveform(t, data["v(vmid)"])
+    if t[-1] < HOLD_TIME * (1 - 1e-9):
+        raise ValueError(f"the HOLD run ends at {t[-1]:.4g} s, before {HOLD_TIME:.4g} s")
+    return float(np.interp(HOLD_TIME, t, vctrl) - np.interp(HOLD_TIME, t, vmid))
 
 
 def handover_run(corner, code, monitor=None):
-    """HOLD falls and CP_EN rises together with REF and FB aligned, as at the end of a band search."""
+    """HOLD falls and CP_EN rises together one cycle after REF and FB start aligned, as at the end of a band search."""
     vdd = corner.vdd
-    first = 2e-9
-    enable = first + 2 * T_REF + 1e-9
-    body = blocks(code, vdd) + clock("ref", "ref", vdd, first) + clock("fb", "fb", vdd, first)
+    enable = FIRST_EDGE + T_REF + 1e-9
+    body = blocks(code, vdd) + clock("ref", "ref", vdd, FIRST_EDGE - EDGE / 2)
+    body += clock("fb", "fb", vdd, FIRST_EDGE - EDGE / 2)
     body += logic("cpen", "cp_en", step(vdd, enable, rising=True))
     body += logic("hold", "hold", step(vdd, enable, rising=False))
     body.append(f".ic {DETECTOR_RESET}")
     stop = enable + KICK_CYCLES * T_REF
-    data = transient(corner, "handover", body, stop, "100p", ["v(vctrl)", "v(vmid)"], monitor)
+    # the kick is read in millivolts, where a 300 ps step limit reads the same as 100 ps to 0.1 uV
+    data = transient(corner, "handover", body, stop, "300p", HOLD_VECTORS, monitor)
     return largest_movement(data["time"], data["v(vctrl)"], enable, stop)
-
-
-def hold_run(corner, code, start, monitor=None):
-    """HOLD from VCTRL at start, with the error against VMID after 96 cycles of the fastest reference."""
-    vdd = corner.vdd
-    # REF and FB stay low, because en keeps both switch pairs on the dump node during HOLD
-    body = blocks(code, vdd) + logic("ref", "ref", "0") + logic("fb", "fb", "0")
-    body += logic("cpen", "cp_en", "0") + logic("hold", "hold", f"{vdd}")
-    body.append(f".ic v(vctrl)={start} v(vcp)={start} v(xfilter.zero)={start} {DETECTOR_RESET}")
-    name = f"hold_{start:g}".replace(".", "p")
-    data = transient(corner, name, body, HOLD_TIME, "5n", ["v(vctrl)", "v(vmid)"], monitor)
-    t = data["time"]
-    return float(np.interp(HOLD_TIME, t, data["v(vctrl)"]) - np.interp(HOLD_TIME, t, data["v(vmid)"]))
 
 
 # figures
 
-def static_error(corner, code, vctrl, capacitance, source, sink, monitor=None):
-    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned, and that run."""
-    data, samples = aligned_run(corner, code, vctrl, ALIGNED_CYCLES, monitor)
-    charge = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, samples)
-    return static_offset(charge, source, sink), data, samples
+def static_error(data, capacitance, source, sink):
+    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned."""
+    charge = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, aligned_samples())
+    return static_offset(charge, source, sink)
 
 
 def pump_currents(results, label):
@@ -498,9 +570,11 @@ def sample_run(corner):
     results, _ = pump_sweeps(corner, [("corner", corner.vdd, corner.temp, LOCK_WINDOW)])
     source, sink = pump_currents(results, "corner")
     capacitance = filter_capacitance(corner, code, LOCK_WINDOW)
+    runs = [aligned_run(f"aligned_{k}", corner.vdd, level) for k, level in enumerate(LOCK_WINDOW)]
+    waves = session(corner, "aligned", held_circuit(code, corner.vdd), runs, HELD_VECTORS)
     offsets = []
     for k, level in enumerate(LOCK_WINDOW):
-        offset, _, _ = static_error(corner, code, level, capacitance[k], source[k], sink[k])
+        offset = static_error(waves[f"aligned_{k}"], capacitance[k], source[k], sink[k])
         offsets.append(offset)
         print(f"# static error {offset * 1e12:.2f} ps at {level:g} V")
     return {"static_ps": abs(worst(offsets)) * 1e12}
@@ -533,10 +607,17 @@ def corner_run(corner):
     figures.update(current_figures(np.concatenate(sources), np.concatenate(sinks)))
     figures["dump_error_mv"] = abs(worst(np.concatenate(errors))) * 1e3
 
-    # static error, ripple and the detector's skew from one run with REF and FB aligned
+    # the aligned run and both HOLD runs share one circuit, so they share one ngspice run
+    starts = (0.0, corner.vdd)
+    runs = [aligned_run("aligned", corner.vdd, vctrl)] + [hold_run(hold_label(start), corner.vdd, start)
+                                                          for start in starts]
+    waves = session(corner, "aligned_hold", held_circuit(code, corner.vdd), runs, HELD_VECTORS, monitor)
+
+    # static error, ripple and the detector's skew from the aligned run
     source, sink = pump_currents(results, "corner")
     capacitance = filter_capacitance(corner, code, [vctrl])[0]
-    static, data, samples = static_error(corner, code, vctrl, capacitance, source[0], sink[0], monitor)
+    data, samples = waves["aligned"], aligned_samples()
+    static = static_error(data, capacitance, source[0], sink[0])
     ripple = tone_amplitude(data["time"], data["v(vctrl)"], F_REF, samples[1], ALIGNED_CYCLES - 2)
     skews = {}
     for true, complement in (("up", "upb"), ("dn", "dnb")):
@@ -553,7 +634,7 @@ def corner_run(corner):
 
     # hand-over from HOLD and settling in HOLD
     figures["kick_mv"] = handover_run(corner, code, monitor) * 1e3
-    holds = {start: hold_run(corner, code, start, monitor) for start in (0.0, corner.vdd)}
+    holds = {start: hold_error(waves[hold_label(start)]) for start in starts}
     print("# VCTRL less VMID after HOLD: " + ", ".join(f"{error * 1e3:.3f} mV from {start:g} V"
                                                        for start, error in holds.items()))
     figures["hold_error_mv"] = abs(worst(list(holds.values()))) * 1e3

@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import bands
 from deck import BenchError
-from pump import (AtVmid, charge_per_cycle, current_figures, gain_level, largest_movement, operating_point, output_skew,
+from pump import (EDGE, FIRST_EDGE, HOLD_TIME, AtVmid, aligned_run, aligned_samples, charge_per_cycle, current_figures,
+                  finer_step, gain_level, hold_error, hold_run, largest_movement, operating_point, output_skew, session,
                   spur_dbc, static_offset, tone_amplitude, worst)
 
 PS = 1e-12
@@ -199,3 +200,65 @@ def test_operating_point_rejects_a_rising_curve_and_a_failed_search():
     frequency, _ = linear_tuning([3.35e9, 3.3e9, 3.25e9, 3.15e9, 3.1e9, 3.05e9, 3.0e9, 2.95e9], -300e6)
     with pytest.raises(BenchError, match="CAL_FAIL"):
         operating_point(None, frequency)
+
+
+def test_finer_step_keeps_fifty_steps_in_the_fastest_window():
+    # 5 ps gives a 3.9 GHz window 51 steps a cycle and a 4.1 GHz window 48.8
+    assert finer_step([3.9e9, 3.8e9], 5e-12) is None
+    assert finer_step([3.8e9, 3.9e9], 5e-12) is None
+    assert finer_step([4.1e9, 3.9e9], 5e-12) == pytest.approx(1 / (51 * 4.1e9))
+    assert finer_step([3.9e9, 4.1e9], 5e-12) == pytest.approx(1 / (51 * 4.1e9))
+
+
+def test_finer_step_rejects_bad_input():
+    with pytest.raises(ValueError, match="NaN"):
+        finer_step([3.2e9, float("nan")], 5e-12)
+    with pytest.raises(ValueError, match="at least 1"):
+        finer_step([], 5e-12)
+    with pytest.raises(ValueError, match="no step check"):
+        finer_step([3.2e9], 0.0)
+    with pytest.raises(ValueError, match="no step check"):
+        finer_step([-3.2e9], 5e-12)
+
+
+def test_aligned_and_hold_runs_set_the_same_parameters():
+    label, aligned, stop, _ = aligned_run("aligned", 1.8, 0.8)
+    assert (label, aligned["start_level"], aligned["enable_level"], aligned["hold_level"]) == ("aligned", 0.8, 1.8, 0)
+    # the first edges cross mid-supply at FIRST_EDGE, and five cycles fit before the stop
+    assert aligned["clock_delay"] + EDGE / 2 == pytest.approx(FIRST_EDGE)
+    assert stop == pytest.approx(51 * NS)
+    label, hold, stop, _ = hold_run("hold_0", 1.71, 0.0)
+    assert (hold["start_level"], hold["enable_level"], hold["hold_level"]) == (0.0, 0, 1.71)
+    # REF and FB stay low through the whole HOLD run
+    assert stop == pytest.approx(HOLD_TIME) and hold["clock_delay"] > stop
+    assert sorted(aligned) == sorted(hold)
+
+
+def test_session_rejects_runs_that_set_other_parameters():
+    runs = [aligned_run("aligned", 1.8, 0.8), ("hold", {"clock_delay": 1e-6}, HOLD_TIME, "5n")]
+    with pytest.raises(BenchError, match="run hold sets"):
+        session(None, "held", [], runs, ["v(vctrl)"])
+    with pytest.raises(BenchError, match="no runs"):
+        session(None, "held", [], [], ["v(vctrl)"])
+
+
+def test_aligned_samples_lead_each_reference_edge():
+    samples = aligned_samples()
+    assert samples == pytest.approx([10 * NS, 20 * NS, 30 * NS, 40 * NS, 50 * NS])
+    edges = FIRST_EDGE + T_REF * np.arange(1, 6)
+    assert edges - samples == pytest.approx([2 * NS] * 5)
+
+
+def test_hold_error_at_the_end_of_the_run():
+    t = np.linspace(0, HOLD_TIME, 101)
+    vmid = np.full_like(t, 0.846)
+    # VCTRL approaches VMID from below and ends 0.3 mV short of it
+    vctrl = 0.846 - 0.3e-3 - 0.5 * np.exp(-t / (50 * NS))
+    error = hold_error({"time": t, "v(vctrl)": vctrl, "v(vmid)": vmid})
+    assert error == pytest.approx(-0.3e-3 - 0.5 * np.exp(-HOLD_TIME / (50 * NS)), abs=1e-9)
+    assert hold_error({"time": t, "v(vctrl)": vmid, "v(vmid)": vctrl}) == pytest.approx(-error, abs=1e-9)
+    with pytest.raises(ValueError, match="no waveform v\\(vmid\\)"):
+        hold_error({"time": t, "v(vctrl)": vctrl})
+    with pytest.raises(ValueError, match="before"):
+        hold_error({"time": t[:90], "v(vctrl)": vctrl[:90], "v(vmid)": vmid[:90]})
+
