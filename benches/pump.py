@@ -414,11 +414,16 @@ def switch_states(vdd):
     return commands
 
 
+# the currents alone need no idle run, which only gives the dump node's error
+CURRENT_STATES = ("source", "both")
+ALL_STATES = CURRENT_STATES + ("idle",)
+
+
 def pump_sweeps(corner, cases, watched=False):
     """Pump output current and dump node, output pinned, at the levels of each case.
 
-    A case is (label, supply, temperature, levels). The current is positive when the pump drives the
-    pinning source. Each state gives the mean of the up and down ramps.
+    A case is (label, supply, temperature, levels, states). The current is positive when the pump drives
+    the pinning source. Each state gives the mean of the up and down ramps.
     """
     wave, stop = output_ramp()
     body = dc_lines(corner.vdd, wave)
@@ -426,8 +431,12 @@ def pump_sweeps(corner, cases, watched=False):
     vectors = ["i(vout)", "v(xcp.dump)"]
     commands = []
     files = []
-    for label, supply, temperature, levels in cases:
-        for state, alters in switch_states(supply).items():
+    for label, supply, temperature, levels, states in cases:
+        alters_by_state = switch_states(supply)
+        for state in states:
+            if state not in alters_by_state:
+                raise BenchError(f"no switch state {state!r}")
+            alters = alters_by_state[state]
             name = f"ramp_{label}_{state}"
             saves, peaks = watch(monitor, name, vectors)
             commands += [f"option temp={temperature:g}", *alters, f"tran 10n {stop:.6e} 0 100n",
@@ -567,7 +576,7 @@ def sample_run(corner):
           f"({', '.join(f'{level:g}' for level in LOCK_WINDOW)} V), which bounds it wherever the band search "
           "leaves VCTRL; the cores are on code 3, whose bank hardly changes their load on VCTRL")
     code = 3
-    results, _ = pump_sweeps(corner, [("corner", corner.vdd, corner.temp, LOCK_WINDOW)])
+    results, _ = pump_sweeps(corner, [("corner", corner.vdd, corner.temp, LOCK_WINDOW, CURRENT_STATES)])
     source, sink = pump_currents(results, "corner")
     capacitance = filter_capacitance(corner, code, LOCK_WINDOW)
     runs = [aligned_run(f"aligned_{k}", corner.vdd, level) for k, level in enumerate(LOCK_WINDOW)]
@@ -594,10 +603,12 @@ def corner_run(corner):
 
     # current, matching and dump node at the low supply
     levels = control_levels()
-    cases = [(f"t{temperature:g}".replace("-", "m"), LOW_SUPPLY, temperature, levels) for temperature in EXTREMES]
-    results, ramp_monitor = pump_sweeps(corner, cases + [("corner", corner.vdd, corner.temp, [vctrl])], watched=True)
+    cases = [(f"t{temperature:g}".replace("-", "m"), LOW_SUPPLY, temperature, levels, ALL_STATES)
+             for temperature in EXTREMES]
+    at_corner = ("corner", corner.vdd, corner.temp, [vctrl], CURRENT_STATES)
+    results, ramp_monitor = pump_sweeps(corner, cases + [at_corner], watched=True)
     sources, sinks, errors = [], [], []
-    for label, _, temperature, _ in cases:
+    for label, _, temperature, _, _ in cases:
         source, sink = pump_currents(results, label)
         sources.append(source)
         sinks.append(sink)
