@@ -70,9 +70,9 @@ Pump bench over its time budget
   The pump bench took 381 to 474 s of CPU a corner against its 2-minute budget, most of it in four oscillator points of 24 ns, each preceded by its own operating-point run, at about 3 s of CPU a simulated ns. The bench now starts each point with 0.6 pC into one tank node, runs it for 10 ns and reads the last two 2 ns windows once the swing has settled. A first kick of 60 fC left the swing still growing at 8 ns at ss (0.53 to 0.70 V over the last two windows), and the larger kick brings it within 1% of its final value by 7 ns there. On the cores of commit ea2c318, which still drifted, the points at tt read 0.1 to 0.7% below the 24 ns readings and the search kept code 2 in place of code 3. With the cores that settle within 10 to 20 ns (commit 0aeab02) it keeps code 3 at tt, as the 24 ns points did. A drift common to both points of the gain cancels in it. The gain is read from the searched code's VMID point and one point twice as far from VMID as the expected operating VCTRL (at least 0.1 V away), so that the operating VCTRL lies between them. The static error, the ripple and the skew come from the aligned run alone, as in the mismatch samples, and the HOLD runs use a 5 ns step limit, which changed the error by under 0.1 uV. At commit 0aeab02 the bench takes 164 s of CPU at tt, 148 s at ss and 136 s at ff, each on one thread.
 
 Pump bench still over its time budget
-  In the CI run of commit b38db13 the bench took 160 to 200 s of CPU a corner and about 55 s a mismatch sample, against 2 minutes and 1 minute. In a run at tt through signoff sim with no samples (commit 88ad5b7, 117 s of CPU) the four oscillator points took half of the time, the hand-over run a quarter, the aligned run a tenth, and the two HOLD runs, the ramps and the capacitance the rest. Each point runs its 10 ns at a fixed step, and most of the hand-over run's steps fall on the detector's edges. Three changes were made. The oscillator points take a step that gives 3.3 GHz 50 steps a cycle (5.94 ps) in place of 5 ps, and a point that reads faster is run again at its own step. A point then takes about 7,150 Newton iterations in place of 8,090 and reads 0.036% lower (code 2 at VMID, 3.2444 in place of 3.2456 GHz at tt). The hand-over run starts one cycle before CP_EN rises in place of two and runs at a 300 ps step limit, which read the same kick to 0.1 uV and took 9,152 iterations in place of 11,765 at tt. The aligned run and the two HOLD runs, which share a circuit, now run in one ngspice run, each rebuilt with its own parameters by alterparam and reset, and so do the three aligned runs of a mismatch sample. A HOLD run read the same error there to every printed digit as on its own. Over the oscillator points, the aligned, HOLD and hand-over runs at tt this is 44,790 iterations in place of 51,169 (12% fewer), and the ramps and the capacitance are unchanged.
+  In the CI run of commit b38db13 the bench took 160 to 200 s of CPU a corner and about 55 s a mismatch sample, against 2 minutes and 1 minute. In a run at tt through signoff sim with no samples (commit 88ad5b7, 117 s of CPU) the four oscillator points took half of the time, the hand-over run a quarter, the aligned run a tenth, and the two HOLD runs, the ramps and the capacitance the rest. Each point runs its 10 ns at a fixed step, and most of the hand-over run's steps fall on the detector's edges. Four changes were made. The oscillator points take a step that gives 3.3 GHz 50 steps a cycle (5.94 ps) in place of 5 ps, and a point that reads faster is run again at its own step. A point then takes about 7,150 Newton iterations in place of 8,090 and reads 0.036% lower (code 2 at VMID, 3.2444 in place of 3.2456 GHz at tt). The hand-over run starts one cycle before CP_EN rises in place of two and runs at a 300 ps step limit, which read the same kick to 0.1 uV and took 9,152 iterations in place of 11,765 at tt. The aligned run and the two HOLD runs, which share a circuit, now run in one ngspice run, each rebuilt with its own parameters by alterparam and reset, and so do the three aligned runs of a mismatch sample. A HOLD run read the same error there to every printed digit as on its own. Over the oscillator points, the aligned, HOLD and hand-over runs at tt this is 44,790 iterations in place of 51,169 (12% fewer). The ramps at the corner's own supply, which give only the currents for the static error, no longer run the idle state, which gives only the dump node's error, so the corner run has eight ramps in place of nine and a mismatch sample two in place of three. The capacitance is unchanged.
 
-  The bench at commit 6fb7a41 gave the same code, currents, dump error and HOLD error as at commit 88ad5b7 at tt and ss. VCTRL moved from 0.7952 to 0.7921 V at tt and from 0.8350 to 0.8319 V at ss, the gain from -373.6 to -372.3 MHz/V and from -360.9 to -360.5 MHz/V, the spur from -77.35 to -77.47 dBc and from -70.43 to -70.51 dBc, and the kick by under 1 uV. The static error read 0.645 ps in place of 0.633 ps at tt and 0.362 ps in place of 0.586 ps at ss. The second aligned run of a mismatch sample, run alone in a deck of the same form, gave the same charge a cycle to every printed digit as in the shared ngspice run. The deck form itself (parameters in place of numbers) moves the aligned run's charge a cycle by about 0.1 ps of error, which one sample showed as 11.36 against 11.25 ps at 0.85 V. Over the 20 mismatch samples at tt the worst static error was 28.01 ps (sample 8), as in the CI run of commit b38db13. The largest device voltage at tt rose from 1.9268 V (aligned run) to 1.9288 V (hand-over run), because the hand-over run's peaks move by a few millivolts with its step limit (1.9251 V at 100 ps). The measured CPU time did not show the saving: on a machine shared with other simulations (load average 4 to 8) the same oscillator deck took 13.9, 30.4 and 23.6 s of CPU at different times, and the bench at commit 6fb7a41 took 136 to 139 s at tt and 167 s at ss against 117 to 135 s and 158 s at commit 88ad5b7 in runs a few minutes apart. A mismatch sample took 46 to 48 s in place of 60 to 61 s in the same pair of runs. With 12% fewer iterations the bench stays over its budget, at an estimated 160 s at tt on the CI run's load. This is open.
+  The bench at commit 6fb7a41 gave the same code, currents, dump error and HOLD error as at commit 88ad5b7 at tt and ss. VCTRL moved from 0.7952 to 0.7921 V at tt and from 0.8350 to 0.8319 V at ss, the gain from -373.6 to -372.3 MHz/V and from -360.9 to -360.5 MHz/V, the spur from -77.35 to -77.47 dBc and from -70.43 to -70.51 dBc, and the kick by under 1 uV. The static error read 0.645 ps in place of 0.633 ps at tt and 0.362 ps in place of 0.586 ps at ss. The second aligned run of a mismatch sample, run alone in a deck of the same form, gave the same charge a cycle to every printed digit as in the shared ngspice run. The deck form itself (parameters in place of numbers) moves the aligned run's charge a cycle by about 0.1 ps of error, which one sample showed as 11.36 against 11.25 ps at 0.85 V. Over the 20 mismatch samples at tt the worst static error was 28.01 ps (sample 8), as in the CI run of commit b38db13. The largest device voltage at tt rose from 1.9268 V (aligned run) to 1.9288 V (hand-over run), because the hand-over run's peaks move by a few millivolts with its step limit (1.9251 V at 100 ps). At ff commit 6fb7a41 read a static error of 1.20 ps, a spur of -80.52 dBc and 2.0316 V across xnf1 of the detector, against 1.23 ps, -80.3 dBc and 2.032 V in the CI run of commit b38db13, and with the sink_dump_switch_phase fault applied to a copy it read 1,614.6 ps at tt. Commit eae6906 gave the same figures as commit 6fb7a41 at tt and ss, and the same static errors in the two mismatch samples run. The measured CPU time cannot resolve the saving: on a machine shared with other simulations (load average 4 to 8) the same oscillator deck took 13.9, 30.4 and 23.6 s of CPU at different times, and the bench took 117 to 135 s at tt and 158 s at ss at commit 88ad5b7, 136 to 139 s and 167 s at commit 6fb7a41 and 123 s and 151 s at commit eae6906, in runs a few minutes apart. A mismatch sample took 60 to 61 s, 46 to 48 s and 31 to 33 s at the three commits. With 12% fewer iterations the bench stays over its budget, at an estimated 160 s at tt on the CI run's load. This is open.
 
   These were measured and not taken. The oscillator points cannot be shortened, because at 10 ns their frequency still rises by about 0.07% a ns (codes 2 to 4 at VMID and the gain point, tt). The aligned runs cannot be shortened either, because the net charge a cycle of a mismatch sample still grows from cycle to cycle (18.68, 19.13, 19.37 and 19.67 ps in one sample of an earlier mismatch run), so that fewer cycles would read up to 2% low. A 300 ps step limit in the aligned run saved 17% of its iterations, but its net charge a cycle at tt scattered from 0.64 to 0.87 ps in place of 0.62 to 0.65 ps. The default reltol in the hand-over run (at a 1 ns step limit) read a kick of 1.81 mV in place of 1.13 mV. Device bypass took about 30% off the aligned run's CPU in one pair of runs, but read a static error of 1.08 ps in place of 0.64 ps.
 
