@@ -33,8 +33,11 @@ CODE_POINTS = ((0, 0.85), (7, 0.85))
 CHECK_POINTS = ((7, 1.30),)
 STEP_CHECKS = ((0, 0.40),)
 # each point runs this long from its kick and is settled from three windows at its end
-POINT_RUN = 20e-9
+POINT_RUN = 16e-9
 POINT_WINDOW = 2e-9
+# a 0.1 V kick brings the swing to its level within about 4 ns, where a 10 mV kick took up to 20 ns at ss
+# and 125 C, so the frequency's own approach (about 4.5 ns) starts at once
+KICK = 0.1
 STEP_TEMP = 27.0
 # gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the
 # window's ends and higher in its middle
@@ -838,13 +841,24 @@ def characterise_oscillator(corner, temps, start_temps, clock):
     tables, misses, gains = [None] * len(temps), [None] * len(temps), {}
     starts = [UNMEASURED] * len(temps)
     step = None
+    known = {}
     for t_index in order:
         temp = temps[t_index]
         points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
         if start_point not in points:
             raise BenchError(f"code {start_point[0]} at {start_point[1]} V is not read, so the start has no swing")
         with clock.part("oscillator tuning"):
-            readings = frequencies(corner, temp, points, name=f"tuning_{t_index}")
+            readings = {}
+            if not known:
+                # the points at the lowest vctrl run first at the fixed step and bound the rest
+                lowest = [point for point in points if point[1] == min(v for _, v in points)]
+                readings.update(frequencies(corner, temp, lowest, name=f"tuning_{t_index}_first"))
+                known.update(readings)
+            rest = [point for point in points if point not in readings]
+            readings.update(frequencies(corner, temp, rest, name=f"tuning_{t_index}",
+                                        steps=bounded_steps(rest, known)))
+            if temp == STEP_TEMP:
+                known.update(readings)
         measured = {point: reading.frequency for point, reading in readings.items()}
         try:
             tables[t_index], misses[t_index], step = fit_tuning(
@@ -859,10 +873,32 @@ def characterise_oscillator(corner, temps, start_temps, clock):
     return np.array(tables), misses, step, gains, starts
 
 
-def frequencies(corner, temp, points, name="tuning"):
-    """Frequency of each (code, vctrl) point from the tuning module, run for POINT_RUN and read in
-    windows of POINT_WINDOW, which a point settles within at every corner."""
-    return tuning.frequencies(corner, temp, points, name=name, run=POINT_RUN, width=POINT_WINDOW)
+def frequencies(corner, temp, points, name="tuning", steps=None):
+    """Frequency of each (code, vctrl) point from the tuning module, run for POINT_RUN from a KICK and
+    read in windows of POINT_WINDOW, which a point settles within at every corner."""
+    return tuning.frequencies(corner, temp, points, name=name, run=POINT_RUN, steps=steps, width=POINT_WINDOW,
+                              kick=KICK)
+
+
+def bounded_steps(points, known):
+    """Time step of each point from the slowest read point that is at least as fast, or the fixed step.
+
+    Frequency falls as the code and vctrl rise, so a read point on a code and vctrl no higher bounds the
+    point's frequency at its own temperature. known maps (code, vctrl) to readings at the step
+    temperature, and the tuning module's 2% margin covers the few tenths of a percent that the other
+    temperatures move, which its own step check confirms on every point.
+    """
+    steps = {}
+    for code, vctrl in points:
+        bounds = []
+        for (other_code, other_vctrl), reading in known.items():
+            fastest = max(reading.means)
+            if not (np.isfinite(fastest) and fastest > 0):
+                raise BenchError(f"code {other_code} at {other_vctrl} V: window means {reading.means!r}")
+            if other_code <= code and other_vctrl <= vctrl:
+                bounds.append(fastest)
+        steps[(code, vctrl)] = tuning.step_for(min(bounds)) if bounds else tuning.MAX_STEP
+    return steps
 
 
 def start_time(corner, temp, settled_swing, name="start"):
@@ -933,7 +969,7 @@ def model_figures(corner):
         "measured: pump sink and source currents into a pinned output at each vctrl point, hold current and level, "
         "filter R and C from its impedances, varactor gate load on vctrl, detector reset width, divider delay, "
         f"oscillator frequency at {len(tuning_points(True))} points at {STEP_TEMP:g} C and "
-        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from its kick, and "
+        f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from a {KICK:g} V kick, and "
         f"its start from rest at " + ", ".join(f"{temp:g}" for temp in sorted(start_temps))
         + f" C, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} at {tuning.START_VCTRL} V",
         f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step measured at {STEP_TEMP:g} C "
