@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loopgain
 import model
+import tuning
 from deck import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -161,6 +162,42 @@ def test_tuning_fit_needs_its_points():
     with pytest.raises(ValueError, match="not a positive number"):
         model.fit_tuning(measured)
 
+
+
+# time steps from points already read
+
+def reading(*means):
+    return tuning.Reading(means[-1], means[-1], tuple(means), False, 0.8, (90.0, 90.0))
+
+
+def test_step_comes_from_the_slowest_bounding_point():
+    known = {(0, 0.40): reading(3.50e9, 3.55e9), (3, 0.40): reading(3.30e9, 3.32e9)}
+    steps = model.bounded_steps([(3, 0.85), (7, 1.30), (0, 0.85)], known)
+    # code 3 and above are bounded by code 3 at 0.40 V, its faster window counting
+    assert steps[(3, 0.85)] == pytest.approx(1 / (50 * 1.02 * 3.32e9), rel=1e-12)
+    assert steps[(7, 1.30)] == steps[(3, 0.85)]
+    assert steps[(0, 0.85)] == pytest.approx(1 / (50 * 1.02 * 3.55e9), rel=1e-12)
+    assert steps[(3, 0.85)] > steps[(0, 0.85)] > tuning.MAX_STEP
+
+
+def test_step_bound_is_the_same_in_either_order():
+    slow, fast = reading(3.2e9, 3.1e9), reading(3.6e9, 3.5e9)
+    one = model.bounded_steps([(7, 1.30)], {(3, 0.85): slow, (0, 0.40): fast})
+    other = model.bounded_steps([(7, 1.30)], {(0, 0.40): fast, (3, 0.85): slow})
+    assert one == other == {(7, 1.30): pytest.approx(1 / (50 * 1.02 * 3.2e9), rel=1e-12)}
+
+
+def test_a_point_faster_than_every_read_point_keeps_the_fixed_step():
+    known = {(3, 0.40): reading(3.3e9, 3.3e9), (0, 0.85): reading(3.4e9, 3.4e9)}
+    # code 0 at 0.40 V may run faster than either
+    assert model.bounded_steps([(0, 0.40)], known) == {(0, 0.40): tuning.MAX_STEP}
+    assert model.bounded_steps([(0, 0.40)], {}) == {(0, 0.40): tuning.MAX_STEP}
+
+
+@pytest.mark.parametrize("means", [(float("nan"), 3.3e9), (0.0, -1.0)])
+def test_a_garbled_bounding_point_fails(means):
+    with pytest.raises(BenchError, match="window means"):
+        model.bounded_steps([(7, 1.30)], {(3, 0.40): reading(*means)})
 
 # parameters, margin and ramps
 
