@@ -864,7 +864,9 @@ def characterise_oscillator(corner, temps, start_temps, clock):
             tables[t_index], misses[t_index], step = fit_tuning(
                 {point: value for point, value in measured.items() if point not in extra}, step)
             if temp in MARGIN_TEMPS:
-                gains[temp] = local_gains(measured)
+                # the two points of a secant share their approach, which cancels between their last windows,
+                # while each point's extrapolation can move it by 0.02%, a tenth of a 30 mV secant
+                gains[temp] = local_gains({point: reading.last for point, reading in readings.items()})
         except ValueError as error:
             raise BenchError(f"at {temp:g} C: {error}") from None
         if temp in start_temps:
@@ -1002,7 +1004,7 @@ def model_figures(corner):
                             lambda code, temp, vctrl: step.factor(code, curve_index[(temp, vctrl)]))
     print(f"# codes the band search can keep: {', '.join(map(str, codes))}")
     for temp, table in gains.items():
-        print(f"# code {CURVE_CODE} gain at {temp:g} C: "
+        print(f"# code {CURVE_CODE} gain at {temp:g} C between last windows: "
               + ", ".join(f"{gain / 1e6:.0f} MHz/V at {vctrl} V" for vctrl, gain in table.items()))
     print(f"# worst margin {worst.margin:.1f} degrees on code {worst.code} at {worst.vctrl} V and {worst.temp:g} C, "
           f"crossover {worst.crossover / 1e6:.2f} MHz, gain {worst.gain / 1e6:.0f} MHz/V, pump {worst.current * 1e6:.0f} uA")
