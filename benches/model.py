@@ -35,8 +35,8 @@ STEP_CHECKS = ((0, 0.40),)
 # each point runs this long from its kick and is settled from three windows at its end
 POINT_RUN = 16e-9
 POINT_WINDOW = 2e-9
-# a 0.1 V kick brings the swing to its level within about 4 ns, where a 10 mV kick took up to 20 ns at ss
-# and 125 C, so the frequency's own approach (about 4.5 ns) starts at once
+# a 0.1 V kick brings the swing to its level within about 5 ns, where a 10 mV kick took up to 20 ns at ss
+# and 125 C, so the frequency's own approach (a time constant of about 5 ns) starts at once
 KICK = 0.1
 STEP_TEMP = 27.0
 # gain at each window point, from a secant to a point 30 mV on the side where the gain is lower at the

@@ -309,4 +309,13 @@ Code step at ff
   The model bench at ff (commit db3571e) stopped on its fit check at 27 C, where code 7 at 1.30 V missed by 0.26%, although every point there was settled (the last three 2 ns windows moved by under 0.03%). The step was fitted as b0 + b1 (f3(v) - f3(0.85)) + q d, from codes 0 and 7 at 0.85 V and code 0 at 0.40 V, and the b1 term, which is linear in frequency, does not follow the step at the far end of the curve. Carrying the step measured at 0.85 V along the curve as the cube of code 3's frequency, as a fixed bank capacitance gives, misses code 7 at 1.30 V by 0.028% and code 0 at 0.40 V by 0.035% on the same ff readings, and by 0.008% and 0.100% on the tt readings. The bench now uses that form, with code 0 at 0.40 V as a second check at 27 C.
 
 Slow start of code 7 at ss and 125 C
-  The model bench at ss (commit a85c217) stopped at 125 C on the tuning module's swing check, because code 7 at 1.30 V, the band with the least gain at rest, still grew from 0.286 to 0.425 V between its last two windows at 20 ns after its kick. The points at 27 and -40 C, and every point at tt and ff, had settled by then. That point needs a longer run or a larger kick at ss and 125 C, and the bench gives no figure at ss until it has one. This is open.
+  The model bench at ss (commit a85c217) stopped at 125 C on the tuning module's swing check, because code 7 at 1.30 V, the band with the least gain at rest, still grew from 0.286 to 0.425 V between its last two windows at 20 ns after its kick. The points at 27 and -40 C, and every point at tt and ff, had settled by then. That point needs a longer run or a larger kick at ss and 125 C, and the bench gives no figure at ss until it has one. The CI run of commit b38db13 read it within its 20 ns. From commit b1f1256 the points start from a 0.1 V kick, and in the ss run of commit 6d1f0bc that point had a swing of 0.69 V at 16 ns.
+
+Model bench over its budget
+  In the CI run of commit b38db13 the model bench took 934 s of CPU at tt, 950 s at ss and 915 s at ff, against 600 s. At tt the 27 tuning points (20 ns each from a 10 mV kick at a 5 ps step) took 655 s, the three starts from rest 106 s, the scenarios in Icarus 89 s and the block decks 83 s. Two ways to read fewer points were tried on that run's readings and dropped. The curves at the temperature extremes are not the 27 C curve shifted or scaled: at tt and -40 C code 3 reads 0.25% above its 27 C value at 0.40 V and 0.11% below it at 1.165 V, and a ratio carried from the nearest window point to 0.40 and 1.30 V missed by up to 0.15% over the three corners. A varactor curve of the form 1/f\ :sup:`2` = a + b tanh((v - c)/d) through code 3's five points missed the measured 30 mV secants at the extremes by up to 14%. Every point is therefore still read.
+
+  The points now start from a 0.1 V kick, as the oscillator bench's do, which brings the swing to its level within about 5 ns. The frequency then approaches with a time constant of about 5 ns, and in a scratch run at ss and 125 C through signoff sim the 16 ns readings of four points lay within 0.045% of their 24 ns readings (0.07% at 12 and 14 ns). Each point runs for 16 ns, at 50 steps a cycle with 2% in hand of a faster point already read. Trapezoidal integration reads a tank low by about (2 pi / n)\ :sup:`2` / 12 at n steps a cycle, 0.13% at 51 steps against 0.09% at 60, so the points now read 0.03 to 0.05% (the median at each corner) below the CI run's 5 ps readings, at the rate the oscillator bench runs at.
+
+  The first tt run in this form (commit b1f1256) read the gains at -40 C as 424 and 175 MHz/V at 0.85 and 1.165 V, against 383 and 155 MHz/V in the CI run, although the last windows of the same points gave 399 and 159 MHz/V, and those of the CI run 394 and 161 MHz/V. A 30 mV secant is 0.13 to 0.47% of the frequency, and the extrapolation of each point moves it by a few hundredths of a percent. The secant is now taken between the two points' last windows, where their common approach cancels. In the CI run's waveforms those secants moved by at most 3% at tt and ff and 6% at ss between 16 and 20 ns, and at 1.165 V they rise, so the margin is read low rather than high. A gain point run as a 30 mV step 16 ns into its window point's run was also tried (scratch, ss, 125 C). The step itself settled within 0.01% in 6 to 8 ns, but the secant then carries the window point's remaining approach, 18 MHz/V (12%) at 1.165 V, so it was not adopted.
+
+  The tuning points now take 78,565 time points at tt against 108,243, and the tt run of commit 6d1f0bc took 923 s of CPU, its ss run 816 s and its ff run 702 s. Their worst check misses were 0.131, 0.114 and 0.151%, against 0.139, 0.104 and 0.135% in the CI run, and the margins 61.7, 60.4 and 56.7 degrees against 61.4, 60.9 and 56.7. The CPU time of the same simulation moves with the machine's load: the tt run of commit b1f1256 read the same points in 722 s, and in the CI run the ff tuning took 645 s in the bench and 967 s in the fault's rerun of it. The bench stays over its budget. Its 27 points are the fewest that the fit, its checks and the gains need, the starts are those the scenarios start from, and the two ramps are 1 ms each way. On the quieter run the other parts took 255 s, so the points would have to run for about 12 ns to bring the bench within 600 s at tt, where the readings above lie up to 0.07% off against a fit tolerance of 0.2%. This is open.

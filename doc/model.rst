@@ -29,7 +29,7 @@ Each block is simulated in its own deck through $SIGNOFF_HEADER and $SIGNOFF_NET
    * - divider_delay
      - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load; the delay is traced back stage by stage from the last FB rise to the tank crossing that clocked it, and the last half period of FB must hold 16 tank cycles within half a cycle
    * - fvco
-     - frequency of each point from its own kick with code and VCTRL held, as the oscillator bench's tuning module starts it, run for 20 ns and settled from three 2 ns windows at its end
+     - frequency of each point from its own 0.1 V kick with code and VCTRL held, as the oscillator bench starts its points, run for 16 ns and settled from three 2 ns windows at its end; the points at 0.40 V and 27 C run at a 5 ps step, and every other point at 50 steps a cycle, with 2% in hand, of the slowest point already read at 27 C on a code and VCTRL no higher
    * - start
      - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance, BIAS_EN at 1 ns) to 90% of the settled swing that the tuning run read on the same code and VCTRL at that temperature, or ``never`` when the swing has not reached it 300 ns after BIAS_EN, or ``unmeasured``
 
@@ -53,7 +53,7 @@ Loop margin
 
 The codes that the band search can keep are found by the oscillator bench's band search (benches/bands.py) on the parameter table, at the hold level, at every 5 C from -40 to 125 C and every 10 kHz from 97.5 to 102.5 MHz. Searches that would set CAL_FAIL are left out.
 
-The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The gain of another code is code 3's times 1 + 3 (b0 d + q d\ :sup:`2`) f3(v)\ :sup:`2` / f3,27(0.85)\ :sup:`3`, the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
+The oscillator gain is read at both temperature extremes from code 3's frequency at three more points, 30 mV beside each point of the lock window: at 0.505 V for 0.535 V, at 0.88 V for 0.85 V and at 1.195 V for 1.165 V. At the ends of the window the secant lies outside it, where the curve is flatter, so the gain taken there is the lower one. The secant is taken between the last windows of its two points, not between their settled values. Both points approach from their kicks alike, so the approach cancels in the difference, while the extrapolation of each point can move it by a few hundredths of a percent, a tenth of a 30 mV secant (Design failures, Model, "Model bench over its budget"). The gain of another code is code 3's times 1 + 3 (b0 d + q d\ :sup:`2`) f3(v)\ :sup:`2` / f3,27(0.85)\ :sup:`3`, the derivative of the fit. The secants of the table's own segments are not used, because the tuning curve is an S shape and they differ from the local gain by up to a factor of 1.6 (Design failures, Model).
 
 At each window point, code and temperature extreme, the open-loop gain is Icp/(2 pi) times the filter's transimpedance with the measured gate admittance, times Kvco/(s N), with Icp the mean of the sink and source currents at that point (benches/loopgain.py). The bench prints the worst margin and, on a comment line, its code, VCTRL, temperature, crossover, gain and pump current.
 
@@ -117,124 +117,196 @@ tests/faults/filter_r1_length.patch draws R1 a tenth as long as it should be (l=
 Results
 -------
 
-Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads), on the merged design with the faster varactor bias of commit df120cc. Each run went through ``signoff sim signoff/pilqa.toml model`` with the benches of the commit named in the table. The tt runs used the earlier form of the code step (Design failures, Model, "Code step at ff"), and the tt run was not repeated with the present form.
+Every figure here comes from the model, with parameters measured on the schematic (hand-written SPICE with junction areas and estimated wire loads) of the design of commit b38db13. The CI columns come from the CI script's whole ``signoff run`` of that commit, whose bench read its points for 20 ns from a 10 mV kick at a 5 ps step and took the gains between settled values. The other columns are runs of ``signoff sim signoff/pilqa.toml model`` with the bench of commit 6d1f0bc on the same circuits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 16 16 16 14
+   :widths: 20 12 12 12 12 12 12 8
 
    * - Figure
+     - tt, CI
+     - ss, CI
+     - ff, CI
      - tt
-     - ff
      - ss
-     - tt with the fault
+     - ff
      - Row
    * - margin_deg
-     - 61.3
-     - 56.0
-     - not reached
-     - 16.8
+     - 61.4
+     - 60.9
+     - 56.7
+     - 61.7
+     - 60.4
+     - 56.7
      - loop_margin, at least 45
    * - worst case
-     - code 4, 1.165 V, -40 C, 144 MHz/V, 512 uA, 0.87 MHz
-     - code 7, 1.165 V, -40 C, 146 MHz/V, 526 uA, 0.83 MHz
-     -
-     - code 4, 1.165 V, -40 C, 0.54 MHz
+     - code 4, 1.165 V, -40 C, 146 MHz/V
+     - code 0, 0.85 V, 125 C, 419 MHz/V
+     - code 6, 1.165 V, -40 C, 153 MHz/V
+     - code 4, 1.165 V, -40 C, 150 MHz/V
+     - code 0, 0.85 V, -40 C, 483 MHz/V
+     - code 6, 1.165 V, -40 C, 153 MHz/V
      -
    * - kept codes
      - 2 to 4
-     - 4 to 7
-     -
+     - 0 to 2
+     - 3 to 6
      - 2 to 4
+     - 0 to 2
+     - 3 to 6
+     -
+   * - code 3 gain at -40 C, at 0.535, 0.85 and 1.165 V (MHz/V)
+     - 243, 383, 155
+     - 222, 382, 144
+     - 258, 413, 179
+     - 245, 399, 159
+     - 230, 397, 136
+     - 261, 414, 179
+     -
+   * - code 3 gain at 125 C (MHz/V)
+     - 218, 340, 177
+     - 207, 344, 189
+     - 211, 352, 226
+     - 219, 340, 179
+     - 214, 328, 154
+     - 214, 352, 224
      -
    * - ramp_losses
      - 0
      - 0
-     - not reached
+     - 0
+     - 0
+     - 0
      - 0
      - ramp_lock, at most 0
    * - ramp_error_ps
-     - 1.07
-     - 3.13
-     - not reached
-     - 1.08
+     - 1.38
+     - 5.18
+     - 3.50
+     - 1.40
+     - 5.18
+     - 3.49
      - ramp_error, at most 30 ps
    * - cold_start_locked
      - 1
      - 1
-     - not reached
+     - 1
+     - 1
+     - 1
      - 1
      - cold_start, at least 1
    * - lock_time_us
      - 95.99
      - 95.99
-     - not reached
+     - 95.99
+     - 95.99
+     - 95.99
      - 95.99
      -
    * - worst tuning check miss
-     - 0.148%
-     - 0.035%
-     - within 0.2% at 27 and -40 C
-     - 0.148%
-     -
-   * - commit of the benches
-     - db3571e
-     - a85c217
-     - a85c217
-     - db3571e
+     - 0.139%, 125 C
+     - 0.104%, 27 C
+     - 0.135%, 125 C
+     - 0.131%, 125 C
+     - 0.114%, 125 C
+     - 0.151%, 125 C
      -
 
-The ss run stopped at 125 C, where code 7 at 1.30 V still had a growing swing (0.286 to 0.425 V) in its last two windows at 20 ns (Design failures, Model, "Slow start of code 7 at ss and 125 C"), so no figure of ss is given. In the fault run R1 read 482 to 507 ohm from -40 to 125 C against 2337 to 2533 ohm in the clean run. At ff the cold start at -40 C with REF at 97.5 MHz locked on code 6, where code 7 counts 1015 and code 6 counts 1032 at the hold level.
+Every worst check miss is on code 7 at 1.30 V. The new bench reads every point within 0.11% of the CI run, with medians 0.03 to 0.05% lower at the three corners because of its coarser time step (Design failures, Model, "Model bench over its budget"). In the CI run the fault filter_r1_length took the margin to 16.9 (tt), 20.4 (ss) and 14.3 degrees (ff), with R1 at 482 to 507 ohm from -40 to 125 C at tt. With the bench of commit 6d1f0bc and the fault applied to a copy of the tree, the tt run read R1 at the same 482 to 507 ohm and a margin of 17.1 degrees (code 4, 1.165 V, -40 C) in 763 s of CPU, so the row is missed as it must be. The fault was not run at ss and ff with this bench.
 
-The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds). The tt column is the run with the fault, whose parts are the clean run's apart from the filter's values.
+The bench's CPU time by part, on one thread of a machine shared with other simulations, was as follows (seconds). The two tt runs of commits b1f1256 and 6d1f0bc simulated the same points, and differ only in how the gains are taken from them and in the machine's load, which slowed the unchanged decks by 1.1 to 1.6 times in the later run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 10 10 10 10 10 10 10
 
    * - Part
-     - tt with the fault
-     - ff
+     - tt, CI
+     - ss, CI
+     - ff, CI
+     - tt, b1f1256
+     - tt
      - ss
+     - ff
    * - pump and hold buffer (2 decks)
-     - 18.0
-     - 19.5
-     - not printed
+     - 23.8
+     - 23.1
+     - 23.8
+     - 14.4
+     - 15.4
+     - 18.8
+     - 18.8
    * - filter and varactor load
-     - 6.6
-     - 6.9
-     - not printed
+     - 4.8
+     - 4.7
+     - 8.3
+     - 3.8
+     - 6.2
+     - 6.3
+     - 4.2
    * - detector
-     - 12.3
-     - 7.8
-     - not printed
+     - 12.1
+     - 11.8
+     - 15.2
+     - 8.0
+     - 10.6
+     - 11.6
+     - 8.2
    * - divider
-     - 37.8
-     - 38.6
-     - not printed
-   * - oscillator tuning (27 points of 20 ns)
-     - 665.5
-     - 692.1
-     - not printed
-   * - oscillator start (3 runs at tt, 2 at ff and ss)
-     - 108.3
-     - 74.7
-     - not printed
+     - 42.7
+     - 48.6
+     - 66.0
+     - 33.0
+     - 51.9
+     - 41.4
+     - 46.6
+   * - oscillator tuning (27 points)
+     - 655.0
+     - 671.3
+     - 645.3
+     - 466.8
+     - 571.0
+     - 540.0
+     - 475.3
+   * - oscillator start (3 runs at tt, 2 at ss and ff)
+     - 106.1
+     - 91.6
+     - 65.4
+     - 103.7
+     - 130.8
+     - 104.2
+     - 50.5
    * - band search and margin
+     - 1.0
+     - 1.1
+     - 1.0
+     - 1.0
+     - 2.2
+     - 2.3
      - 1.8
-     - 2.1
-     - not reached
    * - model (compile, 3 cold starts, 2 ramps)
-     - 113.6
-     - 106.5
-     - not reached
+     - 88.7
+     - 97.3
+     - 90.3
+     - 91.4
+     - 135.5
+     - 91.8
+     - 97.0
    * - whole bench
-     - 964
-     - 948
-     - 677 (stopped)
+     - 934
+     - 950
+     - 915
+     - 722
+     - 923
+     - 816
+     - 702
    * - wall time
-     - 966
-     - 951
-     - 679
+     - not recorded
+     - not recorded
+     - not recorded
+     - 725
+     - 927
+     - 819
+     - 705
 
-The clean tt run took 929 s of CPU and 933 s of wall time. The bench is over its budget of 10 CPU-minutes a corner. The tuning points take about 24 s each (20 ns at 5 ps steps from a kick, after an operating point), and 27 of them are about two thirds of the bench. The count is the fewest that this fit and its checks need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
+At tt the tuning points took 78,565 time points against 108,243 in the CI run. The bench is over its budget of 10 CPU-minutes a corner at every corner. Its 27 points are the fewest that the fit, its checks and the gains need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
