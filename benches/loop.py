@@ -1,5 +1,5 @@
-"""Model and loop benches: the real-number model at the corner, or the whole transistor loop through a
-phase step compared with the model on the same step."""
+"""Model and loop benches: the real-number model at the corner, or the loop through a phase step in the
+specification's two runs, compared with the model on the same step."""
 
 import itertools
 import resource
@@ -23,10 +23,12 @@ F_TARGET = N * F_REF
 REF_RANGE = (97.5e6, 102.5e6)
 PRESET_CODE = 3
 STEP = 100e-12
+# REF cycles after the step in the settling run and in the transistor run
 CYCLES = 40
+TRANSISTOR_CYCLES = 10
 # pump on and REF aligned with FB for this many cycles before the step, the last few judged for quiet
-LOCK_CYCLES = 5
-QUIET_CYCLES = 3
+LOCK_CYCLES = 1
+QUIET_CYCLES = 1
 STEPS_PER_CYCLE = 50
 VCTRL_PROBES = (0.75, 0.95)
 # a line through the probes is trusted this far outside them, because tuning curves flatten near their top
@@ -37,15 +39,19 @@ CODE_TRIES = 4
 WINDOW = (0.535, 1.165)
 # the cores are started by 60 fC into one tank node, which needs no knowledge of the tank's level at rest
 KICK = "pulse(0 1m 0 10p 10p 50p 1)"
-# the cores reach full swing within about 10 ns, and the second half of the run is measured
-OSCILLATOR_RUN = 32e-9
-# the closed-loop deck runs with the pump off until here, then REF is aligned with the FB edges before it;
-# after the kick the tank frequency peaks near 20 ns and then falls by about 0.07% with a time constant
-# near 20 ns, so at 100 ns the FB period of the last three cycles is within about 0.003% of its final value
+# the second half of the run is measured, which reads 0.02 to 0.06% below the same cores from 16 to 32 ns
+OSCILLATOR_RUN = 24e-9
+# the transistor run keeps the pump off until here, then aligns REF with the FB edges before it; the cores'
+# start pulls VCTRL down by 30 to 50 mV, which returns through R1 with a time constant near 20 ns, and REF
+# takes FB's period at the probe, which at 100 ns is within 0.5 ps of its settled value
 PROBE = 100e-9
 EDGE = 50e-12
+# the settling run has no tank, so its step only has to put two points on every 50 ps edge
+SETTLING_STEP = 25e-12
+SETTLING_START = 3e-9
 # ngspice time limits, about twice the longest run seen on a loaded machine
-LOOP_LIMIT = 4200
+LOOP_LIMIT = 2400
+SETTLING_LIMIT = 900
 OSCILLATOR_LIMIT = 600
 SMALL_LIMIT = 120
 RUN_NUMBERS = itertools.count()
@@ -100,8 +106,8 @@ def oscillator_frequencies(corner, points):
 def operating_point(corner, frequency_at=oscillator_frequencies):
     """Code and VCTRL for the target inside the lock window, and the gain there.
 
-    The preset code is tried first. A VCTRL outside the probes' reach is run before it is used, and
-    the target is then taken only between two runs. Another code is chosen from the band step.
+    The preset code is tried first, and another code is chosen from the band step. A VCTRL outside
+    the probes' reach is run before it is used, and the target is then taken only between two runs.
     """
     runs = []
 
@@ -119,19 +125,21 @@ def operating_point(corner, frequency_at=oscillator_frequencies):
         if low - REACH <= vctrl <= high + REACH and WINDOW[0] <= vctrl <= WINDOW[1]:
             return OperatingPoint(code, vctrl, F_TARGET, kvco, runs)
 
-        # the curve flattens towards both ends of the control range, so a line that leaves the window
-        # before the target shows a code that cannot reach it
-        if WINDOW[0] <= vctrl <= WINDOW[1]:
+        # code 0 is the fastest band, so a band too fast needs a higher code
+        codes = int(round(np.log((f_low + f_high) / 2 / F_TARGET) / np.log(1 + BAND_STEP)))
+        following = min(max(code + codes, 0), 7)
+
+        # a code that the band step names is tried before any run past the probes, because such a
+        # target sits near the flat end of this code's curve; the curve flattens towards both ends of the
+        # control range, so a line that leaves the window before the target shows a code that cannot reach it
+        if following == code and WINDOW[0] <= vctrl <= WINDOW[1]:
             near, f_near = (high, f_high) if vctrl > high else (low, f_low)
             (f_far,) = run((code, vctrl))
             if min(f_far, f_near) <= F_TARGET <= max(f_far, f_near):
                 kvco = slope(code, near, f_near, vctrl, f_far)
                 return OperatingPoint(code, near + (F_TARGET - f_near) / kvco, F_TARGET, kvco, runs)
-
-        # code 0 is the fastest band, so a band too fast needs a higher code
-        codes = np.log((f_low + f_high) / 2 / F_TARGET) / np.log(1 + BAND_STEP)
-        step = int(round(codes)) or (1 if vctrl > high else -1)
-        following = min(max(code + step, 0), 7)
+        if following == code:
+            following = min(max(code + (1 if vctrl > high else -1), 0), 7)
         if following == code:
             break
         code = following
@@ -235,18 +243,23 @@ def top_lines(corner, code, vctrl):
     return lines
 
 
-def alignment(vdd):
+def alignment(vdd, cycles):
     """Control lines that take the FB period at the probe and set REF, CP_EN and the step from it."""
     half = vdd / 2
     since = (PROBE - 3.1 * T_REF) * 1e9
+    # the first REF edge is the next FB edge at least 1 ns after the probe, so REF is still low when the
+    # run resumes there
     return [
         f"meas tran fb_first when v(fb)={half} rise=1 td={since:.4f}n",
         f"meas tran fb_third when v(fb)={half} rise=3 td={since:.4f}n",
         "let period = (fb_third - fb_first) / 2 * 1e9",
-        "let first = fb_third * 1e9 + 2 * period",
+        "let first = fb_third * 1e9 + period",
+        f"if first < {PROBE * 1e9 + 1:.4f}",
+        "let first = first + period",
+        "end",
         "let cp_on = first + 0.5 * period",
         f"let step_at = first + {LOCK_CYCLES + 0.75} * period",
-        f"let finish = (first + {LOCK_CYCLES + CYCLES + 1.3} * period - {STEP * 1e9}) * 1e-9",
+        f"let finish = (first + {LOCK_CYCLES + cycles + 1.3} * period - {STEP * 1e9}) * 1e-9",
         "echo \"alignment period $&period ns, first REF edge $&first ns\"",
         "alter vref_period dc = $&period",
         "alter vref_first dc = $&first",
@@ -267,96 +280,244 @@ class LoopRun:
 
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
                 "v(vctrl)", "i(vsupply)"]
+SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(advance)", "v(up)", "v(dn)", "v(vcp)", "v(vctrl)"]
 
 
-def closed_loop(corner, code, vctrl, frequency):
-    """Pump off until the probe, then REF aligned with FB and the pump on, then the step."""
-    # a generous end, because the run itself stops after the last REF cycle
-    bound = PROBE + (LOCK_CYCLES + CYCLES + 4) / REF_RANGE[0]
-    body = top_lines(corner, code, vctrl)
-    body += control(f"stop when time = {PROBE}",
-                    f"tran 2p {bound:.6g} 0 {max_step(frequency * 1.01):.4g}",
-                    *alignment(corner.vdd),
-                    "rusage all",
-                    "wrdata loop.txt " + " ".join(LOOP_VECTORS))
+def timed(corner, name, body, vectors, limit):
     # ngspice reports elapsed time only, so CPU time is taken from the child's usage
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
-    data, output = simulate(corner, "loop", body, LOOP_VECTORS, limit=LOOP_LIMIT)
+    data, output = simulate(corner, name, body, vectors, limit=limit)
     wall = time.monotonic() - wall
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = (used.ru_utime - cpu.ru_utime) + (used.ru_stime - cpu.ru_stime)
     return LoopRun(data, cpu_seconds, run_stats(output)["time_points"], wall)
 
 
-def evaluate(corner, run, kvco):
-    """Lock, power and the phase error of every cycle from the step on."""
+def closed_loop(corner, code, vctrl, frequency, cycles=TRANSISTOR_CYCLES):
+    """Whole transistor top: pump off until the probe, then REF aligned with FB and the pump on, then the step."""
+    # a generous end, because the run itself stops after the last REF cycle
+    bound = PROBE + (LOCK_CYCLES + cycles + 4) / REF_RANGE[0]
+    body = top_lines(corner, code, vctrl)
+    body += control(f"stop when time = {PROBE}",
+                    f"tran 2p {bound:.6g} 0 {max_step(frequency * 1.01):.4g}",
+                    *alignment(corner.vdd, cycles),
+                    "rusage all",
+                    "wrdata loop.txt " + " ".join(LOOP_VECTORS))
+    return timed(corner, "loop", body, LOOP_VECTORS, LOOP_LIMIT)
+
+
+def edge_time(t, v, vdd):
+    """Full swing of a linear ramp with the median 20 to 80% rise time of v."""
+    low = measure.crossings(t, v, 0.2 * vdd, "rise")
+    high = measure.crossings(t, v, 0.8 * vdd, "rise")
+    before = np.searchsorted(low, high) - 1
+    rises = high[before >= 0] - low[before[before >= 0]]
+    if rises.size == 0:
+        raise BenchError("no rising edge crosses 20% and then 80% of the supply")
+    rise = float(np.median(rises))
+    if not 0 < rise < 1e-9:
+        raise BenchError(f"20 to 80% rise of {rise * 1e12:.1f} ps")
+    return rise / 0.6
+
+
+def gate_load(corner, code, vctrl, frequency=model.LOAD_FREQUENCY):
+    """Capacitance of both cores' varactor gates on VCTRL at the operating point."""
+    sweep, _, load = model.filter_and_load(corner, (corner.temp,), (vctrl,), code, name="gates")
+    capacitance = np.interp(frequency, sweep, load[0][0].imag) / (2 * np.pi * frequency)
+    if not 0 < capacitance < 100e-12:
+        raise BenchError(f"varactor gate load of {capacitance * 1e12:.3g} pF on VCTRL at {vctrl:.3f} V")
+    return float(capacitance)
+
+
+def behavioural_oscillator(vctrl, kvco, load):
+    """Phase lead on a grid at the target frequency, in ps on node advance, from a line through vctrl."""
+    return [
+        f"cgates vctrl 0 {load:.6g}",
+        f"badvance 0 advance i = {kvco:.9g} * (v(vctrl) - {vctrl:.9g}) / {F_TARGET:.9g}",
+        "cadvance advance 0 1p",
+        "rdrift advance 0 1e12",
+    ]
+
+
+def behavioural_divider(vdd, first, period, edge):
+    """FB from the phase on node advance: rising at first plus whole periods less the lead, in ns."""
+    phase = f"(time*1e9 + v(advance)*1e-3 - {first:.9g}) / {period:.9g}"
+    fraction = f"({phase} - floor({phase}))"
+    centred = f"({fraction} > 0.75 ? {fraction} - 1 : {fraction})"
+    level = (f"min(1, max(0, min({centred}*{period:.9g}/{edge:.6g} + 0.5, "
+             f"(0.5 - {centred})*{period:.9g}/{edge:.6g} + 0.5)))")
+    return [f"bfb fbsource 0 v = {vdd} * {level}", "rfb fbsource fb 100", "cloadfb fb 0 5f"]
+
+
+def settling_lines(corner, vctrl, kvco, load, edge):
+    """Bias, detector, pump and filter on transistors around a behavioural oscillator and divider.
+
+    REF starts one period after FB's first edge, in lock.
+    """
     vdd = corner.vdd
-    data = run.data
+    period = N / F_TARGET * 1e9
+    fb_first = SETTLING_START * 1e9
+    first = fb_first + period
+    consumers = ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")
+    return [
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        *[f"rconsumer_{name} {name} 0 12k" for name in consumers],
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 ib_cp dn dnb up upb cp_en hold vmid vcp cp",
+        "xfilter 0 vcp vctrl loop_filter",
+        f"vsupply vdd 0 {vdd}",
+        "* behavioural oscillator and divider",
+        *behavioural_oscillator(vctrl, kvco, load),
+        *behavioural_divider(vdd, fb_first, period, edge * 1e9),
+        *stimulus(vdd, first=first, period=period, step_at=first + (LOCK_CYCLES + 0.75) * period,
+                  cp_on=first + 0.5 * period),
+        "vhold holdsource 0 0", "rhold holdsource hold 1k",
+        f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
+        f".ic v(vctrl)={vctrl} v(vcp)={vctrl} v(advance)=0",
+        "* the pump's net charge a cycle needs this tolerance at a 25 ps step",
+        ".option reltol=1e-4",
+    ]
+
+
+def settling_run(corner, vctrl, kvco, load, edge, cycles=CYCLES):
+    period = N / F_TARGET
+    finish = SETTLING_START + (LOCK_CYCLES + cycles + 2.3) * period - STEP
+    body = settling_lines(corner, vctrl, kvco, load, edge)
+    body += control(f"tran 2p {finish:.6g} 0 {SETTLING_STEP:.4g}", "rusage all",
+                    "wrdata settling.txt " + " ".join(SETTLING_VECTORS))
+    return timed(corner, "settling", body, SETTLING_VECTORS, SETTLING_LIMIT)
+
+
+def behavioural_cycles(t, advance, frequency, bounds):
+    """Oscillator cycles between bounds, from the phase lead in ps on a grid at frequency."""
+    t, advance = measure.as_waveform(t, advance)
+    bounds = measure.as_increasing(bounds, "bounds", 2)
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError("bounds fall outside the waveform")
+    lead = np.interp(bounds, t, advance) * 1e-12
+    return frequency * np.diff(bounds + lead)
+
+
+def step_response(corner, data, prefix, cycles, count):
+    """Phase error of every REF cycle, and what the detector and pump did from the step on."""
+    vdd = corner.vdd
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    expected = LOCK_CYCLES + CYCLES + 2
+    expected = LOCK_CYCLES + cycles + 2
     if ref.size != expected:
-        raise BenchError(f"{ref.size} REF edges in the loop run, expected {expected}")
+        raise BenchError(f"{ref.size} REF edges, expected {expected}")
     period = float(np.median(np.diff(ref)))
     if not REF_RANGE[0] <= 1 / period <= REF_RANGE[1]:
-        raise BenchError(f"FB ran at {1 / period / 1e6:.2f} MHz at the probe, outside the reference range")
+        raise BenchError(f"REF ran at {1 / period / 1e6:.2f} MHz, outside the reference range")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    vco = measure.crossings(t, data["v(xtop.i_p)"] - data["v(xtop.i_n)"], 0.0, "rise")
     errors = measure.phase_errors(ref, fb, period)
-    step = measure.step_figures(errors, LOCK_CYCLES + 1, QUIET_CYCLES, CYCLES)
+    step = measure.step_figures(errors, LOCK_CYCLES + 1, QUIET_CYCLES, cycles)
     response = step["response"]
-
     after = ref[LOCK_CYCLES + 1:]
-    cycles = measure.cycles_between(vco, after)
 
     # PFD: up wider than dn speeds the oscillator up
     window = period / 2
     starts = np.minimum(after[:-1], after[:-1] + response) - 0.5e-9
-    up = measure.high_time(t, data["v(xtop.up)"], vdd / 2, starts, window)
-    dn = measure.high_time(t, data["v(xtop.dn)"], vdd / 2, starts, window)
+    up = measure.high_time(t, data[f"v({prefix}up)"], vdd / 2, starts, window)
+    dn = measure.high_time(t, data[f"v({prefix}dn)"], vdd / 2, starts, window)
 
+    # pump and filter: the step of the pump node over the pulses
+    before = np.interp(starts, t, data[f"v({prefix}vcp)"])
+    later = np.interp(starts + 2.5e-9, t, data[f"v({prefix}vcp)"])
+    return {"ref": ref, "period": period, "errors": errors, "step": step, "cycles": count(after),
+            "net_width": up - dn, "pump_step": later - before,
+            "vctrl": np.interp(ref, t, data["v(vctrl)"])}
+
+
+def corrections(response, kvco):
+    """Sign reports of the detector and the pump about the detector's balance."""
+    errors = response["step"]["response"]
     # the correction's sign is judged about the error at which the detector's net output is zero,
     # because its REF and FB paths differ by about 10 ps and the loop settles there
-    balance = measure.detector_balance(response, up - dn)
-    detector = measure.lock_report(response, cycles, up - dn, balance=balance)
+    balance = measure.detector_balance(errors, response["net_width"])
+    detector = measure.lock_report(errors, response["cycles"], response["net_width"], balance=balance)
+    pump = measure.lock_report(errors, response["cycles"], np.sign(kvco) * response["pump_step"],
+                               min_error=30e-12, balance=balance)
+    return balance, detector, pump
 
-    # pump and filter: the step of the pump node over the pulses, in the sense of frequency
-    before = np.interp(starts, t, data["v(xtop.vcp)"])
-    later = np.interp(starts + 2.5e-9, t, data["v(xtop.vcp)"])
-    pump = measure.lock_report(response, cycles, np.sign(kvco) * (later - before), min_error=30e-12,
-                              balance=balance)
 
-    power = -measure.time_average(t, data["i(vsupply)"], ref[-11], ref[-1]) * vdd
-    vctrl = np.interp(ref, t, data["v(vctrl)"])
-    quiet = vctrl[LOCK_CYCLES + 1 - QUIET_CYCLES - 1:LOCK_CYCLES + 1]
-    with open(corner.workdir / "cycles.csv", "w") as table:
+def write_cycles(path, response):
+    with open(path, "w") as table:
         table.write("cycle,ref_s,error_s,vctrl_v\n")
-        for k, (edge, error, level) in enumerate(zip(ref[:-1], errors[:-1], vctrl[:-1])):
+        rows = zip(response["ref"][:-1], response["errors"][:-1], response["vctrl"][:-1])
+        for k, (edge, error, level) in enumerate(rows):
             table.write(f"{k - LOCK_CYCLES - 1},{edge:.6e},{error:.6e},{level:.6f}\n")
+
+
+def started_in_lock(cycles, balance, wrong_sign, expected=N, window=20e-12):
+    """The transistor run's judgement: every cycle counts right, and no correction has the wrong sign."""
+    cycles = measure.as_series(cycles, "cycles")
+    if not np.isfinite(balance):
+        raise ValueError(f"balance must be finite, got {balance}")
+    return bool(np.all(np.abs(cycles - expected) < 0.25) and abs(balance) <= window and wrong_sign == 0)
+
+
+def evaluate(corner, run, kvco):
+    """Count, corrections and power of the transistor run, which starts in lock and takes the step."""
+    data = run.data
+    vco = measure.crossings(data["time"], data["v(xtop.i_p)"] - data["v(xtop.i_n)"], 0.0, "rise")
+    response = step_response(corner, data, "xtop.", TRANSISTOR_CYCLES,
+                             lambda bounds: measure.cycles_between(vco, bounds))
+    balance, detector, pump = corrections(response, kvco)
+    step = response["step"]
+    ref = response["ref"]
+    power = -measure.time_average(data["time"], data["i(vsupply)"], ref[-11], ref[-1]) * corner.vdd
+    quiet = response["vctrl"][LOCK_CYCLES + 1 - QUIET_CYCLES - 1:LOCK_CYCLES + 1]
+    write_cycles(corner.workdir / "cycles.csv", response)
+    locked = started_in_lock(response["cycles"], balance, detector["wrong_sign_cycles"] + pump["wrong_sign_cycles"])
     return {
-        "locked": int(detector["locked"] and pump["locked"]),
-        "final_error_ps": detector["final_error_ps"],
-        "worst_last_error_ps": detector["worst_error_ps"],
-        "balance_error_ps": balance * 1e12,
+        "transistor_locked": int(locked),
+        "transistor_cycles_min": float(response["cycles"].min()),
+        "transistor_cycles_max": float(response["cycles"].max()),
+        "transistor_final_error_ps": detector["final_error_ps"],
+        "transistor_balance_ps": balance * 1e12,
+        "transistor_wrong_sign_detector": detector["wrong_sign_cycles"],
+        "transistor_wrong_sign_pump": pump["wrong_sign_cycles"],
         "pre_step_error_ps": step["pre_step_error_ps"],
         "pre_step_vctrl_mv": float(np.ptp(quiet) * 1e3),
         "effective_step_ps": step["effective_step_ps"],
-        "wrong_sign_detector": detector["wrong_sign_cycles"],
-        "wrong_sign_pump": pump["wrong_sign_cycles"],
-        "f_ref_mhz": 1 / period / 1e6,
+        "f_ref_mhz": 1 / response["period"] / 1e6,
         "power_mw": power * 1e3,
     }, step
 
 
+def evaluate_settling(corner, run, kvco):
+    """Lock of the settling run by the same rule as a whole-transistor run: the last 8 of its cycles."""
+    data = run.data
+    response = step_response(corner, data, "", CYCLES,
+                             lambda bounds: behavioural_cycles(data["time"], data["v(advance)"], F_TARGET, bounds))
+    balance, detector, pump = corrections(response, kvco)
+    write_cycles(corner.workdir / "settling_cycles.csv", response)
+    return {
+        "settling_locked": int(detector["locked"] and pump["locked"]),
+        "settling_final_error_ps": detector["final_error_ps"],
+        "settling_worst_last_error_ps": detector["worst_error_ps"],
+        "settling_balance_ps": balance * 1e12,
+        "settling_wrong_sign_detector": detector["wrong_sign_cycles"],
+        "settling_wrong_sign_pump": pump["wrong_sign_cycles"],
+        "settling_effective_step_ps": response["step"]["effective_step_ps"],
+    }
+
+
 def comparison_errors(step, cycles=CYCLES):
-    """Transistor phase error of each REF cycle from the step on, less the settled error before it.
+    """Phase error of each REF cycle from the step on, less the settled error before it.
 
     The model has no detector offset and starts at zero error, so the standing error before the step
-    is taken off the transistor series.
+    is taken off the simulated series.
     """
     response = measure.as_series(step["response"], "response", cycles)
     return response[:cycles] - step["baseline"]
+
+
+def cpu_since(start):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
 
 
 def loop_figures(corner, compare=model.step_comparison):
@@ -369,14 +530,29 @@ def loop_figures(corner, compare=model.step_comparison):
 
     run = closed_loop(corner, point.code, point.vctrl, point.frequency)
     figures, step = evaluate(corner, run, point.kvco)
-    loop_used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # the behavioural views are fitted from this run's own tuning runs, gate load and FB edge
+    load = gate_load(corner, point.code, point.vctrl)
+    edge = edge_time(run.data["time"], run.data["v(fb)"], corner.vdd)
+    settling = settling_run(corner, point.vctrl, point.kvco, load, edge)
+    settled = evaluate_settling(corner, settling, point.kvco)
+    figures.update(settled)
+    figures["locked"] = int(figures["settling_locked"] and figures["transistor_locked"])
+    loop_cpu = cpu_since(start)
 
     readings = {vctrl: tank for code, vctrl, tank in point.runs if code == point.code}
     figures["step_error_pct"] = compare(corner, point.code, point.vctrl, corner.temp, STEP,
-                                        comparison_errors(step, CYCLES), readings)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+                                        comparison_errors(step, TRANSISTOR_CYCLES), readings)
+
     for code, vctrl, tank in point.runs:
         print(f"# oscillator run: code {code} at {vctrl:.3f} V, {tank / 1e9:.5f} GHz")
+    print(f"# settling run: behavioural oscillator at {point.kvco / 1e6:.1f} MHz/V through "
+          f"{F_TARGET / 1e9:.2f} GHz at {point.vctrl:.4f} V, gates {load * 1e12:.3f} pF on VCTRL, "
+          f"FB edge {edge * 1e12:.1f} ps; bias, detector, pump and filter on transistors")
+    print(f"# locked: settling run ({CYCLES} REF cycles after the step) and transistor run "
+          f"({TRANSISTOR_CYCLES} REF cycles after the step, count and sign of every correction)")
+    print("# power_mw: transistor run, the last 10 REF cycles")
+    print(f"# step_error_pct: model against the transistor run, {TRANSISTOR_CYCLES} REF cycles from the step")
     figures.update({
         "code": point.code,
         "vctrl_v": point.vctrl,
@@ -385,12 +561,16 @@ def loop_figures(corner, compare=model.step_comparison):
         "crossover_mhz": crossover / 1e6,
         "margin_deg": margin,
         "oscillator_runs": len(point.runs),
+        "settling_gate_load_pf": load * 1e12,
+        "settling_fb_edge_ps": edge * 1e12,
         "cpu_s": run.cpu_seconds,
         "time_points": run.points,
         "ms_per_point": run.cpu_seconds / run.points * 1e3,
         "wall_s": run.wall_seconds,
-        "loop_cpu_s": (loop_used.ru_utime - start.ru_utime) + (loop_used.ru_stime - start.ru_stime),
-        "bench_cpu_s": (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime),
+        "settling_cpu_s": settling.cpu_seconds,
+        "settling_time_points": settling.points,
+        "loop_cpu_s": loop_cpu,
+        "bench_cpu_s": cpu_since(start),
     })
     return figures
 
