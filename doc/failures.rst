@@ -218,7 +218,7 @@ Transient operating point at ff
   The unfinished ff run was spent in ngspice's transient operating point, which simulates the whole top for up to 10 us before the first time point. Newton and both gmin methods fail on the top at ff and -40 C, and source stepping then failed at some codes and control voltages (code 5 at 1.08 V, and every code at 1.30 V). Two things stopped it: nodes fed only through xhigh_po resistors (Divider and buffers, "Operating point singular at ff"), and the bench's .ic holding up and dn low, which fought the detector's outputs while the supplies were stepped. With the resistors linear and the detector left free, the top's operating point was reached on every code at 0.40, 0.85 and 1.30 V (and at 1.073 and 1.08 V on code 5) by source stepping at ff and by gmin stepping at tt and ss (scratch runs of the loop bench's top deck with the detector free, on the cells of commit 4277238). The loop bench locked at ff on code 7 at 0.815 V (commit eef5f04).
 
 Search past a flat tuning curve
-  The operating-point search took VCTRL from a line through two probes, and at ff its second step went past the flat top of code 5's curve. The search now runs any VCTRL more than 0.1 V beyond its probes before using it, takes the target only between two runs, and moves to another code by the band step (about 1.8%) when they do not bracket it. Because the tuning curve flattens towards both ends of the control range, a line that leaves the lock window before the target also marks a code that cannot reach it, so such a code is left without a run. At ff the preset code 3 ran at 3.377 GHz at 0.95 V and the search reached code 7 in four runs. REF now takes its period from FB at the end of the pump-off part of the run, so a residual frequency error of the operating point no longer becomes a phase ramp.
+  The operating-point search took VCTRL from a line through two probes, and at ff its second step went past the flat top of code 5's curve. The search now runs any VCTRL more than 0.1 V beyond its probes before using it, takes the target only between two runs, and moves to another code by the band step (about 1.8%) when they do not bracket it. Because the tuning curve flattens towards both ends of the control range, a line that leaves the lock window before the target also marks a code that cannot reach it, so such a code is left without a run. At ff the preset code 3 ran at 3.377 GHz at 0.95 V and the search reached code 7 in four runs. REF now takes its period from FB at the end of the pump-off part of the run, so a residual frequency error of the operating point no longer becomes a phase ramp. Each tuning run costs about 50 s of CPU at ff, and at ff the run past the probes of code 3 (1.139 V) only showed that code 5 was needed, which the band step had already named. The band step is now taken first, and a point past the probes is run only when the band step names the same code.
 
 Error before the step from the enable kick
   With REF aligned with FB and the pump enabled five cycles before the step, the landed pump's enable kick moved VCTRL by 6 to 7 mV in those cycles, and the error before the step reached -12.2 ps at tt, -29.1 ps at ss and -18.4 ps at ff (loop bench, commits 9c60990 to 179e3d1, schematic). The kick is removed in the pump itself (Pump, "Kick at pump enable").
@@ -227,7 +227,33 @@ Detector offset against the lock rule at ss
   At ss the loop settled to -2.7 ps, but in 9 of the 40 cycles after the step the error lay between -5 and -6 ps while the detector's up pulse was still 4 to 5 ps wider than its dn pulse (loop bench at ss, commit 179e3d1, schematic). The net pulse width crosses zero near -10 ps of error at the pins, because the detector's REF and FB paths differ by about 10 ps, and the loop settles where the pump's charge balances, about 4 to 7 ps of net width. The lock rule counts those cycles as corrections of the wrong sign, so the run is not locked. The rule now judges each correction's sign about the detector's balance, the error at which a line fitted to the net pulse width against the error over the 40 cycles after the step crosses zero, and a balance more than 20 ps from zero is not lock. The balance read -5.95 ps at tt and -9.76 ps at ss, and neither run then had a cycle of the wrong sign (loop bench, commit 2cb5c8d, schematic).
 
 Cost of the closed-loop run
-  With REF aligned 220 ns after the kick, the closed-loop run at tt took 112,990 time points and 2,135 s of CPU (18.9 ms a point on a machine running six to eight simulations), and the whole loop bench with its model comparison 2,282 s (commit 2cb5c8d). The oscillator that settles within about 20 ns allowed alignment at 100 ns, and the run then took 92,530 points and 1,751 s at tt and 93,905 points and 1,920 s at ff, with 1,906 s and 2,194 s for the whole bench (commit 70e4ccf). Both are over 30 CPU-minutes a corner, past which the specification's two-run form replaces the whole-transistor run. This is open.
+  With REF aligned 220 ns after the kick, the closed-loop run at tt took 112,990 time points and 2,135 s of CPU (18.9 ms a point on a machine running six to eight simulations), and the whole loop bench with its model comparison 2,282 s (commit 2cb5c8d). The oscillator that settles within about 20 ns allowed alignment at 100 ns, and the run then took 92,530 points and 1,751 s at tt and 93,905 points and 1,920 s at ff, with 1,906 s and 2,194 s for the whole bench (commit 70e4ccf). Both are over 30 CPU-minutes a corner, past which the specification's two-run form replaces the whole-transistor run. The bench now uses that form (Two-run form of the loop bench).
+
+Two-run form of the loop bench
+  In the CI run of commit b38db13 the loop bench took 1,781 to 2,161 s of CPU a corner, and its closed-loop run of the whole top 1,577 to 1,835 s (602 ns and 93,892 points at about 18 ms each at ff). About 175 ns of that run came before the step (100 ns with the pump off, about 15 ns to align REF and 5.75 REF cycles in lock) and 405 ns after it, and the tuning runs and small decks took about 250 s. The 40 cycles after the step alone cost about 1,300 s at ff, so no cut before the step could bring the whole-transistor run under 20 minutes, and ending it sooner would judge lock before the loop settles (at ss the error was still -15.3 ps at cycle 21). The pump-off part cannot shrink much either. The cores' start pulls VCTRL down by 33 to 46 mV, which returns through R1 with a time constant near 20 ns, and REF takes its period from FB at the probe. On the waveforms of that run a probe at 70 ns would have left the period 0.7 to 2.3 ps a cycle from its settled value, against 0.03 to 0.5 ps at 100 ns, and a geometric extrapolation of three FB periods missed by up to 7 ps.
+
+  The bench therefore runs the specification's two runs. The settling run has the bias, detector, pump and filter on transistors around a behavioural oscillator and divider, fitted in the same bench run. The oscillator is the line through the bench's tuning runs on the chosen code, VCTRL carries the varactor gates' capacitance at 2 MHz from an AC run of both cores at the operating point, and FB is a ramp with the median rise time of the transistor run's FB edges. The divider's delay is left out, because REF is aligned with FB. The settling run starts in lock, takes the 100 ps step and runs 40 REF cycles, and it is judged by the rule of the whole-transistor run: 32 oscillator cycles and an error within 20 ps in each of the last 8 cycles, and every correction of the right sign about the detector's balance. The transistor run is the whole top as before, with one REF cycle in lock before the step and ten after it. It must count 32 oscillator cycles in every cycle after the step, and every correction must have the right sign about its own balance. locked needs both runs, power_mw is the transistor run's last 10 REF cycles, and step_error_pct compares the model with the transistor run's ten cycles.
+
+  At a 25 ps step limit and ngspice's default tolerance, the settling run's errors after cycle 20 moved by 2 to 3 ps against a run at 10 ps, because the pump's net charge a cycle was integrated too loosely (Pump, "Integration error in the net charge"). At reltol 1e-4 and 25 ps it agreed with the 10 ps run within 0.3 ps, for 99 s of CPU against 187 s (scratch runs of the settling deck at ff). The tuning runs now last 24 ns in place of 32 ns and read 0.02 to 0.06% below the 16 to 32 ns window of the same runs, and REF's first edge is the first FB edge at least 1 ns after the probe.
+
+  Two runs of this form at ff on uncommitted versions of the bench took 1,294 and 1,280 s of CPU. The transistor run took 830 and 839 s (40,478 and 37,239 points, with two REF cycles in lock before the step in the first), the settling run 129 and 116 s, and each model comparison about 30 s. The model then followed the transistor run within 3.2 and 3.4% of the step and the settling run within 2.3% over its 40 cycles. The second comparison was dropped for its cost, and a run past the probes is now skipped when the band step names another code (Search past a flat tuning curve).
+
+  The committed form at ff (loop bench through signoff sim, commit be86f38, schematic) is compared below with the whole-transistor run at ff in the CI run of commit b38db13.
+
+  =====================================  ===================  ==================================
+  Figure                                 b38db13, one run     be86f38, two runs
+  =====================================  ===================  ==================================
+  locked                                 1                    1 (settling and transistor runs)
+  worst of the last 8 cycles (ps)        -11.3                -12.9 (settling run)
+  balance of the detector (ps)           -3.7                 -3.2 (settling), -4.4 (transistor)
+  power_mw                               41.9                 41.9 (transistor run)
+  step_error_pct                         3.18 (40 cycles)     3.35 (transistor run, 10 cycles)
+  CPU of the transistor run (s)          1,835                745 (37,239 points, 20 ms each)
+  CPU of the settling run (s)                                 106 (22,964 points)
+  CPU of the whole bench (s)             2,161                1,063
+  =====================================  ===================  ==================================
+
+  The transistor run counted 32.01 to 32.03 oscillator cycles a REF cycle, its error fell from 99.7 to 29.8 ps over the ten cycles with no correction of the wrong sign, and the settling run reached -13.3 ps at cycle 30 and -11.3 ps at cycle 39. The bench took about 18 minutes of wall time.
 
 Undershoot at ss before the oscillator settled
   At ss on the oscillator before commit df120cc, with REF aligned 220 ns after the kick, the loop corrected the step with no cycle of the wrong sign but undershot to -23.4 ps and still read -21.7 ps in the last 8 cycles, so it was not locked (loop bench, code 0 at 1.034 V, commit 2cb5c8d). The error before the step still moved by about 0.4 ps a cycle. On the oscillator that settles within about 20 ns, the ss run chose code 1 at 0.852 V, undershot to -14.0 ps and locked with -10.0 ps worst over the last 8 cycles (commit 70e4ccf). Both the oscillator and the operating point changed between the two runs, so the share of each in the fix was not separated.
