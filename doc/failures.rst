@@ -255,6 +255,8 @@ Two-run form of the loop bench
 
   The transistor run counted 32.01 to 32.03 oscillator cycles a REF cycle, its error fell from 99.7 to 29.8 ps over the ten cycles with no correction of the wrong sign, and the settling run reached -13.3 ps at cycle 30 and -11.3 ps at cycle 39. The bench took about 18 minutes of wall time.
 
+  At tt and ss the same commit locked as well (loop bench through signoff sim, schematic). The whole bench took 783 s of CPU at tt (two tuning runs, 588 s in the transistor run, 111 s in the settling run) and 1,093 s at ss (six tuning runs, 695 s and 115 s), with power_mw 37.5 and 33.6 and step_error_pct 3.29 and 3.25. The settling run undershoots further than the whole-transistor runs of the CI run of commit b38db13: its worst of the last 8 cycles was -12.7 ps at tt, -16.4 ps at ss and -12.9 ps at ff, against -8.4, -11.2 and -11.3 ps. The cause was not separated. The behavioural oscillator takes the gain of the line through its two tuning runs and the gates' capacitance at one frequency, and its divider has no delay, so each is a candidate. At ss this leaves 3.6 ps to the 20 ps of the lock rule.
+
 Undershoot at ss before the oscillator settled
   At ss on the oscillator before commit df120cc, with REF aligned 220 ns after the kick, the loop corrected the step with no cycle of the wrong sign but undershot to -23.4 ps and still read -21.7 ps in the last 8 cycles, so it was not locked (loop bench, code 0 at 1.034 V, commit 2cb5c8d). The error before the step still moved by about 0.4 ps a cycle. On the oscillator that settles within about 20 ns, the ss run chose code 1 at 0.852 V, undershot to -14.0 ps and locked with -10.0 ps worst over the last 8 cycles (commit 70e4ccf). Both the oscillator and the operating point changed between the two runs, so the share of each in the fix was not separated.
 
