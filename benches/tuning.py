@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 import measure
-from deck import BenchError, band_sources, control, oscillator_lines, write_deck
+from deck import BenchError, band_sources, control, oscillator_lines, pwl, write_deck
 from spice_run import read_wrdata, run_ngspice
 
 TANK = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
@@ -31,6 +31,9 @@ HELD_READ = 4e-9
 MIN_SWING = 0.3
 # the swing must have stopped growing by the read window
 SWING_DRIFT = 0.02
+
+# a stepped run holds its first control voltage from the kick, then ramps to each later one in turn
+STEP_RAMP = 0.5e-9
 
 # start-up needs no frequency accuracy, so it runs at about 20 steps a cycle
 START_RUN = 200e-9
@@ -158,6 +161,73 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
         data = read_wrdata(corner.workdir / f"{name}_{index}.txt", TANK)
         readings[point] = read_point(data, run, point, width=width)
         check_steps(readings[point], steps[point], f"code {point[0]} at {point[1]:.3f} V")
+    return readings
+
+
+def step_schedule(vctrls, first, after, ramp=STEP_RAMP):
+    """Control voltage corners (time, level) of a stepped run, and the time at which each voltage is read.
+
+    The first voltage is held for first seconds, and each later one for after seconds once its ramp ends.
+    """
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls:
+        raise BenchError("no control voltages to step through")
+    for label, value in (("first hold", first), ("later hold", after), ("ramp", ramp)):
+        if not (np.isfinite(value) and value > 0):
+            raise BenchError(f"{label} of {value!r} s")
+    corners, stops, t = [(0.0, vctrls[0]), (first, vctrls[0])], [first], first
+    for vctrl in vctrls[1:]:
+        t += ramp
+        corners.append((t, vctrl))
+        t += after
+        stops.append(t)
+        corners.append((t, vctrl))
+    return corners, stops
+
+
+def stepped(corner, temp, code, vctrls, monitor=None, name="stepped", first=POINT_RUN, after=POINT_RUN,
+            step=MAX_STEP, width=WINDOW, kick=KICK):
+    """Frequency of one code at each control voltage in turn, from a single start in one ngspice run.
+
+    The time step serves the whole run, so it must suit the fastest voltage.
+    """
+    code = int(code)
+    if not 0 <= code <= 7:
+        raise BenchError(f"band code {code} is outside 0 to 7")
+    if not (np.isfinite(step) and step > 0):
+        raise BenchError(f"code {code}: time step {step!r}")
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if len(set(vctrls)) != len(vctrls):
+        raise BenchError(f"code {code}: a control voltage is repeated in {vctrls!r}")
+    if min(first, after) < WINDOWS * width:
+        raise BenchError(f"code {code}: holds of {first:.3g} and {after:.3g} s leave no room for "
+                         f"{WINDOWS} windows of {width:.3g} s")
+    corners, stops = step_schedule(vctrls, first, after)
+
+    lines = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd) + [f"vforce vctrl 0 {pwl(corners)}"]
+    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + kick}")
+    saves = monitor.save_lines() if monitor else []
+    commands = [f"tran 2p {stops[-1]} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
+    if monitor:
+        commands += monitor.commands(f"{name}.stress")
+    body = lines + [".save " + " ".join(TANK), *saves] + control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator code {code} stepped at {temp:g} C", corner,
+                      body, temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=limit(stops[-1]))
+    if monitor:
+        monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name}, code {code} stepped")
+    data = read_wrdata(corner.workdir / f"{name}.txt", TANK)
+    return read_steps(data, [(code, vctrl) for vctrl in vctrls], stops, step, width)
+
+
+def read_steps(data, points, stops, step, width=WINDOW):
+    """Reading of each point of a stepped run at its own stop, each checked against the time step."""
+    if len(points) != len(stops):
+        raise BenchError(f"{len(points)} points for {len(stops)} read times")
+    readings = {}
+    for point, stop in zip(points, stops):
+        readings[point] = read_point(data, stop, point, width=width)
+        check_steps(readings[point], step, f"code {point[0]} at {point[1]:.3f} V")
     return readings
 
 

@@ -13,11 +13,15 @@ SEARCH_TEMPERATURES = (-40, 27, 125)
 VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
 CODES = range(8)
 LAG_LIMITS = (45.0, 135.0)
-# the slowest point sampled (ss, 125 C, code 7 at 1.30 V) read 0.05% from its held value at 22 ns
+# the search points at 27 C each start from a kick, and the slowest sampled (ss, 125 C, code 7 at 1.30 V)
+# read 0.05% from its held value at 22 ns
 POINT_RUN = 22e-9
 WINDOW = 2e-9
 # at ss and 125 C a 10 mV kick left code 7 at 0.85 V still growing at 22 ns, so the tank starts further off
 KICK = 0.1
+# each code's table is one run, held at 0.40 V from the kick and then stepped up through the other voltages
+FIRST_HOLD = 14e-9
+STEP_HOLD = 9e-9
 
 
 def side(temp):
@@ -35,18 +39,18 @@ def main():
     monitor = stress.Monitor(watched_devices(corner))
     figures = {}
 
-    # settled tuning table at both extremes, one control voltage at a time
-    # frequency falls as vctrl rises, so each code's point sets the time step of its next one
-    readings = {}
+    # settled tuning table at both extremes, one run a code
+    # frequency falls as the code rises, so each code's fastest point sets the time step of the next
+    readings, steps = {}, {}
     for temp in TEMPERATURES:
         readings[temp], bound = {}, None
-        for index, vctrl in enumerate(VCTRL_POINTS):
-            points = [(code, vctrl) for code in CODES]
-            steps = {(code, vctrl): tuning.step_for(bound[code]) for code in CODES} if bound else None
-            found = tuning.frequencies(corner, temp, points, monitor, name=f"tuning_{side(temp)}_{index}",
-                                       run=POINT_RUN, steps=steps, width=WINDOW, kick=KICK)
+        for code in CODES:
+            step = tuning.MAX_STEP if bound is None else tuning.step_for(bound)
+            steps[(temp, code)] = step
+            found = tuning.stepped(corner, temp, code, VCTRL_POINTS, monitor, name=f"tuning_{side(temp)}_{code}",
+                                   first=FIRST_HOLD, after=STEP_HOLD, step=step, width=WINDOW, kick=KICK)
             readings[temp].update(found)
-            bound = {code: max(found[(code, vctrl)].means) for code in CODES}
+            bound = max(max(reading.means) for reading in found.values())
 
     # VMID at 27 C for the search, stepped from the faster of the two extremes at the next lower point
     lower = VCTRL_POINTS[VCTRL_POINTS.index(bands.VMID) - 1]
@@ -64,8 +68,10 @@ def main():
     for temp in TEMPERATURES:
         code, vctrl = tuning.least_settled(readings[temp])
         table = readings[temp][(code, vctrl)]
+        # the time step alone moves a trap-integrated frequency by hundredths of a percent, so the held
+        # run keeps the step of the table run it checks
         late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}",
-                           step=tuning.step_for(max(table.means)), kick=KICK)
+                           step=steps[(temp, code)], kick=KICK)
         error, movement = tuning.held_error(table, late)
         held_errors.append(error)
         print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
-                    read_point, rise_time, settled, step_for)
+                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped)
 
 F = 3.2e9
 
@@ -198,3 +198,61 @@ def test_missing_or_garbled_steps_fail_before_any_run():
     for steps in ({(0, 0.40): 5e-12}, {(0, 0.40): 5e-12, (1, 0.40): np.nan}, {(0, 0.40): 5e-12, (1, 0.40): 0.0}):
         with pytest.raises(BenchError, match="code 1 at 0.400 V: time step"):
             frequencies(None, 27, points, steps=steps)
+
+
+def test_step_schedule_of_three_voltages():
+    corners, stops = step_schedule([0.40, 0.85, 1.30], 16e-9, 10e-9, ramp=0.5e-9)
+    assert stops == pytest.approx([16e-9, 26.5e-9, 37e-9])
+    assert [t for t, _ in corners] == pytest.approx([0, 16e-9, 16.5e-9, 26.5e-9, 27e-9, 37e-9])
+    assert [level for _, level in corners] == [0.40, 0.40, 0.85, 0.85, 1.30, 1.30]
+
+
+def test_step_schedule_refuses_garbled_input():
+    for vctrls, first, after, ramp, message in (([], 16e-9, 10e-9, 0.5e-9, "no control"),
+                                                ([0.4], 0.0, 10e-9, 0.5e-9, "first hold"),
+                                                ([0.4, 0.85], 16e-9, np.nan, 0.5e-9, "later hold"),
+                                                ([0.4, 0.85], 16e-9, 10e-9, -1e-9, "ramp")):
+        with pytest.raises(BenchError, match=message):
+            step_schedule(vctrls, first, after, ramp)
+
+
+def stepped_tank(frequencies, stops, step=2e-12, swing=0.6, lag_deg=90.0):
+    """A tank that runs at each frequency up to its stop, with the phase kept across the changes."""
+    t = np.arange(0, stops[-1] + step / 2, step)
+    rate = np.select([t <= stop for stop in stops], frequencies)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * step)))
+    i_diff = swing * np.sin(phase)
+    q_diff = swing * np.sin(phase - np.radians(lag_deg))
+    return {"time": t, "v(i_p)": 0.9 + i_diff / 2, "v(i_n)": 0.9 - i_diff / 2,
+            "v(q_p)": 0.9 + q_diff / 2, "v(q_n)": 0.9 - q_diff / 2}
+
+
+def test_each_step_read_at_its_own_stop():
+    _, stops = step_schedule([0.40, 0.85, 1.30], 8e-9, 7e-9, ramp=0.5e-9)
+    data = stepped_tank([3.3e9, 3.2e9, 3.1e9], stops)
+    points = [(2, 0.40), (2, 0.85), (2, 1.30)]
+    readings = read_steps(data, points, stops, step=5e-12, width=2e-9)
+    for point, expected in zip(points, (3.3e9, 3.2e9, 3.1e9)):
+        assert readings[point].frequency == pytest.approx(expected, rel=1e-4)
+        assert readings[point].lag_deg[0] == pytest.approx(90, abs=1)
+    with pytest.raises(BenchError, match="3 points for 2 read times"):
+        read_steps(data, points, stops[:2], step=5e-12, width=2e-9)
+
+
+def test_step_too_coarse_for_a_fast_voltage_fails():
+    _, stops = step_schedule([0.40, 0.85], 8e-9, 7e-9, ramp=0.5e-9)
+    data = stepped_tank([3.3e9, 3.1e9], stops)
+    points = [(2, 0.40), (2, 0.85)]
+    read_steps(data, points, stops, step=0.999 / (50 * 3.3e9), width=2e-9)
+    with pytest.raises(BenchError, match="code 2 at 0.400 V: .* fewer than 50"):
+        read_steps(data, points, stops, step=1 / (50 * 3.2e9), width=2e-9)
+
+
+def test_garbled_stepped_runs_fail_before_any_run():
+    for code, vctrls, step, message in ((8, [0.4, 0.85], 5e-12, "outside 0 to 7"),
+                                        (3, [0.4, 0.85], np.nan, "time step"),
+                                        (3, [0.4, 0.85, 0.4], 5e-12, "repeated")):
+        with pytest.raises(BenchError, match=message):
+            stepped(None, 27, code, vctrls, step=step)
+    with pytest.raises(BenchError, match="no room"):
+        stepped(None, 27, 3, [0.4, 0.85], first=16e-9, after=4e-9, width=2e-9)
