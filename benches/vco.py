@@ -41,12 +41,12 @@ def main():
 
     # settled tuning table at both extremes, one run a code
     # frequency falls as the code rises, so each code's fastest point sets the time step of the next
-    readings, steps = {}, {}
+    readings, run_steps = {}, {}
     for temp in TEMPERATURES:
         readings[temp], bound = {}, None
         for code in CODES:
             step = tuning.MAX_STEP if bound is None else tuning.step_for(bound)
-            steps[(temp, code)] = step
+            run_steps[(temp, code)] = step
             found = tuning.stepped(corner, temp, code, VCTRL_POINTS, monitor, name=f"tuning_{side(temp)}_{code}",
                                    first=FIRST_HOLD, after=STEP_HOLD, step=step, width=WINDOW, kick=KICK)
             readings[temp].update(found)
@@ -71,7 +71,7 @@ def main():
         # the time step alone moves a trap-integrated frequency by hundredths of a percent, so the held
         # run keeps the step of the table run it checks
         late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}",
-                           step=steps[(temp, code)], kick=KICK)
+                           step=run_steps[(temp, code)], kick=KICK)
         error, movement = tuning.held_error(table, late)
         held_errors.append(error)
         print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
