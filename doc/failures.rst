@@ -245,7 +245,13 @@ Held point chosen by its last step
   The held check took the point that moved most in its last window. In scratch runs of the bench's held deck for 80 ns (tt, commit 2a79434), code 0 at 0.40 V moved most, and its three 4 ns windows at 24 ns extrapolated to within 0.02% of the held value. At 125 C code 7 at 1.30 V approached with a time constant near 20 ns, which three 4 ns windows do not extrapolate, and its 24 ns reading stayed 0.10% below the held value, so the check passed a table that was off by the whole limit at another point. The held point is now the one whose last window lies furthest from the value its windows approach, with a slow approach projected at a step ratio of at most 0.95.
 
 Oscillator bench over its budget
-  The bench simulated about 2,800 ns a corner of both cores with bias, buffers and divider input: every tuning point for 24 ns at a 5 ps step, two points at each temperature extreme held for 80 ns, and two 200 ns starts from rest. An earlier ff run, on the core before it was re-centred, took 84 minutes and 5,059 s of CPU. Each extreme now holds one point for 40 ns, read in two 4 ns windows. Every point above 0.40 V runs at 50 steps a cycle of the same code's point at the next lower control voltage, about 5.6 to 7 ps in place of 5 ps, and each point's own windows are checked against that rule. The points run for 22 ns, read in three 2 ns windows. On the cores of commit df120cc, scratch runs of the held deck for 80 ns at ss put code 0 at 0.40 V and code 7 at 1.30 V, at both extremes, within 0.052% of their held values at 22 ns and within 0.090% at 20 ns, the slowest being code 7 at 1.30 V and 125 C. The starts from rest keep their 200 ns, because at ss and 125 C the cores took 155 ns to start. The bench then took 43.7 minutes at tt (2,610 s of CPU, commit ab37339) 41.1 minutes at ss (2,472 s, commit 350bb2b) and 41.9 minutes at ff (2,518 s, commit 350bb2b), against a budget of 25. At ss the 88 points took 37 of the 41 minutes (about 25 s a point, 34 s at the 5 ps step and 19 s at 6.5 ps), the two held checks 1.5 minutes and the two starts 2.8 minutes, so the budget cannot be met while every point starts from its own operating point and runs for 22 ns. This is open.
+  The bench simulated about 2,800 ns a corner of both cores with bias, buffers and divider input: every tuning point for 24 ns at a 5 ps step, two points at each temperature extreme held for 80 ns, and two 200 ns starts from rest. An earlier ff run, on the core before it was re-centred, took 84 minutes and 5,059 s of CPU. Each extreme now holds one point for 40 ns, read in two 4 ns windows. Every point above 0.40 V runs at 50 steps a cycle of the same code's point at the next lower control voltage, about 5.6 to 7 ps in place of 5 ps, and each point's own windows are checked against that rule. The points run for 22 ns, read in three 2 ns windows. On the cores of commit df120cc, scratch runs of the held deck for 80 ns at ss put code 0 at 0.40 V and code 7 at 1.30 V, at both extremes, within 0.052% of their held values at 22 ns and within 0.090% at 20 ns, the slowest being code 7 at 1.30 V and 125 C. The starts from rest keep their 200 ns, because at ss and 125 C the cores took 155 ns to start. The bench then took 43.7 minutes at tt (2,610 s of CPU, commit ab37339) 41.1 minutes at ss (2,472 s, commit 350bb2b) and 41.9 minutes at ff (2,518 s, commit 350bb2b), against a budget of 25. At ss the 88 points took 37 of the 41 minutes (about 25 s a point, 34 s at the 5 ps step and 19 s at 6.5 ps), the two held checks 1.5 minutes and the two starts 2.8 minutes, so the budget cannot be met while every point starts from its own operating point and runs for 22 ns.
+
+  Each code's table is now one run at each temperature extreme. VCTRL is held at 0.40 V for 14 ns from the kick, then ramped in 0.5 ns to each higher voltage in turn and held there for 9 ns, and every voltage is read in three 2 ns windows at the end of its hold. Stepping VCTRL had been given up because the varactor nodes then took about 26 ns to settle after a step (Benches, "Tuning table read before the varactor bias settled"). With the present feeds and the follower-driven VVAR a step settles as one exponential with a time constant near 5 ns. In scratch runs through signoff sim at ss (code 0 at -40 C and code 7 at 125 C, 5 ps step, commit 88ad5b7) the readings taken 9 to 14 ns after each step lay within 0.033% of the same run read 24 to 30 ns after it. That scatter comes from extrapolating the windows rather than from the step, because it changes little between 9 and 14 ns. Code 7 at 0.85 V read 44 ns after a step from 0.40 V agreed within 0.001% with the same point held for 66 ns from its own kick, so a step leaves no lasting offset. At 14 ns the 0.40 V points of the CI run of commit b38db13 read within 0.026% of their 22 ns values at every corner.
+
+  A run's time step must suit its fastest point, so code 0 runs at 5 ps and every other code at 50 steps a cycle of the previous code's fastest window at the same temperature. The held check keeps the time step of the table run it checks, because trap integration alone read code 7 at 0.85 V (ss, 125 C) 0.053% lower at a 6.8 ps step than at 5 ps. The search points at 27 C, the held checks and the starts from rest are unchanged.
+
+  The vco bench at ss (commit c5ef069, schematic) then computed 210,009 time points against 359,899 in the CI run of commit b38db13, and its table points 139,947 against 291,983. It took 1,732 s of CPU and 28.9 minutes, against 2,372 s in that CI run and a budget of 25 minutes. The runs that did not change took as long as in the CI run (the search points 203 s against 202 s, the starts 192 s against 197 s), but the table runs ranged from 6.4 to 10.3 ms of CPU a time point while other simulations shared the machine, against 5.9 to 6.8 ms in the CI run. At the CI run's cost a time point the bench would take about 1,420 s. Every row at ss held, with a held error of 0.030% (code 1 at 1.165 V, -40 C) against 0.038%. Three more points of that table, held for 40 ns from their own kicks at their table runs' time steps in scratch runs of the bench's held deck, agreed within 0.001% (code 7 at 0.85 and 1.165 V at 125 C, code 4 at 0.85 V at -40 C). The table moved by -0.062 to +0.051% from the CI run, mostly through the changed time steps. The bench has not been run at tt or ff in this form. The budget is open until a whole CI run measures it.
 
 Swing still growing at the end of a point
   The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick, and the ss run then read every point (commit 350bb2b), the held check on that point finding 0.069%. The tuning module keeps 10 mV for the other benches that call it.
