@@ -249,9 +249,9 @@ Oscillator bench over its budget
 
   Each code's table is now one run at each temperature extreme. VCTRL is held at 0.40 V for 14 ns from the kick, then ramped in 0.5 ns to each higher voltage in turn and held there for 9 ns, and every voltage is read in three 2 ns windows at the end of its hold. Stepping VCTRL had been given up because the varactor nodes then took about 26 ns to settle after a step (Benches, "Tuning table read before the varactor bias settled"). With the present feeds and the follower-driven VVAR a step settles as one exponential with a time constant near 5 ns. In scratch runs through signoff sim at ss (code 0 at -40 C and code 7 at 125 C, 5 ps step, commit 88ad5b7) the readings taken 9 to 14 ns after each step lay within 0.033% of the same run read 24 to 30 ns after it. That scatter comes from extrapolating the windows rather than from the step, because it changes little between 9 and 14 ns. Code 7 at 0.85 V read 44 ns after a step from 0.40 V agreed within 0.001% with the same point held for 66 ns from its own kick, so a step leaves no lasting offset. At 14 ns the 0.40 V points of the CI run of commit b38db13 read within 0.026% of their 22 ns values at every corner.
 
-  A run's time step must suit its fastest point, so code 0 runs at 5 ps and every other code at 50 steps a cycle of the previous code's fastest window at the same temperature. The held check keeps the time step of the table run it checks, because trap integration alone read code 7 at 0.85 V (ss, 125 C) 0.053% lower at a 6.8 ps step than at 5 ps. The search points at 27 C, the held checks and the starts from rest are unchanged.
+  A run's time step must suit its fastest point, so code 0 runs at 5 ps and every other code at 50 steps a cycle of the previous code's fastest window at the same temperature. The held check keeps the time step of the table run it checks, because trap integration alone read code 7 at 0.85 V (ss, 125 C) 0.053% lower at a 6.8 ps step than at 5 ps. The search points at 27 C and the starts from rest are unchanged.
 
-  The vco bench at ss (commit c5ef069, schematic) then computed about 210,000 time points against 360,000 in the CI run of commit b38db13, of which the table took 140,000 against 292,000. It took 1,732 s of CPU and 28.9 minutes, against 2,372 s in that CI run and a budget of 25 minutes. The runs that did not change took as long as in the CI run (the search points 203 s against 202 s, the starts 192 s against 197 s), but the table runs ranged from 6.4 to 10.3 ms of CPU a time point while other simulations shared the machine, against 5.9 to 6.8 ms in the CI run. At the CI run's cost a time point the bench would take about 1,420 s. Every row at ss held, with a held error of 0.030% (code 1 at 1.165 V, -40 C) against 0.038%. Three more points of that table, held for 40 ns from their own kicks at their table runs' time steps in scratch runs of the bench's held deck, agreed within 0.001% (code 7 at 0.85 and 1.165 V at 125 C, code 4 at 0.85 V at -40 C). The table moved by -0.062 to +0.051% from the CI run, mostly through the changed time steps. The bench has not been run at tt or ff in this form. The budget is open until a whole CI run measures it.
+  The vco bench at ss (commit c5ef069, schematic) then computed about 210,000 time points against 360,000 in the CI run of commit b38db13, of which the table took 140,000 against 292,000. It took 1,732 s of CPU and 28.9 minutes, against 2,372 s in that CI run and a budget of 25 minutes. The runs that did not change took as long as in the CI run (the search points 203 s against 202 s, the starts 192 s against 197 s), but the table runs ranged from 6.4 to 10.3 ms of CPU a time point while other simulations shared the machine, against 5.9 to 6.8 ms in the CI run. At the CI run's cost a time point the bench would take about 1,420 s. Every row at ss held, with a held error of 0.030% (code 1 at 1.165 V, -40 C) against 0.038%. Three more points of that table, held for 40 ns from their own kicks at their table runs' time steps in scratch runs of the bench's held deck, agreed within 0.001% (code 7 at 0.85 and 1.165 V at 125 C, code 4 at 0.85 V at -40 C). The table moved by -0.062 to +0.051% from the CI run, a spread of the same size as the time-step effect above. At ff (commit 1fcc706, schematic) the bench computed about 224,000 time points against 382,000 in the CI run and took 1,967 s of CPU and 32.9 minutes against 2,711 s, which is about 1,590 s at the CI run's 7.1 ms a time point at ff. Its held error was 0.015% against 0.026%, and every row other than device_stress (2.022 V, as before) held. The bench has not been run at tt in this form. The budget of 25 minutes is not met at either corner run, and is open.
 
 Swing still growing at the end of a point
   The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick, and the ss run then read every point (commit 350bb2b), the held check on that point finding 0.069%. The tuning module keeps 10 mV for the other benches that call it.
