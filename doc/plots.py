@@ -48,7 +48,7 @@ def tuning(path):
     figure.savefig(ROOT / "doc" / "tuning_tt.png")
 
 
-def lock(path):
+def cycles(path):
     if not path.is_file():
         raise SystemExit(f"no loop bench table at {path}; run make lock")
     with path.open() as table:
@@ -56,19 +56,25 @@ def lock(path):
     if len(rows) < 8:
         raise SystemExit(f"{path} holds {len(rows)} REF cycles")
     try:
-        cycle = [int(row["cycle"]) for row in rows]
-        error = [float(row["error_s"]) * 1e12 for row in rows]
-        vctrl = [float(row["vctrl_v"]) * 1e3 for row in rows]
+        return ([int(row["cycle"]) for row in rows], [float(row["error_s"]) * 1e12 for row in rows],
+                [float(row["vctrl_v"]) * 1e3 for row in rows])
     except (KeyError, ValueError) as problem:
         raise SystemExit(f"{path} is garbled: {problem}") from None
 
+
+def lock(path):
+    settling = cycles(path.with_name("settling_cycles.csv"))
+    transistors = cycles(path)
+
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(cycle, error, "-o", markersize=3)
+    top.plot(settling[0], settling[1], "-o", markersize=3, label="settling run, behavioural oscillator and divider")
+    top.plot(transistors[0], transistors[1], "-s", markersize=3, label="whole transistor run")
     top.axhspan(-20, 20, color="0.9", zorder=0, label="lock window")
     top.set_ylabel("phase error (ps)")
     top.legend(fontsize=8)
-    top.set_title("Phase step on the transistor loop, tt, schematic")
-    bottom.plot(cycle, vctrl, "-o", markersize=3, color="tab:green")
+    top.set_title("Phase step on the loop, tt, schematic")
+    bottom.plot(settling[0], settling[2], "-o", markersize=3)
+    bottom.plot(transistors[0], transistors[2], "-s", markersize=3)
     bottom.set_ylabel("VCTRL (mV)")
     bottom.set_xlabel("REF cycle")
     figure.tight_layout()
