@@ -28,7 +28,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - A 2 MHz loop still holds 7 to 15% of a phase step after 40 REF cycles, and the plan's CI sum left out corners and mismatch runs.
      - blocking
      - Lock on the 40-cycle run is 32 oscillator cycles and a phase error within 20 ps in each of the last 8 REF cycles, with a correction of the right sign throughout. The loop bench records its CPU time per point and wall time.
-     - Loop bench at tt (figures locked, cpu_s, time_points, cpu_us_per_point, wall_s). The lock rule is a tested function of the measurement script. At tt the loop run took 82,563 time points and 938 to 1,041 s of CPU (11.4 to 12.6 ms a point), and the whole bench 24 to 26 minutes on one thread, over its 20-minute budget and under the 30 minutes that would call for the two-run form.
+     - Loop bench at tt (figures locked, cpu_s, time_points, cpu_us_per_point, wall_s). The lock rule is a tested function of the measurement script. At tt the loop run took 82,563 time points and 938 to 1,041 s of CPU (11.4 to 12.6 ms a point), and the whole bench 24 to 26 minutes on one thread, over its 20-minute budget and under the 30 minutes that would call for the two-run form. The later whole-transistor runs took 1,577 to 1,835 s a corner (CI run of commit b38db13), so the bench now runs the two-run form, in which the 40-cycle settling run carries the lock rule and ten REF cycles of the whole top check the count and the sign (loop bench through signoff sim, commit be86f38: 783 to 1,093 s of CPU a corner).
    * - R4
      - The 15% spare left under 1% of frequency for drift after band search, and the coil's metal temperature coefficient moved frequency 0.8 to 2.9%.
      - major
@@ -92,7 +92,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
    * - R14
      - The tuning table was read 5 ns after each VCTRL step, before the varactor feed and VVAR had settled: at ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6336 GHz held, and the flat top of code 4 above 1.165 V was missed.
      - major
-     - The case held (scratch run, 195 ns held point). Every point of the table is its own start from the DC operating point with code and VCTRL held, read from equal windows at its end and settled by an exponential fit, at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V on every code.
+     - The case held (scratch run, 195 ns held point). Every point of the table is read from equal windows and settled by an exponential fit, at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V on every code. Each code's table at each temperature extreme is one run from a kick, held 14 ns at 0.40 V and then stepped up through the other values with 9 ns at each, since the varactor feeds of the re-centred core settle a step with a time constant near 5 ns.
      - Row tuning_settled (vco.held_error_pct): the table against the same point held from its start, at -40 and 125 C, within 0.1%. In the CI run of commit b38db13 the table agreed with the held point within 0.016% (tt), 0.038% (ss) and 0.026% (ff).
    * - R15
      - The loop bench never finished at ff. The top's operating point failed (Newton and gmin stepping failed and source stepping failed near VCTRL 1.08 V on code 5), so ngspice fell back to its transient operating point and simulated the top for 10 us. The singular nodes were fed only through xhigh_po resistors.
@@ -112,7 +112,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
    * - R18
      - The pump's enable kick moved VCTRL from 0.9584 to 0.9417 V within 20 ns of CP_EN rising, so the loop bench's step started from a moving oscillator (88.5 ps instead of 100) and the correction came partly from the kick's charge returning.
      - major
-     - The case held (16.3 mV in a pump block run). The pump's current sources now run while it is disabled, CP_EN gates the first driver stage, and both switch pairs are parked on the dump node, so nothing recharges when CP_EN rises. The loop bench starts its step from a settled lock, and the model is compared with the transistors from the same state.
+     - The case held (16.3 mV in a pump block run). The pump's current sources now run while it is disabled, CP_EN gates the first driver stage, and both switch pairs are parked on the dump node, so nothing recharges when CP_EN rises. The loop bench starts its step from a settled lock, and the model is compared with the transistors from the same state (the whole transistor run of the two-run form, one REF cycle in lock before the step).
      - Row pump_kick (pump bench, at most 2 mV over the 10 REF cycles after HOLD falls and CP_EN rises) and model_agreement (loop bench). In the CI run of commit b38db13 the kick was 1.13 mV (tt), 1.08 mV (ss) and 1.24 mV (ff). The loop's error before the step was 0.9, 0.6 and 0.8 ps, the effective step 100.1, 99.7 and 100.3 ps, and the model followed the transistors within 3.4, 2.0 and 3.2% of the step.
    * - R19
      - The core and pump currents are flat only where the process and resistor corners cancel. At the crossings, ff devices with high resistors at 27 C and 1.8 V gave 3.314 mA in the core (-16.3%) and a pump 17% low, and ss devices with low resistors at -40 C and 1.89 V gave 4.874 mA (+23%) and a pump 24% high. The pump current times R1 then moves the loop's zero and margin.

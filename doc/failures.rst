@@ -210,7 +210,7 @@ Benches
 -------
 
 Tuning table read before the varactor bias settled
-  The first oscillator bench stepped VCTRL every 5 ns and read the last 2.5 ns. A step moves the varactor's RF node by about a third of the step through the varactor itself, and that node returns through its 8 kOhm feed and VVAR with a time constant near 26 ns, so the table read up to 0.9% off. At ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6337 GHz held from the start (scratch run, 195 ns), and the step from 0.40 V still left 0.11% after 58 ns. Code steps disturb VVAR as well: the bank switches inject charge through their 114 kOhm bias resistors, a step that turns on four units lifted VVAR by 15 mV, and in a run that stepped the codes at one VCTRL code 7 read 0.2% high after 12 ns. Every point of the table is now its own start with code and VCTRL held.
+  The first oscillator bench stepped VCTRL every 5 ns and read the last 2.5 ns. A step moves the varactor's RF node by about a third of the step through the varactor itself, and that node returns through its 8 kOhm feed and VVAR with a time constant near 26 ns, so the table read up to 0.9% off. At ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6337 GHz held from the start (scratch run, 195 ns), and the step from 0.40 V still left 0.11% after 58 ns. Code steps disturb VVAR as well: the bank switches inject charge through their 114 kOhm bias resistors, a step that turns on four units lifted VVAR by 15 mV, and in a run that stepped the codes at one VCTRL code 7 read 0.2% high after 12 ns. Every point of the table was then made its own start with code and VCTRL held. Once the feeds were made faster, each code's table went back to one run stepped up through VCTRL, with 9 ns at each value (Oscillator bench over its budget).
 
 Start-up drift of a held point
   A point held from its own start still drifts as the swing builds up and VTAIL and the varactor nodes find their oscillating levels. In scratch runs the reading 4 to 8 ns after the start was 0.04% low at ff and -40 C and 0.34% low at ss and -40 C (code 0 at 0.40 V), and only fell within 0.05% after 20 to 30 ns. In a scratch run at ff and -40 C, presetting VTAIL, VVAR and the varactor and bank nodes to their oscillating levels with .ic did not shorten it. Each point is run for 24 ns and settled from three 4 ns windows at its end, and the point that moved most in its last window is run for 100 ns as a check.

@@ -144,19 +144,17 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 | loop_filter | spice/loop_filter.spice | R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF, kit resistors and MIM |
 | pilqa | spice/pilqa.spice | the top |
 
-Behavioural views of the oscillator and the divider chain are kept in model/spice/ for the two-run form of the loop bench. The top never includes them.
-
 ## Benches
 
 | Bench | Script | What it runs |
 |---|---|---|
-| vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; every code at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V at -40 and 125 C, each point its own start from the operating point and settled from equal windows at its end; the band search by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart; a held point at each temperature extreme against the table; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures; device stress over every run |
+| vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; every code at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V at -40 and 125 C, each code's table one run from a kick stepped up through VCTRL and each value settled from equal windows at its end; the band search by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart; a held point at each temperature extreme against the table; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures; device stress over every run |
 | pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
 | model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus |
-| loop | benches/loop.py loop | the operating point at the corner, then the whole transistor top from a settled lock through a 100 ps phase step, and the model on the same step |
+| loop | benches/loop.py loop | the operating point at the corner, then the specification's two runs: a settling run of the transistor detector, pump and filter around a behavioural oscillator and divider fitted in the same bench run, through a 100 ps phase step and 40 REF cycles, and ten REF cycles of the whole transistor top from lock through the same step, with the model on that step |
 | logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
 
-The loop run starts from the operating point with the cores kicked by a current pulse and the pump off. REF (100 ohm source, 50 ps edges) is aligned with FB 100 ns after the kick, the pump is enabled, and after five REF cycles in lock REF steps 100 ps ahead. The run counts as locked when each of the last 8 of the 40 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The model then runs the same step from the same state, and the largest difference in phase error per REF cycle, as a share of the step, is step_error_pct.
+The whole transistor loop through its step and 40 REF cycles would take over 30 CPU-minutes a corner, so the loop bench runs the specification's two runs in its place. The settling run holds the bias, detector, pump and filter as transistors around a behavioural oscillator and divider. The oscillator is the line through the bench's own tuning runs on the chosen code, VCTRL carries the varactor gates' capacitance from an AC run of both cores at the operating point, and FB is a ramp with the transistor run's median FB rise time. It starts in lock, REF (100 ohm source, 50 ps edges) steps 100 ps ahead, and it counts as locked when each of the last 8 of the 40 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The transistor run is the whole top, started from the operating point with the cores kicked by a current pulse and the pump off. REF is aligned with FB 100 ns after the kick, the pump is enabled, and after one REF cycle in lock REF steps 100 ps ahead. Each of the ten REF cycles after the step must hold 32 oscillator cycles with every correction of the right sign about that run's own balance. locked needs both runs, power_mw comes from the transistor run's last 10 REF cycles, and the model runs the transistor run's step from the same state: the largest difference in phase error per REF cycle over those ten cycles, as a share of the step, is step_error_pct.
 
 The benches run ngspice under signoff's own start-up file, which selects its HSPICE-compatible mode. The block designers' scratch runs outside signoff did not, and the same deck moved by about 6 MHz between the two, so the block figures in doc/failures.rst are indicative and the bench figures above are the ones that count.
 
