@@ -17,8 +17,11 @@ cwckgp ckgp vss 3f $ wire and mim bottom plate estimate
 cwckgn ckgn vss 3f $ wire and mim bottom plate estimate
 
 * master latch, tracks while clkp is high
-xrmp vdd mp vss sky130_fd_pr__res_high_po w=1 l=2 $ about 0.95 kohm, swing below the pair threshold at 125 C
-xrmn vdd mn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+* The shared resistor holds the high level about 0.1 V below the supply. When a clock device turns off, its pair's source jumps and lifts the high node through the gate of the conducting device, up to 0.13 V above the supply at ff.
+xrcmm vdd mtop vss sky130_fd_pr__res_high_po w=4 l=1 $ about 165 ohm at 125 C, a sixth of the load
+xrmp mtop mp vss sky130_fd_pr__res_high_po w=1 l=2 $ about 0.95 kohm, swing below the pair threshold at 125 C
+xrmn mtop mn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+cwmtop mtop vss 2f $ wire estimate
 xmtmp mn outn mst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair, lvt and wide for headroom in the three-high stack
 xmtmn mp outp mst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair
 xmhmp mn mp msh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ hold pair as strong as the track pair, so the latch holds at 125 C
@@ -33,8 +36,10 @@ cwmsh msh vss 1f $ wire estimate
 cwmtail mtail vss 2f $ wire estimate
 
 * slave latch, tracks while clkn is high
-xrsp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
-xrsn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+xrcms vdd stop vss sky130_fd_pr__res_high_po w=4 l=1 $ as xrcmm
+xrsp stop outp vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+xrsn stop outn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
+cwstop stop vss 2f $ wire estimate
 xmtsp outn mp sst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair
 xmtsn outp mn sst vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ track pair
 xmhsp outn outp ssh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ hold pair
