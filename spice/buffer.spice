@@ -28,21 +28,22 @@ cwbp bp vss 1f $ wire estimate
 cwbn bn vss 1f $ wire estimate
 
 * third stage
+* The pull-downs of the third stage and the driver are lvt. A standard nfet starts to conduct only once its gate has risen about 0.5 V, and until then the rising gate's feedthrough lifted the held-high output 60 to 70 mV above the supply at ff and -40 C.
 xmp3p cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 as=1.6 ad=1.6 ps=11.6 pd=11.6 $ ratio sets the trip point at the lvt stage output level
-xmn3p cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out of about three into the driver
+xmn3p cp bp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out of about three into the driver
 xmp3n cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 as=1.6 ad=1.6 ps=11.6 pd=11.6 $ loads bn like bp
-xmn3n cn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ loads bn like bp
+xmn3n cn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ loads bn like bp
 cwcp cp vss 2f $ wire estimate
 cwcn cn vss 2f $ wire estimate
 
 * driver gate load on cn
 * cn carries a copy of the driver's gate load, because on its wire load alone the gate-drain feedthrough from bn lifted it 0.1 V above the supply at ff.
 xmp5 vdd cn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=2.61 ad=2.61 ps=19 pd=19 $ as xmp4
-xmn5 vss cn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.09 ad=1.09 ps=8.37 pd=8.37 $ as xmn4
+xmn5 vss cn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 as=1.09 ad=1.09 ps=8.37 pd=8.37 $ as xmn4
 
 * output driver
 xmp4 out cp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=2.61 ad=2.61 ps=19 pd=19 $ 50 fF in about 30 ps
-xmn4 out cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.09 ad=1.09 ps=8.37 pd=8.37 $ 50 fF in about 30 ps
+xmn4 out cp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 as=1.09 ad=1.09 ps=8.37 pd=8.37 $ 50 fF in about 30 ps
 cwout out vss 3f $ wire estimate
 
 * duty-cycle loop

@@ -18,7 +18,7 @@ cwckgn ckgn vss 3f $ wire and mim bottom plate estimate
 
 * master latch, tracks while clkp is high
 * The shared resistor holds the high level about 0.1 V below the supply. When a clock device turns off, its pair's source jumps and lifts the high node through the gate of the conducting device, up to 0.13 V above the supply at ff.
-xrcmm vdd mtop vss sky130_fd_pr__res_high_po w=4 l=1 $ about 165 ohm at 125 C, a sixth of the load
+xrcmm vdd mtop vss sky130_fd_pr__res_high_po w=3.5 l=1 $ about 190 ohm at ff and 125 C, a fifth of the load
 xrmp mtop mp vss sky130_fd_pr__res_high_po w=1 l=2 $ about 0.95 kohm, swing below the pair threshold at 125 C
 xrmn mtop mn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
 cwmtop mtop vss 2f $ wire estimate
@@ -36,7 +36,7 @@ cwmsh msh vss 1f $ wire estimate
 cwmtail mtail vss 2f $ wire estimate
 
 * slave latch, tracks while clkn is high
-xrcms vdd stop vss sky130_fd_pr__res_high_po w=4 l=1 $ as xrcmm
+xrcms vdd stop vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as xrcmm
 xrsp stop outp vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
 xrsn stop outn vss sky130_fd_pr__res_high_po w=1 l=2 $ matched load
 cwstop stop vss 2f $ wire estimate

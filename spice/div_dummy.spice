@@ -29,8 +29,8 @@ cwtail2 tail2 vss 2f $ wire estimate
 * pair replicas
 * Each clock drain carries one conducting device with its gate at the high output level and one cut-off device, as a latch pair does, so the drain swing and the feedback through the gate-drain overlap follow the divider.
 * The replicas hang from a copy of the divider's shared load resistor, which sets that high level.
-xrtop1 vdd top1 vss sky130_fd_pr__res_high_po w=4 l=1 $ as xrcmm in the divider
-xrtop2 vdd top2 vss sky130_fd_pr__res_high_po w=4 l=1 $ as xrcms in the divider
+xrtop1 vdd top1 vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as xrcmm in the divider
+xrtop2 vdd top2 vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as xrcms in the divider
 cwtop1 top1 vss 2f $ wire estimate
 cwtop2 top2 vss 2f $ wire estimate
 xmu1 top1 top1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
