@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68).
+The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
 
@@ -129,3 +129,8 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - minor
      - The size comments of the core and bias now describe the re-centred design and give the flat reference's spread as -4.1 to +7.9%. The README's block table describes the core as it is.
      - Read against the netlists.
+   * - R22
+     - At ff (1.89 V) the first divider's master latch nodes rose to 2.022 V at 125 C and 1.995 V at -40 C, and the buffers' cn, out and cp to 1.989, 1.958 and 1.955 V at -40 C, against the 1.95 V stress row (vco bench, commit b38db13). The master loads held the high node at the supply, where the source of a pair turning off lifts it through the conducting device's gate. In the buffers each rising gate kicked its held-high output 65 to 70 mV up before a standard nfet conducted.
+     - major
+     - Each latch's loads hang from a shared resistor of about a fifth of the load, copied in the dummy. cn carries a copy of the driver's gate load, and the pull-downs of the buffer's third stage and driver are lvt.
+     - Row device_stress (vco bench at every corner). On commit 8626639 the worst was 1.941 V at ff (drain to bulk of xdiv1.xmtmp, -40 C, code 0 at 0.535 V) and 1.859 V at tt (drain to source of xbuf0.xmn4, -40 C, code 7 at 0.40 V). ss was not rerun.

@@ -183,6 +183,15 @@ Duty cycle of the clock buffer
 Slower drift from the varactor bias
   With VTAIL stiff, the free-running frequency still fell by about 0.55 MHz every 100 ns for hundreds of ns. Runs with the buffers or the dividers replaced by capacitors drifted the same way, so the cause was in the cores and the bias. The varactors' RF nodes shift their DC level as the swing builds up, and they were fed through about 114 kOhm from a VVAR source of about 19 kOhm, so the charge settled with time constants near 0.3 us. The varactor feeds are about 8 kOhm (high_po), which costs under 1% of tank Q, and VVAR's generator runs at sixteen times the current into one sixteenth of the resistance (about 1.1 kOhm, the same level and slope). The frequency now moves less than 0.2 MHz after 120 ns.
 
+Master latch nodes above the supply
+  In the vco bench at ff the first divider's master nodes mn and mp reached 2.022 V at 125 C (code 0 at 0.535 V) and 1.995 V at -40 C (code 0 at 0.85 V), against 1.95 V (commit b38db13). Their loads held the high node at the supply. When a clock device turns off, its pair's common source rises by about 0.4 V, and the gate-source capacitance of the conducting device lifts the node on its gate, which is the high one. The slave outputs carry the second divider's input and stayed 40 mV above the supply, while the master nodes carry no next stage and rose 0.1 to 0.13 V. A 32 fF MIM on each master node gave 1.921 V at ff and 125 C, but at ss and 125 C with a 3.42 GHz clock the master swing fell to 0.22 V. Each latch's two loads now hang from a shared resistor that carries the tail current, so the high level sits about a fifth of the swing below the supply. With 132 and 165 Ohm (values at ff and 125 C) the master nodes peaked at 1.939 and 1.917 V at ff and 125 C, but 165 Ohm still gave 1.945 V at -40 C, where the tail current is lowest. 188 Ohm gave 1.938 V there, and the divider keeps it. At ss and 125 C with 3.42 GHz in, the second divider starts by running free and falls into step 13.4 ns after the kick, against 9.3 ns with the old loads and 16.9 ns with 220 Ohm. The dummy's pair replicas hang from a copy of the resistor, so the dummy still loads the Q tank as the divider loads the I tank. These figures come from scratch runs of the vco bench's tuning deck in signoff's HSPICE-compatible mode. In the vco bench on commit 8626639 (schematic) the master nodes reached 1.941 V at ff (mn at -40 C, code 0 at 0.535 V), and the tuning table moved by -0.013% (tt) and -0.015% (ff) on average and by at most -0.028%, about 0.7 fF more on each tank node from the divider, dummy and buffer changes together. The model bench's divider deck, run alone as a scratch deck at ss and ff and at -40 and 125 C, still counted 15.9 to 16.3 tank cycles in the last FB half period.
+
+Unloaded third-stage output in the buffer
+  cn, the output of the n side's third stage, was left on its 2 fF wire load. The feedthrough from bn through the stage's gate-drain capacitance lifted it to 1.989 V at ff and -40 C (vco bench, commit b38db13). cn now carries a copy of the driver's gate load, a pfet and an nfet of the driver's sizes with their sources and drains on the rails, which took it to 1.955 V (the buffer alone, driven by a 3.45 GHz sine through 100 Ohm, scratch run).
+
+Feedthrough above the supply in the last buffer stages
+  At ff and -40 C out rose to 1.958 V and cp to 1.955 V (vco bench, commit b38db13), and every corner showed the same 65 to 70 mV above its supply. As the driver's gate rises, the driver's gate-drain capacitance, mostly the pfet's channel, pushes charge into out while the pfet still holds it high, and a standard nfet conducts only once its gate has passed about 0.5 V. cp takes the same kick from bp. These attempts were run on the buffer alone at ff and -40 C (3.45 GHz) and at ss and 125 C (3.28 and 3.42 GHz), where the buffer has the least speed to spare. A third stage of 4/1.45 um with 5 fF on cp took out to 1.942 V, but at ss and 125 C and 3.42 GHz the output gave runt pulses and its duty cycle fell to 28%. About 5 fF from cn to out, to cancel the feedthrough with the opposite phase, took out to 1.915 V, but the same capacitor coupled out's edges back into cn, which rose to 1.966 V, and at ss and 125 C out stopped 25 mV short of the supply. Cross capacitors from bn to cp and from bp to cn kept every node below 1.94 V at ff, but at ss and 125 C the buffer gave runt pulses at 3.28 GHz. A third stage split into two inverters, one for each driver gate and skewed so that each driver device turns off after the other has turned on, took out to 1.923 V, but its own outputs still reached 1.95 V, and at ss and 125 C the weak pull-down left the nfet gate at 0.62 V. The pull-downs of the third stage and the driver are now lvt at the same sizes, which shortens the time before the nfet conducts. The buffer alone then gave 1.939 V on out, 1.930 V on cp and 1.935 V on cn at ff and -40 C, and at ss and 125 C and 3.28 GHz its edges became faster (58.6 and 51.8 ps in place of 62.5 and 59.4 ps, 20 to 80%). Its duty cycle rose by 0.2 to 0.5% at the corners run (50.4 to 51.1%), because the duty loop's reference still allows for the old overshoot. In the vco bench's tuning deck at ff and -40 C (code 1 at 0.85 V) out reached 1.939 V, cn 1.937 V and cp 1.934 V. In the vco bench on commit 8626639 (schematic) out reached 1.941 V, cn 1.937 V and cp 1.936 V at ff, and out 1.859 V at tt, all at -40 C.
+
 Loop
 ----
 
