@@ -133,4 +133,4 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - At ff (1.89 V) the first divider's master latch nodes rose to 2.022 V at 125 C and 1.995 V at -40 C, and the buffers' cn, out and cp to 1.989, 1.958 and 1.955 V at -40 C, against the 1.95 V stress row (vco bench, commit b38db13). The master loads held the high node at the supply, where the source of a pair turning off lifts it through the conducting device's gate. In the buffers each rising gate kicked its held-high output 65 to 70 mV up before a standard nfet conducted.
      - major
      - Each latch's loads hang from a shared resistor of about a fifth of the load, copied in the dummy. cn carries a copy of the driver's gate load, and the pull-downs of the buffer's third stage and driver are lvt.
-     - Row device_stress (vco bench at every corner). On commit 8626639 the worst was 1.941 V at ff (drain to bulk of xdiv1.xmtmp, -40 C, code 0 at 0.535 V) and 1.859 V at tt (drain to source of xbuf0.xmn4, -40 C, code 7 at 0.40 V). ss was not rerun.
+     - Row device_stress (vco bench at every corner). On commit 8626639 the worst was 1.941 V at ff (drain to bulk of xdiv1.xmtmp, -40 C, code 0 at 0.535 V) 1.859 V at tt (drain to source of xbuf0.xmn4, -40 C, code 7 at 0.40 V) and 1.776 V at ss.
