@@ -88,7 +88,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - Oscillator stress. With the primary's centre tap at VDD each tank node swung about VDD and drove the other pair device's gate. At ff, 1.89 V, code 0, VCTRL 0.85 V a tank node peaked at 2.21 V at -40 C and 2.40 V at 125 C, and the split-tail gates at 1.96 and 2.15 V, against 1.95 V between any two terminals of a 1.8 V device. The swing grew hot because the core current followed the beta multiplier.
      - blocking
      - The case held (scratch runs of the landed core). The core current is now fed into the primary's centre tap from a cascoded lvt pfet source, the split tails' sources are grounded and VTAIL is about 0.55 VDD, so the tank sits near 0.9 V, and the core current comes from a temperature-flat reference (R16). No thick-oxide device was needed.
-     - Row device_stress (vco.stress_v over every 1.8 V device of the oscillator, buffers and divider input, in every tuning, held and start-up run at -40 and 125 C, worst device and terminal pair on a comment line). In the CI run of commit b38db13 the worst was 1.918 V at tt, 1.837 V at ss and 2.022 V at ff (drain to bulk of the first divider's clock device at 125 C), so the row is met at tt and ss and pending at ff. The oscillator's own devices stay within the supply since the tank is held near ground while its source is off (Design failures, Oscillator).
+     - Row device_stress (vco.stress_v over every 1.8 V device of the oscillator, buffers and divider input, in every tuning, held and start-up run at -40 and 125 C, worst device and terminal pair on a comment line). In the CI run of commit b38db13 the worst was 1.918 V at tt, 1.837 V at ss and 2.022 V at ff (drain to bulk of the first divider's clock device at 125 C), so the row was met at tt and ss and missed at ff. The oscillator's own devices stay within the supply since the tank is held near ground while its source is off (Design failures, Oscillator), and the divider and buffer overshoot is R22. With R22's fix the worst was 1.859 V at tt, 1.776 V at ss and 1.941 V at ff (vco bench through signoff sim, commit 8626639, schematic).
    * - R14
      - The tuning table was read 5 ns after each VCTRL step, before the varactor feed and VVAR had settled: at ff and -40 C code 0 at 0.85 V read 3.6644 GHz against 3.6336 GHz held, and the flat top of code 4 above 1.165 V was missed.
      - major

@@ -140,7 +140,7 @@ Start-up margin at ss and 125 C
   At ss, 125 C, 1.71 V, code 7, VCTRL 1.30 V the cores had a loop gain of about 1.27 at rest, and with the coil's Q lowered to 7.2 they did not start within 200 ns of BIAS_EN. The 60 um pair ran at a large overdrive, and the split tails, with VTAIL at 0.55 VDD, still degenerated it. The pair is now 96 um, the split tails 252 um, and VTAIL 0.65 VDD, which also brings the tank's common mode down by about 0.1 V and leaves the top source more headroom. The fixed capacitor went from 16 to 14.2 um to put the bands back where they were. At rest the swing's envelope now grows at 0.89 per ns there, against 0.31 before, which puts the loop gain at rest near 1.8 if the other losses are unchanged. With the coil's Q at 7.2 the envelope still grows at 0.52 per ns and the swing reaches 90% 128 ns after BIAS_EN. From the two growth rates the coil's loss could rise 1.9 times before the cores stop starting. The cores start from rest within 58 to 116 ns of BIAS_EN at ss, tt and ff at -40 and 125 C. These figures come from scratch runs of the schematic in signoff's HSPICE-compatible mode, with the buffers and divider as loads.
 
 Bank switches stressed at power-up
-  With BIAS_EN low the top source's leakage, far larger than that of the split tails, lifted the centre tap and both tank nodes to VDD. When the bias came up the split tails pulled the tank down by about 1.2 V, and the MIMs carried that step onto the bank's off plates, which fell below ground while the switches' gates sat at VDD. The vco bench's start from rest put 2.248 V (tt), 2.113 V (ss) and 2.376 V (ff) between the gate and the plates of xb0u0.xsw (vco bench runs on commits ab37339 and 350bb2b, schematic). A 20 kOhm high_po resistor from the centre tap to ground now holds the tank near ground while the source is off (0.3 V at ff and 125 C). In scratch runs of the bench's start deck at ff, 1.89 V the worst oscillator device then stayed within the supply, and the start time moved from 58.7 to 57.9 ns (-40 C). The worst device of those runs became the buffers' cn node (1.984 V to ground, -40 C) and the first divider's master outputs (1.993 V, 125 C), both overshoots above the 1.89 V supply, which are open.
+  With BIAS_EN low the top source's leakage, far larger than that of the split tails, lifted the centre tap and both tank nodes to VDD. When the bias came up the split tails pulled the tank down by about 1.2 V, and the MIMs carried that step onto the bank's off plates, which fell below ground while the switches' gates sat at VDD. The vco bench's start from rest put 2.248 V (tt), 2.113 V (ss) and 2.376 V (ff) between the gate and the plates of xb0u0.xsw (vco bench runs on commits ab37339 and 350bb2b, schematic). A 20 kOhm high_po resistor from the centre tap to ground now holds the tank near ground while the source is off (0.3 V at ff and 125 C). In scratch runs of the bench's start deck at ff, 1.89 V the worst oscillator device then stayed within the supply, and the start time moved from 58.7 to 57.9 ns (-40 C). The worst device of those runs became the buffers' cn node (1.984 V to ground, -40 C) and the first divider's master outputs (1.993 V, 125 C), both overshoots above the 1.89 V supply. They are mended under the divider and the buffer (Master latch nodes above the supply, Unloaded third-stage output in the buffer).
 
 Detector and TSPC divider
 -------------------------
