@@ -297,6 +297,8 @@ Oscillator bench over its budget
 
   The vco bench at ss (commit c5ef069, schematic) then computed about 210,000 time points against 360,000 in the CI run of commit b38db13, of which the table took 140,000 against 292,000. It took 1,732 s of CPU and 28.9 minutes, against 2,372 s in that CI run and a budget of 25 minutes. The runs that did not change took as long as in the CI run (the search points 203 s against 202 s, the starts 192 s against 197 s), but the table runs ranged from 6.4 to 10.3 ms of CPU a time point while other simulations shared the machine, against 5.9 to 6.8 ms in the CI run. At the CI run's cost a time point the bench would take about 1,420 s. Every row at ss held, with a held error of 0.030% (code 1 at 1.165 V, -40 C) against 0.038%. Three more points of that table, held for 40 ns from their own kicks at their table runs' time steps in scratch runs of the bench's held deck, agreed within 0.001% (code 7 at 0.85 and 1.165 V at 125 C, code 4 at 0.85 V at -40 C). The table moved by -0.062 to +0.051% from the CI run, a spread of the same size as the time-step effect above. At ff (commit 1fcc706, schematic) the bench computed about 224,000 time points against 382,000 in the CI run and took 1,967 s of CPU and 32.9 minutes against 2,711 s, which is about 1,590 s at the CI run's 7.1 ms a time point at ff. Its held error was 0.015% against 0.026%, and every row other than device_stress (2.022 V, as before) held. The bench has not been run at tt in this form. The budget of 25 minutes is not met at either corner run, and is open.
 
+  In the CI run of commit 8e98559, which also carries the divider and buffer changes of R22, the bench still took 2,490 s of CPU at tt, 2,388 s at ss and 2,610 s at ff, against 2,516, 2,372 and 2,711 s in the CI run of commit b38db13. At ss the code 0 table run computed 10,434 time points where the eight points of one control voltage had computed 35,280, but each point cost more. Rerun alone on the same machine with two simulations running, the stepped deck took 107.6 s of analysis for 10,433 points (37,825 iterations, 3.6 a point, 2.8 ms an iteration), and the first point of the old deck 41.3 s for 4,409 points (15,614 iterations, 3.5 a point, 2.6 ms an iteration), while the whole old deck of eight points averaged 6.6 ms a point. The stepped deck on the circuits of commit b38db13 took 94 s, so R22's devices add about 17%. The iterations a point did not change, so the rest of the difference lies in the cost of an iteration under load and in the points after the first of each old run, and it was not separated further. The budget is open.
+
 Swing still growing at the end of a point
   The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick, and the ss run then read every point (commit 350bb2b), the held check on that point finding 0.069%. The tuning module keeps 10 mV for the other benches that call it.
 

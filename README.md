@@ -18,34 +18,34 @@ The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequen
 
 ## Results
 
-Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit b38db13 (schematic, hand-written SPICE with junction areas and estimated wire loads, no extraction yet) or, where the row says model, from the real-number model fitted in the same bench run. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
+Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit 8e98559 (schematic, hand-written SPICE with junction areas and estimated wire loads, no extraction yet) or, where the row says model, from the real-number model fitted in the same bench run. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| tuning_low | at most 3.12 GHz | 2.863 | 2.742 | 2.996 | vco, schematic | met |
-| tuning_high | at least 3.28 GHz | 3.542 | 3.421 | 3.674 | vco, schematic | met |
-| band_overlap | at least 1 MHz | 138.9 | 124.6 | 153.9 | vco, schematic | met |
-| varactor_spare | at least 15% | 37.0 | 35.2 | 35.9 | vco, schematic | met |
-| device_stress | at most 1.95 V | 1.918 | 1.837 | 2.022 | vco, schematic | missed at ff (pending) |
-| start_cold, start_hot | started | 81, 79 ns | 114, 106 ns | 57, 61 ns | vco, schematic, from BIAS_EN | met |
-| quadrature_sequence | Q lags I | 87.3 to 89.6 deg | 86.9 to 89.6 deg | 87.9 to 89.7 deg | vco, schematic | met |
-| tuning_settled | at most 0.1% | 0.016 | 0.038 | 0.026 | vco, schematic | met |
+| tuning_low | at most 3.12 GHz | 2.863 | 2.742 | 2.995 | vco, schematic | met |
+| tuning_high | at least 3.28 GHz | 3.541 | 3.421 | 3.673 | vco, schematic | met |
+| band_overlap | at least 1 MHz | 137.3 | 122.7 | 152.2 | vco, schematic | met |
+| varactor_spare | at least 15% | 37.3 | 34.8 | 36.1 | vco, schematic | met |
+| device_stress | at most 1.95 V | 1.860 | 1.775 | 1.941 | vco, schematic | met |
+| start_cold, start_hot | started | 81, 78 ns | 114, 105 ns | 57, 60 ns | vco, schematic, from BIAS_EN | met |
+| quadrature_sequence | Q lags I | 86.9 to 89.4 deg | 86.7 to 89.4 deg | 87.8 to 89.4 deg | vco, schematic | met |
+| tuning_settled | at most 0.1% | 0.027 | 0.040 | 0.017 | vco, schematic | met |
 | static_error | at most 50 ps, 20 samples | 28.0 (worst sample) | | | pump, schematic, mismatch | met |
-| static_error_corners | at most 50 ps | 0.63 | 0.59 | 1.23 | pump, schematic | met |
-| spur | at most -42 dBc | -77.4 | -70.4 | -80.3 | pump, schematic | met |
+| static_error_corners | at most 50 ps | 0.69 | 0.45 | 1.31 | pump, schematic | met |
+| spur | at most -42 dBc | -77.5 | -70.5 | -80.3 | pump, schematic | met |
 | pump_current_low, pump_current_high | 450 to 550 uA | 483.2 to 511.5 | 469.8 to 502.5 | 512.8 to 525.8 | pump, schematic, 1.71 V, -40 and 125 C | met |
 | pump_matching | at most 5% | 2.51 | 3.15 | 2.19 | pump, schematic | met |
 | pump_dump_error | at most 5 mV | 2.42 | 2.71 | 2.11 | pump, schematic | met |
 | pump_hold_error | at most 2 mV | 0.35 | 0.37 | 0.28 | pump, schematic | met |
 | pump_kick | at most 2 mV | 1.13 | 1.08 | 1.24 | pump, schematic | met |
-| pump_stress | at most 1.95 V | 1.927 | 1.838 | 2.032 | pump, schematic | missed at ff (pending) |
-| loop_margin | at least 45 deg | 61.4 | 60.9 | 56.7 | model | met |
+| pump_stress | at most 1.95 V | 1.929 | 1.837 | 2.032 | pump, schematic | missed at ff (pending) |
+| loop_margin | at least 45 deg | 61.6 | 60.4 | 56.7 | model | met |
 | ramp_lock | 0 losses | 0 | 0 | 0 | model | met |
-| ramp_error | at most 30 ps | 1.38 | 5.18 | 3.50 | model | met |
+| ramp_error | at most 30 ps | 1.42 | 5.20 | 3.49 | model | met |
 | cold_start | locked | locked | locked | locked | model, at 97.5, 100 and 102.5 MHz | met |
-| lock_typical, lock_corners | locked | locked, -8.4 ps | locked, -11.2 ps | locked, -11.3 ps | loop, schematic, worst of the last 8 cycles | met |
-| power | at most 50 mW | 37.5 | 33.6 | 41.9 | loop, schematic, last 10 REF cycles | met |
-| model_agreement | at most 20% | 3.43 | 1.98 | 3.18 | loop, schematic against model | met |
+| lock_typical, lock_corners | locked | locked, -12.4 ps | locked, -16.4 ps | locked, -12.8 ps | loop, settling run (behavioural oscillator and divider) worst of the last 8 cycles, and the whole transistor run's count and signs | met |
+| power | at most 50 mW | 38.3 | 34.4 | 42.8 | loop, whole transistor run, last 10 REF cycles | met |
+| model_agreement | at most 20% | 3.94 | 3.78 | 3.15 | loop, whole transistor run against model, 10 REF cycles | met |
 | logic_bench | 0 failures | 0 | | | logic, RTL and model in Icarus | met |
 | logic_reset | 0 unknowns | 0 | | | logic, Icarus | met |
 | jitter, fom_stretch, iq_error, iq_error_corners, flow_route, flow_setup, flow_hold | | not built | | | | pending |
@@ -54,15 +54,16 @@ Other figures of the same runs:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| operating point (code, VCTRL) | 3, 0.814 V | 1, 0.862 V | 5, 0.849 V | loop |
-| pump current, oscillator gain at the operating point | 501.7 uA, -371 MHz/V | 483.1 uA, -356 MHz/V | 525.5 uA, -369 MHz/V | loop |
-| crossover, phase margin at the operating point | 2.09 MHz, 66.0 deg | 2.23 MHz, 62.9 deg | 1.88 MHz, 65.8 deg | loop |
-| final phase error after the 100 ps step, and the detector's balance | -6.4 ps, -6.0 ps | -9.4 ps, -9.8 ps | -9.2 ps, -3.7 ps | loop |
-| gain range over the codes the search keeps | 274 to 361 MHz/V | 283 to 391 MHz/V | 244 to 342 MHz/V | vco |
-| worst loop margin case | code 4, 1.165 V, -40 C | code 0, 0.85 V, 125 C | code 6, 1.165 V, -40 C | model |
+| operating point (code, VCTRL) | 3, 0.810 V | 1, 0.854 V | 5, 0.847 V | loop |
+| pump current, oscillator gain at the operating point | 501.7 uA, -371 MHz/V | 483.1 uA, -356 MHz/V | 525.5 uA, -370 MHz/V | loop |
+| crossover, phase margin at the operating point | 2.10 MHz, 66.1 deg | 2.23 MHz, 62.9 deg | 1.89 MHz, 65.9 deg | loop |
+| settling run's final error after the 100 ps step, and the detector's balance | -11.2 ps, -4.9 ps | -14.8 ps, -8.3 ps | -11.3 ps, -3.2 ps | loop, settling run |
+| whole transistor run's error ten cycles after the step, and its balance | 25.5 ps, -6.5 ps | 21.9 ps, -10.1 ps | 30.0 ps, -4.5 ps | loop, transistor run |
+| gain range over the codes the search keeps | 272 to 362 MHz/V | 280 to 390 MHz/V | 244 to 342 MHz/V | vco |
+| worst loop margin case | code 4, 1.165 V, -40 C | code 0, 0.85 V, -40 C | code 6, 1.165 V, -40 C | model |
 | cold-start lock time | 96.0 us | 96.0 us | 96.0 us | model, 97.5 MHz |
 
-The three faults of the configuration were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 16.9 (tt), 20.4 (ss) and 14.3 degrees (ff); sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,459 and 1,692 ps; neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench.
+The three faults of the configuration were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 17.1 (tt), 19.7 (ss) and 14.3 degrees (ff); sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,470 and 1,701 ps; neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench.
 
 ![tuning](doc/tuning_tt.png)
 
@@ -70,7 +71,7 @@ The three faults of the configuration were caught in the same run: filter_r1_len
 
 Both plots are drawn by doc/plots.py from the tt runs of the vco and loop benches in the same CI run (`python3 doc/plots.py build/signoff/pilqa` after a whole `signoff run`, or `make plots` after `make vco` and `make lock`).
 
-Bench cost in the same run, single-threaded CPU per run: vco 2,516 s (tt), 2,372 s (ss), 2,711 s (ff); loop 1,822, 1,781 and 2,161 s; model 934, 950 and 915 s; pump 183, 200 and 160 s and about 55 s a mismatch sample; logic about 105 s. The whole CI script took 88 minutes of wall time on 8 cores and about 361 CPU-minutes (21,505 s user and 130 s system, of which the spec check took 51 minutes of wall time and the faults 36), against the 35 minutes and 150 CPU-minutes asked for; the budgets missed are on the pending list.
+Bench cost in the same run, single-threaded CPU per run: vco 2,490 s (tt), 2,389 s (ss), 2,610 s (ff); loop 760, 769 and 948 s; model 1,015, 980 and 998 s; pump 166, 183 and 185 s and about 48 s a mismatch sample. The filter fault's model reruns took 897 to 973 s and the pump fault's reruns 146 to 177 s. The whole CI script took 75 minutes of wall time on 8 cores and about 319 CPU-minutes (19,013 s user and 124 s system), of which the spec check took 44 minutes of wall time and the faults 31, against the 35 minutes and 150 CPU-minutes asked for. The budgets missed are on the pending list.
 
 ## Ports
 
