@@ -204,13 +204,10 @@ def stepped(corner, temp, code, vctrls, monitor=None, name="stepped", first=POIN
                          f"{WINDOWS} windows of {width:.3g} s")
     corners, stops = step_schedule(vctrls, first, after)
 
-    lines = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd) + [f"vforce vctrl 0 {pwl(corners)}"]
-    lines.append(f".ic v(i_p)={tank_level(corner, temp, lines, name) + kick}")
-    saves = monitor.save_lines() if monitor else []
     commands = [f"tran 2p {stops[-1]} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
-    body = lines + [".save " + " ".join(TANK), *saves] + control(*commands)
+    body = point_body(corner, temp, code, pwl(corners), monitor, name, kick) + control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator code {code} stepped at {temp:g} C", corner,
                       body, temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=limit(stops[-1]))
