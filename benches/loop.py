@@ -289,9 +289,7 @@ def timed(corner, name, body, vectors, limit):
     wall = time.monotonic()
     data, output = simulate(corner, name, body, vectors, limit=limit)
     wall = time.monotonic() - wall
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = (used.ru_utime - cpu.ru_utime) + (used.ru_stime - cpu.ru_stime)
-    return LoopRun(data, cpu_seconds, run_stats(output)["time_points"], wall)
+    return LoopRun(data, cpu_since(cpu), run_stats(output)["time_points"], wall)
 
 
 def closed_loop(corner, code, vctrl, frequency, cycles=TRANSISTOR_CYCLES):
