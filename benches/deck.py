@@ -1,13 +1,16 @@
 """Corner context and deck writing shared by the bench scripts."""
 
+import dataclasses
 import os
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from spice_run import SimulationError
+from spice_run import TALLY, SimulationError, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "spice" / "coil.spice"
@@ -104,25 +107,51 @@ def oscillator_lines(corner, bias_en):
     ]
 
 
-def write_deck(path, title, corner, body, temp=None, top=True):
-    """Write a deck: models and cells of the corner, the coil model, the top, then body."""
+def run_folder(corner, name):
+    """The corner with a run folder of its own below the bench's, for one worker's runs."""
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, workdir=folder)
+
+
+def write_deck(path, title, corner, body, temp=None, top=True, noise=False):
+    """Write a deck: models and cells of the corner, the coil model, the top, then body.
+
+    Transient and AC decks use KLU, which costs 10 to 12% less a time point; a deck with .noise keeps the
+    sparse solver, because KLU breaks .noise.
+    """
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", f".include {COIL}"]
     if top:
         lines.append(f".include {TOP}")
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    lines += [".option method=trap", *body, ".end", ""]
+    lines.append(".option method=trap" if noise else ".option method=trap klu")
+    lines += [*body, ".end", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)
 
 
+def cpu_seconds():
+    """CPU time of this process and the tools that it has run and waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_bench(main, label):
-    """Print the figures that main returns as name = number, or fail with the reason."""
+    """Print the figures that main returns as name = number, then the bench's cost, or fail with the reason."""
+    wall, cpu = time.monotonic(), cpu_seconds()
     try:
         figures = main()
     except (BenchError, SimulationError, ValueError) as error:
         print(f"{label} failed: {error}", file=sys.stderr)
         sys.exit(1)
+    figures = dict(figures)
+    figures["bench_cpu_s"] = cpu_seconds() - cpu
+    figures["bench_wall_s"] = time.monotonic() - wall
+    figures["bench_time_points"] = TALLY.time_points
+    figures["bench_ngspice_runs"] = TALLY.runs
+    figures["bench_workers"] = workers()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -131,7 +160,7 @@ def control(*commands):
     """A .control block that runs single-threaded and quits."""
     # twelve digits, because steps at breakpoints late in a run are finer than the default print
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            *commands, "quit", ".endc"]
+            *commands, "rusage tranpoints", "quit", ".endc"]
 
 
 def run_tool(command, cwd, timeout):

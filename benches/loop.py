@@ -568,7 +568,6 @@ def loop_figures(corner, compare=model.step_comparison):
         "settling_cpu_s": settling.cpu_seconds,
         "settling_time_points": settling.points,
         "loop_cpu_s": loop_cpu,
-        "bench_cpu_s": cpu_since(start),
     })
     return figures
 

@@ -1,7 +1,9 @@
+import os
 import re
 import shutil
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +52,52 @@ FALLBACK_PATTERNS = [
         r"(?i)transient op started",
     )
 ]
+
+
+class Tally:
+    """Transient time points of every ngspice run of this process, for the bench's cost figures."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self.runs = 0
+        self.time_points = 0
+
+    def add(self, output):
+        # rusage counts over the whole ngspice run, so its last report holds every transient of the deck
+        points = last_match(r"^\s*Transient timepoints\s*=\s*(\d+)", output)
+        with self._lock:
+            self.runs += 1
+            self.time_points += int(points) if points is not None else 0
+
+
+TALLY = Tally()
+
+
+def workers():
+    """Worker count for a bench's independent runs: the cores this process may use, as nproc gives them."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def parallel(function, items, count=None):
+    """function(item) for every item on worker threads, each driving its own ngspice, results in order.
+
+    The first error is raised once the runs already started have ended, and runs not yet started are dropped.
+    """
+    items = list(items)
+    count = workers() if count is None else count
+    if count < 1:
+        raise SimulationError(f"{count} workers")
+    if count == 1 or len(items) < 2:
+        return [function(item) for item in items]
+    with ThreadPoolExecutor(min(count, len(items))) as pool:
+        futures = [pool.submit(function, item) for item in items]
+        for future in futures:
+            if future.exception() is not None:
+                for other in futures:
+                    other.cancel()
+                wait(futures)
+                raise future.exception()
+    return [future.result() for future in futures]
 
 
 def run_ngspice(deck, cwd, timeout):
@@ -101,6 +149,7 @@ def run_ngspice(deck, cwd, timeout):
         raise SimulationError(f"{deck}: ngspice exited with code {process.returncode}{detail}")
     if problem:
         raise SimulationError(f"{deck}: {problem}")
+    TALLY.add(output)
     return output
 
 

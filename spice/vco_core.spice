@@ -5,8 +5,8 @@
 xcp p x sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ about 1.8% of frequency per unit
 xcn n y sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 xsw x band y vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=50.4 ps=50.4  $ wide for on-resistance, the unit q dominates the low band loss
-xrx x vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ about 13 kohm, holds the off plates at vvar so the switch never sees more than vdd, and settles them in about 3 ns
-xry y vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
+xrx x vvar vss sky130_fd_pr__res_high_po w=0.35 l=12.1  $ about 13 kohm, holds the off plates at vvar so the switch never sees more than vdd, and settles them in about 3 ns
+xry y vvar vss sky130_fd_pr__res_high_po w=0.35 l=12.1  $ high_po, because the kit models xhigh_po's body as a behavioural source that cost as much a time point as every mosfet
 cwx x vss 3f  $ wire estimate
 cwy y vss 3f  $ wire estimate
 .ends bank_unit

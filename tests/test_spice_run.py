@@ -1,5 +1,8 @@
+import os
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spice_run import SimulationError, read_wrdata, run_ngspice, run_stats
+from spice_run import SimulationError, Tally, parallel, read_wrdata, run_ngspice, run_stats, workers
 
 CASES = Path(__file__).parent / "cases"
 
@@ -133,3 +136,40 @@ def test_stats_missing_raise():
         run_stats(without_time)
     with pytest.raises(SimulationError, match="time point"):
         run_stats(without_points)
+
+
+def test_tally_adds_each_run_last_count():
+    tally = Tally()
+    tally.add("Transient timepoints = 40\nTransient timepoints = 140\n")
+    tally.add("no transient here\n")
+    tally.add((CASES / "rc_tran.out").read_text())
+    assert (tally.runs, tally.time_points) == (3, 140 + 267)
+
+
+def test_parallel_keeps_order_and_uses_workers():
+    seen = set()
+
+    def slow_square(value):
+        seen.add(threading.get_ident())
+        time.sleep(0.05 * (3 - value))
+        return value * value
+
+    assert parallel(slow_square, [1, 3, 2, 0], count=4) == [1, 9, 4, 0]
+    assert len(seen) > 1
+    assert parallel(slow_square, [2, 1], count=1) == [4, 1]
+
+
+def test_parallel_raises_a_worker_error():
+    def fail_on_two(value):
+        if value == 2:
+            raise SimulationError("run 2 failed")
+        return value
+
+    with pytest.raises(SimulationError, match="run 2 failed"):
+        parallel(fail_on_two, [1, 2, 3], count=3)
+    with pytest.raises(SimulationError, match="0 workers"):
+        parallel(fail_on_two, [1, 3], count=0)
+
+
+def test_workers_follow_the_affinity():
+    assert workers() == len(os.sched_getaffinity(0))
