@@ -1,5 +1,6 @@
 import math
 import re
+import threading
 from dataclasses import dataclass, field
 from itertools import combinations
 from pathlib import Path
@@ -207,6 +208,7 @@ class Monitor:
                 self.pairs.setdefault(key, []).append((device, (first, second)))
         self.keys = sorted(self.pairs)
         self.peaks = {}
+        self._lock = threading.Lock()
 
     def nodes(self):
         return sorted({node for key in self.keys for node in key if node != "0"})
@@ -244,10 +246,13 @@ class Monitor:
         if short:
             raise StressError(f"{len(short)} of {len(self.keys)} peak voltages not printed once for each of "
                               f"{len(runs)} runs")
-        for index, key in enumerate(self.keys):
-            for run, value in zip(runs, values[index]):
-                if key not in self.peaks or value > self.peaks[key][0]:
-                    self.peaks[key] = (value, run)
+        # runs can finish on several worker threads, so the peaks are merged under a lock, and an equal peak
+        # keeps the run whose name sorts first to give the same worst run whatever order they finish in
+        with self._lock:
+            for index, key in enumerate(self.keys):
+                for run, value in zip(runs, values[index]):
+                    if key not in self.peaks or (value, self.peaks[key][1]) > (self.peaks[key][0], run):
+                        self.peaks[key] = (value, run)
 
     def worst(self, thick=False):
         """The largest voltage on thin-oxide devices, or the largest share of rating on thick-oxide ones."""

@@ -1,5 +1,6 @@
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -99,6 +100,32 @@ def test_several_runs_in_one_output():
     assert monitor.peaks[monitor.keys[1]] == (1.2, "code 1")
     with pytest.raises(StressError, match="not printed once for each of 3 runs"):
         monitor.take(output, ["a", "b", "c"])
+
+
+def test_equal_peaks_keep_the_same_run_in_either_order():
+    monitor = Monitor(netlist().devices(["xa.x1", "xa.x2"]))
+    values = [1.0] * len(monitor.keys)
+    values[monitor.keys.index(("out", "vdd"))] = 1.9
+    for order in (("held_cold", "tuning_cold_3"), ("tuning_cold_3", "held_cold")):
+        monitor.peaks = {}
+        for run in order:
+            monitor.take(output_of(monitor, values), run)
+        assert monitor.worst().run == "held_cold"
+        assert all(run == "held_cold" for _, run in monitor.peaks.values())
+
+
+def test_runs_taken_on_several_threads_match_one_thread():
+    devices = netlist().devices(["xa.x1", "xa.x2"])
+    count = len(Monitor(devices).keys)
+    # every run has its own peak on each pair, so a lost update would show as a smaller peak or another run
+    runs = [(f"run {k:02d}", [1.0 + ((k * 7 + index * 3) % 40) / 100 for index in range(count)]) for k in range(40)]
+    alone, shared = Monitor(devices), Monitor(devices)
+    for name, values in runs:
+        alone.take(output_of(alone, values), name)
+    with ThreadPoolExecutor(8) as pool:
+        list(pool.map(lambda run: shared.take(output_of(shared, run[1]), run[0]), runs))
+    assert shared.peaks == alone.peaks
+    assert shared.worst() == alone.worst()
 
 
 def test_thick_devices_are_judged_by_their_own_rating():
