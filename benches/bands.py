@@ -41,6 +41,7 @@ WINDOW_CYCLES = 1024
 # the kept count may be this many counts off 1024 before CAL_FAIL (1.2%)
 CAL_FAIL_COUNTS = 12
 VCTRL_RANGE = (0.40, 1.30)
+LOCK_WINDOW = (0.535, 1.165)
 VMID = 0.85
 
 
@@ -96,6 +97,11 @@ def vctrl_for(vctrl, frequency, target):
     extends the end segment on the side the target lies, so an unreachable target lands outside the
     control range; a flat or turned end puts it one whole range beyond that end.
     """
+    return vctrl_from(vctrl, frequency, target, VMID)
+
+
+def vctrl_from(vctrl, frequency, target, start):
+    """As vctrl_for, with the loop starting from start in place of VMID."""
     vctrl = as_points(vctrl, frequency)
     frequency = np.asarray(frequency, dtype=float)
     crossings = []
@@ -105,7 +111,7 @@ def vctrl_for(vctrl, frequency, target):
             share = (target - frequency[k]) / (frequency[k + 1] - frequency[k])
             crossings.append(float(vctrl[k] + share * (vctrl[k + 1] - vctrl[k])))
     if crossings:
-        return min(crossings, key=lambda value: abs(value - VMID))
+        return min(crossings, key=lambda value: abs(value - start))
 
     # frequency falls with vctrl, so a target above the curve lies below the range
     below = target > frequency.max()
@@ -155,26 +161,68 @@ def varactor_spare(vctrl, tables, vmid, extremes):
     array of frequencies, vmid maps each search temperature to the frequency of every code at VMID,
     and extremes names the temperatures at which the kept code must reach the target.
     """
-    if not vmid:
+    return spare_from_levels({temp: vctrl for temp in extremes}, tables, vmid, {temp: VMID for temp in vmid},
+                             extremes)
+
+
+def spare_from_levels(points, tables, searched, levels, extremes):
+    """As varactor_spare, for a search held at a measured level instead of VMID.
+
+    points maps each extreme to its table's control voltages, searched maps each search temperature to
+    the frequency of every code at that temperature's hold level, and levels gives that level, from which
+    the loop starts after the search.
+    """
+    if not searched:
         raise ValueError("no search temperature")
     for temp in extremes:
         if temp not in tables:
             raise ValueError(f"no tuning table at {temp} C")
+        if temp not in points:
+            raise ValueError(f"no control voltages for the table at {temp} C")
+    for temp in searched:
+        if temp not in levels:
+            raise ValueError(f"no hold level at {temp} C")
+        check_level(levels[temp])
     worst, results = None, []
-    for search_temp, at_vmid in vmid.items():
+    for search_temp, at_level in searched.items():
         for target in targets():
-            code, count, failed = band_search(at_vmid, target)
+            code, count, failed = band_search(at_level, target)
             results.append((search_temp, target, code, count, failed))
             for temp in extremes:
                 curve = np.asarray(tables[temp], dtype=float)[code]
-                needed = vctrl_for(vctrl, curve, target)
+                needed = vctrl_from(points[temp], curve, target, levels[search_temp])
                 case = Case(spare_share(needed), target, search_temp, code, temp, needed)
                 if worst is None or case.spare < worst.spare:
                     worst = case
     return worst, results
 
 
-def gain_range(vctrl, tables, codes, span=(0.535, 1.165)):
+def check_level(level):
+    """A hold level as a number inside the lock window."""
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise ValueError(f"hold level {level!r} is not a number") from None
+    if not LOCK_WINDOW[0] < level < LOCK_WINDOW[1]:
+        raise ValueError(f"hold level {level!r} V is outside the lock window {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
+    return level
+
+
+def level_points(vctrl, level):
+    """Table control voltages with VMID replaced by a hold level, which must lie between its neighbours."""
+    vctrl = [float(value) for value in vctrl]
+    if VMID not in vctrl:
+        raise ValueError(f"VMID ({VMID} V) is not among the control voltages {vctrl}")
+    index = vctrl.index(VMID)
+    level = check_level(level)
+    low = vctrl[index - 1] if index > 0 else -np.inf
+    high = vctrl[index + 1] if index + 1 < len(vctrl) else np.inf
+    if not low < level < high:
+        raise ValueError(f"hold level {level:.4f} V does not lie between the table's {low} and {high} V")
+    return tuple(vctrl[:index] + [level] + vctrl[index + 1:])
+
+
+def gain_range(vctrl, tables, codes, span=LOCK_WINDOW):
     """Smallest and largest magnitude of the segment slopes inside the span, over the codes and tables."""
     vctrl = np.asarray(vctrl, dtype=float)
     inside = [k for k in range(len(vctrl)) if span[0] - 1e-9 <= vctrl[k] <= span[1] + 1e-9]

@@ -49,7 +49,8 @@ def test_bad_tables_raise():
 
 # band search, spare and gain
 
-from bands import band_search, gain_range, spare_share, targets, varactor_spare, vctrl_for, window_count
+from bands import (band_search, gain_range, level_points, spare_from_levels, spare_share, targets, varactor_spare,
+                   vctrl_for, vctrl_from, window_count)
 
 VCTRL = np.array([0.40, 0.535, 0.85, 1.165, 1.30])
 TARGET = 3.2e9
@@ -136,6 +137,12 @@ def test_vctrl_on_a_turned_curve():
     assert vctrl_for(VCTRL, frequencies, 3.17e9) == pytest.approx(2.20)
 
 
+def test_vctrl_from_takes_the_crossing_nearest_its_start():
+    frequencies = np.array([3.30, 3.25, 3.20, 3.18, 3.19]) * 1e9
+    assert vctrl_from(VCTRL, frequencies, 3.185e9, 1.25) == pytest.approx(1.165 + 0.135 * 0.5)
+    assert vctrl_from(VCTRL, frequencies, 3.185e9, 0.85) == vctrl_for(VCTRL, frequencies, 3.185e9)
+
+
 def test_vctrl_refuses_garbled_curves():
     with pytest.raises(ValueError, match="NaN"):
         vctrl_for(VCTRL, np.array([3.3, np.nan, 3.2, 3.1, 3.0]) * 1e9, 3.2e9)
@@ -213,3 +220,65 @@ def test_gain_range_refuses_garbled_tables():
         gain_range(VCTRL, table, [])
     with pytest.raises(ValueError, match="fewer than 2"):
         gain_range(VCTRL, table, [4], span=(0.60, 0.80))
+
+
+def level_tables(level):
+    """The tables of tables(0, 0) read with the hold level in place of VMID, and the search at that level."""
+    points = level_points(VCTRL, level)
+    tops = 3.2e9 + 0.35e9 * 0.45 + 45e6 * (4 - np.arange(8))
+    table = np.array([curve(top) + 0.35e9 * (VCTRL - np.array(points)) for top in tops])
+    searched = {27: {code: table[code][2] for code in range(8)}}
+    return {-40: points, 125: points}, {-40: table, 125: table.copy()}, searched
+
+
+def test_search_at_a_hold_level_below_vmid():
+    # at 0.80 V every code runs 17.5 MHz faster than at 0.85 V
+    points, table, searched = level_tables(0.80)
+    assert table[-40][4][2] == pytest.approx(3.2175e9)
+    worst, results = spare_from_levels(points, table, searched, {27: 0.80}, (-40, 125))
+    # near 3.1815 GHz code 4 counts 1035 and code 5 counts 1021 at 0.80 V, so code 5 is kept, where the
+    # search at 0.85 V keeps code 4 with 1029 counts
+    assert results[20][1] == pytest.approx(3.1815e9, rel=2e-5)
+    assert results[20][2:] == (5, 1021, False)
+    at_vmid = {27: {code: tables(0, 0)[-40][code][2] for code in range(8)}}
+    assert varactor_spare(VCTRL, tables(0, 0), at_vmid, (-40, 125))[1][20][2:4] == (4, 1029)
+    # near 3.1475 GHz code 5 counts 1032 and code 6 counts 1017, so code 6 is kept, and it needs
+    # 0.80 V less (3.1475 - 3.1275) GHz / 0.35 GHz/V
+    assert worst.code == 6 and worst.search_temp == 27
+    assert worst.target == pytest.approx(3.1475e9, rel=2e-5)
+    assert worst.vctrl == pytest.approx(0.80 - (worst.target - 3.1275e9) / 0.35e9)
+    assert worst.spare == pytest.approx((worst.vctrl - 0.40) / 0.9)
+
+
+def test_hot_table_sets_the_worst_spare_in_either_order():
+    points, table, searched = level_tables(0.80)
+    table[125] -= 20e6
+    for extremes in ((-40, 125), (125, -40)):
+        worst, _ = spare_from_levels(points, table, searched, {27: 0.80}, extremes)
+        assert worst.temp == 125
+        assert worst.spare == pytest.approx(min(worst.vctrl - 0.40, 1.30 - worst.vctrl) / 0.9)
+
+
+@pytest.mark.parametrize("level, message", [
+    (None, "not a number"),
+    ("0.8x", "not a number"),
+    (float("nan"), "outside the lock window"),
+    (0.50, "outside the lock window"),
+    (1.20, "outside the lock window"),
+])
+def test_garbled_hold_level_fails(level, message):
+    with pytest.raises(ValueError, match=message):
+        level_points(VCTRL, level)
+    points, table, searched = level_tables(0.80)
+    with pytest.raises(ValueError, match=message):
+        spare_from_levels(points, table, searched, {27: level}, (-40, 125))
+
+
+def test_missing_hold_level_fails():
+    points, table, searched = level_tables(0.80)
+    with pytest.raises(ValueError, match="no hold level at 27 C"):
+        spare_from_levels(points, table, searched, {-40: 0.80}, (-40, 125))
+    with pytest.raises(ValueError, match="no control voltages for the table at 125 C"):
+        spare_from_levels({-40: points[-40]}, table, searched, {27: 0.80}, (-40, 125))
+    with pytest.raises(ValueError, match="VMID"):
+        level_points((0.40, 0.535, 1.165, 1.30), 0.80)
