@@ -1,12 +1,11 @@
-import resource
-import time
-
 import numpy as np
 
 import bands
 import stress
 import tuning
-from deck import COIL, corner_from_env, oscillator_lines, run_bench
+from deck import COIL, BenchError, corner_from_env, oscillator_lines, run_bench, run_folder
+from model import hold_buffer
+from spice_run import parallel
 
 TEMPERATURES = (-40, 125)
 SEARCH_TEMPERATURES = (-40, 27, 125)
@@ -23,6 +22,10 @@ KICK = 0.1
 # A step settles with a time constant near 5 ns at ss, and 9 ns after it the windows read within about 0.03%.
 FIRST_HOLD = 14e-9
 STEP_HOLD = 9e-9
+# code 0 runs first at the fixed step, and its fastest window, lowered by 1% a code, bounds every other
+# code at the same temperature. With the step's 2% margin, check_steps passes while code c reads at least
+# about (c - 2)% below code 0, against about 1.8% a code in the bank.
+CODE_FALL = 0.01
 
 
 def side(temp):
@@ -34,75 +37,141 @@ def watched_devices(corner):
     return stress.Netlist.read([corner.netlist, COIL, body]).devices(tuning.STRESSED)
 
 
+def hold_levels(levels, temps):
+    """Hold level at each temperature from the hold buffer's run, checked against the tables' points."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (len(temps),):
+        raise BenchError(f"{levels.size} hold levels for {len(temps)} temperatures")
+    found = {}
+    for temp, level in zip(temps, levels):
+        try:
+            bands.level_points(VCTRL_POINTS, level)
+        except ValueError as error:
+            raise BenchError(f"at {temp:g} C: {error}") from None
+        found[temp] = float(level)
+    return found
+
+
+def code_bound(fastest, code):
+    """Highest frequency that a code can read, from code 0's fastest window at the same temperature."""
+    return fastest * (1 - CODE_FALL) ** code
+
+
+def run_all(jobs):
+    return parallel(lambda job: job(), jobs)
+
+
 def main():
     corner = corner_from_env()
-    wall = time.monotonic()
     monitor = stress.Monitor(watched_devices(corner))
     figures = {}
 
-    # settled tuning table at both extremes, one run a code
-    # frequency falls as the code rises, so each code's fastest point sets the time step of the next
-    readings, run_steps = {}, {}
-    for temp in TEMPERATURES:
-        readings[temp], bound = {}, None
-        for code in CODES:
-            step = tuning.MAX_STEP if bound is None else tuning.step_for(bound)
-            run_steps[(temp, code)] = step
-            found = tuning.stepped(corner, temp, code, VCTRL_POINTS, monitor, name=f"tuning_{side(temp)}_{code}",
-                                   first=FIRST_HOLD, after=STEP_HOLD, step=step, width=WINDOW, kick=KICK)
-            readings[temp].update(found)
-            bound = max(max(reading.means) for reading in found.values())
+    # hold level from the bias and the pump's HOLD buffer into the filter, as the model bench reads it
+    # The search holds VCTRL there, and the level replaces the tables' 0.85 V point at each extreme. A
+    # point of its own would lengthen every table run by a sixth, while read in the table it costs
+    # nothing and settles exactly as the other points do.
+    _, measured = hold_buffer(run_folder(corner, "hold"), SEARCH_TEMPERATURES)
+    levels = hold_levels(measured, SEARCH_TEMPERATURES)
+    for temp in SEARCH_TEMPERATURES:
+        figures[f"hold_level_{'27' if temp == 27 else side(temp)}_v"] = levels[temp]
+    points = {temp: bands.level_points(VCTRL_POINTS, levels[temp]) for temp in TEMPERATURES}
 
-    # VMID at 27 C for the search, stepped from the faster of the two extremes at the next lower point
-    lower = VCTRL_POINTS[VCTRL_POINTS.index(bands.VMID) - 1]
-    points = [(code, bands.VMID) for code in CODES]
-    steps = {(code, bands.VMID): tuning.step_for(max(max(readings[temp][(code, lower)].means)
-                                                     for temp in TEMPERATURES)) for code in CODES}
-    readings[27] = tuning.frequencies(corner, 27, points, monitor, name="search_27", run=POINT_RUN, steps=steps,
-                                      width=WINDOW, kick=KICK)
-    tables = {temp: np.array([[readings[temp][(code, vctrl)].frequency for vctrl in VCTRL_POINTS]
+    def table(temp, code, step):
+        name = f"tuning_{side(temp)}_{code}"
+        return tuning.stepped(run_folder(corner, name), temp, code, points[temp], monitor, name=name,
+                              first=FIRST_HOLD, after=STEP_HOLD, step=step, width=WINDOW, kick=KICK)
+
+    def start(temp):
+        name = f"start_{side(temp)}"
+        return tuning.start_time(run_folder(corner, name), temp, monitor, name=name)
+
+    # code 0 at both extremes and the starts from rest
+    readings, run_steps = {temp: {} for temp in TEMPERATURES}, {}
+    jobs = [lambda temp=temp: table(temp, 0, tuning.MAX_STEP) for temp in TEMPERATURES]
+    jobs += [lambda temp=temp: start(temp) for temp in TEMPERATURES]
+    results = run_all(jobs)
+    starts = dict(zip(TEMPERATURES, results[len(TEMPERATURES):]))
+    for temp, found in zip(TEMPERATURES, results):
+        readings[temp].update(found)
+        run_steps[(temp, 0)] = tuning.MAX_STEP
+
+    # the other codes, side by side
+    cases = []
+    for temp in TEMPERATURES:
+        fastest = max(max(reading.means) for reading in readings[temp].values())
+        for code in CODES[1:]:
+            run_steps[(temp, code)] = tuning.step_for(code_bound(fastest, code))
+            cases.append((temp, code))
+    for (temp, _), found in zip(cases, run_all([lambda case=case: table(*case, run_steps[case]) for case in cases])):
+        readings[temp].update(found)
+    tables = {temp: np.array([[readings[temp][(code, vctrl)].frequency for vctrl in points[temp]]
                               for code in CODES]) for temp in TEMPERATURES}
     figures.update(bands.tuning_figures(tables))
 
-    # one held check at each extreme, on the point furthest from settled
-    held_errors = []
-    for temp in TEMPERATURES:
-        code, vctrl = tuning.least_settled(readings[temp])
-        table = readings[temp][(code, vctrl)]
-        # the time step alone moves a trap-integrated frequency by hundredths of a percent, so the held
-        # run keeps the step of the table run it checks
-        late = tuning.held(corner, temp, code, vctrl, monitor, name=f"held_{side(temp)}",
+    # held checks on the point furthest from settled at each extreme, and the search points at 27 C
+    # the time step alone moves a trap-integrated frequency by hundredths of a percent, so a held run
+    # keeps the step of the table run it checks
+    checked = {temp: tuning.least_settled(readings[temp]) for temp in TEMPERATURES}
+
+    def held(temp):
+        code, vctrl = checked[temp]
+        name = f"held_{side(temp)}"
+        return tuning.held(run_folder(corner, name), temp, code, vctrl, monitor, name=name,
                            step=run_steps[(temp, code)], kick=KICK)
-        error, movement = tuning.held_error(table, late)
+
+    # each search point is stepped from the faster extreme at the table point below the hold level, and
+    # runs on its own so that its kick is taken from its own operating point whatever the worker count
+    below = VCTRL_POINTS.index(bands.VMID) - 1
+
+    def search(code):
+        name = f"search_27_{code}"
+        point = (code, levels[27])
+        fastest = max(max(readings[temp][(code, points[temp][below])].means) for temp in TEMPERATURES)
+        return tuning.frequencies(run_folder(corner, name), 27, [point], monitor, name=name, run=POINT_RUN,
+                                  steps={point: tuning.step_for(fastest)}, width=WINDOW, kick=KICK)
+
+    jobs = [lambda temp=temp: held(temp) for temp in TEMPERATURES]
+    jobs += [lambda code=code: search(code) for code in CODES]
+    results = run_all(jobs)
+    readings[27] = {}
+    for found in results[len(TEMPERATURES):]:
+        readings[27].update(found)
+
+    held_errors = []
+    for temp, late in zip(TEMPERATURES, results):
+        code, vctrl = checked[temp]
+        reading = readings[temp][(code, vctrl)]
+        error, movement = tuning.held_error(reading, late)
         held_errors.append(error)
-        print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {table.frequency / 1e9:.5f} GHz "
-              f"(last window {table.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, "
+        print(f"# held at {temp} C code {code} vctrl {vctrl:.3f}: table {reading.frequency / 1e9:.5f} GHz "
+              f"(last window {reading.last / 1e9:.5f}), held {late.frequency / 1e9:.5f} GHz, "
               f"held run still moving {100 * movement:.4f}%, error {100 * error:.4f}%")
     figures["held_error_pct"] = 100 * max(held_errors)
 
     # band search and spare
-    vmid = {temp: {code: readings[temp][(code, bands.VMID)].frequency for code in CODES}
-            for temp in SEARCH_TEMPERATURES}
-    worst, results = bands.varactor_spare(VCTRL_POINTS, tables, vmid, TEMPERATURES)
+    searched = {temp: {code: readings[temp][(code, levels[temp])].frequency for code in CODES}
+                for temp in SEARCH_TEMPERATURES}
+    worst, results = bands.spare_from_levels(points, tables, searched, levels, TEMPERATURES)
     figures["spare_pct"] = 100 * worst.spare
+    for temp in SEARCH_TEMPERATURES:
+        print(f"# hold level at {temp} C: {levels[temp]:.4f} V")
     print(f"# worst spare: {worst.target / 1e9:.5f} GHz searched at {worst.search_temp:g} C keeps code {worst.code}, "
           f"which needs {worst.vctrl:.3f} V at {worst.temp:g} C")
     failed = [result for result in results if result[4]]
     print(f"# searches: {len(results)}, CAL_FAIL in {len(failed)}")
     kept = sorted({result[2] for result in results})
-    low, high = bands.gain_range(VCTRL_POINTS, tables, kept)
-    figures["kvco_min_mhz_per_v"] = low / 1e6
-    figures["kvco_max_mhz_per_v"] = high / 1e6
+    ranges = [bands.gain_range(points[temp], {temp: tables[temp]}, kept) for temp in TEMPERATURES]
+    figures["kvco_min_mhz_per_v"] = min(low for low, _ in ranges) / 1e6
+    figures["kvco_max_mhz_per_v"] = max(high for _, high in ranges) / 1e6
     print(f"# codes kept by the search: {' '.join(str(code) for code in kept)}")
 
     # start from rest
     for temp in TEMPERATURES:
-        start = tuning.start_time(corner, temp, monitor, name=f"start_{side(temp)}")
-        figures[f"started_{side(temp)}"] = int(start is not None)
-        if start is None:
+        figures[f"started_{side(temp)}"] = int(starts[temp] is not None)
+        if starts[temp] is None:
             print(f"# no steady swing at {temp} C within {tuning.START_RUN * 1e9:.0f} ns")
         else:
-            figures[f"start_ns_{side(temp)}"] = start * 1e9
+            figures[f"start_ns_{side(temp)}"] = starts[temp] * 1e9
 
     # quadrature sequence on every point read
     lags = [lag for temp in readings for reading in readings[temp].values() for lag in reading.lag_deg]
@@ -125,14 +194,12 @@ def main():
     print(f"# points settled by extrapolation: {extrapolated} of {total}, the others read in their last window")
     for temp in TEMPERATURES:
         for code in CODES:
-            for vctrl in VCTRL_POINTS:
+            print(f"# {temp} C code {code} time step {run_steps[(temp, code)] * 1e12:.3f} ps")
+            for vctrl in points[temp]:
                 print(f"# {temp} C code {code} vctrl {vctrl:.3f}: {readings[temp][(code, vctrl)].frequency / 1e9:.5f} GHz")
     for code in CODES:
-        print(f"# search at 27 C code {code}: {readings[27][(code, bands.VMID)].frequency / 1e9:.5f} GHz")
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
-    figures["wall_s"] = time.monotonic() - wall
+        print(f"# search at 27 C code {code} vctrl {levels[27]:.3f}: "
+              f"{readings[27][(code, levels[27])].frequency / 1e9:.5f} GHz")
     return figures
 
 
