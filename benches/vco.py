@@ -66,10 +66,10 @@ def main():
     monitor = stress.Monitor(watched_devices(corner))
     figures = {}
 
-    # hold level from the bias and the pump's HOLD buffer into the filter, as the model bench reads it
-    # The search holds VCTRL there, and the level replaces the tables' 0.85 V point at each extreme. A
-    # point of its own would lengthen every table run by a sixth, while read in the table it costs
-    # nothing and settles exactly as the other points do.
+    # hold level at each temperature
+    # the search holds VCTRL at this level, which takes the place of the tables' 0.85 V point, because a
+    # sixth point would lengthen every table run by 18%, while in the table it costs nothing and is
+    # settled and checked as every other point is
     _, measured = hold_buffer(run_folder(corner, "hold"), SEARCH_TEMPERATURES)
     levels = hold_levels(measured, SEARCH_TEMPERATURES)
     for temp in SEARCH_TEMPERATURES:
