@@ -2,12 +2,12 @@
 
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
 
-from deck import BenchError, compile_icarus, run_tool
+from deck import BenchError, compile_icarus, cpu_seconds, run_tool
+from spice_run import parallel, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tb" / "tb.f"
@@ -89,9 +89,14 @@ def count_case(image, case, plusargs, workdir):
         return 1, str(error)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def run_case(image, case, plusargs, workdir):
+    """Failed checks, problem and wall time of a case run in a folder of its own, since each case writes its
+    parameter file under a name that other cases share."""
+    folder = workdir / case
+    folder.mkdir(exist_ok=True)
+    start = time.monotonic()
+    count, problem = count_case(image, case, plusargs, folder)
+    return count, problem, time.monotonic() - start
 
 
 def main():
@@ -99,29 +104,36 @@ def main():
     if not folder or not Path(folder).is_dir():
         raise LogicError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
     workdir = Path(folder)
+    start_wall, start_cpu = time.monotonic(), cpu_seconds()
     testbench = workdir / "pilqa_tb.vvp"
     reset_test = workdir / "pilqa_reset_tb.vvp"
-    compile_icarus(TESTBENCH, testbench, COMPILE_SECONDS)
-    compile_icarus(RESET_TEST, reset_test, COMPILE_SECONDS)
+    parallel(lambda job: compile_icarus(*job, COMPILE_SECONDS), [(TESTBENCH, testbench), (RESET_TEST, reset_test)])
 
+    # the reset test runs beside the cases
+    def job(index):
+        if index == len(CASES):
+            return run_tool(["vvp", "-n", str(reset_test)], workdir, CASE_SECONDS)
+        case, plusargs = CASES[index]
+        return run_case(testbench, case, plusargs, workdir)
+
+    results = parallel(job, range(len(CASES) + 1))
     failures = 0
     broken = []
-    start_wall = time.monotonic()
-    for case, plusargs in CASES:
-        wall, cpu = time.monotonic(), cpu_seconds()
-        count, problem = count_case(testbench, case, plusargs, workdir)
+    for (case, _), (count, problem, wall) in zip(CASES, results):
         failures += count
         if problem:
             broken.append(case)
             print(f"# {case} could not run: {problem}")
         else:
-            print(f"# {case}: {count} failed, {cpu_seconds() - cpu:.1f} s cpu, {time.monotonic() - wall:.1f} s wall")
+            print(f"# {case}: {count} failed, {wall:.1f} s wall")
+    unknowns = reset_unknowns(results[-1])
 
-    text = run_tool(["vvp", "-n", str(reset_test)], workdir, CASE_SECONDS)
-    unknowns = reset_unknowns(text)
-    print(f"# {len(CASES)} cases, {cpu_seconds():.1f} s cpu, {time.monotonic() - start_wall:.1f} s wall")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    # Icarus has no time points of its own, so the bench prints no bench_time_points
+    print(f"bench_cpu_s = {cpu_seconds() - start_cpu:.6g}")
+    print(f"bench_wall_s = {time.monotonic() - start_wall:.6g}")
+    print(f"bench_workers = {workers()}")
     if broken:
         print(f"logic bench: {len(broken)} cases could not run: {', '.join(broken)}", file=sys.stderr)
         sys.exit(1)

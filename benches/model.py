@@ -1,7 +1,8 @@
 """Model bench: the blocks measured at three temperatures, the real-number model's parameters, and its scenarios."""
 
 import re
-import resource
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,9 +12,9 @@ import bands
 import loopgain
 import measure
 import tuning
-from deck import (BenchError, band_sources, compile_icarus, control, corner_from_env, oscillator, pwl, run_bench,
-                  run_tool, write_deck)
-from spice_run import read_wrdata, run_ngspice
+from deck import (BenchError, band_sources, compile_icarus, control, corner_from_env, cpu_seconds, oscillator, pwl,
+                  run_bench, run_folder, run_tool, write_deck)
+from spice_run import parallel, read_wrdata, run_ngspice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 SCENARIO_FILES = ROOT / "model" / "scenario.f"
@@ -35,6 +36,7 @@ STEP_CHECKS = ((0, 0.40),)
 # each point runs this long from its kick and is settled from three windows at its end
 POINT_RUN = 16e-9
 POINT_WINDOW = 2e-9
+DECK_POINTS = 3
 # a 0.1 V kick brings the swing to its level within about 5 ns, where a 10 mV kick took up to 20 ns at ss
 # and 125 C, so the frequency's own approach (a time constant of about 5 ns) starts at once
 KICK = 0.1
@@ -79,29 +81,43 @@ COMPILE_LIMIT = 120
 SCENARIO_LIMIT = 300
 
 
-class CpuClock:
-    """CPU time of this process and its children, by part."""
+class PartClock:
+    """Runs a bench's tasks on the worker pool and keeps each part's worker time."""
 
     def __init__(self):
-        self.parts = {}
+        self.seconds = {}
+        self.lock = threading.Lock()
+        self.start = cpu_seconds()
 
-    @staticmethod
-    def now():
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    def run(self, tasks):
+        """Results of named (part, function) pairs by name; a task listed earlier starts earlier, so the longest
+        go first."""
+        def timed(task):
+            part, function = tasks[task]
+            begin = time.monotonic()
+            try:
+                return function()
+            finally:
+                with self.lock:
+                    self.seconds[part] = self.seconds.get(part, 0.0) + time.monotonic() - begin
 
-    def part(self, name):
-        clock = self
+        names = list(tasks)
+        return dict(zip(names, parallel(timed, names)))
 
-        class Part:
-            def __enter__(self):
-                self.start = clock.now()
+    def shares(self):
+        """CPU time since the clock started, shared out over the parts by their worker time.
 
-            def __exit__(self, *exc):
-                clock.parts[name] = clock.parts.get(name, 0.0) + clock.now() - self.start
+        The workers' tools are reaped by one process, which cannot tell whose CPU time it collects, so
+        the total is exact and each part's share is in proportion to the time its tasks held a worker.
+        """
+        total = cpu_seconds() - self.start
+        held = sum(self.seconds.values())
+        if not held > 0:
+            return {}
+        return {part: total * seconds / held for part, seconds in self.seconds.items()}
 
-        return Part()
+    def line(self, label):
+        return f"# {label} " + ", ".join(f"{part} {cpu:.1f} s" for part, cpu in self.shares().items())
 
 
 # dc and ac characterisation
@@ -255,13 +271,57 @@ class BlockTables:
                               admittance)
 
 
-def characterise_blocks(corner, temps, points, code, clock):
-    with clock.part("pump"):
-        isink, isource = pump_currents(corner, temps, points)
-        hold, vmid = hold_buffer(corner, temps)
-    with clock.part("filter"):
-        frequency, filters, load = filter_and_load(corner, temps, points, code)
-    return BlockTables(tuple(temps), tuple(points), isink, isource, hold, vmid, frequency, filters, load)
+def block_tasks(corner, temps, points, code):
+    """The block decks as named (part, function) pairs, each run in a folder of its own, the longest first."""
+    return {
+        "divider": ("divider", lambda: divider_delays(run_folder(corner, "divider"), temps)),
+        "detector": ("detector", lambda: reset_widths(run_folder(corner, "detector"), temps)),
+        "pump": ("pump", lambda: pump_currents(run_folder(corner, "pump"), temps, points)),
+        "hold": ("pump", lambda: hold_buffer(run_folder(corner, "hold"), temps)),
+        "filter": ("filter", lambda: filter_and_load(run_folder(corner, "filter"), temps, points, code)),
+    }
+
+
+def block_results(temps, points, results):
+    """The block tables, reset widths and divider delays from the results of block_tasks."""
+    isink, isource = results["pump"]
+    hold, vmid = results["hold"]
+    frequency, filters, load = results["filter"]
+    blocks = BlockTables(tuple(temps), tuple(points), isink, isource, hold, vmid, frequency, filters, load)
+    return blocks, results["detector"], results["divider"]
+
+
+# filter fit
+FIT_BAND = (10e3, 200e6)
+FILTER_TOLERANCE = 0.01
+FILTER_LEVEL = 0.85
+# the varactor gates are taken as a capacitance at the loop's crossover
+LOAD_FREQUENCY = 2e6
+
+# detector and divider transients
+DETECTOR_EDGES = (2e-9, 5e-9)
+DETECTOR_STOP = 6.5e-9
+DETECTOR_STEP = 10e-12
+MAX_STEP = 6e-12
+# the second fb edge comes 10 ns after the first, which comes within 10 ns
+DIVIDER_STOP = 21e-9
+TANK_FREQUENCY = 3.2e9
+# about the swing of one tank node
+TANK_AMPLITUDE = 0.5
+TANK_RESISTANCE = 200
+
+# start from rest: the run stops once the swing reaches this share of the settled swing that the
+# tuning run read on the same code and vctrl, or gives up at the limit
+START_SHARE = 0.9
+START_LIMIT = 300e-9
+# the start at a temperature that no scenario starts from is left out of the run and the file
+UNMEASURED = "unmeasured"
+
+# time limits a run, several times the longest seen on a loaded machine
+DC_LIMIT = 300
+TRANSIENT_LIMIT = 600
+COMPILE_LIMIT = 120
+SCENARIO_LIMIT = 300
 
 
 # filter fit
@@ -469,25 +529,27 @@ def divider_delay(t, tank, div1, div2, clk8, fb, vdd, ratio=N):
     return float(fb_rises[-1] - moment)
 
 
-def characterise_transients(corner, temps, clock):
+def reset_widths(corner, temps):
     vdd = corner.vdd
-    with clock.part("detector"):
-        run_deck(corner, "detector", detector_body(corner, temps), TRANSIENT_LIMIT)
-        widths = []
-        for t_index in range(len(temps)):
-            data = read_wrdata(corner.workdir / f"detector_{t_index}.txt", ["v(up)", "v(dn)"])
-            widths.append(reset_width(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, DETECTOR_EDGES[1:]))
+    run_deck(corner, "detector", detector_body(corner, temps), TRANSIENT_LIMIT)
+    widths = []
+    for t_index in range(len(temps)):
+        data = read_wrdata(corner.workdir / f"detector_{t_index}.txt", ["v(up)", "v(dn)"])
+        widths.append(reset_width(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, DETECTOR_EDGES[1:]))
+    return np.array(widths)
 
-    with clock.part("divider"):
-        run_deck(corner, "divider", divider_body(corner, temps), TRANSIENT_LIMIT)
-        delays = []
-        names = ["v(tank_p)", "v(tank_n)", "v(div1_p)", "v(div1_n)", "v(div2_p)", "v(div2_n)", "v(clk8)", "v(fb)"]
-        for t_index in range(len(temps)):
-            data = read_wrdata(corner.workdir / f"divider_{t_index}.txt", names)
-            delays.append(divider_delay(data["time"], data["v(tank_p)"] - data["v(tank_n)"],
-                                        data["v(div1_p)"] - data["v(div1_n)"], data["v(div2_p)"] - data["v(div2_n)"],
-                                        data["v(clk8)"], data["v(fb)"], vdd))
-    return np.array(widths), np.array(delays)
+
+def divider_delays(corner, temps):
+    vdd = corner.vdd
+    run_deck(corner, "divider", divider_body(corner, temps), TRANSIENT_LIMIT)
+    delays = []
+    names = ["v(tank_p)", "v(tank_n)", "v(div1_p)", "v(div1_n)", "v(div2_p)", "v(div2_n)", "v(clk8)", "v(fb)"]
+    for t_index in range(len(temps)):
+        data = read_wrdata(corner.workdir / f"divider_{t_index}.txt", names)
+        delays.append(divider_delay(data["time"], data["v(tank_p)"] - data["v(tank_n)"],
+                                    data["v(div1_p)"] - data["v(div1_n)"], data["v(div2_p)"] - data["v(div2_n)"],
+                                    data["v(clk8)"], data["v(fb)"], vdd))
+    return np.array(delays)
 
 
 # oscillator
@@ -830,49 +892,128 @@ def step_error_pct(transistor_errors, model_errors, step):
 
 # the model bench
 
-def characterise_oscillator(corner, temps, start_temps, clock):
-    """Tuning tables, the local gains at the margin temperatures, and start times at start_temps; the
-    code step is measured at STEP_TEMP alone and scaled elsewhere."""
-    order = sorted(range(len(temps)), key=lambda index: temps[index] != STEP_TEMP)
-    if temps[order[0]] != STEP_TEMP:
-        raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
+def tuning_tasks(corner, t_index, points, steps, label):
+    """Points at one temperature shared into decks of about equal time points, as named tasks and their loads.
+
+    A deck holds at least DECK_POINTS points where there are that many, because each deck loads the netlist
+    and finds the tank's level in a run of its own.
+    """
+    temp = TEMPS[t_index]
+    count = min(workers(), max(1, len(points) // DECK_POINTS))
+    groups, loads = [[] for _ in range(count)], [0.0] * count
+    for point in sorted(points, key=lambda point: steps[point]):
+        k = loads.index(min(loads))
+        groups[k].append(point)
+        loads[k] += POINT_RUN / steps[point]
+    tasks = {}
+    for k, group in enumerate(groups):
+        name = f"tuning_{t_index}_{label}{k}"
+        group_steps = {point: steps[point] for point in group}
+        tasks[name] = (loads[k], ("oscillator tuning", lambda group=group, name=name, group_steps=group_steps:
+                                  frequencies(run_folder(corner, name), temp, group, name=name, steps=group_steps)))
+    return tasks
+
+
+def longest_first(weighted):
+    """Named tasks in order of their loads, largest first."""
+    return {name: task for name, (_, task) in sorted(weighted.items(), key=lambda item: -item[1][0])}
+
+
+@dataclass
+class Oscillator:
+    """Tuning tables, check misses and gains fitted from the readings, and the start times."""
+    tables: np.ndarray
+    misses: list
+    step: CodeStep
+    gains: dict
+    starts: list
+
+
+def fit_readings(temp, readings, step):
+    """Table and check misses at one temperature, the code step, and the gains where the margin is taken."""
     extra = [(CURVE_CODE, other) for _, other in GAIN_POINTS]
+    measured = {point: reading.frequency for point, reading in readings.items() if point not in extra}
+    try:
+        table, misses, step = fit_tuning(measured, step)
+        gains = None
+        if temp in MARGIN_TEMPS:
+            # the two points of a secant share their approach, which cancels between their last windows,
+            # while each point's extrapolation can move it by 0.02%, a tenth of a 30 mV secant
+            gains = local_gains({point: reading.last for point, reading in readings.items()})
+    except ValueError as error:
+        raise BenchError(f"at {temp:g} C: {error}") from None
+    return table, misses, step, gains
+
+
+def measure_corner(corner, start_temps, clock):
+    """Block tables, reset widths, divider delays, the fitted oscillator and the compiled scenarios.
+
+    The tuning points at STEP_TEMP bound every other point's time step, so the runs go in three rounds:
+    the blocks with the lowest vctrl points at STEP_TEMP, then the rest at STEP_TEMP with the start point at
+    the other temperatures, then the other temperatures' points with the starts from rest.
+    """
+    if STEP_TEMP not in TEMPS:
+        raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
+    step_index = TEMPS.index(STEP_TEMP)
+    others = [t_index for t_index in range(len(TEMPS)) if t_index != step_index]
     start_point = (tuning.START_CODE, tuning.START_VCTRL)
-    tables, misses, gains = [None] * len(temps), [None] * len(temps), {}
-    starts = [UNMEASURED] * len(temps)
-    step = None
-    known = {}
-    for t_index in order:
-        temp = temps[t_index]
-        points = tuning_points(step is None) + (extra if temp in MARGIN_TEMPS else [])
-        if start_point not in points:
-            raise BenchError(f"code {start_point[0]} at {start_point[1]} V is not read, so the start has no swing")
-        with clock.part("oscillator tuning"):
-            readings = {}
-            if not known:
-                # the points at the lowest vctrl run first at the fixed step and bound the rest
-                lowest = [point for point in points if point[1] == min(v for _, v in points)]
-                readings.update(frequencies(corner, temp, lowest, name=f"tuning_{t_index}_first"))
-                known.update(readings)
-            rest = [point for point in points if point not in readings]
-            readings.update(frequencies(corner, temp, rest, name=f"tuning_{t_index}",
-                                        steps=bounded_steps(rest, known)))
-            if temp == STEP_TEMP:
-                known.update(readings)
-        measured = {point: reading.frequency for point, reading in readings.items()}
-        try:
-            tables[t_index], misses[t_index], step = fit_tuning(
-                {point: value for point, value in measured.items() if point not in extra}, step)
-            if temp in MARGIN_TEMPS:
-                # the two points of a secant share their approach, which cancels between their last windows,
-                # while each point's extrapolation can move it by 0.02%, a tenth of a 30 mV secant
-                gains[temp] = local_gains({point: reading.last for point, reading in readings.items()})
-        except ValueError as error:
-            raise BenchError(f"at {temp:g} C: {error}") from None
+    extra = [(CURVE_CODE, other) for _, other in GAIN_POINTS]
+    points = {t_index: tuning_points(t_index == step_index) + (extra if TEMPS[t_index] in MARGIN_TEMPS else [])
+              for t_index in range(len(TEMPS))}
+    if any(start_point not in listed for listed in points.values()):
+        raise BenchError(f"code {start_point[0]} at {start_point[1]} V is not read, so the start has no swing")
+    readings = {t_index: {} for t_index in range(len(TEMPS))}
+
+    def take(results):
+        for name, result in results.items():
+            if name.startswith("tuning_"):
+                readings[int(name.split("_")[1])].update(result)
+
+    # blocks and the lowest points, at the fixed step
+    lowest = [point for point in points[step_index] if point[1] == min(v for _, v in points[step_index])]
+    weighted = tuning_tasks(corner, step_index, lowest, dict.fromkeys(lowest, tuning.MAX_STEP), "a")
+    work = block_tasks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE)
+    tasks = {"divider": work.pop("divider"), **longest_first(weighted), **work,
+             "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios")))}
+    results = clock.run(tasks)
+    image = results["compile"]
+    blocks, widths, delays = block_results(TEMPS, VCTRL_POINTS, results)
+    take(results)
+
+    # the rest at STEP_TEMP, and the start point elsewhere
+    known = dict(readings[step_index])
+    rest = [point for point in points[step_index] if point not in known]
+    weighted = tuning_tasks(corner, step_index, rest, bounded_steps(rest, known), "b")
+    for t_index in others:
+        weighted.update(tuning_tasks(corner, t_index, [start_point], bounded_steps([start_point], known), "b"))
+    take(clock.run(longest_first(weighted)))
+    tables, misses, gains = [None] * len(TEMPS), [None] * len(TEMPS), {}
+    tables[step_index], misses[step_index], step, gain = fit_readings(STEP_TEMP, readings[step_index], None)
+    if gain is not None:
+        gains[STEP_TEMP] = gain
+
+    # the other temperatures, and the starts from rest
+    known = dict(readings[step_index])
+    weighted = {}
+    for t_index in others:
+        rest = [point for point in points[t_index] if point not in readings[t_index]]
+        weighted.update(tuning_tasks(corner, t_index, rest, bounded_steps(rest, known), "c"))
+    tasks = longest_first(weighted)
+    for t_index, temp in enumerate(TEMPS):
         if temp in start_temps:
-            with clock.part("oscillator start"):
-                starts[t_index] = start_time(corner, temp, readings[start_point].swing, name=f"start_{t_index}")
-    return np.array(tables), misses, step, gains, starts
+            name = f"start_{t_index}"
+            swing = readings[t_index][start_point].swing
+            tasks[name] = ("oscillator start", lambda temp=temp, name=name, swing=swing:
+                           start_time(run_folder(corner, name), temp, swing, name=name))
+    results = clock.run(tasks)
+    take(results)
+    for t_index in others:
+        temp = TEMPS[t_index]
+        tables[t_index], misses[t_index], _, gain = fit_readings(temp, readings[t_index], step)
+        if gain is not None:
+            gains[temp] = gain
+    starts = [results.get(f"start_{t_index}", UNMEASURED) for t_index in range(len(TEMPS))]
+    return blocks, widths, delays, Oscillator(np.array(tables), misses, step, gains, starts), image
 
 
 def frequencies(corner, temp, points, name="tuning", steps=None):
@@ -951,14 +1092,14 @@ def block_parameters(blocks, fvco, widths, delays, starts, c3):
 
 
 def model_figures(corner):
-    clock = CpuClock()
-    blocks = characterise_blocks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE, clock)
-    widths, delays = characterise_transients(corner, TEMPS, clock)
+    clock = PartClock()
     # the cold start runs at the corner's temperature and the ramps start from both ends
     if corner.temp not in TEMPS:
         raise BenchError(f"the corner's {corner.temp:g} C is not among the bench's temperatures")
     start_temps = {TEMPS[0], TEMPS[-1], corner.temp}
-    fvco, misses, step, gains, starts = characterise_oscillator(corner, TEMPS, start_temps, clock)
+    blocks, widths, delays, oscillator, image = measure_corner(corner, start_temps, clock)
+    fvco, misses, step, gains, starts = (oscillator.tables, oscillator.misses, oscillator.step, oscillator.gains,
+                                         oscillator.starts)
     vmid_index = VCTRL_POINTS.index(0.85)
     c3 = np.mean([blocks.c3(t_index, vmid_index) for t_index in range(len(TEMPS))])
     parameters = block_parameters(blocks, fvco, widths, delays, starts, c3)
@@ -995,13 +1136,39 @@ def model_figures(corner):
               + ("never starts" if start is None else "start not run" if start == UNMEASURED
                  else f"start {start * 1e9:.1f} ns"))
 
-    # loop margin
-    with clock.part("margin"):
+    # loop margin and scenarios
+    curve_index = {(temp, vctrl): fvco[TEMPS.index(temp)][CURVE_CODE][VCTRL_POINTS.index(vctrl)]
+                   for temp in gains for vctrl in gains[temp]}
+
+    def margin():
         codes = kept_codes(parameters)
-        curve_index = {(temp, vctrl): fvco[TEMPS.index(temp)][CURVE_CODE][VCTRL_POINTS.index(vctrl)]
-                       for temp in gains for vctrl in gains[temp]}
-        worst = loop_margin(blocks, codes, gains,
-                            lambda code, temp, vctrl: step.factor(code, curve_index[(temp, vctrl)]))
+        worst = loop_margin(blocks, codes, gains, lambda code, temp, vctrl: step.factor(code, curve_index[(temp, vctrl)]))
+        return codes, worst
+
+    def cold(reference):
+        text = run_scenario(image, path, "cold", reference, temp=f"{corner.temp:g}")
+        result = scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+        if result["cold_start_locked"]:
+            result = scenario_figures(text, ["cold_start_locked", "band", "cal_fail", "lock_time_us"])
+        return result
+
+    def ramp(start_temp):
+        choice = ramp_reference(parameters, start_temp)
+        reference = choice[1] if choice else 100e6
+        text = run_scenario(image, path, "ramp", reference, start_temp=f"{start_temp:g}", ramp_ms=RAMP_MS)
+        result = scenario_figures(text, ["ramp_locked", "band"])
+        if result["ramp_locked"]:
+            result = scenario_figures(text, ["ramp_locked", "band", "ramp_losses", "ramp_error_ps"])
+        return choice, reference, result
+
+    ramp_temps = (TEMPS[0], TEMPS[-1])
+    tasks = {f"ramp_{index}": ("model", lambda temp=temp: ramp(temp)) for index, temp in enumerate(ramp_temps)}
+    tasks.update({f"cold_{index}": ("model", lambda reference=reference: cold(reference))
+                  for index, reference in enumerate(COLD_REFERENCES)})
+    tasks["margin"] = ("margin", margin)
+    results = clock.run(tasks)
+
+    codes, worst = results["margin"]
     print(f"# codes the band search can keep: {', '.join(map(str, codes))}")
     for temp, table in gains.items():
         print(f"# code {CURVE_CODE} gain at {temp:g} C between last windows: "
@@ -1010,45 +1177,31 @@ def model_figures(corner):
           f"crossover {worst.crossover / 1e6:.2f} MHz, gain {worst.gain / 1e6:.0f} MHz/V, pump {worst.current * 1e6:.0f} uA")
     figures = {"margin_deg": worst.margin}
 
-    # scenarios
-    with clock.part("model"):
-        image = compile_scenarios(corner.workdir)
-        cold = []
-        for reference in COLD_REFERENCES:
-            text = run_scenario(image, path, "cold", reference, temp=f"{corner.temp:g}")
-            result = scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
-            if result["cold_start_locked"]:
-                result = scenario_figures(text, ["cold_start_locked", "band", "cal_fail", "lock_time_us"])
-            cold.append(result)
-            print(f"# cold start at {corner.temp:g} C and {reference / 1e6:g} MHz: locked "
-                  f"{int(result['cold_start_locked'])}, band {int(result['band'])}"
-                  + (f", {result['lock_time_us']:.2f} us" if "lock_time_us" in result else ""))
-        figures["cold_start_locked"] = min(int(result["cold_start_locked"]) for result in cold)
-        if figures["cold_start_locked"]:
-            figures["lock_time_us"] = max(result["lock_time_us"] for result in cold)
+    cold_results = [results[f"cold_{index}"] for index in range(len(COLD_REFERENCES))]
+    for reference, result in zip(COLD_REFERENCES, cold_results):
+        print(f"# cold start at {corner.temp:g} C and {reference / 1e6:g} MHz: locked "
+              f"{int(result['cold_start_locked'])}, band {int(result['band'])}"
+              + (f", {result['lock_time_us']:.2f} us" if "lock_time_us" in result else ""))
+    figures["cold_start_locked"] = min(int(result["cold_start_locked"]) for result in cold_results)
+    if figures["cold_start_locked"]:
+        figures["lock_time_us"] = max(result["lock_time_us"] for result in cold_results)
 
-        ramps = []
-        for start_temp in (TEMPS[0], TEMPS[-1]):
-            choice = ramp_reference(parameters, start_temp)
-            reference = choice[1] if choice else 100e6
-            text = run_scenario(image, path, "ramp", reference, start_temp=f"{start_temp:g}", ramp_ms=RAMP_MS)
-            result = scenario_figures(text, ["ramp_locked", "band"])
-            if result["ramp_locked"]:
-                result = scenario_figures(text, ["ramp_locked", "band", "ramp_losses", "ramp_error_ps"])
-            span = choice[3] if choice else None
-            print(f"# ramp from {start_temp:g} C at {reference / 1e6:.2f} MHz, code {int(result['band'])}"
-                  + (f", VCTRL {span[0]:.3f} to {span[1]:.3f} V in the table" if span else "")
-                  + (f": {int(result['ramp_losses'])} losses, {result['ramp_error_ps']:.2f} ps"
-                     if result["ramp_locked"] else ": not locked before the ramp"))
-            ramps.append(result)
+    ramps = []
+    for index, start_temp in enumerate(ramp_temps):
+        choice, reference, result = results[f"ramp_{index}"]
+        span = choice[3] if choice else None
+        print(f"# ramp from {start_temp:g} C at {reference / 1e6:.2f} MHz, code {int(result['band'])}"
+              + (f", VCTRL {span[0]:.3f} to {span[1]:.3f} V in the table" if span else "")
+              + (f": {int(result['ramp_losses'])} losses, {result['ramp_error_ps']:.2f} ps"
+                 if result["ramp_locked"] else ": not locked before the ramp"))
+        ramps.append(result)
     if all(result["ramp_locked"] for result in ramps):
         figures["ramp_losses"] = max(int(result["ramp_losses"]) for result in ramps)
         figures["ramp_error_ps"] = max(result["ramp_error_ps"] for result in ramps)
     else:
         print("# a ramp did not lock before it started, so no ramp figures are printed")
 
-    print("# cpu " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in clock.parts.items()))
-    figures["cpu_s"] = sum(clock.parts.values())
+    print(clock.line("cpu by part, shared out by worker time:"))
     return figures
 
 
@@ -1064,14 +1217,22 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     two points STEP_SPAN either side of it are measured instead.
     """
     errors = measure.as_series(transistor_errors, "transistor errors")
-    clock = CpuClock()
+    clock = PartClock()
+    corner = run_folder(corner, "step")
     given = sorted(float(v) for v in (tuning_readings or {}))
+    tasks = {}
     if len(given) < 2 or not given[0] < vctrl < given[-1]:
         points = (round(vctrl - STEP_SPAN, 4), round(vctrl + STEP_SPAN, 4))
-        with clock.part("oscillator tuning"):
-            readings = frequencies(corner, temp, [(code, v) for v in points], name="step_tuning")
-        tuning_readings = {v: readings[(code, v)].frequency for v in points}
-    points = tuple(sorted(float(v) for v in tuning_readings))
+        tasks["tuning"] = ("oscillator tuning", lambda: frequencies(run_folder(corner, "tuning"), temp,
+                                                                    [(code, v) for v in points], name="step_tuning"))
+    else:
+        points = tuple(given)
+    work = block_tasks(corner, (temp,), points, code)
+    tasks = {"divider": work.pop("divider"), **tasks, **work,
+             "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios")))}
+    results = clock.run(tasks)
+    if "tuning" in results:
+        tuning_readings = {v: results["tuning"][(code, v)].frequency for v in points}
     curve = np.array([tuning_readings[v] for v in points])
 
     # the reference is the code's own frequency at vctrl, so the model starts settled; it is rounded to
@@ -1081,8 +1242,7 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     move = N * reference - curve_value(points, curve, vctrl)
     curve = curve + move
 
-    blocks = characterise_blocks(corner, (temp,), points, code, clock)
-    widths, delays = characterise_transients(corner, (temp,), clock)
+    blocks, widths, delays = block_results((temp,), points, results)
     c3 = np.interp(vctrl, points, [blocks.c3(0, v_index) for v_index in range(len(points))])
     parameters = block_parameters(blocks, np.array([[curve] * len(CODES)]), widths, delays, [None], c3)
     notes = [
@@ -1093,17 +1253,16 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
     ]
     path = write_parameters(corner.workdir / "step_params.txt", parameters, notes)
 
-    with clock.part("model"):
-        image = compile_scenarios(corner.workdir)
-        text = run_scenario(image, path, "step", reference, code=code, vctrl=f"{vctrl:.6f}", temp=f"{temp:g}",
-                            step_ps=f"{step_s * 1e12:.4f}", cycles=errors.size)
-        model = step_errors(text, errors.size)
+    text = clock.run({"step": ("model", lambda: run_scenario(
+        results["compile"], path, "step", reference, code=code, vctrl=f"{vctrl:.6f}", temp=f"{temp:g}",
+        step_ps=f"{step_s * 1e12:.4f}", cycles=errors.size))})["step"]
+    model = step_errors(text, errors.size)
     check_step_cycle(model, step_s)
     error = step_error_pct(errors, model, step_s)
     worst = int(np.argmax(np.abs(errors - model)))
     print(f"# model step: {model[0] * 1e12:.1f} ps in cycle 0, {model[-1] * 1e12:.1f} ps in cycle {errors.size - 1}; "
           f"largest difference {(errors[worst] - model[worst]) * 1e12:.1f} ps in cycle {worst}")
-    print("# model step cpu " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in clock.parts.items()))
+    print(clock.line("model step cpu by part, shared out by worker time:"))
     return error
 
 

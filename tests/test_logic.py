@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from logic import LogicError, case_failures, count_case, reset_unknowns
+from logic import LogicError, case_failures, count_case, reset_unknowns, run_case
 
 CASES = Path(__file__).parent / "cases"
 
@@ -38,6 +38,13 @@ def test_case_that_cannot_run_counts_as_a_failure(tmp_path):
     count, problem = count_case(tmp_path / "absent.vvp", "cold", ["+case=cold"], tmp_path)
     assert count == 1
     assert problem
+
+
+def test_each_case_runs_in_its_own_folder(tmp_path):
+    count, problem, wall = run_case(tmp_path / "absent.vvp", "cold_100m", ["+case=cold"], tmp_path)
+    assert (tmp_path / "cold_100m").is_dir()
+    assert count == 1 and problem
+    assert wall >= 0
 
 
 def test_reset_logs():

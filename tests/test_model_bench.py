@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loopgain
 import model
+import spice_run
 import tuning
-from deck import BenchError
+from deck import BenchError, Corner
 
 CASES = Path(__file__).parent / "cases"
 FILTER = dict(r1=2400.0, c1=200e-12, c2=5.6e-12, r3=800.0, c3=3.0e-12)
@@ -198,6 +199,76 @@ def test_a_point_faster_than_every_read_point_keeps_the_fixed_step():
 def test_a_garbled_bounding_point_fails(means):
     with pytest.raises(BenchError, match="window means"):
         model.bounded_steps([(7, 1.30)], {(3, 0.40): reading(*means)})
+
+
+
+# work on the worker pool
+
+def test_points_are_shared_into_balanced_decks(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "workers", lambda: 2)
+    steps = {(3, 0.535): 4e-12, (3, 0.85): 5e-12, (3, 1.165): 5e-12, (3, 1.30): 6e-12, (0, 0.85): 4e-12,
+             (7, 0.85): 5e-12, (7, 1.30): 6e-12}
+    tasks = model.tuning_tasks(None, 1, list(steps), steps, "b")
+    assert list(tasks) == ["tuning_1_b0", "tuning_1_b1"]
+    loads = sorted(load for load, _ in tasks.values())
+    # 4000 + 3200 * 3 + 2667 * 2 time points in all, shared within one point of each other
+    assert sum(loads) == pytest.approx(model.POINT_RUN * sum(1 / step for step in steps.values()), rel=1e-12)
+    assert loads[1] - loads[0] < model.POINT_RUN / 6e-12
+
+
+def test_each_deck_runs_its_own_points_at_its_own_steps(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "workers", lambda: 2)
+    calls = []
+    monkeypatch.setattr(model, "frequencies", lambda corner, temp, points, name, steps:
+                        calls.append((corner.workdir, temp, sorted(points), name, steps)) or {})
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 1.8, 27.0)
+    steps = {(3, 0.40): 4e-12, (3, 0.535): 5e-12, (3, 0.85): 6e-12, (3, 1.165): 7e-12, (3, 1.30): 8e-12,
+             (7, 1.30): 9e-12}
+    tasks = model.tuning_tasks(corner, 0, list(steps), steps, "c")
+    for _, (part, function) in tasks.values():
+        assert part == "oscillator tuning"
+        function()
+    assert sorted(point for call in calls for point in call[2]) == sorted(steps)
+    for folder, temp, points, name, given in calls:
+        assert folder == tmp_path / name and folder.is_dir()
+        assert temp == model.TEMPS[0]
+        assert given == {point: steps[point] for point in points}
+
+
+def test_a_few_points_share_one_deck(monkeypatch):
+    monkeypatch.setattr(model, "workers", lambda: 8)
+    steps = {(3, 0.40): 5e-12, (0, 0.40): 5e-12}
+    assert list(model.tuning_tasks(None, 1, list(steps), steps, "a")) == ["tuning_1_a0"]
+
+
+def test_longest_first_in_either_order():
+    one = model.longest_first({"short": (1.0, "s"), "long": (3.0, "l"), "middle": (2.0, "m")})
+    other = model.longest_first({"middle": (2.0, "m"), "long": (3.0, "l"), "short": (1.0, "s")})
+    assert list(one.items()) == list(other.items()) == [("long", "l"), ("middle", "m"), ("short", "s")]
+
+
+def test_clock_returns_results_by_name_and_shares_the_cpu(monkeypatch):
+    # one worker, so that the clock readings come in a known order
+    monkeypatch.setattr(spice_run, "workers", lambda: 1)
+    monkeypatch.setattr(model, "cpu_seconds", lambda: 100.0)
+    clock = model.PartClock()
+    times = iter([0.0, 3.0, 10.0, 11.0])
+    monkeypatch.setattr(model.time, "monotonic", lambda: next(times))
+    results = clock.run({"first": ("tuning", lambda: 1), "second": ("pump", lambda: 2)})
+    assert results == {"first": 1, "second": 2}
+    monkeypatch.setattr(model, "cpu_seconds", lambda: 140.0)
+    # 3 s and 1 s of worker time share 40 s of cpu
+    assert clock.shares() == {"tuning": pytest.approx(30.0), "pump": pytest.approx(10.0)}
+
+
+def test_clock_raises_a_task_error(monkeypatch):
+    monkeypatch.setattr(spice_run, "workers", lambda: 2)
+
+    def broken():
+        raise BenchError("deck failed")
+
+    with pytest.raises(BenchError, match="deck failed"):
+        model.PartClock().run({"good": ("pump", lambda: 1), "bad": ("filter", broken)})
 
 # parameters, margin and ramps
 
