@@ -974,7 +974,7 @@ def measure_corner(corner, start_temps, clock):
     weighted = tuning_tasks(corner, step_index, lowest, dict.fromkeys(lowest, tuning.MAX_STEP), "a")
     work = block_tasks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE)
     tasks = {"divider": work.pop("divider"), **longest_first(weighted), **work,
-             "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios")))}
+             "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios").workdir))}
     results = clock.run(tasks)
     image = results["compile"]
     blocks, widths, delays = block_results(TEMPS, VCTRL_POINTS, results)
@@ -1229,7 +1229,7 @@ def step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning
         points = tuple(given)
     work = block_tasks(corner, (temp,), points, code)
     tasks = {"divider": work.pop("divider"), **tasks, **work,
-             "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios")))}
+             "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios").workdir))}
     results = clock.run(tasks)
     if "tuning" in results:
         tuning_readings = {v: results["tuning"][(code, v)].frequency for v in points}

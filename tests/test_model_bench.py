@@ -241,6 +241,59 @@ def test_a_few_points_share_one_deck(monkeypatch):
     assert list(model.tuning_tasks(None, 1, list(steps), steps, "a")) == ["tuning_1_a0"]
 
 
+def test_every_point_is_read_once_in_its_round(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "workers", lambda: 2)
+    monkeypatch.setattr(spice_run, "workers", lambda: 2)
+    table = synthetic_tuning()
+    decks, starts = [], []
+
+    def frequency(temp, code, vctrl):
+        curve = [table[(code, v)] for v in POINTS]
+        return np.interp(vctrl, POINTS, curve) * (1 - 1e-5 * (temp - 27))
+
+    def frequencies(corner, temp, points, name, steps):
+        decks.append((name, corner.workdir, temp, list(points), steps))
+        return {point: reading(frequency(temp, *point)) for point in points}
+
+    def start_time(corner, temp, swing, name):
+        starts.append((name, corner.workdir, temp, swing))
+        return 80e-9
+
+    monkeypatch.setattr(model, "frequencies", frequencies)
+    monkeypatch.setattr(model, "start_time", start_time)
+    monkeypatch.setattr(model, "divider_delays", lambda corner, temps: np.full(len(temps), 900e-12))
+    monkeypatch.setattr(model, "reset_widths", lambda corner, temps: np.full(len(temps), 320e-12))
+    flat = np.full((3, 5), 500e-6)
+    monkeypatch.setattr(model, "pump_currents", lambda corner, temps, points: (flat, flat))
+    monkeypatch.setattr(model, "hold_buffer", lambda corner, temps: (np.full(3, 900e-6), np.full(3, 0.85)))
+    monkeypatch.setattr(model, "filter_and_load", lambda corner, temps, points, code: (SWEEP, [FILTER] * 3, None))
+    monkeypatch.setattr(model, "compile_scenarios", lambda workdir: workdir / "scenario.vvp")
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 1.8, 27.0)
+
+    blocks, widths, delays, oscillator, image = model.measure_corner(corner, {-40.0, 27.0, 125.0}, model.PartClock())
+    assert image == tmp_path / "scenarios" / "scenario.vvp"
+    assert widths.tolist() == [320e-12] * 3 and blocks.vmid.tolist() == [0.85] * 3
+
+    read = [(temp, point) for _, _, temp, points, _ in decks for point in points]
+    assert len(read) == len(set(read)) == 27
+    for name, folder, temp, points, steps in decks:
+        assert folder == tmp_path / name
+        round_ = name.split("_")[2][0]
+        if round_ == "a":
+            assert temp == 27.0 and {v for _, v in points} == {0.40} and set(steps.values()) == {tuning.MAX_STEP}
+        elif round_ == "b":
+            assert temp == 27.0 or points == [(7, 1.30)]
+        else:
+            assert temp in (-40.0, 125.0) and (7, 1.30) not in points
+    for name, folder, temp, swing in starts:
+        assert folder == tmp_path / name
+        assert swing == 0.8
+    assert sorted(temp for _, _, temp, _ in starts) == [-40.0, 27.0, 125.0]
+    assert oscillator.starts == [80e-9] * 3
+    assert set(oscillator.gains) == {-40.0, 125.0}
+    assert oscillator.tables[1][3] == pytest.approx([table[(3, v)] for v in POINTS], rel=1e-9)
+
+
 def test_longest_first_in_either_order():
     one = model.longest_first({"short": (1.0, "s"), "long": (3.0, "l"), "middle": (2.0, "m")})
     other = model.longest_first({"middle": (2.0, "m"), "long": (3.0, "l"), "short": (1.0, "s")})
