@@ -59,7 +59,9 @@ LOAD_FREQUENCY = 2e6
 DETECTOR_EDGES = (2e-9, 5e-9)
 DETECTOR_STOP = 6.5e-9
 DETECTOR_STEP = 10e-12
-MAX_STEP = 6e-12
+# the divider follows a source, so no error builds up from cycle to cycle; at tt a 10 ps step moved the
+# delay by under 1 ps against 6 ps
+DIVIDER_STEP = 10e-12
 # the second fb edge comes 10 ns after the first, which comes within 10 ns
 DIVIDER_STOP = 21e-9
 TANK_FREQUENCY = 3.2e9
@@ -71,6 +73,9 @@ TANK_RESISTANCE = 200
 # tuning run read on the same code and vctrl, or gives up at the limit
 START_SHARE = 0.9
 START_LIMIT = 300e-9
+# the scenarios need the start only to well within the 320 ns bias settle, so it runs at about 14 steps a
+# cycle; at tt the start times moved by 0.3 to 1.0 ns against the 15 ps step
+START_STEP = 25e-12
 # the start at a temperature that no scenario starts from is left out of the run and the file
 UNMEASURED = "unmeasured"
 
@@ -292,39 +297,6 @@ def block_results(temps, points, results):
 
 
 # filter fit
-FIT_BAND = (10e3, 200e6)
-FILTER_TOLERANCE = 0.01
-FILTER_LEVEL = 0.85
-# the varactor gates are taken as a capacitance at the loop's crossover
-LOAD_FREQUENCY = 2e6
-
-# detector and divider transients
-DETECTOR_EDGES = (2e-9, 5e-9)
-DETECTOR_STOP = 6.5e-9
-DETECTOR_STEP = 10e-12
-MAX_STEP = 6e-12
-# the second fb edge comes 10 ns after the first, which comes within 10 ns
-DIVIDER_STOP = 21e-9
-TANK_FREQUENCY = 3.2e9
-# about the swing of one tank node
-TANK_AMPLITUDE = 0.5
-TANK_RESISTANCE = 200
-
-# start from rest: the run stops once the swing reaches this share of the settled swing that the
-# tuning run read on the same code and vctrl, or gives up at the limit
-START_SHARE = 0.9
-START_LIMIT = 300e-9
-# the start at a temperature that no scenario starts from is left out of the run and the file
-UNMEASURED = "unmeasured"
-
-# time limits a run, several times the longest seen on a loaded machine
-DC_LIMIT = 300
-TRANSIENT_LIMIT = 600
-COMPILE_LIMIT = 120
-SCENARIO_LIMIT = 300
-
-
-# filter fit
 
 def filter_model(f, r1, c1, c2, r3, c3):
     """Input and transfer impedance of the pump node: R1 and C1 in series, C2, and R3 into C3."""
@@ -470,7 +442,7 @@ def divider_body(corner, temps):
     vectors = "v(tank_p) v(tank_n) v(div1_p) v(div1_n) v(div2_p) v(div2_n) v(clk8) v(fb)"
     commands = []
     for t_index, temp in enumerate(temps):
-        commands += [f"option temp={temp:g}", f"tran 2p {DIVIDER_STOP} 0 {MAX_STEP}",
+        commands += [f"option temp={temp:g}", f"tran 2p {DIVIDER_STOP} 0 {DIVIDER_STEP}",
                      f"wrdata divider_{t_index}.txt {vectors}"]
     return body + control(*commands)
 
@@ -1062,10 +1034,10 @@ def start_time(corner, temp, settled_swing, name="start"):
              "bswing swing 0 v=v(i_p)-v(i_n)",
              ".save v(i_p) v(i_n) v(swing)"]
     body += control(f"stop when v(swing) > {threshold:.6f}",
-                    f"tran 5p {START_LIMIT} 0 {tuning.START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)")
+                    f"tran 5p {START_LIMIT} 0 {START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)")
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
                       temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=tuning.limit(START_LIMIT * tuning.MAX_STEP / tuning.START_STEP))
+    run_ngspice(deck, corner.workdir, timeout=tuning.limit(START_LIMIT * tuning.MAX_STEP / START_STEP))
     data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
     return crossing_time(data["time"], data["v(i_p)"] - data["v(i_n)"], threshold, tuning.START_ENABLE)
 
