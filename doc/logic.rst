@@ -429,12 +429,12 @@ Every case also checks that no output of pilqa_ctrl is unknown at any REF edge a
 
 tb/pilqa_reset_tb.sv is the reset test. It holds rst_n low for 20 REF cycles with FB still, keeps FB still for 200 REF cycles after the release and then runs FB for 2,000 more, reads every register twice, and counts each output of pilqa_ctrl that is ever unknown at a REF edge after the release.
 
-The logic bench (benches/logic.py) compiles both, runs the 21 cases listed in it one after another, and prints failures (failed checks over all cases, a case that cannot run counting as one) and reset_unknowns.
+The logic bench (benches/logic.py) compiles both, runs the 21 cases listed in it and the reset test side by side on the worker pool, and prints failures (failed checks over all cases, a case that cannot run counting as one) and reset_unknowns. Each case runs in a folder of its own, because the testbench writes its parameter file under a name that other cases of the same variant share. The bench's cost follows as bench_cpu_s, bench_wall_s and bench_workers. Icarus has no time points, so no bench_time_points is printed.
 
 Results
 -------
 
-The logic bench was run through ``signoff sim signoff/pilqa.toml logic --corner tt`` at commit b66465f on the RTL and the model. It printed failures = 0 and reset_unknowns = 0, with 211 checks over 21 cases, in 76 s of CPU time and 77 s of wall time on one thread.
+The logic bench was run through ``signoff sim signoff/pilqa.toml logic --corner tt`` at commit b66465f on the RTL and the model. It printed failures = 0 and reset_unknowns = 0, with 211 checks over 21 cases, in 76 s of CPU time and 77 s of wall time on one thread. With the cases on two workers (commit 411785c) it printed the same figures in 81 s of CPU time and 45 s of wall time. The longest case, ramp_cold_start, took 13.6 s and the next, registers, 7.2 s.
 
 .. list-table::
    :header-rows: 1

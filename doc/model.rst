@@ -27,15 +27,15 @@ Each block is simulated in its own deck through $SIGNOFF_HEADER and $SIGNOFF_NET
    * - reset
      - width of up and dn at VDD/2 when REF and FB rise together through 100 ohm with 50 ps edges, with the pump as load
    * - divider_delay
-     - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load; the delay is traced back stage by stage from the last FB rise to the tank crossing that clocked it, and the last half period of FB must hold 16 tank cycles within half a cycle
+     - the chain of both divide-by-2 stages, the converter and the divide-by-8 driven by a 3.2 GHz sine of 0.5 V on each tank node through 200 ohm, with a detector input as load, at a 10 ps step; the delay is traced back stage by stage from the last FB rise to the tank crossing that clocked it, and the last half period of FB must hold 16 tank cycles within half a cycle
    * - fvco
      - frequency of each point from its own 0.1 V kick with code and VCTRL held, as the oscillator bench starts its points, run for 16 ns and settled from three 2 ns windows at its end; the points at 0.40 V and 27 C run at a 5 ps step, and every other point at 50 steps a cycle, with 2% in hand, of the slowest point already read at 27 C on a code and VCTRL no higher
    * - start
-     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance, BIAS_EN at 1 ns) to 90% of the settled swing that the tuning run read on the same code and VCTRL at that temperature, or ``never`` when the swing has not reached it 300 ns after BIAS_EN, or ``unmeasured``
+     - the oscillator bench's start from rest (code 7, VCTRL 1.30 V, 1 uV imbalance, BIAS_EN at 1 ns) at a 25 ps step, to 90% of the settled swing that the tuning run read on the same code and VCTRL at that temperature, or ``never`` when the swing has not reached it 300 ns after BIAS_EN, or ``unmeasured``
 
 The pump table has a point at every control point of the tuning table (0.40, 0.535, 0.85, 1.165 and 1.30 V).
 
-The start from rest is run only at the temperatures that a scenario starts from: the corner's own for the cold start, and -40 and 125 C for the ramps. The parameter file marks the others ``unmeasured``, and the model stops with an error if a start ever reads one. The start run ends as soon as the swing crosses its threshold, because the settled swing is already known from the tuning run of the same code and VCTRL (code 7 at 1.30 V is the fit's check point at every temperature).
+The start from rest is run only at the temperatures that a scenario starts from: the corner's own for the cold start, and -40 and 125 C for the ramps. The parameter file marks the others ``unmeasured``, and the model stops with an error if a start ever reads one. The start run ends as soon as the swing crosses its threshold, because the settled swing is already known from the tuning run of the same code and VCTRL (code 7 at 1.30 V is the fit's check point at every temperature). The scenarios need the start time only to well within the logic's bias settle (320 ns at its reset value), so the start runs at about 14 steps a cycle. At tt the 25 ps step moved the three start times by 0.3 to 1.0 ns against the 15 ps step of the oscillator bench, and cut their time points by 39%. The divider is driven by a source, so its timing error does not build up from cycle to cycle as an oscillator's does, and at tt its delays moved by 0.5 to 0.9 ps between the 6 ps and 10 ps steps.
 
 Fits
 ----
@@ -98,16 +98,35 @@ Figures
    * - lock_time_us
      -
      - time from BIAS_EN to LOCKED, the longest of the cold starts
-   * - cpu_s
-     -
-     - CPU time of the bench and its simulators
 
-A comment line says what was measured and what was fitted, one line per temperature gives the main parameters, and the last comment line gives the CPU time by part.
+A comment line says what was measured and what was fitted, and one line per temperature gives the main parameters. The bench's cost follows its figures as bench_cpu_s, bench_wall_s, bench_time_points, bench_ngspice_runs and bench_workers. The last comment line shares bench_cpu_s out over the parts in proportion to the time that each part's runs held a worker, because the simulators of all the workers are reaped by one process, which cannot tell whose CPU time it collects.
+
+Runs
+----
+
+The decks and scenarios run on the worker pool (one ngspice or vvp each, as many as the cores the bench may use), each in a run folder of its own below the bench's. The tuning points at 27 C bound the time step of every other point, and a start needs the swing that the tuning run read at its temperature, so the bench goes in four rounds, each of which waits for the one before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Round
+     - Runs
+   * - 1
+     - the divider, detector, pump, hold buffer and filter decks, the two points at 0.40 V and 27 C, and the compilation of the scenarios
+   * - 2
+     - the other seven points at 27 C, and code 7 at 1.30 V at -40 and 125 C
+   * - 3
+     - the other points at -40 and 125 C, and the starts from rest
+   * - 4
+     - the cold starts, the ramps, and the band search and margin
+
+The points of one temperature in one round are shared into decks of about equal time points, one deck for each worker but at least three points a deck, because each deck loads the netlist and finds the tank's level in a run of its own. Code 7 at 1.30 V at -40 and 125 C runs before 27 C has been read at 1.30 V, so its step comes from the 27 C points at 0.40 V. It runs at about 59 steps a cycle where the other points at those temperatures run at 51, and at tt it read 0.033% (125 C) and 0.039% (-40 C) higher than at 51 steps, as trapezoidal integration reads a tank low by about (2 pi / n)\ :sup:`2` / 12 at n steps a cycle.
 
 Step comparison
 ---------------
 
-``step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning_readings)`` is called by the loop bench after its transistor run. It measures the pump, hold buffer, filter, varactor load, reset width and divider delay at the run's temperature only, takes the operating code's tuning from readings the loop bench passes in (or reads two points 50 mV either side of VCTRL), and writes a one-temperature parameter file (step_params.txt). Every code carries the operating code's curve there, because the step scenario reads no other, and the start is ``never`` because the step scenario starts the oscillator in lock. The reference is the code's own frequency at VCTRL divided by 32, so the model starts settled. The step scenario runs for as many REF cycles as the transistor run has errors, and step_error_pct is the largest difference between the two per cycle, as a share of the step. Sequences of unequal length fail.
+``step_comparison(corner, code, vctrl, temp, step_s, transistor_errors, tuning_readings)`` is called by the loop bench after its transistor run. It measures the pump, hold buffer, filter, varactor load, reset width and divider delay at the run's temperature only, takes the operating code's tuning from readings the loop bench passes in (or reads two points 50 mV either side of VCTRL), and writes a one-temperature parameter file (step_params.txt). Its decks run side by side on the worker pool, below a run folder named step. Every code carries the operating code's curve there, because the step scenario reads no other, and the start is ``never`` because the step scenario starts the oscillator in lock. The reference is the code's own frequency at VCTRL divided by 32, so the model starts settled. The step scenario runs for as many REF cycles as the transistor run has errors, and step_error_pct is the largest difference between the two per cycle, as a share of the step. Sequences of unequal length fail.
 
 Fault
 -----
@@ -310,3 +329,62 @@ The bench's CPU time by part, on one thread of a machine shared with other simul
      - 705
 
 At tt the tuning points took 78,565 time points against 108,243 in the CI run. The bench is over its budget of 10 CPU-minutes a corner at every corner. Its 27 points are the fewest that the fit, its checks and the gains need: code 3 at the five control points at each temperature, the three gain points at each temperature extreme, codes 0 and 7 at 0.85 V and the check at code 0 and 0.40 V at 27 C, and the check at code 7 and 1.30 V at each temperature, which also gives the start its settled swing.
+
+With the bank's feed resistors on res_high_po, KLU, and the runs on the worker pool, the bench was run through ``signoff sim`` on two cores of a machine that other simulations kept loaded (a load average of 8.4 to 9.5 on its 8 cores where it was read). The first column is the same bench run one deck after another (commit 815dcd0), before the worker pool. The time points are counted from the rows that the transient decks wrote, because bench_time_points leaves out every tuning deck (each ends with ``destroy all`` and ``reset``, which clear ngspice's count before its last report).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt, 815dcd0
+     - tt, 8c89bb5
+     - tt, 411785c
+     - ss, 411785c
+   * - margin_deg
+     - 61.6
+     - 61.6
+     - 61.6
+     - 60.4
+   * - ramp_error_ps, ramp_losses
+     - 1.41, 0
+     - 1.41, 0
+     - 1.41, 0
+     - 5.20, 0
+   * - cold_start_locked, lock_time_us
+     - 1, 95.99
+     - 1, 95.99
+     - 1, 95.99
+     - 1, 95.99
+   * - worst tuning check miss
+     - 0.132%, 125 C
+     - 0.115%, 27 C
+     - 0.115%, 27 C
+     - 0.106%, 27 C
+   * - start times (ns)
+     - 80.7, 76.1, 78.3
+     - 80.7, 76.1, 78.3
+     - 81.0, 76.8, 79.3
+     - 114.7, not run, 105.1
+   * - time points: tuning, starts, divider, detector
+     - 72,130, 15,946, 10,530, 2,046
+     - 72,874, 15,946, 10,530, 2,046
+     - 72,874, 9,684, 6,330, 2,046
+     - 70,339, 8,914, 6,330, 2,046
+   * - bench_cpu_s
+     - 747
+     - 633
+     - 721
+     - 602
+   * - bench_wall_s
+     - 748
+     - 328
+     - 377
+     - 310
+   * - workers
+     - 1 at a time
+     - 2
+     - 2
+     - 2
+
+The CPU time of the same points moves by up to 30% with the machine's load: the tuning decks of the second and third columns are the same runs and took 336 and 445 s of the bench's CPU time by its own share-out. The tuning points are about 60% of the bench, and the scenarios in Icarus about 20%, most of it the two ramps of 1 ms each way that the specification sets. The pump's five operating points at each temperature were also tried as one DC sweep of the pinned output in 45 mV steps, which passes through every control point. It gave the same currents to 1 nA but took 35.2 s of CPU against 7.7 s for the fifteen operating points, so it was not adopted.
