@@ -495,6 +495,44 @@ def scenario(tmp_path_factory):
     return model.compile_scenarios(tmp_path_factory.mktemp("scenario"))
 
 
+def test_step_comparison_runs_its_decks_in_a_step_folder(scenario, monkeypatch, tmp_path):
+    monkeypatch.setattr(spice_run, "workers", lambda: 2)
+    folders = []
+
+    def keep(value):
+        def run(corner, temps, *rest):
+            folders.append(corner.workdir)
+            return value(len(temps), len(rest[0]) if rest else 0)
+        return run
+
+    load = 2j * np.pi * SWEEP * 2.5e-12
+    monkeypatch.setattr(model, "divider_delays", keep(lambda temps, points: np.full(temps, 900e-12)))
+    monkeypatch.setattr(model, "reset_widths", keep(lambda temps, points: np.full(temps, 320e-12)))
+    monkeypatch.setattr(model, "pump_currents", keep(lambda temps, points: (np.full((temps, points), 500e-6),) * 2))
+    monkeypatch.setattr(model, "hold_buffer", keep(lambda temps, points: (np.full(temps, 900e-6),
+                                                                                   np.full(temps, 0.85))))
+    monkeypatch.setattr(model, "filter_and_load", keep(lambda temps, points: (
+        SWEEP, [dict(FILTER, c3=0.5e-12)] * temps, [[load] * points] * temps)))
+    monkeypatch.setattr(model, "compile_scenarios", lambda workdir: folders.append(workdir) or scenario)
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 1.8, 27.0)
+    readings = {0.80: 3.2350e9, 0.85: 3.2175e9}
+    # the transistor errors are the model's own, so the two agree
+    errors = model.step_errors(model.run_scenario(scenario, CASES / "model_linear.txt", "step", 100e6, code=3,
+                                                  vctrl=0.81, temp=27, step_ps=100, cycles=10), 10)
+    error = model.step_comparison(corner, 3, 0.82, 27.0, 100e-12, errors, readings)
+    assert 0 <= error < 100
+    assert sorted(folder.name for folder in folders) == ["detector", "divider", "filter", "hold", "pump", "scenarios"]
+    assert all(folder.parent == tmp_path / "step" for folder in folders)
+    assert (tmp_path / "step" / "step_params.txt").is_file()
+
+    # without readings around vctrl, two points 50 mV either side are read in a folder of their own
+    read = []
+    monkeypatch.setattr(model, "frequencies", lambda corner, temp, points, name: read.append(
+        (corner.workdir, points)) or {point: reading(3.2263e9 - 350e6 * (point[1] - 0.82)) for point in points})
+    model.step_comparison(corner, 3, 0.82, 27.0, 100e-12, errors, None)
+    assert read == [(tmp_path / "step" / "tuning", [(3, 0.77), (3, 0.87)])]
+
+
 # start from rest
 
 def growing_swing(start=80e-9, rate=0.4e9, final=0.85, stop=120e-9, step=5e-12):
