@@ -59,8 +59,8 @@ LOAD_FREQUENCY = 2e6
 DETECTOR_EDGES = (2e-9, 5e-9)
 DETECTOR_STOP = 6.5e-9
 DETECTOR_STEP = 10e-12
-# the divider follows a source, so no error builds up from cycle to cycle; at tt a 10 ps step moved the
-# delay by under 1 ps against 6 ps
+# the divider follows a source, so its timing error does not build up from cycle to cycle. At tt a 10 ps
+# step moved the delay by under 1 ps against 6 ps.
 DIVIDER_STEP = 10e-12
 # the second fb edge comes 10 ns after the first, which comes within 10 ns
 DIVIDER_STOP = 21e-9
@@ -74,7 +74,7 @@ TANK_RESISTANCE = 200
 START_SHARE = 0.9
 START_LIMIT = 300e-9
 # the scenarios need the start only to well within the 320 ns bias settle, so it runs at about 14 steps a
-# cycle; at tt the start times moved by 0.3 to 1.0 ns against the 15 ps step
+# cycle. At tt the start times moved by 0.3 to 1.0 ns against the 15 ps step.
 START_STEP = 25e-12
 # the start at a temperature that no scenario starts from is left out of the run and the file
 UNMEASURED = "unmeasured"
