@@ -361,10 +361,10 @@ With the bank's feed resistors on res_high_po, KLU, and the runs on the worker p
      - 0.115%, 27 C
      - 0.115%, 27 C
      - 0.106%, 27 C
-   * - start times (ns)
+   * - start times at -40, 27 and 125 C (ns)
      - 80.7, 76.1, 78.3
      - 80.7, 76.1, 78.3
-     - 81.0, 76.8, 79.3
+     - not kept, 76.8, 79.3
      - 114.7, not run, 105.1
    * - time points: tuning, starts, divider, detector
      - 72,130, 15,946, 10,530, 2,046
@@ -382,9 +382,9 @@ With the bank's feed resistors on res_high_po, KLU, and the runs on the worker p
      - 377
      - 310
    * - workers
-     - 1 at a time
+     - one run at a time
      - 2
      - 2
      - 2
 
-The CPU time of the same points moves by up to 30% with the machine's load: the tuning decks of the second and third columns are the same runs and took 336 and 445 s of the bench's CPU time by its own share-out. The tuning points are about 60% of the bench, and the scenarios in Icarus about 20%, most of it the two ramps of 1 ms each way that the specification sets. The pump's five operating points at each temperature were also tried as one DC sweep of the pinned output in 45 mV steps, which passes through every control point. It gave the same currents to 1 nA but took 35.2 s of CPU against 7.7 s for the fifteen operating points, so it was not adopted.
+The CPU time of the same points moves by about 30% with the machine's load: the tuning decks of the second and third columns are the same runs and took 336 and 445 s of the bench's CPU time by its own share-out. The tuning points are about 60% of the bench, and the scenarios in Icarus about 20%, most of it the two ramps of 1 ms each way that the specification sets. The pump's five operating points at each temperature were also tried as one DC sweep of the pinned output in 45 mV steps, which passes through every control point. It gave the same currents to 1 nA but took 35.2 s of CPU against 7.7 s for the fifteen operating points, so it was not adopted.
