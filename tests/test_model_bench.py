@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loopgain
 import model
+import spice_run
 import tuning
-from deck import BenchError
+from deck import BenchError, Corner
 
 CASES = Path(__file__).parent / "cases"
 FILTER = dict(r1=2400.0, c1=200e-12, c2=5.6e-12, r3=800.0, c3=3.0e-12)
@@ -199,6 +200,129 @@ def test_a_garbled_bounding_point_fails(means):
     with pytest.raises(BenchError, match="window means"):
         model.bounded_steps([(7, 1.30)], {(3, 0.40): reading(*means)})
 
+
+
+# work on the worker pool
+
+def test_points_are_shared_into_balanced_decks(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "workers", lambda: 2)
+    steps = {(3, 0.535): 4e-12, (3, 0.85): 5e-12, (3, 1.165): 5e-12, (3, 1.30): 6e-12, (0, 0.85): 4e-12,
+             (7, 0.85): 5e-12, (7, 1.30): 6e-12}
+    tasks = model.tuning_tasks(None, 1, list(steps), steps, "b")
+    assert list(tasks) == ["tuning_1_b0", "tuning_1_b1"]
+    loads = sorted(load for load, _ in tasks.values())
+    # 4000 + 3200 * 3 + 2667 * 2 time points in all, shared within one point of each other
+    assert sum(loads) == pytest.approx(model.POINT_RUN * sum(1 / step for step in steps.values()), rel=1e-12)
+    assert loads[1] - loads[0] < model.POINT_RUN / 6e-12
+
+
+def test_each_deck_runs_its_own_points_at_its_own_steps(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "workers", lambda: 2)
+    calls = []
+    monkeypatch.setattr(model, "frequencies", lambda corner, temp, points, name, steps:
+                        calls.append((corner.workdir, temp, sorted(points), name, steps)) or {})
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 1.8, 27.0)
+    steps = {(3, 0.40): 4e-12, (3, 0.535): 5e-12, (3, 0.85): 6e-12, (3, 1.165): 7e-12, (3, 1.30): 8e-12,
+             (7, 1.30): 9e-12}
+    tasks = model.tuning_tasks(corner, 0, list(steps), steps, "c")
+    for _, (part, function) in tasks.values():
+        assert part == "oscillator tuning"
+        function()
+    assert sorted(point for call in calls for point in call[2]) == sorted(steps)
+    for folder, temp, points, name, given in calls:
+        assert folder == tmp_path / name and folder.is_dir()
+        assert temp == model.TEMPS[0]
+        assert given == {point: steps[point] for point in points}
+
+
+def test_a_few_points_share_one_deck(monkeypatch):
+    monkeypatch.setattr(model, "workers", lambda: 8)
+    steps = {(3, 0.40): 5e-12, (0, 0.40): 5e-12}
+    assert list(model.tuning_tasks(None, 1, list(steps), steps, "a")) == ["tuning_1_a0"]
+
+
+def test_every_point_is_read_once_in_its_round(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "workers", lambda: 2)
+    monkeypatch.setattr(spice_run, "workers", lambda: 2)
+    table = synthetic_tuning()
+    decks, starts = [], []
+
+    def frequency(temp, code, vctrl):
+        curve = [table[(code, v)] for v in POINTS]
+        return np.interp(vctrl, POINTS, curve) * (1 - 1e-5 * (temp - 27))
+
+    def frequencies(corner, temp, points, name, steps):
+        decks.append((name, corner.workdir, temp, list(points), steps))
+        return {point: reading(frequency(temp, *point)) for point in points}
+
+    def start_time(corner, temp, swing, name):
+        starts.append((name, corner.workdir, temp, swing))
+        return 80e-9
+
+    monkeypatch.setattr(model, "frequencies", frequencies)
+    monkeypatch.setattr(model, "start_time", start_time)
+    monkeypatch.setattr(model, "divider_delays", lambda corner, temps: np.full(len(temps), 900e-12))
+    monkeypatch.setattr(model, "reset_widths", lambda corner, temps: np.full(len(temps), 320e-12))
+    flat = np.full((3, 5), 500e-6)
+    monkeypatch.setattr(model, "pump_currents", lambda corner, temps, points: (flat, flat))
+    monkeypatch.setattr(model, "hold_buffer", lambda corner, temps: (np.full(3, 900e-6), np.full(3, 0.85)))
+    monkeypatch.setattr(model, "filter_and_load", lambda corner, temps, points, code: (SWEEP, [FILTER] * 3, None))
+    monkeypatch.setattr(model, "compile_scenarios", lambda workdir: workdir / "scenario.vvp")
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 1.8, 27.0)
+
+    blocks, widths, delays, oscillator, image = model.measure_corner(corner, {-40.0, 27.0, 125.0}, model.PartClock())
+    assert image == tmp_path / "scenarios" / "scenario.vvp"
+    assert widths.tolist() == [320e-12] * 3 and blocks.vmid.tolist() == [0.85] * 3
+
+    read = [(temp, point) for _, _, temp, points, _ in decks for point in points]
+    assert len(read) == len(set(read)) == 27
+    for name, folder, temp, points, steps in decks:
+        assert folder == tmp_path / name
+        round_ = name.split("_")[2][0]
+        if round_ == "a":
+            assert temp == 27.0 and {v for _, v in points} == {0.40} and set(steps.values()) == {tuning.MAX_STEP}
+        elif round_ == "b":
+            assert temp == 27.0 or points == [(7, 1.30)]
+        else:
+            assert temp in (-40.0, 125.0) and (7, 1.30) not in points
+    for name, folder, temp, swing in starts:
+        assert folder == tmp_path / name
+        assert swing == 0.8
+    assert sorted(temp for _, _, temp, _ in starts) == [-40.0, 27.0, 125.0]
+    assert oscillator.starts == [80e-9] * 3
+    assert set(oscillator.gains) == {-40.0, 125.0}
+    assert oscillator.tables[1][3] == pytest.approx([table[(3, v)] for v in POINTS], rel=1e-9)
+
+
+def test_longest_first_in_either_order():
+    one = model.longest_first({"short": (1.0, "s"), "long": (3.0, "l"), "middle": (2.0, "m")})
+    other = model.longest_first({"middle": (2.0, "m"), "long": (3.0, "l"), "short": (1.0, "s")})
+    assert list(one.items()) == list(other.items()) == [("long", "l"), ("middle", "m"), ("short", "s")]
+
+
+def test_clock_returns_results_by_name_and_shares_the_cpu(monkeypatch):
+    # one worker, so that the clock readings come in a known order
+    monkeypatch.setattr(spice_run, "workers", lambda: 1)
+    monkeypatch.setattr(model, "cpu_seconds", lambda: 100.0)
+    clock = model.PartClock()
+    times = iter([0.0, 3.0, 10.0, 11.0])
+    monkeypatch.setattr(model.time, "monotonic", lambda: next(times))
+    results = clock.run({"first": ("tuning", lambda: 1), "second": ("pump", lambda: 2)})
+    assert results == {"first": 1, "second": 2}
+    monkeypatch.setattr(model, "cpu_seconds", lambda: 140.0)
+    # 3 s and 1 s of worker time share 40 s of cpu
+    assert clock.shares() == {"tuning": pytest.approx(30.0), "pump": pytest.approx(10.0)}
+
+
+def test_clock_raises_a_task_error(monkeypatch):
+    monkeypatch.setattr(spice_run, "workers", lambda: 2)
+
+    def broken():
+        raise BenchError("deck failed")
+
+    with pytest.raises(BenchError, match="deck failed"):
+        model.PartClock().run({"good": ("pump", lambda: 1), "bad": ("filter", broken)})
+
 # parameters, margin and ramps
 
 def linear_parameters(gains=(-350e6,) * 8, current=500e-6):
@@ -369,6 +493,44 @@ def test_a_start_that_reads_an_unmeasured_time_stops(scenario, tmp_path, temp):
 @pytest.fixture(scope="module")
 def scenario(tmp_path_factory):
     return model.compile_scenarios(tmp_path_factory.mktemp("scenario"))
+
+
+def test_step_comparison_runs_its_decks_in_a_step_folder(scenario, monkeypatch, tmp_path):
+    monkeypatch.setattr(spice_run, "workers", lambda: 2)
+    folders = []
+
+    def keep(value):
+        def run(corner, temps, *rest):
+            folders.append(corner.workdir)
+            return value(len(temps), len(rest[0]) if rest else 0)
+        return run
+
+    load = 2j * np.pi * SWEEP * 2.5e-12
+    monkeypatch.setattr(model, "divider_delays", keep(lambda temps, points: np.full(temps, 900e-12)))
+    monkeypatch.setattr(model, "reset_widths", keep(lambda temps, points: np.full(temps, 320e-12)))
+    monkeypatch.setattr(model, "pump_currents", keep(lambda temps, points: (np.full((temps, points), 500e-6),) * 2))
+    monkeypatch.setattr(model, "hold_buffer", keep(lambda temps, points: (np.full(temps, 900e-6),
+                                                                                   np.full(temps, 0.85))))
+    monkeypatch.setattr(model, "filter_and_load", keep(lambda temps, points: (
+        SWEEP, [dict(FILTER, c3=0.5e-12)] * temps, [[load] * points] * temps)))
+    monkeypatch.setattr(model, "compile_scenarios", lambda workdir: folders.append(workdir) or scenario)
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 1.8, 27.0)
+    readings = {0.80: 3.2350e9, 0.85: 3.2175e9}
+    # the transistor errors are the model's own, so the two agree
+    errors = model.step_errors(model.run_scenario(scenario, CASES / "model_linear.txt", "step", 100e6, code=3,
+                                                  vctrl=0.81, temp=27, step_ps=100, cycles=10), 10)
+    error = model.step_comparison(corner, 3, 0.82, 27.0, 100e-12, errors, readings)
+    assert 0 <= error < 100
+    assert sorted(folder.name for folder in folders) == ["detector", "divider", "filter", "hold", "pump", "scenarios"]
+    assert all(folder.parent == tmp_path / "step" for folder in folders)
+    assert (tmp_path / "step" / "step_params.txt").is_file()
+
+    # without readings around vctrl, two points 50 mV either side are read in a folder of their own
+    read = []
+    monkeypatch.setattr(model, "frequencies", lambda corner, temp, points, name: read.append(
+        (corner.workdir, points)) or {point: reading(3.2263e9 - 350e6 * (point[1] - 0.82)) for point in points})
+    model.step_comparison(corner, 3, 0.82, 27.0, 100e-12, errors, None)
+    assert read == [(tmp_path / "step" / "tuning", [(3, 0.77), (3, 0.87)])]
 
 
 # start from rest
