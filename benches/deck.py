@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from spice_run import TALLY, SimulationError, workers
+from spice_run import RESET_MARK, TALLY, SimulationError, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "spice" / "coil.spice"
@@ -159,8 +159,13 @@ def run_bench(main, label):
 def control(*commands):
     """A .control block that runs single-threaded and quits."""
     # twelve digits, because steps at breakpoints late in a run are finer than the default print
+    counted = []
+    for command in commands:
+        if command.split()[:1] == ["reset"]:
+            counted += ["rusage tranpoints", f"echo {RESET_MARK}"]
+        counted.append(command)
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            *commands, "rusage tranpoints", "quit", ".endc"]
+            *counted, "rusage tranpoints", "quit", ".endc"]
 
 
 def run_tool(command, cwd, timeout):

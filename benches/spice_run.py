@@ -54,6 +54,10 @@ FALLBACK_PATTERNS = [
 ]
 
 
+# echoed by a deck's control block just before each reset, which clears ngspice's time point count
+RESET_MARK = "time point count restarts"
+
+
 class Tally:
     """Transient time points of every ngspice run of this process, for the bench's cost figures."""
 
@@ -63,11 +67,14 @@ class Tally:
         self.time_points = 0
 
     def add(self, output):
-        # rusage counts over the whole ngspice run, so its last report holds every transient of the deck
-        points = last_match(r"^\s*Transient timepoints\s*=\s*(\d+)", output)
+        # rusage counts from the last reset of the circuit, so each stretch between resets adds its last report
+        points = 0
+        for stretch in output.split(RESET_MARK):
+            found = last_match(r"^\s*Transient timepoints\s*=\s*(\d+)", stretch)
+            points += int(found) if found is not None else 0
         with self._lock:
             self.runs += 1
-            self.time_points += int(points) if points is not None else 0
+            self.time_points += points
 
 
 TALLY = Tally()

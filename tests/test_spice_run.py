@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import sys
 import threading
@@ -144,6 +145,22 @@ def test_tally_adds_each_run_last_count():
     tally.add("no transient here\n")
     tally.add((CASES / "rc_tran.out").read_text())
     assert (tally.runs, tally.time_points) == (3, 140 + 267)
+
+
+def test_tally_counts_across_resets(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    from deck import control
+
+    # a reset clears ngspice's count, so a 50 ns and a 20 ns run of the same circuit add up
+    body = ["* two runs with a reset", "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)", "r1 a b 1k", "c1 b 0 1p"]
+    commands = ["tran 10p 50n", "print length(time)", "reset", "tran 10p 20n", "print length(time)"]
+    (tmp_path / "reset.sp").write_text("\n".join(body + control(*commands) + [".end", ""]))
+    output = run_ngspice("reset.sp", tmp_path, timeout=60)
+    first, second = (int(float(value)) for value in re.findall(r"^length\(time\) = (\S+)", output, re.MULTILINE))
+    tally = Tally()
+    tally.add(output)
+    assert first > 2 * second > 0
+    assert tally.time_points == first + second
 
 
 def test_parallel_keeps_order_and_uses_workers():
