@@ -158,7 +158,10 @@ def main():
     print(f"# worst spare: {worst.target / 1e9:.5f} GHz searched at {worst.search_temp:g} C keeps code {worst.code}, "
           f"which needs {worst.vctrl:.3f} V at {worst.temp:g} C")
     failed = [result for result in results if result[4]]
+    figures["cal_fail_searches"] = len(failed)
     print(f"# searches: {len(results)}, CAL_FAIL in {len(failed)}")
+    for search_temp, target, code, count, _ in failed:
+        print(f"# CAL_FAIL: {target / 1e9:.5f} GHz searched at {search_temp:g} C keeps code {code} at {count} counts")
     kept = sorted({result[2] for result in results})
     ranges = [bands.gain_range(points[temp], {temp: tables[temp]}, kept) for temp in TEMPERATURES]
     figures["kvco_min_mhz_per_v"] = min(low for low, _ in ranges) / 1e6
