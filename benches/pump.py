@@ -1,8 +1,7 @@
 """Pump bench: detector, pump and filter, with the oscillator gain measured in the same run."""
 
 import os
-import resource
-import time
+from pathlib import Path
 
 import numpy as np
 
@@ -11,8 +10,8 @@ import measure
 import stress
 import tuning
 from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, pwl, run_bench,
-                  write_deck)
-from spice_run import read_wrdata, run_ngspice
+                  run_folder, write_deck)
+from spice_run import parallel, read_wrdata, run_ngspice
 
 N = 32
 F_REF = 100e6
@@ -257,10 +256,11 @@ def operating_point(corner, frequency=None):
 
 # circuits
 
-def clock(name, node, vdd, delay):
+def clock(name, node, vdd, delay, inverted=False):
     """A 50% clock through 100 ohm with 50 ps edges, its first edge starting after delay (seconds or an expression)."""
     delay = delay if isinstance(delay, str) else f"{delay:.6e}"
-    return [f"v{name} {name}source 0 pulse(0 {vdd} {delay} {EDGE:.6e} {EDGE:.6e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    return [f"v{name} {name}source 0 pulse({low} {high} {delay} {EDGE:.6e} {EDGE:.6e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
             f"r{name} {name}source {node} 100"]
 
 
@@ -276,7 +276,7 @@ def step(vdd, at, rising):
 def blocks(code, vdd, detector=True):
     """Bias, detector, pump and filter, with both cores on VCTRL, or the pump's inputs held idle."""
     if detector:
-        inputs = ["xpfd vdd 0 ref fb up upb dn dnb pfd", "cloadfb fb 0 5f"]
+        inputs = ["xpfd vdd 0 ref fb up upb dn dnb pfd"]
     else:
         inputs = logic("up", "up", "0") + logic("upb", "upb", f"{vdd}") + logic("dn", "dn", "0") + logic("dnb", "dnb", f"{vdd}")
     return [
@@ -292,6 +292,140 @@ def blocks(code, vdd, detector=True):
         f"vsupply vdd 0 {vdd}",
         *logic("biasen", "bias_en", f"{vdd}"),
     ]
+
+
+# REF and FB drivers
+
+# REF comes through a clock buffer of two kit inverters, as a clock tree would deliver it to the macro
+REF_CELLS = ("sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_4")
+KIT_CELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+# FB comes through a copy of the divider's last stage: the third flip-flop's output devices, with b3 and q2 on
+# one input, and the output buffer with its wire estimates
+DIVIDER = "tspc_div8"
+DIVIDER_OUTPUT = ("xp4c", "xn4c", "xn5c", "xp6", "xn6", "xp7", "xn7", "cwq3", "cwqb", "cwout")
+DIVIDER_INPUTS = {"b3": "in", "q2": "in"}
+# wire to the pin on REF, and the control logic's load on the FB port as in the loop bench
+PIN_LOADS = ("cwireref ref 0 5f", "cloadfb fb 0 5f")
+
+
+def subcircuit(lines, name, where):
+    """The lines of one subcircuit, from its .subckt line to its .ends line."""
+    start = next((k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if start is None:
+        raise BenchError(f"{where} has no subcircuit {name}")
+    end = next((k for k in range(start, len(lines)) if lines[k].lower().split()[:1] == [".ends"]), None)
+    if end is None:
+        raise BenchError(f"{where}: subcircuit {name} has no .ends")
+    return lines[start:end + 1]
+
+
+def kit_cells(names, root=None):
+    """Subcircuits of the kit's standard cells, read from the kit under PDK_ROOT."""
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = Path(root).joinpath(*KIT_CELLS)
+    if not path.is_file():
+        raise BenchError(f"no standard-cell netlist at {path}")
+    lines = path.read_text().splitlines()
+    return [line for name in names for line in subcircuit(lines, name, path.name)]
+
+
+def feedback_driver(netlist):
+    """Subcircuit fb_driver (vdd vss in out): the divider's last stage, copied from the netlist, with an inverting input."""
+    lines = stress.logical_lines(Path(netlist).read_text())
+    devices = {line.split()[0]: line.split() for line in subcircuit(lines, DIVIDER, Path(netlist).name)[1:-1]}
+    missing = [name for name in DIVIDER_OUTPUT if name not in devices]
+    if missing:
+        raise BenchError(f"{DIVIDER} has no {', '.join(missing)}")
+    body = [" ".join(DIVIDER_INPUTS.get(token, token) for token in devices[name]) for name in DIVIDER_OUTPUT]
+    return [".subckt fb_driver vdd vss in out", *body, ".ends fb_driver"]
+
+
+def driver_cells(corner):
+    return kit_cells(REF_CELLS) + feedback_driver(corner.netlist)
+
+
+def drivers(vdd, delay, lags=(0.0, 0.0)):
+    """REF and FB through their drivers into the pins, each source earlier by its driver's lag (REF, FB).
+
+    delay is the sources' start in seconds or a parameter expression, as for clock.
+    """
+    delay = delay if isinstance(delay, str) else f"{delay:.9e}"
+    ref_lag, fb_lag = lags
+    return [
+        *clock("ref", "refin", vdd, f"{{{delay}-({ref_lag:.6e})}}"),
+        f"xrefdrive1 refin 0 0 vdd vdd refmid {REF_CELLS[0]}",
+        f"xrefdrive2 refmid 0 0 vdd vdd ref {REF_CELLS[1]}",
+        *clock("fb", "fbin", vdd, f"{{{delay}-({fb_lag:.6e})}}", inverted=True),
+        "xfbdrive vdd 0 fbin fb fb_driver",
+        *PIN_LOADS,
+    ]
+
+
+def rising_offset(t, ref, fb, level, t_from, t_to):
+    """Mean delay of FB's rising edges after REF's between t_from and t_to (FB late positive)."""
+    edges = {}
+    for name, wave in (("REF", ref), ("FB", fb)):
+        found = measure.crossings(t, wave, level, "rise")
+        edges[name] = found[(found >= t_from) & (found <= t_to)]
+        if edges[name].size == 0:
+            raise ValueError(f"no rising {name} edge between {t_from:.6g} and {t_to:.6g} s")
+    if edges["REF"].size != edges["FB"].size:
+        raise ValueError(f"{edges['REF'].size} REF edges against {edges['FB'].size} FB edges")
+    offsets = edges["FB"] - edges["REF"]
+    if np.any(np.abs(offsets) > 1e-9):
+        raise ValueError(f"REF and FB edges lie up to {np.max(np.abs(offsets)) * 1e9:.3g} ns apart")
+    return float(np.mean(offsets))
+
+
+def transition_times(t, v, vdd):
+    """Median 20 to 80% rise and fall times."""
+    times = []
+    for edge, first, second in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)):
+        start = measure.crossings(t, v, first * vdd, edge)
+        end = measure.crossings(t, v, second * vdd, edge)
+        if start.size == 0 or end.size == 0:
+            raise ValueError(f"no {edge} through 20 and 80% of {vdd} V")
+        after = np.searchsorted(end, start)
+        paired = after < end.size
+        if not np.any(paired):
+            raise ValueError(f"no {edge} through 20 and 80% of {vdd} V")
+        times.append(float(np.median(end[after[paired]] - start[paired])))
+    return tuple(times)
+
+
+def driver_lags(corner):
+    """Delay of each driver from its source's mid-swing to its pin's, with the detector as load, and the REF
+    driver's output resistance at mid-supply, pulling up and down."""
+    vdd = corner.vdd
+    body = driver_cells(corner) + ["xpfd vdd 0 ref fb up upb dn dnb pfd", *drivers(vdd, FIRST_EDGE - EDGE / 2)]
+    # two spare output inverters held at mid-supply give the pulling resistance
+    body += [f"xpullup 0 0 0 vdd vdd pullup {REF_CELLS[1]}", f"vpullup pullup 0 {vdd / 2}",
+             f"xpulldown vdd 0 0 vdd vdd pulldown {REF_CELLS[1]}", f"vpulldown pulldown 0 {vdd / 2}",
+             f"vsupply vdd 0 {vdd}", f".ic {DETECTOR_RESET}"]
+    vectors = ["v(ref)", "v(fb)", "i(vpullup)", "i(vpulldown)"]
+    body += control(f"tran 1p {FIRST_EDGE + 1.5 * T_REF:.6e} 0 10p", "wrdata lags.txt " + " ".join(vectors))
+    path = write_deck(corner.workdir / "lags.sp", "pump bench, REF and FB driver lags", corner, body, top=False)
+    run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
+    data = read_wrdata(corner.workdir / "lags.txt", vectors)
+    t = data["time"]
+    # the second edge, once the drivers have left their operating point
+    source = FIRST_EDGE + T_REF
+    lags = []
+    for name in ("v(ref)", "v(fb)"):
+        edges = measure.crossings(t, data[name], vdd / 2, "rise")
+        edges = edges[edges > source - T_REF / 2]
+        if edges.size != 1:
+            raise BenchError(f"{edges.size} rising edges of {name} in the second cycle of the lag run")
+        lags.append(float(edges[0] - source))
+    resistance = [vdd / 2 / abs(data[name][-1]) for name in ("i(vpullup)", "i(vpulldown)")]
+    edges = {name: transition_times(t, data[f"v({name})"], vdd) for name in ("ref", "fb")}
+    print(f"# REF from {REF_CELLS[0]} and {REF_CELLS[1]} ({resistance[0]:.0f} ohm up, {resistance[1]:.0f} ohm down "
+          f"at mid-supply), FB from a copy of the divider's last stage; 20 to 80% rise and fall at the pins: "
+          + ", ".join(f"{name.upper()} {rise * 1e12:.1f} and {fall * 1e12:.1f} ps" for name, (rise, fall) in edges.items())
+          + f"; lags {lags[0] * 1e12:.1f} and {lags[1] * 1e12:.1f} ps")
+    return tuple(lags)
 
 
 def stress_monitor(corner, body, instances):
@@ -492,6 +626,7 @@ CHARGE_VECTORS = list(CHARGE_WEIGHTS)
 DETECTOR_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)"]
 HOLD_VECTORS = ["v(vctrl)", "v(vmid)"]
 HELD_VECTORS = CHARGE_VECTORS + DETECTOR_VECTORS + ["v(vmid)"]
+ALIGNED_VECTORS = HELD_VECTORS + ["v(ref)", "v(fb)"]
 # REF and FB rise through mid-supply together here
 FIRST_EDGE = 2e-9
 # the detector's flip-flops have no preferred state at DC, so a and e are set low, the state that REF and FB
@@ -500,9 +635,10 @@ FIRST_EDGE = 2e-9
 DETECTOR_RESET = "v(xpfd.a)=0 v(xpfd.e)=0"
 
 
-def held_circuit(code, vdd):
-    """The blocks with the clock delay, CP_EN, HOLD and the filter's starting level set by parameters."""
-    body = blocks(code, vdd) + clock("ref", "ref", vdd, "{clock_delay}") + clock("fb", "fb", vdd, "{clock_delay}")
+def held_circuit(corner, code, lags):
+    """The blocks and drivers with the clock delay, CP_EN, HOLD and the filter's starting level set by parameters."""
+    vdd = corner.vdd
+    body = blocks(code, vdd) + driver_cells(corner) + drivers(vdd, "clock_delay", lags)
     body += logic("cpen", "cp_en", "{enable_level}") + logic("hold", "hold", "{hold_level}")
     body.append(f".ic v(vctrl)={{start_level}} v(vcp)={{start_level}} v(xfilter.zero)={{start_level}} {DETECTOR_RESET}")
     return body
@@ -542,12 +678,11 @@ def hold_error(data):
     return float(np.interp(HOLD_TIME, t, vctrl) - np.interp(HOLD_TIME, t, vmid))
 
 
-def handover_run(corner, code, monitor=None):
+def handover_run(corner, code, lags, monitor=None):
     """HOLD falls and CP_EN rises together one cycle after REF and FB start aligned, as at the end of a band search."""
     vdd = corner.vdd
     enable = FIRST_EDGE + T_REF + 1e-9
-    body = blocks(code, vdd) + clock("ref", "ref", vdd, FIRST_EDGE - EDGE / 2)
-    body += clock("fb", "fb", vdd, FIRST_EDGE - EDGE / 2)
+    body = blocks(code, vdd) + driver_cells(corner) + drivers(vdd, FIRST_EDGE - EDGE / 2, lags)
     body += logic("cpen", "cp_en", step(vdd, enable, rising=True))
     body += logic("hold", "hold", step(vdd, enable, rising=False))
     body.append(f".ic {DETECTOR_RESET}")
@@ -559,10 +694,15 @@ def handover_run(corner, code, monitor=None):
 
 # figures
 
-def static_error(data, capacitance, source, sink):
-    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned."""
-    charge = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, aligned_samples())
-    return static_offset(charge, source, sink)
+def static_error(data, capacitance, source, sink, vdd):
+    """Offset at which the net charge a cycle is zero, from a run with REF and FB aligned.
+
+    The drivers leave the pins a few picoseconds apart, so their measured offset is added.
+    """
+    samples = aligned_samples()
+    charge = charge_per_cycle(data["time"], data, CHARGE_WEIGHTS, capacitance, samples)
+    pins = rising_offset(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2, samples[0], samples[-1])
+    return static_offset(charge, source, sink) + pins, pins
 
 
 def pump_currents(results, label):
@@ -571,21 +711,35 @@ def pump_currents(results, label):
     return source, sink
 
 
+def together(*tasks):
+    """Run the tasks on the worker pool, each a function of no arguments, and return their results in order."""
+    return parallel(lambda task: task(), tasks)
+
+
 def sample_run(corner):
     print("# mismatch sample: static_ps alone, the worst over the lock window's ends and centre "
           f"({', '.join(f'{level:g}' for level in LOCK_WINDOW)} V), which bounds it wherever the band search "
           "leaves VCTRL; the cores are on code 3, whose bank hardly changes their load on VCTRL")
     code = 3
-    results, _ = pump_sweeps(corner, [("corner", corner.vdd, corner.temp, LOCK_WINDOW, CURRENT_STATES)])
+    vdd = corner.vdd
+    (results, _), capacitance, lags = together(
+        lambda: pump_sweeps(run_folder(corner, "ramps"), [("corner", vdd, corner.temp, LOCK_WINDOW, CURRENT_STATES)]),
+        lambda: filter_capacitance(run_folder(corner, "capacitance"), code, LOCK_WINDOW),
+        lambda: driver_lags(run_folder(corner, "lags")))
     source, sink = pump_currents(results, "corner")
-    capacitance = filter_capacitance(corner, code, LOCK_WINDOW)
-    runs = [aligned_run(f"aligned_{k}", corner.vdd, level) for k, level in enumerate(LOCK_WINDOW)]
-    waves = session(corner, "aligned", held_circuit(code, corner.vdd), runs, HELD_VECTORS)
+
+    # each level in a deck of its own, so that every deck holds the same devices in the same order
+    def aligned(k):
+        run = aligned_run(f"aligned_{k}", vdd, LOCK_WINDOW[k])
+        folder = run_folder(corner, f"aligned_{k}")
+        return session(folder, f"aligned_{k}", held_circuit(corner, code, lags), [run], ALIGNED_VECTORS)[run[0]]
+
+    waves = parallel(aligned, range(len(LOCK_WINDOW)))
     offsets = []
     for k, level in enumerate(LOCK_WINDOW):
-        offset = static_error(waves[f"aligned_{k}"], capacitance[k], source[k], sink[k])
+        offset, pins = static_error(waves[k], capacitance[k], source[k], sink[k], vdd)
         offsets.append(offset)
-        print(f"# static error {offset * 1e12:.2f} ps at {level:g} V")
+        print(f"# static error {offset * 1e12:.2f} ps at {level:g} V, pins {pins * 1e12:.2f} ps apart")
     return {"static_ps": abs(worst(offsets)) * 1e12}
 
 
@@ -596,17 +750,21 @@ def control_levels():
 
 
 def corner_run(corner):
-    code, vctrl, kvco = operating_point(corner)
-    print(f"# operating point: code {code}, VCTRL {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V at {corner.temp:g} C")
-    figures = {"code": code, "vctrl_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
-    monitor = stress_monitor(corner, blocks(code, corner.vdd), ["xpfd", "xcp", "xfilter"])
-
-    # current, matching and dump node at the low supply
+    vdd = corner.vdd
     levels = control_levels()
     cases = [(f"t{temperature:g}".replace("-", "m"), LOW_SUPPLY, temperature, levels, ALL_STATES)
              for temperature in EXTREMES]
-    at_corner = ("corner", corner.vdd, corner.temp, [vctrl], CURRENT_STATES)
-    results, ramp_monitor = pump_sweeps(corner, cases + [at_corner], watched=True)
+
+    # the operating point, and meanwhile the runs that do not need it
+    def ramps_and_lags():
+        return pump_sweeps(run_folder(corner, "ramps"), cases, watched=True), driver_lags(run_folder(corner, "lags"))
+
+    (code, vctrl, kvco), ((results, ramp_monitor), lags) = together(
+        lambda: operating_point(run_folder(corner, "tuning")), ramps_and_lags)
+    print(f"# operating point: code {code}, VCTRL {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V at {corner.temp:g} C")
+    figures = {"code": code, "vctrl_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
+
+    # current, matching and dump node at the low supply
     sources, sinks, errors = [], [], []
     for label, _, temperature, _, _ in cases:
         source, sink = pump_currents(results, label)
@@ -618,25 +776,31 @@ def corner_run(corner):
     figures.update(current_figures(np.concatenate(sources), np.concatenate(sinks)))
     figures["dump_error_mv"] = abs(worst(np.concatenate(errors))) * 1e3
 
-    # the aligned run and both HOLD runs share one circuit, so they share one ngspice run
-    starts = (0.0, corner.vdd)
-    runs = [aligned_run("aligned", corner.vdd, vctrl)] + [hold_run(hold_label(start), corner.vdd, start)
-                                                          for start in starts]
-    waves = session(corner, "aligned_hold", held_circuit(code, corner.vdd), runs, HELD_VECTORS, monitor)
+    # the runs at the operating point, each watched by a monitor of its own
+    held = held_circuit(corner, code, lags)
+    monitors = [stress_monitor(corner, held, ["xpfd", "xcp", "xfilter"]) for _ in range(3)]
+    starts = (0.0, vdd)
+    holds = [hold_run(hold_label(start), vdd, start) for start in starts]
+    aligned, hold_waves, kick, capacitance, (at_corner, _) = together(
+        lambda: session(run_folder(corner, "aligned"), "aligned", held, [aligned_run("aligned", vdd, vctrl)],
+                        ALIGNED_VECTORS, monitors[0])["aligned"],
+        lambda: session(run_folder(corner, "hold"), "hold", held, holds, HELD_VECTORS, monitors[1]),
+        lambda: handover_run(run_folder(corner, "handover"), code, lags, monitors[2]),
+        lambda: filter_capacitance(run_folder(corner, "capacitance"), code, [vctrl])[0],
+        lambda: pump_sweeps(run_folder(corner, "ramp_corner"), [("corner", vdd, corner.temp, [vctrl], CURRENT_STATES)]))
 
     # static error, ripple and the detector's skew from the aligned run
-    source, sink = pump_currents(results, "corner")
-    capacitance = filter_capacitance(corner, code, [vctrl])[0]
-    data, samples = waves["aligned"], aligned_samples()
-    static = static_error(data, capacitance, source[0], sink[0])
-    ripple = tone_amplitude(data["time"], data["v(vctrl)"], F_REF, samples[1], ALIGNED_CYCLES - 2)
+    source, sink = pump_currents(at_corner, "corner")
+    samples = aligned_samples()
+    static, pins = static_error(aligned, capacitance, source[0], sink[0], vdd)
+    ripple = tone_amplitude(aligned["time"], aligned["v(vctrl)"], F_REF, samples[1], ALIGNED_CYCLES - 2)
     skews = {}
     for true, complement in (("up", "upb"), ("dn", "dnb")):
-        values = output_skew(data["time"], data[f"v({true})"], data[f"v({complement})"], corner.vdd / 2)
+        values = output_skew(aligned["time"], aligned[f"v({true})"], aligned[f"v({complement})"], vdd / 2)
         skews[true] = worst(values)
-    print(f"# static offset {static * 1e12:.2f} ps (FB late positive) into {capacitance * 1e12:.1f} pF, "
-          f"ripple {ripple * 1e6:.1f} uV at {F_REF / 1e6:g} MHz; complement after true output: "
-          f"upb {skews['up'] * 1e12:.1f} ps, dnb {skews['dn'] * 1e12:.1f} ps")
+    print(f"# static offset {static * 1e12:.2f} ps (FB late positive, pins {pins * 1e12:.2f} ps apart) into "
+          f"{capacitance * 1e12:.1f} pF, ripple {ripple * 1e6:.1f} uV at {F_REF / 1e6:g} MHz; complement after true "
+          f"output: upb {skews['up'] * 1e12:.1f} ps, dnb {skews['dn'] * 1e12:.1f} ps")
     figures.update({
         "static_ps": abs(static) * 1e12,
         "spur_dbc": spur_dbc(kvco, ripple, F_REF),
@@ -644,32 +808,26 @@ def corner_run(corner):
     })
 
     # hand-over from HOLD and settling in HOLD
-    figures["kick_mv"] = handover_run(corner, code, monitor) * 1e3
-    holds = {start: hold_error(waves[hold_label(start)]) for start in starts}
+    figures["kick_mv"] = kick * 1e3
+    errors = {start: hold_error(hold_waves[label]) for start, (label, _, _, _) in zip(starts, holds)}
     print("# VCTRL less VMID after HOLD: " + ", ".join(f"{error * 1e3:.3f} mV from {start:g} V"
-                                                       for start, error in holds.items()))
-    figures["hold_error_mv"] = abs(worst(list(holds.values()))) * 1e3
+                                                       for start, error in errors.items()))
+    figures["hold_error_mv"] = abs(worst(list(errors.values()))) * 1e3
 
     # device stress over every run but the tuning points
-    peaks = [found for found in (monitor.worst(), ramp_monitor.worst()) if found is not None]
-    highest = max(peaks, key=lambda found: found.volts)
+    every = [*monitors, ramp_monitor]
+    highest = max((monitor.worst() for monitor in every), key=lambda found: found.volts)
     print(f"# largest device voltage: {highest.describe()}")
-    thick = [found for found in (monitor.worst(thick=True), ramp_monitor.worst(thick=True)) if found is not None]
-    for found in thick:
-        print(f"# thick oxide: {found.describe()}")
+    for found in (monitor.worst(thick=True) for monitor in every):
+        if found is not None:
+            print(f"# thick oxide: {found.describe()}")
     figures["stress_v"] = highest.volts
     return figures
 
 
 def main():
     corner = corner_from_env()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = time.monotonic()
-    figures = sample_run(corner) if os.environ.get("SIGNOFF_SEED") else corner_run(corner)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (used.ru_utime - cpu.ru_utime) + (used.ru_stime - cpu.ru_stime)
-    figures["wall_s"] = time.monotonic() - wall
-    return figures
+    return sample_run(corner) if os.environ.get("SIGNOFF_SEED") else corner_run(corner)
 
 
 if __name__ == "__main__":
