@@ -2,13 +2,20 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock vco test scripts signoff pending plots
+.PHONY: lock vco mismatch test scripts signoff pending plots
 
 lock:
 	$(SIGNOFF) sim signoff/pilqa.toml loop --corner tt
 
 vco:
 	$(SIGNOFF) sim signoff/pilqa.toml vco --corner tt
+
+mismatch:
+	@status=0; \
+	for corner in ss ff; do \
+		$(SIGNOFF) sim signoff/pilqa.toml pump --corner $$corner --samples 20 --out build/signoff/mismatch_$$corner || status=1; \
+	done; \
+	exit $$status
 
 test: scripts
 	@status=0; \

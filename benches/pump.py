@@ -18,6 +18,8 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 EDGE = 50e-12
+# the mismatch samples' band code
+SAMPLE_CODE = 3
 # the first guess of the gain, only to place the second tuning point
 KVCO_GUESS = -350e6
 CONTROL_RANGE = (0.40, 1.30)
@@ -396,20 +398,22 @@ def transition_times(t, v, vdd):
 
 
 def driver_lags(corner):
-    """Delay of each driver from its source's mid-swing to its pin's, with the detector as load, and the REF
-    driver's output resistance at mid-supply, pulling up and down."""
+    """Delay of each driver from its source's mid-swing to its pin's, and the REF driver's output resistance at
+    mid-supply, pulling up and down.
+
+    The run holds the aligned run's devices in the same order, so that a mismatch sample draws the same values
+    for them, and the band code, an ideal source, does not change the draw.
+    """
     vdd = corner.vdd
-    body = driver_cells(corner) + ["xpfd vdd 0 ref fb up upb dn dnb pfd", *drivers(vdd, FIRST_EDGE - EDGE / 2)]
-    # two spare output inverters held at mid-supply give the pulling resistance
+    # two spare output inverters held at mid-supply, placed last, give the pulling resistance
+    body = held_circuit(corner, SAMPLE_CODE, (0.0, 0.0))
     body += [f"xpullup 0 0 0 vdd vdd pullup {REF_CELLS[1]}", f"vpullup pullup 0 {vdd / 2}",
-             f"xpulldown vdd 0 0 vdd vdd pulldown {REF_CELLS[1]}", f"vpulldown pulldown 0 {vdd / 2}",
-             f"vsupply vdd 0 {vdd}", f".ic {DETECTOR_RESET}"]
+             f"xpulldown vdd 0 0 vdd vdd pulldown {REF_CELLS[1]}", f"vpulldown pulldown 0 {vdd / 2}"]
+    label, parameters, _, _ = aligned_run("lags", vdd, bands.VMID)
     vectors = ["v(ref)", "v(fb)", "i(vpullup)", "i(vpulldown)"]
-    body += control(f"tran 1p {FIRST_EDGE + 1.5 * T_REF:.6e} 0 10p", "wrdata lags.txt " + " ".join(vectors))
-    path = write_deck(corner.workdir / "lags.sp", "pump bench, REF and FB driver lags", corner, body, top=False)
-    run_ngspice(path, corner.workdir, timeout=RUN_LIMIT)
-    data = read_wrdata(corner.workdir / "lags.txt", vectors)
+    data = session(corner, "lags", body, [(label, parameters, FIRST_EDGE + 1.5 * T_REF, "20p")], vectors)[label]
     t = data["time"]
+
     # the second edge, once the drivers have left their operating point
     source = FIRST_EDGE + T_REF
     lags = []
@@ -720,7 +724,7 @@ def sample_run(corner):
     print("# mismatch sample: static_ps alone, the worst over the lock window's ends and centre "
           f"({', '.join(f'{level:g}' for level in LOCK_WINDOW)} V), which bounds it wherever the band search "
           "leaves VCTRL; the cores are on code 3, whose bank hardly changes their load on VCTRL")
-    code = 3
+    code = SAMPLE_CODE
     vdd = corner.vdd
     (results, _), capacitance, lags = together(
         lambda: pump_sweeps(run_folder(corner, "ramps"), [("corner", vdd, corner.temp, LOCK_WINDOW, CURRENT_STATES)]),

@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import bands
 from deck import BenchError
-from pump import (EDGE, FIRST_EDGE, HOLD_TIME, AtVmid, aligned_run, aligned_samples, charge_per_cycle, current_figures,
-                  finer_step, gain_level, hold_error, hold_run, largest_movement, operating_point, output_skew, session,
-                  spur_dbc, static_offset, tone_amplitude, worst)
+from pump import (DIVIDER_OUTPUT, EDGE, FIRST_EDGE, HOLD_TIME, REF_CELLS, AtVmid, aligned_run, aligned_samples,
+                  charge_per_cycle, current_figures, feedback_driver, finer_step, gain_level, hold_error, hold_run,
+                  kit_cells, largest_movement, operating_point, output_skew, rising_offset, session, spur_dbc,
+                  static_offset, tone_amplitude, transition_times, worst)
 
 PS = 1e-12
 NS = 1e-9
@@ -262,3 +263,78 @@ def test_hold_error_at_the_end_of_the_run():
     with pytest.raises(ValueError, match="before"):
         hold_error({"time": t[:90], "v(vctrl)": vctrl[:90], "v(vmid)": vmid[:90]})
 
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def edge_train(t, rises, edge, vdd=1.8):
+    """A 50% clock of 10 ns period with linear edges of full swing edge, rising through mid-supply at rises."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        fall = rise + T_REF / 2
+        v = np.maximum(v, np.interp(t, [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2],
+                                    [0, vdd, vdd, 0], left=0, right=0))
+    return v
+
+
+def test_rising_offset_is_positive_for_a_late_fb():
+    t = np.linspace(0, 50 * NS, 500001)
+    rises = 2 * NS + T_REF * np.arange(5)
+    ref = edge_train(t, rises, 30 * PS)
+    fb = edge_train(t, rises + 3 * PS, 60 * PS)
+    assert rising_offset(t, ref, fb, 0.9, 5 * NS, 45 * NS) == pytest.approx(3 * PS, abs=0.01 * PS)
+    assert rising_offset(t, fb, ref, 0.9, 5 * NS, 45 * NS) == pytest.approx(-3 * PS, abs=0.01 * PS)
+    # an inverted FB pairs REF's rising edges with its falling ones, half a period away
+    with pytest.raises(ValueError, match="apart"):
+        rising_offset(t, ref, 1.8 - fb, 0.9, 5 * NS, 45 * NS)
+
+
+def test_rising_offset_rejects_missing_and_unpaired_edges():
+    t = np.linspace(0, 50 * NS, 500001)
+    rises = 2 * NS + T_REF * np.arange(5)
+    ref = edge_train(t, rises, 30 * PS)
+    with pytest.raises(ValueError, match="no rising FB edge"):
+        rising_offset(t, ref, np.zeros_like(t), 0.9, 5 * NS, 45 * NS)
+    with pytest.raises(ValueError, match="4 REF edges against 3 FB edges"):
+        rising_offset(t, ref, edge_train(t, rises[:4], 30 * PS), 0.9, 5 * NS, 45 * NS)
+    with pytest.raises(ValueError, match="apart"):
+        rising_offset(t, ref, edge_train(t, rises + 2 * NS, 30 * PS), 0.9, 5 * NS, 45 * NS)
+
+
+def test_transition_times_of_linear_edges():
+    t = np.linspace(0, 50 * NS, 500001)
+    rises = 2 * NS + T_REF * np.arange(5)
+    # 20 to 80% of a linear 50 ps edge is 30 ps, in either direction
+    rise, fall = transition_times(t, edge_train(t, rises, 50 * PS), 1.8)
+    assert rise == pytest.approx(30 * PS, abs=0.2 * PS) and fall == pytest.approx(30 * PS, abs=0.2 * PS)
+    rise, fall = transition_times(t, edge_train(t, rises, 100 * PS), 1.8)
+    assert rise == pytest.approx(60 * PS, abs=0.2 * PS)
+    with pytest.raises(ValueError, match="no rise"):
+        transition_times(t, np.full_like(t, 0.5), 1.8)
+
+
+def test_kit_cells_are_read_under_the_kit_root():
+    lines = kit_cells(REF_CELLS, CASES / "kit")
+    assert lines[0].split()[1] == REF_CELLS[0] and lines[-1] == ".ends"
+    assert sum(line.startswith(".subckt") for line in lines) == 2
+    with pytest.raises(BenchError, match="no subcircuit sky130_fd_sc_hd__clkinv_16"):
+        kit_cells(["sky130_fd_sc_hd__clkinv_16"], CASES / "kit")
+    with pytest.raises(BenchError, match="no standard-cell netlist"):
+        kit_cells(REF_CELLS, CASES)
+
+
+def test_feedback_driver_copies_the_last_stage():
+    lines = feedback_driver(CASES / "divider_stage.spice")
+    assert lines[0] == ".subckt fb_driver vdd vss in out" and lines[-1] == ".ends fb_driver"
+    devices = {line.split()[0]: line.split() for line in lines[1:-1]}
+    assert sorted(devices) == sorted(DIVIDER_OUTPUT)
+    # the flip-flop's gates share the input, and the continuation line is kept
+    assert devices["xp4c"][:5] == ["xp4c", "q3", "in", "vdd", "vdd"]
+    assert devices["xn4c"][:5] == ["xn4c", "q3", "in", "n3c", "vss"]
+    assert devices["xn5c"][:6] == ["xn5c", "n3c", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
+    assert "w=5" in devices["xp7"] and "xb2" not in devices
+    with pytest.raises(BenchError, match="tspc_div8 has no xp7"):
+        feedback_driver(CASES / "divider_short.spice")
+    with pytest.raises(BenchError, match="no subcircuit tspc_div8"):
+        feedback_driver(CASES / "kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
