@@ -14,17 +14,17 @@ XMIN2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377
 
 * nmos reference and cascode bias
 XMNR2 ib vcn nr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the sink cascode
-XMNR1 nr1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the sink, 1:10
+XMNR1 nr1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the sink, 1:10, 1 um long for matching
 XMNCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ narrow so vcn leaves the sink about 0.2 V
-XMNCP vcp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA copy of the reference
+XMNCP vcp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 50 uA copy of the reference
 XMPCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow so vcp leaves the source about 0.2 V
 XMPCN vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the vcp diode, so vcn never waits on bias_p
 
 * pmos reference
-XMNQ1 nq1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the sink finger
+XMNQ1 nq1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of the sink fingers, with xmpr1 most of the up and down mismatch
 XMNQ2 bias_p vcn nq1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascoded like the sink
 XMPR2 bias_p vcp pr1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the source cascode
-XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ three fingers of the source, 1:10
+XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ six fingers of the source, 1:10, 1 um long for matching
 
 * switch drivers
 * every switch gate has a stronger on edge than off edge, so each pair makes before it breaks
@@ -64,13 +64,13 @@ XMDB3 dnbg dnbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 XMDB4 dnbg dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
 
 * sink
-XMN1 ns ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 500 uA near 0.1 V overdrive for headroom at 0.40 V
+XMN1 ns ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 500 uA near 0.1 V overdrive for headroom at 0.40 V, 1 um long for matching
 XMN2 nc vcn ns vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ cascode, low overdrive
 XMN3 out dng nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ switch, about 20 mV drop at 500 uA
 XMN4 dump dnbg nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as the out switch
 
 * source
-XMP1 ps bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 500 uA near 0.1 V overdrive for headroom at 1.30 V
+XMP1 ps bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=1 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 $ 500 uA near 0.1 V overdrive for headroom at 1.30 V, 1 um long for matching
 XMP2 pc vcp ps vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ cascode, low overdrive
 XMP3 out upbg pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ lvt so it turns on as far from the rail as the nfet switch
 XMP4 dump upg pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as the out switch
@@ -95,14 +95,14 @@ XMS6 out holdb dump vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.
 * buffer input pairs
 XMBN1 ft1 fbk tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt, area for under 2 mV sigma
 XMBN2 ft2 bin tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt, area for under 2 mV sigma
-XMBNT tn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA tail for recovery within a ref cycle
+XMBNT tn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 50 uA tail for recovery within a ref cycle
 XMBP1 fb1 fbk tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, area for under 2 mV sigma
 XMBP2 fb2 bin tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, area for under 2 mV sigma
-XMBPT tp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 50 uA tail for recovery within a ref cycle
+XMBPT tp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 50 uA tail for recovery within a ref cycle
 
 * buffer folded cascode
-XMT1 ft1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ more than the nmos tail
-XMT2 ft2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ more than the nmos tail
+XMT1 ft1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ more than the nmos tail
+XMT2 ft2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ more than the nmos tail
 XMTC1 fm vcp ft1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ density of the pump cascode
 XMTC2 x vcp ft2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ density of the pump cascode
 XMBC1 fm vcn fb1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ density of the pump cascode
@@ -112,8 +112,8 @@ XMB2 fb2 fm vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=1
 
 * buffer output
 XMPO dump x vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ standard vt so it turns off when hot, sources 600 uA
-XMNO dump ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 200 uA class-A sink, also raises the output pole
-XMNOH dump hb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ extra 500 uA sink while hold slews the filter
+XMNO dump ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 200 uA class-A sink, also raises the output pole
+XMNOH dump hb vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ extra 500 uA sink while hold slews the filter
 XRZ x xr vss sky130_fd_pr__res_high_po w=1 l=6 $ nulling resistor, above 1/gm of the output for phase lead
 XCC xr dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller capacitor
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds dump through pulse skew
