@@ -286,6 +286,9 @@ def blocks(code, vdd, detector=True):
         *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
         # ib grounded, so the cores carry no current, load VCTRL with their varactor gates and never start
         *oscillator("0", "0"),
+        # nodes of the idle cores are held only by leakage, and with mismatch at ff source stepping then failed on
+        # some samples, so every node gets 1 Tohm to ground
+        ".option rshunt=1e12",
         *band_sources(code, vdd),
         *inputs,
         "* frequency falls as vctrl rises, so up drives the pump's sink and dn its source",
@@ -813,10 +816,10 @@ def corner_run(corner):
 
     # hand-over from HOLD and settling in HOLD
     figures["kick_mv"] = kick * 1e3
-    errors = {start: hold_error(hold_waves[label]) for start, (label, _, _, _) in zip(starts, holds)}
+    settled = {start: hold_error(hold_waves[label]) for start, (label, _, _, _) in zip(starts, holds)}
     print("# VCTRL less VMID after HOLD: " + ", ".join(f"{error * 1e3:.3f} mV from {start:g} V"
-                                                       for start, error in errors.items()))
-    figures["hold_error_mv"] = abs(worst(list(errors.values()))) * 1e3
+                                                       for start, error in settled.items()))
+    figures["hold_error_mv"] = abs(worst(list(settled.values()))) * 1e3
 
     # device stress over every run but the tuning points
     every = [*monitors, ramp_monitor]
