@@ -286,9 +286,9 @@ def blocks(code, vdd, detector=True):
         *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
         # ib grounded, so the cores carry no current, load VCTRL with their varactor gates and never start
         *oscillator("0", "0"),
-        # nodes of the idle cores are held only by leakage, and with mismatch at ff source stepping then failed on
-        # some samples, so every node gets 1 Tohm to ground
-        ".option rshunt=1e12",
+        # KLU lost the operating point of some ff mismatch samples with the cores idle, where the sparse solver
+        # found it, so these decks keep the sparse solver
+        ".option sparse",
         *band_sources(code, vdd),
         *inputs,
         "* frequency falls as vctrl rises, so up drives the pump's sink and dn its source",
