@@ -101,6 +101,15 @@ def parallel(function, items, count=None):
 
 
 def run_ngspice(deck, cwd, timeout):
+    return run_ngspice_usage(deck, cwd, timeout)[0]
+
+
+def run_ngspice_usage(deck, cwd, timeout):
+    """run_ngspice, with the CPU seconds of that ngspice process alone.
+
+    The usage of children that the process has reaped mixes runs that other threads started at the same
+    time, so this run's own usage is taken when it is reaped.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     if not Path(cwd).is_dir():
@@ -133,7 +142,8 @@ def run_ngspice(deck, cwd, timeout):
                 fallback = line.strip()
                 process.kill()
                 break
-        process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     finally:
         timer.cancel()
         process.stdout.close()
@@ -150,7 +160,7 @@ def run_ngspice(deck, cwd, timeout):
     if problem:
         raise SimulationError(f"{deck}: {problem}")
     TALLY.add(output)
-    return output
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def parse_number(token, path, line_number):

@@ -10,7 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spice_run import SimulationError, Tally, parallel, read_wrdata, run_ngspice, run_stats, workers
+from spice_run import (SimulationError, Tally, parallel, read_wrdata, run_ngspice, run_ngspice_usage, run_stats,
+                       workers)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -173,3 +174,13 @@ def test_parallel_raises_a_worker_error():
 
 def test_workers_follow_the_affinity():
     assert workers() == len(os.sched_getaffinity(0))
+
+
+def test_run_usage_is_the_run_own_cpu(tmp_path):
+    shutil.copy(CASES / "rc_tran.spice", tmp_path)
+    output, cpu = run_ngspice_usage("rc_tran.spice", tmp_path, timeout=60)
+    assert "rise_time" in output
+    assert 0 < cpu < 30
+    with pytest.raises(SimulationError, match="include file"):
+        shutil.copy(CASES / "missing_include.spice", tmp_path)
+        run_ngspice_usage("missing_include.spice", tmp_path, timeout=60)
