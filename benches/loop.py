@@ -2,8 +2,8 @@
 specification's two runs, compared with the model on the same step."""
 
 import itertools
-import resource
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 
@@ -12,9 +12,10 @@ import numpy as np
 import loopgain
 import measure
 import model
-from deck import (BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines, run_bench,
-                  write_deck)
-from spice_run import read_wrdata, run_ngspice, run_stats
+import stress
+from deck import (COIL, TOP, BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines,
+                  run_bench, run_folder, write_deck)
+from spice_run import parallel, read_wrdata, run_ngspice_usage, run_stats, workers
 
 N = 32
 F_REF = 100e6
@@ -23,14 +24,21 @@ F_TARGET = N * F_REF
 REF_RANGE = (97.5e6, 102.5e6)
 PRESET_CODE = 3
 STEP = 100e-12
-# REF cycles after the step in the settling run and in the transistor run
-CYCLES = 40
+# REF cycles after the step in the settling run and in the transistor run; a linear loop at the tt figures
+# still holds 9.4 ps of the step 40 cycles after it and 0.5 ps after 150
+CYCLES = 200
 TRANSISTOR_CYCLES = 10
+# the settling run rests when each of its last REST_CYCLES errors lies within REST of the detector's balance
+REST_CYCLES = 8
+REST = 2e-12
 # pump on and REF aligned with FB for this many cycles before the step, the last few judged for quiet
 LOCK_CYCLES = 1
 QUIET_CYCLES = 1
 STEPS_PER_CYCLE = 50
 VCTRL_PROBES = (0.75, 0.95)
+# the settling run's gain is a secant this wide about the operating point, because the tuning curve is
+# S-shaped and the local gain reached 1.36 times the secant through the probes
+LOCAL_SPAN = 0.03
 # a line through the probes is trusted this far outside them, because tuning curves flatten near their top
 REACH = 0.1
 BAND_STEP = 0.018
@@ -49,9 +57,20 @@ EDGE = 50e-12
 # the settling run has no tank, so its step only has to put two points on every 50 ps edge
 SETTLING_STEP = 25e-12
 SETTLING_START = 3e-9
+# VCTRL carries the varactor gates' harmonics of the tank, so it is read as its mean over whole oscillator
+# cycles that end at the REF edge
+AVERAGED_CYCLES = 8
+RIPPLE_HARMONICS = (2, 4)
+# the ripple is read over the lock cycle before the step, once the pump pulse has settled
+RIPPLE_SETTLE = 2e-9
+# the divider's delay and FB's edge come from the transistor run's FB edges over three REF periods before an
+# early probe, once the cores have reached their swing (within about 10 ns of the kick at tt), so that the
+# settling run can start while the rest of that run goes on
+DIVIDER_PROBE = 50e-9
+DIVIDER_WINDOW = 3 * T_REF
 # ngspice time limits, about twice the longest run seen on a loaded machine
 LOOP_LIMIT = 2400
-SETTLING_LIMIT = 900
+SETTLING_LIMIT = 2400
 OSCILLATOR_LIMIT = 600
 SMALL_LIMIT = 120
 RUN_NUMBERS = itertools.count()
@@ -68,11 +87,11 @@ class OperatingPoint:
 
 def simulate(corner, name, body, vectors, top=True, limit=SMALL_LIMIT):
     path = write_deck(corner.workdir / f"{name}.sp", f"loop bench, {name}", corner, body, top=top)
-    output = run_ngspice(path, corner.workdir, timeout=limit)
+    output, cpu = run_ngspice_usage(path, corner.workdir, timeout=limit)
     (corner.workdir / f"{name}.log").write_text(output)
     print(f"# {name}: operating point {stepping(output)}")
     data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
-    return data, output
+    return data, output, cpu
 
 
 def stepping(output):
@@ -88,19 +107,27 @@ def max_step(frequency):
     return 1 / (STEPS_PER_CYCLE * frequency)
 
 
+def oscillator_frequency(corner, code, vctrl):
+    """Tank frequency at one (code, VCTRL) point over the second half of a short run, with the top's loads."""
+    name = f"oscillator_{next(RUN_NUMBERS)}"
+    corner = run_folder(corner, name)
+    body = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd)
+    body += [f"vforce vctrl 0 {vctrl}", f"ikick 0 i_p {KICK}"]
+    body += control(f"tran 2p {OSCILLATOR_RUN} 0 {max_step(REF_RANGE[1] * N):.4g}",
+                    f"wrdata {name}.txt v(i_p) v(i_n)")
+    data, _, _ = simulate(corner, name, body, ["v(i_p)", "v(i_n)"], top=False, limit=OSCILLATOR_LIMIT)
+    tank = data["v(i_p)"] - data["v(i_n)"]
+    return measure.mean_frequency(data["time"], tank, 0.0, OSCILLATOR_RUN / 2, OSCILLATOR_RUN)
+
+
 def oscillator_frequencies(corner, points):
-    """Tank frequency at each (code, VCTRL) point over the second half of a short run, with the top's loads."""
-    frequencies = []
-    for code, vctrl in points:
-        name = f"oscillator_{next(RUN_NUMBERS)}"
-        body = oscillator_lines(corner, corner.vdd) + band_sources(code, corner.vdd)
-        body += [f"vforce vctrl 0 {vctrl}", f"ikick 0 i_p {KICK}"]
-        body += control(f"tran 2p {OSCILLATOR_RUN} 0 {max_step(REF_RANGE[1] * N):.4g}",
-                        f"wrdata {name}.txt v(i_p) v(i_n)")
-        data, _ = simulate(corner, name, body, ["v(i_p)", "v(i_n)"], top=False, limit=OSCILLATOR_LIMIT)
-        tank = data["v(i_p)"] - data["v(i_n)"]
-        frequencies.append(measure.mean_frequency(data["time"], tank, 0.0, OSCILLATOR_RUN / 2, OSCILLATOR_RUN))
-    return frequencies
+    """Tank frequency at each (code, VCTRL) point, the points side by side."""
+    return parallel(lambda point: oscillator_frequency(corner, *point), points)
+
+
+def local_gain(code, vctrl, f_low, f_high):
+    """Secant gain over LOCAL_SPAN centred on the operating point, from runs at its two ends."""
+    return slope(code, vctrl - LOCAL_SPAN / 2, f_low, vctrl + LOCAL_SPAN / 2, f_high)
 
 
 def operating_point(corner, frequency_at=oscillator_frequencies):
@@ -171,7 +198,7 @@ def pump_current(corner, vctrl):
             f"vout out 0 {vctrl}",
             *control("op", f"wrdata pump_{name}.txt i(vout)"),
         ]
-        data, _ = simulate(corner, f"pump_{name}", body, ["i(vout)"], top=False)
+        data, _, _ = simulate(corner, f"pump_{name}", body, ["i(vout)"], top=False)
         currents[name] = float(data["i(vout)"][0])
     # current into the pinned source: the up current enters it, the down current leaves it
     if currents["up"] <= 0 or currents["dn"] >= 0:
@@ -194,7 +221,7 @@ def filter_impedance(corner, code, vctrl):
         "iinject 0 pump dc 0 ac 1",
         *control("ac dec 40 10k 1g", "wrdata impedance.txt v(vctrl)"),
     ]
-    data, _ = simulate(corner, "impedance", body, ["v(vctrl)"], top=False)
+    data, _, _ = simulate(corner, "impedance", body, ["v(vctrl)"], top=False)
     return data["frequency"], data["v(vctrl)"]
 
 
@@ -276,33 +303,134 @@ class LoopRun:
     cpu_seconds: float
     points: int
     wall_seconds: float
+    output: str = ""
 
 
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
                 "v(vctrl)", "i(vsupply)"]
-SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(advance)", "v(up)", "v(dn)", "v(vcp)", "v(vctrl)"]
+# the divider chain from the tank to FB, each stage's output against the edge that clocked it
+CHAIN_VECTORS = ["v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.div1_p)", "v(xtop.div1_n)", "v(xtop.div2_p)",
+                 "v(xtop.div2_n)", "v(xtop.clk8)", "v(fb)"]
+SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(advance)", "v(up)", "v(dn)", "v(vcp)", "v(vctrl)", "v(xfilter.zero)"]
+# nominal filter capacitors, which weight the nodes of the stored charge; the varactor gates are added to C3
+FILTER_WEIGHTS = {"v(xfilter.zero)": 200e-12, "v(vcp)": 5.6e-12, "v(vctrl)": 0.5e-12}
+# the stored charge is read this long before each REF edge, after the last pulse has ended
+CHARGE_LEAD = 0.5e-9
+PROBE_DATA = "probe.txt"
+PROBE_DONE = "probe.done"
+# the settling run waits for the transistor run's probe, checking once a second
+PROBE_POLL = 1.0
 
 
 def timed(corner, name, body, vectors, limit):
-    # ngspice reports elapsed time only, so CPU time is taken from the child's usage
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
-    data, output = simulate(corner, name, body, vectors, limit=limit)
+    data, output, cpu = simulate(corner, name, body, vectors, limit=limit)
     wall = time.monotonic() - wall
-    return LoopRun(data, cpu_since(cpu), run_stats(output)["time_points"], wall)
+    return LoopRun(data, cpu, run_stats(output)["time_points"], wall, output)
 
 
-def closed_loop(corner, code, vctrl, frequency, cycles=TRANSISTOR_CYCLES):
-    """Whole transistor top: pump off until the probe, then REF aligned with FB and the pump on, then the step."""
+def top_monitor(corner, body):
+    """Peak voltage across every transistor of the top."""
+    netlist = stress.Netlist.read([corner.netlist, COIL, TOP, "\n".join(body)])
+    return stress.Monitor(netlist.devices(["xtop"]))
+
+
+def closed_loop(corner, code, vctrl, frequency, monitor=None, cycles=TRANSISTOR_CYCLES):
+    """Whole transistor top: pump off until the probe, then REF aligned with FB and the pump on, then the step.
+
+    The divider chain is written out at DIVIDER_PROBE, before the probe.
+    """
     # a generous end, because the run itself stops after the last REF cycle
     bound = PROBE + (LOCK_CYCLES + cycles + 4) / REF_RANGE[0]
     body = top_lines(corner, code, vctrl)
-    body += control(f"stop when time = {PROBE}",
+    saved = sorted(set(LOOP_VECTORS + CHAIN_VECTORS) - {"i(vsupply)"})
+    body += [".save i(vsupply) " + " ".join(saved)]
+    if monitor:
+        body += monitor.save_lines()
+    body += control(f"stop when time = {DIVIDER_PROBE}",
+                    f"stop when time = {PROBE}",
                     f"tran 2p {bound:.6g} 0 {max_step(frequency * 1.01):.4g}",
+                    f"wrdata {PROBE_DATA} " + " ".join(CHAIN_VECTORS),
+                    f"print length(time) > {PROBE_DONE}",
+                    "resume",
                     *alignment(corner.vdd, cycles),
                     "rusage all",
-                    "wrdata loop.txt " + " ".join(LOOP_VECTORS))
-    return timed(corner, "loop", body, LOOP_VECTORS, LOOP_LIMIT)
+                    "wrdata loop.txt " + " ".join(LOOP_VECTORS),
+                    *(monitor.commands("loop.stress") if monitor else []))
+    run = timed(corner, "loop", body, LOOP_VECTORS, LOOP_LIMIT)
+    if monitor:
+        monitor.take(read_text(corner.workdir / "loop.stress"), "transistor run")
+    return run
+
+
+def read_text(path):
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    return path.read_text()
+
+
+def await_probe(folder, finished, polls=int(LOOP_LIMIT / PROBE_POLL), vectors=CHAIN_VECTORS, poll=PROBE_POLL):
+    """The transistor run's divider chain up to the probe, once it is written."""
+    for _ in range(polls):
+        if (folder / PROBE_DONE).is_file():
+            return read_wrdata(folder / PROBE_DATA, vectors)
+        if finished.is_set():
+            raise BenchError(f"the transistor run ended without writing {PROBE_DONE}")
+        finished.wait(poll)
+    raise BenchError(f"no {PROBE_DONE} from the transistor run after {polls} polls")
+
+
+def chain_edges(data, vdd, t_from=-np.inf, t_to=np.inf):
+    """Edges of each stage from the tank to FB, in the order that traced_delay reads them.
+
+    The CML stages are read at both crossings of their differential outputs, the converter at its rising
+    edges, which clock the TSPC divider, and FB at its rising edges.
+    """
+    t = data["time"]
+
+    def both(positive, negative):
+        difference = data[positive] - data[negative]
+        return np.sort(np.concatenate([measure.crossings(t, difference, 0.0, edge) for edge in ("rise", "fall")]))
+
+    stages = [both("v(xtop.i_p)", "v(xtop.i_n)"), both("v(xtop.div1_p)", "v(xtop.div1_n)"),
+              both("v(xtop.div2_p)", "v(xtop.div2_n)"),
+              measure.crossings(t, data["v(xtop.clk8)"], vdd / 2, "rise"),
+              measure.crossings(t, data["v(fb)"], vdd / 2, "rise")]
+    last = stages[-1]
+    stages[-1] = last[(last >= t_from) & (last <= t_to)]
+    if stages[-1].size == 0:
+        raise BenchError(f"no FB edge between {t_from * 1e9:.2f} and {t_to * 1e9:.2f} ns")
+    return stages
+
+
+def traced_delay(stages):
+    """Delay of each edge of the last stage behind the edge of the first stage that it descends from.
+
+    Each edge is traced back to the latest earlier edge of the stage before it, which is its clock as long
+    as every stage's delay is shorter than the spacing of its input edges.
+    """
+    if len(stages) < 2:
+        raise ValueError(f"a chain needs at least two stages, got {len(stages)}")
+    stages = [measure.as_increasing(edges, f"stage {k} edges") for k, edges in enumerate(stages)]
+    origin = stages[-1]
+    for k in range(len(stages) - 2, -1, -1):
+        index = np.searchsorted(stages[k], origin, side="left") - 1
+        if np.any(index < 0):
+            raise ValueError(f"an edge of stage {k + 1} has no earlier edge in stage {k}")
+        origin = stages[k][index]
+    return stages[-1] - origin
+
+
+def divider_view(data, vdd, stop=DIVIDER_PROBE):
+    """Median divider delay and FB edge over the window that ends at stop."""
+    t = data["time"]
+    inside = t >= stop - DIVIDER_WINDOW
+    window = {name: values[inside] for name, values in data.items()}
+    delays = traced_delay(chain_edges(data, vdd, stop - DIVIDER_WINDOW, stop))
+    delay = float(np.median(delays))
+    if not 0 < delay < T_REF / 2:
+        raise BenchError(f"divider delay of {delay * 1e12:.1f} ps")
+    return delay, edge_time(window["time"], window["v(fb)"], vdd)
 
 
 def edge_time(t, v, vdd):
@@ -338,17 +466,26 @@ def behavioural_oscillator(vctrl, kvco, load):
     ]
 
 
-def behavioural_divider(vdd, first, period, edge):
-    """FB from the phase on node advance: rising at first plus whole periods less the lead, in ns."""
-    phase = f"(time*1e9 + v(advance)*1e-3 - {first:.9g}) / {period:.9g}"
+def behavioural_divider(vdd, first, period, edge, delay=0.0):
+    """FB from the phase on node advance: rising at first plus whole periods less the lead, in ns.
+
+    The lead reaches FB delay seconds late, through a matched line.
+    """
+    lead = "v(advance)"
+    lines = []
+    if delay > 0:
+        lead = "v(late)"
+        lines = ["bcopy copy 0 v = 2 * v(advance)", "rcopy copy line 50",
+                 f"tdivider line 0 late 0 z0=50 td={delay:.6g}", "rlate late 0 50"]
+    phase = f"(time*1e9 + {lead}*1e-3 - {first:.9g}) / {period:.9g}"
     fraction = f"({phase} - floor({phase}))"
     centred = f"({fraction} > 0.75 ? {fraction} - 1 : {fraction})"
     level = (f"min(1, max(0, min({centred}*{period:.9g}/{edge:.6g} + 0.5, "
              f"(0.5 - {centred})*{period:.9g}/{edge:.6g} + 0.5)))")
-    return [f"bfb fbsource 0 v = {vdd} * {level}", "rfb fbsource fb 100", "cloadfb fb 0 5f"]
+    return lines + [f"bfb fbsource 0 v = {vdd} * {level}", "rfb fbsource fb 100", "cloadfb fb 0 5f"]
 
 
-def settling_lines(corner, vctrl, kvco, load, edge):
+def settling_lines(corner, vctrl, kvco, load, edge, delay):
     """Bias, detector, pump and filter on transistors around a behavioural oscillator and divider.
 
     REF starts one period after FB's first edge, in lock.
@@ -367,7 +504,7 @@ def settling_lines(corner, vctrl, kvco, load, edge):
         f"vsupply vdd 0 {vdd}",
         "* behavioural oscillator and divider",
         *behavioural_oscillator(vctrl, kvco, load),
-        *behavioural_divider(vdd, fb_first, period, edge * 1e9),
+        *behavioural_divider(vdd, fb_first, period, edge * 1e9, delay),
         *stimulus(vdd, first=first, period=period, step_at=first + (LOCK_CYCLES + 0.75) * period,
                   cp_on=first + 0.5 * period),
         "vhold holdsource 0 0", "rhold holdsource hold 1k",
@@ -378,10 +515,10 @@ def settling_lines(corner, vctrl, kvco, load, edge):
     ]
 
 
-def settling_run(corner, vctrl, kvco, load, edge, cycles=CYCLES):
+def settling_run(corner, vctrl, kvco, load, edge, delay, cycles=CYCLES):
     period = N / F_TARGET
     finish = SETTLING_START + (LOCK_CYCLES + cycles + 2.3) * period - STEP
-    body = settling_lines(corner, vctrl, kvco, load, edge)
+    body = settling_lines(corner, vctrl, kvco, load, edge, delay)
     body += control(f"tran 2p {finish:.6g} 0 {SETTLING_STEP:.4g}", "rusage all",
                     "wrdata settling.txt " + " ".join(SETTLING_VECTORS))
     return timed(corner, "settling", body, SETTLING_VECTORS, SETTLING_LIMIT)
@@ -397,8 +534,52 @@ def behavioural_cycles(t, advance, frequency, bounds):
     return frequency * np.diff(bounds + lead)
 
 
-def step_response(corner, data, prefix, cycles, count):
-    """Phase error of every REF cycle, and what the detector and pump did from the step on."""
+def cycle_average(t, v, edges, at, count=AVERAGED_CYCLES):
+    """Mean of v over the count whole cycles between edges that end at the last edge at or before each time."""
+    t, v = measure.as_waveform(t, v)
+    edges = measure.as_increasing(edges, "edges", 2)
+    at = measure.as_series(at, "at")
+    if count < 1:
+        raise ValueError(f"at least one cycle is needed, got {count}")
+    last = np.searchsorted(edges, at, side="right") - 1
+    if np.any(last < count):
+        raise ValueError(f"fewer than {count} whole cycles end before {at[np.argmax(last < count)]:.6g} s")
+    return np.array([measure.time_average(t, v, edges[k - count], edges[k]) for k in last])
+
+
+def ripple_lines(t, v, edges, harmonics=RIPPLE_HARMONICS, points=64):
+    """Peak amplitude of v at each harmonic of the cycles between edges, over those whole cycles.
+
+    Each cycle is sampled on its own phase grid, so a period that wanders does not smear the lines, and a
+    straight drift through the cycles' means is taken off first.
+    """
+    t, v = measure.as_waveform(t, v)
+    edges = measure.as_increasing(edges, "edges", 3)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("the cycles reach outside the waveform")
+    if max(harmonics) * 4 > points:
+        raise ValueError(f"{points} points a cycle are too few for harmonic {max(harmonics)}")
+    cycles = edges.size - 1
+    phase = (np.arange(cycles * points) + 0.5) / points
+    values = np.interp(np.interp(phase, np.arange(edges.size), edges), t, v)
+    means = values.reshape(cycles, points).mean(axis=1)
+    centres = np.arange(cycles) + 0.5
+    drift = np.polyfit(centres, means, 1) if cycles > 1 else (0.0, means[0])
+    values = values - np.polyval(drift, phase)
+    return {h: float(2 * np.abs(np.mean(values * np.exp(-2j * np.pi * h * phase)))) for h in harmonics}
+
+
+def nominal_edges(t, frequency):
+    """A grid of cycle edges at frequency over the waveform, for a run with no tank."""
+    t = measure.as_increasing(t, "t", 2)
+    return t[0] + np.arange(int((t[-1] - t[0]) * frequency) + 1) / frequency
+
+
+def step_response(corner, data, prefix, cycles, count, oscillator_edges):
+    """Phase error of every REF cycle, and what the detector and pump did from the step on.
+
+    VCTRL at each REF edge is its mean over the whole oscillator cycles that end there.
+    """
     vdd = corner.vdd
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -425,7 +606,7 @@ def step_response(corner, data, prefix, cycles, count):
     later = np.interp(starts + 2.5e-9, t, data[f"v({prefix}vcp)"])
     return {"ref": ref, "period": period, "errors": errors, "step": step, "cycles": count(after),
             "net_width": up - dn, "pump_step": later - before,
-            "vctrl": np.interp(ref, t, data["v(vctrl)"])}
+            "vctrl": cycle_average(t, data["v(vctrl)"], oscillator_edges, ref)}
 
 
 def corrections(response, kvco):
@@ -461,13 +642,14 @@ def evaluate(corner, run, kvco):
     data = run.data
     vco = measure.crossings(data["time"], data["v(xtop.i_p)"] - data["v(xtop.i_n)"], 0.0, "rise")
     response = step_response(corner, data, "xtop.", TRANSISTOR_CYCLES,
-                             lambda bounds: measure.cycles_between(vco, bounds))
+                             lambda bounds: measure.cycles_between(vco, bounds), vco)
     balance, detector, pump = corrections(response, kvco)
     step = response["step"]
     ref = response["ref"]
     power = -measure.time_average(data["time"], data["i(vsupply)"], ref[-11], ref[-1]) * corner.vdd
     quiet = response["vctrl"][LOCK_CYCLES + 1 - QUIET_CYCLES - 1:LOCK_CYCLES + 1]
     write_cycles(corner.workdir / "cycles.csv", response)
+    ripple = lock_cycle_ripple(data, vco, ref)
     locked = started_in_lock(response["cycles"], balance, detector["wrong_sign_cycles"] + pump["wrong_sign_cycles"])
     return {
         "transistor_locked": int(locked),
@@ -482,17 +664,36 @@ def evaluate(corner, run, kvco):
         "effective_step_ps": step["effective_step_ps"],
         "f_ref_mhz": 1 / response["period"] / 1e6,
         "power_mw": power * 1e3,
+        "vctrl_ripple_2f0_mv": ripple[2] * 1e3,
+        "vctrl_ripple_4f0_mv": ripple[4] * 1e3,
     }, step
 
 
-def evaluate_settling(corner, run, kvco):
-    """Lock of the settling run by the same rule as a whole-transistor run: the last 8 of its cycles."""
+def lock_cycle_ripple(data, vco, ref):
+    """VCTRL's lines at the tank's harmonics over the lock cycle before the step, once the pump pulse has settled."""
+    start, stop = ref[LOCK_CYCLES] + RIPPLE_SETTLE, ref[LOCK_CYCLES + 1]
+    edges = vco[(vco >= start) & (vco <= stop)]
+    return ripple_lines(data["time"], data["v(vctrl)"], edges)
+
+
+def evaluate_settling(corner, run, kvco, load):
+    """Lock of the settling run by the same rule as a whole-transistor run: the last 8 of its cycles.
+
+    Its rest is judged about the error at which the charge into the filter over a REF cycle is zero, read
+    from the stored charge before each REF edge after the step, the varactor gates' load beside C3.
+    """
     data = run.data
     response = step_response(corner, data, "", CYCLES,
-                             lambda bounds: behavioural_cycles(data["time"], data["v(advance)"], F_TARGET, bounds))
+                             lambda bounds: behavioural_cycles(data["time"], data["v(advance)"], F_TARGET, bounds),
+                             nominal_edges(data["time"], F_TARGET))
     balance, detector, pump = corrections(response, kvco)
     write_cycles(corner.workdir / "settling_cycles.csv", response)
-    return {
+    weights = dict(FILTER_WEIGHTS)
+    weights["v(vctrl)"] += load
+    samples = response["ref"][LOCK_CYCLES + 1:] - CHARGE_LEAD
+    errors = response["step"]["response"]
+    rest = charge_balance(errors, charge_steps(data["time"], data, weights, samples)[:errors.size], kvco)
+    return response["step"], {
         "settling_locked": int(detector["locked"] and pump["locked"]),
         "settling_final_error_ps": detector["final_error_ps"],
         "settling_worst_last_error_ps": detector["worst_error_ps"],
@@ -500,7 +701,50 @@ def evaluate_settling(corner, run, kvco):
         "settling_wrong_sign_detector": detector["wrong_sign_cycles"],
         "settling_wrong_sign_pump": pump["wrong_sign_cycles"],
         "settling_effective_step_ps": response["step"]["effective_step_ps"],
+        "settling_charge_balance_ps": rest * 1e12,
+        "settling_rest_ps": rest_error(errors, rest) * 1e12,
+        "settling_rest_width_ps": rest_error(errors, balance) * 1e12,
     }
+
+
+def charge_steps(t, nodes, weights, samples):
+    """Change of the charge held on the weighted nodes between successive sample times."""
+    samples = measure.as_increasing(samples, "samples", 2)
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise ValueError("a sample falls outside the waveform")
+    charge = np.zeros(samples.size)
+    for name, weight in weights.items():
+        if name not in nodes:
+            raise ValueError(f"no waveform {name}")
+        if not weight > 0:
+            raise ValueError(f"weight {weight} of {name} is not positive")
+        charge += weight * np.interp(samples, t, nodes[name])
+    return np.diff(charge)
+
+
+def charge_balance(errors, steps, kvco):
+    """Phase error at which the pump's net charge a cycle is zero, where the loop comes to rest.
+
+    The detector's balance is where its pulse widths match, which is not where the pump's charges cancel
+    (about 4 ps apart at tt), so the rest is judged about this point instead.
+    """
+    return measure.detector_balance(errors, np.sign(kvco) * measure.as_series(steps, "charge steps"))
+
+
+def rest_error(errors, balance, count=REST_CYCLES):
+    """Largest distance of the last count errors from the detector's balance."""
+    errors = measure.as_series(errors, "errors", count)
+    if not np.isfinite(balance):
+        raise ValueError(f"balance must be finite, got {balance}")
+    return float(np.max(np.abs(errors[-count:] - balance)))
+
+
+def run_difference(first, second, step=STEP, cycles=TRANSISTOR_CYCLES):
+    """Largest difference between two runs' responses to the same step over their shared cycles, in percent of it."""
+    if not step > 0:
+        raise ValueError(f"step must be positive, got {step}")
+    difference = comparison_errors(first, cycles) - comparison_errors(second, cycles)
+    return float(np.max(np.abs(difference)) / step * 100)
 
 
 def comparison_errors(step, cycles=CYCLES):
@@ -513,63 +757,124 @@ def comparison_errors(step, cycles=CYCLES):
     return response[:cycles] - step["baseline"]
 
 
-def cpu_since(start):
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
+@dataclass
+class Beside:
+    icp: float
+    frequency: np.ndarray
+    impedance: np.ndarray
+    load: float
+    kvco: float
+    secant: tuple
+    delay: float
+    edge: float
+    settling: LoopRun
+
+
+def beside_runs(corner, point, finished):
+    """Everything that does not need the whole transistor run: pump, filter, gates, local gain, settling run."""
+    jobs = [
+        lambda: pump_current(run_folder(corner, "pump"), point.vctrl),
+        lambda: filter_impedance(run_folder(corner, "impedance"), point.code, point.vctrl),
+        lambda: gate_load(run_folder(corner, "gates"), point.code, point.vctrl),
+        lambda: oscillator_frequency(corner, point.code, point.vctrl - LOCAL_SPAN / 2),
+        lambda: oscillator_frequency(corner, point.code, point.vctrl + LOCAL_SPAN / 2),
+    ]
+    icp, (frequency, impedance), load, f_low, f_high = parallel(lambda job: job(), jobs, max(1, workers() - 1))
+    kvco = local_gain(point.code, point.vctrl, f_low, f_high)
+
+    delay, edge = divider_view(await_probe(corner.workdir, finished), corner.vdd)
+    settling = settling_run(run_folder(corner, "settling"), point.vctrl, kvco, load, edge, delay)
+    return Beside(icp, frequency, impedance, load, kvco, (f_low, f_high), delay, edge, settling)
 
 
 def loop_figures(corner, compare=model.step_comparison):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     point = operating_point(corner)
-    icp = pump_current(corner, point.vctrl)
-    frequency, impedance = filter_impedance(corner, point.code, point.vctrl)
-    gain = loopgain.open_loop(frequency, impedance, icp, abs(point.kvco), N)
-    crossover, margin = loopgain.crossover_margin(frequency, gain)
+    body = top_lines(corner, point.code, point.vctrl)
+    monitor = top_monitor(corner, body)
 
-    run = closed_loop(corner, point.code, point.vctrl, point.frequency)
-    figures, step = evaluate(corner, run, point.kvco)
+    # the settling run starts once the transistor run has passed its divider probe, and the model takes the
+    # transistor run's step while the settling run goes on
+    finished = threading.Event()
+    readings = {vctrl: tank for code, vctrl, tank in point.runs if code == point.code}
 
-    # the behavioural views are fitted from this run's own tuning runs, gate load and FB edge
-    load = gate_load(corner, point.code, point.vctrl)
-    edge = edge_time(run.data["time"], run.data["v(fb)"], corner.vdd)
-    settling = settling_run(corner, point.vctrl, point.kvco, load, edge)
-    settled = evaluate_settling(corner, settling, point.kvco)
+    def transistor():
+        try:
+            run = closed_loop(corner, point.code, point.vctrl, point.frequency, monitor)
+        finally:
+            finished.set()
+        figures, step = evaluate(corner, run, point.kvco)
+        figures["step_error_pct"] = compare(corner, point.code, point.vctrl, corner.temp, STEP,
+                                            comparison_errors(step, TRANSISTOR_CYCLES), readings)
+        return run, figures, step
+
+    (run, figures, step), beside = parallel(lambda job: job(),
+                                            [transistor, lambda: beside_runs(corner, point, finished)])
+    settling_step, settled = evaluate_settling(corner, beside.settling, beside.kvco, beside.load)
     figures.update(settled)
     figures["locked"] = int(figures["settling_locked"] and figures["transistor_locked"])
-    loop_cpu = cpu_since(start)
+    figures["settling_vs_transistor_pct"] = run_difference(settling_step, step)
 
-    readings = {vctrl: tank for code, vctrl, tank in point.runs if code == point.code}
-    figures["step_error_pct"] = compare(corner, point.code, point.vctrl, corner.temp, STEP,
-                                        comparison_errors(step, TRANSISTOR_CYCLES), readings)
+    gain = loopgain.open_loop(beside.frequency, beside.impedance, beside.icp, abs(point.kvco), N)
+    crossover, margin = loopgain.crossover_margin(beside.frequency, gain)
+
+    worst = monitor.worst()
+    figures["stress_v"] = worst.volts
+    blocks = block_stress(monitor)
 
     for code, vctrl, tank in point.runs:
         print(f"# oscillator run: code {code} at {vctrl:.3f} V, {tank / 1e9:.5f} GHz")
-    print(f"# settling run: behavioural oscillator at {point.kvco / 1e6:.1f} MHz/V through "
-          f"{F_TARGET / 1e9:.2f} GHz at {point.vctrl:.4f} V, gates {load * 1e12:.3f} pF on VCTRL, "
-          f"FB edge {edge * 1e12:.1f} ps; bias, detector, pump and filter on transistors")
+    low, high = beside.secant
+    print(f"# local gain: code {point.code}, {low / 1e9:.5f} GHz at {point.vctrl - LOCAL_SPAN / 2:.4f} V and "
+          f"{high / 1e9:.5f} GHz at {point.vctrl + LOCAL_SPAN / 2:.4f} V")
+    print(f"# settling run: behavioural oscillator at {beside.kvco / 1e6:.1f} MHz/V through "
+          f"{F_TARGET / 1e9:.2f} GHz at {point.vctrl:.4f} V, gates {beside.load * 1e12:.3f} pF on VCTRL, "
+          f"divider delay {beside.delay * 1e12:.1f} ps and FB edge {beside.edge * 1e12:.1f} ps from the transistor "
+          f"run up to {DIVIDER_PROBE * 1e9:g} ns; bias, detector, pump and filter on transistors")
     print(f"# locked: settling run ({CYCLES} REF cycles after the step) and transistor run "
           f"({TRANSISTOR_CYCLES} REF cycles after the step, count and sign of every correction)")
+    print(f"# settling_rest_ps: settling run, the last {REST_CYCLES} REF cycles against the error at which the pump's "
+          "net charge a cycle is zero (settling_rest_width_ps against the detector's balance)")
+    print(f"# settling_vs_transistor_pct: the two runs' errors less their errors before the step, "
+          f"{TRANSISTOR_CYCLES} REF cycles from the step")
+    print(f"# vctrl: mean over the {AVERAGED_CYCLES} oscillator cycles before each REF edge; ripple lines from the "
+          "transistor run's lock cycle before the step")
     print("# power_mw: transistor run, the last 10 REF cycles")
     print(f"# step_error_pct: model against the transistor run, {TRANSISTOR_CYCLES} REF cycles from the step")
+    print(f"# stress: {worst.describe()}")
+    for name, found in blocks:
+        print(f"# stress in {name}: {found.describe()}")
     figures.update({
         "code": point.code,
         "vctrl_v": point.vctrl,
-        "icp_ua": icp * 1e6,
+        "icp_ua": beside.icp * 1e6,
         "kvco_mhz_per_v": point.kvco / 1e6,
+        "local_kvco_mhz_per_v": beside.kvco / 1e6,
         "crossover_mhz": crossover / 1e6,
         "margin_deg": margin,
-        "oscillator_runs": len(point.runs),
-        "settling_gate_load_pf": load * 1e12,
-        "settling_fb_edge_ps": edge * 1e12,
+        "oscillator_runs": len(point.runs) + 2,
+        "settling_gate_load_pf": beside.load * 1e12,
+        "settling_fb_edge_ps": beside.edge * 1e12,
+        "divider_delay_ps": beside.delay * 1e12,
         "cpu_s": run.cpu_seconds,
         "time_points": run.points,
         "ms_per_point": run.cpu_seconds / run.points * 1e3,
-        "wall_s": run.wall_seconds,
-        "settling_cpu_s": settling.cpu_seconds,
-        "settling_time_points": settling.points,
-        "loop_cpu_s": loop_cpu,
     })
     return figures
+
+
+def block_stress(monitor):
+    """The worst device of each instance of the top, worst first."""
+    if not monitor.peaks:
+        raise stress.StressError("no run was read")
+    worst = {}
+    for key, (volts, run) in monitor.peaks.items():
+        for device, pair in monitor.pairs[key]:
+            if device.thick:
+                continue
+            block = device.path.split(".")[1]
+            if block not in worst or volts > worst[block].volts:
+                worst[block] = stress.Worst(volts, device, pair, run)
+    return sorted(worst.items(), key=lambda item: -item[1].volts)
 
 
 BENCHES = {"model": model.model_figures, "loop": loop_figures}

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import threading
 import types
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop
+import stress
 from deck import BenchError, control
 from measure import crossings, step_figures
 from spice_run import read_wrdata, run_ngspice
@@ -198,20 +200,36 @@ def test_comparison_errors_too_short_fail():
         loop.comparison_errors(figures, cycles=11)
 
 
+class FakeMonitor:
+    def __init__(self):
+        self.peaks = {}
+
+    def worst(self):
+        return types.SimpleNamespace(volts=1.9, describe=lambda: "1.9 V")
+
+
 def loop_stubs(monkeypatch, point, transistor, settling, fitted):
     run = loop.LoopRun({"time": np.array([0.0, 1.0]), "v(fb)": np.array([0.0, 1.8])}, 1.0, 10, 1.0)
+    settling_run = loop.LoopRun({}, 2.0, 20, 2.0)
     monkeypatch.setattr(loop, "operating_point", lambda c: point)
-    monkeypatch.setattr(loop, "pump_current", lambda c, v: 500e-6)
-    monkeypatch.setattr(loop, "filter_impedance", lambda c, code, v: (np.array([1e5, 1e9]), np.array([1e5, 1.0])))
+    monkeypatch.setattr(loop, "top_lines", lambda c, code, v: [])
+    monkeypatch.setattr(loop, "top_monitor", lambda c, body: FakeMonitor())
+    monkeypatch.setattr(loop, "block_stress", lambda monitor: [])
     monkeypatch.setattr(loop.loopgain, "crossover_margin", lambda f, g: (2e6, 65.0))
-    monkeypatch.setattr(loop, "closed_loop", lambda c, code, v, f: run)
+    monkeypatch.setattr(loop, "closed_loop", lambda c, code, v, f, monitor: run)
     monkeypatch.setattr(loop, "evaluate",
                         lambda c, r, kvco: ({"transistor_locked": transistor}, step_figures(step_errors(), 6, 3, 10)))
-    monkeypatch.setattr(loop, "gate_load", lambda c, code, v: 2.3e-12)
-    monkeypatch.setattr(loop, "edge_time", lambda t, v, vdd: 60e-12)
-    monkeypatch.setattr(loop, "settling_run",
-                        lambda c, v, kvco, load, edge: fitted.append((v, kvco, load, edge)) or run)
-    monkeypatch.setattr(loop, "evaluate_settling", lambda c, r, kvco: {"settling_locked": settling})
+
+    def beside(c, p, finished):
+        assert finished.wait(5)
+        fitted.append((p.vctrl, p.kvco))
+        return loop.Beside(500e-6, np.array([1e5, 1e9]), np.array([1e5, 1.0]), 2.3e-12, 1.2 * GAIN,
+                           (3.21e9, 3.19e9), 400e-12, 60e-12, settling_run)
+
+    monkeypatch.setattr(loop, "beside_runs", beside)
+    settled_step = step_figures(step_errors() * 1.1, 6, 3, 10)
+    monkeypatch.setattr(loop, "evaluate_settling",
+                        lambda c, r, kvco, load: (settled_step, {"settling_locked": settling, "kvco": kvco}))
 
 
 def test_loop_hands_the_transistor_step_to_the_model(monkeypatch):
@@ -227,12 +245,22 @@ def test_loop_hands_the_transistor_step_to_the_model(monkeypatch):
         return 7.5
 
     figures = loop.loop_figures(corner, compare=compare)
-    assert fitted == [(0.9, GAIN, 2.3e-12, 60e-12)]
+    assert fitted == [(0.9, GAIN)]
     assert figures["step_error_pct"] == 7.5
     (arguments,) = handed
     assert arguments[:5] == (corner, 5, 0.9, 125.0, loop.STEP)
     assert arguments[5] == pytest.approx(98 * PS * 0.8 ** np.arange(10) - 0.5 * PS, abs=1e-18)
     assert arguments[6] == {0.75: 3.22e9, 0.95: 3.18e9}
+    # the settling run is judged with the local gain, and its cost no longer stands beside the transistor run's
+    assert figures["kvco"] == pytest.approx(1.2 * GAIN)
+    assert figures["local_kvco_mhz_per_v"] == pytest.approx(1.2 * GAIN / 1e6)
+    assert figures["divider_delay_ps"] == pytest.approx(400)
+    assert figures["stress_v"] == 1.9
+    assert (figures["cpu_s"], figures["time_points"]) == (1.0, 10)
+    assert "settling_cpu_s" not in figures and "loop_cpu_s" not in figures
+    # the settling errors are 1.1 times the transistor ones, so they differ most in the first cycle, by 0.1
+    # of 98 ps less the 0.5 ps before the step
+    assert figures["settling_vs_transistor_pct"] == pytest.approx(9.75)
 
 
 @pytest.mark.parametrize("settling, transistor, expected", [(1, 1, 1), (1, 0, 0), (0, 1, 0)])
@@ -374,3 +402,253 @@ def test_alignment_puts_ref_on_the_fb_edges_after_the_probe(tmp_path, delay):
     assert offsets[step:] == pytest.approx(-loop.STEP / NS, abs=2e-3)
     cp_on = crossings(data["time"], data["v(cp_en)"], 0.9, "rise") / NS
     assert cp_on == pytest.approx([ref[0] + 4.95 + 0.05], abs=0.01)
+
+
+# vctrl read over whole oscillator cycles
+
+F0 = 3.2e9
+
+
+def rippled(t, level=0.81, drift=2e6, lines=((4, 4.5e-3, 0.3), (2, 0.5e-3, 1.1))):
+    """A control voltage with a slow drift in V/s and lines (harmonic, peak, phase) of the tank at F0."""
+    v = level + drift * t
+    for harmonic, peak, phase in lines:
+        v = v + peak * np.cos(2 * np.pi * harmonic * F0 * t + phase)
+    return v
+
+
+def test_cycle_average_takes_off_the_tank_lines():
+    t = np.arange(0, 20 * NS, 0.5 * PS)
+    edges = np.arange(1, 60) / F0
+    at = np.array([5.01, 10.0, 17.3]) * NS
+    averaged = loop.cycle_average(t, rippled(t), edges, at, count=8)
+    # the mean of a straight drift over eight cycles is its value half way through them
+    last = edges[np.searchsorted(edges, at, side="right") - 1]
+    assert averaged == pytest.approx(0.81 + 2e6 * (last - 4 / F0), abs=2e-6)
+    # a sample at the edge itself would read the ripple
+    assert np.max(np.abs(np.interp(at, t, rippled(t)) - averaged)) > 1e-3
+
+
+def test_cycle_average_bad_input_fails():
+    t = np.arange(0, 20 * NS, 0.5 * PS)
+    edges = np.arange(1, 60) / F0
+    with pytest.raises(ValueError, match="fewer than 8 whole cycles"):
+        loop.cycle_average(t, rippled(t), edges, [2 * NS])
+    with pytest.raises(ValueError, match="increase"):
+        loop.cycle_average(t, rippled(t), edges[::-1], [10 * NS])
+    with pytest.raises(ValueError, match="NaN"):
+        loop.cycle_average(t, rippled(t), edges, [np.nan])
+
+
+@pytest.mark.parametrize("four, two", [(4.5e-3, 0.5e-3), (0.5e-3, 4.5e-3)])
+def test_ripple_lines_known_answer(four, two):
+    t = np.arange(0, 12 * NS, 0.5 * PS)
+    # a period that wanders by 1% over the window, as a loop that corrects does
+    phase = F0 * t * (1 + 0.005 * t / (12 * NS))
+    v = 0.81 + 2e6 * t + four * np.cos(2 * np.pi * 4 * phase + 0.3) + two * np.sin(2 * np.pi * 2 * phase)
+    edges = np.interp(np.arange(2, 36), phase, t)
+    lines = loop.ripple_lines(t, v, edges)
+    assert lines[4] == pytest.approx(four, rel=0.01)
+    assert lines[2] == pytest.approx(two, rel=0.01)
+
+
+def test_ripple_lines_bad_input_fails():
+    t = np.arange(0, 12 * NS, 0.5 * PS)
+    edges = np.arange(2, 36) / F0
+    with pytest.raises(ValueError, match="outside"):
+        loop.ripple_lines(t, rippled(t), edges + 2 * NS)
+    with pytest.raises(ValueError, match="too few"):
+        loop.ripple_lines(t, rippled(t), edges, points=8)
+    with pytest.raises(ValueError, match="at least 3"):
+        loop.ripple_lines(t, rippled(t), edges[:2])
+
+
+# settling run against its rest and the transistor run
+
+@pytest.mark.parametrize("last, expected", [(-6.5, 1.6), (-3.4, 1.5)])
+def test_rest_error_known_answer_in_both_orders(last, expected):
+    errors = np.array([40, 12, -8, -5.2, -4.9, -4.0, -6.1, -5.5, -4.5, -5.0, last]) * PS
+    assert loop.rest_error(errors, -4.9 * PS) == pytest.approx(expected * PS)
+
+
+def test_rest_error_bad_input_fails():
+    with pytest.raises(ValueError, match="at least 8"):
+        loop.rest_error(np.zeros(7), 0.0)
+    with pytest.raises(ValueError, match="balance"):
+        loop.rest_error(np.zeros(10), np.nan)
+
+
+def test_run_difference_known_answer_in_both_orders():
+    transistor = step_figures(step_errors(), 6, 3, 10)
+    errors = step_errors()
+    errors[9] += 4 * PS
+    settling = step_figures(errors, 6, 3, 10)
+    assert loop.run_difference(settling, transistor) == pytest.approx(4.0)
+    assert loop.run_difference(transistor, settling) == pytest.approx(4.0)
+    # the error each run held before the step is its own
+    shifted = step_figures(step_errors() - 3 * PS, 6, 3, 10)
+    assert loop.run_difference(shifted, transistor) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_run_difference_bad_input_fails():
+    figures = step_figures(step_errors(), 6, 3, 10)
+    with pytest.raises(ValueError, match="step"):
+        loop.run_difference(figures, figures, step=0.0)
+    with pytest.raises(ValueError, match="at least 11"):
+        loop.run_difference(figures, figures, cycles=11)
+
+
+def test_local_gain_is_the_secant_across_the_span():
+    gain = loop.local_gain(3, 0.81, 3.2e9 + 6e6, 3.2e9 - 6e6)
+    assert gain == pytest.approx(-12e6 / loop.LOCAL_SPAN)
+    with pytest.raises(BenchError, match="does not fall"):
+        loop.local_gain(3, 0.81, 3.2e9 - 6e6, 3.2e9 + 6e6)
+
+
+# divider delay
+
+def divider_chain(stage_delays, count=8):
+    """Edges of the tank, both CML dividers, the converter and FB, each stage late by its delay."""
+    tank = 0.1 * NS + np.arange(2 * 32 * count + 8) / (2 * F0)
+    div1 = tank[1::2] + stage_delays[0]
+    div2 = div1[::2] + stage_delays[1]
+    clk8 = div2[1::2] + stage_delays[2]
+    fb = clk8[3::8] + stage_delays[3]
+    return [tank, div1, div2, clk8, fb]
+
+
+def test_traced_delay_known_answer():
+    delays = loop.traced_delay(divider_chain([60 * PS, 70 * PS, 150 * PS, 500 * PS]))
+    assert delays == pytest.approx(np.full(delays.size, 780 * PS))
+    delays = loop.traced_delay(divider_chain([100 * PS, 40 * PS, 300 * PS, 900 * PS]))
+    assert delays == pytest.approx(np.full(delays.size, 1340 * PS))
+
+
+def test_traced_delay_bad_input_fails():
+    chain = divider_chain([60 * PS, 70 * PS, 150 * PS, 500 * PS])
+    early = list(chain)
+    early[-1] = np.concatenate(([0.05 * NS], chain[-1]))
+    with pytest.raises(ValueError, match="stage 4 has no earlier edge in stage 3"):
+        loop.traced_delay(early)
+    with pytest.raises(ValueError, match="increase"):
+        loop.traced_delay([chain[0], chain[1][::-1]])
+    with pytest.raises(ValueError, match="two stages"):
+        loop.traced_delay(chain[:1])
+
+
+def test_await_probe_reads_the_probe_once_written(tmp_path):
+    (tmp_path / "probe.txt").write_text("time v(fb)\n0 0\n1e-9 1.8\n")
+    finished = threading.Event()
+    with pytest.raises(BenchError, match="after 2 polls"):
+        loop.await_probe(tmp_path, finished, polls=2, vectors=["v(fb)"], poll=0.01)
+    finished.set()
+    with pytest.raises(BenchError, match="ended without"):
+        loop.await_probe(tmp_path, finished, polls=2, vectors=["v(fb)"], poll=0.01)
+    (tmp_path / "probe.done").write_text("length(time) = 2\n")
+    data = loop.await_probe(tmp_path, finished, polls=2, vectors=["v(fb)"], poll=0.01)
+    assert data["v(fb)"] == pytest.approx([0, 1.8])
+
+
+def test_behavioural_divider_delay_in_ngspice(tmp_path):
+    # the lead grows by 1.09375 ps every ns and reaches FB 0.6 ns late
+    period = loop.N / loop.F_TARGET / NS
+    body = ["vforce vctrl 0 0.84", *loop.behavioural_oscillator(0.85, GAIN, 2e-12),
+            *loop.behavioural_divider(1.8, 2.0, period, 0.05, 0.6e-9), ".ic v(advance)=0"]
+    body += control("tran 2p 45n 0 5p", "wrdata delayed.txt v(advance) v(late) v(fb)")
+    deck = tmp_path / "delayed.sp"
+    deck.write_text("\n".join(["* delayed divider", *body, ".end", ""]))
+    run_ngspice(deck, tmp_path, timeout=60)
+    data = read_wrdata(tmp_path / "delayed.txt", ["v(advance)", "v(late)", "v(fb)"])
+
+    slope = -GAIN * 0.01 / loop.F_TARGET / PS * NS
+    assert np.interp(30 * NS, data["time"], data["v(late)"]) == pytest.approx(slope * 29.4, rel=2e-3)
+    rises = crossings(data["time"], data["v(fb)"], 0.9, "rise") / NS
+    nominal = 2.0 + period * np.arange(rises.size)
+    assert rises == pytest.approx(nominal - 1e-3 * slope * np.maximum(rises - 0.6, 0), abs=2e-3)
+
+
+def test_block_stress_names_the_worst_device_of_each_block():
+    cells = Path(__file__).parent / "cases" / "stress_cells.spice"
+    netlist = stress.Netlist.read([cells, "xtop vdd 0 in out pair\n"])
+    monitor = stress.Monitor(netlist.devices(["xtop"]))
+    # every pair at 1.0 V but the second stage's output to the supply (x2 alone) and the first stage's input to
+    # its output (x1 alone); the thick-oxide device is rated apart
+    values = {key: 1.0 for key in monitor.keys}
+    values[("out", "vdd")] = 1.96
+    values[("in", "xtop.mid")] = 1.93
+    printed = "\n".join(f"stress_{index} = {values[key]}" for index, key in enumerate(monitor.keys))
+    monitor.take(printed, "run")
+    blocks = loop.block_stress(monitor)
+    assert [(name, found.volts) for name, found in blocks] == [("x2", 1.96), ("x1", 1.93), ("xi", 1.0)]
+    assert blocks[0][1].device.path == "xtop.x2.xp"
+    values[("out", "vdd")], values[("in", "xtop.mid")] = 1.93, 1.96
+    monitor.peaks = {}
+    monitor.take("\n".join(f"stress_{index} = {values[key]}" for index, key in enumerate(monitor.keys)), "run")
+    assert [name for name, _ in loop.block_stress(monitor)] == ["x1", "x2", "xi"]
+
+
+def test_block_stress_without_a_run_fails():
+    cells = Path(__file__).parent / "cases" / "stress_cells.spice"
+    monitor = stress.Monitor(stress.Netlist.read([cells, "xtop vdd 0 in out pair\n"]).devices(["xtop"]))
+    with pytest.raises(stress.StressError, match="no run"):
+        loop.block_stress(monitor)
+
+
+def toggling(t, edges, low, high, first_low=True, ramp=20 * PS):
+    """A waveform between low and high that changes level at each edge through a linear ramp centred on it."""
+    levels = np.where(np.arange(edges.size + 1) % 2 == (0 if first_low else 1), low, high)
+    times = np.ravel(np.column_stack((edges - ramp / 2, edges + ramp / 2)))
+    values = np.ravel(np.column_stack((levels[:-1], levels[1:])))
+    return np.interp(t, np.concatenate(([t[0]], times, [t[-1]])),
+                     np.concatenate(([levels[0]], values, [levels[-1]])))
+
+
+def test_divider_view_reads_the_chain_from_waveforms():
+    tank, div1, div2, clk8, fb = divider_chain([60 * PS, 70 * PS, 150 * PS, 500 * PS], count=9)
+    t = np.arange(0, fb[-1] + 1 * NS, 2 * PS)
+    # the converter's output rises on every other edge of the second divider, and FB's edge is 50 ps wide
+    clk8_edges = np.sort(np.concatenate((clk8, div2[::2] + 150 * PS)))
+    fb_falls = clk8[7::8] + 500 * PS
+    data = {"time": t,
+            "v(xtop.i_p)": 0.9 + 0.4 * np.sin(2 * np.pi * F0 * (t - tank[0])),
+            "v(xtop.i_n)": 0.9 - 0.4 * np.sin(2 * np.pi * F0 * (t - tank[0])),
+            "v(xtop.div1_p)": toggling(t, div1, 1.2, 1.6), "v(xtop.div1_n)": toggling(t, div1, 1.6, 1.2),
+            "v(xtop.div2_p)": toggling(t, div2, 1.2, 1.6), "v(xtop.div2_n)": toggling(t, div2, 1.6, 1.2),
+            "v(xtop.clk8)": toggling(t, clk8_edges, 0.0, 1.8, first_low=clk8_edges[0] in clk8),
+            "v(fb)": toggling(t, np.sort(np.concatenate((fb, fb_falls))), 0.0, 1.8, ramp=50 * PS)}
+    delay, edge = loop.divider_view(data, 1.8, stop=fb[-1] + 0.5 * NS)
+    assert delay == pytest.approx(780 * PS, abs=1 * PS)
+    assert edge == pytest.approx(50 * PS, rel=0.02)
+    with pytest.raises(BenchError, match="no FB edge"):
+        loop.divider_view(data, 1.8, stop=fb[0] - 0.5 * NS)
+
+
+def test_charge_steps_known_answer():
+    t = np.linspace(0, 40 * NS, 4001)
+    # 1 fC into 200 pF at each 10 ns edge, and a swap of charge between the nodes that leaves their sum alone
+    zero = 0.8 + 5e-6 * np.floor(t / (10 * NS))
+    swap = 1e-3 * np.sin(2 * np.pi * t / (7 * NS))
+    nodes = {"v(a)": zero + swap, "v(b)": 0.8 - swap * 200 / 5.6}
+    steps = loop.charge_steps(t, nodes, {"v(a)": 200e-12, "v(b)": 5.6e-12}, np.array([5, 15, 25, 35]) * NS)
+    assert steps == pytest.approx([1e-15] * 3, rel=1e-6)
+
+
+def test_charge_steps_bad_input_fails():
+    t = np.linspace(0, 40 * NS, 401)
+    nodes = {"v(a)": np.zeros_like(t)}
+    with pytest.raises(ValueError, match="no waveform v\\(b\\)"):
+        loop.charge_steps(t, nodes, {"v(b)": 1e-12}, np.array([5, 15]) * NS)
+    with pytest.raises(ValueError, match="outside"):
+        loop.charge_steps(t, nodes, {"v(a)": 1e-12}, np.array([5, 45]) * NS)
+    with pytest.raises(ValueError, match="not positive"):
+        loop.charge_steps(t, nodes, {"v(a)": -1e-12}, np.array([5, 15]) * NS)
+
+
+@pytest.mark.parametrize("rest", [-1.1 * PS, 3.0 * PS])
+def test_charge_balance_is_where_the_charge_cancels(rest):
+    errors = np.array([100, 60, 30, 10, -5, -12, -8, -3, 0]) * PS
+    # a late FB drives the sink, and with a negative gain that pulls charge out of the filter
+    steps = -0.5e-15 / PS * (errors - rest)
+    assert loop.charge_balance(errors, steps, GAIN) == pytest.approx(rest)
+    with pytest.raises(ValueError, match="falls"):
+        loop.charge_balance(errors, -steps, GAIN)
