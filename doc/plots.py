@@ -66,17 +66,21 @@ def lock(path):
     settling = cycles(path.with_name("settling_cycles.csv"))
     transistors = cycles(path)
 
+    # linear over the transistor run's ten cycles and logarithmic over the rest of the settling run
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(settling[0], settling[1], "-o", markersize=3, label="settling run, behavioural oscillator and divider")
+    top.plot(settling[0], settling[1], "-o", markersize=2, label="settling run, behavioural oscillator and divider")
     top.plot(transistors[0], transistors[1], "-s", markersize=3, label="whole transistor run")
     top.axhspan(-20, 20, color="0.9", zorder=0, label="lock window")
     top.set_ylabel("phase error (ps)")
     top.legend(fontsize=8)
     top.set_title("Phase step on the loop, tt, schematic")
-    bottom.plot(settling[0], settling[2], "-o", markersize=3)
+    bottom.plot(settling[0], settling[2], "-o", markersize=2)
     bottom.plot(transistors[0], transistors[2], "-s", markersize=3)
     bottom.set_ylabel("VCTRL (mV)")
+    bottom.text(0.98, 0.05, "mean over the 8 oscillator cycles before each REF edge", transform=bottom.transAxes,
+                ha="right", va="bottom", fontsize=8)
     bottom.set_xlabel("REF cycle")
+    bottom.set_xscale("symlog", linthresh=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_tt.png")
 
