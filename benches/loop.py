@@ -63,9 +63,9 @@ AVERAGED_CYCLES = 8
 RIPPLE_HARMONICS = (2, 4)
 # the ripple is read over the lock cycle before the step, once the pump pulse has settled
 RIPPLE_SETTLE = 2e-9
-# the divider's delay and FB's edge come from the transistor run's FB edges over three REF periods before an
-# early probe, once the cores have reached their swing (within about 10 ns of the kick at tt), so that the
-# settling run can start while the rest of that run goes on
+# the divider's delay and FB's edge come from the transistor run before an early probe, once the cores have
+# reached their swing (within about 10 ns of the kick at tt), so that the settling run can start while the
+# rest of that run goes on
 DIVIDER_PROBE = 50e-9
 DIVIDER_WINDOW = 3 * T_REF
 # ngspice time limits, about twice the longest run seen on a loaded machine
@@ -308,7 +308,7 @@ class LoopRun:
 
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vcp)",
                 "v(vctrl)", "i(vsupply)"]
-# the divider chain from the tank to FB, each stage's output against the edge that clocked it
+# the divider chain from the tank to FB
 CHAIN_VECTORS = ["v(xtop.i_p)", "v(xtop.i_n)", "v(xtop.div1_p)", "v(xtop.div1_n)", "v(xtop.div2_p)",
                  "v(xtop.div2_n)", "v(xtop.clk8)", "v(fb)"]
 SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(advance)", "v(up)", "v(dn)", "v(vcp)", "v(vctrl)", "v(xfilter.zero)"]
@@ -380,54 +380,18 @@ def await_probe(folder, finished, polls=int(LOOP_LIMIT / PROBE_POLL), vectors=CH
     raise BenchError(f"no {PROBE_DONE} from the transistor run after {polls} polls")
 
 
-def chain_edges(data, vdd, t_from=-np.inf, t_to=np.inf):
-    """Edges of each stage from the tank to FB, in the order that traced_delay reads them.
-
-    The CML stages are read at both crossings of their differential outputs, the converter at its rising
-    edges, which clock the TSPC divider, and FB at its rising edges.
-    """
-    t = data["time"]
-
-    def both(positive, negative):
-        difference = data[positive] - data[negative]
-        return np.sort(np.concatenate([measure.crossings(t, difference, 0.0, edge) for edge in ("rise", "fall")]))
-
-    stages = [both("v(xtop.i_p)", "v(xtop.i_n)"), both("v(xtop.div1_p)", "v(xtop.div1_n)"),
-              both("v(xtop.div2_p)", "v(xtop.div2_n)"),
-              measure.crossings(t, data["v(xtop.clk8)"], vdd / 2, "rise"),
-              measure.crossings(t, data["v(fb)"], vdd / 2, "rise")]
-    last = stages[-1]
-    stages[-1] = last[(last >= t_from) & (last <= t_to)]
-    if stages[-1].size == 0:
-        raise BenchError(f"no FB edge between {t_from * 1e9:.2f} and {t_to * 1e9:.2f} ns")
-    return stages
-
-
-def traced_delay(stages):
-    """Delay of each edge of the last stage behind the edge of the first stage that it descends from.
-
-    Each edge is traced back to the latest earlier edge of the stage before it, which is its clock as long
-    as every stage's delay is shorter than the spacing of its input edges.
-    """
-    if len(stages) < 2:
-        raise ValueError(f"a chain needs at least two stages, got {len(stages)}")
-    stages = [measure.as_increasing(edges, f"stage {k} edges") for k, edges in enumerate(stages)]
-    origin = stages[-1]
-    for k in range(len(stages) - 2, -1, -1):
-        index = np.searchsorted(stages[k], origin, side="left") - 1
-        if np.any(index < 0):
-            raise ValueError(f"an edge of stage {k + 1} has no earlier edge in stage {k}")
-        origin = stages[k][index]
-    return stages[-1] - origin
-
-
 def divider_view(data, vdd, stop=DIVIDER_PROBE):
-    """Median divider delay and FB edge over the window that ends at stop."""
+    """Divider delay at the last FB edge before stop, by the model bench's rule, and FB's edge before stop."""
     t = data["time"]
-    inside = t >= stop - DIVIDER_WINDOW
+    inside = (t >= stop - DIVIDER_WINDOW) & (t <= stop)
     window = {name: values[inside] for name, values in data.items()}
-    delays = traced_delay(chain_edges(data, vdd, stop - DIVIDER_WINDOW, stop))
-    delay = float(np.median(delays))
+    if measure.crossings(window["time"], window["v(fb)"], vdd / 2, "rise").size == 0:
+        raise BenchError(f"no FB edge between {(stop - DIVIDER_WINDOW) * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    upto = t <= stop
+    delay = model.divider_delay(t[upto], (data["v(xtop.i_p)"] - data["v(xtop.i_n)"])[upto],
+                                (data["v(xtop.div1_p)"] - data["v(xtop.div1_n)"])[upto],
+                                (data["v(xtop.div2_p)"] - data["v(xtop.div2_n)"])[upto],
+                                data["v(xtop.clk8)"][upto], data["v(fb)"][upto], vdd)
     if not 0 < delay < T_REF / 2:
         raise BenchError(f"divider delay of {delay * 1e12:.1f} ps")
     return delay, edge_time(window["time"], window["v(fb)"], vdd)

@@ -517,25 +517,6 @@ def divider_chain(stage_delays, count=8):
     return [tank, div1, div2, clk8, fb]
 
 
-def test_traced_delay_known_answer():
-    delays = loop.traced_delay(divider_chain([60 * PS, 70 * PS, 150 * PS, 500 * PS]))
-    assert delays == pytest.approx(np.full(delays.size, 780 * PS))
-    delays = loop.traced_delay(divider_chain([100 * PS, 40 * PS, 300 * PS, 900 * PS]))
-    assert delays == pytest.approx(np.full(delays.size, 1340 * PS))
-
-
-def test_traced_delay_bad_input_fails():
-    chain = divider_chain([60 * PS, 70 * PS, 150 * PS, 500 * PS])
-    early = list(chain)
-    early[-1] = np.concatenate(([0.05 * NS], chain[-1]))
-    with pytest.raises(ValueError, match="stage 4 has no earlier edge in stage 3"):
-        loop.traced_delay(early)
-    with pytest.raises(ValueError, match="increase"):
-        loop.traced_delay([chain[0], chain[1][::-1]])
-    with pytest.raises(ValueError, match="two stages"):
-        loop.traced_delay(chain[:1])
-
-
 def test_await_probe_reads_the_probe_once_written(tmp_path):
     (tmp_path / "probe.txt").write_text("time v(fb)\n0 0\n1e-9 1.8\n")
     finished = threading.Event()
@@ -619,6 +600,9 @@ def test_divider_view_reads_the_chain_from_waveforms():
     delay, edge = loop.divider_view(data, 1.8, stop=fb[-1] + 0.5 * NS)
     assert delay == pytest.approx(780 * PS, abs=1 * PS)
     assert edge == pytest.approx(50 * PS, rel=0.02)
+    # the last FB edge before an earlier stop is the one read
+    delay, _ = loop.divider_view(data, 1.8, stop=fb[-2] + 0.5 * NS)
+    assert delay == pytest.approx(780 * PS, abs=1 * PS)
     with pytest.raises(BenchError, match="no FB edge"):
         loop.divider_view(data, 1.8, stop=fb[0] - 0.5 * NS)
 
