@@ -68,6 +68,9 @@ RIPPLE_SETTLE = 2e-9
 # rest of that run goes on
 DIVIDER_PROBE = 50e-9
 DIVIDER_WINDOW = 3 * T_REF
+# device stress is judged from here on; before it the cores start from their kick and the detector, left free
+# at the operating point, resolves a state that no power-up gives it
+STRESS_FROM = 10e-9
 # ngspice time limits, about twice the longest run seen on a loaded machine
 LOOP_LIMIT = 2400
 SETTLING_LIMIT = 2400
@@ -335,7 +338,7 @@ def top_monitor(corner, body):
     return stress.Monitor(netlist.devices(["xtop"]))
 
 
-def closed_loop(corner, code, vctrl, frequency, monitor=None, cycles=TRANSISTOR_CYCLES):
+def closed_loop(corner, code, vctrl, frequency, monitor=None, start=None, cycles=TRANSISTOR_CYCLES):
     """Whole transistor top: pump off until the probe, then REF aligned with FB and the pump on, then the step.
 
     The divider chain is written out at DIVIDER_PROBE, before the probe.
@@ -356,10 +359,13 @@ def closed_loop(corner, code, vctrl, frequency, monitor=None, cycles=TRANSISTOR_
                     *alignment(corner.vdd, cycles),
                     "rusage all",
                     "wrdata loop.txt " + " ".join(LOOP_VECTORS),
-                    *(monitor.commands("loop.stress") if monitor else []))
+                    *(monitor.window_commands("loop.stress", after=STRESS_FROM) if monitor else []),
+                    *(start.window_commands("start.stress", before=STRESS_FROM) if start else []))
     run = timed(corner, "loop", body, LOOP_VECTORS, LOOP_LIMIT)
     if monitor:
         monitor.take(read_text(corner.workdir / "loop.stress"), "transistor run")
+    if start:
+        start.take(read_text(corner.workdir / "start.stress"), "transistor run's start")
     return run
 
 
@@ -755,6 +761,7 @@ def loop_figures(corner, compare=model.step_comparison):
     point = operating_point(corner)
     body = top_lines(corner, point.code, point.vctrl)
     monitor = top_monitor(corner, body)
+    start = stress.Monitor(monitor.devices, prefix="start")
 
     # the settling run starts once the transistor run has passed its divider probe, and the model takes the
     # transistor run's step while the settling run goes on
@@ -763,7 +770,7 @@ def loop_figures(corner, compare=model.step_comparison):
 
     def transistor():
         try:
-            run = closed_loop(corner, point.code, point.vctrl, point.frequency, monitor)
+            run = closed_loop(corner, point.code, point.vctrl, point.frequency, monitor, start)
         finally:
             finished.set()
         figures, step = evaluate(corner, run, point.kvco)
@@ -804,9 +811,10 @@ def loop_figures(corner, compare=model.step_comparison):
           "transistor run's lock cycle before the step")
     print("# power_mw: transistor run, the last 10 REF cycles")
     print(f"# step_error_pct: model against the transistor run, {TRANSISTOR_CYCLES} REF cycles from the step")
-    print(f"# stress: {worst.describe()}")
+    print(f"# stress from {STRESS_FROM * 1e9:g} ns: {worst.describe()}")
     for name, found in blocks:
         print(f"# stress in {name}: {found.describe()}")
+    print(f"# stress before {STRESS_FROM * 1e9:g} ns, not judged: {start.worst().describe()}")
     figures.update({
         "code": point.code,
         "vctrl_v": point.vctrl,

@@ -227,6 +227,24 @@ class Monitor:
             lines.append("print " + " ".join(names[k:k + 20]) + (" > " if k == 0 else " >> ") + to)
         return lines
 
+    def window_commands(self, to, after=None, before=None):
+        """commands(), with each peak taken only between the times after and before, in seconds."""
+        if after is None and before is None:
+            raise StressError("a window needs a start, an end or both")
+        if after is not None and before is not None and not after < before:
+            raise StressError(f"empty window from {after:g} to {before:g} s")
+        mask = ""
+        if after is not None:
+            mask += f" * (time ge {after:.6g})"
+        if before is not None:
+            mask += f" * (time le {before:.6g})"
+        lines = []
+        for line in self.commands(to):
+            if line.startswith("let "):
+                line = line[:-1] + mask + ")"
+            lines.append(line)
+        return lines
+
     def take(self, output, runs):
         """Read the printed peaks of one or more runs, in the order printed, and keep the largest of each pair."""
         runs = [runs] if isinstance(runs, str) else list(runs)

@@ -203,6 +203,7 @@ def test_comparison_errors_too_short_fail():
 class FakeMonitor:
     def __init__(self):
         self.peaks = {}
+        self.devices = []
 
     def worst(self):
         return types.SimpleNamespace(volts=1.9, describe=lambda: "1.9 V")
@@ -216,7 +217,8 @@ def loop_stubs(monkeypatch, point, transistor, settling, fitted):
     monkeypatch.setattr(loop, "top_monitor", lambda c, body: FakeMonitor())
     monkeypatch.setattr(loop, "block_stress", lambda monitor: [])
     monkeypatch.setattr(loop.loopgain, "crossover_margin", lambda f, g: (2e6, 65.0))
-    monkeypatch.setattr(loop, "closed_loop", lambda c, code, v, f, monitor: run)
+    monkeypatch.setattr(loop, "closed_loop", lambda c, code, v, f, monitor, start: run)
+    monkeypatch.setattr(loop.stress, "Monitor", lambda devices, prefix: FakeMonitor())
     monkeypatch.setattr(loop, "evaluate",
                         lambda c, r, kvco: ({"transistor_locked": transistor}, step_figures(step_errors(), 6, 3, 10)))
 

@@ -165,3 +165,45 @@ def test_peaks_from_a_simulation(tmp_path):
     assert monitor.peaks[("a", "c")][0] == pytest.approx(1.3, abs=1e-3)
     assert monitor.peaks[("0", "c")][0] == pytest.approx(0.2, abs=1e-6)
     assert monitor.worst(thick=True) is None
+
+
+def test_peaks_in_a_window_of_a_simulation(tmp_path):
+    shutil.copy(CASES / "stress_devices.spice", tmp_path)
+    sources = [tmp_path / "stress_devices.spice", "xu a c ctl cell\n"]
+    late = Monitor(Netlist.read(sources).devices(["xu"]))
+    early = Monitor(Netlist.read(sources).devices(["xu"]), prefix="early")
+    # the drain swings from -0.5 to 1.5 V until 2 ns, then from 0 to 1 V
+    deck = [
+        "* windowed stress run",
+        ".include stress_devices.spice",
+        "v1 a 0 pwl(0 -0.5 1n 1.5 2n -0.5 2.1n 0 2.6n 1 3n 0.5)",
+        "v2 c 0 0.2",
+        "vctl ctl 0 1.8",
+        "xu a c ctl cell",
+        *late.save_lines(),
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "tran 5p 3n 0 5p",
+        *late.window_commands("late.txt", after=2.1e-9),
+        *early.window_commands("early.txt", before=2.1e-9),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / "stress.spice").write_text("\n".join(deck) + "\n")
+    run_ngspice("stress.spice", tmp_path, timeout=60)
+    late.take((tmp_path / "late.txt").read_text(), "late")
+    early.take((tmp_path / "early.txt").read_text(), "early")
+    # the gate at 1.8 V is then the largest, to the drain at 0 V and to the bulk
+    assert late.worst().volts == pytest.approx(1.8, abs=1e-3)
+    assert late.peaks[("a", "ctl")][0] == pytest.approx(1.8, abs=2e-3)
+    assert early.worst().volts == pytest.approx(2.3, abs=1e-3)
+    assert early.worst().pair == ("d", "g")
+
+
+@pytest.mark.parametrize("after, before, message", [(None, None, "needs a start"), (2e-9, 1e-9, "empty window")])
+def test_bad_windows_raise(after, before, message):
+    monitor = Monitor(netlist().devices(["xa"]))
+    with pytest.raises(StressError, match=message):
+        monitor.window_commands("peaks.txt", after=after, before=before)
