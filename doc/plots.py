@@ -77,8 +77,7 @@ def lock(path):
     bottom.plot(settling[0], settling[2], "-o", markersize=2)
     bottom.plot(transistors[0], transistors[2], "-s", markersize=3)
     bottom.set_ylabel("VCTRL (mV)")
-    bottom.text(0.98, 0.05, "mean over the 8 oscillator cycles before each REF edge", transform=bottom.transAxes,
-                ha="right", va="bottom", fontsize=8)
+    bottom.set_title("VCTRL as its mean over the 8 oscillator cycles before each REF edge", fontsize=8)
     bottom.set_xlabel("REF cycle")
     bottom.set_xscale("symlog", linthresh=10)
     figure.tight_layout()
