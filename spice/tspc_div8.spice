@@ -21,7 +21,7 @@ xpm2 mf cb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42
 
 * slave, transparent while c is high
 xns1 mb c s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-xps1 mb cb s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ twice the minimum, passes a high s fast enough at ss and -40 C
+xps1 mb cb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
 xpi3 q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the next stage's clock
 xni3 q s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xpi3
 xpi4 d q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ 2:1 inverter
@@ -30,7 +30,7 @@ xns2 d cb s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 xps2 d c s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
 
 * latch node loads
-* About 8 fF on each node that a pass gate drives keeps the clock feedthrough within 50 mV at ff. The divider still counts a 0.95 GHz clock at ss at -40 and 125 C, against at most 0.86 GHz from the highest band.
+* About 8 fF on each node that a pass gate drives keeps the clock feedthrough within 50 mV at ff. The divider still counts a 0.9 GHz clock at ss at -40 and 125 C, against at most 0.86 GHz from the highest band.
 xcm m vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcmf mf vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
