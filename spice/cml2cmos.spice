@@ -33,12 +33,12 @@ xmpxn bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 as=0.174 ad=0.174 
 xmnxn bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ matched
 
 * output driver
-xmp3p out bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the static divider needs no sharp clock, and a smaller driver overshoots less at ff
-xmn3p out bp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xmp3p, lvt so that out stays within the stress limit at ff
+xmp3p out bp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 15 fF in about 25 ps
+xmn3p out bp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 15 fF in about 25 ps
 cwout out vss 3f $ wire estimate
 
 * replica driver
-xmp3n rep bn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ loads bn like bp
-xmn3n rep bn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ loads bn like bp
-xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about the divider's clock load, without which rep overshoots at ff
+xmp3n rep bn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ loads bn like bp
+xmn3n rep bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ loads bn like bp
+cwrep rep vss 1f $ wire estimate
 .ends cml2cmos

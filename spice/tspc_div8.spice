@@ -1,65 +1,56 @@
-* static divide-by-8 for the feedback path
-* The cell keeps the name of the TSPC stages that it replaced, whose floating nodes were lifted 0.2 V past the rails at ff.
+* tspc divide-by-8 for the feedback path
 .subckt tspc_div8 vdd vss clk out
 
-* toggle stage on rising edges of c, with q the divided clock and d its complement
-.subckt toggle vdd vss c q d
+* stage 1
+xp1a n1a q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two in series charge a1 within a 500 ps half period at ss
+xp2a a1 clk n1a vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1a
+xn1a a1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, only clears a1
+xp3a b1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ precharge, light clock load
+xn2a b1 a1 n2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ stacked pull-down evaluates at 1 GHz ss
+xn3a n2a clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xn2a
+xp4a q1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the stage 2 clock
+xn4a q1 clk n3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ stacked pull-down, as xn2a
+xn5a n3a b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xn4a
 
-* local clock
-xpcb cb c vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ wide pull-up holds cb against the feedthrough of a rising c
-xncb cb c vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ lvt conducts early and takes the feedthrough before it lifts the output
+* stage 2
+xp1b n1b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as stage 1
+xp2b a2 q1 n1b vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as stage 1
+xn1b a2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+xp3b b2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xn2b b2 a2 n2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xn3b n2b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xp4b q2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as stage 1
+xn4b q2 q1 n3b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xn5b n3b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
 
-* master, transparent while c is low
-xnm1 d cb m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate, little clock feedthrough
-xpm1 d c m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as xnm1
-xpi1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ strong, holds mb against the slave gate's feedthrough
-xni1 mb m vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ as xpi1
-xpi2 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum keeper
-xni2 mf mb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum keeper
-xnm2 mf c m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-xpm2 mf cb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-
-* slave, transparent while c is high
-xns1 mb c s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-xps1 mb cb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-xpi3 q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the next stage's clock
-xni3 q s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xpi3
-xpi4 d q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ 2:1 inverter
-xni4 d q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ 2:1 inverter
-xns2 d cb s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-xps2 d c s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum pass gate
-
-* latch node loads
-* About 8 fF on each node that a pass gate drives keeps the clock feedthrough within 50 mV at ff. The divider still counts a 0.9 GHz clock at ss at -40 and 125 C, against at most 0.86 GHz from the highest band.
-xcm m vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcs s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcmf mf vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcd d vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* wiring
-cwcb cb vss 0.5f $ wire estimate
-cwc c vss 0.5f $ wire estimate
-cwm m vss 0.3f $ wire estimate
-cwmb mb vss 0.3f $ wire estimate
-cwmf mf vss 0.3f $ wire estimate
-cws s vss 0.3f $ wire estimate
-cwq q vss 1f $ wire estimate
-cwd d vss 0.5f $ wire estimate
-.ends toggle
-
-* three stages
-x1 vdd vss clk q1 d1 toggle
-x2 vdd vss q1 q2 d2 toggle
-x3 vdd vss q2 q3 d3 toggle
+* stage 3
+xp1c n1c q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as stage 1
+xp2c a3 q2 n1c vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as stage 1
+xn1c a3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+xp3c b3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xn2c b3 a3 n2c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xn3c n2c q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xp4c q3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as stage 1
+xn4c q3 q2 n3c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
+xn5c n3c b3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
 
 * output buffer
 xp6 qb q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small taper keeps the coupled overshoot on out low
-xn6 qb q3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xp6, lvt as in the stages
+xn6 qb q3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.14 ad=0.14 ps=1.58 pd=1.58 $ as xp6
 xp7 out qb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 as=0.72 ad=0.72 ps=5.58 pd=5.58 $ sharp fb edge into 30 fF keeps the pfd offset low
-xn7 out qb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=2 as=0.36 ad=0.36 ps=3.08 pd=3.08 $ as xp7, lvt so that out stays within the stress limit at ff
+xn7 out qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 as=0.36 ad=0.36 ps=3.08 pd=3.08 $ as xp7
 
 * wiring
 cwclk clk vss 2f $ wire estimate
+cwa1 a1 vss 0.5f $ wire estimate
+cwb1 b1 vss 0.5f $ wire estimate
+cwq1 q1 vss 1f $ wire estimate
+cwa2 a2 vss 0.5f $ wire estimate
+cwb2 b2 vss 0.5f $ wire estimate
+cwq2 q2 vss 1f $ wire estimate
+cwa3 a3 vss 0.5f $ wire estimate
+cwb3 b3 vss 0.5f $ wire estimate
+cwq3 q3 vss 1f $ wire estimate
 cwqb qb vss 0.5f $ wire estimate
 cwout out vss 2f $ wire estimate
 .ends tspc_div8
