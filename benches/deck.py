@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from spice_run import RESET_MARK, TALLY, SimulationError, workers
+from spice_run import RESET_MARK, TALLY, SimulationError, machine_slot, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "spice" / "coil.spice"
@@ -172,7 +172,8 @@ def run_tool(command, cwd, timeout):
     """Standard output of a tool that must exit with code 0 within timeout seconds."""
     name = Path(command[0]).name
     try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+        with machine_slot():
+            result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name} still running after {timeout} s") from None
     except OSError as error:

@@ -1,9 +1,13 @@
+import fcntl
 import os
 import re
 import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor, wait
+import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -85,6 +89,42 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+# signoff runs several benches at once and each spreads its runs over every core, so a tool run first takes
+# one of the machine's slots, one a core, and its time limit starts only then
+SLOT_POLL = 0.05
+
+
+@contextmanager
+def machine_slot(folder=None, count=None):
+    """Hold one of count machine-wide slots (lock files shared by every process) while the block runs."""
+    count = workers() if count is None else count
+    if count < 1:
+        raise SimulationError(f"{count} machine slots")
+    if folder is None:
+        cores = "-".join(str(core) for core in sorted(os.sched_getaffinity(0)))
+        folder = Path(tempfile.gettempdir()) / f"pilqa-slots-{cores}"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    held = None
+    while held is None:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            held = handle
+            break
+        else:
+            time.sleep(SLOT_POLL)
+    try:
+        yield
+    finally:
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
+
+
 def parallel(function, items, count=None):
     """function(item) for every item on worker threads, each driving its own ngspice, results in order.
 
@@ -112,7 +152,13 @@ def run_ngspice(deck, cwd, timeout):
 
 
 def run_ngspice_usage(deck, cwd, timeout):
-    """run_ngspice, with the CPU seconds of that ngspice process alone.
+    """run_ngspice, with the CPU seconds of that ngspice process alone, once a machine slot is free."""
+    with machine_slot():
+        return run_ngspice_alone(deck, cwd, timeout)
+
+
+def run_ngspice_alone(deck, cwd, timeout):
+    """One ngspice run and the CPU seconds of that process alone.
 
     The usage of children that the process has reaped mixes runs that other threads started at the same
     time, so this run's own usage is taken when it is reaped.

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spice_run import (SimulationError, Tally, parallel, read_wrdata, run_ngspice, run_ngspice_usage, run_stats,
+from spice_run import (SimulationError, Tally, machine_slot, parallel, read_wrdata, run_ngspice, run_ngspice_usage, run_stats,
                        workers)
 
 CASES = Path(__file__).parent / "cases"
@@ -201,3 +201,24 @@ def test_run_usage_is_the_run_own_cpu(tmp_path):
     with pytest.raises(SimulationError, match="include file"):
         shutil.copy(CASES / "missing_include.spice", tmp_path)
         run_ngspice_usage("missing_include.spice", tmp_path, timeout=60)
+
+
+def test_machine_slots_bound_the_runs_at_once(tmp_path):
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def hold(_):
+        with machine_slot(tmp_path, count=2):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.1)
+            with lock:
+                running[0] -= 1
+        return True
+
+    assert parallel(hold, range(6), count=6) == [True] * 6
+    assert most[0] == 2
+    with pytest.raises(SimulationError, match="0 machine slots"):
+        with machine_slot(tmp_path, count=0):
+            pass
