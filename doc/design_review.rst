@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
 
@@ -134,3 +134,43 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - major
      - Each latch's loads hang from a shared resistor of about a fifth of the load, copied in the dummy. cn carries a copy of the driver's gate load, and the pull-downs of the buffer's third stage and driver are lvt.
      - Row device_stress (vco bench at every corner). On commit 8626639 the worst was 1.941 V at ff (drain to bulk of xdiv1.xmtmp, -40 C, code 0 at 0.535 V) 1.859 V at tt (drain to source of xbuf0.xmn4, -40 C, code 7 at 0.40 V) and 1.776 V at ss.
+   * - R23
+     - The sign-off cost too much for the parts still to join it: CI took 75 to 101 minutes of wall time and about 319 CPU-minutes, against 120 minutes on a 2-core machine. In a profile of one oscillator deck the kit's res_xhigh_po, whose body the kit models as a voltage-dependent resistor that ngspice evaluates as a behavioural source, cost as many instructions a time point as all 241 MOSFETs, and 28 of the 31 were the bank units' feed resistors.
+     - blocking
+     - The case held. The bank's feeds are res_high_po (w=0.35, l=12.1, 13.0 kOhm as before), a plain resistor in the kit's model. res_xhigh_po stays only in the bias, where VMID's divider and VVAR's flat share need it (their reasons are beside the devices). Transient and AC decks run with KLU, except the pump bench's decks with idle cores, where KLU lost the operating point of some ff mismatch samples. Each bench spreads its independent ngspice and Icarus runs over worker threads, one run folder each, as many as the cores that the process may use, and every run first takes one of the machine's cores through lock-file slots shared by every bench, so that benches started side by side never put more runs on the machine than it has cores. Every bench prints bench_cpu_s, bench_wall_s, bench_time_points and bench_workers.
+     - The vco bench at tt with the same bench code and the old feed resistors took 2,212 s of CPU for 190,600 time points (11.6 ms a point) against 1,518 s for 191,476 (7.9 ms), on a loaded machine, and its table and search points moved by -0.009 to +0.024% (signoff sim, commit a25489a), under the 0.1% of tuning_settled. CI's wall and CPU time and each bench's cost are in the README. The budgets still missed are on the pending list.
+   * - R24
+     - The settling run stopped 40 REF cycles after the step while it was still moving, and its oscillator was a wide secant with a divider of no delay. The case held: at tt its final error was -10.8 ps against a detector balance of -4.8 ps (loop bench through signoff sim, commit 815dcd0).
+     - major
+     - The settling run covers 200 REF cycles, its oscillator gain is a 30 mV secant at the operating point (two more short oscillator runs), and its behavioural divider carries the delay measured on the divider in the same bench run. The bench prints the largest difference between the settling and transistor runs over their ten shared cycles as a share of the step (settling_vs_transistor_pct). The row for rest as asked, within 2 ps of the detector's balance over the last 8 cycles, does not hold as a rule of rest: the loop comes to rest where the pump's net charge a REF cycle is zero, which lies 4 to 5 ps from the point where the detector's net pulse width is zero, because of the pump's own offset. The row is kept and listed, and a second row judges the distance from the charge balance.
+     - Rows settling_rest (detector balance, pending) and settling_rest_charge (charge balance), with lock_typical and lock_corners, in the loop bench at every corner. In runs through signoff sim at tt and ff on the divider that was later rejected (R25) the run rested 0.41 and 0.45 ps from the charge balance and 3.8 to 5.2 ps from the detector's balance, and the settling and transistor runs differed by 3.1 and 1.6% of the step.
+   * - R25
+     - No bench watched the stress of the second CML divider, the CML-to-CMOS converter, the TSPC divide-by-8 or the bias. The case held: with every device of the top watched, the TSPC divider reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks.
+     - major
+     - Every device below the top is watched in the loop bench's transistor run (row top_stress, at most 1.95 V). The first 10 ns, in which the bench starts from a forced operating point with the detector free, are printed apart and not judged. Static toggle stages in place of the TSPC stages brought the divider to 1.943 V at ff, but the specification names a TSPC divider, so that attempt was taken back. The detector's own 2.032 V at ff is the overshoot that pump_stress holds open.
+     - Row top_stress in the loop bench at every corner, listed as pending with its attempts.
+   * - R26
+     - The pump bench drove REF and FB alike, while the loop's FB comes from the TSPC's output stage, and the mismatch run stayed at tt, where the reset pulse is narrowest. The case held in part: with the real drives the tt error moved from +0.67 to -1.41 ps, not to the loop's -4 ps, and at ss the worst of the 20 samples was 32.6 ps (sigma 8.8 ps), 1.17 times the tt worst of 28.0 ps rather than 1.45 times (pump bench through signoff sim, commit abb8d1c).
+     - major
+     - REF is driven through two kit clock inverters (clkinv_2, then clkinv_4) and FB through a copy of the TSPC's last stage with its load in the top, both aligned at the detector's pins by their measured lags. Every mirror of the pump is 1 um long at twice its width, four times the area at the same overdrive, for half the threshold mismatch. The reset width is unchanged, because a faster reset path would undo the slow reset edge and latch loading that hold down the detector's overshoot. `make mismatch` runs the 20 seeds at ss and ff outside CI.
+     - Rows static_error (20 samples at tt) and static_error_corners. With the longer mirrors the worst sample was 17.8 ps at tt, 23.4 ps at ss and 12.6 ps at ff (signoff sim, commits 8c5943e and 2e33915), and the remaining difference from the loop's balance was not separated.
+   * - R27
+     - VMID is 0.472 VDD, but the vco bench's band search held VCTRL at 0.85 V while the model searched at the measured hold level. The case held at ss, where the hold level is 0.803 V.
+     - major
+     - The vco bench measures the level that the HOLD buffer drives into the filter at -40, 27 and 125 C with the model bench's own function, and its tables read that level in place of the 0.85 V column, so the search, the spare and the model search at the same level.
+     - Row varactor_spare at every corner. At the measured levels (0.846 V at tt, 0.803 V at ss, 0.888 V at ff) the spare was 37.4, 27.5 and 30.5% against 37.3, 34.8 and 36.1% searched at 0.85 V (vco bench through signoff sim, commits a25489a, f327cde and commit 164e542).
+   * - R28
+     - VCTRL carries the varactors' harmonics, and the loop bench sampled it at REF edges, which are locked to the oscillator. The case held: the sampled VCTRL jumped from 808.1 to 814.7 mV at the first edge after the step (tt, commit 815dcd0).
+     - major
+     - Every figure and the lock plot read VCTRL as its mean over the 8 oscillator cycles before each REF edge, and the bench prints the ripple at 2f0 and 4f0. At tt the ripple was 1.17 and 5.12 mV peak, at ff 0.75 and 7.57 mV, which puts sidebands of about -89 dBc and -82.5 dBc (-79 dBc at ff) at the oscillator's own harmonics, not at the reference offset, and adds no jitter because it repeats every cycle. No RC is placed on the varactor gates.
+     - Loop bench figures vctrl_ripple_2f0_mv, vctrl_ripple_4f0_mv and pre_step_vctrl_mv; the averaged edge read 811.16 and 811.13 mV across the step at tt.
+   * - R29
+     - The band margins (the top of code 0 at ss 4.3% above 3.28 GHz, the bottom of code 7 at ff 4.0% below 3.12 GHz) rest on wire estimates of 15 fF a tank node and 20 fF on each secondary, which extraction may take.
+     - risk
+     - The bands are re-centred on the extracted core with the drawn cores, with the fixed capacitor and the bank as the levers.
+     - core_fmax and the tuning rows on the extracted core, with the drawn cores (layout, pending).
+   * - R30
+     - The bank steps 2.0 to 2.5% a code, against the plan's 2%, and the search's tolerance is 12 counts (1.2%). At ss the step from code 0 to code 1 is 2.50% at the measured hold level, so the target midway between them (3.2697 GHz searched at -40 C) keeps a count 13 off 1024 with either code and sets CAL_FAIL in 1 of 159 searches (vco bench through signoff sim, commit f327cde).
+     - major
+     - Not fixed in this round. The bank unit and the fixed capacitor are re-sized with the bands' re-centring on the extracted core (R29), so that no step exceeds twice the tolerance.
+     - Row band_search_calibrates (vco bench, searches that set CAL_FAIL, at most 0, every corner), listed as pending.
