@@ -107,13 +107,13 @@ xtail_decap3 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
 xtail_decap4 vtail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decap unit
 
 * vmid
-xmid_top divider_supply vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=30 $ about 95 kohm, 10 uA is plenty for a gate load
-xmid_bottom vmid vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=27 $ about 85 kohm
+xmid_top divider_supply vmid vss sky130_fd_pr__res_high_po w=0.35 l=94.14 $ about 95 kohm, 10 uA is plenty for a gate load; high_po, a plain resistor in the kit's model, where xhigh_po is a behavioural source that costs every deck time
+xmid_bottom vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=84.62 $ about 85 kohm
 xmid_decap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, filters supply noise into the hold level
 
 * vvar
 * the mirrored current sets the slope through xvar_bottom (about 0.8 mV/C at l=18.5), and xvar_top then adds a flat share to bring the level back to 0.30 V at 27 C
-* the kit model gives res_xhigh_po no temperature coefficient, so xvar_top is taken as flat here
+* the kit model gives res_xhigh_po no temperature coefficient, so xvar_top is taken as flat here, and it stays xhigh_po because no plain kit resistor is flat
 xptat mid_ptat vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit, 800 uA
 xcascode_ptat vvar_gate vbpc mid_ptat vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 $ 64 fingers of the unit cascode
 xvar_top divider_supply vvar_reference vss sky130_fd_pr__res_xhigh_po w=22.4 l=71 $ about 8.3 kohm, 65 mV flat share
