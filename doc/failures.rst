@@ -76,6 +76,19 @@ Pump bench still over its time budget
 
   These were measured and not taken. The oscillator points cannot be shortened, because at 10 ns their frequency still rises by about 0.07% a ns (codes 2 to 4 at VMID and the gain point, tt). The aligned runs cannot be shortened either, because the net charge a cycle of a mismatch sample still grows from cycle to cycle (18.68, 19.13, 19.37 and 19.67 ps in one sample of an earlier mismatch run), so that fewer cycles would read up to 2% low. A 300 ps step limit in the aligned run saved 17% of its iterations, but its net charge a cycle at tt scattered from 0.64 to 0.87 ps in place of 0.62 to 0.65 ps. The default reltol in the hand-over run (at a 1 ns step limit) read a kick of 1.81 mV in place of 1.13 mV. Device bypass took about 30% off the aligned run's CPU in one pair of runs, but read a static error of 1.08 ps in place of 0.64 ps.
 
+
+Static error measured on an ideal drive
+  The pump bench drove REF and FB alike, through 100 Ohm with 50 ps edges, while in the top FB comes from the TSPC divider's output stage (design review R26). With REF through two kit clock inverters (clkinv_2, then clkinv_4, with 5 fF of wire) and FB through a copy of the divider's last stage, both aligned at the detector's pins by their lags measured in the same run, the error at tt moved from +0.67 to -1.41 ps, and the 20 mismatch samples at ss reached 32.6 ps (sample 8, sigma 8.8 ps) (pump bench through signoff sim, commit abb8d1c). The kit's mismatch constants put most of the UP against DN current error in the mirrors xmnq1 and xmpr1 (5 and 15 um\ :sup:`2`). Every mirror off ib and bias_p is now 1 um long at twice its width, which took the worst sample to 23.4 ps at ss, 17.8 ps at tt and 12.6 ps at ff (commits 8c5943e and 2e33915). The gain is about 30%, not the twofold that the mirrors alone would give, so other sources remain (the detector's and drivers' delay mismatch and the dump buffer's offset), and they were not separated. The reset width was left as it is, because a faster reset path would undo the slow reset edge and latch loading that hold down the detector's overshoot.
+
+Operating point lost with KLU in ff mismatch samples
+  With the longer mirrors, 6 of the 20 ff mismatch samples stopped with "source stepping failed" in the capacitance, lag and aligned decks, which hold the idle cores (commit bd6f5bb). Removing the bank units or the cores let gmin stepping converge, and nodesets, itl1, gminsteps and grounding the centre taps did not help. 1 TOhm from every node to ground fixed four of them but not sample 15 (commit 8c5943e). The sparse solver found every one of these operating points, so the pump bench's decks with idle cores keep it, and all 20 ff samples ran (commit 2e33915). Gmin stepping still fails on them, so their convergence is marginal.
+
+REF overshoot at the detector's input
+  The kit driver into the detector's REF input and 5 fF takes REF to 1.93 V at tt, with 86 mV of undershoot, and the detector's REF input inverter xnir becomes the worst device of the pump bench at tt (1.937 V gate to source) and ss (1.855 V). At ff the worst is still xnf1 at 2.032 V (commit 2e33915).
+
+Pump bench on the worker pool
+  The bench's independent runs share the worker pool. At tt it took 104.6 s of CPU and 75.3 s of wall time on two workers with one bench at a time (commit 2e33915), against 103 s of CPU and 103 s of wall time serial before, because the real drivers add a lag run and about a quarter more time points. A mismatch sample took 43.9 to 51.8 s of CPU. The ss and ff corner runs, made while samples ran beside them, took 122 to 195 s. The budget of 2 minutes a corner is still missed and stays open.
+
 Divider and buffers
 -------------------
 
@@ -99,6 +112,10 @@ Buffer that latched at tt and -40 C
 
 Operating point singular at ff
   At ff and -40 C the top found no operating point by Newton or by either gmin method, and source stepping stopped on a singular matrix at the buffers' gn, so ngspice fell back to its transient operating point. The nodes named were fed only through xhigh_po resistors (buffer gp, gn and vref, converter gp and gn, divider ckgp and ckgn). The kit models the xhigh_po body as a behavioural resistor whose value follows its terminal and substrate voltages. Every such resistor in the buffer, converter, divider and dummy is now a linear high_po of the same value at 27 C. Nodesets on the self-biased nodes were tried first and did not help, because at ff and -40 C Newton from the default start fails even on one nfet driven at 1.89 V into 100 kOhm, and nodesets made source stepping fail at points where it had passed.
+
+
+Feedback divider over the stress limit
+  With every device of the top watched in the loop bench (design review R25) the TSPC divide-by-8 reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks of the converter, divider and detector load at -40 C and 0.82 GHz. Clock feedthrough and charge sharing push the TSPC's floating and stack nodes 0.1 to 0.24 V past the rails. Static pass-gate toggle stages in its place reached 2.026 V, then 1.987 V with 8 fF on the latch nodes, 1.950 V with one local clock phase and lvt converter drivers, and 1.943 V at ff in the loop bench with loads on the replica and a wider pull-up (commits 6b421cb and f4d89bf), but the specification names a TSPC divider, so those stages were taken back (commit d0ada09). Widening their slave pass gate, to count a 0.95 GHz clock at ss and -40 C, had left the whole top without an operating point at tt. This is open.
 
 Oscillator
 ----------
@@ -141,6 +158,10 @@ Start-up margin at ss and 125 C
 
 Bank switches stressed at power-up
   With BIAS_EN low the top source's leakage, far larger than that of the split tails, lifted the centre tap and both tank nodes to VDD. When the bias came up the split tails pulled the tank down by about 1.2 V, and the MIMs carried that step onto the bank's off plates, which fell below ground while the switches' gates sat at VDD. The vco bench's start from rest put 2.248 V (tt), 2.113 V (ss) and 2.376 V (ff) between the gate and the plates of xb0u0.xsw (vco bench runs on commits ab37339 and 350bb2b, schematic). A 20 kOhm high_po resistor from the centre tap to ground now holds the tank near ground while the source is off (0.3 V at ff and 125 C). In scratch runs of the bench's start deck at ff, 1.89 V the worst oscillator device then stayed within the supply, and the start time moved from 58.7 to 57.9 ns (-40 C). The worst device of those runs became the buffers' cn node (1.984 V to ground, -40 C) and the first divider's master outputs (1.993 V, 125 C), both overshoots above the 1.89 V supply. They are mended under the divider and the buffer (Master latch nodes above the supply, Unloaded third-stage output in the buffer).
+
+
+Band step wider than the search tolerance
+  At ss, searched at the measured hold level of 0.803 V, the step from code 0 to code 1 at -40 C is 2.50% (3.31174 against 3.23092 GHz), wider than twice the search's tolerance of 12 counts (1.2%). The target midway between them, 3.2697 GHz, counts 1037 on code 0 and 1011 on code 1, so either code is 13 counts off and the search sets CAL_FAIL (1 of 159 searches, vco bench through signoff sim, commit f327cde). The bank steps 2.0 to 2.5% a code, largest at code 0, where the bank adds least to the tank. This is open, for the bands' re-centring on the extracted core.
 
 Detector and TSPC divider
 -------------------------
@@ -214,6 +235,16 @@ Wrong-sign kick at pump enable
 The loop at ff
   The loop bench did not finish at ff within its 45 minutes in the CI run: the 110 ns probe run of the whole top, which takes about 3 minutes with ngspice's default settings, ran for over 30 minutes under signoff's start-up file (HSPICE-compatible mode). The cause is not found yet. An earlier ff run also showed the operating-point search's second secant step extrapolating past the flat top of code 5's tuning curve, so the loop would have started 1.3% fast (3.241 GHz at 1.117 V). Both are open.
 
+
+
+Settling run judged before it came to rest
+  The settling run stopped 40 REF cycles after the step, where a 2 MHz loop still holds about a tenth of the step: at tt its final error was -10.8 ps and the worst of its last 8 cycles -12.1 ps, against a detector balance of -4.8 ps (loop bench through signoff sim, commit 815dcd0). It now runs 200 REF cycles, with the oscillator gain of a 30 mV secant at the operating point and the divider's measured delay, and at tt its final error was -0.3 ps (commit b1d6d93).
+
+Detector balance is not where the loop rests
+  Judged against the detector's balance, the error at which its net pulse width is zero, the settling run's last 8 cycles lay 3.8 to 4.2 ps away at tt and 5.2 ps at ff, although the run had stopped moving (commits 3610868 and b1d6d93 at tt, f4d89bf at ff). The loop rests where the pump's net charge a REF cycle is zero, and the pump's offset puts that point 4 to 5 ps from the detector's balance. The bench therefore prints both distances. The row for rest about the detector's balance is kept and listed as missed, and a second row judges the distance from the charge balance, a line fitted to the filter charge of each cycle against its error, which was 0.41 ps at tt and 0.45 ps at ff.
+
+Detector start from the operating point
+  The loop bench starts the top from a forced operating point with the detector free, and in the first 5 ns at tt the detector's xnr1 reached 2.146 V (commit 3610868). The stress of the top is judged from 10 ns on, and the peaks of the start are printed apart.
 
 Benches
 -------
@@ -301,6 +332,16 @@ Oscillator bench over its budget
 
 Swing still growing at the end of a point
   The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick, and the ss run then read every point (commit 350bb2b), the held check on that point finding 0.069%. The tuning module keeps 10 mV for the other benches that call it.
+
+
+Stress monitor shared by worker threads
+  With the oscillator bench's runs on worker threads, the stress monitor's shared peaks were updated without a lock, and on equal peaks the worst run's name followed the order in which the workers finished. The peaks are now merged under a lock, and equal peaks keep the run whose name sorts first (commit 5fe548a).
+
+Time points lost at a reset
+  The benches count the time points of every ngspice run from its last rusage report, but a reset clears ngspice's count, so every tuning deck that reset between its points was counted as none. Each control block now reports the count and marks it just before a reset, and the tally adds every stretch between resets (commit 6120950).
+
+Nested worker pools on a loaded machine
+  signoff runs up to one bench a core side by side, and each bench now spreads its runs over every core, which would put up to the square of the core count in ngspice runs on the machine at once. Each run would then progress at a fraction of a core, past the time limits of its own ngspice runs, and the loop's transistor run, the longest single run, would stretch the whole sign-off. Every ngspice and Icarus run now first takes one of the machine's cores through lock-file slots shared by every bench, and its own time limit starts only then. The benches' time limits in the configuration were raised to cover their waits.
 
 Control logic and model
 -----------------------
