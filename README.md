@@ -78,12 +78,12 @@ Bench cost in the same run, single-threaded CPU per run: vco 2,490 s (tt), 2,389
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V plus or minus 5% |
-| REF | in | reference clock, CMOS |
+| REF | in | reference clock, CMOS, driven by a clock buffer at least as strong as the kit's sky130_fd_sc_hd__clkinv_4 placed next to the pin (20 to 80% edges of about 26 ps at tt, 37 ps at ss and 21 ps at ff), the drive under which the static phase error is measured |
 | CK0, CK90, CK180, CK270 | out | quadrature clocks, CMOS, 50 fF load each |
 | FB | out | divided clock to the control logic |
 | BAND[2:0] | in | bank code for both cores, code 0 is the highest band |
 | CP_EN | in | pump enable |
-| HOLD | in | drives VCTRL to VMID (0.85 V) during band search |
+| HOLD | in | drives VCTRL to VMID during band search (0.472 VDD, about 0.846 V at tt, 0.803 V at ss and 0.888 V at ff at the filter) |
 | BIAS_EN | in | bias and oscillator enable |
 | VCTRL | analog | control voltage, brought out for test only |
 
@@ -133,7 +133,7 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 | Block | File | Circuit |
 |---|---|---|
 | bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.85 V), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast) |
-| vco_core | spice/vco_core.spice | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated unit cells, inversion-mode nfet varactors AC-coupled and biased from VVAR |
+| vco_core | spice/vco_core.spice | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated unit cells with their off plates fed through res_high_po, inversion-mode nfet varactors AC-coupled and biased from VVAR |
 | coil | spice/coil.spice | coupled pi model, Q of 10, 2 nH differential primary, secondary to the other core's split tails (a model, never drawn) |
 | buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF |
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
@@ -141,7 +141,7 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 | cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
 | tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
 | pfd | spice/pfd.spice | nine-NAND detector, reset pulse 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss (pump bench runs at commit 0aeab02, schematic) |
-| cp | spice/cp.spice | 500 uA cascoded current-steering pump, lvt folded-cascode charge-sharing buffer, HOLD |
+| cp | spice/cp.spice | 500 uA cascoded current-steering pump with 1 um mirrors for matching, lvt folded-cascode charge-sharing buffer, HOLD |
 | loop_filter | spice/loop_filter.spice | R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF, kit resistors and MIM |
 | pilqa | spice/pilqa.spice | the top |
 
@@ -149,13 +149,13 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 
 | Bench | Script | What it runs |
 |---|---|---|
-| vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; every code at VCTRL 0.40, 0.535, 0.85, 1.165 and 1.30 V at -40 and 125 C, each code's table one run from a kick stepped up through VCTRL and each value settled from equal windows at its end; the band search by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart; a held point at each temperature extreme against the table; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures; device stress over every run |
-| pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
+| vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; the hold level that the pump's HOLD buffer drives into the filter at -40, 27 and 125 C; every code at VCTRL 0.40, 0.535, the hold level, 1.165 and 1.30 V at -40 and 125 C, each code's table one run from a kick stepped up through VCTRL and each value settled from equal windows at its end; the band search by the RTL's rule at the hold level at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart, with the searches that set CAL_FAIL; a held point at each temperature extreme against the table; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures; device stress over every run |
+| pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, REF through two kit clock inverters and FB through a copy of the TSPC divider's last stage, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
 | model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus |
-| loop | benches/loop.py loop | the operating point at the corner, then the specification's two runs: a settling run of the transistor detector, pump and filter around a behavioural oscillator and divider fitted in the same bench run, through a 100 ps phase step and 40 REF cycles, and ten REF cycles of the whole transistor top from lock through the same step, with the model on that step |
+| loop | benches/loop.py loop | the operating point at the corner, then the specification's two runs: a settling run of the transistor detector, pump and filter around a behavioural oscillator and divider fitted in the same bench run, through a 100 ps phase step and 200 REF cycles, and ten REF cycles of the whole transistor top from lock through the same step, with the model on that step and the stress of every device of the top |
 | logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
 
-The whole transistor loop through its step and 40 REF cycles would take over 30 CPU-minutes a corner, so the loop bench runs the specification's two runs in its place. The settling run holds the bias, detector, pump and filter as transistors around a behavioural oscillator and divider. The oscillator is the line through the bench's own tuning runs on the chosen code, VCTRL carries the varactor gates' capacitance from an AC run of both cores at the operating point, and FB is a ramp with the transistor run's median FB rise time. It starts in lock, REF (100 ohm source, 50 ps edges) steps 100 ps ahead, and it counts as locked when each of the last 8 of the 40 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The transistor run is the whole top, started from the operating point with the cores kicked by a current pulse and the pump off. REF is aligned with FB 100 ns after the kick, the pump is enabled, and after one REF cycle in lock REF steps 100 ps ahead. Each of the ten REF cycles after the step must hold 32 oscillator cycles with every correction of the right sign about that run's own balance. locked needs both runs, power_mw comes from the transistor run's last 10 REF cycles, and the model runs the transistor run's step from the same state: the largest difference in phase error per REF cycle over those ten cycles, as a share of the step, is step_error_pct.
+The whole transistor loop through its step and 40 REF cycles would take over 30 CPU-minutes a corner, so the loop bench runs the specification's two runs in its place. The settling run holds the bias, detector, pump and filter as transistors around a behavioural oscillator and divider. The oscillator's gain is a 30 mV secant of the bench's own tuning runs at the operating point, VCTRL carries the varactor gates' capacitance from an AC run of both cores at the operating point, and FB is a ramp with the transistor run's median FB rise time, delayed by the divider's delay measured in the same run. It starts in lock, REF (100 ohm source, 50 ps edges) steps 100 ps ahead, and it counts as locked when each of the last 8 of the 200 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The transistor run is the whole top, started from the operating point with the cores kicked by a current pulse and the pump off. REF is aligned with FB 100 ns after the kick, the pump is enabled, and after one REF cycle in lock REF steps 100 ps ahead. Each of the ten REF cycles after the step must hold 32 oscillator cycles with every correction of the right sign about that run's own balance. Over the same last 8 cycles the settling run must lie within 2 ps of the charge balance, the error at which the pump's net charge a cycle is zero and the loop rests (settling_rest_charge), and the row settling_rest asks the same about the detector's balance, which the pump's offset puts 4 to 5 ps away (pending). The bench prints the largest difference between the two runs over their ten shared cycles as a share of the step. VCTRL is read in every figure and plot as its mean over the 8 oscillator cycles before each REF edge, because it carries the varactors' harmonics (1.2 mV at 2f0 and 5.1 mV at 4f0 at tt, peak), which a REF edge locked to the oscillator would sample at one phase. Every device of the top is watched from 10 ns on, after the start from the forced operating point. locked needs both runs, power_mw comes from the transistor run's last 10 REF cycles, and the model runs the transistor run's step from the same state: the largest difference in phase error per REF cycle over those ten cycles, as a share of the step, is step_error_pct.
 
 The benches run ngspice under signoff's own start-up file, which selects its HSPICE-compatible mode. The block designers' scratch runs outside signoff did not, and the same deck moved by about 6 MHz between the two, so the block figures in doc/failures.rst are indicative and the bench figures above are the ones that count.
 
@@ -171,6 +171,7 @@ The project needs the `signoff` command, which judges what the project has built
 | `make vco` | the oscillator bench at tt |
 | `make test` | the measurement-script tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make plots` | the tuning and lock plots in doc/ from the last `make vco` and `make lock` |
+| `make mismatch` | the pump bench's 20 fixed-seed mismatch samples at ss and at ff, outside CI |
 
 Tools: ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the logic and model benches), Yosys (the synthesis test of pilqa_ctrl), the `signoff` command, Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, checks that the other tools are there, and runs `make test`.
 
