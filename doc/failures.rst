@@ -115,7 +115,7 @@ Operating point singular at ff
 
 
 Feedback divider over the stress limit
-  With every device of the top watched in the loop bench (design review R25) the TSPC divide-by-8 reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks of the converter, divider and detector load at -40 C and 0.82 GHz. Clock feedthrough and charge sharing push the TSPC's floating and stack nodes 0.1 to 0.24 V past the rails. Static pass-gate toggle stages in its place reached 2.026 V, then 1.987 V with 8 fF on the latch nodes, 1.950 V with one local clock phase and lvt converter drivers, and 1.943 V at ff in the loop bench with loads on the replica and a wider pull-up (commits 6b421cb and f4d89bf), but the specification names a TSPC divider, so those stages were taken back (commit d0ada09). Widening their slave pass gate, to count a 0.95 GHz clock at ss and -40 C, had left the whole top without an operating point at tt. This is open.
+  With every device of the top watched in the loop bench (design review R25) the TSPC divide-by-8 reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks of the converter, divider and detector load at -40 C and 0.82 GHz. Clock feedthrough and charge sharing push the TSPC's floating and stack nodes 0.1 to 0.24 V past the rails. Static pass-gate toggle stages in its place reached 2.026 V, then 1.987 V with 8 fF on the latch nodes, 1.950 V with one local clock phase and lvt converter drivers, and 1.943 V at ff in the loop bench with loads on the replica and a wider pull-up (commits 6b421cb and f4d89bf), but the specification names a TSPC divider, so those stages were taken back (commit d0ada09). Widening their slave pass gate, to count a 0.95 GHz clock at ss and -40 C, had left the whole top without an operating point at tt. Within the TSPC form, kit MIM to ground on the dynamic nodes of the three stages (8 fF on a, b, n1 and n2, 18 fF on q) took the worst of the scratch deck from 2.131 to 1.982 V at ff and -40 C, and the divider still counted at ss from 0.72 to 0.92 GHz at both extremes, but in the loop bench it reached 1.969 V at ff with the converter at 1.958 V, and at tt FB's half period held 16.63 tank cycles in place of 16, so the bench stopped (commit d4f497e). lvt pull-downs in the converter's output and replica drivers on top of that took the scratch deck to 1.963 V, but left the loop bench's divider deck without an operating point at ff (commit 9a04089). Larger capacitors on the first stage stopped it counting 0.92 GHz at ss. Both changes were taken back. Capacitors chosen so that FB keeps its 16-cycle half period, checked in the loop bench's own divider deck at tt, are the next step. This is open.
 
 Oscillator
 ----------
