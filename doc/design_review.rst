@@ -147,8 +147,8 @@ The table keeps each finding with its failing case, its severity, the fix or the
    * - R25
      - No bench watched the stress of the second CML divider, the CML-to-CMOS converter, the TSPC divide-by-8 or the bias. The case held: with every device of the top watched, the TSPC divider reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks.
      - major
-     - Every device below the top is watched in the loop bench's transistor run (row top_stress, at most 1.95 V). The first 10 ns, in which the bench starts from a forced operating point with the detector free, are printed apart and not judged. Static toggle stages in place of the TSPC stages brought the divider to 1.943 V at ff, but the specification names a TSPC divider, so that attempt was taken back. The detector's own 2.032 V at ff is the overshoot that pump_stress holds open.
-     - Row top_stress in the loop bench at every corner, listed as pending with its attempts.
+     - Every device below the top is watched in the loop bench's transistor run (row top_stress, at most 1.95 V). The first 10 ns, in which the bench starts from a forced operating point with the detector free, are printed apart and not judged. Static toggle stages in place of the TSPC stages brought the divider to 1.943 V at ff, but the specification names a TSPC divider, so that attempt was taken back. Kit MIM on the TSPC's dynamic nodes, and lvt pull-downs in the converter's drivers, lowered the divider's peak in scratch decks but broke its count at tt or its operating point at ff in the loop bench, and were taken back too. The detector's own 2.032 V at ff is the overshoot that pump_stress holds open.
+     - Row top_stress in the loop bench at every corner, met at ss (1.912 V, loop bench through signoff sim, commit 8dd8848) and listed as pending for tt and ff with its three attempts.
    * - R26
      - The pump bench drove REF and FB alike, while the loop's FB comes from the TSPC's output stage, and the mismatch run stayed at tt, where the reset pulse is narrowest. The case held in part: with the real drives the tt error moved from +0.67 to -1.41 ps, not to the loop's -4 ps, and at ss the worst of the 20 samples was 32.6 ps (sigma 8.8 ps), 1.17 times the tt worst of 28.0 ps rather than 1.45 times (pump bench through signoff sim, commit abb8d1c).
      - major
