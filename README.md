@@ -18,52 +18,63 @@ The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequen
 
 ## Results
 
-Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit 8e98559 (schematic, hand-written SPICE with junction areas and estimated wire loads, no extraction yet) or, where the row says model, from the real-number model fitted in the same bench run. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
+Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit 125eb8b (schematic, hand-written SPICE with junction areas and estimated wire loads, no extraction yet) or, where the row says model, from the real-number model fitted in the same bench run. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| tuning_low | at most 3.12 GHz | 2.863 | 2.742 | 2.995 | vco, schematic | met |
-| tuning_high | at least 3.28 GHz | 3.541 | 3.421 | 3.673 | vco, schematic | met |
-| band_overlap | at least 1 MHz | 137.3 | 122.7 | 152.2 | vco, schematic | met |
-| varactor_spare | at least 15% | 37.3 | 34.8 | 36.1 | vco, schematic | met |
-| device_stress | at most 1.95 V | 1.860 | 1.775 | 1.941 | vco, schematic | met |
+| tuning_low | at most 3.12 GHz | 2.863 | 2.742 | 2.996 | vco, schematic | met |
+| tuning_high | at least 3.28 GHz | 3.540 | 3.420 | 3.672 | vco, schematic | met |
+| band_overlap | at least 1 MHz | 137.8 | 122.9 | 152.4 | vco, schematic | met |
+| varactor_spare | at least 15% | 37.4 | 27.5 | 30.5 | vco, schematic, searched at the measured hold level | met |
+| band_search_calibrates | 0 searches with CAL_FAIL | 0 | 1 of 159 | 0 | vco, schematic | missed at ss (pending) |
+| device_stress | at most 1.95 V | 1.859 | 1.775 | 1.942 | vco, schematic | met |
 | start_cold, start_hot | started | 81, 78 ns | 114, 105 ns | 57, 60 ns | vco, schematic, from BIAS_EN | met |
-| quadrature_sequence | Q lags I | 86.9 to 89.4 deg | 86.7 to 89.4 deg | 87.8 to 89.4 deg | vco, schematic | met |
-| tuning_settled | at most 0.1% | 0.027 | 0.040 | 0.017 | vco, schematic | met |
-| static_error | at most 50 ps, 20 samples | 28.0 (worst sample) | | | pump, schematic, mismatch | met |
-| static_error_corners | at most 50 ps | 0.69 | 0.45 | 1.31 | pump, schematic | met |
-| spur | at most -42 dBc | -77.5 | -70.5 | -80.3 | pump, schematic | met |
-| pump_current_low, pump_current_high | 450 to 550 uA | 483.2 to 511.5 | 469.8 to 502.5 | 512.8 to 525.8 | pump, schematic, 1.71 V, -40 and 125 C | met |
-| pump_matching | at most 5% | 2.51 | 3.15 | 2.19 | pump, schematic | met |
-| pump_dump_error | at most 5 mV | 2.42 | 2.71 | 2.11 | pump, schematic | met |
-| pump_hold_error | at most 2 mV | 0.35 | 0.37 | 0.28 | pump, schematic | met |
-| pump_kick | at most 2 mV | 1.13 | 1.08 | 1.24 | pump, schematic | met |
-| pump_stress | at most 1.95 V | 1.929 | 1.837 | 2.032 | pump, schematic | missed at ff (pending) |
-| loop_margin | at least 45 deg | 61.6 | 60.4 | 56.7 | model | met |
+| quadrature_sequence | Q lags I | 86.9 to 89.4 deg | 86.7 to 89.5 deg | 87.8 to 89.4 deg | vco, schematic | met |
+| tuning_settled | at most 0.1% | 0.027 | 0.043 | 0.015 | vco, schematic | met |
+| static_error | at most 50 ps, 20 samples | 19.4 (worst sample) | | | pump, schematic, mismatch | met |
+| static_error_corners | at most 50 ps | 1.09 | 1.21 | 0.08 | pump, schematic | met |
+| spur | at most -42 dBc | -76.9 | -70.4 | -81.2 | pump, schematic | met |
+| pump_current_low, pump_current_high | 450 to 550 uA | 485.0 to 512.3 | 471.6 to 501.6 | 514.8 to 525.9 | pump, schematic, 1.71 V, -40 and 125 C | met |
+| pump_matching | at most 5% | 2.24 | 2.62 | 2.13 | pump, schematic | met |
+| pump_dump_error | at most 5 mV | 2.41 | 2.68 | 2.12 | pump, schematic | met |
+| pump_hold_error | at most 2 mV | 0.34 | 0.35 | 0.27 | pump, schematic | met |
+| pump_kick | at most 2 mV | 1.13 | 0.99 | 1.26 | pump, schematic | met |
+| pump_stress | at most 1.95 V | 1.937 | 1.859 | 2.031 | pump, schematic | missed at ff (pending) |
+| loop_margin | at least 45 deg | 61.6 | 60.4 | 56.8 | model | met |
 | ramp_lock | 0 losses | 0 | 0 | 0 | model | met |
-| ramp_error | at most 30 ps | 1.42 | 5.20 | 3.49 | model | met |
+| ramp_error | at most 30 ps | 1.21 | 3.73 | 3.05 | model | met |
 | cold_start | locked | locked | locked | locked | model, at 97.5, 100 and 102.5 MHz | met |
-| lock_typical, lock_corners | locked | locked, -12.4 ps | locked, -16.4 ps | locked, -12.8 ps | loop, settling run (behavioural oscillator and divider) worst of the last 8 cycles, and the whole transistor run's count and signs | met |
-| power | at most 50 mW | 38.3 | 34.4 | 42.8 | loop, whole transistor run, last 10 REF cycles | met |
-| model_agreement | at most 20% | 3.94 | 3.78 | 3.15 | loop, whole transistor run against model, 10 REF cycles | met |
+| lock_typical, lock_corners | locked | locked | locked | locked | loop, settling run (behavioural oscillator and divider) and the whole transistor run's count and signs | met |
+| settling_rest_charge | at most 2 ps | 0.38 | 0.35 | 0.31 | loop, settling run, last 8 of 200 cycles from the charge balance | met |
+| settling_rest | at most 2 ps | 4.35 | 3.02 | 4.68 | loop, settling run, last 8 of 200 cycles from the detector's balance | missed (pending) |
+| top_stress | at most 1.95 V | 2.020 | 1.912 | 2.129 | loop, whole transistor run from 10 ns, every device of the top | missed at tt and ff (pending) |
+| power | at most 50 mW | 38.3 | 34.3 | 42.7 | loop, whole transistor run, last 10 REF cycles | met |
+| model_agreement | at most 20% | 4.86 | 3.90 | 4.20 | loop, whole transistor run against model, 10 REF cycles | met |
 | logic_bench | 0 failures | 0 | | | logic, RTL and model in Icarus | met |
 | logic_reset | 0 unknowns | 0 | | | logic, Icarus | met |
 | jitter, fom_stretch, iq_error, iq_error_corners, flow_route, flow_setup, flow_hold | | not built | | | | pending |
+
+The worst device of top_stress is the TSPC divider's xn2b at tt (2.020 V) and ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V, the pump's xmdx1 at 1.986 V and the converter's xmn3n at 1.958 V.
 
 Other figures of the same runs:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| operating point (code, VCTRL) | 3, 0.810 V | 1, 0.854 V | 5, 0.847 V | loop |
-| pump current, oscillator gain at the operating point | 501.7 uA, -371 MHz/V | 483.1 uA, -356 MHz/V | 525.5 uA, -370 MHz/V | loop |
-| crossover, phase margin at the operating point | 2.10 MHz, 66.1 deg | 2.23 MHz, 62.9 deg | 1.89 MHz, 65.9 deg | loop |
-| settling run's final error after the 100 ps step, and the detector's balance | -11.2 ps, -4.9 ps | -14.8 ps, -8.3 ps | -11.3 ps, -3.2 ps | loop, settling run |
-| whole transistor run's error ten cycles after the step, and its balance | 25.5 ps, -6.5 ps | 21.9 ps, -10.1 ps | 30.0 ps, -4.5 ps | loop, transistor run |
-| gain range over the codes the search keeps | 272 to 362 MHz/V | 280 to 390 MHz/V | 244 to 342 MHz/V | vco |
-| worst loop margin case | code 4, 1.165 V, -40 C | code 0, 0.85 V, -40 C | code 6, 1.165 V, -40 C | model |
+| hold level at -40, 27 and 125 C | 0.8458, 0.8459, 0.8463 V | 0.8029, 0.8031, 0.8037 V | 0.8882, 0.8883, 0.8887 V | vco |
+| operating point (code, VCTRL) | 3, 0.809 V | 1, 0.853 V | 5, 0.847 V | loop |
+| pump current, oscillator gain (wide and 30 mV secant) at the operating point | 502.1 uA, -371.4 and -374.2 MHz/V | 482.8 uA, -355.9 and -360.3 MHz/V | 527.2 uA, -369.7 and -374.0 MHz/V | loop |
+| crossover, phase margin at the operating point | 2.10 MHz, 66.1 deg | 2.23 MHz, 63.0 deg | 1.89 MHz, 65.9 deg | loop |
+| divider delay (tank edge to FB) | 973 ps | 1,239 ps | 772 ps | loop |
+| settling run's final error, detector balance and charge balance | -0.74, -4.88 and -0.37 ps | -4.98, -8.00 and -4.84 ps | 1.29, -3.34 and 1.57 ps | loop, settling run |
+| settling against transistor run over their ten shared cycles | 3.4% of the step | 3.9% | 1.8% | loop |
+| whole transistor run's error ten cycles after the step, and its balance | 25.9 ps, -6.5 ps | 23.4 ps, -10.2 ps | 30.0 ps, -4.4 ps | loop, transistor run |
+| VCTRL ripple at 2f0 and 4f0, peak | 1.16, 5.12 mV | 0.83, 3.21 mV | 0.76, 7.57 mV | loop, transistor run before the step |
+| gain range over the codes the search keeps | 273 to 361 MHz/V | 270 to 382 MHz/V | 260 to 366 MHz/V | vco |
 | cold-start lock time | 96.0 us | 96.0 us | 96.0 us | model, 97.5 MHz |
 
-The three faults of the configuration were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 17.1 (tt), 19.7 (ss) and 14.3 degrees (ff); sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,470 and 1,701 ps; neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench.
+The ripple on VCTRL repeats every oscillator cycle, so it puts sidebands at the oscillator's own harmonics (about -82.5 dBc at 3f0 and 5f0 at tt, -79 dBc at ff) and adds no jitter. A local RC on each core's varactor gates would remove it, and is not needed.
+
+The three faults of the configuration were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 14.3 to 19.7 degrees, sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,613 and 1,848 ps, and neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench. The mismatch samples at the other corners (`make mismatch`, outside CI) gave a worst static error of 23.4 ps at ss and 12.6 ps at ff (pump bench through signoff sim, commit 2e33915, before VMID's divider moved to res_high_po).
 
 ![tuning](doc/tuning_tt.png)
 
@@ -71,7 +82,19 @@ The three faults of the configuration were caught in the same run: filter_r1_len
 
 Both plots are drawn by doc/plots.py from the tt runs of the vco and loop benches in the same CI run (`python3 doc/plots.py build/signoff/pilqa` after a whole `signoff run`, or `make plots` after `make vco` and `make lock`).
 
-Bench cost in the same run, single-threaded CPU per run: vco 2,490 s (tt), 2,389 s (ss), 2,610 s (ff); loop 760, 769 and 948 s; model 1,015, 980 and 998 s; pump 166, 183 and 185 s and about 48 s a mismatch sample. The filter fault's model reruns took 897 to 973 s and the pump fault's reruns 146 to 177 s. The whole CI script took 75 minutes of wall time on 8 cores and about 319 CPU-minutes (19,013 s user and 124 s system), of which the spec check took 44 minutes of wall time and the faults 31, against the 35 minutes and 150 CPU-minutes asked for. The budgets missed are on the pending list.
+### Simulation cost
+
+Each bench spreads its independent ngspice and Icarus runs over worker threads, one run folder each, as many as the cores that the process may use. Every run first takes one of the machine's cores through lock-file slots shared by every bench, so the benches that signoff starts side by side never put more runs on the machine than it has cores, and each run's own time limit starts when it has a core. Transient and AC decks use KLU, which cost 10 to 12% less a time point, except decks with .noise and the pump bench's decks with idle cores (design failures, Pump). Every bench prints bench_cpu_s, bench_wall_s, bench_time_points and bench_workers. The figures below are from the same CI run, on 8 cores, with every bench sharing the machine.
+
+| Bench | CPU a corner (tt, ss, ff) | Time points a corner | CPU a time point | Wall a corner | Before (CI run of commit 8e98559) |
+|---|---|---|---|---|---|
+| vco | 1,341, 1,179, 1,357 s | 220,960, 213,713, 228,734 | 5.5 to 6.1 ms | 12 to 13 min | 2,389 to 2,610 s |
+| loop | 867, 897, 963 s | 159,913, 171,979, 170,579 | 5.2 to 5.6 ms (the transistor run 9.2 to 10.5 ms) | 8.4 to 9.3 min | 760 to 948 s |
+| model | 659, 587, 630 s | 90,954, 87,636, 88,956 (ngspice) | 6.7 to 7.2 ms with the Icarus runs | 11 to 14 min | 980 to 1,015 s |
+| pump | 114, 125, 116 s, and 39 to 52 s a mismatch sample | 14,293, 15,904, 14,424 | 7.8 to 8.0 ms | 4 to 9 min | 166 to 185 s, 48 s a sample |
+| logic | 111 s | none (Icarus) | | 1.0 min | |
+
+The whole CI script took 32.3 minutes of wall time on 8 cores (24.0 minutes for the spec check and 7.6 for the faults) and 203 CPU-minutes (11,998 s user and 199 s system), against 75 minutes and 319 CPU-minutes in the CI run of commit 8e98559. The aim of 40 minutes is met and the aim of 170 CPU-minutes is not: the benches' own figures add up to 165 CPU-minutes in the spec check, and the filter fault's model reruns and the other faults take the rest. On a 2-core machine the same work would take about 100 minutes, inside CI's 120 but with little room for the drawn cores, the iq bench and the jitter budget. The budgets still missed are on the pending list.
 
 ## Ports
 
@@ -132,7 +155,7 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 
 | Block | File | Circuit |
 |---|---|---|
-| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.85 V), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast) |
+| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.472 VDD from a res_high_po divider), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast) |
 | vco_core | spice/vco_core.spice | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated unit cells with their off plates fed through res_high_po, inversion-mode nfet varactors AC-coupled and biased from VVAR |
 | coil | spice/coil.spice | coupled pi model, Q of 10, 2 nH differential primary, secondary to the other core's split tails (a model, never drawn) |
 | buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF |
