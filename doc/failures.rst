@@ -87,7 +87,7 @@ REF overshoot at the detector's input
   The kit driver into the detector's REF input and 5 fF takes REF to 1.93 V at tt, with 86 mV of undershoot, and the detector's REF input inverter xnir becomes the worst device of the pump bench at tt (1.937 V gate to source) and ss (1.855 V). At ff the worst is still xnf1 at 2.032 V (commit 2e33915).
 
 Pump bench on the worker pool
-  The bench's independent runs share the worker pool. At tt it took 104.6 s of CPU and 75.3 s of wall time on two workers with one bench at a time (commit 2e33915), against 103 s of CPU and 103 s of wall time serial before, because the real drivers add a lag run and about a quarter more time points. A mismatch sample took 43.9 to 51.8 s of CPU. The ss and ff corner runs, made while samples ran beside them, took 122 to 195 s. The budget of 2 minutes a corner is still missed and stays open.
+  The bench's independent runs share the worker pool. At tt it took 104.6 s of CPU and 75.3 s of wall time on two workers with one bench at a time (commit 2e33915), against 103 s of CPU and 103 s of wall time serial before, because the real drivers add a lag run and about a quarter more time points. A mismatch sample took 43.9 to 51.8 s of CPU. The ss and ff corner runs, made while samples ran beside them, took 122 to 195 s. In the CI run of commit 125eb8b the bench took 114 s of CPU at tt, 125 s at ss and 116 s at ff, and 39 to 52 s a mismatch sample, so the budget of 2 minutes a corner is still missed at ss and stays open.
 
 Divider and buffers
 -------------------
@@ -330,6 +330,8 @@ Oscillator bench over its budget
 
   In the CI run of commit 8e98559, which also carries the divider and buffer changes of R22, the bench still took 2,490 s of CPU at tt, 2,388 s at ss and 2,610 s at ff, against 2,516, 2,372 and 2,711 s in the CI run of commit b38db13. At ss the code 0 table run computed 10,434 time points where the eight points of one control voltage had computed 35,280, but each point cost more. Rerun alone on the same machine with two simulations running, the stepped deck took 107.6 s of analysis for 10,433 points (37,825 iterations, 3.6 a point, 2.8 ms an iteration), and the first point of the old deck 41.3 s for 4,409 points (15,614 iterations, 3.5 a point, 2.6 ms an iteration), while the whole old deck of eight points averaged 6.6 ms a point. The stepped deck on the circuits of commit b38db13 took 94 s, so R22's devices add about 17%. The iterations a point did not change, so the rest of the difference lies in the cost of an iteration under load and in the points after the first of each old run, and it was not separated further. The budget is open.
 
+  The bank units' feed resistors are now res_high_po, whose kit model is a plain resistor, in place of res_xhigh_po, which the kit models as a behavioural source (design review R23). With the same bench code at tt the old resistors took 2,212 s of CPU for 190,600 time points and the new ones 1,518 s for 191,476 (11.6 against 7.9 ms a point on a loaded machine), and every table and search point moved by -0.009 to +0.024% (signoff sim, commit a25489a). The runs now go side by side: code 0 at both extremes first at 5 ps, then the other codes at a step taken from code 0's fastest window lowered by 1% a code, still guarded by the 50-steps-a-cycle check, then the held checks and the search points. In the CI run of commit 125eb8b the bench took 1,341 s of CPU at tt, 1,179 s at ss and 1,357 s at ff, and 12 to 13 minutes of wall time, within the 25 minutes, so the budget is met.
+
 Swing still growing at the end of a point
   The first ss run with 22 ns points (commit ab37339) stopped on code 7 at 0.85 V and 125 C, whose swing was still growing (0.565 to 0.596 V over its last two 2 ns windows). On the cores of commit df120cc a 10 mV kick starts the tank with about 4 mV of swing, which at ss and 125 C on the low bands doubles only every 2 ns or so, so the swing reached its level after about 20 ns. The oscillator bench now starts its points from a 0.1 V kick, and the ss run then read every point (commit 350bb2b), the held check on that point finding 0.069%. The tuning module keeps 10 mV for the other benches that call it.
 
@@ -412,3 +414,5 @@ Model bench over its budget
   The first tt run in this form (commit b1f1256) read the gains at -40 C as 424 and 175 MHz/V at 0.85 and 1.165 V, against 383 and 155 MHz/V in the CI run, although the last windows of the same points gave 399 and 159 MHz/V, and those of the CI run 394 and 161 MHz/V. A 30 mV secant is 0.13 to 0.47% of the frequency, and the extrapolation of each point moves it by a few hundredths of a percent. The secant is now taken between the two points' last windows, where their common approach cancels. In the CI run's waveforms those secants moved by at most 3% at tt and ff and 6% at ss between 16 and 20 ns, and at 1.165 V they rise, so the margin is read low rather than high. A gain point run as a 30 mV step 16 ns into its window point's run was also tried (scratch, ss, 125 C). The step itself settled within 0.01% in 6 to 8 ns, but the secant then carries the window point's remaining approach, 18 MHz/V (12%) at 1.165 V, so it was not adopted.
 
   The tuning points now take 78,565 time points at tt against 108,243, and the tt run of commit 6d1f0bc took 923 s of CPU, its ss run 816 s and its ff run 702 s. Their worst check misses were 0.131, 0.114 and 0.151%, against 0.139, 0.104 and 0.135% in the CI run, and the margins 61.7, 60.4 and 56.7 degrees against 61.4, 60.9 and 56.7. The CPU time of the same simulation moves with the machine's load: the tt run of commit b1f1256 read the same points in 722 s, and in the CI run the ff tuning took 645 s in the bench and 967 s in the fault's rerun of it. The bench stays over its budget. Its 27 points are the fewest that the fit, its checks and the gains need, the starts are those the scenarios start from, and the two ramps are 1 ms each way. On the quieter run the other parts took 255 s, so the points would have to run for about 12 ns to bring the bench within 600 s at tt, where the readings above lie up to 0.07% off against a fit tolerance of 0.2%. This is open.
+
+  The bench's block decks, tuning points, starts and Icarus scenarios now run in three rounds of independent runs on the worker pool, each in its own run folder, the starts from rest at a 25 ps step in place of 15 ps (start times 0.3 to 1.0 ns later, 39% fewer points) and the divider at 10 ps in place of 6 ps (its delay 0.9 ps longer). Its figures at tt and ss were unchanged, and code 7 at 1.30 V at the extremes now runs at about 59 steps a cycle in place of 51, because it is read before the 27 C point that bounded its step, which reads it 0.03 to 0.04% higher. A single DC sweep for the pump currents gave the same currents but took 35 s of CPU against 7.7 s, and was not taken. In the CI run of commit 125eb8b the bench took 659 s of CPU at tt, 587 s at ss and 630 s at ff, and the filter fault's reruns 566 to 608 s, so the budget is still missed at tt and ff. This is open.
