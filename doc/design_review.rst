@@ -143,22 +143,22 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The settling run stopped 40 REF cycles after the step while it was still moving, and its oscillator was a wide secant with a divider of no delay. The case held: at tt its final error was -10.8 ps against a detector balance of -4.8 ps (loop bench through signoff sim, commit 815dcd0).
      - major
      - The settling run covers 200 REF cycles, its oscillator gain is a 30 mV secant at the operating point (two more short oscillator runs), and its behavioural divider carries the delay measured on the divider in the same bench run. The bench prints the largest difference between the settling and transistor runs over their ten shared cycles as a share of the step (settling_vs_transistor_pct). The row for rest as asked, within 2 ps of the detector's balance over the last 8 cycles, does not hold as a rule of rest: the loop comes to rest where the pump's net charge a REF cycle is zero, which lies 4 to 5 ps from the point where the detector's net pulse width is zero, because of the pump's own offset. The row is kept and listed, and a second row judges the distance from the charge balance.
-     - Rows settling_rest (detector balance, pending) and settling_rest_charge (charge balance), with lock_typical and lock_corners, in the loop bench at every corner. In runs through signoff sim at tt and ff on the divider that was later rejected (R25) the run rested 0.41 and 0.45 ps from the charge balance and 3.8 to 5.2 ps from the detector's balance, and the settling and transistor runs differed by 3.1 and 1.6% of the step.
+     - Rows settling_rest (detector balance, pending) and settling_rest_charge (charge balance), with lock_typical and lock_corners, in the loop bench at every corner. In the CI run of commit 125eb8b the run rested 0.38, 0.35 and 0.31 ps from the charge balance and 4.35, 3.02 and 4.68 ps from the detector's balance at tt, ss and ff, its final error was -0.74, -4.98 and 1.29 ps, and the settling and transistor runs differed by 3.4, 3.9 and 1.8% of the step.
    * - R25
      - No bench watched the stress of the second CML divider, the CML-to-CMOS converter, the TSPC divide-by-8 or the bias. The case held: with every device of the top watched, the TSPC divider reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks.
      - major
      - Every device below the top is watched in the loop bench's transistor run (row top_stress, at most 1.95 V). The first 10 ns, in which the bench starts from a forced operating point with the detector free, are printed apart and not judged. Static toggle stages in place of the TSPC stages brought the divider to 1.943 V at ff, but the specification names a TSPC divider, so that attempt was taken back. Kit MIM on the TSPC's dynamic nodes, and lvt pull-downs in the converter's drivers, lowered the divider's peak in scratch decks but broke its count at tt or its operating point at ff in the loop bench, and were taken back too. The detector's own 2.032 V at ff is the overshoot that pump_stress holds open.
-     - Row top_stress in the loop bench at every corner, met at ss (1.912 V, loop bench through signoff sim, commit 8dd8848) and listed as pending for tt and ff with its three attempts.
+     - Row top_stress in the loop bench at every corner, In the CI run of commit 125eb8b it was met at ss (1.912 V) and missed at tt (2.020 V) and ff (2.129 V), both on the TSPC divider's xn2b, with the detector's xnf1 at 2.032 V at ff, and it is listed as pending with its three attempts.
    * - R26
      - The pump bench drove REF and FB alike, while the loop's FB comes from the TSPC's output stage, and the mismatch run stayed at tt, where the reset pulse is narrowest. The case held in part: with the real drives the tt error moved from +0.67 to -1.41 ps, not to the loop's -4 ps, and at ss the worst of the 20 samples was 32.6 ps (sigma 8.8 ps), 1.17 times the tt worst of 28.0 ps rather than 1.45 times (pump bench through signoff sim, commit abb8d1c).
      - major
      - REF is driven through two kit clock inverters (clkinv_2, then clkinv_4) and FB through a copy of the TSPC's last stage with its load in the top, both aligned at the detector's pins by their measured lags. Every mirror of the pump is 1 um long at twice its width, four times the area at the same overdrive, for half the threshold mismatch. The reset width is unchanged, because a faster reset path would undo the slow reset edge and latch loading that hold down the detector's overshoot. `make mismatch` runs the 20 seeds at ss and ff outside CI.
-     - Rows static_error (20 samples at tt) and static_error_corners. With the longer mirrors the worst sample was 17.8 ps at tt, 23.4 ps at ss and 12.6 ps at ff (signoff sim, commits 8c5943e and 2e33915), and the remaining difference from the loop's balance was not separated.
+     - Rows static_error (20 samples at tt) and static_error_corners. With the longer mirrors the worst sample was 23.4 ps at ss and 12.6 ps at ff (`make mismatch` through signoff sim, commit 2e33915), and in the CI run of commit 125eb8b 19.4 ps at tt, with corner errors of 1.09, 1.21 and 0.08 ps. The remaining difference from the loop's balance was not separated.
    * - R27
      - VMID is 0.472 VDD, but the vco bench's band search held VCTRL at 0.85 V while the model searched at the measured hold level. The case held at ss, where the hold level is 0.803 V.
      - major
      - The vco bench measures the level that the HOLD buffer drives into the filter at -40, 27 and 125 C with the model bench's own function, and its tables read that level in place of the 0.85 V column, so the search, the spare and the model search at the same level.
-     - Row varactor_spare at every corner. At the measured levels (0.846 V at tt, 0.803 V at ss, 0.888 V at ff) the spare was 37.4, 27.5 and 30.5% against 37.3, 34.8 and 36.1% searched at 0.85 V (vco bench through signoff sim, commits a25489a, f327cde and commit 164e542).
+     - Row varactor_spare at every corner. At the measured levels (0.846 V at tt, 0.803 V at ss, 0.888 V at ff) the spare was 37.4, 27.5 and 30.5% (CI run of commit 125eb8b) against 37.3, 34.8 and 36.1% searched at 0.85 V in the CI run of commit 8e98559.
    * - R28
      - VCTRL carries the varactors' harmonics, and the loop bench sampled it at REF edges, which are locked to the oscillator. The case held: the sampled VCTRL jumped from 808.1 to 814.7 mV at the first edge after the step (tt, commit 815dcd0).
      - major
