@@ -12,6 +12,7 @@ import numpy as np
 import loopgain
 import measure
 import model
+import pump as pump_bench
 import stress
 from deck import (COIL, TOP, BenchError, band_sources, control, corner_from_env, oscillator, oscillator_lines,
                   run_bench, run_folder, write_deck)
@@ -679,17 +680,10 @@ def evaluate_settling(corner, run, kvco, load):
 
 def charge_steps(t, nodes, weights, samples):
     """Change of the charge held on the weighted nodes between successive sample times."""
-    samples = measure.as_increasing(samples, "samples", 2)
-    if samples[0] < t[0] or samples[-1] > t[-1]:
-        raise ValueError("a sample falls outside the waveform")
-    charge = np.zeros(samples.size)
     for name, weight in weights.items():
-        if name not in nodes:
-            raise ValueError(f"no waveform {name}")
         if not weight > 0:
             raise ValueError(f"weight {weight} of {name} is not positive")
-        charge += weight * np.interp(samples, t, nodes[name])
-    return np.diff(charge)
+    return np.diff(pump_bench.stored_charge(t, nodes, weights, sum(weights.values()), samples))
 
 
 def charge_balance(errors, steps, kvco):
