@@ -159,29 +159,37 @@ def test_garbled_output_raises(first, message):
         monitor.take("", "run")
 
 
-def test_peaks_from_a_simulation(tmp_path):
+def cell_monitor(tmp_path, **options):
     shutil.copy(CASES / "stress_devices.spice", tmp_path)
     sources = [tmp_path / "stress_devices.spice", "xu a c ctl cell\n"]
-    monitor = Monitor(Netlist.read(sources).devices(["xu"]))
+    return Monitor(Netlist.read(sources).devices(["xu"]), **options)
+
+
+def run_cell(tmp_path, title, drain, saves, commands):
     deck = [
-        "* stress run",
+        f"* {title}",
         ".include stress_devices.spice",
-        "v1 a 0 sin(0.5 1 1g)",
+        f"v1 a 0 {drain}",
         "v2 c 0 0.2",
         "vctl ctl 0 1.8",
         "xu a c ctl cell",
-        *monitor.save_lines(),
+        *saves,
         ".control",
         "set num_threads=1",
         "set numdgt=12",
         "tran 5p 3n 0 5p",
-        *monitor.commands("peaks.txt"),
+        *commands,
         "quit",
         ".endc",
         ".end",
     ]
     (tmp_path / "stress.spice").write_text("\n".join(deck) + "\n")
     run_ngspice("stress.spice", tmp_path, timeout=60)
+
+
+def test_peaks_from_a_simulation(tmp_path):
+    monitor = cell_monitor(tmp_path)
+    run_cell(tmp_path, "stress run", "sin(0.5 1 1g)", monitor.save_lines(), monitor.commands("peaks.txt"))
     monitor.take((tmp_path / "peaks.txt").read_text(), "sine")
 
     # drain swings from -0.5 to 1.5 V under a 1.8 V gate
@@ -195,31 +203,12 @@ def test_peaks_from_a_simulation(tmp_path):
 
 
 def test_peaks_in_a_window_of_a_simulation(tmp_path):
-    shutil.copy(CASES / "stress_devices.spice", tmp_path)
-    sources = [tmp_path / "stress_devices.spice", "xu a c ctl cell\n"]
-    late = Monitor(Netlist.read(sources).devices(["xu"]))
-    early = Monitor(Netlist.read(sources).devices(["xu"]), prefix="early")
+    late = cell_monitor(tmp_path)
+    early = cell_monitor(tmp_path, prefix="early")
+
     # the drain swings from -0.5 to 1.5 V until 2 ns, then from 0 to 1 V
-    deck = [
-        "* windowed stress run",
-        ".include stress_devices.spice",
-        "v1 a 0 pwl(0 -0.5 1n 1.5 2n -0.5 2.1n 0 2.6n 1 3n 0.5)",
-        "v2 c 0 0.2",
-        "vctl ctl 0 1.8",
-        "xu a c ctl cell",
-        *late.save_lines(),
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        "tran 5p 3n 0 5p",
-        *late.window_commands("late.txt", after=2.1e-9),
-        *early.window_commands("early.txt", before=2.1e-9),
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    (tmp_path / "stress.spice").write_text("\n".join(deck) + "\n")
-    run_ngspice("stress.spice", tmp_path, timeout=60)
+    run_cell(tmp_path, "windowed stress run", "pwl(0 -0.5 1n 1.5 2n -0.5 2.1n 0 2.6n 1 3n 0.5)", late.save_lines(),
+             late.window_commands("late.txt", after=2.1e-9) + early.window_commands("early.txt", before=2.1e-9))
     late.take((tmp_path / "late.txt").read_text(), "late")
     early.take((tmp_path / "early.txt").read_text(), "early")
     # the gate at 1.8 V is then the largest, to the drain at 0 V and to the bulk
