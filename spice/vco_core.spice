@@ -7,8 +7,6 @@ xcn n y sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 xsw x band y vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=50.4 ps=50.4  $ wide for on-resistance, the unit q dominates the low band loss
 xrx x vvar vss sky130_fd_pr__res_high_po w=0.35 l=12.1  $ about 13 kohm, holds the off plates at vvar so the switch never sees more than vdd, and settles them in about 3 ns
 xry y vvar vss sky130_fd_pr__res_high_po w=0.35 l=12.1  $ high_po, because the kit models xhigh_po's body as a behavioural source that cost as much a time point as every mosfet
-cwx x vss 3f  $ wire estimate
-cwy y vss 3f  $ wire estimate
 .ends bank_unit
 
 * cross-coupled pair
@@ -55,19 +53,4 @@ xb2u1 outp outn band2 vvar vss bank_unit
 xb2u2 outp outn band2 vvar vss bank_unit
 xb2u3 outp outn band2 vvar vss bank_unit
 
-* wire estimates
-cwgp gp vss 20f  $ wire estimate
-cwgn gn vss 20f  $ wire estimate
-cwoutp outp vss 15f  $ wire estimate
-cwoutn outn vss 15f  $ wire estimate
-cwsp sp vss 5f  $ wire estimate
-cwsn sn vss 5f  $ wire estimate
-cwct ct vss 20f  $ wire estimate
-cwsource_gate source_gate vss 20f  $ wire estimate
-cwcascode_gate cascode_gate vss 20f  $ wire estimate
-cwsource_mid source_mid vss 10f  $ wire estimate
-cwdiode_mid diode_mid vss 2f  $ wire estimate
-cwib ib vss 2f  $ wire estimate
-cwvap vap vss 5f  $ wire estimate
-cwvan van vss 5f  $ wire estimate
 .ends vco_core
