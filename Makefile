@@ -1,8 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock vco mismatch test scripts signoff pending plots
+.PHONY: lock vco mismatch test scripts signoff pending plots layout
 
 lock:
 	$(SIGNOFF) sim signoff/pilqa.toml loop --corner tt
@@ -17,13 +18,17 @@ mismatch:
 	done; \
 	exit $$status
 
-test: scripts
+test: layout scripts
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/vco_core.py
 
 scripts:
 	$(PYTHON) -m pytest -q tests
