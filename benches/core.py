@@ -75,7 +75,8 @@ def main():
     for temp, reading in readings.items():
         figures[f"swing_{side(temp)}_v"] = reading.swing
         print(f"# {temp:g} C: {reading.frequency / 1e9:.5f} GHz (last window {reading.last / 1e9:.5f}), "
-              f"swing {reading.swing:.3f} V, Q behind I by {reading.lag_deg[0]:.1f} to {reading.lag_deg[1]:.1f} degrees")
+              f"swing {reading.swing:.3f} V, Q behind I by {reading.lag_deg[0]:.1f} to "
+              f"{reading.lag_deg[1]:.1f} degrees")
     return figures
 
 

@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -7,12 +6,12 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "vco_core.gds"
 
-# device sizes, as in spice/vco_core.spice
+# device sizes, as in spice/vco_core.spice, each MOS width that of one finger (w/nf)
 PAIR = dict(fingers=32, width=3.0, length=0.15)
 TAIL = dict(fingers=36, width=7.0, length=0.35)
-TAIL_ROWS = 2
+TAIL_ROWS = 2  # folded to the pair's width
 VARACTOR = dict(fingers=100, width=2.0, length=0.5)
-VARACTOR_ROWS = 4
+VARACTOR_ROWS = 4  # folded under the coupling capacitor
 REFERENCE = dict(fingers=1, width=8.0, length=1.0)
 REFERENCE_CASCODE = dict(fingers=1, width=16.0, length=0.5)
 COPY = dict(fingers=4, width=8.0, length=1.0)
@@ -24,7 +23,7 @@ SOURCE_DIODE = dict(fingers=4, width=14.0, length=0.7)
 SOURCE_DIODE_CASCODE = dict(fingers=4, width=28.0, length=0.35)
 SOURCE = dict(fingers=78, width=14.0, length=0.7)
 SOURCE_CASCODE = dict(fingers=78, width=28.0, length=0.35)
-CASCODE_PARTS = 3
+CASCODE_PARTS = 3  # parts of each half, with n-tap columns between them
 BANK_SWITCH = dict(fingers=20, width=2.0, length=0.15)
 BANK_CAP = 8.0
 BANK_FEED = dict(width=0.35, length=12.1)
@@ -33,7 +32,8 @@ VARACTOR_FEED = dict(width=0.7, length=1.8)
 FIXED_CAP = 14.2
 DECAP = 20.0
 REST = dict(width=0.35, length=22.0)
-BANK_UNITS = (("band0", 1), ("band1", 2), ("band2", 4))
+# binary weights interleaved about the middle unit, from the bottom of the column up
+BANK_ORDER = ("band2", "band1", "band2", "band0", "band2", "band1", "band2")
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -45,10 +45,11 @@ LAYERS = {
     "met4pin": (71, 16), "met4label": (71, 5),
 }
 
-# cut size, spacing and the enclosure kept inside the shape that holds the cuts
+# cut size and spacing
 CUTS = {
     "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2),
 }
+# metals below and above each via, and the margin its cuts keep inside them
 STACK = {
     "via1": ("met1", "met2", 0.09), "via2": ("met2", "met3", 0.1), "via3": ("met3", "met4", 0.1),
 }
@@ -264,14 +265,14 @@ def mirror(box):
     return Box(-box.x2, box.y1, -box.x1, box.y2)
 
 
-def strap(d, x1, x2, boxes, cut="via2", bottom=None, top=None):
+def strap(d, x1, x2, boxes, bottom=None, top=None):
     """A vertical met3 strap from x1 to x2 with a via2 onto each met2 box in boxes."""
     low = min(box.y1 for box in boxes) if bottom is None else bottom
     high = max(box.y2 for box in boxes) if top is None else top
     d.rect("met3", Box(x1, low, x2, high))
     for box in boxes:
         region = Box(x1, box.y1, x2, box.y2)
-        d.via(cut, region, thin=0.065 if box.y2 - box.y1 < 0.45 else None)
+        d.via("via2", region, thin=0.065 if box.y2 - box.y1 < 0.45 else None)
 
 
 def straps(d, x1, x2, count, width, boxes, **extra):
@@ -448,7 +449,7 @@ def varactor(d, base, side, top):
     return dict(devices=devices, gates=gates, gate_x=gate_x, ring=outer, x=x, extent=extent(size))
 
 
-def bank_unit(d, base, band_x):
+def bank_unit(d, base):
     """Two MIMs, their switch between them and the two feed resistors under them, from y = base."""
     feed = BANK_FEED["length"] + 2 * HEAD
     inner_gap = 0.7
@@ -464,8 +465,8 @@ def bank_unit(d, base, band_x):
     left_cap = d.mim(-cap_edge - BANK_CAP, cap_y, BANK_CAP)
     right_cap = d.mim(cap_edge, cap_y, BANK_CAP)
 
-    # x on the left plate, y on the right
-    # the via2 pads sit on a tongue of the plate, because Magic keeps via2 0.1 clear of capm
+    # x lands on the left plate and y on the right, each through a via2 pad on a tongue of the plate,
+    # because Magic keeps via2 0.1 um clear of capm
     for cap, bus, head in ((left_cap, switch["d"], left_feed["high"]), (right_cap, switch["s"], right_feed["low"])):
         capm = cap["capm"]
         pad_x = (capm.x2 + 0.2, capm.x2 + 1.0) if cap is left_cap else (capm.x1 - 1.0, capm.x1 - 0.2)
@@ -583,13 +584,12 @@ def draw():
     # bank column
     arm_y = (core_ring.y2 + 2.6, core_ring.y2 + 3.6)
     bank_base = core_ring.y2 + 4.0
-    order = ["band2", "band1", "band2", "band0", "band2", "band1", "band2"]
     band_x = {"band1": (-3.0, -2.4), "band0": (-0.3, 0.3), "band2": (2.4, 3.0)}
     units = []
     ring_link = (4.8, 5.4)
     previous_ring = core_ring
-    for k, band in enumerate(order):
-        unit = bank_unit(d, bank_base + k * (BANK_CAP + 2.4), band_x)
+    for k, band in enumerate(BANK_ORDER):
+        unit = bank_unit(d, bank_base + k * (BANK_CAP + 2.4))
         units.append((band, unit))
         d.rect("met1", Box(ring_link[0], previous_ring.y2 - 0.41, ring_link[1], unit["ring"].y1 + 0.41))
         previous_ring = unit["ring"]
@@ -619,7 +619,7 @@ def draw():
 
     # coupling capacitors, varactors and their feeds
     unit_capm = units[0][1]["caps"][0]["capm"]
-    feed_top = None
+    feed_tops = {}
     vvar_x = {-1: (-19.2, -18.4), 1: (18.4, 19.2)}
     vctrl_y = (bias["ring"].y2 + 0.6, bias["ring"].y2 + 1.2)
     vctrl_ends = []
@@ -663,7 +663,7 @@ def draw():
         vvar = feed["high"]
         spine = Box(vvar_x[side][0], vvar.y1, vvar_x[side][1], vvar.y2)
         d.rect("met2", vvar.join(spine))
-        feed_top = vvar.y1
+        feed_tops[side] = vvar.y1
 
     vctrl = Box(vctrl_ends[0][0], vctrl_y[0], vctrl_ends[1][1], vctrl_y[1])
     d.rect("met3", vctrl)
@@ -674,7 +674,7 @@ def draw():
     d.rect("met2", join)
     d.label("vvar", "met2", Box(-0.5, join.y1, 0.5, join.y2))
     for side in (-1, 1):
-        d.rect("met2", Box(vvar_x[side][0], feed_top, vvar_x[side][1], join.y2))
+        d.rect("met2", Box(vvar_x[side][0], feed_tops[side], vvar_x[side][1], join.y2))
         for _, unit in units:
             head = unit["feeds"][0 if side < 0 else 1]
             route = Box(head.x1, head.cy - 0.25, head.x2, head.cy + 0.25)
