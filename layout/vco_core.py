@@ -597,10 +597,13 @@ def draw():
             top = cap["top"]
             arm = Box(top.x1, top.cy - 1.0, top.x2, top.cy + 1.0)
             d.rect("met4", arm.join(Box(target[0], arm.y1, target[1], arm.y2)))
+    # every band line runs the whole column, so band1 and band2 load outp and outn alike
+    lowest = units[0][1]["switch"]["g"].y1 - 1.0
+    highest = units[-1][1]["switch"]["g"].y2
     for band, x in band_x.items():
         gates = [unit["switch"]["g"] for name, unit in units if name == band]
-        strap(d, *x, gates)
-        d.label(band, "met3", Box(x[0], gates[0].y1 - 1.0, x[1], gates[0].y1))
+        strap(d, *x, gates, bottom=lowest, top=highest)
+        d.label(band, "met3", Box(x[0], lowest, x[1], lowest + 1.0))
     bank_top = units[-1][1]["caps"][0]["capm"].y2
 
     # fixed capacitor on top of the column
