@@ -37,5 +37,6 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-plots:
+plots: layout
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
