@@ -446,7 +446,7 @@ def varactor(d, base, side, top):
     for device in devices:
         inner = inner.join(device["box"])
     outer = d.ring(inner.grow(0.6), "p")
-    return dict(devices=devices, gates=gates, gate_x=gate_x, ring=outer, x=x, extent=extent(size))
+    return dict(gates=gates, gate_x=gate_x, ring=outer, x=x, extent=extent(size))
 
 
 def bank_unit(d, base):
@@ -480,7 +480,7 @@ def bank_unit(d, base):
     for head in (left_feed["low"], right_feed["high"]):
         d.via("via1", head, thin=0.07)
     return dict(switch=switch, ring=ring, caps=(left_cap, right_cap),
-                feeds=(left_feed["low"], right_feed["high"]), height=BANK_CAP + 2.4)
+                feeds=(left_feed["low"], right_feed["high"]))
 
 
 def draw():
