@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock vco mismatch test scripts signoff pending plots layout
+.PHONY: lock vco mismatch test scripts signoff pending plots layout extract
 
 lock:
 	$(SIGNOFF) sim signoff/pilqa.toml loop --corner tt
@@ -18,7 +18,7 @@ mismatch:
 	done; \
 	exit $$status
 
-test: layout scripts
+test: extract scripts
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
@@ -29,6 +29,11 @@ test: layout scripts
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/vco_core.py
+
+# the loop's benches simulate the extracted core with its fingers merged, which keeps every wiring capacitor
+extract: layout
+	$(SIGNOFF) extract signoff/pilqa_vco.toml vco_core --out build/signoff/extract --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/pex/vco_core.spice
 
 scripts:
 	$(PYTHON) -m pytest -q tests
