@@ -712,6 +712,29 @@ def static_error(data, capacitance, source, sink, vdd):
     return static_offset(charge, source, sink) + pins, pins
 
 
+def pulse_widths(t, up, dn, level, starts, window):
+    """Mean high times of the detector's up and dn outputs over the windows that begin at starts."""
+    widths = [measure.high_time(t, wave, level, starts, window) for wave in (up, dn)]
+    if any(np.any(width <= 0) for width in widths):
+        raise ValueError("a window holds no up or dn pulse")
+    return tuple(float(np.mean(width)) for width in widths)
+
+
+def balance_gap(charge, source, sink, up_width, dn_width):
+    """FB offset from the detector's balance to the charge balance, and the share of it that the currents give.
+
+    The detector's balance is the offset at which its up and dn pulses are equally wide, and the charge
+    balance the offset at which the net charge a cycle is zero, both FB late positive. The currents' share
+    is the source against sink current over the pulses' overlap; the rest comes from the switches' timing
+    and charge injection.
+    """
+    if not (up_width > 0 and dn_width > 0):
+        raise ValueError(f"pulse widths must be positive, got up {up_width} and dn {dn_width}")
+    gap = static_offset(charge, source, sink) + (up_width - dn_width)
+    current = (source - sink) / ((source + sink) / 2) * (up_width + dn_width) / 2
+    return gap, current
+
+
 def pump_currents(results, label):
     source = results[label, "source"]["current"]
     sink = source - results[label, "both"]["current"]
@@ -808,10 +831,24 @@ def corner_run(corner):
     print(f"# static offset {static * 1e12:.2f} ps (FB late positive, pins {pins * 1e12:.2f} ps apart) into "
           f"{capacitance * 1e12:.1f} pF, ripple {ripple * 1e6:.1f} uV at {F_REF / 1e6:g} MHz; complement after true "
           f"output: upb {skews['up'] * 1e12:.1f} ps, dnb {skews['dn'] * 1e12:.1f} ps")
+
+    # where the pump's charge balance lies from the detector's
+    charge = charge_per_cycle(aligned["time"], aligned, CHARGE_WEIGHTS, capacitance, samples)
+    up_width, dn_width = pulse_widths(aligned["time"], aligned["v(up)"], aligned["v(dn)"], vdd / 2, samples[:-1],
+                                      T_REF / 2)
+    gap, current = balance_gap(charge, source[0], sink[0], up_width, dn_width)
+    print(f"# charge balance {gap * 1e12:.2f} ps from the detector's balance: {current * 1e12:.2f} ps from source "
+          f"{source[0] * 1e6:.2f} against sink {sink[0] * 1e6:.2f} uA at {vctrl:.4f} V, {(gap - current) * 1e12:.2f} ps "
+          f"from the switches' timing and charge injection; up {up_width * 1e12:.1f} ps and dn "
+          f"{dn_width * 1e12:.1f} ps wide with the pins aligned")
     figures.update({
         "static_ps": abs(static) * 1e12,
         "spur_dbc": spur_dbc(kvco, ripple, F_REF),
         "skew_ps": abs(worst(list(skews.values()))) * 1e12,
+        "balance_gap_ps": abs(gap) * 1e12,
+        "gap_current_ps": current * 1e12,
+        "gap_switching_ps": (gap - current) * 1e12,
+        "width_difference_ps": (up_width - dn_width) * 1e12,
     })
 
     # hand-over from HOLD and settling in HOLD

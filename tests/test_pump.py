@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import bands
 from deck import BenchError
 from pump import (DIVIDER_OUTPUT, EDGE, FIRST_EDGE, HOLD_TIME, REF_CELLS, AtVmid, aligned_run, aligned_samples,
-                  charge_per_cycle, current_figures, feedback_driver, finer_step, gain_level, hold_error, hold_run,
-                  kit_cells, largest_movement, operating_point, output_skew, rising_offset, session, spur_dbc,
+                  balance_gap, charge_per_cycle, current_figures, feedback_driver, finer_step, gain_level, hold_error, hold_run,
+                  kit_cells, largest_movement, operating_point, output_skew, pulse_widths, rising_offset, session, spur_dbc,
                   static_offset, tone_amplitude, transition_times, worst)
 
 PS = 1e-12
@@ -66,6 +66,61 @@ def test_static_offset_takes_the_side_that_cancels():
     assert static_offset(-5e-15, 520e-6, 480e-6) == pytest.approx(-5e-15 / 520e-6)
     with pytest.raises(ValueError, match="positive"):
         static_offset(1e-15, -500e-6, 500e-6)
+
+
+def test_pulse_widths_of_known_pulses():
+    t = np.linspace(0, 4 * T_REF, 400001)
+    rises = T_REF * np.arange(1, 4)
+    up = pulse_train(t, rises, 330 * PS)
+    dn = pulse_train(t, rises + 5 * PS, 320 * PS)
+    starts = rises - 2 * NS
+    assert pulse_widths(t, up, dn, 0.9, starts, 5 * NS) == pytest.approx((330 * PS, 320 * PS), abs=0.05 * PS)
+    assert pulse_widths(t, dn, up, 0.9, starts, 5 * NS) == pytest.approx((320 * PS, 330 * PS), abs=0.05 * PS)
+
+
+def test_pulse_widths_reject_a_missing_pulse_and_a_short_waveform():
+    t = np.linspace(0, 4 * T_REF, 400001)
+    rises = T_REF * np.arange(1, 4)
+    up = pulse_train(t, rises, 330 * PS)
+    dn = pulse_train(t, rises[:2], 320 * PS)
+    with pytest.raises(ValueError, match="no up or dn pulse"):
+        pulse_widths(t, up, dn, 0.9, rises - 2 * NS, 5 * NS)
+    with pytest.raises(ValueError, match="outside"):
+        pulse_widths(t, up, up, 0.9, rises + 8 * NS, 5 * NS)
+
+
+def test_balance_gap_from_the_currents_alone():
+    # 1% more source than sink over 400 ps of equal pulses leaves 2 fC, which a 4 ps later FB cancels
+    source, sink = 502.5e-6, 497.5e-6
+    charge = (source - sink) * 400 * PS
+    gap, current = balance_gap(charge, source, sink, 400 * PS, 400 * PS)
+    assert gap == pytest.approx(charge / sink)
+    assert current == pytest.approx(4 * PS)
+
+    # the same pump with the sink the stronger one sits the other way
+    gap, current = balance_gap(-charge, sink, source, 400 * PS, 400 * PS)
+    assert gap == pytest.approx(-charge / sink)
+    assert current == pytest.approx(-4 * PS)
+
+
+def test_balance_gap_adds_the_detector_widths():
+    # equal currents: a net charge of zero with up 6 ps wider puts the charge balance 6 ps after the detector's
+    gap, current = balance_gap(0.0, 500e-6, 500e-6, 326 * PS, 320 * PS)
+    assert gap == pytest.approx(6 * PS)
+    assert current == pytest.approx(0.0)
+    gap, _ = balance_gap(0.0, 500e-6, 500e-6, 320 * PS, 326 * PS)
+    assert gap == pytest.approx(-6 * PS)
+
+    # 1 fC more from the source with equal widths is 2 ps of switch offset at 500 uA
+    gap, current = balance_gap(1e-15, 500e-6, 500e-6, 320 * PS, 320 * PS)
+    assert gap - current == pytest.approx(2 * PS)
+
+
+def test_balance_gap_rejects_bad_input():
+    with pytest.raises(ValueError, match="pulse widths"):
+        balance_gap(0.0, 500e-6, 500e-6, 0.0, 320 * PS)
+    with pytest.raises(ValueError, match="positive"):
+        balance_gap(1e-15, 500e-6, -500e-6, 320 * PS, 320 * PS)
 
 
 def test_tone_amplitude_picks_the_reference_component():
