@@ -689,14 +689,14 @@ def charge_steps(t, nodes, weights, samples):
 def charge_balance(errors, steps, kvco):
     """Phase error at which the pump's net charge a cycle is zero, where the loop comes to rest.
 
-    The detector's balance is where its pulse widths match, which is not where the pump's charges cancel
-    (about 4 ps apart at tt), so the rest is judged about this point instead.
+    The detector's balance is where its pulse widths match, and the pump's own offset can put the point
+    where its charges cancel elsewhere, so the rest is judged about both.
     """
     return measure.detector_balance(errors, np.sign(kvco) * measure.as_series(steps, "charge steps"))
 
 
 def rest_error(errors, balance, count=REST_CYCLES):
-    """Largest distance of the last count errors from the detector's balance."""
+    """Largest distance of the last count errors from a balance."""
     errors = measure.as_series(errors, "errors", count)
     if not np.isfinite(balance):
         raise ValueError(f"balance must be finite, got {balance}")
