@@ -244,3 +244,28 @@ def gain_range(vctrl, tables, codes, span=LOCK_WINDOW):
     if not slopes:
         raise ValueError("no code to take the gain of")
     return min(slopes), max(slopes)
+
+
+def code_steps(at_level):
+    """Step from each code to the next slower one, as a share of the slower code's frequency.
+
+    at_level maps each search temperature to the frequency of every code at that temperature's hold level.
+    Returns the steps of codes 0 to 6 at each temperature; a code that is not slower than the one before
+    it is an error, because the search assumes frequency falls with code.
+    """
+    if not at_level:
+        raise ValueError("no search temperature")
+    steps = {}
+    for temp, frequencies in at_level.items():
+        missing = [code for code in range(BAND_CODES) if code not in frequencies]
+        if missing:
+            raise ValueError(f"{temp} C: no frequency for code {missing[0]}")
+        values = np.array([frequencies[code] for code in range(BAND_CODES)], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError(f"{temp} C: NaN, inf or non-positive frequency among the codes")
+        ratios = values[:-1] / values[1:] - 1
+        if np.any(ratios <= 0):
+            code = int(np.argmax(ratios <= 0))
+            raise ValueError(f"{temp} C: code {code + 1} is not slower than code {code}")
+        steps[temp] = ratios
+    return steps

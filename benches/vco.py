@@ -162,6 +162,13 @@ def main():
     print(f"# searches: {len(results)}, CAL_FAIL in {len(failed)}")
     for search_temp, target, code, count, _ in failed:
         print(f"# CAL_FAIL: {target / 1e9:.5f} GHz searched at {search_temp:g} C keeps code {code} at {count} counts")
+
+    # bank steps at the hold level
+    steps = bands.code_steps(searched)
+    figures["band_step_max_pct"] = 100 * max(values.max() for values in steps.values())
+    for temp in SEARCH_TEMPERATURES:
+        print(f"# steps at {temp} C, codes 0-1 to 6-7: " + " ".join(f"{100 * value:.2f}" for value in steps[temp]) + " %")
+
     kept = sorted({result[2] for result in results})
     ranges = [bands.gain_range(points[temp], {temp: tables[temp]}, kept) for temp in TEMPERATURES]
     figures["kvco_min_mhz_per_v"] = min(low for low, _ in ranges) / 1e6

@@ -282,3 +282,46 @@ def test_missing_hold_level_fails():
         spare_from_levels({-40: points[-40]}, table, searched, {27: 0.80}, (-40, 125))
     with pytest.raises(ValueError, match="VMID"):
         level_points((0.40, 0.535, 1.165, 1.30), 0.80)
+
+
+# band steps
+
+from bands import code_steps
+
+
+def test_steps_are_shares_of_the_slower_code():
+    frequencies = {code: 3.3e9 / 1.02 ** code for code in range(8)}
+    frequencies[1] = 3.3e9 / 1.025
+    frequencies[2] = frequencies[1] / 1.018
+    steps = code_steps({-40: frequencies})[-40]
+    assert steps[0] == pytest.approx(0.025)
+    assert steps[1] == pytest.approx(0.018)
+    assert steps[2] == pytest.approx(1.02 ** 2 / (1.025 * 1.018) * 1.02 - 1)
+    assert steps[6] == pytest.approx(0.02)
+
+
+def test_steps_keep_each_temperature_apart():
+    slow = {code: 3.2e9 / 1.019 ** code for code in range(8)}
+    fast = {code: 3.4e9 / 1.024 ** code for code in range(8)}
+    for order in ({-40: fast, 125: slow}, {125: slow, -40: fast}):
+        steps = code_steps(order)
+        assert steps[-40] == pytest.approx([0.024] * 7)
+        assert steps[125] == pytest.approx([0.019] * 7)
+
+
+def test_steps_refuse_missing_garbled_or_rising_codes():
+    frequencies = {code: 3.3e9 / 1.02 ** code for code in range(8)}
+    with pytest.raises(ValueError, match="no search temperature"):
+        code_steps({})
+    missing = dict(frequencies)
+    del missing[5]
+    with pytest.raises(ValueError, match="no frequency for code 5"):
+        code_steps({27: missing})
+    garbled = dict(frequencies)
+    garbled[2] = float("nan")
+    with pytest.raises(ValueError, match="NaN"):
+        code_steps({27: garbled})
+    rising = dict(frequencies)
+    rising[4] = rising[3] * 1.001
+    with pytest.raises(ValueError, match="code 4 is not slower than code 3"):
+        code_steps({27: rising})
