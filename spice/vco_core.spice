@@ -2,9 +2,9 @@
 
 * bank unit cell
 .subckt bank_unit p n band vvar vss
-xcp p x sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ about 1.8% of frequency per unit
-xcn n y sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
-xsw x band y vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=50.4 ps=50.4  $ wide for on-resistance, the unit q dominates the low band loss
+xcp p x sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6  $ sets the step, at most 2.2% (code 0 to 1 at ss), so a target between two codes stays within the search's 12 counts
+xcn n y sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xsw x band y vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=50.4 ps=50.4  $ wide for on-resistance, the unit q dominates the low band loss; kept when the mims shrank, and its off capacitance in series takes about a fifth off the step
 xrx x vvar vss sky130_fd_pr__res_high_po w=0.35 l=12.1  $ about 13 kohm, holds the off plates at vvar so the switch never sees more than vdd, and settles them in about 3 ns
 xry y vvar vss sky130_fd_pr__res_high_po w=0.35 l=12.1  $ high_po, because the kit models xhigh_po's body as a behavioural source that cost as much a time point as every mosfet
 cwx x vss 3f  $ wire estimate
@@ -44,9 +44,11 @@ xrvn van vvar vss sky130_fd_pr__res_high_po w=0.7 l=1.8
 xvn van vctrl van vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234
 
 * fixed capacitance
-xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2  $ sets the band centre, 3.2 GHz falls between codes 2 and 3 at vctrl 0.85 V
+xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.55 l=14.55  $ sets the band centre
 
 * band bank
+* every bit is whole units: steps 0-1, 2-3, 4-5 and 6-7 are one unit whatever the larger bits weigh, so
+* heavier upper bits to even out the steps would widen the span by under 0.4% and cost the single drawn cell
 xb0u0 outp outn band0 vvar vss bank_unit
 xb1u0 outp outn band1 vvar vss bank_unit
 xb1u1 outp outn band1 vvar vss bank_unit
