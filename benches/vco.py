@@ -24,7 +24,7 @@ FIRST_HOLD = 14e-9
 STEP_HOLD = 9e-9
 # code 0 runs first at the fixed step, and its fastest window, lowered by 1% a code, bounds every other
 # code at the same temperature. With the step's 2% margin, check_steps passes while code c reads at least
-# about (c - 2)% below code 0, against about 1.8% a code in the bank.
+# about (c - 2)% below code 0, against 1.4 to 2.3% a code in the bank.
 CODE_FALL = 0.01
 
 
