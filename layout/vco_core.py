@@ -25,11 +25,11 @@ SOURCE = dict(fingers=78, width=14.0, length=0.7)
 SOURCE_CASCODE = dict(fingers=78, width=28.0, length=0.35)
 CASCODE_PARTS = 3  # parts of each half, with n-tap columns between them
 BANK_SWITCH = dict(fingers=20, width=2.0, length=0.15)
-BANK_CAP = 8.0
+BANK_CAP = 7.6
 BANK_FEED = dict(width=0.35, length=12.1)
 COUPLING_CAP = 30.0
 VARACTOR_FEED = dict(width=0.7, length=1.8)
-FIXED_CAP = 14.2
+FIXED_CAP = 12.8
 DECAP = 20.0
 REST = dict(width=0.35, length=22.0)
 # binary weights interleaved about the middle unit, from the bottom of the column up

@@ -42,7 +42,7 @@ xrvn van vvar vss sky130_fd_pr__res_high_po w=0.7 l=1.8
 xvn van vctrl van vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=234 ps=234
 
 * fixed capacitance
-xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.55 l=14.55  $ sets the band centre, about 70 MHz lower a um of side at 3.2 GHz and tt
+xcf0 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8  $ sets the band centre on the extracted core, whose wiring takes the place of 14.55 um of side; about 90 MHz a um of side at 3.5 GHz and tt
 
 * band bank
 * every bit is whole units: steps 0-1, 2-3, 4-5 and 6-7 are one unit whatever the larger bits weigh, so
