@@ -82,14 +82,14 @@ def test_worst_keeps_the_sign_in_either_order():
 
 
 def test_settled_phases_average_the_last_two_windows():
-    phases, drift = settled_phases([[80, 100, 90, 90], [90.1, 89.9, 90, 90], [90.3, 89.7, 90, 90]])
-    assert phases == pytest.approx([90.2, 89.8, 90, 90])
-    assert drift == pytest.approx(0.2)
+    phases, drift = settled_phases([[80, 100, 90, 90], [90.1, 89.9, 90, 90], [90.16, 89.84, 90, 90]])
+    assert phases == pytest.approx([90.13, 89.87, 90, 90])
+    assert drift == pytest.approx(0.06)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_unsettled_phases_fail(order):
-    windows = [[90, 90, 90, 90], [91, 89, 90, 90]]
+    windows = [[90, 90, 90, 90], [90, 90, 90.15, 90]]
     if order:
         windows.reverse()
     with pytest.raises(ValueError, match="still move"):
