@@ -6,7 +6,7 @@ import numpy as np
 
 import loop
 import measure
-from deck import BenchError, band_sources, control, corner_from_env, oscillator_lines, run_bench, run_folder, write_deck
+from deck import band_sources, control, corner_from_env, oscillator_lines, run_bench, run_folder, write_deck
 from spice_run import parallel, read_wrdata, run_ngspice
 
 F_TARGET = loop.F_TARGET
@@ -29,9 +29,10 @@ SETTLED_DEG = 0.1
 # fewest whole cycles in a window, and the least length of the mean phasor of a window's edges
 MIN_CYCLES = 8
 MIN_COHERENCE = 0.95
-# a run that settles with CK90 ahead of CK0 reads about 180 degrees from the product's sequence
+# CK90 more than half a cycle after CK0 means that CK90 leads, against the product's sequence
 WRONG_WAY_DEG = 180.0
-RUN_LIMIT = 1800
+# ngspice time limit, about four times a run at the 10 ms a time point of a loaded machine
+RUN_LIMIT = 600
 
 
 # measurements
