@@ -1,8 +1,8 @@
 """Mean and sigma of the iq bench's signed deviations over a mismatch run.
 
-signoff's report.json keeps only the worst sample of a row, so the figures are read from each sample's
-command.log below the run's spec folder (build/signoff/pilqa after a whole run, or the folder given to
-signoff sim with --out).
+signoff keeps only each sample's row figure (error_deg, in spec/values.csv) and the worst of them (in
+report.json), so the signed deviations are read from each sample's command.log below the run's spec folder
+(build/signoff/pilqa after a whole run, or the folder given to signoff sim with --out).
 """
 
 import argparse

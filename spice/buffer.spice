@@ -13,9 +13,9 @@ cwgn gn vss 2f $ wire and mim bottom plate estimate
 xrfp ap gp vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ about 73 kohm, holds the gate at the trip point
 xrfn an gn vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ matched to xrfp
 xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ small for input capacitance
-xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small for input capacitance
+xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.7 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strength of a 1 x 0.35 device at four times the area, because its threshold spread led the output delay spread
 xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ matched to the other side
-xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to the other side
+xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.7 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to the other side
 cwap ap vss 1f $ wire estimate
 cwan an vss 1f $ wire estimate
 
@@ -54,11 +54,11 @@ xrrb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=289.5 $ matched to xrra
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ supply ripple filter
 xrlp out fo vss sky130_fd_pr__res_high_po w=0.35 l=293.9 $ about 290 kohm output average, far above the gate load
 xclp fo vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ dominant loop pole, settles in about 40 ns
-xma1 gp fo sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long for offset and matching
-xma2 da vref sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xma1
+xma1 gp fo sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ large for offset, which moves the output edge by about 60 fs a millivolt
+xma2 da vref sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xma1
 xrta sa vss vss sky130_fd_pr__res_high_po w=0.35 l=109.5 $ about 110 kohm, 4 uA tail, loop gain near ten at tt
-xma3 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load
-xma4 gp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xma3
+xma3 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, large for offset as xma1
+xma4 gp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xma3
 cwfo fo vss 1f $ wire estimate
 cwda da vss 0.5f $ wire estimate
 cwsa sa vss 0.5f $ wire estimate

@@ -16,6 +16,11 @@ xccn inn ckgn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
 cwckgp ckgp vss 3f $ wire and mim bottom plate estimate
 cwckgn ckgn vss 3f $ wire and mim bottom plate estimate
 
+* clock input trim
+* The divider's clock inputs load each tank node with about 2 fF more than the replicas below (45.4 against 43.4 fF at 3.2 GHz and tt), which left Q 1.75 degrees short of 90 behind I.
+xctrimp ckgp vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ about 3 fF on the gate side, 2 fF at the tank node
+xctrimn ckgn vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ matched to xctrimp
+
 * clock pairs with their tails
 xmc1 d1 ckgp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
 xmc2 d2 ckgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
