@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from iq import (OUTPUTS, deviations, phase_deg, rising_edges, settled_phases, successive_phases, window_phases,
-                worst, wrong_way)
+from iq import (OUTPUTS, deviations, phase_deg, rising_edges, sequence_figures, settled_phases, successive_phases,
+                window_phases, worst, wrong_way)
 
 F = 3.2e9
 T = 1 / F
@@ -152,3 +152,21 @@ def test_wandering_phase_fails():
 def test_garbled_phases_fail(phases, message):
     with pytest.raises(ValueError, match=message):
         deviations(phases)
+
+
+def test_a_run_settled_the_wrong_way_is_counted_and_judged():
+    results = {"i_first": (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01), "q_first": (3.2e9, [270.0, 270.0, 270.0, 270.0], 0.01)}
+    figures = sequence_figures(results)
+    assert figures["wrong_way_runs"] == 1
+    assert figures["error_deg"] == pytest.approx(180)
+    assert figures["dev_ck270_ck0_i_first_deg"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_error_is_the_worst_run_in_either_order(order):
+    runs = [("i_first", (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01)), ("q_first", (3.2e9, [88.0, 92.5, 88.0, 91.5], 0.01))]
+    if order:
+        runs.reverse()
+    figures = sequence_figures(dict(runs))
+    assert figures["wrong_way_runs"] == 0
+    assert figures["error_deg"] == pytest.approx(2.5)
