@@ -13,15 +13,16 @@ F_TARGET = loop.F_TARGET
 OUTPUTS = ("ck0", "ck90", "ck180", "ck270")
 VECTORS = [f"v({name})" for name in OUTPUTS] + ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
 SEQUENCES = ("i_first", "q_first")
-SAMPLE_SEQUENCES = ("q_first",)
+SAMPLE_SEQUENCES = ("i_first",)
 KICKED = {"i_first": ("i_p", "q_p"), "q_first": ("q_p", "i_p")}
 # the second core is kicked a quarter period after the first, so each run starts in its own sequence
 KICK = "pulse(0 1m {delay:.6e} 10p 10p 50p 1)"
 QUARTER = 1 / (4 * F_TARGET)
 STEP = loop.max_step(loop.REF_RANGE[1] * loop.N)
-# the tanks settle within about 45 ns of either start at tt, and the buffers' duty-cycle loops follow with a
-# time constant near 20 ns, so the outputs are read over the last 10 ns of 100
-RUN = 100e-9
+# the outputs are read over the last 10 ns of each run. From the I-first start they are within 0.03 degrees
+# of their settled phases by 50 ns at tt. Turning round from the Q-first start upsets the buffers' duty-cycle
+# loops, which take another 50 ns to settle.
+RUNS = {"i_first": 60e-9, "q_first": 100e-9}
 WINDOW = 5e-9
 WINDOWS = 4
 # the phases of the last two windows must agree to this, or the run has not settled
@@ -131,15 +132,16 @@ def run_body(corner, code, vctrl, sequence):
 def sequence_run(corner, code, vctrl, sequence):
     corner = run_folder(corner, sequence)
     name = f"iq_{sequence}"
+    run = RUNS[sequence]
     body = run_body(corner, code, vctrl, sequence)
-    body += control(f"tran 2p {RUN} 0 {STEP:.6g}", f"wrdata {name}.txt " + " ".join(VECTORS))
+    body += control(f"tran 2p {run} 0 {STEP:.6g}", f"wrdata {name}.txt " + " ".join(VECTORS))
     deck = write_deck(corner.workdir / f"{name}.sp", f"iq bench, {sequence.replace('_', ' ')}", corner, body,
                       temp=corner.temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=RUN_LIMIT)
     data = read_wrdata(corner.workdir / f"{name}.txt", VECTORS)
     t = data["time"]
-    frequency = measure.mean_frequency(t, data["v(i_p)"] - data["v(i_n)"], 0.0, RUN - WINDOW, RUN)
-    windows = window_phases(data, corner.vdd, RUN)
+    frequency = measure.mean_frequency(t, data["v(i_p)"] - data["v(i_n)"], 0.0, run - WINDOW, run)
+    windows = window_phases(data, corner.vdd, run)
     for index, phases in enumerate(windows):
         print(f"# {sequence} window {index}: " + " ".join(f"{phase:.3f}" for phase in phases))
     phases, drift = settled_phases(windows)
@@ -166,8 +168,9 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     sequences = SAMPLE_SEQUENCES if sample else SEQUENCES
     if sample:
-        print("# mismatch sample: the cores start from the Q-first sequence alone, which must turn round to the "
-              "product's, because both sequences would take about 3 CPU-minutes a sample against 2")
+        print("# mismatch sample: the cores start from the I-first sequence alone, because the Q-first start needs "
+              "a run of 100 ns to turn round and settle, which would take a sample from about 1.7 to 3.2 CPU-minutes; "
+              "the corner runs start from both")
 
     # the code and VCTRL at which the loop bench locks at 3.2 GHz, because the outputs are judged where the
     # product runs, and the hold level is on the searched code only before the loop has moved VCTRL
