@@ -18,6 +18,7 @@ KICKED = {"i_first": ("i_p", "q_p"), "q_first": ("q_p", "i_p")}
 # the second core is kicked a quarter period after the first, so each run starts in its own sequence
 KICK = "pulse(0 1m {delay:.6e} 10p 10p 50p 1)"
 QUARTER = 1 / (4 * F_TARGET)
+# half this step moved the deviations by under 0.003 degrees at tt
 STEP = loop.max_step(loop.REF_RANGE[1] * loop.N)
 # the outputs are read over the last 10 ns of each run. From the I-first start they are within 0.03 degrees
 # of their settled phases by 50 ns at tt. Turning round from the Q-first start upsets the buffers' duty-cycle
