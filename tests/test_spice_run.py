@@ -56,8 +56,9 @@ def test_timeout_stops_the_run(tmp_path):
 
 
 def test_operating_point_fallback_stops_the_run(tmp_path):
-    # the fallback would finish this small deck, so the run must stop on the message itself
-    with pytest.raises(SimulationError, match="no operating point .*source stepping failed"):
+    # the fallback would finish this small deck, so the run must stop on the message itself; ngspice writes the
+    # two messages to different streams, so either can arrive first
+    with pytest.raises(SimulationError, match="(?i)no operating point .*(source stepping failed|transient op started)"):
         run_case("no_operating_point.spice", tmp_path)
 
 
