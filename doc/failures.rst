@@ -161,7 +161,7 @@ Bank switches stressed at power-up
 
 
 Band step wider than the search tolerance
-  At ss, searched at the measured hold level of 0.803 V, the step from code 0 to code 1 at -40 C is 2.50% (3.31174 against 3.23092 GHz), wider than twice the search's tolerance of 12 counts (1.2%). The target midway between them, 3.2697 GHz, counts 1037 on code 0 and 1011 on code 1, so either code is 13 counts off and the search sets CAL_FAIL (1 of 159 searches, vco bench through signoff sim, commit f327cde). The bank steps 2.0 to 2.5% a code, largest at code 0, where the bank adds least to the tank. This is open, for the bands' re-centring on the extracted core.
+  At ss, searched at the measured hold level of 0.803 V, the step from code 0 to code 1 at -40 C is 2.50% (3.31174 against 3.23092 GHz), wider than twice the search's tolerance of 12 counts (1.2%). The target midway between them, 3.2697 GHz, counts 1037 on code 0 and 1011 on code 1, so either code is 13 counts off and the search sets CAL_FAIL (1 of 159 searches, vco bench through signoff sim, commit f327cde, and again on commit 50e9ba2). The bank steps 2.0 to 2.5% a code, largest at code 0, where the bank adds least to the tank. Short AC runs of one bank unit gave its step at 3.2 GHz as 121.6, 105.6 and 91.0 fF a side at ss, tt and ff with 8 um plates, of which the switch's off capacitance in series takes about a fifth. The plates are now 7.6 um and the fixed capacitor grew from 14.2 to 14.55 um to keep the bands centred. The widest step fell to 2.18% at ss, 2.00% at tt and 1.83% at ff, and no search set CAL_FAIL at any corner (vco bench through signoff sim, commit 6c6c955, first attempt). The span shrank by about 1.8%, so the top of code 0 at ss and the bottom of code 7 at ff now lie about 3.3% beyond 3.28 and 3.12 GHz.
 
 Detector and TSPC divider
 -------------------------
@@ -241,10 +241,44 @@ Settling run judged before it came to rest
   The settling run stopped 40 REF cycles after the step, where a 2 MHz loop still holds about a tenth of the step: at tt its final error was -10.8 ps and the worst of its last 8 cycles -12.1 ps, against a detector balance of -4.8 ps (loop bench through signoff sim, commit 815dcd0). It now runs 200 REF cycles, with the oscillator gain of a 30 mV secant at the operating point and the divider's measured delay, and at tt its final error was -0.3 ps (commit b1d6d93).
 
 Detector balance is not where the loop rests
-  Judged against the detector's balance, the error at which its net pulse width is zero, the settling run's last 8 cycles lay 3.8 to 4.2 ps away at tt and 5.2 ps at ff, although the run had stopped moving (commits 3610868 and b1d6d93 at tt, f4d89bf at ff). The loop rests where the pump's net charge a REF cycle is zero, and the pump's offset puts that point 4 to 5 ps from the detector's balance. The bench therefore prints both distances. The row for rest about the detector's balance is kept and listed as missed, and a second row judges the distance from the charge balance, a line fitted to the filter charge of each cycle against its error, which was 0.41 ps at tt and 0.45 ps at ff.
+  Judged against the detector's balance, the error at which its net pulse width is zero, the settling run's last 8 cycles lay 3.8 to 4.2 ps away at tt and 5.2 ps at ff, although the run had stopped moving (commits 3610868 and b1d6d93 at tt, f4d89bf at ff), and 4.35, 3.02 and 4.68 ps at tt, ss and ff in the CI run of commit 125eb8b. The loop rests where the pump's net charge a REF cycle is zero. With the pins aligned in the pump bench that point lay 4.44, 3.95 and 4.86 ps from the detector's balance (commit 50e9ba2), of which the source against the sink current at the operating VCTRL explained only -0.72, -1.68 and -0.05 ps. The rest came from the switch drives. In copies of the aligned deck with 0 V sources in the two out switches the source's current pulse was 22.3 ps shorter than the detector's dn pulse and the sink's 26.3 ps shorter than up, while resizing the switches or adding 20 fF at their common nodes moved the gap by under 0.6 ps. The detector's dn output also carried 10 fF of pump input against 15 fF on up. The sink's input stage now has the source side's sizes (3 and 6 um) with its enable devices scaled to match, and the sink out switch's off edge (XMDA3) is trimmed from 3 to 2.8 um. In the aligned decks a trim of XMDA3 alone moved with device speed and could not meet every corner (0.11, -1.80 and 1.43 ps at 2 um), and the equal input stage alone left 3.21, 4.14 and 2.80 ps. Together they left 0.31, 0.52 and 0.47 ps. The pump bench prints the gap and its two shares, and row pump_balance_gap (at most 1 ps) guards it. The settling run then rested 0.26, 1.19 and 0.43 ps from the detector's balance at tt, ss and ff (loop bench through signoff sim on the pump of commit c4a0141, schematic).
 
 Detector start from the operating point
   The loop bench starts the top from a forced operating point with the detector free, and in the first 5 ns at tt the detector's xnr1 reached 2.146 V (commit 3610868). The stress of the top is judged from 10 ns on, and the peaks of the start are printed apart.
+
+Drawn oscillator core
+---------------------
+
+These entries come from DRC, LVS and extraction of layout/vco_core.py through signoff, and from the core bench.
+
+Cuts off the grid
+  Each contact and via was rounded to the grid on its own, which gave 0.165 and 0.195 um cuts (licon.3, ct.2, via2.1a). Every cut array now starts on the grid.
+
+Unjoined halves of the top source
+  The top source is drawn as two mirrored halves, and LVS found 7 pfet_01v8_lvt against 5 because the halves of source_mid were not joined. They are joined on met4 over the centre.
+
+Bank vias under the MIM
+  The bank's via2 pads sat under capm (Magic capm.8). They moved to a tongue of the bottom plate outside capm.
+
+P diffusion far from an n-tap
+  Magic's LU.3 found the middle of the 28 um cascode fingers more than 15 um from any n-tap (120 errors). An n-tap strip between the rows left 63, and columns beside the centre devices 30. Each cascode half is now split into three parts with n-tap columns between them.
+
+Finger-per-device extraction
+  Magic extracts every finger as a device of its own, 655 MOSFETs a core against 24 in the schematic, and a time point cost about 14 times the schematic's (core bench at tt, 384 against 24 s of CPU for the same 9,618 points). The vco bench on that netlist ran into its own time limit. The loop's configuration now simulates the extracted netlist with its parallel fingers merged back into multi-finger devices (layout/merge_fingers.py), which keeps every wiring capacitor. Merged, code 0 read 3.43519 GHz at tt against 3.42555 GHz finger by finger (0.28% higher) for 22.9 s of CPU. The drawn core's own configuration keeps Magic's netlist.
+
+Bands lowered by the wiring
+  Extraction put 215 and 219 fF on outp and outn (78 fF of it to the varactor plates, 35 fF between the tank nodes), 32 fF on each secondary gate and 537 fF on the centre tap, against estimates of 15, 20 and 20 fF. Code 0 at VCTRL 0.40 V fell by 5.76% at tt and 5.26% at ss (core bench, commit d4028e7). The fixed capacitor shrank from 14.55 to 12.8 um, which put code 0 at 3.5653 GHz at 125 C against 3.5645 GHz on the schematic with its wire estimates (core bench at tt, commit 150c482, merged extraction).
+
+I/Q outputs
+-----------
+
+These entries come from the iq bench through signoff sim, on the schematic core.
+
+Q short of 90 degrees
+  At tt the outputs stood 1.744 degrees from quadrature (commit 8c2f8dc). The divider's clock inputs load each I tank node with 45.2 and 45.6 fF at 3.2 GHz, and the dummy loaded each Q node with 43.4 fF. With a dummy on both tanks, or with neither, scratch runs put the cores at exactly 90.000 degrees. A MIM of about 3 fF on each dummy clock gate brings the Q load to 45.4 fF, and the error to 0.073 degrees at tt (commit 989fe1f). The trim does not track every corner exactly, and Q then stands 0.26 degrees short of 90 at ss and 0.95 beyond it at ff.
+
+Buffer delay mismatch over the I/Q limit
+  In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7).
 
 Benches
 -------
