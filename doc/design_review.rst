@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level. The drawn-core work then fixed R29 and R30 on the extracted core, met the row for rest that R24 asked for, and measured R5 and C1 on the new iq bench.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
 
@@ -38,7 +38,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The kit's lvt MOS varactor carries about 1.6% capacitance mismatch per unit, which gives 1.1 to 1.8 degrees sigma of I/Q error.
      - blocking
      - The varactor is an inversion-mode nfet_01v8 with VCTRL on the gates and the RF side AC-coupled and biased from VVAR.
-     - Built into vco_core. The mismatch runs of the oscillator and iq benches are not built yet.
+     - Built into vco_core. The iq bench's 20 fixed-seed samples at tt (commit 0e71bc7, schematic core) put the cores' own I-to-Q phase at 0.54 degrees sigma, under the estimate. The buffers' delay mismatch (0.96 ps sigma) was the larger share and took the worst sample to 6.178 degrees, and after the buffers' first stage and duty-cycle loop were enlarged (0.69 ps) it was 2.835 degrees (Design failures, Buffer delay mismatch over the I/Q limit). Rows iq_error and iq_error_corners.
    * - R6
      - A MIM between the pair's sources shunts the tail coupling, which keeps at most 0.45 of its strength, rotated by 63 degrees.
      - major
@@ -78,7 +78,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The cores can lock with Q leading or lagging I. Both sequences are self-consistent, a bench from fixed initial conditions always lands in the same one, and the serializer would use its phases in the wrong order.
      - major
      - The case held for the first wiring: with the Q coil's secondary crossed into the I core, starts a quarter period apart both settled with Q leading I (tt, 27 C). The I coil's secondary is now the crossed one, and both starts then settle with Q lagging I by 90.0 degrees. No extra phase-shift network was needed.
-     - The oscillator bench figure q_lags_i checks, on every code at both temperature extremes at each corner, that each Q rising crossing follows I by 45 to 135 degrees. Its runs start from one initial condition only. The iq bench, which is to start every corner from both sequences and require CK0 to lead CK90, is not built yet (listed).
+     - The oscillator bench figure q_lags_i checks, on every code at both temperature extremes at each corner, that each Q rising crossing follows I by 45 to 135 degrees. Its runs start from one initial condition only. The iq bench starts every corner from both sequences, I kicked a quarter period before Q and Q before I, and the Q-first start turned round to CK0 leading CK90 within about 20 ns at tt, ss and ff (commits 8afabe4 and 0e71bc7). Row iq_sequence counts the runs that settle the wrong way (at most 0), and a wrong-way run also puts error_deg near 180 degrees.
    * - C2
      - No figure showed that the transistor oscillator starts from rest. A saturated split tail device shows kilohms to the pair's source and stops start-up, while a bench with a large kick still oscillates.
      - major
@@ -142,7 +142,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
    * - R24
      - The settling run stopped 40 REF cycles after the step while it was still moving, and its oscillator was a wide secant with a divider of no delay. The case held: at tt its final error was -10.8 ps against a detector balance of -4.8 ps (loop bench through signoff sim, commit 815dcd0).
      - major
-     - The settling run covers 200 REF cycles, its oscillator gain is a 30 mV secant at the operating point (two more short oscillator runs), and its behavioural divider carries the delay measured on the divider in the same bench run. The bench prints the largest difference between the settling and transistor runs over their ten shared cycles as a share of the step (settling_vs_transistor_pct). The row for rest as asked, within 2 ps of the detector's balance over the last 8 cycles, does not hold as a rule of rest: the loop comes to rest where the pump's net charge a REF cycle is zero, which lies 4 to 5 ps from the point where the detector's net pulse width is zero, because of the pump's own offset. The row is kept and listed, and a second row judges the distance from the charge balance.
+     - The settling run covers 200 REF cycles, its oscillator gain is a 30 mV secant at the operating point (two more short oscillator runs), and its behavioural divider carries the delay measured on the divider in the same bench run. The bench prints the largest difference between the settling and transistor runs over their ten shared cycles as a share of the step (settling_vs_transistor_pct). The row for rest as asked, within 2 ps of the detector's balance over the last 8 cycles, does not hold as a rule of rest: the loop comes to rest where the pump's net charge a REF cycle is zero, which lies 4 to 5 ps from the point where the detector's net pulse width is zero, because of the pump's own offset. The row is kept, and a second row judges the distance from the charge balance. The pump's offset was then taken apart in the pump bench's aligned run (4.44, 3.95 and 4.86 ps at tt, ss and ff, commit 50e9ba2): the source against the sink current at the operating VCTRL gave 0 to -1.7 ps of it and the switch drives the rest. The sink's input stage now matches the source side's, and its out switch's off edge is trimmed, which left 0.33, 0.68 and 0.41 ps (row pump_balance_gap, at most 1 ps).
      - Rows settling_rest (detector balance, pending) and settling_rest_charge (charge balance), with lock_typical and lock_corners, in the loop bench at every corner. In the CI run of commit 125eb8b the run rested 0.38, 0.35 and 0.31 ps from the charge balance and 4.35, 3.02 and 4.68 ps from the detector's balance at tt, ss and ff, its final error was -0.74, -4.98 and 1.29 ps, and the settling and transistor runs differed by 3.4, 3.9 and 1.8% of the step.
    * - R25
      - No bench watched the stress of the second CML divider, the CML-to-CMOS converter, the TSPC divide-by-8 or the bias. The case held: with every device of the top watched, the TSPC divider reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks.
@@ -153,7 +153,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The pump bench drove REF and FB alike, while the loop's FB comes from the TSPC's output stage, and the mismatch run stayed at tt, where the reset pulse is narrowest. The case held in part: with the real drives the tt error moved from +0.67 to -1.41 ps, not to the loop's -4 ps, and at ss the worst of the 20 samples was 32.6 ps (sigma 8.8 ps), 1.17 times the tt worst of 28.0 ps rather than 1.45 times (pump bench through signoff sim, commit abb8d1c).
      - major
      - REF is driven through two kit clock inverters (clkinv_2, then clkinv_4) and FB through a copy of the TSPC's last stage with its load in the top, both aligned at the detector's pins by their measured lags. Every mirror of the pump is 1 um long at twice its width, four times the area at the same overdrive, for half the threshold mismatch. The reset width is unchanged, because a faster reset path would undo the slow reset edge and latch loading that hold down the detector's overshoot. `make mismatch` runs the 20 seeds at ss and ff outside CI.
-     - Rows static_error (20 samples at tt) and static_error_corners. With the longer mirrors the worst sample was 23.4 ps at ss and 12.6 ps at ff (`make mismatch` through signoff sim, commit 2e33915), and in the CI run of commit 125eb8b 19.4 ps at tt, with corner errors of 1.09, 1.21 and 0.08 ps. The remaining difference from the loop's balance was not separated.
+     - Rows static_error (20 samples at tt) and static_error_corners. With the longer mirrors the worst sample was 23.4 ps at ss and 12.6 ps at ff (`make mismatch` through signoff sim, commit 2e33915), and in the CI run of commit 125eb8b 19.4 ps at tt, with corner errors of 1.09, 1.21 and 0.08 ps. The remaining difference from the loop's balance was separated later (R24): it was the pump's switch drives, about 5 ps at every corner, and the pump bench prints its current and switching shares.
    * - R27
      - VMID is 0.472 VDD, but the vco bench's band search held VCTRL at 0.85 V while the model searched at the measured hold level. The case held at ss, where the hold level is 0.803 V.
      - major
@@ -167,10 +167,10 @@ The table keeps each finding with its failing case, its severity, the fix or the
    * - R29
      - The band margins (the top of code 0 at ss 4.3% above 3.28 GHz, the bottom of code 7 at ff 4.0% below 3.12 GHz) rest on wire estimates of 15 fF a tank node and 20 fF on each secondary, which extraction may take.
      - risk
-     - The bands are re-centred on the extracted core with the drawn cores, with the fixed capacitor and the bank as the levers.
-     - core_fmax and the tuning rows on the extracted core, with the drawn cores (layout, pending).
+     - The case held. Extraction put 215 and 219 fF on the tank nodes and 32 fF on each secondary gate, and code 0 at VCTRL 0.40 V fell by 5.76% at tt and 5.26% at ss (core bench, commit d4028e7). The fixed capacitor shrank from 14.55 to 12.8 um, which put the extracted code 0 at 3.5653 GHz at 125 C and tt against 3.5645 GHz on the schematic with its estimates (commit 150c482). Every bench of the loop's configuration simulates the extracted core, with its fingers merged into multi-finger devices and every wiring capacitor kept.
+     - Row core_fmax on Magic's own extraction of two cores, and the tuning rows on the extracted core, at every corner. The README gives the CI run's figures.
    * - R30
      - The bank steps 2.0 to 2.5% a code, against the plan's 2%, and the search's tolerance is 12 counts (1.2%). At ss the step from code 0 to code 1 is 2.50% at the measured hold level, so the target midway between them (3.2697 GHz searched at -40 C) keeps a count 13 off 1024 with either code and sets CAL_FAIL in 1 of 159 searches (vco bench through signoff sim, commit f327cde).
      - major
-     - Not fixed in this round. The bank unit and the fixed capacitor are re-sized with the bands' re-centring on the extracted core (R29), so that no step exceeds twice the tolerance.
-     - Row band_search_calibrates (vco bench, searches that set CAL_FAIL, at most 0, every corner), listed as pending.
+     - The case held again on commit 50e9ba2. The bank's plates shrank from 8.0 to 7.6 um, which took the widest step to 2.18% at ss, 2.00% at tt and 1.83% at ff with no search setting CAL_FAIL (schematic, commit 6c6c955). The span shrank by about 1.8%, and the fixed capacitor keeps the two ends about 3.3% beyond 3.12 and 3.28 GHz. The bench prints the widest step as band_step_max_pct.
+     - Row band_search_calibrates (vco bench, searches that set CAL_FAIL, at most 0, every corner), on the extracted core in the CI run that the README names.
