@@ -14,7 +14,7 @@ The oscillator is two balanced LC cores locked in quadrature by their switched t
  bias (beta multiplier, flat reference) ──► every block   BAND[2:0], CP_EN, HOLD, BIAS_EN from the control logic
 ```
 
-The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequences bias start, a hold settle, a binary band search on the divided clock and the hand-over to the pump, and it watches lock and REF. Real-number SystemVerilog models of the oscillator, pump, filter and dividers in model/ are fitted at each corner to block simulations made in the same bench run, and they close the loop around the logic for the cold start, the temperature ramps and the loop margin. The jitter budget, the drawn oscillator cores, the logic's flow run and the datasheet are not built yet. They are listed in signoff/pending.
+The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequences bias start, a hold settle, a binary band search on the divided clock and the hand-over to the pump, and it watches lock and REF. Real-number SystemVerilog models of the oscillator, pump, filter and dividers in model/ are fitted at each corner to block simulations made in the same bench run, and they close the loop around the logic for the cold start, the temperature ramps and the loop margin. The oscillator core is drawn (layout/vco_core.py, one cell placed twice), and every bench that holds the cores simulates its extracted netlist. The jitter budget, the logic's flow run and the datasheet are not built yet. They are listed in signoff/pending.
 
 ## Results
 
@@ -156,11 +156,11 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 | Block | File | Circuit |
 |---|---|---|
 | bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.472 VDD from a res_high_po divider), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast) |
-| vco_core | spice/vco_core.spice | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated unit cells with their off plates fed through res_high_po, inversion-mode nfet varactors AC-coupled and biased from VVAR |
+| vco_core | spice/vco_core.spice, layout/vco_core.py | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated 7.6 um unit cells with their off plates fed through res_high_po, inversion-mode nfet varactors AC-coupled and biased from VVAR; drawn in 98.7 by 198.6 um with its two halves mirrored about the cell's axis |
 | coil | spice/coil.spice | coupled pi model, Q of 10, 2 nH differential primary, secondary to the other core's split tails (a model, never drawn) |
-| buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF |
+| buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF, with a duty-cycle loop; first stage and loop devices long for delay matching |
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
-| div_dummy | spice/div_dummy.spice | the divider's input load on the Q tank |
+| div_dummy | spice/div_dummy.spice | the divider's input load on the Q tank, trimmed by a small MIM on each clock gate to the divider's own load |
 | cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
 | tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
 | pfd | spice/pfd.spice | nine-NAND detector, reset pulse 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss (pump bench runs at commit 0aeab02, schematic) |
@@ -176,6 +176,8 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 | pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, REF through two kit clock inverters and FB through a copy of the TSPC divider's last stage, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
 | model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus |
 | loop | benches/loop.py loop | the operating point at the corner, then the specification's two runs: a settling run of the transistor detector, pump and filter around a behavioural oscillator and divider fitted in the same bench run, through a 100 ps phase step and 200 REF cycles, and ten REF cycles of the whole transistor top from lock through the same step, with the model on that step and the stress of every device of the top |
+| iq | benches/iq.py | both cores with their coils, bias, the four buffers (50 fF each), the first CML divider on I and its dummy on Q, at the loop's operating point: the phase between successive buffered outputs from both start sequences (I kicked a quarter period before Q, and Q before I), the worst deviation from 90 degrees and the runs that settled with CK90 leading CK0; 20 fixed-seed mismatch samples at tt, each from the I-first start. benches/iq_spread.py gives the mean and sigma of the signed deviations over a mismatch run |
+| core | benches/core.py | two extracted cores coupled through their coil models, with the bias block, code 0 at VCTRL 0.40 V at -40 and 125 C (configuration pilqa_vco) |
 | logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
 
 The whole transistor loop through its step and 40 REF cycles would take over 30 CPU-minutes a corner, so the loop bench runs the specification's two runs in its place. The settling run holds the bias, detector, pump and filter as transistors around a behavioural oscillator and divider. The oscillator's gain is a 30 mV secant of the bench's own tuning runs at the operating point, VCTRL carries the varactor gates' capacitance from an AC run of both cores at the operating point, and FB is a ramp with the transistor run's median FB rise time, delayed by the divider's delay measured in the same run. It starts in lock, REF (100 ohm source, 50 ps edges) steps 100 ps ahead, and it counts as locked when each of the last 8 of the 200 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The transistor run is the whole top, started from the operating point with the cores kicked by a current pulse and the pump off. REF is aligned with FB 100 ns after the kick, the pump is enabled, and after one REF cycle in lock REF steps 100 ps ahead. Each of the ten REF cycles after the step must hold 32 oscillator cycles with every correction of the right sign about that run's own balance. Over the same last 8 cycles the settling run must lie within 2 ps of the charge balance, the error at which the pump's net charge a cycle is zero and the loop rests (settling_rest_charge), and the row settling_rest asks the same about the detector's balance, which the pump's offset puts 4 to 5 ps away (pending). The bench prints the largest difference between the two runs over their ten shared cycles as a share of the step. VCTRL is read in every figure and plot as its mean over the 8 oscillator cycles before each REF edge, because it carries the varactors' harmonics (1.2 mV at 2f0 and 5.1 mV at 4f0 at tt, peak), which a REF edge locked to the oscillator would sample at one phase. Every device of the top is watched from 10 ns on, after the start from the forced operating point. locked needs both runs, power_mw comes from the transistor run's last 10 REF cycles, and the model runs the transistor run's step from the same state: the largest difference in phase error per REF cycle over those ten cycles, as a share of the step, is step_error_pct.
@@ -186,17 +188,21 @@ The benches run ngspice under signoff's own start-up file, which selects its HSP
 
 The project needs the `signoff` command, which judges what the project has built against the specification's limits (signoff/pilqa.limits.toml, a locked copy that is never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which names every row not met and every part not built yet.
 
+There are two configurations. signoff/pilqa.toml judges the whole PLL, its benches and the logic. signoff/pilqa_vco.toml (kind analog) judges the drawn core alone: DRC in the kit's KLayout deck and Magic's rules, LVS against spice/vco_core.spice by Magic and Netgen, capacitance-only extraction, and row core_fmax on two extracted cores. Magic extracts every finger as a device of its own, which costs about 14 times as much a time point, so the loop's configuration simulates the same extraction with its parallel fingers merged back into multi-finger devices by layout/merge_fingers.py, with every wiring capacitor kept. Merged, code 0 read 0.28% higher at tt than finger by finger (core bench, scratch run of commit d4028e7).
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make lock` | the loop bench at tt, printing its figures |
 | `make vco` | the oscillator bench at tt |
-| `make test` | the measurement-script tests, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make test` | the layout and its extraction, the measurement-script tests, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make layout` | the core's GDS, build/gds/vco_core.gds, from layout/vco_core.py |
+| `make extract` | the core's extraction through signoff and its merged netlist in build/pex/ |
 | `make plots` | the tuning and lock plots in doc/ from the last `make vco` and `make lock` |
 | `make mismatch` | the pump bench's 20 fixed-seed mismatch samples at ss and at ff, outside CI |
 
-Tools: ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the logic and model benches), Yosys (the synthesis test of pilqa_ctrl), the `signoff` command, Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, checks that the other tools are there, and runs `make test`.
+Tools: ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the logic and model benches), Yosys (the synthesis test of pilqa_ctrl), Magic and Netgen (DRC, LVS and extraction through signoff), the `signoff` command, the klayout Python module (PYTHON_EXE names the Python that has it), Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, checks that the other tools are there, and runs `make test`.
 
 ## Design records
 
