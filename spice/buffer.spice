@@ -12,18 +12,18 @@ cwgn gn vss 2f $ wire and mim bottom plate estimate
 * The feed resistors are the kit's linear high_po. Nodes fed only through the behavioural xhigh_po model made the top's operating point singular at ff.
 xrfp ap gp vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ about 73 kohm, holds the gate at the trip point
 xrfn an gn vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ matched to xrfp
-xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ small for input capacitance
-xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.7 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strength of a 1 x 0.35 device at four times the area, because its threshold spread led the output delay spread
-xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ matched to the other side
-xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.7 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to the other side
+xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.725 ps=6.16 pd=3.08 $ two 2.5 um fingers, because each stage's threshold spread adds to the outputs' delay mismatch
+xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ strength of a 2 x 0.35 device at four times the area, because its threshold spread led the output delay spread
+xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.725 ps=6.16 pd=3.08 $ matched to the other side
+xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ matched to the other side
 cwap ap vss 1f $ wire estimate
 cwan an vss 1f $ wire estimate
 
 * second stage
-xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ first stage ratio, so the same trip point
-xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out of about two
-xmp2n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ matched
-xmn2n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched
+xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58 $ first stage ratio, so the same trip point
+xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ two fingers for matching, so stage two drives the third stage about twice as hard
+xmp2n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58 $ matched
+xmn2n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ matched
 cwbp bp vss 1f $ wire estimate
 cwbn bn vss 1f $ wire estimate
 
