@@ -38,7 +38,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The kit's lvt MOS varactor carries about 1.6% capacitance mismatch per unit, which gives 1.1 to 1.8 degrees sigma of I/Q error.
      - blocking
      - The varactor is an inversion-mode nfet_01v8 with VCTRL on the gates and the RF side AC-coupled and biased from VVAR.
-     - Built into vco_core. The iq bench's 20 fixed-seed samples at tt (commit 0e71bc7, schematic core) put the cores' own I-to-Q phase at 0.54 degrees sigma, under the estimate. The buffers' delay mismatch (0.96 ps sigma) was the larger share and took the worst sample to 6.178 degrees, and after the buffers' first stage and duty-cycle loop were enlarged (0.69 ps) it was 2.835 degrees (Design failures, Buffer delay mismatch over the I/Q limit). Rows iq_error and iq_error_corners.
+     - Built into vco_core. The iq bench's 20 fixed-seed samples at tt (commit 0e71bc7, schematic core) put the cores' own I-to-Q phase at 0.54 degrees sigma, under the estimate. The buffers' delay mismatch (0.96 ps sigma) was the larger share and took the worst sample to 6.178 degrees, and after the buffers' first stage and duty-cycle loop were enlarged (0.69 ps) it was 2.835 degrees. On the extracted core it was 3.237 degrees, and with the first two stages twice as wide (0.49 ps) 2.944 degrees (Design failures, Buffer delay mismatch over the I/Q limit). The margin to 3 degrees is small, and the buffers, not the varactors, set it. Rows iq_error and iq_error_corners.
    * - R6
      - A MIM between the pair's sources shunts the tail coupling, which keeps at most 0.45 of its strength, rotated by 63 degrees.
      - major

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry names what failed, why, and what was changed. All figures are from the schematic. Unless an entry names a bench, they come from the block designers' scratch runs, which ran ngspice outside signoff and so without its HSPICE-compatible mode.
+Each entry names what failed, why, and what was changed. The figures are from the schematic unless an entry says extracted. Unless an entry names a bench, they come from the block designers' scratch runs, which ran ngspice outside signoff and so without its HSPICE-compatible mode.
 
 Bias
 ----
@@ -278,7 +278,7 @@ Q short of 90 degrees
   At tt the outputs stood 1.744 degrees from quadrature (commit 8c2f8dc). The divider's clock inputs load each I tank node with 45.2 and 45.6 fF at 3.2 GHz, and the dummy loaded each Q node with 43.4 fF. With a dummy on both tanks, or with neither, scratch runs put the cores at exactly 90.000 degrees. A MIM of about 3 fF on each dummy clock gate brings the Q load to 45.4 fF, and the error to 0.073 degrees at tt (commit 989fe1f). The trim does not track every corner exactly, and Q then stands 0.26 degrees short of 90 at ss and 0.95 beyond it at ff.
 
 Buffer delay mismatch over the I/Q limit
-  In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7).
+  In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7). On the extracted core the worst sample rose to 3.237 degrees (CI run of commit 713a113). In the same one-buffer Monte Carlo, twice the width at the same length in the first three stages gave 0.513 ps, and the 20 samples' worst fell to 2.635 degrees, but the stronger third stage drove the driver's gate faster and its feedthrough lifted xbuf270.xmn4 to 1.952 V at ff, over the stress row (vco bench through signoff sim, uncommitted netlist on commit 713a113). Twice the width in the first two stages alone gave 0.490 ps with the third stage unchanged, and the worst sample was 2.944 degrees with device_stress at 1.944 V at ff (commit 0d12b30), which is kept. A doubled third stage would also need a slower driver gate edge.
 
 Benches
 -------
