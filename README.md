@@ -18,63 +18,75 @@ The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequen
 
 ## Results
 
-Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit 125eb8b (schematic, hand-written SPICE with junction areas and estimated wire loads, no extraction yet) or, where the row says model, from the real-number model fitted in the same bench run. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
+Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit 0d12b30. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| tuning_low | at most 3.12 GHz | 2.863 | 2.742 | 2.996 | vco, schematic | met |
-| tuning_high | at least 3.28 GHz | 3.540 | 3.420 | 3.672 | vco, schematic | met |
-| band_overlap | at least 1 MHz | 137.8 | 122.9 | 152.4 | vco, schematic | met |
-| varactor_spare | at least 15% | 37.4 | 27.5 | 30.5 | vco, schematic, searched at the measured hold level | met |
-| band_search_calibrates | 0 searches with CAL_FAIL | 0 | 1 of 159 | 0 | vco, schematic | missed at ss (pending) |
-| device_stress | at most 1.95 V | 1.859 | 1.775 | 1.942 | vco, schematic | met |
-| start_cold, start_hot | started | 81, 78 ns | 114, 105 ns | 57, 60 ns | vco, schematic, from BIAS_EN | met |
-| quadrature_sequence | Q lags I | 86.9 to 89.4 deg | 86.7 to 89.5 deg | 87.8 to 89.4 deg | vco, schematic | met |
-| tuning_settled | at most 0.1% | 0.027 | 0.043 | 0.015 | vco, schematic | met |
-| static_error | at most 50 ps, 20 samples | 19.4 (worst sample) | | | pump, schematic, mismatch | met |
-| static_error_corners | at most 50 ps | 1.09 | 1.21 | 0.08 | pump, schematic | met |
-| spur | at most -42 dBc | -76.9 | -70.4 | -81.2 | pump, schematic | met |
-| pump_current_low, pump_current_high | 450 to 550 uA | 485.0 to 512.3 | 471.6 to 501.6 | 514.8 to 525.9 | pump, schematic, 1.71 V, -40 and 125 C | met |
-| pump_matching | at most 5% | 2.24 | 2.62 | 2.13 | pump, schematic | met |
-| pump_dump_error | at most 5 mV | 2.41 | 2.68 | 2.12 | pump, schematic | met |
-| pump_hold_error | at most 2 mV | 0.34 | 0.35 | 0.27 | pump, schematic | met |
-| pump_kick | at most 2 mV | 1.13 | 0.99 | 1.26 | pump, schematic | met |
-| pump_stress | at most 1.95 V | 1.937 | 1.859 | 2.031 | pump, schematic | missed at ff (pending) |
-| loop_margin | at least 45 deg | 61.6 | 60.4 | 56.8 | model | met |
+| tuning_low | at most 3.12 GHz | 2.888 | 2.777 | 3.007 | vco, extracted core | met |
+| tuning_high | at least 3.28 GHz | 3.493 | 3.394 | 3.598 | vco, extracted core | met |
+| band_overlap | at least 1 MHz | 145.1 | 133.1 | 157.9 | vco, extracted core | met |
+| varactor_spare | at least 15% | 38.5 | 31.5 | 31.3 | vco, extracted core, searched at the measured hold level | met |
+| band_search_calibrates | 0 searches with CAL_FAIL | 0 | 0 | 0 | vco, extracted core | met |
+| device_stress | at most 1.95 V | 1.869 | 1.787 | 1.944 | vco, extracted core | met |
+| start_cold, start_hot | started | 80, 78 ns | 112, 104 ns | 56, 60 ns | vco, extracted core, from BIAS_EN | met |
+| quadrature_sequence | Q lags I | 89.1 to 91.4 deg | 89.0 to 91.6 deg | 89.2 to 91.0 deg | vco, extracted core | met |
+| tuning_settled | at most 0.1% | 0.029 | 0.047 | 0.022 | vco, extracted core | met |
+| core_fmax | at least 3.28 GHz | 3.559 | 3.459 | 3.666 | core (pilqa_vco), two extracted cores finger by finger, worst of -40 and 125 C | met |
+| iq_error | at most 3 deg, 20 samples | 2.94 (worst sample) | | | iq, extracted core, mismatch, I-first start | met |
+| iq_error_corners | at most 3 deg | 0.23 | 0.44 | 1.09 | iq, extracted core, worst of both start sequences | met |
+| iq_sequence | 0 wrong-way runs | 0 | 0 | 0 | iq, extracted core, both start sequences | met |
+| static_error | at most 50 ps, 20 samples | 19.66 (worst sample) | | | pump, extracted core, mismatch | met |
+| static_error_corners | at most 50 ps | 2.99 | 2.65 | 0.66 | pump, extracted core | met |
+| spur | at most -42 dBc | -73.9 | -71.7 | -83.4 | pump, extracted core | met |
+| pump_current_low, pump_current_high | 450 to 550 uA | 485.0 to 512.3 | 471.6 to 501.6 | 514.8 to 525.9 | pump, extracted core, 1.71 V, -40 and 125 C | met |
+| pump_matching | at most 5% | 2.24 | 2.62 | 2.13 | pump, extracted core | met |
+| pump_dump_error | at most 5 mV | 2.41 | 2.68 | 2.12 | pump, extracted core | met |
+| pump_hold_error | at most 2 mV | 0.34 | 0.35 | 0.27 | pump, extracted core | met |
+| pump_kick | at most 2 mV | 1.07 | 0.94 | 1.20 | pump, extracted core | met |
+| pump_balance_gap | at most 1 ps | 0.12 | 0.81 | 0.45 | pump, extracted core, aligned run | met |
+| pump_stress | at most 1.95 V | 1.937 | 1.856 | 2.031 | pump, extracted core | missed at ff (pending) |
+| loop_margin | at least 45 deg | 61.4 | 60.6 | 55.8 | model | met |
 | ramp_lock | 0 losses | 0 | 0 | 0 | model | met |
-| ramp_error | at most 30 ps | 1.21 | 3.73 | 3.05 | model | met |
+| ramp_error | at most 30 ps | 1.17 | 3.69 | 2.96 | model | met |
 | cold_start | locked | locked | locked | locked | model, at 97.5, 100 and 102.5 MHz | met |
-| lock_typical, lock_corners | locked | locked | locked | locked | loop, settling run (behavioural oscillator and divider) and the whole transistor run's count and signs | met |
-| settling_rest_charge | at most 2 ps | 0.38 | 0.35 | 0.31 | loop, settling run, last 8 of 200 cycles from the charge balance | met |
-| settling_rest | at most 2 ps | 4.35 | 3.02 | 4.68 | loop, settling run, last 8 of 200 cycles from the detector's balance | missed (pending) |
-| top_stress | at most 1.95 V | 2.020 | 1.912 | 2.129 | loop, whole transistor run from 10 ns, every device of the top | missed at tt and ff (pending) |
-| power | at most 50 mW | 38.3 | 34.3 | 42.7 | loop, whole transistor run, last 10 REF cycles | met |
-| model_agreement | at most 20% | 4.86 | 3.90 | 4.20 | loop, whole transistor run against model, 10 REF cycles | met |
+| lock_typical, lock_corners | locked | locked | locked | locked | loop, extracted core, settling run (behavioural oscillator and divider) and the whole transistor run's count and signs | met |
+| settling_rest | at most 2 ps | 0.40 | 0.62 | 0.25 | loop, extracted core, settling run, last 8 of 200 cycles from the detector's balance | met |
+| settling_rest_charge | at most 2 ps | 0.54 | 0.59 | 0.24 | loop, extracted core, settling run, last 8 of 200 cycles from the charge balance | met |
+| top_stress | at most 1.95 V | 2.020 | 1.912 | 2.129 | loop, extracted core, whole transistor run from 10 ns, every device of the top | missed at ff and tt (pending) |
+| power | at most 50 mW | 40.4 | | | loop, extracted core, whole transistor run, last 10 REF cycles | met |
+| model_agreement | at most 20% | 3.25 | 3.30 | 3.11 | loop, extracted core, whole transistor run against model, 10 REF cycles | met |
 | logic_bench | 0 failures | 0 | | | logic, RTL and model in Icarus | met |
 | logic_reset | 0 unknowns | 0 | | | logic, Icarus | met |
-| jitter, fom_stretch, iq_error, iq_error_corners, flow_route, flow_setup, flow_hold | | not built | | | | pending |
+| jitter, fom_stretch, flow_route, flow_setup, flow_hold | | not built | | | | pending |
 
-The worst device of top_stress is the TSPC divider's xn2b at tt (2.020 V) and ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V, the pump's xmdx1 at 1.986 V and the converter's xmn3n at 1.958 V.
+The worst device of top_stress is the TSPC divider, xn2a at tt (2.020 V, drain to gate) and xn2b at ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V. The worst I/Q sample leaves 0.06 degrees to the limit. Over the 20 samples each deviation from 90 degrees has a sigma of 1.01 to 1.26 degrees and a mean of -0.36 to +0.27 degrees (benches/iq_spread.py on the same run), and the buffers' delay mismatch is its larger share (Design failures, Buffer delay mismatch over the I/Q limit).
+
+The core is drawn in 98.7 by 198.6 um (19,608 um2), with its two halves mirrored about the cell's vertical axis. pilqa_vco signs it off with SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and core_fmax met at every corner.
+
+![layout](doc/layout_vco_core.png)
+
+The layout plot is drawn by doc/plot_layout.py from build/gds/vco_core.gds.
 
 Other figures of the same runs:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | hold level at -40, 27 and 125 C | 0.8458, 0.8459, 0.8463 V | 0.8029, 0.8031, 0.8037 V | 0.8882, 0.8883, 0.8887 V | vco |
-| operating point (code, VCTRL) | 3, 0.809 V | 1, 0.853 V | 5, 0.847 V | loop |
-| pump current, oscillator gain (wide and 30 mV secant) at the operating point | 502.1 uA, -371.4 and -374.2 MHz/V | 482.8 uA, -355.9 and -360.3 MHz/V | 527.2 uA, -369.7 and -374.0 MHz/V | loop |
-| crossover, phase margin at the operating point | 2.10 MHz, 66.1 deg | 2.23 MHz, 63.0 deg | 1.89 MHz, 65.9 deg | loop |
-| divider delay (tank edge to FB) | 973 ps | 1,239 ps | 772 ps | loop |
-| settling run's final error, detector balance and charge balance | -0.74, -4.88 and -0.37 ps | -4.98, -8.00 and -4.84 ps | 1.29, -3.34 and 1.57 ps | loop, settling run |
-| settling against transistor run over their ten shared cycles | 3.4% of the step | 3.9% | 1.8% | loop |
-| whole transistor run's error ten cycles after the step, and its balance | 25.9 ps, -6.5 ps | 23.4 ps, -10.2 ps | 30.0 ps, -4.4 ps | loop, transistor run |
-| VCTRL ripple at 2f0 and 4f0, peak | 1.16, 5.12 mV | 0.83, 3.21 mV | 0.76, 7.57 mV | loop, transistor run before the step |
-| gain range over the codes the search keeps | 273 to 361 MHz/V | 270 to 382 MHz/V | 260 to 366 MHz/V | vco |
+| widest band step | 1.92% | 2.13% | 1.74% | vco |
+| gain range over the codes the search keeps | 267 to 364 MHz/V | 272 to 367 MHz/V | 255 to 349 MHz/V | vco |
+| operating point (code, VCTRL) | 3, 0.786 V | 1, 0.826 V | 5, 0.824 V | loop |
+| pump current and oscillator gain (30 mV secant) at the operating point | 502.1 uA, -360.5 MHz/V | 482.8 uA, -346.1 MHz/V | 527.2 uA, -358.9 MHz/V | loop |
+| crossover at the operating point | 2.04 MHz | 2.17 MHz | 1.84 MHz | loop |
+| divider delay (tank edge to FB) | 974 ps | 1,240 ps | 772 ps | loop |
+| settling run's final error, detector balance and charge balance | -1.90, -2.21 and -1.75 ps | -7.02, -6.49 and -6.52 ps | 0.25, 0.00 and 0.49 ps | loop, settling run |
+| settling against transistor run over their ten shared cycles | 1.9% of the step | 5.0% | 1.5% | loop |
+| whole transistor run's error ten cycles after the step, and its balance | 25.4 ps, -3.8 ps | 23.6 ps, -8.8 ps | 30.3 ps, -1.2 ps | loop, transistor run |
+| VCTRL ripple at 2f0 and 4f0, peak | 0.19, 5.33 mV | 0.22, 3.53 mV | 0.64, 8.33 mV | loop, transistor run before the step |
 | cold-start lock time | 96.0 us | 96.0 us | 96.0 us | model, 97.5 MHz |
 
-The ripple on VCTRL repeats every oscillator cycle, so it puts sidebands at the oscillator's own harmonics (about -82.5 dBc at 3f0 and 5f0 at tt, -79 dBc at ff) and adds no jitter. A local RC on each core's varactor gates would remove it, and is not needed.
+The ripple on VCTRL repeats every oscillator cycle, so it puts sidebands at the oscillator's own harmonics, not at the reference offset, and adds no jitter. A local RC on each core's varactor gates would remove it, and is not needed.
 
-The three faults of the configuration were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 14.3 to 19.7 degrees, sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,613 and 1,848 ps, and neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench. The mismatch samples at the other corners (`make mismatch`, outside CI) gave a worst static error of 23.4 ps at ss and 12.6 ps at ff (pump bench through signoff sim, commit 2e33915, before VMID's divider moved to res_high_po).
+The four faults were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 13.9 to 19.6 degrees, sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,503 and 1,899 ps, neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench, and tail_strap_left_off (the strap between a split tail device and its pair's source left off in the layout) failed LVS. The mismatch samples at the other corners (`make mismatch`, outside CI) gave a worst static error of 23.4 ps at ss and 12.6 ps at ff (pump bench through signoff sim, commit 2e33915, on the schematic core before the pump's sink drivers were matched), and they were not run again.
 
 ![tuning](doc/tuning_tt.png)
 
@@ -86,15 +98,17 @@ Both plots are drawn by doc/plots.py from the tt runs of the vco and loop benche
 
 Each bench spreads its independent ngspice and Icarus runs over worker threads, one run folder each, as many as the cores that the process may use. Every run first takes one of the machine's cores through lock-file slots shared by every bench, so the benches that signoff starts side by side never put more runs on the machine than it has cores, and each run's own time limit starts when it has a core. Transient and AC decks use KLU, which cost 10 to 12% less a time point, except decks with .noise and the pump bench's decks with idle cores (design failures, Pump). Every bench prints bench_cpu_s, bench_wall_s, bench_time_points and bench_workers. The figures below are from the same CI run, on 8 cores, with every bench sharing the machine.
 
-| Bench | CPU a corner (tt, ss, ff) | Time points a corner | CPU a time point | Wall a corner | Before (CI run of commit 8e98559) |
+| Bench | CPU a corner (tt, ss, ff) | Time points a corner | CPU a time point | Wall a corner | CI run of commit 125eb8b (schematic core) |
 |---|---|---|---|---|---|
-| vco | 1,341, 1,179, 1,357 s | 220,960, 213,713, 228,734 | 5.5 to 6.1 ms | 12 to 13 min | 2,389 to 2,610 s |
-| loop | 867, 897, 963 s | 159,913, 171,979, 170,579 | 5.2 to 5.6 ms (the transistor run 9.2 to 10.5 ms) | 8.4 to 9.3 min | 760 to 948 s |
-| model | 659, 587, 630 s | 90,954, 87,636, 88,956 (ngspice) | 6.7 to 7.2 ms with the Icarus runs | 11 to 14 min | 980 to 1,015 s |
-| pump | 114, 125, 116 s, and 39 to 52 s a mismatch sample | 14,293, 15,904, 14,424 | 7.8 to 8.0 ms | 4 to 9 min | 166 to 185 s, 48 s a sample |
-| logic | 111 s | none (Icarus) | | 1.0 min | |
+| vco | 1,434, 1,376, 1,544 s | 216,925, 212,549, 225,760 | 6.5 to 6.8 ms | 13 to 16 min | 1,179 to 1,357 s |
+| loop | 1,024, 958, 1,088 s | 159,629, 163,885, 169,409 | 5.8 to 6.4 ms | 9.8 to 10.2 min | 867 to 963 s |
+| model | 719, 704, 754 s | 90,613, 87,727, 88,239 (ngspice) | 7.9 to 8.5 ms with the Icarus runs | 11 to 15 min | 587 to 659 s |
+| pump | 140, 144, 151 s, and 43 to 63 s a mismatch sample (53 s on average) | 14,329, 15,862, 14,367 | 9.1 to 10.5 ms | 4 to 11 min | 114 to 125 s, 39 to 52 s a sample |
+| iq | 185, 217, 235 s, and 87 to 129 s a mismatch sample (103 s on average) | 34,210, 42,118, 42,118 | 5.2 to 5.6 ms | 2.3 to 3.3 min | not built |
+| logic | 82 s | none (Icarus) | | 1.3 min | 111 s |
+| core (pilqa_vco) | 370, 371, 363 s | 9,618 | 38 ms (Magic's netlist, finger by finger) | 3.1 min | not built |
 
-The whole CI script took 32.3 minutes of wall time on 8 cores (24.0 minutes for the spec check and 7.6 for the faults) and 203 CPU-minutes (11,998 s user and 199 s system), against 75 minutes and 319 CPU-minutes in the CI run of commit 8e98559. The aim of 40 minutes is met and the aim of 170 CPU-minutes is not: the benches' own figures add up to 165 CPU-minutes in the spec check, and the filter fault's model reruns and the other faults take the rest. On a 2-core machine the same work would take about 100 minutes, inside CI's 120 but with little room for the drawn cores, the iq bench and the jitter budget. The budgets still missed are on the pending list.
+The whole CI script took 45.3 minutes of wall time on 8 cores and 295 CPU-minutes (17,437 s user and 260 s system), against 32.3 minutes and 203 CPU-minutes in the CI run of commit 125eb8b on the schematic core. The spec check of the loop's configuration took 32.1 minutes and its faults 8.7, and the drawn core's configuration about 4.5. The benches' own figures add up to 231 CPU-minutes in the spec check, of which the iq bench is 45 (34 of them its 20 samples), and the faults' reruns of the model and pump benches take most of the rest. The aims of 35 minutes and 150 CPU-minutes are missed. On a 2-core machine the same work would take about 150 minutes, over CI's 120. Between the two CI runs a time point of the vco, loop and model benches cost 11 to 18% more on the extracted core, on a machine that the iq bench now loads as well. The budgets still missed are on the pending list.
 
 ## Ports
 
