@@ -54,7 +54,6 @@ def parse_mos(line):
 def merge(lines):
     """Lines of a flat extracted subcircuit with each group of parallel fingers replaced by one device."""
     groups = {}
-    order = []
     kept = []
     for line in lines:
         if line.startswith("+"):
@@ -67,8 +66,7 @@ def merge(lines):
         ends = tuple(sorted((drain, source)))
         key = (model, ends, gate, bulk, parameters["l"], parameters["w"])
         if key not in groups:
-            groups[key] = {"fingers": 0, **{name: 0.0 for name in AREAS}}
-            order.append(key)
+            groups[key] = {"index": len(groups), "fingers": 0, **{name: 0.0 for name in AREAS}}
             kept.append(key)
         group = groups[key]
         group["fingers"] += 1
@@ -80,7 +78,7 @@ def merge(lines):
         group["pd"] += parameters.get("ps" if flipped else "pd", 0.0)
         group["ps"] += parameters.get("pd" if flipped else "ps", 0.0)
 
-    if not order:
+    if not groups:
         raise NetlistError("no MOSFET found")
     merged = []
     for item in kept:
@@ -91,7 +89,7 @@ def merge(lines):
         group = groups[item]
         fingers = group["fingers"]
         areas = " ".join(f"{name}={group[name]:.6g}" for name in AREAS)
-        merged.append(f"xm{order.index(item)} {drain} {gate} {source} {bulk} {model} "
+        merged.append(f"xm{group['index']} {drain} {gate} {source} {bulk} {model} "
                       f"w={width * fingers:.6g} l={length:.6g} nf={fingers} {areas}\n")
     return merged
 
