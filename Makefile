@@ -3,13 +3,16 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock vco mismatch test scripts signoff pending plots layout extract
+.PHONY: lock vco mismatch test scripts signoff pending plots layout extract flow
 
 lock:
 	$(SIGNOFF) sim signoff/pilqa.toml loop --corner tt
 
 vco:
 	$(SIGNOFF) sim signoff/pilqa.toml vco --corner tt
+
+flow:
+	$(PYTHON) benches/flow.py
 
 mismatch:
 	@status=0; \
