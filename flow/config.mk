@@ -20,6 +20,7 @@ export PLACE_DENSITY = 0.60
 
 # abc hangs where TMPDIR is long
 export TMPDIR = /tmp
+# signoff sets OMP_NUM_THREADS to the one core that it gives the bench, and nproc follows it
 export NUM_CORES := $(shell nproc)
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
