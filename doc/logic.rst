@@ -241,6 +241,74 @@ At 100 MHz a window is 10.24 us. The search takes five windows (four when no nei
 
 Synthesis with Yosys (read_slang, synth -top pilqa_ctrl) gives 807 cells, 162 of them flip-flops, and no latches (tests/test_rtl.py checks that it synthesises without warnings or latches).
 
+Layout flow
+-----------
+
+pilqa_ctrl is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) from flow/config.mk and flow/constraint.sdc, with Yosys's read_slang as the SystemVerilog front end and the RTL files in the order of tb/tb.f. flow/run.sh runs the flow in build/flow, or in the bench's own folder under signoff, and stops after the final report, so no GDS is streamed. The flow bench (benches/flow.py) runs the script and prints route_violations, setup_slack_ns and hold_slack_ns, each the worst of the two corners, and `make flow` runs the same bench outside signoff.
+
+The flow times and repairs both corners in one run, with the standard cells' own Liberty:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Corner
+     - Liberty
+   * - slow
+     - sky130_fd_sc_hd__ss_100C_1v60
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Clock, port or path
+     - Constraint
+   * - ref_clk
+     - 9.756 ns (102.5 MHz, the top of the reference range)
+   * - fb_clk
+     - 8.0 ns, which is 4.0 GHz divided by 32 and 11% above the fastest oscillator point measured (3.598 GHz, code 0 at VCTRL 0.40 V at ff)
+   * - both clocks
+     - uncertainty 0.2 ns for setup and 0.05 ns for hold, derate of 5% early and late on cells and nets, driven by a sky130_fd_sc_hd__clkinv_4
+   * - bus inputs
+     - 40% of the REF period at most, 0 at least, driven by a sky130_fd_sc_hd__buf_2
+   * - every output
+     - 40% of the REF period at most, 0 at least, 20 fF
+   * - rst_n
+     - at most one REF period to any register, no hold or removal check
+   * - FB to REF
+     - at most one FB period, clock latency ignored, no hold check
+   * - REF to FB
+     - at most one REF period, clock latency ignored, no hold check
+
+The FB to REF bound covers the Gray count, the REF missing flag into its synchroniser and the flag's direct gating of LOCKED, CP_EN, HOLD and REF_MISSING. The Gray count is read correctly only while its bits arrive within one FB period of each other, so the two domains are bounded by maximum delays and not cut by clock groups.
+
+The flow closes with no change to the RTL:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - route violations (rule checks and antenna nets)
+     - 0
+   * - worst setup slack, slow
+     - 1.346 ns, sequencer.state[0] to the output band[0]
+   * - worst setup slack, fast
+     - 3.378 ns, watchdog.ref_lost to the output hold
+   * - worst hold slack, slow
+     - 0.192 ns, removal at fb_counter.count[2] from the FB reset synchroniser
+   * - worst hold slack, fast
+     - 0.094 ns, the same path
+   * - instances
+     - 1,136, of which 162 flip-flops, 270 tap cells, 49 timing repair buffers and 36 clock tree cells
+   * - die
+     - 145.8 by 145.8 um (21,271 um2), 47% of the core used
+
+The detailed router reuses the access points that global routing has found (detailed_route -no_pin_access), because finding them again cost about three CPU-minutes. The flow runs no fill and no IR drop analysis, since nothing judges them. The bench took 381 s of CPU and 382 s of wall time on the one core that signoff gives it (signoff sim at tt, commit 1bf0a1e, on a machine loaded on every core). Pin access in global routing took 139 s of it and the detailed router's five iterations 147 s.
+
 Real-number model
 -----------------
 
