@@ -1,4 +1,4 @@
-"""pilqa_ctrl through the kit's stock OpenROAD flow: route violations and the worst slack of its slow and fast
+"""Route violations and worst slack of pilqa_ctrl through the kit's stock OpenROAD flow at its slow and fast
 corners."""
 
 import json
@@ -17,7 +17,7 @@ SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 STEP_FOLDER = Path("sky130hd") / "pilqa_ctrl" / "base"
 
-# the stock worst slack is printed to five significant digits, the corner report to four decimals
+# the stock metrics keep six significant digits and the corner report four decimals
 AGREEMENT_NS = 1e-3
 
 CORNER_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+\.\d+) (\S+) (\S+)$")

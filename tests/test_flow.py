@@ -119,3 +119,19 @@ def test_work_folder(monkeypatch, tmp_path):
 def test_unknown_argument_raises():
     with pytest.raises(FlowError, match="unknown arguments"):
         main(["--corner", "tt"])
+
+
+def test_flow_script_without_the_flow_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(FlowError, match="FLOW_HOME does not name"):
+        run_flow(tmp_path / "work")
+    assert not (tmp_path / "work").exists()
+
+
+def test_flow_script_leaves_a_foreign_folder_alone(tmp_path):
+    work = tmp_path / "work"
+    work.mkdir()
+    (work / "notes.txt").write_text("kept")
+    with pytest.raises(FlowError, match="something other than a flow run"):
+        run_flow(work)
+    assert (work / "notes.txt").read_text() == "kept"
