@@ -42,6 +42,7 @@ START_IMBALANCE = 1e-6
 START_ENABLE = 1e-9
 START_CODE = 7
 START_VCTRL = 1.30
+START_SHARE = 0.9
 
 # ngspice time limits, about twice the runs seen on a loaded machine
 LIMIT_PER_NS = 6.0
@@ -347,6 +348,50 @@ def start_time(corner, temp, monitor=None, name="start"):
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
     data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
     return rise_time(data["time"], data["v(i_p)"] - data["v(i_n)"], START_ENABLE)
+
+
+def start_to_swing(corner, temp, settled_swing, monitor=None, name="start"):
+    """Time from BIAS_EN until the tank swing first reaches START_SHARE of settled_swing, or None.
+
+    The deck is start_time's, but the run stops at the crossing, because settled_swing has already been read
+    on the same code and control voltage by a tuning run.
+    """
+    if not settled_swing > MIN_SWING:
+        raise BenchError(f"settled swing {settled_swing:.3f} V at {temp:g} C is below {MIN_SWING} V")
+    vdd = corner.vdd
+    threshold = START_SHARE * settled_swing
+    enable = f"pwl(0 0 {START_ENABLE} 0 {START_ENABLE + 100e-12} {vdd})"
+    body = point_lines(corner, START_CODE, START_VCTRL, bias_en=enable)
+    level = tank_level(corner, temp, body, name)
+    body += [f".ic v(i_p)={level + START_IMBALANCE} v(bias_en)=0",
+             "* drives no node, and gives the stop condition one vector",
+             "bswing swing 0 v=v(i_p)-v(i_n)",
+             ".save v(i_p) v(i_n) v(swing)"]
+    if monitor:
+        body += monitor.save_lines()
+    commands = [f"stop when v(swing) > {threshold:.6f}", f"tran 5p {START_RUN} 0 {START_STEP}",
+                f"wrdata {name}.txt v(i_p) v(i_n)"]
+    if monitor:
+        commands += monitor.commands(f"{name}.stress")
+    body += control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=limit(START_RUN * MAX_STEP / START_STEP))
+    if monitor:
+        monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
+    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
+    return swing_reached(data["time"], data["v(i_p)"] - data["v(i_n)"], threshold, START_ENABLE)
+
+
+def swing_reached(t, swing, threshold, enable):
+    """Time from enable until |swing| first reaches threshold, or None when it never does."""
+    t, swing = measure.as_waveform(t, swing)
+    if not (np.isfinite(threshold) and threshold > 0):
+        raise ValueError(f"threshold must be positive, got {threshold}")
+    reached = np.flatnonzero(np.abs(swing) >= threshold)
+    if reached.size == 0:
+        return None
+    return float(t[reached[0]] - enable)
 
 
 def rise_time(t, swing, enable, tail=5e-9):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
-                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped)
+                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped, swing_reached)
 
 F = 3.2e9
 
@@ -84,6 +84,33 @@ def test_swing_still_growing_at_the_end_is_no_start():
     envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6 * t / 100e-9)
     assert rise_time(t, envelope * np.sin(2 * np.pi * F * t), 1e-9) is None
     assert rise_time(t[t < 60e-9], envelope[t < 60e-9] * np.sin(2 * np.pi * F * t[t < 60e-9]), 1e-9) is None
+
+
+def test_swing_reached_on_a_known_envelope():
+    t = np.arange(0, 120e-9, 10e-12)
+    envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6)
+    swing = envelope * np.sin(2 * np.pi * F * t)
+    expected = 4e-9 * np.log(0.9 * 0.6 / 1e-6)
+    assert swing_reached(t, swing, 0.9 * 0.6, 1e-9) == pytest.approx(expected, abs=0.1e-9)
+    # half the swing is reached one growth time constant times ln(1.8) sooner
+    assert swing_reached(t, swing, 0.5 * 0.6, 1e-9) == pytest.approx(expected - 4e-9 * np.log(1.8), abs=0.1e-9)
+
+
+def test_swing_not_reached_gives_none():
+    t = np.arange(0, 120e-9, 10e-12)
+    assert swing_reached(t, 0.5 * np.sin(2 * np.pi * F * t), 0.54, 1e-9) is None
+
+
+@pytest.mark.parametrize("threshold", [0.0, -0.5, float("nan")])
+def test_swing_reached_refuses_a_garbled_threshold(threshold):
+    t = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(ValueError, match="threshold"):
+        swing_reached(t, 0.6 * np.sin(2 * np.pi * F * t), threshold, 1e-9)
+
+
+def test_swing_reached_refuses_a_garbled_waveform():
+    with pytest.raises(ValueError):
+        swing_reached(np.array([0.0, 2e-9, 1e-9]), np.array([0.0, 0.5, 0.6]), 0.5, 0.0)
 
 
 def test_settled_value_of_an_exponential_approach():
