@@ -12,15 +12,17 @@ SEARCH_TEMPERATURES = (-40, 27, 125)
 VCTRL_POINTS = (0.40, 0.535, 0.85, 1.165, 1.30)
 CODES = range(8)
 LAG_LIMITS = (45.0, 135.0)
-# the search points at 27 C each start from a kick, and the slowest sampled (ss, 125 C, code 7 at 1.30 V)
-# read 0.05% from its held value at 22 ns
-POINT_RUN = 22e-9
+# the search points at 27 C each start from a kick. Read at 18 ns, every one lay within 0.004% of its reading
+# at 22 ns (tt run of commit b57961b).
+POINT_RUN = 18e-9
 WINDOW = 2e-9
 # at ss and 125 C a 10 mV kick left code 7 at 0.85 V still growing at 22 ns, so the tank starts further off
 KICK = 0.1
 # each code's table is one run, held at 0.40 V from the kick and then stepped up through the other voltages.
 # A step settles with a time constant near 5 ns at ss, and 9 ns after it the windows read within about 0.03%.
-FIRST_HOLD = 14e-9
+# The first value read at 12 ns lay within 0.02% of its reading at 14 ns (tt run of commit b57961b), while
+# a hold 1 ns shorter after a step moved a reading by up to 0.05%.
+FIRST_HOLD = 12e-9
 STEP_HOLD = 9e-9
 # code 0 runs first at the fixed step, and its fastest window, lowered by 1% a code, bounds every other
 # code at the same temperature. With the step's 2% margin, check_steps passes while code c reads at least
@@ -81,16 +83,16 @@ def main():
         return tuning.stepped(run_folder(corner, name), temp, code, points[temp], monitor, name=name,
                               first=FIRST_HOLD, after=STEP_HOLD, step=step, width=WINDOW, kick=KICK)
 
+    # the start from rest stops at 90% of the swing that the table read on the same code and control voltage,
+    # in place of running on to 200 ns to find its own
     def start(temp):
         name = f"start_{side(temp)}"
-        return tuning.start_time(run_folder(corner, name), temp, monitor, name=name)
+        swing = readings[temp][(tuning.START_CODE, tuning.START_VCTRL)].swing
+        return tuning.start_to_swing(run_folder(corner, name), temp, swing, monitor, name=name)
 
-    # code 0 at both extremes and the starts from rest
+    # code 0 at both extremes
     readings, run_steps = {temp: {} for temp in TEMPERATURES}, {}
-    jobs = [lambda temp=temp: table(temp, 0, tuning.MAX_STEP) for temp in TEMPERATURES]
-    jobs += [lambda temp=temp: start(temp) for temp in TEMPERATURES]
-    results = run_all(jobs)
-    starts = dict(zip(TEMPERATURES, results[len(TEMPERATURES):]))
+    results = run_all([lambda temp=temp: table(temp, 0, tuning.MAX_STEP) for temp in TEMPERATURES])
     for temp, found in zip(TEMPERATURES, results):
         readings[temp].update(found)
         run_steps[(temp, 0)] = tuning.MAX_STEP
@@ -130,9 +132,15 @@ def main():
         return tuning.frequencies(run_folder(corner, name), 27, [point], monitor, name=name, run=POINT_RUN,
                                   steps={point: tuning.step_for(fastest)}, width=WINDOW, kick=KICK)
 
-    jobs = [lambda temp=temp: held(temp) for temp in TEMPERATURES]
+    if any((tuning.START_CODE, tuning.START_VCTRL) not in readings[temp] for temp in TEMPERATURES):
+        raise BenchError(f"code {tuning.START_CODE} at {tuning.START_VCTRL} V is not in the tables, "
+                         "so the start has no swing to reach")
+    jobs = [lambda temp=temp: start(temp) for temp in TEMPERATURES]
+    jobs += [lambda temp=temp: held(temp) for temp in TEMPERATURES]
     jobs += [lambda code=code: search(code) for code in CODES]
     results = run_all(jobs)
+    starts = dict(zip(TEMPERATURES, results[:len(TEMPERATURES)]))
+    results = results[len(TEMPERATURES):]
     readings[27] = {}
     for found in results[len(TEMPERATURES):]:
         readings[27].update(found)
@@ -179,7 +187,8 @@ def main():
     for temp in TEMPERATURES:
         figures[f"started_{side(temp)}"] = int(starts[temp] is not None)
         if starts[temp] is None:
-            print(f"# no steady swing at {temp} C within {tuning.START_RUN * 1e9:.0f} ns")
+            print(f"# no start at {temp} C: the swing stays under {tuning.START_SHARE:g} of the table's within "
+                  f"{tuning.START_RUN * 1e9:.0f} ns")
         else:
             figures[f"start_ns_{side(temp)}"] = starts[temp] * 1e9
 
