@@ -186,12 +186,46 @@ def step_schedule(vctrls, first, after, ramp=STEP_RAMP):
     return corners, stops
 
 
+def hold_schedule(vctrls, holds, ramp=STEP_RAMP):
+    """As step_schedule, with a hold of its own for each voltage, the first from the start and each later one
+    from the end of its ramp."""
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls:
+        raise BenchError("no control voltages to step through")
+    holds = [float(hold) for hold in holds]
+    if len(holds) != len(vctrls):
+        raise BenchError(f"{len(holds)} holds for {len(vctrls)} control voltages")
+    for index, hold in enumerate(holds):
+        if not (np.isfinite(hold) and hold > 0):
+            raise BenchError(f"hold {index} of {hold!r} s")
+    if not (np.isfinite(ramp) and ramp > 0):
+        raise BenchError(f"ramp of {ramp!r} s")
+    corners, stops, t = [(0.0, vctrls[0]), (holds[0], vctrls[0])], [holds[0]], holds[0]
+    for vctrl, hold in zip(vctrls[1:], holds[1:]):
+        t += ramp
+        corners.append((t, vctrl))
+        t += hold
+        stops.append(t)
+        corners.append((t, vctrl))
+    return corners, stops
+
+
 def stepped(corner, temp, code, vctrls, monitor=None, name="stepped", first=POINT_RUN, after=POINT_RUN,
             step=MAX_STEP, width=WINDOW, kick=KICK):
     """Frequency of one code at each control voltage in turn, from a single start in one ngspice run.
 
     The time step serves the whole run, so it must suit the fastest voltage.
     """
+    if min(first, after) < WINDOWS * width:
+        raise BenchError(f"code {code}: holds of {first:.3g} and {after:.3g} s leave no room for "
+                         f"{WINDOWS} windows of {width:.3g} s")
+    holds = [first] + [after] * (len(vctrls) - 1)
+    return stepped_holds(corner, temp, code, vctrls, holds, monitor, name, step, width, kick)
+
+
+def stepped_holds(corner, temp, code, vctrls, holds, monitor=None, name="stepped", step=MAX_STEP, width=WINDOW,
+                  kick=KICK):
+    """As stepped, with a hold of its own for each control voltage."""
     code = int(code)
     if not 0 <= code <= 7:
         raise BenchError(f"band code {code} is outside 0 to 7")
@@ -200,10 +234,10 @@ def stepped(corner, temp, code, vctrls, monitor=None, name="stepped", first=POIN
     vctrls = [float(vctrl) for vctrl in vctrls]
     if len(set(vctrls)) != len(vctrls):
         raise BenchError(f"code {code}: a control voltage is repeated in {vctrls!r}")
-    if min(first, after) < WINDOWS * width:
-        raise BenchError(f"code {code}: holds of {first:.3g} and {after:.3g} s leave no room for "
-                         f"{WINDOWS} windows of {width:.3g} s")
-    corners, stops = step_schedule(vctrls, first, after)
+    corners, stops = hold_schedule(vctrls, holds)
+    if min(holds) < WINDOWS * width:
+        raise BenchError(f"code {code}: a hold of {min(holds):.3g} s leaves no room for {WINDOWS} windows of "
+                         f"{width:.3g} s")
 
     commands = [f"tran 2p {stops[-1]} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:

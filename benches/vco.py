@@ -24,6 +24,10 @@ KICK = 0.1
 # a hold 1 ns shorter after a step moved a reading by up to 0.05%.
 FIRST_HOLD = 12e-9
 STEP_HOLD = 9e-9
+# the steps of 135 mV to 0.535 and to 1.30 V, under half the others, read within 0.035% of their 9 ns
+# readings when held 2 ns less
+SMALL_STEP = 0.2
+SMALL_STEP_HOLD = 7e-9
 # code 0 runs first at the fixed step, and its fastest window, lowered by 1% a code, bounds every other
 # code at the same temperature. With the step's 2% margin, check_steps passes while code c reads at least
 # about (c - 2)% below code 0, against 1.4 to 2.3% a code in the bank.
@@ -54,6 +58,15 @@ def hold_levels(levels, temps):
     return found
 
 
+def table_holds(vctrls):
+    """Hold of each table voltage: the first from the kick, then each by the size of the step to it."""
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls or not all(np.isfinite(vctrls)):
+        raise BenchError(f"table voltages {vctrls!r}")
+    steps = np.abs(np.diff(vctrls))
+    return [FIRST_HOLD] + [SMALL_STEP_HOLD if step <= SMALL_STEP else STEP_HOLD for step in steps]
+
+
 def code_bound(fastest, code):
     """Highest frequency that a code can read, from code 0's fastest window at the same temperature."""
     return fastest * (1 - CODE_FALL) ** code
@@ -80,8 +93,8 @@ def main():
 
     def table(temp, code, step):
         name = f"tuning_{side(temp)}_{code}"
-        return tuning.stepped(run_folder(corner, name), temp, code, points[temp], monitor, name=name,
-                              first=FIRST_HOLD, after=STEP_HOLD, step=step, width=WINDOW, kick=KICK)
+        return tuning.stepped_holds(run_folder(corner, name), temp, code, points[temp], table_holds(points[temp]),
+                                    monitor, name=name, step=step, width=WINDOW, kick=KICK)
 
     # the start from rest stops at 90% of the swing that the table read on the same code and control voltage,
     # in place of running on to 200 ns to find its own

@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
-                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped, swing_reached)
+                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped, stepped_holds,
+                    swing_reached, hold_schedule)
 
 F = 3.2e9
 
@@ -241,6 +242,40 @@ def test_step_schedule_refuses_garbled_input():
                                                 ([0.4, 0.85], 16e-9, 10e-9, -1e-9, "ramp")):
         with pytest.raises(BenchError, match=message):
             step_schedule(vctrls, first, after, ramp)
+
+
+def test_hold_schedule_gives_each_voltage_its_own_hold():
+    corners, stops = hold_schedule([0.40, 0.85, 1.30], [12e-9, 9e-9, 7e-9], ramp=0.5e-9)
+    assert stops == pytest.approx([12e-9, 21.5e-9, 29e-9])
+    assert [t for t, _ in corners] == pytest.approx([0, 12e-9, 12.5e-9, 21.5e-9, 22e-9, 29e-9])
+    assert [level for _, level in corners] == [0.40, 0.40, 0.85, 0.85, 1.30, 1.30]
+    # swapped holds move the stops, so a hold cannot land on the wrong voltage
+    _, swapped = hold_schedule([0.40, 0.85, 1.30], [12e-9, 7e-9, 9e-9], ramp=0.5e-9)
+    assert swapped == pytest.approx([12e-9, 19.5e-9, 29e-9])
+
+
+def test_hold_schedule_matches_step_schedule():
+    assert hold_schedule([0.4, 0.85, 1.3], [16e-9, 10e-9, 10e-9], 0.5e-9) == step_schedule([0.4, 0.85, 1.3], 16e-9,
+                                                                                         10e-9, 0.5e-9)
+
+
+def test_hold_schedule_refuses_garbled_input():
+    for vctrls, holds, ramp, message in (([], [], 0.5e-9, "no control"),
+                                         ([0.4, 0.85], [12e-9], 0.5e-9, "1 holds for 2"),
+                                         ([0.4, 0.85], [12e-9, np.nan], 0.5e-9, "hold 1"),
+                                         ([0.4, 0.85], [0.0, 9e-9], 0.5e-9, "hold 0"),
+                                         ([0.4, 0.85], [12e-9, 9e-9], 0.0, "ramp")):
+        with pytest.raises(BenchError, match=message):
+            hold_schedule(vctrls, holds, ramp)
+
+
+def test_garbled_runs_with_own_holds_fail_before_any_run():
+    with pytest.raises(BenchError, match="no room"):
+        stepped_holds(None, 27, 3, [0.4, 0.85, 1.3], [12e-9, 9e-9, 5e-9], width=2e-9)
+    with pytest.raises(BenchError, match="2 holds for 3"):
+        stepped_holds(None, 27, 3, [0.4, 0.85, 1.3], [12e-9, 9e-9], width=2e-9)
+    with pytest.raises(BenchError, match="outside 0 to 7"):
+        stepped_holds(None, 27, -1, [0.4, 0.85], [12e-9, 9e-9], width=2e-9)
 
 
 def stepped_tank(frequencies, stops, step=2e-12, swing=0.6, lag_deg=90.0):
