@@ -886,6 +886,23 @@ def tuning_tasks(corner, t_index, points, steps, label):
     return tasks
 
 
+def stepped_tasks(corner, t_index, points, steps, label):
+    """Points at one temperature as one stepped run a code, at the step of its fastest point, as named tasks
+    and their loads."""
+    temp = TEMPS[t_index]
+    tasks = {}
+    for code in sorted({code for code, _ in points}):
+        vctrls = sorted(vctrl for other, vctrl in points if other == code)
+        holds = tuning.step_holds(vctrls)
+        step = min(steps[(code, vctrl)] for vctrl in vctrls)
+        name = f"tuning_{t_index}_{label}{code}"
+        tasks[name] = (sum(holds) / step, ("oscillator tuning", lambda code=code, vctrls=vctrls, holds=holds,
+                                           step=step, name=name: tuning.stepped_holds(
+                                               run_folder(corner, name), temp, code, vctrls, holds, name=name,
+                                               step=step, width=POINT_WINDOW, kick=KICK)))
+    return tasks
+
+
 def longest_first(weighted):
     """Named tasks in order of their loads, largest first."""
     return {name: task for name, (_, task) in sorted(weighted.items(), key=lambda item: -item[1][0])}
@@ -921,8 +938,9 @@ def measure_corner(corner, start_temps, clock):
     """Block tables, reset widths, divider delays, the fitted oscillator and the compiled scenarios.
 
     The tuning points at STEP_TEMP bound every other point's time step, so the runs go in three rounds:
-    the blocks with the lowest vctrl points at STEP_TEMP, then the rest at STEP_TEMP with the start point at
-    the other temperatures, then the other temperatures' points with the starts from rest.
+    the blocks with the lowest code's points at STEP_TEMP, then the other codes there with the start point at
+    the other temperatures, then the other temperatures' points with the starts from rest. At STEP_TEMP each
+    code's points are one stepped run, because no secant is taken there.
     """
     if STEP_TEMP not in TEMPS:
         raise BenchError(f"{STEP_TEMP:g} C is not among the temperatures")
@@ -941,9 +959,9 @@ def measure_corner(corner, start_temps, clock):
             if name.startswith("tuning_"):
                 readings[int(name.split("_")[1])].update(result)
 
-    # blocks and the lowest points, at the fixed step
-    lowest = [point for point in points[step_index] if point[1] == min(v for _, v in points[step_index])]
-    weighted = tuning_tasks(corner, step_index, lowest, dict.fromkeys(lowest, tuning.MAX_STEP), "a")
+    # blocks and the lowest code, at the fixed step
+    lowest = [point for point in points[step_index] if point[0] == min(code for code, _ in points[step_index])]
+    weighted = stepped_tasks(corner, step_index, lowest, dict.fromkeys(lowest, tuning.MAX_STEP), "a")
     work = block_tasks(corner, TEMPS, VCTRL_POINTS, CURVE_CODE)
     tasks = {"divider": work.pop("divider"), **longest_first(weighted), **work,
              "compile": ("model", lambda: compile_scenarios(run_folder(corner, "scenarios").workdir))}
@@ -955,7 +973,7 @@ def measure_corner(corner, start_temps, clock):
     # the rest at STEP_TEMP, and the start point elsewhere
     known = dict(readings[step_index])
     rest = [point for point in points[step_index] if point not in known]
-    weighted = tuning_tasks(corner, step_index, rest, bounded_steps(rest, known), "b")
+    weighted = stepped_tasks(corner, step_index, rest, bounded_steps(rest, known), "b")
     for t_index in others:
         weighted.update(tuning_tasks(corner, t_index, [start_point], bounded_steps([start_point], known), "b"))
     take(clock.run(longest_first(weighted)))

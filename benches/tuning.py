@@ -34,6 +34,14 @@ SWING_DRIFT = 0.02
 
 # a stepped run holds its first control voltage from the kick, then ramps to each later one in turn
 STEP_RAMP = 0.5e-9
+# A step settles with a time constant near 5 ns at ss, and 9 ns after it the windows read within about 0.03%.
+# In the oscillator bench's tt run of commit b57961b the first value read at 12 ns lay within 0.02% of its
+# reading at 14 ns, and the steps of 135 mV read within 0.035% of their 9 ns readings when held 7 ns, while a
+# hold 1 ns shorter after a larger step moved a reading by up to 0.05%.
+FIRST_HOLD = 12e-9
+STEP_HOLD = 9e-9
+SMALL_STEP = 0.2
+SMALL_STEP_HOLD = 7e-9
 
 # start-up needs no frequency accuracy, so it runs at about 20 steps a cycle
 START_RUN = 200e-9
@@ -184,6 +192,15 @@ def step_schedule(vctrls, first, after, ramp=STEP_RAMP):
         stops.append(t)
         corners.append((t, vctrl))
     return corners, stops
+
+
+def step_holds(vctrls):
+    """Hold of each voltage of a stepped run: the first from the kick, then each by the size of the step to it."""
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls or not all(np.isfinite(vctrls)):
+        raise BenchError(f"control voltages {vctrls!r}")
+    steps = np.abs(np.diff(vctrls))
+    return [FIRST_HOLD] + [SMALL_STEP_HOLD if step <= SMALL_STEP else STEP_HOLD for step in steps]
 
 
 def hold_schedule(vctrls, holds, ramp=STEP_RAMP):

@@ -18,16 +18,7 @@ POINT_RUN = 18e-9
 WINDOW = 2e-9
 # at ss and 125 C a 10 mV kick left code 7 at 0.85 V still growing at 22 ns, so the tank starts further off
 KICK = 0.1
-# each code's table is one run, held at 0.40 V from the kick and then stepped up through the other voltages.
-# A step settles with a time constant near 5 ns at ss, and 9 ns after it the windows read within about 0.03%.
-# The first value read at 12 ns lay within 0.02% of its reading at 14 ns (tt run of commit b57961b), while
-# a hold 1 ns shorter after a step moved a reading by up to 0.05%.
-FIRST_HOLD = 12e-9
-STEP_HOLD = 9e-9
-# the steps of 135 mV to 0.535 and to 1.30 V, under half the others, read within 0.035% of their 9 ns
-# readings when held 2 ns less
-SMALL_STEP = 0.2
-SMALL_STEP_HOLD = 7e-9
+# each code's table is one run, held at 0.40 V from the kick and then stepped up through the other voltages
 # code 0 runs first at the fixed step, and its fastest window, lowered by 1% a code, bounds every other
 # code at the same temperature. With the step's 2% margin, check_steps passes while code c reads at least
 # about (c - 2)% below code 0, against 1.4 to 2.3% a code in the bank.
@@ -58,15 +49,6 @@ def hold_levels(levels, temps):
     return found
 
 
-def table_holds(vctrls):
-    """Hold of each table voltage: the first from the kick, then each by the size of the step to it."""
-    vctrls = [float(vctrl) for vctrl in vctrls]
-    if not vctrls or not all(np.isfinite(vctrls)):
-        raise BenchError(f"table voltages {vctrls!r}")
-    steps = np.abs(np.diff(vctrls))
-    return [FIRST_HOLD] + [SMALL_STEP_HOLD if step <= SMALL_STEP else STEP_HOLD for step in steps]
-
-
 def code_bound(fastest, code):
     """Highest frequency that a code can read, from code 0's fastest window at the same temperature."""
     return fastest * (1 - CODE_FALL) ** code
@@ -93,7 +75,7 @@ def main():
 
     def table(temp, code, step):
         name = f"tuning_{side(temp)}_{code}"
-        return tuning.stepped_holds(run_folder(corner, name), temp, code, points[temp], table_holds(points[temp]),
+        return tuning.stepped_holds(run_folder(corner, name), temp, code, points[temp], tuning.step_holds(points[temp]),
                                     monitor, name=name, step=step, width=WINDOW, kick=KICK)
 
     # the start from rest stops at 90% of the swing that the table read on the same code and control voltage,

@@ -255,11 +255,18 @@ def test_every_point_is_read_once_in_its_round(monkeypatch, tmp_path):
         decks.append((name, corner.workdir, temp, list(points), steps))
         return {point: reading(frequency(temp, *point)) for point in points}
 
+    def stepped_holds(corner, temp, code, vctrls, holds, name, step, width, kick):
+        assert list(vctrls) == sorted(vctrls) and holds == tuning.step_holds(vctrls)
+        assert width == model.POINT_WINDOW and kick == model.KICK
+        points = [(code, vctrl) for vctrl in vctrls]
+        return frequencies(corner, temp, points, name, dict.fromkeys(points, step))
+
     def start_time(corner, temp, swing, name):
         starts.append((name, corner.workdir, temp, swing))
         return 80e-9
 
     monkeypatch.setattr(model, "frequencies", frequencies)
+    monkeypatch.setattr(tuning, "stepped_holds", stepped_holds)
     monkeypatch.setattr(model, "start_time", start_time)
     monkeypatch.setattr(model, "divider_delays", lambda corner, temps: np.full(len(temps), 900e-12))
     monkeypatch.setattr(model, "reset_widths", lambda corner, temps: np.full(len(temps), 320e-12))
@@ -280,9 +287,12 @@ def test_every_point_is_read_once_in_its_round(monkeypatch, tmp_path):
         assert folder == tmp_path / name
         round_ = name.split("_")[2][0]
         if round_ == "a":
-            assert temp == 27.0 and {v for _, v in points} == {0.40} and set(steps.values()) == {tuning.MAX_STEP}
+            assert temp == 27.0 and {code for code, _ in points} == {0} and set(steps.values()) == {tuning.MAX_STEP}
         elif round_ == "b":
             assert temp == 27.0 or points == [(7, 1.30)]
+            if temp == 27.0:
+                # one stepped run a code, at the step of its fastest point
+                assert len({code for code, _ in points}) == 1 and len(set(steps.values())) == 1
         else:
             assert temp in (-40.0, 125.0) and (7, 1.30) not in points
     for name, folder, temp, swing in starts:
@@ -721,3 +731,19 @@ def test_step_scenario_against_the_linear_table(scenario, tmp_path):
 def test_scenario_figures_must_all_be_numbers(text, message):
     with pytest.raises(BenchError, match=message):
         model.scenario_figures(text, ["cold_start_locked", "band", "cal_fail"])
+
+
+def test_stepped_tasks_run_each_code_once_at_its_fastest_step():
+    steps = {(7, 1.30): 6e-12, (3, 0.85): 5.8e-12, (7, 0.85): 5.9e-12, (3, 0.40): 5.5e-12}
+    tasks = model.stepped_tasks(None, 1, list(steps), steps, "b")
+    assert list(tasks) == ["tuning_1_b3", "tuning_1_b7"]
+    load_3, (part, _) = tasks["tuning_1_b3"]
+    load_7, _ = tasks["tuning_1_b7"]
+    assert part == "oscillator tuning"
+    assert load_3 == pytest.approx(sum(tuning.step_holds([0.40, 0.85])) / 5.5e-12)
+    assert load_7 == pytest.approx(sum(tuning.step_holds([0.85, 1.30])) / 5.9e-12)
+
+
+def test_stepped_tasks_refuse_a_point_without_a_step():
+    with pytest.raises(KeyError):
+        model.stepped_tasks(None, 1, [(3, 0.40), (3, 0.85)], {(3, 0.40): 5e-12}, "b")

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
                     read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped, stepped_holds,
-                    swing_reached, hold_schedule)
+                    swing_reached, hold_schedule, step_holds, FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD)
 
 F = 3.2e9
 
@@ -318,3 +318,17 @@ def test_garbled_stepped_runs_fail_before_any_run():
             stepped(None, 27, code, vctrls, step=step)
     with pytest.raises(BenchError, match="no room"):
         stepped(None, 27, 3, [0.4, 0.85], first=16e-9, after=4e-9, width=2e-9)
+
+
+def test_step_holds_follow_the_step_size():
+    assert step_holds([0.40, 0.535, 0.8459, 1.165, 1.30]) == [FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD, STEP_HOLD,
+                                                                SMALL_STEP_HOLD]
+    # a falling step is held by its size as a rising one is
+    assert step_holds([1.30, 0.85, 0.75]) == [FIRST_HOLD, STEP_HOLD, SMALL_STEP_HOLD]
+    assert SMALL_STEP_HOLD < STEP_HOLD
+
+
+@pytest.mark.parametrize("vctrls", [[], [0.4, float("nan")], [0.4, float("inf"), 1.3]])
+def test_garbled_stepped_voltages_fail(vctrls):
+    with pytest.raises(BenchError, match="control voltages"):
+        step_holds(vctrls)

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import STEPS_PER_CYCLE, step_for
-from vco import FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD, code_bound, hold_levels, table_holds
+from vco import code_bound, hold_levels
 
 TEMPS = (-40, 27, 125)
 
@@ -35,16 +35,3 @@ def test_code_bound_keeps_fifty_steps_a_cycle():
     assert 1 / (0.9497 * fastest * step_for(code_bound(fastest, 7))) >= STEPS_PER_CYCLE
     assert 1 / (0.9510 * fastest * step_for(code_bound(fastest, 7))) < STEPS_PER_CYCLE
 
-
-def test_table_holds_follow_the_step_size():
-    assert table_holds([0.40, 0.535, 0.8459, 1.165, 1.30]) == [FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD, STEP_HOLD,
-                                                                SMALL_STEP_HOLD]
-    # a falling step is held by its size as a rising one is
-    assert table_holds([1.30, 0.85, 0.75]) == [FIRST_HOLD, STEP_HOLD, SMALL_STEP_HOLD]
-    assert SMALL_STEP_HOLD < STEP_HOLD
-
-
-@pytest.mark.parametrize("vctrls", [[], [0.4, float("nan")], [0.4, float("inf"), 1.3]])
-def test_garbled_table_voltages_fail(vctrls):
-    with pytest.raises(BenchError, match="table voltages"):
-        table_holds(vctrls)
