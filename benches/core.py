@@ -10,6 +10,10 @@ CODE = 0
 VCTRL = 0.40
 # as the oscillator bench, a 0.1 V kick so that the slowest corner settles its swing well inside the run
 KICK = 0.1
+# the model bench's run and windows. At tt both temperatures read within 0.007% of a 24 ns run read in 4 ns
+# windows (core bench, commit b57961b).
+RUN = 16e-9
+WINDOW = 2e-9
 # the extracted cores carry every finger as its own device, so a time point costs several times the schematic's
 LIMIT_PER_NS = 40.0
 
@@ -39,7 +43,7 @@ def fastest(corner, temp):
     name = f"core_{side(temp)}"
     lines = core_lines(corner)
     level = tuning.tank_level(corner, temp, lines, name)
-    run = tuning.POINT_RUN
+    run = RUN
     step = tuning.MAX_STEP
     body = lines + [f".ic v(i_p)={level + KICK}", ".save " + " ".join(tuning.TANK)]
     body += control(f"tran 2p {run} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(tuning.TANK))
@@ -47,7 +51,7 @@ def fastest(corner, temp):
                       corner, body, temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=tuning.LIMIT_BASE + LIMIT_PER_NS * run * 1e9)
     data = read_wrdata(corner.workdir / f"{name}.txt", tuning.TANK)
-    reading = tuning.read_point(data, run, (CODE, VCTRL))
+    reading = tuning.read_point(data, run, (CODE, VCTRL), width=WINDOW)
     tuning.check_steps(reading, step, f"{temp:g} C")
     return reading
 
