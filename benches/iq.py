@@ -1,14 +1,12 @@
 """I/Q bench: phase error of the four buffered outputs, the cores started from either sequence."""
 
-import itertools
 import os
 
 import numpy as np
 
 import loop
 import measure
-import tuning
-from deck import BenchError, band_sources, control, corner_from_env, oscillator_lines, run_bench, run_folder, write_deck
+from deck import band_sources, control, corner_from_env, oscillator_lines, run_bench, run_folder, write_deck
 from spice_run import parallel, read_wrdata, run_ngspice
 
 F_TARGET = loop.F_TARGET
@@ -37,13 +35,6 @@ MIN_COHERENCE = 0.95
 WRONG_WAY_DEG = 180.0
 # ngspice time limit, about four times a run at the 10 ms a time point of a loaded machine
 RUN_LIMIT = 600
-# the operating point's probes on one code are read in one run, held from a kick and then stepped, with the
-# oscillator bench's holds and windows, in place of a 24 ns run from a kick for each probe
-PROBE_FIRST = 14e-9
-PROBE_AFTER = 9e-9
-PROBE_WINDOW = 2e-9
-PROBE_KICK = 0.1
-PROBE_RUNS = itertools.count()
 
 
 # measurements
@@ -131,26 +122,6 @@ def settled_phases(windows, tolerance=SETTLED_DEG):
 
 # circuit and runs
 
-def probe_frequencies(corner, points):
-    """Tank frequency at each (code, VCTRL) point, the points of each code stepped through in one run."""
-    points = [(int(code), float(vctrl)) for code, vctrl in points]
-    codes = list(dict.fromkeys(code for code, _ in points))
-
-    def run(code):
-        name = f"probe_{next(PROBE_RUNS)}"
-        vctrls = [vctrl for other, vctrl in points if other == code]
-        return tuning.stepped(run_folder(corner, name), corner.temp, code, vctrls, name=name, first=PROBE_FIRST,
-                              after=PROBE_AFTER, step=tuning.MAX_STEP, width=PROBE_WINDOW, kick=PROBE_KICK)
-
-    found = {}
-    for readings in parallel(run, codes):
-        found.update(readings)
-    missing = [point for point in points if point not in found]
-    if missing:
-        raise BenchError(f"no reading of code {missing[0][0]} at {missing[0][1]:.3f} V from its stepped run")
-    return [found[point].frequency for point in points]
-
-
 def run_body(corner, code, vctrl, sequence):
     vdd = corner.vdd
     first, second = KICKED[sequence]
@@ -204,7 +175,7 @@ def main():
 
     # the code and VCTRL at which the loop bench locks at 3.2 GHz, because the outputs are judged where the
     # product runs, and the hold level is on the searched code only before the loop has moved VCTRL
-    point = loop.operating_point(run_folder(corner, "operating_point"), probe_frequencies)
+    point = loop.operating_point(run_folder(corner, "operating_point"))
     print(f"# operating point: code {point.code}, VCTRL {point.vctrl:.4f} V at {corner.temp:g} C")
 
     results = parallel(lambda sequence: sequence_run(corner, point.code, point.vctrl, sequence), sequences)

@@ -170,34 +170,3 @@ def test_corner_error_is_the_worst_run_in_either_order(order):
     figures = sequence_figures(dict(runs))
     assert figures["wrong_way_runs"] == 0
     assert figures["error_deg"] == pytest.approx(2.5)
-
-
-def test_probes_of_each_code_share_one_stepped_run(monkeypatch, tmp_path):
-    import iq
-    import tuning
-    from deck import Corner
-
-    corner = Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 27.0)
-    runs = []
-
-    def stepped(folder, temp, code, vctrls, **options):
-        runs.append((code, tuple(vctrls), options["step"]))
-        return {(code, vctrl): tuning.Reading(3.2e9 * (1 + 0.01 * code) - 3.6e8 * vctrl, 0.0, (), False, 0.6, ())
-                for vctrl in vctrls}
-
-    monkeypatch.setattr(tuning, "stepped", stepped)
-    found = iq.probe_frequencies(corner, [(3, 0.95), (4, 0.75), (3, 0.75)])
-    assert sorted(runs) == [(3, (0.95, 0.75), tuning.MAX_STEP), (4, (0.75,), tuning.MAX_STEP)]
-    expected = [3.2e9 * 1.03 - 3.6e8 * 0.95, 3.2e9 * 1.04 - 3.6e8 * 0.75, 3.2e9 * 1.03 - 3.6e8 * 0.75]
-    assert found == pytest.approx(expected, rel=1e-12)
-
-
-def test_probe_missing_from_its_run_fails(monkeypatch, tmp_path):
-    import iq
-    import tuning
-    from deck import BenchError, Corner
-
-    corner = Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 27.0)
-    monkeypatch.setattr(tuning, "stepped", lambda folder, temp, code, vctrls, **options: {})
-    with pytest.raises(BenchError, match="no reading of code 3 at 0.750 V"):
-        iq.probe_frequencies(corner, [(3, 0.75), (3, 0.95)])
