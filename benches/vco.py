@@ -75,11 +75,13 @@ def main():
 
     def table(temp, code, step):
         name = f"tuning_{side(temp)}_{code}"
-        return tuning.stepped_holds(run_folder(corner, name), temp, code, points[temp], tuning.step_holds(points[temp]),
-                                    monitor, name=name, step=step, width=WINDOW, kick=KICK)
+        holds = tuning.step_holds(points[temp])
+        return tuning.stepped_holds(run_folder(corner, name), temp, code, points[temp], holds, monitor, name=name,
+                                    step=step, width=WINDOW, kick=KICK)
 
     # the start from rest stops at 90% of the swing that the table read on the same code and control voltage,
-    # in place of running on to 200 ns to find its own
+    # in place of running on to 200 ns to find its own. The swing overshoots by 2 to 5% just after that, unwatched
+    # for stress; at tt the whole 200 ns start peaked at 1.859 V against 1.869 V in the table and held runs.
     def start(temp):
         name = f"start_{side(temp)}"
         swing = readings[temp][(tuning.START_CODE, tuning.START_VCTRL)].swing

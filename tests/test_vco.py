@@ -34,4 +34,3 @@ def test_code_bound_keeps_fifty_steps_a_cycle():
     # code 7 must read at least 5% below code 0 to get 50 steps a cycle
     assert 1 / (0.9497 * fastest * step_for(code_bound(fastest, 7))) >= STEPS_PER_CYCLE
     assert 1 / (0.9510 * fastest * step_for(code_bound(fastest, 7))) < STEPS_PER_CYCLE
-
