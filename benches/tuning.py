@@ -34,6 +34,14 @@ SWING_DRIFT = 0.02
 
 # a stepped run holds its first control voltage from the kick, then ramps to each later one in turn
 STEP_RAMP = 0.5e-9
+# A step settles with a time constant near 5 ns at ss, and 9 ns after it the windows read within about 0.03%.
+# In the oscillator bench's tt run of commit b57961b the first value read at 12 ns lay within 0.02% of its
+# reading at 14 ns, and the steps of 135 mV read within 0.035% of their 9 ns readings when held 7 ns, while a
+# hold 1 ns shorter after a larger step moved a reading by up to 0.05%.
+FIRST_HOLD = 12e-9
+STEP_HOLD = 9e-9
+SMALL_STEP = 0.2
+SMALL_STEP_HOLD = 7e-9
 
 # start-up needs no frequency accuracy, so it runs at about 20 steps a cycle
 START_RUN = 200e-9
@@ -42,6 +50,7 @@ START_IMBALANCE = 1e-6
 START_ENABLE = 1e-9
 START_CODE = 7
 START_VCTRL = 1.30
+START_SHARE = 0.9
 
 # ngspice time limits, about twice the runs seen on a loaded machine
 LIMIT_PER_NS = 6.0
@@ -185,12 +194,55 @@ def step_schedule(vctrls, first, after, ramp=STEP_RAMP):
     return corners, stops
 
 
+def step_holds(vctrls):
+    """Hold of each voltage of a stepped run: the first from the kick, then each by the size of the step to it."""
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls or not all(np.isfinite(vctrls)):
+        raise BenchError(f"control voltages {vctrls!r}")
+    steps = np.abs(np.diff(vctrls))
+    return [FIRST_HOLD] + [SMALL_STEP_HOLD if step <= SMALL_STEP else STEP_HOLD for step in steps]
+
+
+def hold_schedule(vctrls, holds, ramp=STEP_RAMP):
+    """As step_schedule, with a hold of its own for each voltage, the first from the start and each later one
+    from the end of its ramp."""
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls:
+        raise BenchError("no control voltages to step through")
+    holds = [float(hold) for hold in holds]
+    if len(holds) != len(vctrls):
+        raise BenchError(f"{len(holds)} holds for {len(vctrls)} control voltages")
+    for index, hold in enumerate(holds):
+        if not (np.isfinite(hold) and hold > 0):
+            raise BenchError(f"hold {index} of {hold!r} s")
+    if not (np.isfinite(ramp) and ramp > 0):
+        raise BenchError(f"ramp of {ramp!r} s")
+    corners, stops, t = [(0.0, vctrls[0]), (holds[0], vctrls[0])], [holds[0]], holds[0]
+    for vctrl, hold in zip(vctrls[1:], holds[1:]):
+        t += ramp
+        corners.append((t, vctrl))
+        t += hold
+        stops.append(t)
+        corners.append((t, vctrl))
+    return corners, stops
+
+
 def stepped(corner, temp, code, vctrls, monitor=None, name="stepped", first=POINT_RUN, after=POINT_RUN,
             step=MAX_STEP, width=WINDOW, kick=KICK):
     """Frequency of one code at each control voltage in turn, from a single start in one ngspice run.
 
     The time step serves the whole run, so it must suit the fastest voltage.
     """
+    if min(first, after) < WINDOWS * width:
+        raise BenchError(f"code {code}: holds of {first:.3g} and {after:.3g} s leave no room for "
+                         f"{WINDOWS} windows of {width:.3g} s")
+    holds = [first] + [after] * (len(vctrls) - 1)
+    return stepped_holds(corner, temp, code, vctrls, holds, monitor, name, step, width, kick)
+
+
+def stepped_holds(corner, temp, code, vctrls, holds, monitor=None, name="stepped", step=MAX_STEP, width=WINDOW,
+                  kick=KICK):
+    """As stepped, with a hold of its own for each control voltage."""
     code = int(code)
     if not 0 <= code <= 7:
         raise BenchError(f"band code {code} is outside 0 to 7")
@@ -199,10 +251,10 @@ def stepped(corner, temp, code, vctrls, monitor=None, name="stepped", first=POIN
     vctrls = [float(vctrl) for vctrl in vctrls]
     if len(set(vctrls)) != len(vctrls):
         raise BenchError(f"code {code}: a control voltage is repeated in {vctrls!r}")
-    if min(first, after) < WINDOWS * width:
-        raise BenchError(f"code {code}: holds of {first:.3g} and {after:.3g} s leave no room for "
-                         f"{WINDOWS} windows of {width:.3g} s")
-    corners, stops = step_schedule(vctrls, first, after)
+    corners, stops = hold_schedule(vctrls, holds)
+    if min(holds) < WINDOWS * width:
+        raise BenchError(f"code {code}: a hold of {min(holds):.3g} s leaves no room for {WINDOWS} windows of "
+                         f"{width:.3g} s")
 
     commands = [f"tran 2p {stops[-1]} 0 {step:.6g}", f"wrdata {name}.txt " + " ".join(TANK)]
     if monitor:
@@ -347,6 +399,50 @@ def start_time(corner, temp, monitor=None, name="start"):
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
     data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
     return rise_time(data["time"], data["v(i_p)"] - data["v(i_n)"], START_ENABLE)
+
+
+def start_to_swing(corner, temp, settled_swing, monitor=None, name="start"):
+    """Time from BIAS_EN until the tank swing first reaches START_SHARE of settled_swing, or None.
+
+    The deck is start_time's, but the run stops at the crossing, because settled_swing has already been read
+    on the same code and control voltage by a tuning run.
+    """
+    if not settled_swing > MIN_SWING:
+        raise BenchError(f"settled swing {settled_swing:.3f} V at {temp:g} C is below {MIN_SWING} V")
+    vdd = corner.vdd
+    threshold = START_SHARE * settled_swing
+    enable = f"pwl(0 0 {START_ENABLE} 0 {START_ENABLE + 100e-12} {vdd})"
+    body = point_lines(corner, START_CODE, START_VCTRL, bias_en=enable)
+    level = tank_level(corner, temp, body, name)
+    body += [f".ic v(i_p)={level + START_IMBALANCE} v(bias_en)=0",
+             "* drives no node, and gives the stop condition one vector",
+             "bswing swing 0 v=v(i_p)-v(i_n)",
+             ".save v(i_p) v(i_n) v(swing)"]
+    if monitor:
+        body += monitor.save_lines()
+    commands = [f"stop when v(swing) > {threshold:.6f}", f"tran 5p {START_RUN} 0 {START_STEP}",
+                f"wrdata {name}.txt v(i_p) v(i_n)"]
+    if monitor:
+        commands += monitor.commands(f"{name}.stress")
+    body += control(*commands)
+    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=limit(START_RUN * MAX_STEP / START_STEP))
+    if monitor:
+        monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
+    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
+    return swing_reached(data["time"], data["v(i_p)"] - data["v(i_n)"], threshold, START_ENABLE)
+
+
+def swing_reached(t, swing, threshold, enable):
+    """Time from enable until |swing| first reaches threshold, or None when it never does."""
+    t, swing = measure.as_waveform(t, swing)
+    if not (np.isfinite(threshold) and threshold > 0):
+        raise ValueError(f"threshold must be positive, got {threshold}")
+    reached = np.flatnonzero(np.abs(swing) >= threshold)
+    if reached.size == 0:
+        return None
+    return float(t[reached[0]] - enable)
 
 
 def rise_time(t, swing, enable, tail=5e-9):

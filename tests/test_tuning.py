@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
-                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped)
+                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped, stepped_holds,
+                    swing_reached, hold_schedule, step_holds, FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD)
 
 F = 3.2e9
 
@@ -84,6 +85,33 @@ def test_swing_still_growing_at_the_end_is_no_start():
     envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6 * t / 100e-9)
     assert rise_time(t, envelope * np.sin(2 * np.pi * F * t), 1e-9) is None
     assert rise_time(t[t < 60e-9], envelope[t < 60e-9] * np.sin(2 * np.pi * F * t[t < 60e-9]), 1e-9) is None
+
+
+def test_swing_reached_on_a_known_envelope():
+    t = np.arange(0, 120e-9, 10e-12)
+    envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6)
+    swing = envelope * np.sin(2 * np.pi * F * t)
+    expected = 4e-9 * np.log(0.9 * 0.6 / 1e-6)
+    assert swing_reached(t, swing, 0.9 * 0.6, 1e-9) == pytest.approx(expected, abs=0.1e-9)
+    # half the swing is reached one growth time constant times ln(1.8) sooner
+    assert swing_reached(t, swing, 0.5 * 0.6, 1e-9) == pytest.approx(expected - 4e-9 * np.log(1.8), abs=0.1e-9)
+
+
+def test_swing_not_reached_gives_none():
+    t = np.arange(0, 120e-9, 10e-12)
+    assert swing_reached(t, 0.5 * np.sin(2 * np.pi * F * t), 0.54, 1e-9) is None
+
+
+@pytest.mark.parametrize("threshold", [0.0, -0.5, float("nan")])
+def test_swing_reached_refuses_a_garbled_threshold(threshold):
+    t = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(ValueError, match="threshold"):
+        swing_reached(t, 0.6 * np.sin(2 * np.pi * F * t), threshold, 1e-9)
+
+
+def test_swing_reached_refuses_a_garbled_waveform():
+    with pytest.raises(ValueError):
+        swing_reached(np.array([0.0, 2e-9, 1e-9]), np.array([0.0, 0.5, 0.6]), 0.5, 0.0)
 
 
 def test_settled_value_of_an_exponential_approach():
@@ -216,6 +244,40 @@ def test_step_schedule_refuses_garbled_input():
             step_schedule(vctrls, first, after, ramp)
 
 
+def test_hold_schedule_gives_each_voltage_its_own_hold():
+    corners, stops = hold_schedule([0.40, 0.85, 1.30], [12e-9, 9e-9, 7e-9], ramp=0.5e-9)
+    assert stops == pytest.approx([12e-9, 21.5e-9, 29e-9])
+    assert [t for t, _ in corners] == pytest.approx([0, 12e-9, 12.5e-9, 21.5e-9, 22e-9, 29e-9])
+    assert [level for _, level in corners] == [0.40, 0.40, 0.85, 0.85, 1.30, 1.30]
+    # swapped holds move the stops, so a hold cannot land on the wrong voltage
+    _, swapped = hold_schedule([0.40, 0.85, 1.30], [12e-9, 7e-9, 9e-9], ramp=0.5e-9)
+    assert swapped == pytest.approx([12e-9, 19.5e-9, 29e-9])
+
+
+def test_hold_schedule_matches_step_schedule():
+    assert hold_schedule([0.4, 0.85, 1.3], [16e-9, 10e-9, 10e-9], 0.5e-9) == step_schedule([0.4, 0.85, 1.3], 16e-9,
+                                                                                         10e-9, 0.5e-9)
+
+
+def test_hold_schedule_refuses_garbled_input():
+    for vctrls, holds, ramp, message in (([], [], 0.5e-9, "no control"),
+                                         ([0.4, 0.85], [12e-9], 0.5e-9, "1 holds for 2"),
+                                         ([0.4, 0.85], [12e-9, np.nan], 0.5e-9, "hold 1"),
+                                         ([0.4, 0.85], [0.0, 9e-9], 0.5e-9, "hold 0"),
+                                         ([0.4, 0.85], [12e-9, 9e-9], 0.0, "ramp")):
+        with pytest.raises(BenchError, match=message):
+            hold_schedule(vctrls, holds, ramp)
+
+
+def test_garbled_runs_with_own_holds_fail_before_any_run():
+    with pytest.raises(BenchError, match="no room"):
+        stepped_holds(None, 27, 3, [0.4, 0.85, 1.3], [12e-9, 9e-9, 5e-9], width=2e-9)
+    with pytest.raises(BenchError, match="2 holds for 3"):
+        stepped_holds(None, 27, 3, [0.4, 0.85, 1.3], [12e-9, 9e-9], width=2e-9)
+    with pytest.raises(BenchError, match="outside 0 to 7"):
+        stepped_holds(None, 27, -1, [0.4, 0.85], [12e-9, 9e-9], width=2e-9)
+
+
 def stepped_tank(frequencies, stops, step=2e-12, swing=0.6, lag_deg=90.0):
     """A tank that runs at each frequency up to its stop, with the phase kept across the changes."""
     t = np.arange(0, stops[-1] + step / 2, step)
@@ -256,3 +318,17 @@ def test_garbled_stepped_runs_fail_before_any_run():
             stepped(None, 27, code, vctrls, step=step)
     with pytest.raises(BenchError, match="no room"):
         stepped(None, 27, 3, [0.4, 0.85], first=16e-9, after=4e-9, width=2e-9)
+
+
+def test_step_holds_follow_the_step_size():
+    assert step_holds([0.40, 0.535, 0.8459, 1.165, 1.30]) == [FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD, STEP_HOLD,
+                                                                SMALL_STEP_HOLD]
+    # a falling step is held by its size as a rising one is
+    assert step_holds([1.30, 0.85, 0.75]) == [FIRST_HOLD, STEP_HOLD, SMALL_STEP_HOLD]
+    assert SMALL_STEP_HOLD < STEP_HOLD
+
+
+@pytest.mark.parametrize("vctrls", [[], [0.4, float("nan")], [0.4, float("inf"), 1.3]])
+def test_garbled_stepped_voltages_fail(vctrls):
+    with pytest.raises(BenchError, match="control voltages"):
+        step_holds(vctrls)
