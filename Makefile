@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock vco mismatch test scripts signoff pending plots layout extract
+.PHONY: lock vco mismatch crossings coil pull test scripts signoff pending plots layout extract
 
 lock:
 	$(SIGNOFF) sim signoff/pilqa.toml loop --corner tt
@@ -17,6 +17,35 @@ mismatch:
 		$(SIGNOFF) sim signoff/pilqa.toml pump --corner $$corner --samples 20 --out build/signoff/mismatch_$$corner || status=1; \
 	done; \
 	exit $$status
+
+# crossings of process, supply, temperature and passives that CI does not run, each bench once
+CROSSINGS := ss_cold ff_hot ff_rhigh ss_rlow
+CROSSING_RUNS := $(foreach bench,pump iq,$(foreach corner,$(CROSSINGS),$(bench)_$(corner))) \
+	$(foreach corner,$(CROSSINGS),loop_$(corner))
+
+# signoff exits non-zero on a missed row as well as on a failed bench, so the table script tells them apart
+crossings: extract
+	@mkdir -p build/crossings
+	@for run in $(CROSSING_RUNS); do \
+		bench=$${run%%_*}; corner=$${run#*_}; \
+		echo "$$bench at $$corner"; \
+		$(SIGNOFF) sim signoff/crossings/pilqa_crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$run > build/crossings/$$run.txt 2>&1; \
+	done
+	$(PYTHON) benches/crossings.py $(foreach run,$(CROSSING_RUNS),build/crossings/$(run).txt)
+
+# the coil with the kit's top-metal temperature coefficients, on a copy of the tree
+coil: extract
+	$(PYTHON) benches/coil_metal.py build/coil_metal/tree
+	@for bench in vco iq; do \
+		echo "$$bench at ss with the warm coil"; \
+		(cd build/coil_metal/tree && $(SIGNOFF) sim signoff/pilqa.toml $$bench --corner ss --samples 0 \
+			--out ../$${bench}_ss > ../$${bench}_ss.txt 2>&1); \
+	done
+	$(PYTHON) benches/crossings.py build/coil_metal/vco_ss.txt build/coil_metal/iq_ss.txt
+
+pull: extract
+	$(SIGNOFF) sim signoff/crossings/pilqa_crossings.toml pull --corner tt --out build/pull
 
 test: extract scripts
 	@status=0; \
