@@ -14,6 +14,9 @@ COUPLINGS = (0.6, 0.45, 0.3)
 PRODUCT_COUPLING = 0.6
 SWEEP = (2.6e9, 4.2e9, 801)
 RUN = iq.RUNS["i_first"]
+# a weaker coupling pulls the cores into quadrature more slowly. At 0.3 the phases still moved 0.35 degrees a
+# window after 60 ns at tt and 0.06 degrees after 140 ns, shrinking about 7% a window.
+PAIR_RUNS = {0.6: RUN, 0.45: 100e-9, 0.3: 300e-9}
 WINDOW = iq.WINDOW
 KICK = iq.KICK.format(delay=0)
 RUN_LIMIT = 600
@@ -123,11 +126,43 @@ def single_core_lines(corner, running=True):
     return lines
 
 
-def admittance_sweep(corner, name, body):
+def coupled_lines(corner, coil, running=("i", "q")):
+    """Both cores and their loads as in the oscillator bench, on a named coil, with the cores not in running parked."""
+    lines = []
+    for line in oscillator_lines(corner, corner.vdd):
+        words = line.split()
+        if words[0] in ("xcoil_i", "xcoil_q"):
+            words[-1] = coil
+        core = words[0].removeprefix("xcore_")
+        if words[0].startswith("xcore_") and core not in running:
+            words[-2] = f"ib_parked_{core}"
+            lines += [f"rconsumer_{core} ib_core_{core} 0 12k", f"rparked_{core} ib_parked_{core} 0 1k"]
+        lines.append(" ".join(words))
+    return lines
+
+
+def write_coil(corner, coupling):
+    """A copy of the coil at this coupling in the run folder, and its subcircuit name."""
+    name = f"coil_{label(coupling)}"
+    path = corner.workdir / f"{name}.spice"
+    path.write_text(coupled_coil(COIL.read_text(), coupling, name))
+    return path, name
+
+
+def label(coupling):
+    return f"k{coupling:g}".replace(".", "p")
+
+
+def admittance_sweep(corner, name, lines, coupling=None):
     """Differential admittance into the I tank at the operating point."""
     corner = run_folder(corner, name)
+    body = []
+    if coupling is not None:
+        path, coil = write_coil(corner, coupling)
+        body.append(f".include {path}")
+        lines = lines(coil)
     start, stop, points = SWEEP
-    body = body + ["iprobe i_n i_p dc 0 ac 1"]
+    body += lines + ["iprobe i_n i_p dc 0 ac 1"]
     body += control(f"ac lin {points} {start:g} {stop:g}", f"wrdata {name}.txt v(i_p) v(i_n)")
     deck = write_deck(corner.workdir / f"{name}.sp", f"pull bench, {name.replace('_', ' ')}", corner, body,
                       temp=corner.temp, top=False)
@@ -153,29 +188,37 @@ def single_core_run(corner, code, vctrl):
 
 def pair_run(corner, code, vctrl, coupling):
     """Frequency, swing and successive phases of the coupled pair from the I-first start, at one coupling."""
-    label = f"k{coupling:g}".replace(".", "p")
-    name = f"pair_{label}"
+    name = f"pair_{label(coupling)}"
     corner = run_folder(corner, name)
-    coil = f"coil_{label}"
-    (corner.workdir / f"{coil}.spice").write_text(coupled_coil(COIL.read_text(), coupling, coil))
-    body = [f".include {corner.workdir / (coil + '.spice')}"]
+    path, coil = write_coil(corner, coupling)
+    body = [f".include {path}"]
     for line in iq.run_body(corner, code, vctrl, "i_first"):
         words = line.split()
         body.append(" ".join(words[:-1] + [coil]) if words[0] in ("xcoil_i", "xcoil_q") else line)
-    body += control(f"tran 2p {RUN} 0 {iq.STEP:.6g}", f"wrdata {name}.txt " + " ".join(iq.VECTORS))
+    run = PAIR_RUNS[coupling]
+    body += control(f"tran 2p {run} 0 {iq.STEP:.6g}", f"wrdata {name}.txt " + " ".join(iq.VECTORS))
     deck = write_deck(corner.workdir / f"{name}.sp", f"pull bench, pair at coupling {coupling:g}", corner, body,
                       temp=corner.temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=RUN_LIMIT)
     data = read_wrdata(corner.workdir / f"{name}.txt", iq.VECTORS)
     t, tank = data["time"], data["v(i_p)"] - data["v(i_n)"]
-    phases, _ = iq.settled_phases(iq.window_phases(data, corner.vdd, RUN))
+    phases, drift = iq.settled_phases(iq.window_phases(data, corner.vdd, run))
     if iq.wrong_way(phases):
         raise BenchError(f"the pair at coupling {coupling:g} settled with CK90 ahead of CK0")
     error = iq.worst(iq.deviations(phases))
-    return measure.mean_frequency(t, tank, 0.0, RUN - WINDOW, RUN), amplitude(t, tank, RUN - WINDOW, RUN), error
+    print(f"# pair at coupling {coupling:g}: phases " + ", ".join(f"{phase:.2f}" for phase in phases)
+          + f" degrees over the last {2 * WINDOW * 1e9:g} ns of {run * 1e9:g} ns, last windows {drift:.3f} degrees apart")
+    return measure.mean_frequency(t, tank, 0.0, run - WINDOW, run), amplitude(t, tank, run - WINDOW, run), error
 
 
 # bench
+
+def relative_impedance(frequency, susceptance_source, conductance_source, at, resonant):
+    """Tank impedance at one frequency against at its resonance, in dB, and its phase in degrees."""
+    impedance = tank_impedance(frequency, susceptance_source, conductance_source, at)
+    peak = tank_impedance(frequency, susceptance_source, conductance_source, resonant)
+    return float(20 * np.log10(abs(impedance) / abs(peak))), float(np.degrees(np.angle(impedance)))
+
 
 def main():
     corner = corner_from_env()
@@ -184,52 +227,65 @@ def main():
     print(f"# operating point: code {code}, VCTRL {vctrl:.4f} V at {corner.temp:g} C")
     setting = band_sources(code, corner.vdd) + [f"vforce vctrl 0 {vctrl}"]
 
+    # core I alone with its secondary open, then the pair at each coupling with Q parked (its tail gates load
+    # I's secondary but take no part), both parked (the tank's own loss), and both running
     jobs = {
-        "running": lambda: admittance_sweep(corner, "ac_running", single_core_lines(corner) + setting),
-        "parked": lambda: admittance_sweep(corner, "ac_parked", single_core_lines(corner, running=False) + setting),
-        "coupled": lambda: admittance_sweep(corner, "ac_coupled", oscillator_lines(corner, corner.vdd) + setting),
+        "open": lambda: admittance_sweep(corner, "ac_open", single_core_lines(corner) + setting),
+        "open_parked": lambda: admittance_sweep(corner, "ac_open_parked",
+                                                single_core_lines(corner, running=False) + setting),
         "alone": lambda: single_core_run(corner, code, vctrl),
-        **{coupling: (lambda coupling=coupling: pair_run(corner, code, vctrl, coupling)) for coupling in COUPLINGS},
     }
+    sweeps = {"loaded": ("i",), "parked": (), "coupled": ("i", "q")}
+    for coupling in COUPLINGS:
+        for kind, running in sweeps.items():
+            jobs[kind, coupling] = (lambda coupling=coupling, running=running, kind=kind: admittance_sweep(
+                corner, f"ac_{kind}_{label(coupling)}",
+                lambda coil: coupled_lines(corner, coil, running) + setting, coupling))
+        jobs["pair", coupling] = lambda coupling=coupling: pair_run(corner, code, vctrl, coupling)
     results = dict(zip(jobs, parallel(lambda job: job(), list(jobs.values()))))
 
-    frequency, running = results["running"]
-    _, parked = results["parked"]
-    _, coupled = results["coupled"]
+    frequency, open_running = results["open"]
+    _, open_parked = results["open_parked"]
     f_alone, swing_alone = results["alone"]
-    f_pair, swing_pair, _ = results[PRODUCT_COUPLING]
-    f_tank = resonance(frequency, running, f_alone)
-    f_coupled_tank = resonance(frequency, coupled, f_pair)
-    quality = tank_q(frequency, running, parked, f_tank)
-    at_resonance = tank_impedance(frequency, running, parked, f_tank)
-    print(f"# tank: resonance {f_tank / 1e9:.4f} GHz with core I alone at its operating point, "
-          f"{f_coupled_tank / 1e9:.4f} GHz with both cores, loaded Q {quality:.2f}, "
-          f"{abs(at_resonance):.1f} ohm differential at resonance")
-    print(f"# core I alone: {f_alone / 1e9:.4f} GHz, {swing_alone:.3f} V differential amplitude")
-
+    f_tank = resonance(frequency, open_running, f_alone)
+    quality = tank_q(frequency, open_running, open_parked, f_tank)
+    at_resonance = tank_impedance(frequency, open_running, open_parked, f_tank)
+    print(f"# core I alone: tank resonance {f_tank / 1e9:.4f} GHz, loaded Q {quality:.2f}, {abs(at_resonance):.1f} "
+          f"ohm differential; oscillates at {f_alone / 1e9:.4f} GHz with {swing_alone:.3f} V differential amplitude")
     figures = {
         "code": code, "vctrl_v": vctrl,
-        "tank_ghz": f_tank / 1e9, "coupled_tank_ghz": f_coupled_tank / 1e9, "tank_q": quality,
-        "tank_ohm": abs(at_resonance),
-        "alone_ghz": f_alone / 1e9, "alone_pull_pct": 100 * (f_alone / f_tank - 1),
-        "alone_amplitude_v": swing_alone,
-        "pair_ghz": f_pair / 1e9, "pair_pull_pct": 100 * (f_pair / f_tank - 1),
-        "coupling_pull_pct": 100 * (f_pair / f_alone - 1),
+        "tank_ghz": f_tank / 1e9, "tank_q": quality, "tank_ohm": abs(at_resonance),
+        "alone_ghz": f_alone / 1e9, "alone_pull_pct": 100 * (f_alone / f_tank - 1), "alone_amplitude_v": swing_alone,
     }
-    for name, at in (("alone", f_alone), ("pair", f_pair)):
-        impedance = tank_impedance(frequency, running, parked, at)
-        figures[f"{name}_impedance_db"] = 20 * np.log10(abs(impedance) / abs(at_resonance))
-        figures[f"{name}_tank_phase_deg"] = float(np.degrees(np.angle(impedance)))
+
     for coupling in COUPLINGS:
-        f_run, swing, error = results[coupling]
-        label = f"k{coupling:g}".replace(".", "p")
-        impedance = tank_impedance(frequency, running, parked, f_run)
-        print(f"# pair at coupling {coupling:g}: {f_run / 1e9:.4f} GHz ({100 * (f_run / f_tank - 1):+.2f}% from the "
-              f"tank), {swing:.3f} V amplitude, tank {20 * np.log10(abs(impedance) / abs(at_resonance)):.2f} dB and "
-              f"{np.degrees(np.angle(impedance)):.1f} degrees, worst I/Q deviation {error:+.3f} degrees")
-        figures[f"{label}_ghz"] = f_run / 1e9
-        figures[f"{label}_amplitude_v"] = swing
-        figures[f"{label}_iq_error_deg"] = abs(error)
+        name = label(coupling)
+        f_pair, swing, error = results["pair", coupling]
+        _, loaded = results["loaded", coupling]
+        _, parked = results["parked", coupling]
+        _, coupled = results["coupled", coupling]
+        f_loaded = resonance(frequency, loaded, f_pair)
+        f_coupled = resonance(frequency, coupled, f_pair)
+        loss_db, phase = relative_impedance(frequency, loaded, parked, f_pair, f_loaded)
+        loaded_q = tank_q(frequency, loaded, parked, f_loaded)
+        loaded_peak = abs(tank_impedance(frequency, loaded, parked, f_loaded))
+        print(f"# coupling {coupling:g}: pair {f_pair / 1e9:.4f} GHz ({100 * (f_pair / f_tank - 1):+.2f}% from the "
+              f"open tank), tank loaded by the other core's tail gates {f_loaded / 1e9:.4f} GHz, both cores small "
+              f"signal {f_coupled / 1e9:.4f} GHz; the loaded tank has a Q of {loaded_q:.2f} and {loaded_peak:.1f} ohm "
+              f"at resonance, and at the pair's frequency it is {loss_db:.2f} dB from "
+              f"its peak at {phase:+.1f} degrees; amplitude {swing:.3f} V, worst I/Q deviation {error:+.3f} degrees")
+        figures.update({
+            f"{name}_ghz": f_pair / 1e9,
+            f"{name}_pull_pct": 100 * (f_pair / f_tank - 1),
+            f"{name}_loaded_tank_ghz": f_loaded / 1e9,
+            f"{name}_coupled_tank_ghz": f_coupled / 1e9,
+            f"{name}_loaded_tank_q": loaded_q,
+            f"{name}_loaded_tank_ohm": loaded_peak,
+            f"{name}_impedance_db": loss_db,
+            f"{name}_tank_phase_deg": phase,
+            f"{name}_amplitude_v": swing,
+            f"{name}_iq_error_deg": abs(error),
+        })
     return figures
 
 

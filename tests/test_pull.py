@@ -86,3 +86,20 @@ def test_coupled_coil_refuses_bad_input():
         coupled_coil(".subckt coil p n\nl1 p n 1n\n.ends coil\n", 0.3, "coil_bad")
     with pytest.raises(ValueError):
         coupled_coil("l1 p n 1n\n", 0.3, "coil_bad")
+
+
+def test_parked_core_takes_no_reference_and_both_coils_are_renamed():
+    from deck import Corner
+    from pull import coupled_lines
+
+    corner = Corner("tt", Path("."), Path("."), Path("."), 1.8, 27.0)
+    lines = [line.split() for line in coupled_lines(corner, "coil_k0p3", running=("i",))]
+    named = {words[0]: words for words in lines}
+    assert named["xcore_i"][-2] == "ib_core_i"
+    assert named["xcore_q"][-2] == "ib_parked_q"
+    assert named["rparked_q"][1:] == ["ib_parked_q", "0", "1k"]
+    assert named["rconsumer_q"][1] == "ib_core_q"
+    assert named["xcoil_i"][-1] == named["xcoil_q"][-1] == "coil_k0p3"
+    assert "rparked_i" not in named
+    both = [line.split()[0] for line in coupled_lines(corner, "coil_k0p3", running=())]
+    assert "rparked_i" in both and "rparked_q" in both
