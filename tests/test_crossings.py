@@ -18,10 +18,13 @@ def test_pump_run_reads_rows_and_cost():
     assert (gap.value, gap.limit, gap.sense, gap.unit, gap.met) == (3.53554, 1.0, "at most", "ps", False)
     assert run.rows[0].value == -79.2717 and run.rows[0].met
     assert run.figures["bench_cpu_s"] == 135.51
+    assert run.figures["vctrl_v"] == 0.811012
 
 
 def test_unitless_row_and_lower_limit():
     run = parse(CASES / "loop_low.txt")
+    # the printed line is cut short, and the cost comes from the run's log
+    assert run.figures["bench_cpu_s"] == 980 and run.figures["step_error_pct"] == 24.5
     lock = run.rows[0]
     assert (lock.unit, lock.sense, lock.limit, lock.met) == ("", "at least", 1.0, True)
     assert not run.rows[1].met
@@ -37,7 +40,8 @@ def test_table_marks_only_the_misses():
 
 
 @pytest.mark.parametrize("name", ["no_figures.txt", "garbled_row.txt", "wrong_mark.txt", "no_cost.txt",
-                                  "nan_figure.txt", "absent.txt"])
+                                  "nan_figure.txt", "absent.txt", "not_measured.txt",
+                                  "log_disagrees.txt", "no_folder.txt"])
 def test_bad_output_fails(name):
     with pytest.raises(CrossingError):
         parse(CASES / name)
