@@ -431,7 +431,7 @@ def divider_body(corner, temps):
         f"vtank_n tank_source_n 0 sin({vdd} {TANK_AMPLITUDE} {TANK_FREQUENCY:g} 0 0 180)",
         f"rtank_p tank_source_p tank_p {TANK_RESISTANCE}", f"rtank_n tank_source_n tank_n {TANK_RESISTANCE}",
         "xdiv1 vdd 0 ib_div1 tank_p tank_n div1_p div1_n cml_div2",
-        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2",
+        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow",
         "xconvert vdd 0 div2_p div2_n clk8 cml2cmos",
         "xdiv8 vdd 0 clk8 fb tspc_div8",
         "* the detector's fb input as load",

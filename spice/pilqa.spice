@@ -22,7 +22,7 @@ xbuf270 vdd vss q_n q_p ck270 buffer
 * feedback divider
 xdiv1 vdd vss ib_div1 i_p i_n div1_p div1_n cml_div2
 xdummy vdd vss ib_dummy q_p q_n div_dummy
-xdiv2 vdd vss ib_div2 div1_p div1_n div2_p div2_n cml_div2
+xdiv2 vdd vss ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow
 xconvert vdd vss div2_p div2_n clk8 cml2cmos
 xdiv8 vdd vss clk8 fb tspc_div8
 
