@@ -101,7 +101,7 @@ def oscillator_lines(corner, bias_en):
         "cload0 ck0 0 50f", "cload90 ck90 0 50f", "cload180 ck180 0 50f", "cload270 ck270 0 50f",
         "xdiv1 vdd 0 ib_div1 i_p i_n div1_p div1_n cml_div2",
         "xdummy vdd 0 ib_dummy q_p q_n div_dummy",
-        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2",
+        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow",
         f"vsupply vdd 0 {vdd}",
         f"vbiasen biasensource 0 {bias_en}", "rbiasen biasensource bias_en 1k",
     ]

@@ -116,7 +116,7 @@ def single_core_lines(corner, running=True):
         "xbuf180 vdd 0 i_n i_p ck180 buffer",
         "cload0 ck0 0 50f", "cload180 ck180 0 50f",
         "xdiv1 vdd 0 ib_div1 i_p i_n div1_p div1_n cml_div2",
-        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2",
+        "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow",
         f"vsupply vdd 0 {vdd}",
         f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
     ]
