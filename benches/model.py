@@ -69,9 +69,8 @@ TANK_FREQUENCY = 3.2e9
 TANK_AMPLITUDE = 0.5
 TANK_RESISTANCE = 200
 
-# start from rest: the run stops once the swing reaches this share of the settled swing that the
-# tuning run read on the same code and vctrl, or gives up at the limit
-START_SHARE = 0.9
+# start from rest: the run stops once the swing reaches the tuning module's share of the settled swing
+# that the tuning run read on the same code and vctrl, or gives up at the limit
 START_LIMIT = 300e-9
 # the scenarios need the start only to well within the 320 ns bias settle, so it runs at about 14 steps a
 # cycle. At tt the start times moved by 0.3 to 1.0 ns against the 15 ps step.
@@ -1035,40 +1034,8 @@ def bounded_steps(points, known):
 
 
 def start_time(corner, temp, settled_swing, name="start"):
-    """Time from BIAS_EN until the tank swing first reaches START_SHARE of settled_swing, or None.
-
-    The deck is the oscillator bench's start from rest, but the run stops at the crossing instead of
-    running on to find the final swing, which the tuning run has already read.
-    """
-    if not settled_swing > tuning.MIN_SWING:
-        raise BenchError(f"settled swing {settled_swing:.3f} V at {temp:g} C is below {tuning.MIN_SWING} V")
-    vdd = corner.vdd
-    threshold = START_SHARE * settled_swing
-    enable = f"pwl(0 0 {tuning.START_ENABLE} 0 {tuning.START_ENABLE + 100e-12} {vdd})"
-    body = tuning.point_lines(corner, tuning.START_CODE, tuning.START_VCTRL, bias_en=enable)
-    level = tuning.tank_level(corner, temp, body, name)
-    body += [f".ic v(i_p)={level + tuning.START_IMBALANCE} v(bias_en)=0",
-             "* the difference drives no node; it only gives the stop condition one vector",
-             "bswing swing 0 v=v(i_p)-v(i_n)",
-             ".save v(i_p) v(i_n) v(swing)"]
-    body += control(f"stop when v(swing) > {threshold:.6f}",
-                    f"tran 5p {START_LIMIT} 0 {START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)")
-    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
-                      temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=tuning.limit(START_LIMIT * tuning.MAX_STEP / START_STEP))
-    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
-    return crossing_time(data["time"], data["v(i_p)"] - data["v(i_n)"], threshold, tuning.START_ENABLE)
-
-
-def crossing_time(t, swing, threshold, enable):
-    """Time from enable until |swing| first reaches threshold, or None when it never does."""
-    t, swing = measure.as_waveform(t, swing)
-    if not threshold > 0:
-        raise ValueError(f"threshold must be positive, got {threshold}")
-    reached = np.flatnonzero(np.abs(swing) >= threshold)
-    if reached.size == 0:
-        return None
-    return float(t[reached[0]] - enable)
+    """The oscillator bench's start from rest, at the coarser START_STEP."""
+    return tuning.start_to_swing(corner, temp, settled_swing, name=name, run=START_LIMIT, step=START_STEP)
 
 
 def block_parameters(blocks, fvco, widths, delays, starts, c3):
@@ -1104,7 +1071,7 @@ def model_figures(corner):
         f"oscillator frequency at {len(tuning_points(True))} points at {STEP_TEMP:g} C and "
         f"{len(tuning_points(False)) + len(GAIN_POINTS)} at the others, each run {POINT_RUN * 1e9:g} ns from a {KICK:g} V kick, and "
         f"its start from rest at " + ", ".join(f"{temp:g}" for temp in sorted(start_temps))
-        + f" C, to {START_SHARE:g} of the swing read on code {tuning.START_CODE} at {tuning.START_VCTRL} V",
+        + f" C, to {tuning.START_SHARE:g} of the swing read on code {tuning.START_CODE} at {tuning.START_VCTRL} V",
         f"fitted: fvco of every code from code {CURVE_CODE}'s measured curve and a bank step measured at {STEP_TEMP:g} C "
         f"and {VCTRL_POINTS[2]} V, carried along the curve and across temperature as the cube of its frequency, "
         f"worst check miss "

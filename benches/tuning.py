@@ -379,33 +379,11 @@ def quadrature_lag(t, i_diff, q_diff, frequency, start, stop):
     return float(min(lags)), float(max(lags))
 
 
-def start_time(corner, temp, monitor=None, name="start"):
-    """Time from BIAS_EN to 90% of the final tank swing, from rest with a microvolt imbalance, or None."""
-    vdd = corner.vdd
-    enable = f"pwl(0 0 {START_ENABLE} 0 {START_ENABLE + 100e-12} {vdd})"
-    body = point_lines(corner, START_CODE, START_VCTRL, bias_en=enable)
-    level = tank_level(corner, temp, body, name)
-    body.append(f".ic v(i_p)={level + START_IMBALANCE} v(bias_en)=0")
-    saves = monitor.save_lines() if monitor else []
-    body += [".save v(i_p) v(i_n)", *saves]
-    commands = [f"tran 5p {START_RUN} 0 {START_STEP}", f"wrdata {name}.txt v(i_p) v(i_n)"]
-    if monitor:
-        commands += monitor.commands(f"{name}.stress")
-    body += control(*commands)
-    deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
-                      temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=limit(START_RUN * MAX_STEP / START_STEP))
-    if monitor:
-        monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
-    data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
-    return rise_time(data["time"], data["v(i_p)"] - data["v(i_n)"], START_ENABLE)
-
-
-def start_to_swing(corner, temp, settled_swing, monitor=None, name="start"):
+def start_to_swing(corner, temp, settled_swing, monitor=None, name="start", run=START_RUN, step=START_STEP):
     """Time from BIAS_EN until the tank swing first reaches START_SHARE of settled_swing, or None.
 
-    The deck is start_time's, but the run stops at the crossing, because settled_swing has already been read
-    on the same code and control voltage by a tuning run.
+    The cores start from rest with a microvolt imbalance, and the run stops at the crossing, because
+    settled_swing has already been read on the same code and control voltage by a tuning run.
     """
     if not settled_swing > MIN_SWING:
         raise BenchError(f"settled swing {settled_swing:.3f} V at {temp:g} C is below {MIN_SWING} V")
@@ -420,14 +398,14 @@ def start_to_swing(corner, temp, settled_swing, monitor=None, name="start"):
              ".save v(i_p) v(i_n) v(swing)"]
     if monitor:
         body += monitor.save_lines()
-    commands = [f"stop when v(swing) > {threshold:.6f}", f"tran 5p {START_RUN} 0 {START_STEP}",
+    commands = [f"stop when v(swing) > {threshold:.6f}", f"tran 5p {run} 0 {step}",
                 f"wrdata {name}.txt v(i_p) v(i_n)"]
     if monitor:
         commands += monitor.commands(f"{name}.stress")
     body += control(*commands)
     deck = write_deck(corner.workdir / f"{name}.sp", f"oscillator start-up at {temp:g} C", corner, body,
                       temp=temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=limit(START_RUN * MAX_STEP / START_STEP))
+    run_ngspice(deck, corner.workdir, timeout=limit(run * MAX_STEP / step))
     if monitor:
         monitor.take(read_text(corner.workdir / f"{name}.stress"), f"{name} from rest at {temp:g} C")
     data = read_wrdata(corner.workdir / f"{name}.txt", ["v(i_p)", "v(i_n)"])
@@ -443,23 +421,6 @@ def swing_reached(t, swing, threshold, enable):
     if reached.size == 0:
         return None
     return float(t[reached[0]] - enable)
-
-
-def rise_time(t, swing, enable, tail=5e-9):
-    """Time from enable until the swing first reaches 90% of its final peak.
-
-    None when the swing stays small or is still growing over the last two tails of the run, because
-    a start that has not finished within the run is not counted as a start.
-    """
-    t, swing = measure.as_waveform(t, swing)
-    swing = np.abs(swing)
-    if t[-1] - t[0] <= 2 * tail:
-        raise ValueError(f"the run is shorter than the two {tail:.3g} s tails used for the final swing")
-    final = swing[t >= t[-1] - tail].max()
-    before = swing[(t >= t[-1] - 2 * tail) & (t < t[-1] - tail)].max()
-    if final < MIN_SWING or final > before * (1 + SWING_DRIFT):
-        return None
-    return float(t[np.flatnonzero(swing >= 0.9 * final)[0]] - enable)
 
 
 def least_settled(readings):

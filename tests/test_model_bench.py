@@ -557,33 +557,33 @@ def test_start_crosses_ninety_percent_of_the_swing():
     # 0.9 of the final envelope is reached ln(10)/rate after the start, and a peak of |swing| follows
     # within half a cycle
     expected = 80e-9 + np.log(10) / 0.4e9 - 1e-9
-    assert model.crossing_time(t, swing, 0.9 * 0.85, 1e-9) == pytest.approx(expected, abs=0.2e-9)
+    assert tuning.swing_reached(t, swing, 0.9 * 0.85, 1e-9) == pytest.approx(expected, abs=0.2e-9)
 
 
 def test_start_is_taken_on_either_polarity():
     t, swing = growing_swing()
-    assert model.crossing_time(t, -swing, 0.5, 0.0) == pytest.approx(model.crossing_time(t, swing, 0.5, 0.0),
+    assert tuning.swing_reached(t, -swing, 0.5, 0.0) == pytest.approx(tuning.swing_reached(t, swing, 0.5, 0.0),
                                                                      abs=0.2e-9)
 
 
 def test_a_swing_short_of_the_threshold_never_starts():
     t, swing = growing_swing(final=0.5)
-    assert model.crossing_time(t, swing, 0.9 * 0.85, 1e-9) is None
+    assert tuning.swing_reached(t, swing, 0.9 * 0.85, 1e-9) is None
 
 
 @pytest.mark.parametrize("threshold", [0.0, -0.5, float("nan")])
 def test_start_needs_a_positive_threshold(threshold):
     t, swing = growing_swing()
     with pytest.raises(ValueError):
-        model.crossing_time(t, swing, threshold, 1e-9)
+        tuning.swing_reached(t, swing, threshold, 1e-9)
 
 
 def test_start_rejects_a_garbled_waveform():
     t, swing = growing_swing()
     with pytest.raises(ValueError):
-        model.crossing_time(t[::-1], swing, 0.5, 1e-9)
+        tuning.swing_reached(t[::-1], swing, 0.5, 1e-9)
     with pytest.raises(ValueError):
-        model.crossing_time(t, swing[:-3], 0.5, 1e-9)
+        tuning.swing_reached(t, swing[:-3], 0.5, 1e-9)
 
 
 # detector and divider

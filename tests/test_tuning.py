@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
-                    read_point, read_steps, rise_time, settled, step_for, step_schedule, stepped, stepped_holds,
+                    read_point, read_steps, settled, step_for, step_schedule, stepped, stepped_holds,
                     swing_reached, hold_schedule, step_holds, FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD)
 
 F = 3.2e9
@@ -56,35 +56,6 @@ def test_short_run_is_refused():
         read_point(tank(stop=10e-9), 12e-9, (0, 0.4))
     with pytest.raises(BenchError, match="do not fit"):
         read_point(tank(stop=12e-9), 11e-9, (0, 0.4))
-
-
-def test_rise_time_of_a_known_envelope():
-    t = np.arange(0, 200e-9, 10e-12)
-    # swing grows from 1 uV at 1/(4 ns) once enabled at 1 ns, and limits at 0.6 V
-    envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6)
-    swing = envelope * np.sin(2 * np.pi * F * t)
-    expected = 4e-9 * np.log(0.9 * 0.6 / 1e-6)
-    assert rise_time(t, swing, 1e-9) == pytest.approx(expected, abs=0.1e-9)
-
-
-def test_no_start_gives_none():
-    t = np.arange(0, 200e-9, 10e-12)
-    assert rise_time(t, 1e-3 * np.sin(2 * np.pi * F * t), 1e-9) is None
-
-
-def test_rise_time_needs_a_tail():
-    with pytest.raises(ValueError, match="shorter"):
-        rise_time(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.5, 0.5]), 0.0)
-    with pytest.raises(ValueError, match="shorter"):
-        rise_time(np.arange(0, 9e-9, 10e-12), 0.6 * np.ones(900), 0.0)
-
-
-def test_swing_still_growing_at_the_end_is_no_start():
-    t = np.arange(0, 100e-9, 10e-12)
-    # the same 4 ns growth as above, then a slow climb that lasts to the end of the run
-    envelope = np.minimum(1e-6 * np.exp(np.maximum(t - 1e-9, 0) / 4e-9), 0.6 * t / 100e-9)
-    assert rise_time(t, envelope * np.sin(2 * np.pi * F * t), 1e-9) is None
-    assert rise_time(t[t < 60e-9], envelope[t < 60e-9] * np.sin(2 * np.pi * F * t[t < 60e-9]), 1e-9) is None
 
 
 def test_swing_reached_on_a_known_envelope():
