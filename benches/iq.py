@@ -35,6 +35,9 @@ MIN_COHERENCE = 0.95
 WRONG_WAY_DEG = 180.0
 # ngspice time limit, about four times a run at the 10 ms a time point of a loaded machine
 RUN_LIMIT = 600
+# supply pins of the deck's blocks, whose currents the corner runs read for the power by block
+SUPPLIED = ("xbias", "xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv1", "xdummy", "xdiv2")
+SUPPLY_VECTORS = [f"{name}:vdd#branch" for name in SUPPLIED]
 
 
 # measurements
@@ -122,36 +125,53 @@ def settled_phases(windows, tolerance=SETTLED_DEG):
 
 # circuit and runs
 
-def run_body(corner, code, vctrl, sequence):
+def run_body(corner, code, vctrl, sequence, supplies=False):
     vdd = corner.vdd
     first, second = KICKED[sequence]
     lines = oscillator_lines(corner, vdd) + band_sources(code, vdd) + [f"vforce vctrl 0 {vctrl}"]
     lines += [f"ikick_first 0 {first} {KICK.format(delay=0)}", f"ikick_second 0 {second} {KICK.format(delay=QUARTER)}"]
+    if supplies:
+        # ammeters on the blocks' first pin (vdd), which change no node of the circuit
+        lines.append(".probe " + " ".join(f"i({name}:1)" for name in SUPPLIED))
     return lines + [".save " + " ".join(VECTORS)]
 
 
-def sequence_run(corner, code, vctrl, sequence):
+def block_power(data, vdd, start, stop):
+    """Mean supply power of each block over a window, from the currents into its vdd pin."""
+    power = {}
+    for name, vector in zip(SUPPLIED, SUPPLY_VECTORS):
+        if vector not in data:
+            raise ValueError(f"no supply current {vector}")
+        power[name] = vdd * measure.time_average(data["time"], data[vector], start, stop)
+        if not power[name] > 0:
+            raise ValueError(f"{name} draws {power[name] * 1e3:.3g} mW from the supply")
+    return power
+
+
+def sequence_run(corner, code, vctrl, sequence, supplies=False):
     corner = run_folder(corner, sequence)
     name = f"iq_{sequence}"
     run = RUNS[sequence]
-    body = run_body(corner, code, vctrl, sequence)
-    body += control(f"tran 2p {run} 0 {STEP:.6g}", f"wrdata {name}.txt " + " ".join(VECTORS))
+    vectors = VECTORS + (SUPPLY_VECTORS if supplies else [])
+    body = run_body(corner, code, vctrl, sequence, supplies)
+    body += control(f"tran 2p {run} 0 {STEP:.6g}", f"wrdata {name}.txt " + " ".join(vectors))
     deck = write_deck(corner.workdir / f"{name}.sp", f"iq bench, {sequence.replace('_', ' ')}", corner, body,
                       temp=corner.temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=RUN_LIMIT)
-    data = read_wrdata(corner.workdir / f"{name}.txt", VECTORS)
+    data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
     t = data["time"]
     frequency = measure.mean_frequency(t, data["v(i_p)"] - data["v(i_n)"], 0.0, run - WINDOW, run)
     windows = window_phases(data, corner.vdd, run)
     for index, phases in enumerate(windows):
         print(f"# {sequence} window {index}: " + " ".join(f"{phase:.3f}" for phase in phases))
     phases, drift = settled_phases(windows)
-    return frequency, phases, drift
+    power = block_power(data, corner.vdd, run - WINDOW, run) if supplies else None
+    return frequency, phases, drift, power
 
 
 def sequence_figures(results):
     figures, errors, wrong = {}, [], 0
-    for sequence, (frequency, phases, drift) in results.items():
+    for sequence, (frequency, phases, drift, _) in results.items():
         signed = deviations(phases)
         errors.append(abs(worst(signed)))
         wrong += wrong_way(phases)
@@ -178,9 +198,19 @@ def main():
     point = loop.operating_point(run_folder(corner, "operating_point"))
     print(f"# operating point: code {point.code}, VCTRL {point.vctrl:.4f} V at {corner.temp:g} C")
 
-    results = parallel(lambda sequence: sequence_run(corner, point.code, point.vctrl, sequence), sequences)
+    # the ammeters serve only the corner runs' power figures, so the samples go without them
+    results = parallel(lambda sequence: sequence_run(corner, point.code, point.vctrl, sequence,
+                                                     supplies=not sample and sequence == SEQUENCES[0]), sequences)
     figures = sequence_figures(dict(zip(sequences, results)))
     figures.update({"code": point.code, "vctrl_v": point.vctrl})
+    power = results[0][3]
+    if power is not None:
+        print(f"# power by block over the last {WINDOW * 1e9:g} ns of the {SEQUENCES[0].replace('_', '-')} run, "
+              "from the current into each block's vdd pin (the bias block's includes the reference currents it "
+              "delivers to the others)")
+        for name, value in power.items():
+            figures[f"power_{name[1:]}_mw"] = value * 1e3
+        figures["power_mw"] = sum(power.values()) * 1e3
     return figures
 
 

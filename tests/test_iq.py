@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from iq import (OUTPUTS, deviations, phase_deg, rising_edges, sequence_figures, settled_phases, successive_phases,
-                window_phases, worst, wrong_way)
+from iq import (OUTPUTS, SUPPLIED, SUPPLY_VECTORS, block_power, deviations, phase_deg, rising_edges, sequence_figures,
+                settled_phases, successive_phases, window_phases, worst, wrong_way)
 
 F = 3.2e9
 T = 1 / F
@@ -155,7 +155,7 @@ def test_garbled_phases_fail(phases, message):
 
 
 def test_a_run_settled_the_wrong_way_is_counted_and_judged():
-    results = {"i_first": (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01), "q_first": (3.2e9, [270.0, 270.0, 270.0, 270.0], 0.01)}
+    results = {"i_first": (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01, None), "q_first": (3.2e9, [270.0, 270.0, 270.0, 270.0], 0.01, None)}
     figures = sequence_figures(results)
     assert figures["wrong_way_runs"] == 1
     assert figures["error_deg"] == pytest.approx(180)
@@ -164,9 +164,38 @@ def test_a_run_settled_the_wrong_way_is_counted_and_judged():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_corner_error_is_the_worst_run_in_either_order(order):
-    runs = [("i_first", (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01)), ("q_first", (3.2e9, [88.0, 92.5, 88.0, 91.5], 0.01))]
+    runs = [("i_first", (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01, None)), ("q_first", (3.2e9, [88.0, 92.5, 88.0, 91.5], 0.01, None))]
     if order:
         runs.reverse()
     figures = sequence_figures(dict(runs))
     assert figures["wrong_way_runs"] == 0
     assert figures["error_deg"] == pytest.approx(2.5)
+
+
+def supply_currents(scale=1.0):
+    """Each block draws k mA (k its place in the list) outside 1 to 2 ns, and twice that inside it."""
+    t = np.linspace(0, 3e-9, 3001)
+    inside = (t >= 1e-9) & (t <= 2e-9)
+    data = {"time": t}
+    for k, vector in enumerate(SUPPLY_VECTORS, 1):
+        data[vector] = scale * k * 1e-3 * np.where(inside, 2.0, 1.0)
+    return data
+
+
+def test_block_power_is_the_supply_times_the_window_mean():
+    power = block_power(supply_currents(), VDD, 1e-9, 2e-9)
+    assert list(power) == list(SUPPLIED)
+    for k, name in enumerate(SUPPLIED, 1):
+        assert power[name] == pytest.approx(VDD * 2 * k * 1e-3, rel=1e-3)
+
+
+def test_block_power_needs_every_supply_current():
+    data = supply_currents()
+    del data[SUPPLY_VECTORS[3]]
+    with pytest.raises(ValueError, match="no supply current"):
+        block_power(data, VDD, 1e-9, 2e-9)
+
+
+def test_a_block_that_feeds_the_supply_fails():
+    with pytest.raises(ValueError, match="draws"):
+        block_power(supply_currents(scale=-1.0), VDD, 1e-9, 2e-9)
