@@ -11,6 +11,7 @@ import numpy as np
 import bands
 import loopgain
 import measure
+import noise
 import tuning
 from deck import (BenchError, band_sources, compile_icarus, control, corner_from_env, cpu_seconds, oscillator, pwl,
                   run_bench, run_folder, run_tool, write_deck)
@@ -1138,6 +1139,8 @@ def model_figures(corner):
     tasks.update({f"cold_{index}": ("model", lambda reference=reference: cold(reference))
                   for index, reference in enumerate(COLD_REFERENCES)})
     tasks["margin"] = ("margin", margin)
+    operating = noise.operating_point(parameters, blocks, widths, corner.temp)
+    tasks = {"jitter": ("jitter", lambda: noise.jitter_figures(run_folder(corner, "jitter"), operating)), **tasks}
     results = clock.run(tasks)
 
     codes, worst = results["margin"]
@@ -1172,6 +1175,11 @@ def model_figures(corner):
         figures["ramp_error_ps"] = max(result["ramp_error_ps"] for result in ramps)
     else:
         print("# a ramp did not lock before it started, so no ramp figures are printed")
+
+    jitter_figures, jitter_lines = results["jitter"]
+    for line in jitter_lines:
+        print(f"# {line}")
+    figures.update(jitter_figures)
 
     print(clock.line("cpu by part, shared out by worker time:"))
     return figures
