@@ -40,14 +40,16 @@ def main():
     offsets = rows[:, 0]
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     axes.semilogx(offsets, 10 * np.log10(rows[:, 1]), color="black", linewidth=2, label="total, closed loop")
+    colours = plt.get_cmap("tab20").colors
     for index, name in enumerate(names[3:], start=3):
         level = 10 * np.log10(np.maximum(rows[:, index], 1e-30))
-        axes.semilogx(offsets, level, linewidth=1, label=name.replace("_", " "))
+        axes.semilogx(offsets, level, linewidth=1, color=colours[(2 * (index - 3)) % 20 + (2 * (index - 3)) // 20],
+                      label=name.replace("_", " "))
     axes.set_ylim(-180, -80)
     axes.set_xlim(offsets[0], offsets[-1])
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source, tt, estimated ({sys.argv[2]})", fontsize=9)
+    axes.set_title(f"Output phase noise by source at tt, estimated\n{sys.argv[2]}", fontsize=9)
     axes.grid(True, which="both", color="0.9")
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()
