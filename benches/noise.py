@@ -170,6 +170,7 @@ class Sensitivity:
     time_constants: tuple
     frequency: float
     period: float
+    kept: int
 
 
 def read_sensitivity(reference, kicked, kicks, charge, start):
@@ -192,8 +193,8 @@ def read_sensitivity(reference, kicked, kicks, charge, start):
         groups.append((np.concatenate(times), np.concatenate(delays)))
     steps, rms, taus = jitter.lasting_steps(groups, kicks, GUARD, TIME_CONSTANTS)
     phases = jitter.kick_phases(kicks, rises, period)
-    coefficients = jitter.sensitivity(phases, steps, period, charge, HARMONICS)
-    return Sensitivity(coefficients, phases, steps, rms, taus, 1 / period, period)
+    coefficients, kept = jitter.sensitivity(phases, steps, period, charge, HARMONICS)
+    return Sensitivity(coefficients, phases, steps, rms, taus, 1 / period, period, int(kept.sum()))
 
 
 def bias_points(data, period, count=BIAS_POINTS):
@@ -591,7 +592,8 @@ def jitter_figures(corner, op, charge=CHARGE, kicks=KICKS, steps=STEPS_PER_CYCLE
         ".noise at bias points pinned from the same cycle",
         f"operating point code {op.code}, vctrl {op.vctrl:.4f} V, {op.temp:g} C, f0 {sensitivity.frequency / 1e9:.4f} "
         f"GHz, cores' own supply {power * 1e3:.2f} mW, pump {op.current * 1e6:.1f} uA, gain {op.gain / 1e6:.1f} MHz/V",
-        f"{kicks} kicks of {charge * 1e15:g} fC into i_p, {steps} steps a cycle, against an unkicked run; "
+        f"{kicks} kicks of {charge * 1e15:g} fC into i_p, {sensitivity.kept} kept, {steps} steps a cycle, against an "
+        "unkicked run; "
         f"lasting steps fitted with transients of {sensitivity.time_constants[0] * 1e9:.2f} and "
         f"{sensitivity.time_constants[1] * 1e9:.2f} ns, residual {sensitivity.rms * 1e15:.1f} fs rms; "
         f"sensitivity mean {sensitivity.coefficients[0]:.3e} rad/C, first harmonic "

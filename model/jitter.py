@@ -91,22 +91,34 @@ def kick_phases(kicks, rises, period):
     return 2 * np.pi * np.mod((kicks - rises[index]) / period, 1.0)
 
 
-def sensitivity(phases, steps, period, charge, harmonics=4):
-    """Fourier coefficients of the lasting phase shift per unit charge (rad/C) against the kick's phase.
+def sensitivity(phases, steps, period, charge, harmonics=4, limit=4.0, most=4):
+    """Fourier coefficients of the lasting phase shift per unit charge (rad/C) against the kick's phase,
+    and a mask of the kicks kept.
 
-    A delay step of dt is a phase shift of -2 pi dt / period. Returns the coefficients as
-    (a0, a1, b1, a2, b2, ...).
+    A delay step of dt is a phase shift of -2 pi dt / period. Two kicks close in time can trade parts of
+    their steps through the slow transients, so the kick furthest from the fit is dropped while it lies
+    more than limit robust deviations away, at most most times. Returns the coefficients as
+    (a0, a1, b1, a2, b2, ...) and the mask.
     """
     phases, steps = _series(phases, "kick phases"), _series(steps, "steps")
     if phases.size != steps.size:
         raise ValueError("kick phases and steps differ in length")
-    if phases.size < 2 * harmonics + 2:
+    if phases.size - most < 2 * harmonics + 2:
         raise ValueError(f"{phases.size} kicks cannot set {harmonics} harmonics")
     if not (period > 0 and charge != 0):
         raise ValueError("period must be positive and charge nonzero")
     shift = -2 * np.pi * steps / period / charge
-    coefficients, *_ = np.linalg.lstsq(fourier_basis(phases, harmonics), shift, rcond=None)
-    return coefficients
+    basis = fourier_basis(phases, harmonics)
+    kept = np.ones(phases.size, dtype=bool)
+    for _ in range(most + 1):
+        coefficients, *_ = np.linalg.lstsq(basis[kept], shift[kept], rcond=None)
+        residual = np.where(kept, np.abs(shift - basis @ coefficients), -1.0)
+        scale = 1.4826 * np.median(residual[kept])
+        worst = int(np.argmax(residual))
+        if residual[worst] <= limit * scale or kept.sum() <= phases.size - most:
+            break
+        kept[worst] = False
+    return coefficients, kept
 
 
 def fourier_basis(phases, harmonics):

@@ -103,9 +103,24 @@ def test_sensitivity_recovers_coefficients_and_sign():
     truth = np.array([2e9, 5e10, -3e10, 1e10, 0, 0, 0, 0, 0])
     shift = jitter.evaluate(truth, phases)
     steps = -shift * charge * period / (2 * np.pi)
-    assert jitter.sensitivity(phases, steps, period, charge) == pytest.approx(truth, abs=1e3)
+    coefficients, kept = jitter.sensitivity(phases, steps, period, charge)
+    assert coefficients == pytest.approx(truth, abs=1e3)
+    assert kept.all()
     # a delay is a phase lag
-    assert jitter.sensitivity(phases, np.full(24, 1e-13), period, charge)[0] < 0
+    assert jitter.sensitivity(phases, np.full(24, 1e-13), period, charge)[0][0] < 0
+
+
+def test_sensitivity_drops_two_kicks_that_traded_their_steps():
+    period, charge = 312.5e-12, 50e-15
+    phases = np.mod(0.3 + 2 * np.pi * 0.618 * np.arange(24), 2 * np.pi)
+    truth = np.array([1e10, 6e11, -2e11, 5e11, -1e11, 0, 0, 0, 0])
+    steps = -jitter.evaluate(truth, phases) * charge * period / (2 * np.pi)
+    steps += np.random.default_rng(1).normal(0, 5e-15, 24)
+    traded = steps.copy()
+    traded[[7, 8]] += np.array([2.5e-12, -2.5e-12])
+    coefficients, kept = jitter.sensitivity(phases, traded, period, charge)
+    assert list(np.flatnonzero(~kept)) == [7, 8]
+    assert coefficients[1:5] == pytest.approx(truth[1:5], rel=0.05)
 
 
 def test_node_weights_follow_the_symmetry():
