@@ -123,7 +123,11 @@ xvar_bottom vvar_reference vss vss sky130_fd_pr__res_high_po w=22.4 l=18.5 $ abo
 * the tank's common mode falls by about 0.13 V as the cores start, and the feeds return that charge from about 28 pF of coupled plates
 * a source follower drives vvar so that the return does not sag it, and a replica diode carrying the ptat current cancels its vgs
 xvar_replica vvar_gate vvar_gate vvar_reference vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ lvt for headroom under the ptat cascode at ss and -40 C
-xvar_follower vdd vvar_gate vvar vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2 $ 2.5 replica units at twice the reference current, about 50 ohm out
+xvar_follower vdd vvar_quiet vvar vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2 $ 2.5 replica units at twice the reference current, about 50 ohm out
+* the bias core's flicker on vvar_gate tunes the cores as vctrl does, so the follower's gate is filtered with a
+* 200 ns time constant, short against the 1.3 us of bias and hold settle before the band search
+xvar_filter vvar_gate vvar_quiet vss sky130_fd_pr__res_high_po w=0.35 l=39 $ about 40 kohm, carries no dc current
+xvar_quiet_decap vvar_quiet vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF, a corner near 800 kHz
 xvar_load vvar vss vss sky130_fd_pr__res_high_po w=44.8 l=18.5 $ half of xvar_bottom, about 2 mA at the replica's current density
 xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns rf leaking through the varactor feeds
 
@@ -160,6 +164,7 @@ cwvtail vtail vss 30f $ wire estimate
 cwvmid vmid vss 30f $ wire estimate
 cwvvar vvar vss 30f $ wire estimate
 cwvvar_gate vvar_gate vss 10f $ wire estimate
+cwvvar_quiet vvar_quiet vss 10f $ wire estimate
 cwvvar_reference vvar_reference vss 5f $ wire estimate
 
 .ends bias
