@@ -474,8 +474,9 @@ def oscillator_sources(sensitivity, white, flicker, groups, temperature, offsets
             node = max(carried, key=carried.get)
             if carried[node] == 0:
                 continue
-            effective = [jitter.node_weights(sensitivity.coefficients, phase)[node] * point[node].get(device, (0.0, 0.0))[0]
-                         for phase, point in zip(sensitivity_phases(len(flicker)), flicker)]
+            phases = sensitivity_phases(len(flicker))
+            effective = [jitter.node_weights(sensitivity.coefficients, phase)[node]
+                         * point[node].get(device, (0.0, 0.0))[0] for phase, point in zip(phases, flicker)]
             level = level + jitter.flicker_phase_noise(offsets, effective, FLICKER_FREQUENCY)
         sources[group] = level
     inductance, series, shunt = coil_values()
