@@ -128,6 +128,16 @@ xvar_follower vdd vvar_quiet vvar vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=4
 * 200 ns time constant, short against the 1.3 us of bias and hold settle before the band search
 xvar_filter vvar_gate vvar_quiet vss sky130_fd_pr__res_high_po w=0.35 l=39 $ about 40 kohm, carries no dc current
 xvar_quiet_decap vvar_quiet vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF, a corner near 800 kHz
+
+* filter bypass at enable
+* the filter alone held vvar near 0 V while the cores started, and the tank's common-mode step then drove the
+* bank plates 75 mV below ground under switches whose gates sit at vdd (1.965 V at ff and -40 C), so the filter
+* is shorted for about 280 ns after bias_en rises, past the slowest start and inside the bias settle
+xvar_bypass vvar_gate bypass vvar_quiet vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kohm on, its gate 1.2 V above the filter nodes
+xbypass_delay bias_en enable_late vss sky130_fd_pr__res_high_po w=0.35 l=195 $ about 200 kohm
+xbypass_decap enable_late vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, 400 ns with xbypass_delay
+xbypass_inverter_p bypass enable_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xbypass_inverter_n bypass enable_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 xvar_load vvar vss vss sky130_fd_pr__res_high_po w=44.8 l=18.5 $ half of xvar_bottom, about 2 mA at the replica's current density
 xvar_decap vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, returns rf leaking through the varactor feeds
 
@@ -165,6 +175,8 @@ cwvmid vmid vss 30f $ wire estimate
 cwvvar vvar vss 30f $ wire estimate
 cwvvar_gate vvar_gate vss 10f $ wire estimate
 cwvvar_quiet vvar_quiet vss 10f $ wire estimate
+cwbypass bypass vss 3f $ wire estimate
+cwenable_late enable_late vss 3f $ wire estimate
 cwvvar_reference vvar_reference vss 5f $ wire estimate
 
 .ends bias
