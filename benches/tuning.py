@@ -173,27 +173,6 @@ def frequencies(corner, temp, points, monitor=None, name="tuning", run=POINT_RUN
     return readings
 
 
-def step_schedule(vctrls, first, after, ramp=STEP_RAMP):
-    """Control voltage corners (time, level) of a stepped run, and the time at which each voltage is read.
-
-    The first voltage is held for first seconds, and each later one for after seconds once its ramp ends.
-    """
-    vctrls = [float(vctrl) for vctrl in vctrls]
-    if not vctrls:
-        raise BenchError("no control voltages to step through")
-    for label, value in (("first hold", first), ("later hold", after), ("ramp", ramp)):
-        if not (np.isfinite(value) and value > 0):
-            raise BenchError(f"{label} of {value!r} s")
-    corners, stops, t = [(0.0, vctrls[0]), (first, vctrls[0])], [first], first
-    for vctrl in vctrls[1:]:
-        t += ramp
-        corners.append((t, vctrl))
-        t += after
-        stops.append(t)
-        corners.append((t, vctrl))
-    return corners, stops
-
-
 def step_holds(vctrls):
     """Hold of each voltage of a stepped run: the first from the kick, then each by the size of the step to it."""
     vctrls = [float(vctrl) for vctrl in vctrls]
@@ -204,8 +183,10 @@ def step_holds(vctrls):
 
 
 def hold_schedule(vctrls, holds, ramp=STEP_RAMP):
-    """As step_schedule, with a hold of its own for each voltage, the first from the start and each later one
-    from the end of its ramp."""
+    """Control voltage corners (time, level) of a stepped run, and the time at which each voltage is read.
+
+    Each voltage has a hold of its own, the first from the start and each later one from the end of its ramp.
+    """
     vctrls = [float(vctrl) for vctrl in vctrls]
     if not vctrls:
         raise BenchError("no control voltages to step through")

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from tuning import (Reading, check_steps, frequencies, held_error, least_settled, printed_value, quadrature_lag,
-                    read_point, read_steps, settled, step_for, step_schedule, stepped, stepped_holds,
+                    read_point, read_steps, settled, step_for, stepped, stepped_holds,
                     swing_reached, hold_schedule, step_holds, FIRST_HOLD, SMALL_STEP_HOLD, STEP_HOLD)
 
 F = 3.2e9
@@ -199,22 +199,6 @@ def test_missing_or_garbled_steps_fail_before_any_run():
             frequencies(None, 27, points, steps=steps)
 
 
-def test_step_schedule_of_three_voltages():
-    corners, stops = step_schedule([0.40, 0.85, 1.30], 16e-9, 10e-9, ramp=0.5e-9)
-    assert stops == pytest.approx([16e-9, 26.5e-9, 37e-9])
-    assert [t for t, _ in corners] == pytest.approx([0, 16e-9, 16.5e-9, 26.5e-9, 27e-9, 37e-9])
-    assert [level for _, level in corners] == [0.40, 0.40, 0.85, 0.85, 1.30, 1.30]
-
-
-def test_step_schedule_refuses_garbled_input():
-    for vctrls, first, after, ramp, message in (([], 16e-9, 10e-9, 0.5e-9, "no control"),
-                                                ([0.4], 0.0, 10e-9, 0.5e-9, "first hold"),
-                                                ([0.4, 0.85], 16e-9, np.nan, 0.5e-9, "later hold"),
-                                                ([0.4, 0.85], 16e-9, 10e-9, -1e-9, "ramp")):
-        with pytest.raises(BenchError, match=message):
-            step_schedule(vctrls, first, after, ramp)
-
-
 def test_hold_schedule_gives_each_voltage_its_own_hold():
     corners, stops = hold_schedule([0.40, 0.85, 1.30], [12e-9, 9e-9, 7e-9], ramp=0.5e-9)
     assert stops == pytest.approx([12e-9, 21.5e-9, 29e-9])
@@ -223,11 +207,6 @@ def test_hold_schedule_gives_each_voltage_its_own_hold():
     # swapped holds move the stops, so a hold cannot land on the wrong voltage
     _, swapped = hold_schedule([0.40, 0.85, 1.30], [12e-9, 7e-9, 9e-9], ramp=0.5e-9)
     assert swapped == pytest.approx([12e-9, 19.5e-9, 29e-9])
-
-
-def test_hold_schedule_matches_step_schedule():
-    assert hold_schedule([0.4, 0.85, 1.3], [16e-9, 10e-9, 10e-9], 0.5e-9) == step_schedule([0.4, 0.85, 1.3], 16e-9,
-                                                                                         10e-9, 0.5e-9)
 
 
 def test_hold_schedule_refuses_garbled_input():
@@ -261,7 +240,7 @@ def stepped_tank(frequencies, stops, step=2e-12, swing=0.6, lag_deg=90.0):
 
 
 def test_each_step_read_at_its_own_stop():
-    _, stops = step_schedule([0.40, 0.85, 1.30], 8e-9, 7e-9, ramp=0.5e-9)
+    _, stops = hold_schedule([0.40, 0.85, 1.30], [8e-9, 7e-9, 7e-9], ramp=0.5e-9)
     data = stepped_tank([3.3e9, 3.2e9, 3.1e9], stops)
     points = [(2, 0.40), (2, 0.85), (2, 1.30)]
     readings = read_steps(data, points, stops, step=5e-12, width=2e-9)
@@ -273,7 +252,7 @@ def test_each_step_read_at_its_own_stop():
 
 
 def test_step_too_coarse_for_a_fast_voltage_fails():
-    _, stops = step_schedule([0.40, 0.85], 8e-9, 7e-9, ramp=0.5e-9)
+    _, stops = hold_schedule([0.40, 0.85], [8e-9, 7e-9], ramp=0.5e-9)
     data = stepped_tank([3.3e9, 3.1e9], stops)
     points = [(2, 0.40), (2, 0.85)]
     read_steps(data, points, stops, step=0.999 / (50 * 3.3e9), width=2e-9)
