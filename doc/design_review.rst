@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level. The drawn-core work then fixed R29 and R30 on the extracted core, met the row for rest that R24 asked for, and measured R5 and C1 on the new iq bench.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level. The drawn-core work then fixed R29 and R30 on the extracted core, met the row for rest that R24 asked for, and measured R5 and C1 on the new iq bench. The crossing runs gave R31, the jitter budget R32, the work on CI's cost R33, and the I/Q spread of the last CI run R34.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
 
@@ -33,7 +33,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The 15% spare left under 1% of frequency for drift after band search, and the coil's metal temperature coefficient moved frequency 0.8 to 2.9%.
      - major
      - One band spans about 10%, the bank steps about 2%, search windows are 1024 REF cycles, and VVAR's temperature slope cancels the measured drift.
-     - The oscillator bench searches bands by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart and prints the worst spare (row varactor_spare). The coil's metal temperature coefficient is left to the crossing runs (listed).
+     - The oscillator bench searches bands by the RTL's rule at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart and prints the worst spare (row varactor_spare). `make coil` runs the vco and iq benches at ss on a copy of the tree whose coil loss follows the kit's top-metal coefficients (sky130_fd_pr__res_generic_m5, tc1 3.5e-3/K and tc2 -7.5e-7/K\ :sup:`2` about 30 C), which gives the coil a Q of 13.3 at -40 C and 7.5 at 125 C. The spare went from 31.5 to 32.7%, the hot start from 104 to 115.5 ns, and every vco and iq row held (commit b9c39e7).
    * - R5
      - The kit's lvt MOS varactor carries about 1.6% capacitance mismatch per unit, which gives 1.1 to 1.8 degrees sigma of I/Q error.
      - blocking
@@ -117,8 +117,8 @@ The table keeps each finding with its failing case, its severity, the fix or the
    * - R19
      - The core and pump currents are flat only where the process and resistor corners cancel. At the crossings, ff devices with high resistors at 27 C and 1.8 V gave 3.314 mA in the core (-16.3%) and a pump 17% low, and ss devices with low resistors at -40 C and 1.89 V gave 4.874 mA (+23%) and a pump 24% high. The pump current times R1 then moves the loop's zero and margin.
      - major
-     - Not fixed in this round. Within the specification's corners the currents hold (R16). The crossings are run outside CI with the crossing runs, where the suggested fix, the pump's reference on the same kit resistor as R1 so that the pump current times R1 holds, is to be weighed.
-     - Crossing runs (listed as crossings on the pending list).
+     - Not fixed. Within the specification's corners the currents hold (R16). The crossing runs confirmed the case in the pump bench: 415.0 to 423.9 uA with ff devices and high passives at 1.71 V and 125 C, and 572.3 to 622.4 uA with ss devices and low passives at 1.89 V and -40 C (commit b57961b). The loop bench kept 63.0 and 64.7 degrees of margin there, so the loop's zero does not move far enough to matter, and the pump's reference on the same kit resistor as R1 was not taken.
+     - `make crossings` (outside CI); the misses are listed under crossings on the pending list.
    * - R20
      - Start-up margin at ss, 125 C, 1.71 V on code 7 at VCTRL 1.30 V: the loaded tank is about 245 Ohm differential with a Q near 7, the loop gain at rest is about 1.27 (one core alone 1.06), and with the coil's Q at 7.2 (a warm coil) the cores do not start.
      - major
@@ -138,7 +138,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The sign-off cost too much for the parts still to join it: CI took 75 to 101 minutes of wall time and about 319 CPU-minutes, against 120 minutes on a 2-core machine. In a profile of one oscillator deck the kit's res_xhigh_po, whose body the kit models as a voltage-dependent resistor that ngspice evaluates as a behavioural source, cost as many instructions a time point as all 241 MOSFETs, and 28 of the 31 were the bank units' feed resistors.
      - blocking
      - The case held. The bank's feeds are res_high_po (w=0.35, l=12.1, 13.0 kOhm as before), a plain resistor in the kit's model. res_xhigh_po stays only in the bias, where VMID's divider and VVAR's flat share need it (their reasons are beside the devices). Transient and AC decks run with KLU, except the pump bench's decks with idle cores, where KLU lost the operating point of some ff mismatch samples. Each bench spreads its independent ngspice and Icarus runs over worker threads, one run folder each, as many as the cores that the process may use, and every run first takes one of the machine's cores through lock-file slots shared by every bench, so that benches started side by side never put more runs on the machine than it has cores. Every bench prints bench_cpu_s, bench_wall_s, bench_time_points and bench_workers.
-     - The vco bench at tt with the same bench code and the old feed resistors took 2,212 s of CPU for 190,600 time points (11.6 ms a point) against 1,518 s for 191,476 (7.9 ms), on a loaded machine, and its table and search points moved by -0.009 to +0.024% (signoff sim, commit a25489a), under the 0.1% of tuning_settled. CI's wall and CPU time and each bench's cost are in the README. The budgets still missed are on the pending list.
+     - The vco bench at tt with the same bench code and the old feed resistors took 2,212 s of CPU for 190,600 time points (11.6 ms a point) against 1,518 s for 191,476 (7.9 ms), on a loaded machine, and its table and search points moved by -0.009 to +0.024% (signoff sim, commit a25489a), under the 0.1% of tuning_settled. CI's wall and CPU time and each bench's cost are in the README. The case still holds: the CI runs of commits 2ca63e4 and b498477 took 269 and 322 CPU-minutes (the same work at costs a time point 20% apart), 135 to 160 minutes on 2 cores, after the vco, model and core benches were cut by 25, 16 and 32% at tt and the jitter runs and the flow were added (Design failures, CI over its budget). The budgets still missed are on the pending list.
    * - R24
      - The settling run stopped 40 REF cycles after the step while it was still moving, and its oscillator was a wide secant with a divider of no delay. The case held: at tt its final error was -10.8 ps against a detector balance of -4.8 ps (loop bench through signoff sim, commit 815dcd0).
      - major
@@ -174,3 +174,23 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - major
      - The case held again on commit 50e9ba2. The bank's plates shrank from 8.0 to 7.6 um, which took the widest step to 2.18% at ss, 2.00% at tt and 1.83% at ff with no search setting CAL_FAIL (schematic, commit 6c6c955). The span shrank by about 1.8%, and the fixed capacitor keeps the two ends about 3.3% beyond 3.12 and 3.28 GHz. The bench prints the widest step as band_step_max_pct.
      - Row band_search_calibrates (vco bench, searches that set CAL_FAIL, at most 0, every corner), on the extracted core in the CI run that the README names.
+   * - R31
+     - The second divide-by-2 stopped dividing at ff, 1.71 V and 125 C with low passives, a crossing that CI does not run: its latches oscillate near 1.9 GHz there, above their 1.6 GHz clock, and FB ran at twice its rate.
+     - blocking
+     - The case held in the iq deck at that crossing (div2 at 1.601 GHz). The second stage is the cell cml_div2_slow, with 40 fF of kit MIM on each latch node, which divides there and at ss (Design failures, Second divide-by-2 undivided at ff, 1.71 V and 125 C).
+     - The loop bench at that crossing and at ss met every row (signoff sim, commit 5bdecb4). `make crossings` runs the case. No CI corner does.
+   * - R32
+     - The plan's jitter estimate of about 0.25 ps left out the bias. The budget put VVAR's noise, which tunes the varactors at the full oscillator gain, at 76% of the jitter, and the jitter at 1.561 ps at ss against 1.5 ps.
+     - blocking
+     - The case held (model bench at ss, commit 18069b4). The gate of VVAR's follower is filtered by about 40 kOhm and 5 pF (200 ns, inside the 1.3 us of bias and hold settle before the search), and the jitter estimate fell to 0.93, 1.01 and 1.14 ps at tt, ss and ff (signoff sim, commits de004a8 to cedad15). VVAR and the pump still lead it.
+     - Row jitter (model bench, every corner), an estimate from impulse sensitivity and .noise.
+   * - R33
+     - The loop bench's settling figures move by about 0.3 ps between time steps of 25, 50 and 100 ps, and the iq bench's error moves about 2.5 millidegrees for each mV of VCTRL, where the worst mismatch sample leaves 0.06 degrees to the limit and its phases still moved 0.024 degrees in the last 5 ns window of one sample.
+     - risk
+     - The loop bench keeps its 25 ps step, and the iq bench keeps the loop's own operating point. The margins stated in the README are read with these spreads in mind, and no figure is claimed to better than them.
+     - Rows settling_rest, settling_rest_charge and iq_error, with the spreads measured by scratch runs of the same decks (Design failures, CI over its budget).
+   * - R34
+     - The iq row is met over its 20 fixed-seed samples (worst 2.55 degrees in the CI run of commit b498477, 2.94 degrees in that of commit 0d12b30 with other draws), but the samples' deviations have sigmas of 1.16 to 1.28 degrees, and normal distributions with those means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs.
+     - risk
+     - Not fixed. The buffers' delay mismatch is the larger share, and wider buffers took the worst sample from 3.24 to 2.94 degrees at the cost of power and of stress at ff (Design failures, Buffer delay mismatch over the I/Q limit). The digitally trimmed quadrature correction that the specification leaves to later work would remove it.
+     - Row iq_error (20 samples at tt), and benches/iq_spread.py on the same run for the means and sigmas.

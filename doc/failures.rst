@@ -193,6 +193,9 @@ Ringing buffer
 Second divide-by-2 running free at 125 C
   The second stage oscillated by itself near 2.3 GHz instead of following its 1.6 GHz clock. Its swing (I R of 0.75 to 1.0 V at 125 C, where the bias current is highest) took the conducting pair devices and the clock pair into triode, so the clock no longer steered the current. A stronger clock pair alone did not help. The track and hold pairs are wider and equal, the loads are 0.95 kOhm, and the ib level shift is halved so that the clock pair keeps its headroom at ff and 125 C.
 
+Second divide-by-2 undivided at ff, 1.71 V and 125 C
+  At the crossing of ff devices with low passives at 1.71 V and 125 C (outside CI) the loop bench stopped with 11 REF edges where it expected 13, because FB ran at 200 MHz. The second stage followed its 1.6 GHz clock undivided, as in the iq bench's deck at the same point (1.601 GHz out, its tails at 0.27 V). Its bare latches oscillate near 1.9 GHz there, above their clock, and clock pairs twice as wide still ran free at 1.90 GHz. Larger coupling capacitors (1.32 GHz out) and 40 fF on the outputs alone (1.23 GHz) did not restore the division. The second stage is now its own cell, cml_div2_slow, with a 40 fF kit MIM on each latch's output and internal node, which divides to 0.800 GHz there and at ss (scratch runs of the iq deck). The first stage keeps cml_div2, because the same loads would slow it at 3.2 GHz. With the new cell the loop bench met every row at that crossing and at ss (signoff sim, commit 5bdecb4). No CI corner runs the divider at that point, so the case stays on the crossing runs.
+
 Smaller hold pair
   With the hold pair at half the track pair, the divider stuck in its balanced state. The hold pair equals the track pair.
 
@@ -245,6 +248,37 @@ Detector balance is not where the loop rests
 
 Detector start from the operating point
   The loop bench starts the top from a forced operating point with the detector free, and in the first 5 ns at tt the detector's xnr1 reached 2.146 V (commit 3610868). The stress of the top is judged from 10 ns on, and the peaks of the start are printed apart.
+
+Crossings
+---------
+
+These entries come from `make crossings`, the pump, iq and loop benches run once through signoff sim at each crossing of the specification's ranges that CI does not run: ss at 1.71 V and -40 C (ss_cold), ff at 1.71 V and 125 C (ff_hot), ff with high resistors and capacitors at 1.71 V and 125 C (ff_rhigh), and ss with low ones at 1.89 V and -40 C (ss_rlow). The pump and iq runs and the loop runs at ss_cold, ff_rhigh and ss_rlow were made on commit b57961b, the loop run at ff_hot on commit 5bdecb4. Every iq run met its rows.
+
+Charge balance away from the detector's at the crossings
+  pump_balance_gap read 3.54 ps at ss_cold, 1.49 ps at ff_hot, 1.19 ps at ff_rhigh and 1.18 ps at ss_rlow, against 1 ps, and positive at each. At ss_cold the switching share was 7.48 ps and the current share -3.95 ps. The loop rests at the charge balance, so settling_rest at ss_cold read 2.34 ps from the detector's balance against 2 ps, while the rest from the charge balance was 0.65 ps. A narrower sink input device (XMDA3 at 2.4 in place of 2.8 um, on a copy) took ss_cold to 2.64 ps and tt to 1.30 ps, so no trim of that device meets both. The source switch is an lvt pfet and the sink switch a standard nfet, and their edges move apart with temperature. This is open under crossings.
+
+Pump current with the passives against the devices
+  With ff devices and high resistors the pump delivered 415.0 to 423.9 uA, and with ss devices and low resistors 572.3 to 622.4 uA, against 450 to 550 uA (design review R19). The loop still kept 63.0 and 64.7 degrees of margin at those crossings (loop bench). This is open under crossings.
+
+Overshoot at ss with low passives
+  At ss_rlow the detector reached 2.056 V (pump bench) and the TSPC divider's xp2c 2.127 V (loop bench), the same overshoots that pump_stress and top_stress hold open at ff. This is open under crossings.
+
+Jitter budget
+-------------
+
+These entries come from the model bench's jitter estimate through signoff sim.
+
+Bias noise on VVAR
+  The first estimate gave 1.343 ps at tt and 1.561 ps at ss against 1.5 ps (commit 18069b4). VVAR biases the varactors' plates and so tunes the cores at the full oscillator gain, and its noise was 82 nV/rtHz at 1 MHz and 452 nV/rtHz at 10 kHz at ss, 76% of the jitter. It came from the bias core's diode, mirror and resistor through the replica and the follower. The follower's gate is now fed through about 40 kOhm of res_high_po with 5 pF of MIM to ground (200 ns), and its output stays low-impedance for the feeds' charge return. The estimate fell to 0.932 ps at tt, 1.012 ps at ss and 1.144 ps at ff, and the fitted tuning tables moved by at most 0.4 MHz and the start times by at most 1.5 ns (commits de004a8 to cedad15).
+
+Bank switches over the stress limit behind the VVAR filter
+  The filter on the follower's gate held VVAR near 0 V for the first 60 ns after BIAS_EN, while the cores started, and the tank's common-mode step drove the bank plates 75 mV below ground under switches whose gates sit at the supply. device_stress read 1.965 V at ff (xm8, a bank switch of core Q, gate to source, in the start from rest at -40 C) in the CI run of commit 2ca63e4, against 1.95 V. A scratch start from that run's deck without the filter kept the plates within 1 mV of ground. An nfet now shorts the filter from BIAS_EN until an RC copy of it (about 200 kohm and 2 pF) crosses an inverter's threshold about 280 ns later, past the slowest start and inside the 320 ns bias settle. In the same scratch start the plates then fell to 43 mV below ground, because the filter's capacitor still loads the bias while it starts. The bypass is off in steady state, so the filter and the jitter estimate are unchanged. With it the vco bench at ff read 1.944 V, from a buffer in a table run as before the filter, and the model bench at ss 1.010 ps of jitter (signoff sim, commit b498477).
+
+Kicks that traded their steps
+  Two kicks close in time can share their lasting phase steps through the slow transients that follow each, and at ss two kicks did, which moved the sensitivity's first harmonic by 37% between two runs. The kick furthest from the sensitivity's four-harmonic Fourier fit is dropped while it lies more than four robust deviations away, at most four times. With other fit choices the sensitivity's rms still moves by up to about a factor of 2, so the oscillator devices' share of the jitter carries about 3 dB of uncertainty. The shares of VVAR, the pump, the filter, the reference and the detector do not depend on it.
+
+Figure of merit
+  fom_stretch is missed at every corner: -157.2, -157.5 and -154.2 dB at tt, ss and ff against -172 dB, with VVAR's noise counted as the oscillator's. Without it the cores alone give -166.4 dB at tt, -167.5 dB at ss and -156.9 dB at ff, where the pair's flicker dominates at -40 C. It is a stretch row and gates nothing.
 
 Drawn oscillator core
 ---------------------
@@ -378,6 +412,13 @@ Time points lost at a reset
 
 Nested worker pools on a loaded machine
   signoff runs up to one bench a core side by side, and each bench now spreads its runs over every core, which would put up to the square of the core count in ngspice runs on the machine at once. Each run would then progress at a fraction of a core, past the time limits of its own ngspice runs, and the loop's transistor run, the longest single run, would stretch the whole sign-off. Every ngspice and Icarus run now first takes one of the machine's cores through lock-file slots shared by every bench, and its own time limit starts only then. The benches' time limits in the configuration were raised to cover their waits.
+
+CI over its budget on two cores
+  The CI run of commit 0d12b30 took 295 CPU-minutes, about 150 minutes on a 2-core machine against CI's 120. Each cut below was measured at tt through signoff sim against the same bench before it, and at the corner where it was riskiest. The vco bench's starts from rest now stop at 90% of the swing that its code 7 tables read at 1.30 V, its first table value is held 12 ns in place of 14, each later one 7 ns after the 135 mV steps and 9 ns after the others, and its search points run 18 ns in place of 22 (re-reading the tt waveforms at the earlier stops moved the readings by at most 0.035%, and every frequency figure by 0.007% or less). The model bench reads its 27 C points as one stepped run a code, and the core bench runs its points 16 ns in 2 ns windows as the model bench does. The vco bench went from 1,247 to 938 s of CPU at tt, the model bench from 620 to 518 s and the core bench from 311 to 210 s, and no gated figure moved by more than 0.5% of its margin (commits dd387a3 to 5a945f2).
+
+  Four cuts were tried and dropped. The iq bench's operating point read from one stepped run saved 30% a sample but moved VCTRL by 8 mV and the worst sample by 0.020 degrees, a third of its margin. The loop bench's settling run at a largest step of 50 or 100 ps in place of 25 ps moved settling_rest_ps from 0.54 to 0.26 and 0.71 ps. The vco bench's codes 1 to 6 fitted from codes 0, 3 and 7 missed by up to 0.15%, and the model bench's points at 14 ns moved by up to 0.054% and its 30 mV gains by up to 3.7%.
+
+  The jitter budget then added 120 to 215 s of CPU to each model bench run, which the filter fault repeats at every corner, and the flow bench about 5 minutes. The CI run of commit 2ca63e4 took 269 CPU-minutes (15,868 s user and 251 s system) and 45.5 minutes on 8 cores: the vco bench 51 CPU-minutes over three corners, the model bench 44, the loop bench 42, the iq bench 39 (30 of them its 20 samples), the pump bench 21 (15 of them its samples), the flow 5, and the faults' reruns about 55. On 2 cores that is about 135 minutes. The rest lies in runs whose length the specification or their numerics fix, and in the 20 samples and the faults' reruns at every corner, so the budget is open.
 
 Control logic and model
 -----------------------

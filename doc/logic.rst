@@ -30,128 +30,10 @@ pilqa_ctrl is the control logic of PILQA. It powers the bias up, parks the contr
    * - pilqa_sync, pilqa_reset_sync
      - two-flip-flop synchroniser and reset release
 
-Ports
------
+Ports and registers
+-------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 10 68
-
-   * - Port
-     - Direction
-     - Description
-   * - ref_clk
-     - in
-     - REF, 97.5 to 102.5 MHz
-   * - fb_clk
-     - in
-     - FB from the divider
-   * - rst_n
-     - in
-     - asynchronous reset, active low
-   * - bus_addr[1:0]
-     - in
-     - register address
-   * - bus_wdata[7:0]
-     - in
-     - write data
-   * - bus_write
-     - in
-     - write strobe, one REF cycle
-   * - bus_read
-     - in
-     - read strobe, one REF cycle
-   * - bus_rdata[7:0]
-     - out
-     - read data, valid after the REF edge that samples bus_read
-   * - band[2:0]
-     - out
-     - BAND, code 0 is the highest band
-   * - cp_en
-     - out
-     - CP_EN
-   * - hold
-     - out
-     - HOLD
-   * - bias_en
-     - out
-     - BIAS_EN
-   * - locked
-     - out
-     - LOCKED
-   * - cal_fail
-     - out
-     - CAL_FAIL, sticky until cleared through the status register
-   * - ref_missing
-     - out
-     - REF_MISSING, set while REF is missing and kept until the status register is read
-
-Registers
----------
-
-All registers are on REF. The bus is ready two REF cycles after rst_n is released.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 16 12 10 54
-
-   * - Address
-     - Register
-     - Bits
-     - Reset
-     - Function
-   * - 0
-     - control
-     - [0]
-     - 1
-     - enable; clearing it turns the bias off and returns the sequencer to its off state
-   * -
-     -
-     - [1]
-     - 0
-     - manual band mode: the search is skipped and the manual band is handed to the loop
-   * -
-     -
-     - [2]
-     - 0
-     - restart: writing 1 starts a hold settle and a new search; it reads as 0
-   * - 1
-     - manual band
-     - [2:0]
-     - 3
-     - code used in manual band mode
-   * - 2
-     - status
-     - [0]
-     - 0
-     - LOCKED
-   * -
-     -
-     - [1]
-     - 0
-     - CAL_FAIL; a write with this bit set clears it
-   * -
-     -
-     - [2]
-     - 0
-     - REF_MISSING; a read of the status register clears it
-   * -
-     -
-     - [5:3]
-     - 0
-     - BAND
-   * -
-     -
-     - [7:6]
-     - 0
-     - phase: 0 off or bias settle, 1 hold settle or search, 2 loop settle, 3 locked
-   * - 3
-     - configuration
-     - [3:0]
-     - 1
-     - bias settle of (value + 1) times 16 REF cycles
-
-Unused bits read as 0. A new CAL_FAIL or REF_MISSING event in the same cycle as its clear wins.
+The ports and registers of pilqa_ctrl are listed in the PILQA datasheet (Ports, Registers).
 
 Sequence
 --------

@@ -14,52 +14,55 @@ The oscillator is two balanced LC cores locked in quadrature by their switched t
  bias (beta multiplier, flat reference) ──► every block   BAND[2:0], CP_EN, HOLD, BIAS_EN from the control logic
 ```
 
-The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequences bias start, a hold settle, a binary band search on the divided clock and the hand-over to the pump, and it watches lock and REF. Real-number SystemVerilog models of the oscillator, pump, filter and dividers in model/ are fitted at each corner to block simulations made in the same bench run, and they close the loop around the logic for the cold start, the temperature ramps and the loop margin. The oscillator core is drawn (layout/vco_core.py, one cell placed twice), and every bench that holds the cores simulates its extracted netlist. The jitter budget, the logic's flow run and the datasheet are not built yet. They are listed in signoff/pending.
+The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequences bias start, a hold settle, a binary band search on the divided clock and the hand-over to the pump, and it watches lock and REF. Real-number SystemVerilog models of the oscillator, pump, filter and dividers in model/ are fitted at each corner to block simulations made in the same bench run, and they close the loop around the logic for the cold start, the temperature ramps and the loop margin. The oscillator core is drawn (layout/vco_core.py, one cell placed twice), and every bench that holds the cores simulates its extracted netlist. The logic goes through the kit's stock OpenROAD flow, and the model bench estimates the random jitter from the cores' impulse sensitivity and the devices' noise. doc/datasheet.rst is the reference manual: ports, registers, every row at every corner, power, area, the crossings and the changes from the X-band original.
 
 ## Results
 
-Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit 0d12b30. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner.
+Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit b498477. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run, and jitter and fom_stretch are estimates from simulated sensitivities and device noise. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner. doc/datasheet.rst gives the same rows with more of each bench's figures.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| tuning_low | at most 3.12 GHz | 2.888 | 2.777 | 3.007 | vco, extracted core | met |
+| tuning_low | at most 3.12 GHz | 2.889 | 2.778 | 3.007 | vco, extracted core | met |
 | tuning_high | at least 3.28 GHz | 3.493 | 3.394 | 3.598 | vco, extracted core | met |
-| band_overlap | at least 1 MHz | 145.1 | 133.1 | 157.9 | vco, extracted core | met |
-| varactor_spare | at least 15% | 38.5 | 31.5 | 31.3 | vco, extracted core, searched at the measured hold level | met |
+| band_overlap | at least 1 MHz | 144.8 | 132.8 | 157.6 | vco, extracted core | met |
+| varactor_spare | at least 15% | 38.6 | 31.4 | 31.2 | vco, extracted core, searched at the measured hold level | met |
 | band_search_calibrates | 0 searches with CAL_FAIL | 0 | 0 | 0 | vco, extracted core | met |
-| device_stress | at most 1.95 V | 1.869 | 1.787 | 1.944 | vco, extracted core | met |
-| start_cold, start_hot | started | 80, 78 ns | 112, 104 ns | 56, 60 ns | vco, extracted core, from BIAS_EN | met |
-| quadrature_sequence | Q lags I | 89.1 to 91.4 deg | 89.0 to 91.6 deg | 89.2 to 91.0 deg | vco, extracted core | met |
-| tuning_settled | at most 0.1% | 0.029 | 0.047 | 0.022 | vco, extracted core | met |
-| core_fmax | at least 3.28 GHz | 3.559 | 3.459 | 3.666 | core (pilqa_vco), two extracted cores finger by finger, worst of -40 and 125 C | met |
-| iq_error | at most 3 deg, 20 samples | 2.94 (worst sample) | | | iq, extracted core, mismatch, I-first start | met |
-| iq_error_corners | at most 3 deg | 0.23 | 0.44 | 1.09 | iq, extracted core, worst of both start sequences | met |
+| device_stress | at most 1.95 V | 1.869 | 1.788 | 1.944 | vco, extracted core | met |
+| start_cold, start_hot | started | 80, 78 ns | 113, 105 ns | 56, 60 ns | vco, extracted core, from BIAS_EN | met |
+| quadrature_sequence | Q lags I | 87.9 to 91.4 deg | 87.5 to 91.5 deg | 88.9 to 91.0 deg | vco, extracted core | met |
+| tuning_settled | at most 0.1% | 0.030 | 0.039 | 0.021 | vco, extracted core | met |
+| core_fmax | at least 3.28 GHz | 3.558 | 3.459 | 3.666 | core (pilqa_vco), two extracted cores finger by finger, worst of -40 and 125 C | met |
+| iq_error | at most 3 deg, 20 samples | 2.55 (worst sample) | | | iq, extracted core, mismatch, I-first start | met |
+| iq_error_corners | at most 3 deg | 0.24 | 0.45 | 1.10 | iq, extracted core, worst of both start sequences | met |
 | iq_sequence | 0 wrong-way runs | 0 | 0 | 0 | iq, extracted core, both start sequences | met |
-| static_error | at most 50 ps, 20 samples | 19.66 (worst sample) | | | pump, extracted core, mismatch | met |
-| static_error_corners | at most 50 ps | 2.99 | 2.65 | 0.66 | pump, extracted core | met |
-| spur | at most -42 dBc | -73.9 | -71.7 | -83.4 | pump, extracted core | met |
+| static_error | at most 50 ps, 20 samples | 15.35 (worst sample) | | | pump, extracted core, mismatch | met |
+| static_error_corners | at most 50 ps | 2.89 | 2.79 | 0.68 | pump, extracted core | met |
+| spur | at most -42 dBc | -73.8 | -71.6 | -83.5 | pump, extracted core | met |
 | pump_current_low, pump_current_high | 450 to 550 uA | 485.0 to 512.3 | 471.6 to 501.6 | 514.8 to 525.9 | pump, extracted core, 1.71 V, -40 and 125 C | met |
 | pump_matching | at most 5% | 2.24 | 2.62 | 2.13 | pump, extracted core | met |
 | pump_dump_error | at most 5 mV | 2.41 | 2.68 | 2.12 | pump, extracted core | met |
 | pump_hold_error | at most 2 mV | 0.34 | 0.35 | 0.27 | pump, extracted core | met |
-| pump_kick | at most 2 mV | 1.07 | 0.94 | 1.20 | pump, extracted core | met |
-| pump_balance_gap | at most 1 ps | 0.12 | 0.81 | 0.45 | pump, extracted core, aligned run | met |
-| pump_stress | at most 1.95 V | 1.937 | 1.856 | 2.031 | pump, extracted core | missed at ff (pending) |
-| loop_margin | at least 45 deg | 61.4 | 60.6 | 55.8 | model | met |
+| pump_kick | at most 2 mV | 1.07 | 0.94 | 1.19 | pump, extracted core | met |
+| pump_balance_gap | at most 1 ps | 0.07 | 0.89 | 0.43 | pump, extracted core, aligned run | met |
+| pump_stress | at most 1.95 V | 1.936 | 1.859 | 2.031 | pump, extracted core | missed at ff (pending) |
+| loop_margin | at least 45 deg | 61.2 | 60.6 | 56.4 | model | met |
+| jitter | at most 1.5 ps | 0.931 | 1.010 | 1.166 | model, estimate from impulse sensitivity and .noise on the extracted core | met |
+| fom_stretch | at most -172 dB (stretch) | -157.3 | -157.6 | -154.0 | model, estimate, extracted core | missed (stretch, gates nothing) |
 | ramp_lock | 0 losses | 0 | 0 | 0 | model | met |
-| ramp_error | at most 30 ps | 1.17 | 3.69 | 2.96 | model | met |
+| ramp_error | at most 30 ps | 1.15 | 3.64 | 2.96 | model | met |
 | cold_start | locked | locked | locked | locked | model, at 97.5, 100 and 102.5 MHz | met |
 | lock_typical, lock_corners | locked | locked | locked | locked | loop, extracted core, settling run (behavioural oscillator and divider) and the whole transistor run's count and signs | met |
-| settling_rest | at most 2 ps | 0.40 | 0.62 | 0.25 | loop, extracted core, settling run, last 8 of 200 cycles from the detector's balance | met |
-| settling_rest_charge | at most 2 ps | 0.54 | 0.59 | 0.24 | loop, extracted core, settling run, last 8 of 200 cycles from the charge balance | met |
-| top_stress | at most 1.95 V | 2.020 | 1.912 | 2.129 | loop, extracted core, whole transistor run from 10 ns, every device of the top | missed at ff and tt (pending) |
+| settling_rest | at most 2 ps | 0.39 | 0.63 | 0.32 | loop, extracted core, settling run, last 8 of 200 cycles from the detector's balance | met |
+| settling_rest_charge | at most 2 ps | 0.51 | 0.63 | 0.23 | loop, extracted core, settling run, last 8 of 200 cycles from the charge balance | met |
+| top_stress | at most 1.95 V | 2.018 | 1.911 | 2.129 | loop, extracted core, whole transistor run from 10 ns, every device of the top | missed at ff and tt (pending) |
 | power | at most 50 mW | 40.4 | | | loop, extracted core, whole transistor run, last 10 REF cycles | met |
-| model_agreement | at most 20% | 3.25 | 3.30 | 3.11 | loop, extracted core, whole transistor run against model, 10 REF cycles | met |
+| model_agreement | at most 20% | 3.73 | 3.24 | 3.09 | loop, extracted core, whole transistor run against model, 10 REF cycles | met |
 | logic_bench | 0 failures | 0 | | | logic, RTL and model in Icarus | met |
 | logic_reset | 0 unknowns | 0 | | | logic, Icarus | met |
-| jitter, fom_stretch, flow_route, flow_setup, flow_hold | | not built | | | | pending |
+| flow_route | 0 violations | 0 | | | flow, pilqa_ctrl through the stock OpenROAD flow on sky130hd | met |
+| flow_setup, flow_hold | at least 0 ns, worst of slow and fast | 1.346, 0.094 ns | | | flow, 5% derate | met |
 
-The worst device of top_stress is the TSPC divider, xn2a at tt (2.020 V, drain to gate) and xn2b at ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V. The worst I/Q sample leaves 0.06 degrees to the limit. Over the 20 samples each deviation from 90 degrees has a sigma of 1.01 to 1.26 degrees and a mean of -0.36 to +0.27 degrees (benches/iq_spread.py on the same run), and the buffers' delay mismatch is its larger share (Design failures, Buffer delay mismatch over the I/Q limit).
+The worst device of top_stress is the TSPC divider, xn2a at tt (2.018 V, drain to gate) and xn2b at ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V. The worst I/Q sample leaves 0.45 degrees to the limit. The fixed-seed draws fall on other devices than in earlier runs, because the bias block and the second divider gained devices, and the worst sample of the CI run of commit 0d12b30 was 2.94 degrees. Over the 20 samples each deviation from 90 degrees has a sigma of 1.16 to 1.28 degrees and a mean of -0.22 to +0.25 degrees (benches/iq_spread.py on the same run), so the mean plus three sigma of the worst pair is 4.1 degrees, and normal distributions with those means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs (design review R34). The buffers' delay mismatch is the larger share (Design failures, Buffer delay mismatch over the I/Q limit).
 
 The core is drawn in 98.7 by 198.6 um (19,608 um2), with its two halves mirrored about the cell's vertical axis. pilqa_vco signs it off with SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and core_fmax met at every corner.
 
@@ -72,108 +75,62 @@ Other figures of the same runs:
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | hold level at -40, 27 and 125 C | 0.8458, 0.8459, 0.8463 V | 0.8029, 0.8031, 0.8037 V | 0.8882, 0.8883, 0.8887 V | vco |
-| widest band step | 1.92% | 2.13% | 1.74% | vco |
-| gain range over the codes the search keeps | 267 to 364 MHz/V | 272 to 367 MHz/V | 255 to 349 MHz/V | vco |
-| operating point (code, VCTRL) | 3, 0.786 V | 1, 0.826 V | 5, 0.824 V | loop |
-| pump current and oscillator gain (30 mV secant) at the operating point | 502.1 uA, -360.5 MHz/V | 482.8 uA, -346.1 MHz/V | 527.2 uA, -358.9 MHz/V | loop |
+| widest band step | 1.91% | 2.15% | 1.74% | vco |
+| gain range over the codes the search keeps | 267 to 361 MHz/V | 271 to 369 MHz/V | 255 to 349 MHz/V | vco |
+| operating point (code, VCTRL) | 3, 0.786 V | 1, 0.825 V | 5, 0.824 V | loop |
+| pump current and oscillator gain (30 mV secant) at the operating point | 502.1 uA, -360.5 MHz/V | 482.8 uA, -346.0 MHz/V | 527.2 uA, -359.0 MHz/V | loop |
 | crossover at the operating point | 2.04 MHz | 2.17 MHz | 1.84 MHz | loop |
-| divider delay (tank edge to FB) | 974 ps | 1,240 ps | 772 ps | loop |
-| settling run's final error, detector balance and charge balance | -1.90, -2.21 and -1.75 ps | -7.02, -6.49 and -6.52 ps | 0.25, 0.00 and 0.49 ps | loop, settling run |
-| settling against transistor run over their ten shared cycles | 1.9% of the step | 5.0% | 1.5% | loop |
-| whole transistor run's error ten cycles after the step, and its balance | 25.4 ps, -3.8 ps | 23.6 ps, -8.8 ps | 30.3 ps, -1.2 ps | loop, transistor run |
+| divider delay (tank edge to FB) | 1,029 ps | 1,325 ps | 807 ps | loop |
+| settling run's final error, detector balance and charge balance | -1.79, -2.18 and -1.75 ps | -6.99, -6.49 and -6.49 ps | 0.33, 0.01 and 0.50 ps | loop, settling run |
+| settling against transistor run over their ten shared cycles | 2.5% of the step | 4.6% | 1.5% | loop |
+| whole transistor run's error ten cycles after the step, and its balance | 26.2 ps, -3.8 ps | 23.6 ps, -8.7 ps | 30.4 ps, -1.2 ps | loop, transistor run |
 | VCTRL ripple at 2f0 and 4f0, peak | 0.19, 5.33 mV | 0.22, 3.53 mV | 0.64, 8.33 mV | loop, transistor run before the step |
 | cold-start lock time | 96.0 us | 96.0 us | 96.0 us | model, 97.5 MHz |
+| phase noise at 1 MHz, oscillator alone and closed loop | -99.1, -102.0 dBc/Hz | -98.9, -102.2 dBc/Hz | -96.2, -99.1 dBc/Hz | model, estimate |
 
 The ripple on VCTRL repeats every oscillator cycle, so it puts sidebands at the oscillator's own harmonics, not at the reference offset, and adds no jitter. A local RC on each core's varactor gates would remove it, and is not needed.
 
-The four faults were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 13.9 to 19.6 degrees, sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,503 and 1,899 ps, neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench, and tail_strap_left_off (the strap between a split tail device and its pair's source left off in the layout) failed LVS. The mismatch samples at the other corners (`make mismatch`, outside CI) gave a worst static error of 23.4 ps at ss and 12.6 ps at ff (pump bench through signoff sim, commit 2e33915, on the schematic core before the pump's sink drivers were matched), and they were not run again.
+The four faults were caught in the same run: filter_r1_length (R1 drawn a tenth as long) took the model's loop margin to 14.2 to 19.6 degrees (and the jitter estimate to 2.0 to 2.6 ps), sink_dump_switch_phase (the sink's dump switch driven from the out switch's phase) took the static phase error to between 1,506 and 1,902 ps, neighbour_direction (the band search measures the neighbour on the wrong side) gave 12 failures in the logic bench, and tail_strap_left_off (the strap between a split tail device and its pair's source left off in the layout) failed LVS. The mismatch samples at the other corners (`make mismatch`, outside CI) gave a worst static error of 23.5 ps at ss (sample 10) and 16.2 ps at ff (sample 15), against 50 ps (pump bench through signoff sim, commit ad33d1a, extracted core). That run also missed pump_stress at ff, as CI does.
 
 ![tuning](doc/tuning_tt.png)
 
 ![lock](doc/lock_tt.png)
 
-Both plots are drawn by doc/plots.py from the tt runs of the vco and loop benches in the same CI run (`python3 doc/plots.py build/signoff/pilqa` after a whole `signoff run`, or `make plots` after `make vco` and `make lock`).
+![phase noise](doc/phase_noise_tt.png)
+
+The tuning and lock plots are drawn by doc/plots.py from the tt runs of the vco and loop benches in the same CI run (`python3 doc/plots.py build/signoff/pilqa` after a whole `signoff run`, or `make plots` after `make vco` and `make lock`), and the phase-noise plot by doc/plot_noise.py from the same run's model bench at tt.
 
 ### Simulation cost
 
 Each bench spreads its independent ngspice and Icarus runs over worker threads, one run folder each, as many as the cores that the process may use. Every run first takes one of the machine's cores through lock-file slots shared by every bench, so the benches that signoff starts side by side never put more runs on the machine than it has cores, and each run's own time limit starts when it has a core. Transient and AC decks use KLU, which cost 10 to 12% less a time point, except decks with .noise and the pump bench's decks with idle cores (design failures, Pump). Every bench prints bench_cpu_s, bench_wall_s, bench_time_points and bench_workers. The figures below are from the same CI run, on 8 cores, with every bench sharing the machine.
 
-| Bench | CPU a corner (tt, ss, ff) | Time points a corner | CPU a time point | Wall a corner | CI run of commit 125eb8b (schematic core) |
-|---|---|---|---|---|---|
-| vco | 1,434, 1,376, 1,544 s | 216,925, 212,549, 225,760 | 6.5 to 6.8 ms | 13 to 16 min | 1,179 to 1,357 s |
-| loop | 1,024, 958, 1,088 s | 159,629, 163,885, 169,409 | 5.8 to 6.4 ms | 9.8 to 10.2 min | 867 to 963 s |
-| model | 719, 704, 754 s | 90,613, 87,727, 88,239 (ngspice) | 7.9 to 8.5 ms with the Icarus runs | 11 to 15 min | 587 to 659 s |
-| pump | 140, 144, 151 s, and 43 to 63 s a mismatch sample (53 s on average) | 14,329, 15,862, 14,367 | 9.1 to 10.5 ms | 4 to 11 min | 114 to 125 s, 39 to 52 s a sample |
-| iq | 185, 217, 235 s, and 87 to 129 s a mismatch sample (103 s on average) | 34,210, 42,118, 42,118 | 5.2 to 5.6 ms | 2.3 to 3.3 min | not built |
-| logic | 82 s | none (Icarus) | | 1.3 min | 111 s |
-| core (pilqa_vco) | 370, 371, 363 s | 9,618 | 38 ms (Magic's netlist, finger by finger) | 3.1 min | not built |
-
-The whole CI script took 45.3 minutes of wall time on 8 cores and 295 CPU-minutes (17,437 s user and 260 s system), against 32.3 minutes and 203 CPU-minutes in the CI run of commit 125eb8b on the schematic core. The spec check of the loop's configuration took 32.1 minutes and its faults 8.7, and the drawn core's configuration about 4.5. The benches' own figures add up to 231 CPU-minutes in the spec check, of which the iq bench is 45 (34 of them its 20 samples), and the faults' reruns of the model and pump benches take most of the rest. The aims of 35 minutes and 150 CPU-minutes are missed. On a 2-core machine the same work would take about 150 minutes, over CI's 120. Between the two CI runs a time point of the vco, loop and model benches cost 11 to 18% more on the extracted core, on a machine that the iq bench now loads as well. The budgets still missed are on the pending list.
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.8 V plus or minus 5% |
-| REF | in | reference clock, CMOS, driven by a clock buffer at least as strong as the kit's sky130_fd_sc_hd__clkinv_4 placed next to the pin (20 to 80% edges of about 26 ps at tt, 37 ps at ss and 21 ps at ff), the drive under which the static phase error is measured |
-| CK0, CK90, CK180, CK270 | out | quadrature clocks, CMOS, 50 fF load each |
-| FB | out | divided clock to the control logic |
-| BAND[2:0] | in | bank code for both cores, code 0 is the highest band |
-| CP_EN | in | pump enable |
-| HOLD | in | drives VCTRL to VMID during band search (0.472 VDD, about 0.846 V at tt, 0.803 V at ss and 0.888 V at ff at the filter) |
-| BIAS_EN | in | bias and oscillator enable |
-| VCTRL | analog | control voltage, brought out for test only |
-
-The oscillator gain is negative (frequency falls as VCTRL rises), so the detector's up output drives the pump's sink.
-
-### Control logic
-
-pilqa_ctrl runs on REF except for a small part on FB (the FB edge counter and the REF watchdog). Its ports:
-
-| Port | Direction | Description |
-|---|---|---|
-| ref_clk | in | REF, 97.5 to 102.5 MHz |
-| fb_clk | in | FB from the divider |
-| rst_n | in | asynchronous reset, active low |
-| bus_addr[1:0] | in | register address |
-| bus_wdata[7:0] | in | write data |
-| bus_write | in | write strobe, one REF cycle |
-| bus_read | in | read strobe, one REF cycle |
-| bus_rdata[7:0] | out | read data, valid after the REF edge that samples bus_read |
-| band[2:0] | out | BAND, code 0 is the highest band |
-| cp_en | out | CP_EN |
-| hold | out | HOLD |
-| bias_en | out | BIAS_EN |
-| locked | out | LOCKED |
-| cal_fail | out | CAL_FAIL, sticky until cleared through the status register |
-| ref_missing | out | REF_MISSING, set while REF is missing and kept until the status register is read |
-
-Its registers, all on REF (the bus is ready two REF cycles after rst_n is released; unused bits read as 0):
-
-| Address | Register | Bits | Reset | Function |
+| Bench | CPU a corner (tt, ss, ff) | Time points a corner | CPU a time point | Wall a corner |
 |---|---|---|---|---|
-| 0 | control | [0] | 1 | enable; clearing it turns the bias off and returns the sequencer to its off state |
-| 0 | control | [1] | 0 | manual band mode: the search is skipped and the manual band is handed to the loop |
-| 0 | control | [2] | 0 | restart: writing 1 starts a hold settle and a new search; reads as 0 |
-| 1 | manual band | [2:0] | 3 | code used in manual band mode |
-| 2 | status | [0] | 0 | LOCKED |
-| 2 | status | [1] | 0 | CAL_FAIL; a write with this bit set clears it |
-| 2 | status | [2] | 0 | REF_MISSING; a read of the status register clears it |
-| 2 | status | [5:3] | 0 | BAND |
-| 2 | status | [7:6] | 0 | phase: 0 off or bias settle, 1 hold settle or search, 2 loop settle, 3 locked |
-| 3 | configuration | [3:0] | 1 | bias settle of (value + 1) times 16 REF cycles |
+| vco | 1,099, 1,118, 1,117 s | 178,995, 177,894, 180,093 | 6.1 to 6.3 ms | 11 to 15 min |
+| loop | 1,165, 1,056, 1,217 s | 159,944, 163,992, 169,659 | 6.4 to 7.3 ms | 11.7 to 12.4 min |
+| model | 1,119, 914, 1,163 s, of which the jitter runs 204, 120 and 302 s | 107,705, 105,076, 104,945 (ngspice) | 8.7 to 11.1 ms with the Icarus runs | 12 to 20 min |
+| pump | 125, 114, 134 s, and 56 to 67 s a mismatch sample (61 s on average) | 14,300, 15,853, 14,379 | 7.2 to 9.3 ms | 3 to 8 min |
+| iq | 235, 285, 334 s, and 123 to 151 s a mismatch sample (138 s on average) | 34,210, 42,118, 42,118 | 6.9 to 7.9 ms | 3.1 to 4.7 min |
+| logic | 106 s | none (Icarus) | | 2.1 min |
+| flow | 423 s | none (OpenROAD) | | 7.6 min |
+| core (pilqa_vco) | 235, 238, 236 s | 6,418 | 37 ms (Magic's netlist, finger by finger) | 2.0 min |
 
-doc/logic.rst describes the sequence, the band search, the lock detector, the watchdog and the model.
+The whole CI script took 52.1 minutes of wall time on 8 cores and 322 CPU-minutes (19,028 s user and 288 s system). The benches' own figures add up to 262 CPU-minutes in the spec check of the loop's configuration, of which the iq bench is 60 (46 of them its 20 samples), and the faults' reruns of the model, pump and logic benches took 45 more. The CI run of commit 2ca63e4, one commit earlier with the same benches and only the VVAR bypass missing, took 269 CPU-minutes and 45.5 minutes: the same work cost 20% more CPU a time point in the later run, with nothing else on the machine, so these figures carry that spread. In runs at tt through signoff sim the cuts of this round took the vco, model and core benches' CPU down by about 25%, 16% and 32% for the same figures (Design failures, CI over its budget), while the jitter runs added about 20 CPU-minutes (their own 10, and as much again in the filter fault's reruns) and the flow 7. The aims of 35 minutes and 150 CPU-minutes are missed, and on a 2-core machine this CI would take 135 to 160 minutes, over CI's 120. The budgets still missed are on the pending list.
+
+## Ports and registers
+
+The macro's ports, the control logic's ports and its registers are listed in the datasheet (doc/datasheet.rst, Ports and Registers). The oscillator gain is negative (frequency falls as VCTRL rises), so the detector's up output drives the pump's sink.
 
 ## Blocks
 
 | Block | File | Circuit |
 |---|---|---|
-| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.472 VDD from a res_high_po divider), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast) |
+| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.472 VDD from a res_high_po divider), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast, whose gate is filtered at about 800 kHz against the bias core's noise and bypassed for about 280 ns after BIAS_EN) |
 | vco_core | spice/vco_core.spice, layout/vco_core.py | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated 7.6 um unit cells with their off plates fed through res_high_po, inversion-mode nfet varactors AC-coupled and biased from VVAR; drawn in 98.7 by 198.6 um with its two halves mirrored about the cell's axis |
 | coil | spice/coil.spice | coupled pi model, Q of 10, 2 nH differential primary, secondary to the other core's split tails (a model, never drawn) |
 | buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF, with a duty-cycle loop; first stage and loop devices long for delay matching |
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
+| cml_div2_slow | spice/cml_div2_slow.spice | the second divide-by-2: cml_div2 with 40 fF of MIM on each latch node, so that its latches cannot run faster than their 1.6 GHz clock at ff, 1.71 V and 125 C |
 | div_dummy | spice/div_dummy.spice | the divider's input load on the Q tank, trimmed by a small MIM on each clock gate to the divider's own load |
 | cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
 | tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
@@ -188,11 +145,13 @@ doc/logic.rst describes the sequence, the band search, the lock detector, the wa
 |---|---|---|
 | vco | benches/vco.py | both cores with their coils, bias, buffers and divider loads; the hold level that the pump's HOLD buffer drives into the filter at -40, 27 and 125 C; every code at VCTRL 0.40, 0.535, the hold level, 1.165 and 1.30 V at -40 and 125 C, each code's table one run from a kick stepped up through VCTRL and each value settled from equal windows at its end; the band search by the RTL's rule at the hold level at -40, 27 and 125 C for every target from 3.12 to 3.28 GHz one count apart, with the searches that set CAL_FAIL; a held point at each temperature extreme against the table; start from rest (1 uV imbalance, bias enabled at 1 ns) at both temperatures; device stress over every run |
 | pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, REF through two kit clock inverters and FB through a copy of the TSPC divider's last stage, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
-| model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus |
+| model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus, and the random-jitter estimate (benches/noise.py and model/jitter.py): the cores' impulse sensitivity from 24 charge kicks in one transient at the operating point against an unkicked run, each device's noise from .noise at 12 bias points of the cycle, and every source through its closed-loop transfer from the measured pump current, oscillator gain and filter, integrated from 10 kHz to 40 MHz |
 | loop | benches/loop.py loop | the operating point at the corner, then the specification's two runs: a settling run of the transistor detector, pump and filter around a behavioural oscillator and divider fitted in the same bench run, through a 100 ps phase step and 200 REF cycles, and ten REF cycles of the whole transistor top from lock through the same step, with the model on that step and the stress of every device of the top |
-| iq | benches/iq.py | both cores with their coils, bias, the four buffers (50 fF each), the first CML divider on I and its dummy on Q, at the loop's operating point: the phase between successive buffered outputs from both start sequences (I kicked a quarter period before Q, and Q before I), the worst deviation from 90 degrees and the runs that settled with CK90 leading CK0; 20 fixed-seed mismatch samples at tt, each from the I-first start. benches/iq_spread.py gives the mean and sigma of the signed deviations over a mismatch run |
+| iq | benches/iq.py | both cores with their coils, bias, the four buffers (50 fF each), the first CML divider on I and its dummy on Q, at the loop's operating point: the phase between successive buffered outputs from both start sequences (I kicked a quarter period before Q, and Q before I), the worst deviation from 90 degrees and the runs that settled with CK90 leading CK0; 20 fixed-seed mismatch samples at tt, each from the I-first start; in its corner runs, the power of each block from ammeters on the blocks' supply pins. benches/iq_spread.py gives the mean and sigma of the signed deviations over a mismatch run |
 | core | benches/core.py | two extracted cores coupled through their coil models, with the bias block, code 0 at VCTRL 0.40 V at -40 and 125 C (configuration pilqa_vco) |
 | logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
+| flow | benches/flow.py | flow/run.sh, pilqa_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at its slow and fast corners with a 5% derate, then the route violations and the worst setup and hold slack of the two corners from the flow's reports |
+| pull | benches/pull.py | outside CI (`make pull`): one core alone against the coupled pair at couplings of 0.6, 0.45 and 0.3, with the tanks' small-signal resonance, Q and impedance |
 
 The whole transistor loop through its step and 40 REF cycles would take over 30 CPU-minutes a corner, so the loop bench runs the specification's two runs in its place. The settling run holds the bias, detector, pump and filter as transistors around a behavioural oscillator and divider. The oscillator's gain is a 30 mV secant of the bench's own tuning runs at the operating point, VCTRL carries the varactor gates' capacitance from an AC run of both cores at the operating point, and FB is a ramp with the transistor run's median FB rise time, delayed by the divider's delay measured in the same run. It starts in lock, REF (100 ohm source, 50 ps edges) steps 100 ps ahead, and it counts as locked when each of the last 8 of the 200 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The transistor run is the whole top, started from the operating point with the cores kicked by a current pulse and the pump off. REF is aligned with FB 100 ns after the kick, the pump is enabled, and after one REF cycle in lock REF steps 100 ps ahead. Each of the ten REF cycles after the step must hold 32 oscillator cycles with every correction of the right sign about that run's own balance. Over the same last 8 cycles the settling run must lie within 2 ps of the charge balance, the error at which the pump's net charge a cycle is zero and the loop rests (settling_rest_charge), and the row settling_rest asks the same about the detector's balance. The two lie within 1 ps of each other since the pump's sink drivers were matched to its source drivers (row pump_balance_gap in the pump bench). The bench prints the largest difference between the two runs over their ten shared cycles as a share of the step. VCTRL is read in every figure and plot as its mean over the 8 oscillator cycles before each REF edge, because it carries the varactors' harmonics (0.19 mV at 2f0 and 5.3 mV at 4f0 at tt, peak), which a REF edge locked to the oscillator would sample at one phase. Every device of the top is watched from 10 ns on, after the start from the forced operating point. locked needs both runs, power_mw comes from the transistor run's last 10 REF cycles, and the model runs the transistor run's step from the same state: the largest difference in phase error per REF cycle over those ten cycles, as a share of the step, is step_error_pct.
 
@@ -215,8 +174,12 @@ There are two configurations. signoff/pilqa.toml judges the whole PLL, its bench
 | `make extract` | the core's extraction through signoff and its merged netlist in build/pex/ |
 | `make plots` | the tuning and lock plots in doc/ from the last `make vco` and `make lock` |
 | `make mismatch` | the pump bench's 20 fixed-seed mismatch samples at ss and at ff, outside CI |
+| `make flow` | the logic's stock-flow run and its figures, as the flow bench runs it |
+| `make crossings` | the pump, iq and loop benches once at each crossing that CI does not run (signoff/crossings/pilqa_crossings.toml), with a table of their rows, outside CI |
+| `make coil` | the vco and iq benches at ss on a copy of the tree whose coil loss follows the kit's top-metal temperature coefficients, outside CI |
+| `make pull` | the pull bench at tt, outside CI |
 
-Tools: ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the logic and model benches), Yosys (the synthesis test of pilqa_ctrl), Magic and Netgen (DRC, LVS and extraction through signoff), the `signoff` command, the klayout Python module (PYTHON_EXE names the Python that has it), Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, checks that the other tools are there, and runs `make test`.
+Tools: ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the logic and model benches), Yosys (the synthesis test of pilqa_ctrl), OpenROAD with OpenROAD-flow-scripts in FLOW_HOME (the flow bench), Magic and Netgen (DRC, LVS and extraction through signoff), the `signoff` command, the klayout Python module (PYTHON_EXE names the Python that has it), Python 3.11 with numpy and pytest (matplotlib for `make plots`), GNU make. The SKY130 PDK is taken from PDK_ROOT. `.ci/run` installs the Python packages and make, checks that the other tools are there, and runs `make test`.
 
 ## Design records
 
