@@ -136,14 +136,15 @@ def main():
     jobs += [lambda temp=temp: held(temp) for temp in TEMPERATURES]
     jobs += [lambda code=code: search(code) for code in CODES]
     results = run_all(jobs)
-    starts = dict(zip(TEMPERATURES, results[:len(TEMPERATURES)]))
-    results = results[len(TEMPERATURES):]
+    count = len(TEMPERATURES)
+    starts = dict(zip(TEMPERATURES, results[:count]))
+    held_runs = results[count:2 * count]
     readings[27] = {}
-    for found in results[len(TEMPERATURES):]:
+    for found in results[2 * count:]:
         readings[27].update(found)
 
     held_errors = []
-    for temp, late in zip(TEMPERATURES, results):
+    for temp, late in zip(TEMPERATURES, held_runs):
         code, vctrl = checked[temp]
         reading = readings[temp][(code, vctrl)]
         error, movement = tuning.held_error(reading, late)
