@@ -39,9 +39,11 @@ START = 15e-9
 SWEEP = 240e-9
 TOP_HOLD = 30e-9
 STEPS_PER_CYCLE = 50
-# a period whose count rounds to other than its ratio is a miscount; the chain's delay moves a correct count by a
-# few hundredths of a cycle over the sweep
-HALF_CYCLE = 0.5
+# a period more than a quarter cycle off its ratio is a miscount, as in the loop bench's lock rule. A fractional
+# count is needed because the chain's delay (about 1.2 ns) moves the FB edges by about a cycle against the input
+# edges over the sweep, so a whole-edge count would show one false 33; that delay moves each count by about
+# 0.05 cycles at this sweep rate.
+TOLERANCE = 0.25
 
 # only the first stage sees the input's swing, so the sensitivity runs count its output against the input,
 # which settles within a few input cycles where FB would need two periods
@@ -91,17 +93,29 @@ def period_counts(input_edges, fb_edges, start, stop):
 
 
 def miscounts(input_edges, fb_edges, start, stop, ratio=RATIO):
-    """FB periods that do not hold ratio input cycles, and the largest distance of a good one from ratio.
+    """FB periods that do not hold ratio input cycles, with the counts and the largest distance of a good one.
 
     An open span at either end of the window longer than a period counts as one more miscount, so a FB that
     stops or never starts is caught.
     """
     counts, before, after = period_counts(input_edges, fb_edges, start, stop)
-    wrong = int(np.count_nonzero(np.abs(counts - ratio) >= HALF_CYCLE))
-    wrong += int(before >= ratio + HALF_CYCLE) + int(after >= ratio + HALF_CYCLE)
-    good = counts[np.abs(counts - ratio) < HALF_CYCLE]
+    wrong = int(np.count_nonzero(np.abs(counts - ratio) >= TOLERANCE))
+    wrong += int(before >= ratio + TOLERANCE) + int(after >= ratio + TOLERANCE)
+    good = counts[np.abs(counts - ratio) < TOLERANCE]
     spread = float(np.max(np.abs(good - ratio))) if good.size else float("nan")
     return wrong, counts, spread
+
+
+def steady_miscounts(input_edges, output_edges, start, stop, ratio):
+    """miscounts at a steady input, with one more when the periods together slip a quarter cycle or more.
+
+    A stage that runs free near half its clock passes each period's count, but its edges walk against the
+    input's, which the sum of the counts shows.
+    """
+    wrong, counts, _ = miscounts(input_edges, output_edges, start, stop, ratio)
+    if counts.size == 0:
+        return max(wrong, 1)
+    return wrong + int(abs(counts.sum() - ratio * counts.size) >= TOLERANCE)
 
 
 def chirp_phase(low, high, start, sweep):
@@ -224,7 +238,7 @@ def stage_run(corner, tank, temp, frequency, swing, name):
     lines = chain_lines(corner, tank.common, swing, f"({frequency:.9g} * time)")
     path = simulate(corner, name, temp, lines, run, 1 / (STEPS_PER_CYCLE * frequency), STAGE_VECTORS)
     input_edges, stage_edges = read_edges(path, corner.vdd, "stage")
-    return miscounts(input_edges, stage_edges, STAGE_START, input_edges[-1], STAGE_RATIO)[0]
+    return steady_miscounts(input_edges, stage_edges, STAGE_START, input_edges[-1], STAGE_RATIO)
 
 
 def sensitivity(corner, tank, frequency):

@@ -8,8 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
-from divider import (RATIO, TANKS, bisect, chirp_phase, edges, miscounts, period_counts, read_edges, tank_for,
-                     worst_sensitivity)
+from divider import (RATIO, TANKS, bisect, chirp_phase, edges, miscounts, period_counts, read_edges, steady_miscounts,
+                     tank_for, worst_sensitivity)
 from spice_run import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -82,6 +82,25 @@ def test_undivided_and_halved_outputs_miscount_every_period():
     edges = input_edges()
     assert miscounts(edges, fb_from(edges, every(RATIO // 2)), 2 * T, 395 * T)[0] >= 20
     assert miscounts(edges, fb_from(edges, every(2 * RATIO)), 2 * T, 395 * T)[0] >= 5
+
+
+def test_fb_a_third_of_a_cycle_slow_is_caught():
+    edges = input_edges()
+    fb = 3 * T + np.arange(12) * 32.3 * T
+    wrong, counts, _ = miscounts(edges, fb, 2 * T, 380 * T)
+    assert counts == pytest.approx(np.full(11, 32.3))
+    assert wrong == 11
+
+
+def test_a_stage_running_free_near_half_its_clock_is_caught_by_its_slip():
+    edges = input_edges(120)
+    locked = 1.3 * T + np.arange(55) * 2 * T
+    free = 1.3 * T + np.arange(55) * 2.04 * T
+    assert miscounts(edges, free, T, 110 * T, 2)[0] == 0
+    assert steady_miscounts(edges, locked, T, 110 * T, 2) == 0
+    assert steady_miscounts(edges, free, T, 110 * T, 2) == 1
+    assert steady_miscounts(edges, locked[:3], T, 110 * T, 2) == 1
+    assert steady_miscounts(edges, np.array([]), T, 110 * T, 2) == 1
 
 
 def test_fb_that_stops_is_caught():
