@@ -3,13 +3,16 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock vco mismatch crossings coil pull test scripts signoff pending plots layout extract flow
+.PHONY: lock vco divider mismatch crossings coil pull test scripts signoff pending plots layout extract flow
 
 lock:
 	$(SIGNOFF) sim signoff/pilqa.toml loop --corner tt
 
 vco:
 	$(SIGNOFF) sim signoff/pilqa.toml vco --corner tt
+
+divider:
+	$(SIGNOFF) sim signoff/pilqa.toml divider --corner tt
 
 flow:
 	$(PYTHON) benches/flow.py

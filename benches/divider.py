@@ -39,10 +39,10 @@ START = 15e-9
 SWEEP = 240e-9
 TOP_HOLD = 30e-9
 STEPS_PER_CYCLE = 50
-# a period more than a quarter cycle off its ratio is a miscount, as in the loop bench's lock rule. A fractional
-# count is needed because the chain's delay (about 1.2 ns) moves the FB edges by about a cycle against the input
-# edges over the sweep, so a whole-edge count would show one false 33; that delay moves each count by about
-# 0.05 cycles at this sweep rate.
+# a period more than a quarter cycle off its ratio is a miscount, as in the loop bench's lock rule. The count is
+# fractional because the chain's delay of about 1 ns moves the FB edges by about a cycle against the input edges
+# over the sweep, so a count of whole edges would show one false 33. At this sweep rate the delay moves each
+# count by 0.04 to 0.07 cycles.
 TOLERANCE = 0.25
 
 # only the first stage sees the input's swing, so the sensitivity runs count its output against the input,

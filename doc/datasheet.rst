@@ -380,6 +380,12 @@ Every figure comes from the CI script's whole `signoff run` on a clean clone of 
      - 1.911
      - 2.129 (missed)
      - loop, extracted
+   * - FB periods off 32 input cycles over the bands (divider_count)
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider, schematic
    * - Supply power, locked
      - at most 50 mW
      - 40.4
@@ -501,6 +507,70 @@ The iq bench reads each block's supply current at the loop's operating point at 
      - about 2.4 mW
    * - whole loop, locked (row power)
      - 40.4 mW (36.2 mW at ss, 45.4 mW at ff)
+
+Feedback divider
+----------------
+
+The divider bench runs the feedback chain as the top wires it, with the bias block, both CML stages, the converter, the TSPC divider and the detector as FB's load, but with no cores. An ideal differential sine drives the first stage's clock inputs at the smallest tank swing of the corner and that point's common mode. The swing and the band ends were read from 16 ns runs of both extracted cores with the top's loads, on codes 0 and 7 at VCTRL 0.40 and 1.30 V and at -40 and 125 C, through signoff sim on commit 6d7e7d8. The smallest swing is on code 7 at 125 C at every corner, and the band ends are both at -40 C.
+
+The input starts at 5% below the lowest band (code 7 at 1.30 V), is held for 15 ns while the chain starts, is swept linearly over 240 ns to 5% above the highest band (code 0 at 0.40 V) and is held there for 30 ns. This is done at -40 and 125 C at every corner. Each FB period after the start is counted against the input's edges inside it, by interpolation, and must hold 32 input cycles to within a quarter cycle. A span longer than a period before the first or after the last FB edge also counts as a miscount. The first stage's free-running frequency is read with both clock inputs at the common mode. Its sensitivity is found by bisection of the input swing in five halvings from the tank's swing, at three frequencies over the sweep at the corner's own temperature. Only the first stage sees the input's swing, so those runs count the first stage's output: every period must hold 2 input cycles to within a quarter cycle over 48 cycles, with no slip of a quarter cycle over the whole window.
+
+The figures are from signoff sim runs of commit 792cb1d (schematic, 2 cores). Swings are differential peaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Input swing, common mode
+     - 807 mV, 0.684 V
+     - 712 mV, 0.740 V
+     - 907 mV, 0.649 V
+   * - Sweep
+     - 2.740 to 3.686 GHz
+     - 2.636 to 3.586 GHz
+     - 2.849 to 3.794 GHz
+   * - FB periods judged at -40 and 125 C
+     - 26, 26
+     - 26, 25
+     - 28, 27
+   * - Miscounts (divider_count)
+     - 0
+     - 0
+     - 0
+   * - Largest distance of a period from 32 cycles
+     - 0.049
+     - 0.065
+     - 0.037
+   * - First stage free-running, output at -40 and 125 C
+     - 1.623, 1.534 GHz
+     - 1.442, 1.365 GHz
+     - 1.869, 1.758 GHz
+   * - Sensitivity at the sweep's low end
+     - 76 mV (27 C, 2.740 GHz)
+     - 22 mV or less (125 C, 2.636 GHz)
+     - 85 mV (-40 C, 2.849 GHz)
+   * - Sensitivity at the sweep's middle
+     - 25 mV or less (3.213 GHz)
+     - 111 mV (3.111 GHz)
+     - 57 mV (3.321 GHz)
+   * - Sensitivity at the sweep's top
+     - 76 mV (3.686 GHz)
+     - 267 mV (3.586 GHz)
+     - 28 mV or less (3.794 GHz)
+   * - Tank swing over the worst sensitivity
+     - 10.7
+     - 2.67
+     - 10.7
+   * - CPU, time points
+     - 264 s, 169,804
+     - 263 s, 166,570
+     - 277 s, 173,256
+
+The bisection resolves a thirty-second of the tank's swing, so each sensitivity lies between the figure given and one step below it, and "or less" marks a point at which every swing tried divided. A correct count moves away from 32 by the chain's delay times the sweep's change of frequency over one period, and the distances above put that delay at 0.9 to 1.4 ns. The least margin is at ss at the top of the sweep, where the first stage runs furthest above its free-running frequency (2.73 GHz at its clock at 125 C).
 
 Plots
 -----

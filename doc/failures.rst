@@ -420,6 +420,9 @@ CI over its budget on two cores
 
   The jitter budget then added 120 to 215 s of CPU to each model bench run, which the filter fault repeats at every corner, and the flow bench about 5 minutes. The CI run of commit 2ca63e4 took 269 CPU-minutes (15,868 s user and 251 s system) and 45.5 minutes on 8 cores: the vco bench 51 CPU-minutes over three corners, the model bench 44, the loop bench 42, the iq bench 39 (30 of them its 20 samples), the pump bench 21 (15 of them its samples), the flow 5, and the faults' reruns about 55. On 2 cores that is about 135 minutes. The rest lies in runs whose length the specification or their numerics fix, and in the 20 samples and the faults' reruns at every corner, so the budget is open.
 
+Divider sensitivity from rounded counts
+  The divider bench first judged each period by its count rounded to the nearest input cycle. Its sensitivity runs at tt then found the first stage dividing on 25 mV at 2.74, 3.21 and 3.69 GHz alike (signoff sim, commit da7543b), although the stage runs free at 3.07 to 3.25 GHz at its clock. A stage running free within about a quarter of half its clock gives 2.3 input cycles a period, which rounds to 2, and its edges slip against the input without a single miscount. Every count is now judged to a quarter cycle, as the loop bench's lock rule is, and a run at a steady frequency also fails when its periods together slip a quarter cycle. The same runs then needed 76 mV at both ends of the sweep (commit 792cb1d). The sweep's counts were 0 miscounts in both versions.
+
 Control logic and model
 -----------------------
 
