@@ -26,7 +26,7 @@ mismatch:
 
 # crossings of process, supply, temperature and passives that CI does not run, each bench once
 CROSSINGS := ss_cold ff_hot ff_rhigh ss_rlow
-CROSSING_RUNS := $(foreach bench,pump iq,$(foreach corner,$(CROSSINGS),$(bench)_$(corner))) \
+CROSSING_RUNS := $(foreach bench,pump iq divider,$(foreach corner,$(CROSSINGS),$(bench)_$(corner))) \
 	$(foreach corner,$(CROSSINGS),loop_$(corner))
 
 # signoff exits non-zero on a missed row as well as on a failed bench, so the table script tells them apart

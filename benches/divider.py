@@ -29,6 +29,12 @@ TANKS = {
     "tt": Tank(low=2.88374e9, high=3.51074e9, swing=0.8074, common=0.6843),
     "ss": Tank(low=2.77468e9, high=3.41511e9, swing=0.7124, common=0.7398),
     "ff": Tank(low=2.99896e9, high=3.61309e9, swing=0.9068, common=0.6488),
+    # the crossings that CI does not run (signoff/crossings/pilqa_crossings.toml), from the same runs on that
+    # configuration, by the same choice
+    "ss_cold": Tank(low=2.77468e9, high=3.41511e9, swing=0.7124, common=0.7398),
+    "ff_hot": Tank(low=2.99977e9, high=3.61477e9, swing=0.8838, common=0.6549),
+    "ff_rhigh": Tank(low=2.77710e9, high=3.44472e9, swing=0.6695, common=0.6644),
+    "ss_rlow": Tank(low=2.99797e9, high=3.58275e9, swing=0.9625, common=0.7252),
 }
 MARGIN = 0.05
 

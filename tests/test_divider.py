@@ -217,11 +217,11 @@ def test_worst_sensitivity_in_either_order():
 
 
 def test_tank_table_is_sane_and_unknown_corners_fail():
-    for name in ("tt", "ss", "ff"):
+    for name in ("tt", "ss", "ff", "ss_cold", "ff_hot", "ff_rhigh", "ss_rlow"):
         tank = tank_for(name)
         assert 2.5e9 < tank.low < 3.12e9 and 3.28e9 < tank.high < 4e9
         assert 0.3 < tank.swing < 1.2 and 0.4 < tank.common < 0.9
-    assert set(TANKS) == {"tt", "ss", "ff"}
+    assert len(TANKS) == 7
     with pytest.raises(BenchError):
         tank_for("nokit")
     assert math.isclose(tank_for("ss").swing, 0.7124)
