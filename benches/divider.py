@@ -21,10 +21,10 @@ class Tank:
 
 
 # band ends and the smallest tank swing at each corner, from 16 ns runs of both extracted cores with the top's
-# loads on codes 0 and 7 at VCTRL 0.40 and 1.30 V, at -40 and 125 C (the oscillator bench's tuning runs through
-# signoff sim, commit 6d7e7d8). low is code 7 at 1.30 V and high code 0 at 0.40 V, each the further of the two
+# loads on codes 0 and 7 at VCTRL 0.40 and 1.30 V, at -40 and 125 C (the tuning module's points through signoff sim
+# outside CI, commit 6d7e7d8). low is code 7 at 1.30 V and high code 0 at 0.40 V, each the further of the two
 # temperatures, and swing is the smallest differential peak of the eight points, all at 125 C on code 7, with the
-# common mode of that point.
+# common mode of that point. The table must be read again when the cores or their loads change.
 TANKS = {
     "tt": Tank(low=2.88374e9, high=3.51074e9, swing=0.8074, common=0.6843),
     "ss": Tank(low=2.77468e9, high=3.41511e9, swing=0.7124, common=0.7398),
@@ -263,7 +263,7 @@ def free_run(corner, tank, temp):
     name = f"free_{side(temp)}"
     corner = run_folder(corner, name)
     lines = chain_lines(corner, tank.common, 0.0, "0")
-    # a small start on one clock input, because the balanced operating point is a still solution
+    # a start on one master node, because the balanced operating point is a still solution
     lines.append(f".ic v(xdiv1.mp)={corner.vdd - 0.3:.4g}")
     data = read_wrdata(simulate(corner, name, temp, lines, FREE_RUN, FREE_STEP, FREE_VECTORS), FREE_VECTORS)
     return measure.mean_frequency(data["time"], data["v(div1_p)"] - data["v(div1_n)"], 0.0,
