@@ -59,6 +59,10 @@ STAGE_START = 4e-9
 STAGE_CYCLES = 48
 BISECTIONS = 5
 
+# the bias block's time points cost about half as much again as the chain's, so each run takes its currents
+# from the block's operating point at the run's temperature; outside this range they are taken as a fault
+BIAS_RANGE = (20e-6, 120e-6)
+
 FREE_RUN = 20e-9
 FREE_WINDOW = 10e-9
 FREE_STEP = 5e-12
@@ -168,14 +172,30 @@ def tank_for(corner_name):
     return TANKS[corner_name]
 
 
-def chain_lines(corner, common, swing, phase):
-    """Bias, the two CML stages, converter, TSPC divider and detector as in the top, the clock from an ideal sine."""
-    vdd = corner.vdd
-    amplitude = swing / 2
+def bias_lines(vdd):
+    """The bias block as in the top, its divider outputs through ammeters, the other outputs on resistive loads."""
     consumers = ("ib_core_i", "ib_core_q", "ib_dummy", "ib_cp")
     return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        "xbias vdd 0 bias_en ib_core_i ib_core_q bias_div1 bias_div2 ib_dummy ib_cp vtail vmid vvar bias",
         *[f"rconsumer_{name} {name} 0 12k" for name in consumers],
+        "vmeter_div1 bias_div1 ib_div1 0", "vmeter_div2 bias_div2 ib_div2 0",
+        f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
+    ]
+
+
+def chain_lines(corner, common, swing, phase, currents=None):
+    """The two CML stages, converter, TSPC divider and detector as in the top, the clock from an ideal sine.
+
+    The stages' tail references take currents as ideal sources, or the bias block itself when currents is None.
+    """
+    vdd = corner.vdd
+    amplitude = swing / 2
+    if currents is None:
+        feed = bias_lines(vdd)
+    else:
+        feed = [f"ifeed_div1 vdd ib_div1 {currents[0]:.6g}", f"ifeed_div2 vdd ib_div2 {currents[1]:.6g}"]
+    return [
+        *feed,
         "xdiv1 vdd 0 ib_div1 clk_p clk_n div1_p div1_n cml_div2",
         "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow",
         "xconvert vdd 0 div2_p div2_n clk8 cml2cmos",
@@ -183,7 +203,6 @@ def chain_lines(corner, common, swing, phase):
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "vref ref 0 0",
         f"vsupply vdd 0 {vdd}",
-        f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
         f"bclkp clk_p 0 v = {common:.6g} + {amplitude:.6g} * sin(2 * pi * {phase})",
         f"bclkn clk_n 0 v = {common:.6g} - {amplitude:.6g} * sin(2 * pi * {phase})",
     ]
@@ -224,45 +243,62 @@ def read_edges(path, vdd, output="fb"):
     return edges(read_wrdata(path, OUTPUTS[output]), vdd, output)
 
 
-def sweep_run(corner, tank, temp):
+def bias_currents(corner, tank, temp):
+    """Currents that the bias block feeds the two stages' tail references at its operating point."""
+    name = f"bias_{temp:g}"
+    corner = run_folder(corner, name)
+    vectors = ["i(vmeter_div1)", "i(vmeter_div2)"]
+    body = chain_lines(corner, tank.common, 0.0, "0") + control("op", f"wrdata {name}.txt " + " ".join(vectors))
+    deck = write_deck(corner.workdir / f"{name}.sp", f"divider bench, bias at {temp:g} C", corner, body, temp=temp,
+                      top=False)
+    run_ngspice(deck, corner.workdir, timeout=LIMIT_BASE)
+    data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
+    currents = tuple(float(data[vector][0]) for vector in vectors)
+    for stage, current in zip(("first", "second"), currents):
+        if not BIAS_RANGE[0] < current < BIAS_RANGE[1]:
+            raise BenchError(f"the bias block feeds the {stage} stage {current * 1e6:.3g} uA at {temp:g} C")
+    return currents
+
+
+def sweep_run(corner, tank, temp, currents):
     """Miscounts over a sweep from 5% below the lowest band to 5% above the highest, at one temperature."""
     low, high = tank.low * (1 - MARGIN), tank.high * (1 + MARGIN)
     name = f"sweep_{side(temp)}"
     corner = run_folder(corner, name)
     run = START + SWEEP + TOP_HOLD
-    lines = chain_lines(corner, tank.common, tank.swing, chirp_phase(low, high, START, SWEEP))
+    lines = chain_lines(corner, tank.common, tank.swing, chirp_phase(low, high, START, SWEEP), currents)
     path = simulate(corner, name, temp, lines, run, 1 / (STEPS_PER_CYCLE * high), VECTORS)
     input_edges, fb_edges = read_edges(path, corner.vdd)
     wrong, counts, spread = miscounts(input_edges, fb_edges, START, input_edges[-1])
     return wrong, counts.size, spread
 
 
-def stage_run(corner, tank, temp, frequency, swing, name):
+def stage_run(corner, tank, temp, currents, frequency, swing, name):
     """Miscounts of the first stage at one frequency and swing over STAGE_CYCLES input cycles after its start."""
     corner = run_folder(corner, name)
     run = STAGE_START + (STAGE_CYCLES + 2) / frequency
-    lines = chain_lines(corner, tank.common, swing, f"({frequency:.9g} * time)")
+    lines = chain_lines(corner, tank.common, swing, f"({frequency:.9g} * time)", currents)
     path = simulate(corner, name, temp, lines, run, 1 / (STEPS_PER_CYCLE * frequency), STAGE_VECTORS)
     input_edges, stage_edges = read_edges(path, corner.vdd, "stage")
     return steady_miscounts(input_edges, stage_edges, STAGE_START, input_edges[-1], STAGE_RATIO)
 
 
-def sensitivity(corner, tank, frequency):
+def sensitivity(corner, tank, currents, frequency):
     """Smallest differential swing at which the first stage still divides at one frequency, by bisection."""
     trials = iter(range(BISECTIONS + 1))
 
     def divides(swing):
         name = f"sensitivity_{frequency / 1e6:.0f}_{next(trials)}"
-        return stage_run(corner, tank, corner.temp, frequency, swing, name) == 0
+        return stage_run(corner, tank, corner.temp, currents, frequency, swing, name) == 0
 
     return bisect(divides, tank.swing)
 
 
-def free_run(corner, tank, temp):
+def free_run(corner, tank, temp, currents):
     """Frequency of the first stage's outputs with both clock inputs held at the tank's common mode."""
     name = f"free_{side(temp)}"
     corner = run_folder(corner, name)
-    lines = chain_lines(corner, tank.common, 0.0, "0")
+    lines = chain_lines(corner, tank.common, 0.0, "0", currents)
     # a start on one master node, because the balanced operating point is a still solution
     lines.append(f".ic v(xdiv1.mp)={corner.vdd - 0.3:.4g}")
     data = read_wrdata(simulate(corner, name, temp, lines, FREE_RUN, FREE_STEP, FREE_VECTORS), FREE_VECTORS)
@@ -279,7 +315,13 @@ def main():
           f"low end, then held {TOP_HOLD * 1e9:.0f} ns at the top")
     figures = {}
 
-    results = parallel(lambda temp: sweep_run(corner, tank, temp), TEMPERATURES)
+    temps = sorted({*TEMPERATURES, corner.temp})
+    currents = dict(zip(temps, parallel(lambda temp: bias_currents(corner, tank, temp), temps)))
+    for temp in temps:
+        print(f"# bias at {temp:g} C: {currents[temp][0] * 1e6:.2f} uA to the first stage, "
+              f"{currents[temp][1] * 1e6:.2f} uA to the second")
+
+    results = parallel(lambda temp: sweep_run(corner, tank, temp, currents[temp]), TEMPERATURES)
     for temp, (wrong, periods, spread) in zip(TEMPERATURES, results):
         print(f"# {temp:g} C: {periods} FB periods judged, {wrong} miscounts, good periods within "
               f"{spread:.3f} cycles of {RATIO}")
@@ -287,14 +329,14 @@ def main():
         figures[f"periods_{side(temp)}"] = periods
     figures["miscounts"] = sum(figures[f"miscounts_{side(temp)}"] for temp in TEMPERATURES)
 
-    frees = parallel(lambda temp: free_run(corner, tank, temp), TEMPERATURES)
+    frees = parallel(lambda temp: free_run(corner, tank, temp, currents[temp]), TEMPERATURES)
     for temp, frequency in zip(TEMPERATURES, frees):
         print(f"# {temp:g} C: first stage free-running at {frequency / 1e9:.4f} GHz out "
               f"({2 * frequency / 1e9:.4f} GHz at its clock)")
         figures[f"free_running_{side(temp)}_ghz"] = frequency / 1e9
 
     frequencies = np.linspace(low, high, SENSITIVITY_POINTS)
-    found = parallel(lambda frequency: sensitivity(corner, tank, frequency), frequencies)
+    found = parallel(lambda frequency: sensitivity(corner, tank, currents[corner.temp], frequency), frequencies)
     points = list(zip(frequencies, found))
     for frequency, (swing, failed) in points:
         below = f"not at {failed * 1e3:.0f} mV" if failed > 0 else "and at every smaller swing tried"

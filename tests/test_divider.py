@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
-from divider import (RATIO, TANKS, bisect, chirp_phase, edges, miscounts, period_counts, read_edges, steady_miscounts,
+from divider import (RATIO, TANKS, bisect, chain_lines, chirp_phase, edges, miscounts, period_counts, read_edges, steady_miscounts,
                      tank_for, worst_sensitivity)
 from spice_run import SimulationError
 
@@ -225,3 +225,16 @@ def test_tank_table_is_sane_and_unknown_corners_fail():
     with pytest.raises(BenchError):
         tank_for("nokit")
     assert math.isclose(tank_for("ss").swing, 0.7124)
+
+
+def test_chain_takes_the_bias_block_or_its_currents():
+    corner = type("Corner", (), {"vdd": 1.8})()
+    fed = chain_lines(corner, 0.68, 0.8, "0", (47e-6, 48e-6))
+    assert not any(line.startswith("xbias") for line in fed)
+    assert "ifeed_div1 vdd ib_div1 4.7e-05" in fed and "ifeed_div2 vdd ib_div2 4.8e-05" in fed
+    biased = chain_lines(corner, 0.68, 0.8, "0")
+    assert any(line.startswith("xbias") for line in biased)
+    assert "vmeter_div1 bias_div1 ib_div1 0" in biased
+    # each side swings half the differential peak about the common mode
+    assert "bclkp clk_p 0 v = 0.68 + 0.4 * sin(2 * pi * 0)" in fed
+    assert "bclkn clk_n 0 v = 0.68 - 0.4 * sin(2 * pi * 0)" in fed
