@@ -511,11 +511,11 @@ The iq bench reads each block's supply current at the loop's operating point at 
 Feedback divider
 ----------------
 
-The divider bench runs the feedback chain as the top wires it, with the bias block, both CML stages, the converter, the TSPC divider and the detector as FB's load, but with no cores. An ideal differential sine drives the first stage's clock inputs at the smallest tank swing of the corner and that point's common mode. The swing and the band ends were read from 16 ns runs of both extracted cores with the top's loads, on codes 0 and 7 at VCTRL 0.40 and 1.30 V and at -40 and 125 C, through signoff sim on commit 6d7e7d8. The smallest swing is on code 7 at 125 C at every corner, and the band ends are both at -40 C.
+The divider bench runs the feedback chain as the top wires it, with both CML stages, the converter, the TSPC divider and the detector as FB's load, but with no cores. The CML stages take the currents that the bias block delivers at its operating point at each temperature, from an operating-point run of the block with the chain, because the block would add half as much again to every time point. An ideal differential sine drives the first stage's clock inputs at the smallest tank swing of the corner and that point's common mode. The swing and the band ends were read from 16 ns runs of both extracted cores with the top's loads, on codes 0 and 7 at VCTRL 0.40 and 1.30 V and at -40 and 125 C, through signoff sim on commit 6d7e7d8. The smallest swing is on code 7 at 125 C at every corner, and the band ends are both at -40 C.
 
 The input starts at 5% below the lowest band (code 7 at 1.30 V), is held for 15 ns while the chain starts, is swept linearly over 240 ns to 5% above the highest band (code 0 at 0.40 V) and is held there for 30 ns. This is done at -40 and 125 C at every corner. Each FB period after the start is counted against the input's edges inside it, by interpolation, and must hold 32 input cycles to within a quarter cycle. A span longer than a period before the first or after the last FB edge also counts as a miscount. The first stage's free-running frequency is read with both clock inputs at the common mode. Its sensitivity is found by bisection of the input swing in five halvings from the tank's swing, at three frequencies over the sweep at the corner's own temperature. Only the first stage sees the input's swing, so those runs count the first stage's output: every period must hold 2 input cycles to within a quarter cycle over 48 cycles, with no slip of a quarter cycle over the whole window.
 
-The figures are from signoff sim runs of commit 792cb1d (schematic, 2 cores). Swings are differential peaks.
+The figures are from signoff sim runs of commit e45b8b5 (schematic, 2 cores). Swings are differential peaks.
 
 .. list-table::
    :header-rows: 1
@@ -565,10 +565,14 @@ The figures are from signoff sim runs of commit 792cb1d (schematic, 2 cores). Sw
      - 10.7
      - 2.67
      - 10.7
+   * - Bias current to each stage at -40 and 125 C
+     - 39.6, 62.7 uA
+     - 32.9, 51.1 uA
+     - 49.7, 83.0 uA
    * - CPU, time points
-     - 264 s, 169,804
-     - 263 s, 166,570
-     - 277 s, 173,256
+     - 204 s, 169,804
+     - 185 s, 166,570
+     - 221 s, 173,256
 
 The bisection resolves a thirty-second of the tank's swing, so each sensitivity lies between the figure given and one step below it, and "or less" marks a point at which every swing tried divided. A correct count moves away from 32 by the chain's delay times the sweep's change of frequency over one period, and the distances above put that delay at 0.9 to 1.4 ns. The least margin is at ss at the top of the sweep, where the first stage runs furthest above its free-running frequency (2.73 GHz at its clock at 125 C).
 
@@ -692,7 +696,7 @@ CI runs tt (1.80 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
 
 The iq bench met its rows at every crossing (worst 1.56 degrees at ss_cold), and the loop locked at each with 62 to 66 degrees of margin. The misses are listed under crossings in signoff/pending. The pump current follows the flat reference's n-diffusion resistor, so it moves with the passives' corner against the devices' (design review R19), and the charge balance moves with temperature because the pump's source switch is an lvt pfet and its sink switch a standard nfet.
 
-The divider bench was run once at each crossing through signoff sim on commit 8fe7285, with its tank tables read on the crossings' configuration in the same way as at the CI corners. It counted no miscount at any of them, ff_hot included, where the second divide-by-2 once passed its clock undivided. The tank's swing over the first stage's worst sensitivity was least at ff_rhigh (2.9, with 230 mV needed at 3.617 GHz and 125 C against a 670 mV swing), and then 4.6 at ff_hot (193 mV at 2.850 GHz and 125 C against 884 mV), 8.0 at ss_cold and 10.7 at ss_rlow. At ff_hot the first stage runs free at 3.42 GHz at its clock at 125 C, near the middle of the sweep, so both ends of the range need more swing there.
+The divider bench was run once at each crossing through signoff sim on commit e45b8b5, with its tank tables read on the crossings' configuration in the same way as at the CI corners. It counted no miscount at any of them, ff_hot included, where the second divide-by-2 once passed its clock undivided. The tank's swing over the first stage's worst sensitivity was least at ff_rhigh (2.9, with 230 mV needed at 3.617 GHz and 125 C against a 670 mV swing), and then 4.6 at ff_hot (193 mV at 2.850 GHz and 125 C against 884 mV), 8.0 at ss_cold and 10.7 at ss_rlow. At ff_hot the first stage runs free at 3.42 GHz at its clock at 125 C, near the middle of the sweep, so both ends of the range need more swing there.
 
 With the coil loss on the kit's top-metal temperature coefficients (sky130_fd_pr__res_generic_m5, Q of 13.3 at -40 C and 7.5 at 125 C, `make coil` at ss, commit b9c39e7) the spare rose from 31.5 to 32.7%, the hot start slowed from 104 to 115.5 ns and the I/Q error at the operating point was 0.28 degrees, and every vco and iq row held.
 

@@ -63,7 +63,7 @@ Every figure below comes from the CI script's whole `signoff run` on a clean clo
 | flow_route | 0 violations | 0 | | | flow, pilqa_ctrl through the stock OpenROAD flow on sky130hd | met |
 | flow_setup, flow_hold | at least 0 ns, worst of slow and fast | 1.346, 0.094 ns | | | flow, 5% derate | met |
 
-divider_count is the one row not from that CI run. Its figures come from signoff sim runs of the divider bench on commit 792cb1d, and doc/datasheet.rst (Feedback divider) gives the bench's other figures. The worst device of top_stress is the TSPC divider, xn2a at tt (2.018 V, drain to gate) and xn2b at ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V. The worst I/Q sample leaves 0.45 degrees to the limit. The fixed-seed draws fall on other devices than in earlier runs, because the bias block and the second divider gained devices, and the worst sample of the CI run of commit 0d12b30 was 2.94 degrees. Over the 20 samples each deviation from 90 degrees has a sigma of 1.16 to 1.28 degrees and a mean of -0.22 to +0.25 degrees (benches/iq_spread.py on the same run), so the mean plus three sigma of the worst pair is 4.1 degrees, and normal distributions with those means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs (design review R34). The buffers' delay mismatch is the larger share (Design failures, Buffer delay mismatch over the I/Q limit).
+divider_count is the one row not from that CI run. Its figures come from signoff sim runs of the divider bench on commit e45b8b5, and doc/datasheet.rst (Feedback divider) gives the bench's other figures. The worst device of top_stress is the TSPC divider, xn2a at tt (2.018 V, drain to gate) and xn2b at ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V. The worst I/Q sample leaves 0.45 degrees to the limit. The fixed-seed draws fall on other devices than in earlier runs, because the bias block and the second divider gained devices, and the worst sample of the CI run of commit 0d12b30 was 2.94 degrees. Over the 20 samples each deviation from 90 degrees has a sigma of 1.16 to 1.28 degrees and a mean of -0.22 to +0.25 degrees (benches/iq_spread.py on the same run), so the mean plus three sigma of the worst pair is 4.1 degrees, and normal distributions with those means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs (design review R34). The buffers' delay mismatch is the larger share (Design failures, Buffer delay mismatch over the I/Q limit).
 
 The core is drawn in 98.7 by 198.6 um (19,608 um2), with its two halves mirrored about the cell's vertical axis. pilqa_vco signs it off with SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and core_fmax met at every corner.
 
@@ -115,7 +115,7 @@ Each bench spreads its independent ngspice and Icarus runs over worker threads, 
 | logic | 106 s | none (Icarus) | | 2.1 min |
 | flow | 423 s | none (OpenROAD) | | 7.6 min |
 | core (pilqa_vco) | 235, 238, 236 s | 6,418 | 37 ms (Magic's netlist, finger by finger) | 2.0 min |
-| divider | 264, 263, 277 s (signoff sim on 2 cores, commit 792cb1d) | 169,804, 166,570, 173,256 | 1.55 to 1.60 ms | 2.5 to 2.7 min |
+| divider | 204, 185, 221 s (signoff sim on 2 cores, commit e45b8b5) | 169,804, 166,570, 173,256 | 1.11 to 1.28 ms | 1.8 to 2.8 min |
 
 The whole CI script took 52.1 minutes of wall time on 8 cores and 322 CPU-minutes (19,028 s user and 288 s system). The benches' own figures add up to 262 CPU-minutes in the spec check of the loop's configuration, of which the iq bench is 60 (46 of them its 20 samples), and the faults' reruns of the model, pump and logic benches took 45 more. The CI run of commit 2ca63e4, one commit earlier with the same benches and only the VVAR bypass missing, took 269 CPU-minutes and 45.5 minutes: the same work cost 20% more CPU a time point in the later run, with nothing else on the machine, so these figures carry that spread. In runs at tt through signoff sim the cuts of this round took the vco, model and core benches' CPU down by about 25%, 16% and 32% for the same figures (Design failures, CI over its budget), while the jitter runs added about 20 CPU-minutes (their own 10, and as much again in the filter fault's reruns) and the flow 7. The aims of 35 minutes and 150 CPU-minutes are missed, and on a 2-core machine this CI would take 135 to 160 minutes, over CI's 120. The budgets still missed are on the pending list.
 
@@ -153,7 +153,7 @@ The macro's ports, the control logic's ports and its registers are listed in the
 | core | benches/core.py | two extracted cores coupled through their coil models, with the bias block, code 0 at VCTRL 0.40 V at -40 and 125 C (configuration pilqa_vco) |
 | logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
 | flow | benches/flow.py | flow/run.sh, pilqa_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at its slow and fast corners with a 5% derate, then the route violations and the worst setup and hold slack of the two corners from the flow's reports |
-| divider | benches/divider.py | the feedback chain as in the top with no cores: the bias block, both CML stages, the converter, the TSPC divider and the detector as FB's load, clocked by an ideal differential sine at the corner's smallest tank swing and its common mode. A sweep from 5% below the lowest band to 5% above the highest at -40 and 125 C, with every FB period after the chain's start counted against the input; the first stage's free-running frequency with its clock inputs held at the common mode, at both temperatures; its sensitivity (the smallest swing at which it still divides, by bisection) at three frequencies over the sweep at the corner's temperature |
+| divider | benches/divider.py | the feedback chain as in the top with no cores: both CML stages on the bias block's currents at its operating point, the converter, the TSPC divider and the detector as FB's load, clocked by an ideal differential sine at the corner's smallest tank swing and its common mode. A sweep from 5% below the lowest band to 5% above the highest at -40 and 125 C, with every FB period after the chain's start counted against the input; the first stage's free-running frequency with its clock inputs held at the common mode, at both temperatures; its sensitivity (the smallest swing at which it still divides, by bisection) at three frequencies over the sweep at the corner's temperature |
 | pull | benches/pull.py | outside CI (`make pull`): one core alone against the coupled pair at couplings of 0.6, 0.45 and 0.3, with the tanks' small-signal resonance, Q and impedance |
 
 The whole transistor loop through its step and 40 REF cycles would take over 30 CPU-minutes a corner, so the loop bench runs the specification's two runs in its place. The settling run holds the bias, detector, pump and filter as transistors around a behavioural oscillator and divider. The oscillator's gain is a 30 mV secant of the bench's own tuning runs at the operating point, VCTRL carries the varactor gates' capacitance from an AC run of both cores at the operating point, and FB is a ramp with the transistor run's median FB rise time, delayed by the divider's delay measured in the same run. It starts in lock, REF (100 ohm source, 50 ps edges) steps 100 ps ahead, and it counts as locked when each of the last 8 of the 200 REF cycles after the step holds 32 oscillator cycles and a phase error within 20 ps, and every correction has the right sign about the detector's balance (the error at which its net pulse width crosses zero, which must itself lie within 20 ps): the detector's net pulse width whenever the error is more than 5 ps from the balance, and the step of the pump node whenever it is more than 30 ps from it. The transistor run is the whole top, started from the operating point with the cores kicked by a current pulse and the pump off. REF is aligned with FB 100 ns after the kick, the pump is enabled, and after one REF cycle in lock REF steps 100 ps ahead. Each of the ten REF cycles after the step must hold 32 oscillator cycles with every correction of the right sign about that run's own balance. Over the same last 8 cycles the settling run must lie within 2 ps of the charge balance, the error at which the pump's net charge a cycle is zero and the loop rests (settling_rest_charge), and the row settling_rest asks the same about the detector's balance. The two lie within 1 ps of each other since the pump's sink drivers were matched to its source drivers (row pump_balance_gap in the pump bench). The bench prints the largest difference between the two runs over their ten shared cycles as a share of the step. VCTRL is read in every figure and plot as its mean over the 8 oscillator cycles before each REF edge, because it carries the varactors' harmonics (0.19 mV at 2f0 and 5.3 mV at 4f0 at tt, peak), which a REF edge locked to the oscillator would sample at one phase. Every device of the top is watched from 10 ns on, after the start from the forced operating point. locked needs both runs, power_mw comes from the transistor run's last 10 REF cycles, and the model runs the transistor run's step from the same state: the largest difference in phase error per REF cycle over those ten cycles, as a share of the step, is step_error_pct.
