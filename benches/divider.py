@@ -323,8 +323,8 @@ def main():
 
     results = parallel(lambda temp: sweep_run(corner, tank, temp, currents[temp]), TEMPERATURES)
     for temp, (wrong, periods, spread) in zip(TEMPERATURES, results):
-        print(f"# {temp:g} C: {periods} FB periods judged, {wrong} miscounts, good periods within "
-              f"{spread:.3f} cycles of {RATIO}")
+        good = f"good periods within {spread:.3f} cycles of {RATIO}" if np.isfinite(spread) else "no good period"
+        print(f"# {temp:g} C: {periods} FB periods judged, {wrong} miscounts, {good}")
         figures[f"miscounts_{side(temp)}"] = wrong
         figures[f"periods_{side(temp)}"] = periods
     figures["miscounts"] = sum(figures[f"miscounts_{side(temp)}"] for temp in TEMPERATURES)
