@@ -170,7 +170,7 @@ A new CAL_FAIL or REF_MISSING event in the same cycle as its clear wins.
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI script's whole `signoff run` on a clean clone of commit b498477. The last column names the bench and whether its circuit is the extracted oscillator core with the other blocks as schematics (extracted), the real-number model fitted in the same bench run (model), or the RTL. The jitter and the figure of merit are estimates from the cores' impulse sensitivity and the devices' .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. tt is 1.80 V and 27 C; ss is 1.71 V and 125 C with resistors and capacitors high; ff is 1.89 V and -40 C with both low. Every bench that bears on temperature also runs at -40 and 125 C at each corner.
+Every figure comes from the CI script's whole `signoff run` on a clean clone of commit b498477, except divider_count, which comes from signoff sim runs of commit e45b8b5 on the schematic chain (Feedback divider). The last column names the bench and whether its circuit is the extracted oscillator core with the other blocks as schematics (extracted), the real-number model fitted in the same bench run (model), or the RTL. The jitter and the figure of merit are estimates from the cores' impulse sensitivity and the devices' .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. tt is 1.80 V and 27 C; ss is 1.71 V and 125 C with resistors and capacitors high; ff is 1.89 V and -40 C with both low. Every bench that bears on temperature also runs at -40 and 125 C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -696,7 +696,7 @@ CI runs tt (1.80 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
 
 The iq bench met its rows at every crossing (worst 1.56 degrees at ss_cold), and the loop locked at each with 62 to 66 degrees of margin. The misses are listed under crossings in signoff/pending. The pump current follows the flat reference's n-diffusion resistor, so it moves with the passives' corner against the devices' (design review R19), and the charge balance moves with temperature because the pump's source switch is an lvt pfet and its sink switch a standard nfet.
 
-The divider bench was run once at each crossing through signoff sim on commit e45b8b5, with its tank tables read on the crossings' configuration in the same way as at the CI corners. It counted no miscount at any of them, ff_hot included, where the second divide-by-2 once passed its clock undivided. The tank's swing over the first stage's worst sensitivity was least at ff_rhigh (2.9, with 230 mV needed at 3.617 GHz and 125 C against a 670 mV swing), and then 4.6 at ff_hot (193 mV at 2.850 GHz and 125 C against 884 mV), 8.0 at ss_cold and 10.7 at ss_rlow. At ff_hot the first stage runs free at 3.42 GHz at its clock at 125 C, near the middle of the sweep, so both ends of the range need more swing there. As a check of the count, the bench was run with the second stage's four 40 fF loads removed, as the cell was before it was mended (a scratch edit, not committed). At ff_hot it counted 27 miscounts at 125 C and none at -40 C, but at the CI corner ff (1.89 V) it counted none at either temperature, so only the crossing run covers that case.
+The divider bench was run once at each crossing through signoff sim on commit e45b8b5, with its tank tables read on the crossings' configuration in the same way as at the CI corners. It counted no miscount at any of them, ff_hot included, where the second divide-by-2 once passed its clock undivided. The tank's swing over the first stage's worst sensitivity was least at ff_rhigh (2.9, with 230 mV needed at 3.617 GHz and 125 C against a 670 mV swing), and then 4.6 at ff_hot (193 mV at 2.850 GHz and 125 C against 884 mV), 8.0 at ss_cold and 10.7 at ss_rlow. At ff_hot the first stage runs free at 3.42 GHz at its clock at 125 C, near the middle of the sweep, so both ends of the range need more swing there. As a check of the count, the bench was run with the second stage's four 40 fF loads removed, as the cell was before it was mended (a scratch edit on commit 7099322, not committed). At ff_hot it counted 27 miscounts at 125 C and none at -40 C, but at the CI corner ff (1.89 V) it counted none at either temperature, so only the crossing run covers that case.
 
 With the coil loss on the kit's top-metal temperature coefficients (sky130_fd_pr__res_generic_m5, Q of 13.3 at -40 C and 7.5 at 125 C, `make coil` at ss, commit b9c39e7) the spare rose from 31.5 to 32.7%, the hot start slowed from 104 to 115.5 ns and the I/Q error at the operating point was 0.28 degrees, and every vco and iq row held.
 
