@@ -59,8 +59,8 @@ STAGE_START = 4e-9
 STAGE_CYCLES = 48
 BISECTIONS = 5
 
-# the bias block's time points cost about half as much again as the chain's, so each run takes its currents
-# from the block's operating point at the run's temperature; outside this range they are taken as a fault
+# the bias block adds about half as much again to every time point, so each run takes the block's currents at its
+# operating point at the run's temperature, and a current outside this range stops the bench
 BIAS_RANGE = (20e-6, 120e-6)
 
 FREE_RUN = 20e-9
