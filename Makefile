@@ -14,11 +14,14 @@ vco:
 flow:
 	$(PYTHON) benches/flow.py
 
+# signoff exits non-zero on a missed row as well as on a failed bench, so the spread is read whatever it returns
 mismatch:
 	@status=0; \
 	for corner in ss ff; do \
-		$(SIGNOFF) sim signoff/pilqa.toml pump --corner $$corner --samples 20 --out build/signoff/mismatch_$$corner || status=1; \
+		$(SIGNOFF) sim signoff/pilqa.toml pump --corner $$corner --samples 20 --out build/signoff/pump_mismatch_$$corner || status=1; \
+		$(SIGNOFF) sim signoff/pilqa.toml iq --corner $$corner --samples 20 --out build/signoff/iq_mismatch_$$corner || status=1; \
 	done; \
+	$(PYTHON) benches/iq_spread.py build/signoff/iq_mismatch_ss build/signoff/iq_mismatch_ff || status=1; \
 	exit $$status
 
 # crossings of process, supply, temperature and passives that CI does not run, each bench once

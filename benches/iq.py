@@ -1,12 +1,19 @@
 """I/Q bench: phase error of the four buffered outputs, the cores started from either sequence."""
 
+import itertools
 import os
+from dataclasses import dataclass
 
 import numpy as np
 
+import bands
 import loop
 import measure
-from deck import band_sources, control, corner_from_env, oscillator_lines, run_bench, run_folder, write_deck
+import tuning
+import vco
+from deck import (BenchError, band_sources, control, corner_from_env, oscillator_lines, pwl, run_bench, run_folder,
+                  write_deck)
+from model import hold_buffer
 from spice_run import parallel, read_wrdata, run_ngspice
 
 F_TARGET = loop.F_TARGET
@@ -20,21 +27,32 @@ KICK = "pulse(0 1m {delay:.6e} 10p 10p 50p 1)"
 QUARTER = 1 / (4 * F_TARGET)
 # half this step moved the deviations by under 0.003 degrees at tt
 STEP = loop.max_step(loop.REF_RANGE[1] * loop.N)
-# the outputs are read over the last 10 ns of each run. From the I-first start they are within 0.03 degrees
-# of their settled phases by 50 ns at tt. Turning round from the Q-first start upsets the buffers' duty-cycle
-# loops, which take another 50 ns to settle.
-RUNS = {"i_first": 60e-9, "q_first": 100e-9}
+# the outputs are read over the last 10 ns of each run. Turning round from the Q-first start upsets the
+# buffers' duty-cycle loops, which take about 30 ns longer to settle than the I-first start.
+RUNS = {"i_first": 40e-9, "q_first": 70e-9}
 WINDOW = 5e-9
 WINDOWS = 4
 # the phases of the last two windows must agree to this, or the run has not settled
 SETTLED_DEG = 0.1
+# a run that has not settled is run again to this multiple of its length, and read at the first window end
+# past its own at which it has
+RUN_ON = 2.0
 # fewest whole cycles in a window, and the least length of the mean phasor of a window's edges
 MIN_CYCLES = 8
 MIN_COHERENCE = 0.95
 # CK90 more than half a cycle after CK0 means that CK90 leads, against the product's sequence
 WRONG_WAY_DEG = 180.0
 # ngspice time limit, about four times a run at the 10 ms a time point of a loaded machine
-RUN_LIMIT = 600
+LIMIT_PER_NS = 10.0
+# ends of the lock window, each searched and run at its own temperature from the I-first start
+END_TEMPERATURES = (-40, 125)
+END_TARGETS = (3.12e9, 3.28e9)
+# a code step at a fixed VCTRL moves the tank by about as much as a small VCTRL step
+CODE_HOLD = tuning.SMALL_STEP_HOLD
+READ_WIDTH = vco.WINDOW
+# the gain of a kept code is probed at least this far from the hold level
+PROBE_SPAN = 0.05
+RUN_NUMBERS = itertools.count()
 # supply pins of the deck's blocks, whose currents the corner runs read for the power by block
 SUPPLIED = ("xbias", "xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv1", "xdummy", "xdiv2")
 SUPPLY_VECTORS = [f"{name}:vdd#branch" for name in SUPPLIED]
@@ -111,19 +129,145 @@ def window_phases(data, vdd, stop, width=WINDOW, windows=WINDOWS):
     return [successive_phases(edges, start, start + width) for start in starts]
 
 
-def settled_phases(windows, tolerance=SETTLED_DEG):
-    """Phases over the last two windows, once every phase of the last two agrees within tolerance."""
+def window_drift(windows):
+    """Largest change of any phase between the last two windows."""
     if len(windows) < 2:
         raise ValueError("settling needs at least two windows")
-    before, last = np.asarray(windows[-2]), np.asarray(windows[-1])
     # phases near 0 or 360 cannot arise from quadrature clocks, so a plain difference serves
-    drift = np.max(np.abs(last - before))
+    return float(np.max(np.abs(np.asarray(windows[-1]) - np.asarray(windows[-2]))))
+
+
+def settled_phases(windows, tolerance=SETTLED_DEG):
+    """Phases over the last two windows, once every phase of the last two agrees within tolerance."""
+    drift = window_drift(windows)
     if drift > tolerance:
         raise ValueError(f"phases still move by {drift:.3f} degrees between the last two windows")
-    return list((before + last) / 2), float(drift)
+    before, last = np.asarray(windows[-2]), np.asarray(windows[-1])
+    return list((before + last) / 2), drift
+
+
+def run_on_stops(run, bound, step=WINDOW):
+    """Window ends from the end of a run to the run-on bound, one step apart."""
+    if not (run > 0 and step > 0 and bound >= run):
+        raise ValueError(f"no run-on from {run:.4g} to {bound:.4g} s in steps of {step:.4g} s")
+    count = int(np.floor((bound - run) / step + 1e-6))
+    return [run + k * step for k in range(count + 1)]
+
+
+def settled_stop(data, vdd, stops, tolerance=SETTLED_DEG):
+    """The first stop at which the last two windows agree within tolerance, with those windows and their drift.
+
+    The stop is None when none of them settles, and the windows and drift are then the last stop's.
+    """
+    if not stops:
+        raise ValueError("no stop to read the windows at")
+    for stop in stops:
+        windows = window_phases(data, vdd, stop)
+        drift = window_drift(windows)
+        if drift <= tolerance:
+            return stop, windows, drift
+    return None, windows, drift
+
+
+# choice of the lock window's ends
+
+def end_name(temp, target):
+    return f"{vco.side(temp)}_{'low' if target < F_TARGET else 'high'}"
+
+
+def probe_vctrl(level, f_level, target, kvco, least=PROBE_SPAN):
+    """Where to probe a kept code's gain: on the line of gain kvco through its reading at the hold level, at
+    least least away from that level."""
+    if not kvco < 0:
+        raise BenchError(f"gain estimate {kvco!r} Hz/V, which must be negative")
+    offset = (target - f_level) / kvco
+    if abs(offset) < least:
+        offset = least if offset >= 0 else -least
+    return level + offset
+
+
+def end_vctrl(code, level, f_level, probe, f_probe, target):
+    """Control voltage for the target on the secant through the hold level's and the probe's readings."""
+    kvco = loop.slope(code, level, f_level, probe, f_probe)
+    vctrl = level + (target - f_level) / kvco
+    if not bands.VCTRL_RANGE[0] <= vctrl <= bands.VCTRL_RANGE[1]:
+        raise BenchError(f"code {code} needs {vctrl:.3f} V for {target / 1e9:.3f} GHz, outside the control range "
+                         f"{bands.VCTRL_RANGE[0]} to {bands.VCTRL_RANGE[1]} V, so the loop cannot lock there")
+    return vctrl
+
+
+def holds_for(points):
+    """Hold of each point of a stepped run: a small step is one code at the same VCTRL, or VCTRL alone by up to
+    tuning.SMALL_STEP."""
+    holds = [tuning.FIRST_HOLD]
+    for (code, vctrl), (following, level) in zip(points, points[1:]):
+        small = ((code == following and abs(level - vctrl) <= tuning.SMALL_STEP)
+                 or (abs(following - code) == 1 and level == vctrl))
+        holds.append(CODE_HOLD if small else tuning.STEP_HOLD)
+    return holds
 
 
 # circuit and runs
+
+@dataclass
+class Point:
+    name: str
+    code: int
+    vctrl: float
+    temp: float
+
+
+@dataclass
+class Result:
+    frequency: float
+    phases: list
+    drift: float
+    stop: float
+    power: dict = None
+
+
+def stepped_points(corner, temp, points, name):
+    """Tank frequency of each (code, VCTRL) point in turn, from a single start in one run at tuning.MAX_STEP."""
+    corner = run_folder(corner, name)
+    points = [(int(code), float(vctrl)) for code, vctrl in points]
+    if len(set(points)) != len(points):
+        raise BenchError(f"a point is repeated in {points}")
+    vdd = corner.vdd
+    holds = holds_for(points)
+    lines = oscillator_lines(corner, vdd)
+    # each band bit is its first level plus a step source that starts at zero, because source stepping failed
+    # with the bits as sources of their whole piecewise-linear level
+    for k in range(3):
+        levels = [vdd * ((code >> k) & 1) for code, _ in points]
+        steps = [level - levels[0] for level in levels]
+        lines += [f"vband{k} band{k} step{k} {levels[0]}",
+                  f"vstep{k} step{k} 0 {pwl(tuning.hold_schedule(steps, holds)[0])}"]
+    corners, stops = tuning.hold_schedule([vctrl for _, vctrl in points], holds)
+    lines.append(f"vforce vctrl 0 {pwl(corners)}")
+    # the tank sits at its own level, so the kick is taken from the operating point
+    lines.append(f".ic v(i_p)={tuning.tank_level(corner, temp, lines, name) + vco.KICK}")
+    lines.append(".save " + " ".join(tuning.TANK))
+    body = lines + control(f"tran 2p {stops[-1]} 0 {tuning.MAX_STEP:.6g}", f"wrdata {name}.txt " + " ".join(tuning.TANK))
+    deck = write_deck(corner.workdir / f"{name}.sp", f"iq bench, stepped points at {temp:g} C", corner, body,
+                      temp=temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=tuning.limit(stops[-1]))
+    data = read_wrdata(corner.workdir / f"{name}.txt", tuning.TANK)
+    return tuning.read_steps(data, points, stops, tuning.MAX_STEP, width=READ_WIDTH)
+
+
+def stepped_frequencies(corner, points):
+    """Frequencies for loop.operating_point, its points read in one stepped run in place of a run each."""
+    name = f"probes_{next(RUN_NUMBERS)}"
+    readings = stepped_points(corner, corner.temp, points, name)
+    return [readings[(int(code), float(vctrl))].frequency for code, vctrl in points]
+
+
+def code_table(corner, temp, level):
+    """Frequency of every band code at the hold level, codes stepped from the fastest in one run."""
+    points = [(code, level) for code in range(bands.BAND_CODES)]
+    readings = stepped_points(corner, temp, points, f"codes_{vco.side(temp)}")
+    return {code: readings[(code, level)].frequency for code, level in points}
+
 
 def run_body(corner, code, vctrl, sequence, supplies=False):
     vdd = corner.vdd
@@ -148,40 +292,100 @@ def block_power(data, vdd, start, stop):
     return power
 
 
-def sequence_run(corner, code, vctrl, sequence, supplies=False):
-    corner = run_folder(corner, sequence)
-    name = f"iq_{sequence}"
-    run = RUNS[sequence]
+def simulate(corner, point, sequence, run, name, supplies):
     vectors = VECTORS + (SUPPLY_VECTORS if supplies else [])
-    body = run_body(corner, code, vctrl, sequence, supplies)
+    body = run_body(corner, point.code, point.vctrl, sequence, supplies)
     body += control(f"tran 2p {run} 0 {STEP:.6g}", f"wrdata {name}.txt " + " ".join(vectors))
-    deck = write_deck(corner.workdir / f"{name}.sp", f"iq bench, {sequence.replace('_', ' ')}", corner, body,
-                      temp=corner.temp, top=False)
-    run_ngspice(deck, corner.workdir, timeout=RUN_LIMIT)
-    data = read_wrdata(corner.workdir / f"{name}.txt", vectors)
+    title = f"iq bench, {sequence.replace('_', ' ')} at code {point.code}, {point.vctrl:.4f} V, {point.temp:g} C"
+    deck = write_deck(corner.workdir / f"{name}.sp", title, corner, body, temp=point.temp, top=False)
+    run_ngspice(deck, corner.workdir, timeout=LIMIT_PER_NS * run * 1e9)
+    return read_wrdata(corner.workdir / f"{name}.txt", vectors)
+
+
+def run_on(simulate_to, vdd, run, label, bound_share=RUN_ON):
+    """Data of a run that settled, its stop, windows and drift; an unsettled run is run again to the bound.
+
+    simulate_to(length, rerun) runs the deck to length and returns its data.
+    """
+    data = simulate_to(run, False)
+    stop, windows, drift = settled_stop(data, vdd, [run])
+    if stop is not None:
+        return data, stop, windows, drift
+    bound = bound_share * run
+    print(f"# {label}: phases still move by {drift:.3f} degrees at {run * 1e9:g} ns, run on to {bound * 1e9:g} ns")
+    data = simulate_to(bound, True)
+    stop, windows, drift = settled_stop(data, vdd, run_on_stops(run, bound))
+    if stop is None:
+        raise BenchError(f"{label}: phases still move by {drift:.3f} degrees between the last two windows at "
+                         f"{bound * 1e9:g} ns, the end of its run-on")
+    print(f"# {label}: settled at {stop * 1e9:g} ns")
+    return data, stop, windows, drift
+
+
+def sequence_run(corner, point, sequence, label, supplies=False):
+    corner = run_folder(corner, label)
+    name = f"iq_{sequence}"
+
+    def simulate_to(length, rerun):
+        return simulate(corner, point, sequence, length, f"{name}_on" if rerun else name, supplies)
+
+    data, stop, windows, _ = run_on(simulate_to, corner.vdd, RUNS[sequence], label)
     t = data["time"]
-    frequency = measure.mean_frequency(t, data["v(i_p)"] - data["v(i_n)"], 0.0, run - WINDOW, run)
-    windows = window_phases(data, corner.vdd, run)
+    frequency = measure.mean_frequency(t, data["v(i_p)"] - data["v(i_n)"], 0.0, stop - WINDOW, stop)
     for index, phases in enumerate(windows):
-        print(f"# {sequence} window {index}: " + " ".join(f"{phase:.3f}" for phase in phases))
+        print(f"# {label} window {index}: " + " ".join(f"{phase:.3f}" for phase in phases))
     phases, drift = settled_phases(windows)
-    power = block_power(data, corner.vdd, run - WINDOW, run) if supplies else None
-    return frequency, phases, drift, power
+    power = block_power(data, corner.vdd, stop - WINDOW, stop) if supplies else None
+    return Result(frequency, phases, drift, stop, power)
 
 
 def sequence_figures(results):
+    """Signed deviations of each run, and the worst deviation and the wrong-way runs over all of them."""
     figures, errors, wrong = {}, [], 0
-    for sequence, (frequency, phases, drift, _) in results.items():
-        signed = deviations(phases)
+    for label, result in results.items():
+        signed = deviations(result.phases)
         errors.append(abs(worst(signed)))
-        wrong += wrong_way(phases)
-        print(f"# {sequence}: {frequency / 1e9:.4f} GHz, phases " + ", ".join(f"{phase:.2f}" for phase in phases)
-              + f" degrees, last windows {drift:.3f} degrees apart")
+        wrong += wrong_way(result.phases)
+        print(f"# {label}: {result.frequency / 1e9:.4f} GHz, phases " + ", ".join(f"{phase:.2f}" for phase in result.phases)
+              + f" degrees at {result.stop * 1e9:g} ns, last windows {result.drift:.3f} degrees apart")
         for (a, b), value in zip(zip(OUTPUTS, OUTPUTS[1:] + OUTPUTS[:1]), signed):
-            figures[f"dev_{a}_{b}_{sequence}_deg"] = float(value)
+            figures[f"dev_{a}_{b}_{label}_deg"] = float(value)
     figures["error_deg"] = max(errors)
     figures["wrong_way_runs"] = wrong
     return figures
+
+
+def end_points(corner, levels, tables, kvco):
+    """The code that the band search keeps for each end of the lock window at each temperature, and its VCTRL.
+
+    Each code's gain is probed near the target on a line of the operating point's gain, both codes of a
+    temperature in one stepped run, and the VCTRL is taken on the secant through the probe and the hold level.
+    """
+    kept = {}
+    for temp in END_TEMPERATURES:
+        for target in END_TARGETS:
+            code, count, failed = bands.band_search(tables[temp], target)
+            probe = probe_vctrl(levels[temp], tables[temp][code], target, kvco)
+            kept[(temp, target)] = (code, probe)
+            print(f"# search for {target / 1e9:.2f} GHz at {temp:g} C keeps code {code} at {count} counts"
+                  + (" (CAL_FAIL)" if failed else "") + f", probed at {probe:.4f} V")
+
+    def probes(temp):
+        points = [kept[(temp, target)] for target in END_TARGETS]
+        return stepped_points(corner, temp, points, f"gain_{vco.side(temp)}")
+
+    readings = dict(zip(END_TEMPERATURES, parallel(probes, END_TEMPERATURES)))
+    points = []
+    for temp in END_TEMPERATURES:
+        for target in END_TARGETS:
+            code, probe = kept[(temp, target)]
+            f_probe = readings[temp][(code, probe)].frequency
+            vctrl = end_vctrl(code, levels[temp], tables[temp][code], probe, f_probe, target)
+            print(f"# {end_name(temp, target)}: code {code}, {tables[temp][code] / 1e9:.4f} GHz at the hold level "
+                  f"{levels[temp]:.4f} V, {f_probe / 1e9:.4f} GHz at {probe:.4f} V, so {vctrl:.4f} V for "
+                  f"{target / 1e9:.2f} GHz")
+            points.append(Point(end_name(temp, target), code, vctrl, temp))
+    return points
 
 
 def main():
@@ -189,21 +393,38 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     sequences = SAMPLE_SEQUENCES if sample else SEQUENCES
     if sample:
-        print("# mismatch sample: the cores start from the I-first sequence alone, because the Q-first start needs "
-              "a run of 100 ns to turn round and settle, which would take a sample from about 1.7 to 3.2 CPU-minutes; "
-              "the corner runs start from both")
+        print("# mismatch sample: the cores start from the I-first sequence alone, at the operating point alone, "
+              "because the Q-first start and the lock window's ends would take a sample from about 1 to 4 "
+              "CPU-minutes; the corner runs start from both and run the ends")
 
-    # the code and VCTRL at which the loop bench locks at 3.2 GHz, because the outputs are judged where the
-    # product runs, and the hold level is on the searched code only before the loop has moved VCTRL
-    point = loop.operating_point(run_folder(corner, "operating_point"))
+    # the code and VCTRL at which the loop bench locks at 3.2 GHz, by its rule, because the outputs are judged
+    # where the product runs; both probes of a code are read in one stepped run, which costs half as much
+    jobs = [lambda: loop.operating_point(run_folder(corner, "operating_point"), frequency_at=stepped_frequencies)]
+    if not sample:
+        _, measured = hold_buffer(run_folder(corner, "hold"), END_TEMPERATURES)
+        levels = vco.hold_levels(measured, END_TEMPERATURES)
+        jobs += [lambda temp=temp: code_table(corner, temp, levels[temp]) for temp in END_TEMPERATURES]
+    found, *tables = parallel(lambda job: job(), jobs)
+    point = Point("operating", found.code, found.vctrl, corner.temp)
     print(f"# operating point: code {point.code}, VCTRL {point.vctrl:.4f} V at {corner.temp:g} C")
 
     # the ammeters serve only the corner runs' power figures, so the samples go without them
-    results = parallel(lambda sequence: sequence_run(corner, point.code, point.vctrl, sequence,
-                                                     supplies=not sample and sequence == SEQUENCES[0]), sequences)
-    figures = sequence_figures(dict(zip(sequences, results)))
+    runs = [(point, sequence, sequence, not sample and sequence == SEQUENCES[0]) for sequence in sequences]
+    if not sample:
+        tables = dict(zip(END_TEMPERATURES, tables))
+        for temp in END_TEMPERATURES:
+            print(f"# codes at the hold level {levels[temp]:.4f} V at {temp:g} C: "
+                  + " ".join(f"{tables[temp][code] / 1e9:.4f}" for code in range(bands.BAND_CODES)) + " GHz")
+        ends = end_points(corner, levels, tables, found.kvco)
+        runs += [(end, "i_first", end.name, False) for end in ends]
+    results = parallel(lambda run: sequence_run(corner, *run), runs)
+    figures = sequence_figures({label: result for (_, _, label, _), result in zip(runs, results)})
     figures.update({"code": point.code, "vctrl_v": point.vctrl})
-    power = results[0][3]
+    if not sample:
+        for end in ends:
+            figures[f"code_{end.name}"] = end.code
+            figures[f"vctrl_{end.name}_v"] = end.vctrl
+    power = results[0].power
     if power is not None:
         print(f"# power by block over the last {WINDOW * 1e9:g} ns of the {SEQUENCES[0].replace('_', '-')} run, "
               "from the current into each block's vdd pin (the bias block's includes the reference currents it "

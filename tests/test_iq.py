@@ -6,8 +6,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from iq import (OUTPUTS, SUPPLIED, SUPPLY_VECTORS, block_power, deviations, phase_deg, rising_edges, sequence_figures,
-                settled_phases, successive_phases, window_phases, worst, wrong_way)
+from deck import BenchError
+from iq import (OUTPUTS, SUPPLIED, SUPPLY_VECTORS, Result, block_power, deviations, end_vctrl, holds_for, phase_deg,
+                probe_vctrl, rising_edges, run_on, run_on_stops, sequence_figures, settled_phases, settled_stop,
+                successive_phases, window_phases, worst, wrong_way)
 
 F = 3.2e9
 T = 1 / F
@@ -155,7 +157,8 @@ def test_garbled_phases_fail(phases, message):
 
 
 def test_a_run_settled_the_wrong_way_is_counted_and_judged():
-    results = {"i_first": (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01, None), "q_first": (3.2e9, [270.0, 270.0, 270.0, 270.0], 0.01, None)}
+    results = {"i_first": Result(3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01, 40e-9),
+               "q_first": Result(3.2e9, [270.0, 270.0, 270.0, 270.0], 0.01, 70e-9)}
     figures = sequence_figures(results)
     assert figures["wrong_way_runs"] == 1
     assert figures["error_deg"] == pytest.approx(180)
@@ -164,12 +167,14 @@ def test_a_run_settled_the_wrong_way_is_counted_and_judged():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_corner_error_is_the_worst_run_in_either_order(order):
-    runs = [("i_first", (3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01, None)), ("q_first", (3.2e9, [88.0, 92.5, 88.0, 91.5], 0.01, None))]
+    runs = [("i_first", Result(3.2e9, [91.0, 89.5, 90.5, 89.0], 0.01, 40e-9)),
+            ("cold_high", Result(3.28e9, [88.0, 92.5, 88.0, 91.5], 0.01, 40e-9))]
     if order:
         runs.reverse()
     figures = sequence_figures(dict(runs))
     assert figures["wrong_way_runs"] == 0
     assert figures["error_deg"] == pytest.approx(2.5)
+    assert figures["dev_ck90_ck180_cold_high_deg"] == pytest.approx(2.5)
 
 
 def supply_currents(scale=1.0):
@@ -199,3 +204,131 @@ def test_block_power_needs_every_supply_current():
 def test_a_block_that_feeds_the_supply_fails():
     with pytest.raises(ValueError, match="draws"):
         block_power(supply_currents(scale=-1.0), VDD, 1e-9, 2e-9)
+
+
+def drifting(amplitude, tau, cycles, slope=0.0):
+    """Quadrature clocks whose CK90 starts late by amplitude degrees and recovers with time constant tau, or
+    drifts by slope degrees a second."""
+    t = np.arange(cycles * 64) * T / 64
+    waves = {"time": t}
+    for name, delay in zip(OUTPUTS, [0, 90, 180, 270]):
+        if name == "ck90":
+            delay = delay + amplitude * np.exp(-t / tau) + slope * t
+        place = (t * F - delay / 360.0) % 1.0
+        waves[f"v({name})"] = VDD * (np.clip(place / 0.1, 0, 1) - np.clip((place - 0.5) / 0.1, 0, 1))
+    return waves
+
+
+def test_run_on_stops_are_a_window_apart_up_to_the_bound():
+    assert run_on_stops(40e-9, 80e-9) == pytest.approx([k * 5e-9 for k in range(8, 17)])
+    assert run_on_stops(40e-9, 40e-9) == pytest.approx([40e-9])
+
+
+@pytest.mark.parametrize("run, bound", [(40e-9, 30e-9), (0.0, 10e-9)])
+def test_run_on_stops_refuse_a_bound_before_the_run(run, bound):
+    with pytest.raises(ValueError, match="no run-on"):
+        run_on_stops(run, bound)
+
+
+# the drift between the windows that end at s - 5 ns and s is amplitude * 2 * (exp(0.5) - 1)^2 * exp(-s / 10 ns),
+# 0.308 degrees at 40 ns, 0.113 at 50 ns and 0.069 at 55 ns for 20 degrees
+def test_first_settled_stop_of_a_known_recovery():
+    waves = drifting(20.0, 10e-9, 260)
+    stop, windows, drift = settled_stop(waves, VDD, [40e-9])
+    assert stop is None
+    assert drift == pytest.approx(0.308, abs=0.01)
+    stop, windows, drift = settled_stop(waves, VDD, run_on_stops(40e-9, 80e-9))
+    assert stop == pytest.approx(55e-9)
+    assert drift == pytest.approx(0.069, abs=0.005)
+    assert windows[-1][0] == pytest.approx(90 + 20 * 2 * (np.exp(-5.0) - np.exp(-5.5)), abs=0.005)
+
+
+def test_twice_the_disturbance_settles_a_window_later():
+    stop, _, _ = settled_stop(drifting(40.0, 10e-9, 260), VDD, run_on_stops(40e-9, 80e-9))
+    assert stop == pytest.approx(60e-9)
+
+
+def test_a_steady_drift_never_settles():
+    # 0.05 degrees a nanosecond moves each window by 0.25 degrees
+    stop, _, drift = settled_stop(drifting(0.0, 10e-9, 260, slope=0.05e9), VDD, run_on_stops(40e-9, 80e-9))
+    assert stop is None
+    assert drift == pytest.approx(0.25, abs=0.005)
+
+
+class Deck:
+    """Stands in for ngspice: the waveform cut at each length asked for, the lengths kept."""
+
+    def __init__(self, waves):
+        self.waves, self.lengths = waves, []
+
+    def __call__(self, length, rerun):
+        self.lengths.append((length, rerun))
+        kept = self.waves["time"] <= length * (1 + 1e-9)
+        return {name: values[kept] for name, values in self.waves.items()}
+
+
+def test_a_settled_run_is_not_run_on():
+    deck = Deck(drifting(20.0, 10e-9, 260))
+    _, stop, _, _ = run_on(deck, VDD, 60e-9, "i_first")
+    assert stop == pytest.approx(60e-9)
+    assert deck.lengths == [(60e-9, False)]
+
+
+def test_an_unsettled_run_runs_on_to_its_settled_stop():
+    deck = Deck(drifting(20.0, 10e-9, 260))
+    _, stop, windows, drift = run_on(deck, VDD, 40e-9, "i_first")
+    assert deck.lengths == [(40e-9, False), (80e-9, True)]
+    assert stop == pytest.approx(55e-9)
+    assert drift < 0.1
+
+
+def test_a_run_that_never_settles_fails():
+    deck = Deck(drifting(0.0, 10e-9, 260, slope=0.05e9))
+    with pytest.raises(BenchError, match="end of its run-on"):
+        run_on(deck, VDD, 40e-9, "i_first")
+
+
+KVCO = -400e6
+
+
+def test_probe_lies_on_the_gain_line():
+    # 40 MHz below the code at the hold level needs 0.1 V more at -400 MHz/V
+    assert probe_vctrl(0.85, 3.16e9, 3.12e9, KVCO) == pytest.approx(0.95)
+    assert probe_vctrl(0.85, 3.24e9, 3.28e9, KVCO) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("f_level, expected", [(3.121e9, 0.90), (3.119e9, 0.80)])
+def test_probe_keeps_its_distance_on_the_target_side(f_level, expected):
+    assert probe_vctrl(0.85, f_level, 3.12e9, KVCO) == pytest.approx(expected)
+
+
+def test_a_rising_gain_estimate_fails():
+    with pytest.raises(BenchError, match="must be negative"):
+        probe_vctrl(0.85, 3.16e9, 3.12e9, 400e6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_end_vctrl_from_the_secant(order):
+    # 3.2 GHz at 0.85 V and 3.15 GHz at 1.0 V: 3.12 GHz lies at 1.09 V
+    points = [(0.85, 3.2e9), (1.0, 3.15e9)]
+    if order:
+        points.reverse()
+    (v1, f1), (v2, f2) = points
+    assert end_vctrl(5, v1, f1, v2, f2, 3.12e9) == pytest.approx(1.09)
+
+
+def test_end_vctrl_outside_the_control_range_fails():
+    with pytest.raises(BenchError, match="outside the control range"):
+        end_vctrl(5, 0.85, 3.2e9, 1.0, 3.19e9, 3.12e9)
+
+
+def test_end_vctrl_on_a_rising_curve_fails():
+    with pytest.raises(BenchError, match="does not fall"):
+        end_vctrl(5, 0.85, 3.2e9, 1.0, 3.25e9, 3.22e9)
+
+
+def test_holds_of_code_and_control_steps():
+    assert holds_for([(0, 0.85), (1, 0.85), (2, 0.85)]) == pytest.approx([12e-9, 7e-9, 7e-9])
+    assert holds_for([(3, 0.75), (3, 0.95)]) == pytest.approx([12e-9, 7e-9])
+    assert holds_for([(1, 0.80), (6, 0.95)]) == pytest.approx([12e-9, 9e-9])
+    assert holds_for([(3, 0.55), (3, 1.0)]) == pytest.approx([12e-9, 9e-9])

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from iq_spread import main, sample_logs, spread
+from iq_spread import SpreadError, main, over_limit_bound, sample_logs, spread, tail
 
 CASES = Path(__file__).resolve().parent / "cases" / "iq_spread"
 
@@ -19,6 +19,8 @@ def test_known_spread_over_three_samples(capsys):
     assert "dev_ck90_ck180_q_first_deg: mean -1.5000, sigma 0.5000" in out
     assert "tt_iq_sigma_deg = 1\n" in out
     assert "tt_iq_mean_deg = 2\n" in out
+    # Q(1) + Q(5) for the first deviation and Q(3) + Q(9) for the second
+    assert "tt_iq_over_limit_bound_pct = 16.0005\n" in out
 
 
 def test_largest_sigma_and_mean_in_either_order():
@@ -46,3 +48,47 @@ def test_samples_are_found_by_corner():
 def test_broken_runs_fail(case, message, capsys):
     assert main([str(CASES / case)]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_one_standard_normal_deviation_gives_twice_q_of_three():
+    assert tail(0.0, 1.0) == pytest.approx(0.0026998, rel=1e-4)
+    assert over_limit_bound({"dev_a_deg": (0.0, 1.0)}) == pytest.approx(0.0026998, rel=1e-4)
+
+
+def test_twice_the_sigma_is_caught():
+    # 2 Q(1.5)
+    assert over_limit_bound({"dev_a_deg": (0.0, 2.0)}) == pytest.approx(0.13361, rel=1e-3)
+
+
+def test_the_bound_sums_the_deviations_and_either_sign_of_mean():
+    assert tail(1.0, 1.0) == pytest.approx(tail(-1.0, 1.0))
+    # Q(2) + Q(4)
+    assert tail(1.0, 1.0) == pytest.approx(0.022782, rel=1e-3)
+    results = {"dev_a_deg": (1.0, 1.0), "dev_b_deg": (0.0, 1.0)}
+    assert over_limit_bound(results) == pytest.approx(0.022782 + 0.0026998, rel=1e-3)
+
+
+@pytest.mark.parametrize("mean, sigma", [(0.0, 0.0), (float("nan"), 1.0), (0.0, float("inf"))])
+def test_a_spread_that_fits_no_normal_fails(mean, sigma):
+    with pytest.raises(SpreadError):
+        tail(mean, sigma)
+
+
+def test_two_run_folders_give_a_corner_each(tmp_path, capsys):
+    for corner, scale in (("ss", 1), ("ff", 2)):
+        for number in (1, 2, 3):
+            folder = tmp_path / corner / "spec" / "iq" / f"{corner}_sample_{number}"
+            folder.mkdir(parents=True)
+            text = (CASES / "good" / "spec" / "iq" / f"tt_sample_{number}" / "command.log").read_text()
+            if scale == 2:
+                text = text.replace("_deg = 1\n", "_deg = 0\n").replace("_deg = 3\n", "_deg = 4\n")
+            (folder / "command.log").write_text(text)
+    assert main([str(tmp_path / "ss"), str(tmp_path / "ff")]) == 0
+    out = capsys.readouterr().out
+    assert "ss_iq_sigma_deg = 1\n" in out
+    assert "ff_iq_sigma_deg = 2\n" in out
+
+
+def test_a_corner_in_two_run_folders_fails(capsys):
+    assert main([str(CASES / "good"), str(CASES / "good")]) == 1
+    assert "more than one run folder" in capsys.readouterr().err
