@@ -25,8 +25,10 @@ KICKED = {"i_first": ("i_p", "q_p"), "q_first": ("q_p", "i_p")}
 # the second core is kicked a quarter period after the first, so each run starts in its own sequence
 KICK = "pulse(0 1m {delay:.6e} 10p 10p 50p 1)"
 QUARTER = 1 / (4 * F_TARGET)
-# half this step moved the deviations by under 0.003 degrees at tt
-STEP = loop.max_step(loop.REF_RANGE[1] * loop.N)
+# Half of 50 steps a cycle at 3.28 GHz moved the deviations by under 0.003 degrees at tt. The step is 5% under
+# that, because at exactly 50 steps the time points fell at the same place in every cycle of the lock window's
+# high end, and its 5 ns windows then swung by up to 0.1 degree against 0.02 at the shorter step (ff, -40 C).
+STEP = 0.95 * loop.max_step(loop.REF_RANGE[1] * loop.N)
 # the outputs are read over the last 10 ns of each run. Turning round from the Q-first start upsets the
 # buffers' duty-cycle loops, which take about 30 ns longer to settle than the I-first start.
 RUNS = {"i_first": 40e-9, "q_first": 70e-9}
@@ -47,8 +49,12 @@ LIMIT_PER_NS = 10.0
 # ends of the lock window, each searched and run at its own temperature from the I-first start
 END_TEMPERATURES = (-40, 125)
 END_TARGETS = (3.12e9, 3.28e9)
-# a code step at a fixed VCTRL moves the tank by about as much as a small VCTRL step
-CODE_HOLD = tuning.SMALL_STEP_HOLD
+# After a code step at a fixed VCTRL every code read within 0.01% of its settled frequency from 1 ns on (ff,
+# both temperatures), so a code step is held 4 ns and read over its last 2 ns as it stands. Three windows of
+# 1.2 ns were extrapolated from noise and moved a reading by 0.03%. The other points are read in the
+# oscillator bench's three 2 ns windows.
+CODE_HOLD = 4e-9
+CODE_WINDOWS = 2
 READ_WIDTH = vco.WINDOW
 # the gain of a kept code is probed at least this far from the hold level
 PROBE_SPAN = 0.05
@@ -197,14 +203,19 @@ def end_vctrl(code, level, f_level, probe, f_probe, target):
 
 
 def holds_for(points):
-    """Hold of each point of a stepped run: a small step is one code at the same VCTRL, or VCTRL alone by up to
-    tuning.SMALL_STEP."""
-    holds = [tuning.FIRST_HOLD]
+    """Hold and count of read windows of each point of a stepped run, by the step to it."""
+    holds, windows = [tuning.FIRST_HOLD], [tuning.WINDOWS]
     for (code, vctrl), (following, level) in zip(points, points[1:]):
-        small = ((code == following and abs(level - vctrl) <= tuning.SMALL_STEP)
-                 or (abs(following - code) == 1 and level == vctrl))
-        holds.append(CODE_HOLD if small else tuning.STEP_HOLD)
-    return holds
+        if abs(following - code) == 1 and level == vctrl:
+            holds.append(CODE_HOLD)
+            windows.append(CODE_WINDOWS)
+        elif code == following and abs(level - vctrl) <= tuning.SMALL_STEP:
+            holds.append(tuning.SMALL_STEP_HOLD)
+            windows.append(tuning.WINDOWS)
+        else:
+            holds.append(tuning.STEP_HOLD)
+            windows.append(tuning.WINDOWS)
+    return holds, windows
 
 
 # circuit and runs
@@ -233,7 +244,7 @@ def stepped_points(corner, temp, points, name):
     if len(set(points)) != len(points):
         raise BenchError(f"a point is repeated in {points}")
     vdd = corner.vdd
-    holds = holds_for(points)
+    holds, windows = holds_for(points)
     lines = oscillator_lines(corner, vdd)
     # each band bit is its first level plus a step source that starts at zero, because source stepping failed
     # with the bits as sources of their whole piecewise-linear level
@@ -252,7 +263,11 @@ def stepped_points(corner, temp, points, name):
                       temp=temp, top=False)
     run_ngspice(deck, corner.workdir, timeout=tuning.limit(stops[-1]))
     data = read_wrdata(corner.workdir / f"{name}.txt", tuning.TANK)
-    return tuning.read_steps(data, points, stops, tuning.MAX_STEP, width=READ_WIDTH)
+    readings = {}
+    for point, stop, count in zip(points, stops, windows):
+        readings[point] = tuning.read_point(data, stop, point, windows=count, width=READ_WIDTH)
+        tuning.check_steps(readings[point], tuning.MAX_STEP, f"code {point[0]} at {point[1]:.3f} V")
+    return readings
 
 
 def stepped_frequencies(corner, points):

@@ -328,7 +328,14 @@ def test_end_vctrl_on_a_rising_curve_fails():
 
 
 def test_holds_of_code_and_control_steps():
-    assert holds_for([(0, 0.85), (1, 0.85), (2, 0.85)]) == pytest.approx([12e-9, 7e-9, 7e-9])
-    assert holds_for([(3, 0.75), (3, 0.95)]) == pytest.approx([12e-9, 7e-9])
-    assert holds_for([(1, 0.80), (6, 0.95)]) == pytest.approx([12e-9, 9e-9])
-    assert holds_for([(3, 0.55), (3, 1.0)]) == pytest.approx([12e-9, 9e-9])
+    holds, windows = holds_for([(0, 0.85), (1, 0.85), (2, 0.85)])
+    assert holds == pytest.approx([12e-9, 4e-9, 4e-9])
+    assert windows == [3, 2, 2]
+    holds, windows = holds_for([(3, 0.75), (3, 0.95)])
+    assert holds == pytest.approx([12e-9, 7e-9])
+    assert windows == [3, 3]
+    assert holds_for([(1, 0.80), (6, 0.95)])[0] == pytest.approx([12e-9, 9e-9])
+    assert holds_for([(3, 0.55), (3, 1.0)])[0] == pytest.approx([12e-9, 9e-9])
+    # two codes apart, or a code and VCTRL together, is a large step
+    assert holds_for([(3, 0.85), (5, 0.85)])[0] == pytest.approx([12e-9, 9e-9])
+    assert holds_for([(3, 0.85), (4, 0.86)])[0] == pytest.approx([12e-9, 9e-9])
