@@ -56,8 +56,6 @@ END_TARGETS = (3.12e9, 3.28e9)
 CODE_HOLD = 4e-9
 CODE_WINDOWS = 2
 READ_WIDTH = vco.WINDOW
-# the gain of a kept code is probed at least this far from the hold level
-PROBE_SPAN = 0.05
 RUN_NUMBERS = itertools.count()
 # supply pins of the deck's blocks, whose currents the corner runs read for the power by block
 SUPPLIED = ("xbias", "xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv1", "xdummy", "xdiv2")
@@ -181,20 +179,10 @@ def end_name(temp, target):
     return f"{vco.side(temp)}_{'low' if target < F_TARGET else 'high'}"
 
 
-def probe_vctrl(level, f_level, target, kvco, least=PROBE_SPAN):
-    """Where to probe a kept code's gain: on the line of gain kvco through its reading at the hold level, at
-    least least away from that level."""
+def end_vctrl(code, level, f_level, target, kvco):
+    """Control voltage for the target on the line of gain kvco through the code's reading at the hold level."""
     if not kvco < 0:
-        raise BenchError(f"gain estimate {kvco!r} Hz/V, which must be negative")
-    offset = (target - f_level) / kvco
-    if abs(offset) < least:
-        offset = least if offset >= 0 else -least
-    return level + offset
-
-
-def end_vctrl(code, level, f_level, probe, f_probe, target):
-    """Control voltage for the target on the secant through the hold level's and the probe's readings."""
-    kvco = loop.slope(code, level, f_level, probe, f_probe)
+        raise BenchError(f"gain {kvco!r} Hz/V, which must be negative")
     vctrl = level + (target - f_level) / kvco
     if not bands.VCTRL_RANGE[0] <= vctrl <= bands.VCTRL_RANGE[1]:
         raise BenchError(f"code {code} needs {vctrl:.3f} V for {target / 1e9:.3f} GHz, outside the control range "
@@ -370,35 +358,21 @@ def sequence_figures(results):
     return figures
 
 
-def end_points(corner, levels, tables, kvco):
+def end_points(levels, tables, kvco):
     """The code that the band search keeps for each end of the lock window at each temperature, and its VCTRL.
 
-    Each code's gain is probed near the target on a line of the operating point's gain, both codes of a
-    temperature in one stepped run, and the VCTRL is taken on the secant through the probe and the hold level.
+    The VCTRL lies on the line of the operating point's gain through the kept code's reading at the hold level.
+    A secant of each kept code's own gain, probed in a stepped run a temperature, moved it by 0.3 to 14 mV at ff
+    (at most 0.13% of frequency) for a tenth of a corner run's time points.
     """
-    kept = {}
-    for temp in END_TEMPERATURES:
-        for target in END_TARGETS:
-            code, count, failed = bands.band_search(tables[temp], target)
-            probe = probe_vctrl(levels[temp], tables[temp][code], target, kvco)
-            kept[(temp, target)] = (code, probe)
-            print(f"# search for {target / 1e9:.2f} GHz at {temp:g} C keeps code {code} at {count} counts"
-                  + (" (CAL_FAIL)" if failed else "") + f", probed at {probe:.4f} V")
-
-    def probes(temp):
-        points = [kept[(temp, target)] for target in END_TARGETS]
-        return stepped_points(corner, temp, points, f"gain_{vco.side(temp)}")
-
-    readings = dict(zip(END_TEMPERATURES, parallel(probes, END_TEMPERATURES)))
     points = []
     for temp in END_TEMPERATURES:
         for target in END_TARGETS:
-            code, probe = kept[(temp, target)]
-            f_probe = readings[temp][(code, probe)].frequency
-            vctrl = end_vctrl(code, levels[temp], tables[temp][code], probe, f_probe, target)
-            print(f"# {end_name(temp, target)}: code {code}, {tables[temp][code] / 1e9:.4f} GHz at the hold level "
-                  f"{levels[temp]:.4f} V, {f_probe / 1e9:.4f} GHz at {probe:.4f} V, so {vctrl:.4f} V for "
-                  f"{target / 1e9:.2f} GHz")
+            code, count, failed = bands.band_search(tables[temp], target)
+            vctrl = end_vctrl(code, levels[temp], tables[temp][code], target, kvco)
+            print(f"# {end_name(temp, target)}: the search for {target / 1e9:.2f} GHz at {temp:g} C keeps code {code} "
+                  f"at {count} counts" + (" (CAL_FAIL)" if failed else "")
+                  + f", {tables[temp][code] / 1e9:.4f} GHz at the hold level {levels[temp]:.4f} V, so {vctrl:.4f} V")
             points.append(Point(end_name(temp, target), code, vctrl, temp))
     return points
 
@@ -409,8 +383,8 @@ def main():
     sequences = SAMPLE_SEQUENCES if sample else SEQUENCES
     if sample:
         print("# mismatch sample: the cores start from the I-first sequence alone, at the operating point alone, "
-              "because the Q-first start and the lock window's ends would take a sample from about 1 to 4 "
-              "CPU-minutes; the corner runs start from both and run the ends")
+              "because the Q-first start and the lock window's ends would take a sample from about 15,000 to "
+              "72,000 time points; the corner runs start from both and run the ends")
 
     # the code and VCTRL at which the loop bench locks at 3.2 GHz, by its rule, because the outputs are judged
     # where the product runs; both probes of a code are read in one stepped run, which costs half as much
@@ -430,7 +404,7 @@ def main():
         for temp in END_TEMPERATURES:
             print(f"# codes at the hold level {levels[temp]:.4f} V at {temp:g} C: "
                   + " ".join(f"{tables[temp][code] / 1e9:.4f}" for code in range(bands.BAND_CODES)) + " GHz")
-        ends = end_points(corner, levels, tables, found.kvco)
+        ends = end_points(levels, tables, found.kvco)
         runs += [(end, "i_first", end.name, False) for end in ends]
     results = parallel(lambda run: sequence_run(corner, *run), runs)
     figures = sequence_figures({label: result for (_, _, label, _), result in zip(runs, results)})

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from deck import BenchError
 from iq import (OUTPUTS, SUPPLIED, SUPPLY_VECTORS, Result, block_power, deviations, end_vctrl, holds_for, phase_deg,
-                probe_vctrl, rising_edges, run_on, run_on_stops, sequence_figures, settled_phases, settled_stop,
+                rising_edges, run_on, run_on_stops, sequence_figures, settled_phases, settled_stop,
                 successive_phases, window_phases, worst, wrong_way)
 
 F = 3.2e9
@@ -291,40 +291,21 @@ def test_a_run_that_never_settles_fails():
 KVCO = -400e6
 
 
-def test_probe_lies_on_the_gain_line():
-    # 40 MHz below the code at the hold level needs 0.1 V more at -400 MHz/V
-    assert probe_vctrl(0.85, 3.16e9, 3.12e9, KVCO) == pytest.approx(0.95)
-    assert probe_vctrl(0.85, 3.24e9, 3.28e9, KVCO) == pytest.approx(0.75)
+@pytest.mark.parametrize("f_level, target, expected", [(3.16e9, 3.12e9, 0.95), (3.24e9, 3.28e9, 0.75)])
+def test_end_vctrl_lies_on_the_gain_line(f_level, target, expected):
+    # 40 MHz from the code's reading at the hold level is 0.1 V at -400 MHz/V
+    assert end_vctrl(5, 0.85, f_level, target, KVCO) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("f_level, expected", [(3.121e9, 0.90), (3.119e9, 0.80)])
-def test_probe_keeps_its_distance_on_the_target_side(f_level, expected):
-    assert probe_vctrl(0.85, f_level, 3.12e9, KVCO) == pytest.approx(expected)
-
-
-def test_a_rising_gain_estimate_fails():
+def test_a_rising_gain_fails():
     with pytest.raises(BenchError, match="must be negative"):
-        probe_vctrl(0.85, 3.16e9, 3.12e9, 400e6)
+        end_vctrl(5, 0.85, 3.16e9, 3.12e9, 400e6)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_end_vctrl_from_the_secant(order):
-    # 3.2 GHz at 0.85 V and 3.15 GHz at 1.0 V: 3.12 GHz lies at 1.09 V
-    points = [(0.85, 3.2e9), (1.0, 3.15e9)]
-    if order:
-        points.reverse()
-    (v1, f1), (v2, f2) = points
-    assert end_vctrl(5, v1, f1, v2, f2, 3.12e9) == pytest.approx(1.09)
-
-
-def test_end_vctrl_outside_the_control_range_fails():
+@pytest.mark.parametrize("f_level, target", [(3.32e9, 3.12e9), (3.0e9, 3.28e9)])
+def test_end_vctrl_outside_the_control_range_fails(f_level, target):
     with pytest.raises(BenchError, match="outside the control range"):
-        end_vctrl(5, 0.85, 3.2e9, 1.0, 3.19e9, 3.12e9)
-
-
-def test_end_vctrl_on_a_rising_curve_fails():
-    with pytest.raises(BenchError, match="does not fall"):
-        end_vctrl(5, 0.85, 3.2e9, 1.0, 3.25e9, 3.22e9)
+        end_vctrl(5, 0.85, f_level, target, KVCO)
 
 
 def test_holds_of_code_and_control_steps():
