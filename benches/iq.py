@@ -49,10 +49,9 @@ LIMIT_PER_NS = 10.0
 # ends of the lock window, each searched and run at its own temperature from the I-first start
 END_TEMPERATURES = (-40, 125)
 END_TARGETS = (3.12e9, 3.28e9)
-# After a code step at a fixed VCTRL every code read within 0.01% of its settled frequency from 1 ns on (ff,
-# both temperatures), so a code step is held 4 ns and read over its last 2 ns as it stands. Three windows of
-# 1.2 ns were extrapolated from noise and moved a reading by 0.03%. The other points are read in the
-# oscillator bench's three 2 ns windows.
+# After a code step at a fixed VCTRL every 1 ns window from 1 ns on lay within 0.01% of the last 2 ns of a 7 ns
+# hold (ff, both temperatures), so a code step is held 4 ns and read over its last 2 ns as it stands. The other
+# points are read in the oscillator bench's three 2 ns windows.
 CODE_HOLD = 4e-9
 CODE_WINDOWS = 2
 READ_WIDTH = vco.WINDOW
