@@ -314,6 +314,15 @@ Q short of 90 degrees
 Buffer delay mismatch over the I/Q limit
   In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7). On the extracted core the worst sample rose to 3.237 degrees (CI run of commit 713a113). In the same one-buffer Monte Carlo, twice the width at the same length in the first three stages gave 0.513 ps, and the 20 samples' worst fell to 2.635 degrees, but the stronger third stage drove the driver's gate faster and its feedthrough lifted xbuf270.xmn4 to 1.952 V at ff, over the stress row (vco bench through signoff sim, uncommitted netlist on commit 713a113). Twice the width in the first two stages alone gave 0.490 ps with the third stage unchanged, and the worst sample was 2.944 degrees with device_stress at 1.944 V at ff (commit 0d12b30), which is kept. A doubled third stage would also need a slower driver gate edge.
 
+Band bits stepped by piecewise-linear sources
+  The iq bench's table of the codes at the hold level first drove each band bit from a piecewise-linear source of its whole level. At ff and -40 C the operating point before that run failed in gmin and then in source stepping. Each bit is now a DC source of its first level in series with a step source that starts at zero, and the same deck finds its operating point by source stepping (iq bench through signoff sim at ff, extracted core, before commit f08a135).
+
+Time points locked to the cycle of the high end
+  The iq bench's runs stepped at 50 steps a cycle of 3.28 GHz. At the lock window's high end at ff and -40 C the cores ran at 3.278 GHz, so the time points fell at nearly the same place in every cycle, and the phases of successive 5 ns windows swung by up to 0.12 degree with a period of about 10 ns. The run was taken as unsettled at 40 ns and ran on to 80 ns. At 0.98 and 0.95 of that step the same point's windows moved by at most 0.04 degree from one window to the next after 40 ns, without the swing. The bench steps at 0.95 of it (iq bench and a scratch copy of it through signoff sim, extracted core, commit 41bc02c).
+
+Coarser step in the iq runs
+  At twice the step of 50 steps a cycle at 3.28 GHz the ff corner run took 31,159 time points against 42,118, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 1.5 times it took 33,373 points and moved the error to 1.1214 degrees. Neither step was kept (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8).
+
 Benches
 -------
 
