@@ -29,12 +29,10 @@ QUARTER = 1 / (4 * F_TARGET)
 # that, because at exactly 50 steps the time points fell at the same place in every cycle of the lock window's
 # high end, and its 5 ns windows then swung by up to 0.1 degree against 0.02 at the shorter step (ff, -40 C).
 STEP = 0.95 * loop.max_step(loop.REF_RANGE[1] * loop.N)
-# The outputs are read over the last 10 ns of each run. From the I-first start the last two windows agreed
-# within 0.03 degrees by 40 ns at tt and ff without mismatch, and within 0.08 degrees by 45 ns in two tt
-# samples, one of which moved 0.13 degrees at 40 ns. Turning round from the Q-first start upsets the buffers'
-# duty-cycle loops, and at tt its phases still fell by about 0.3 degrees between 45 and 70 ns, in windows
-# that agreed within 0.1 degrees at 70 ns, so it keeps its 100 ns.
-RUNS = {"i_first": 45e-9, "q_first": 100e-9}
+# The outputs are read over the last 10 ns of each run. From the I-first start a tt sample still moved by
+# 0.3 degrees between 40 and 90 ns in windows that agreed within 0.1 degrees from 55 ns on, and at tt the
+# Q-first phases fell by 0.3 degrees between 45 and 70 ns, so neither run is shorter than before.
+RUNS = {"i_first": 60e-9, "q_first": 100e-9}
 WINDOW = 5e-9
 WINDOWS = 4
 # the phases of the last two windows must agree to this, or the run has not settled
@@ -385,8 +383,8 @@ def main():
     sequences = SAMPLE_SEQUENCES if sample else SEQUENCES
     if sample:
         print("# mismatch sample: the cores start from the I-first sequence alone, at the operating point alone, "
-              "because the Q-first start and the lock window's ends would take a sample from about 12,000 to "
-              "78,000 time points; the corner runs start from both and run the ends")
+              "because the Q-first start and the lock window's ends would take a sample from about 14,000 to "
+              "91,000 time points; the corner runs start from both and run the ends")
 
     # the code and VCTRL at which the loop bench locks at 3.2 GHz, by its rule, because the outputs are judged
     # where the product runs; both probes of a code are read in one stepped run, which costs half as much
