@@ -25,10 +25,11 @@ KICKED = {"i_first": ("i_p", "q_p"), "q_first": ("q_p", "i_p")}
 # the second core is kicked a quarter period after the first, so each run starts in its own sequence
 KICK = "pulse(0 1m {delay:.6e} 10p 10p 50p 1)"
 QUARTER = 1 / (4 * F_TARGET)
-# Half of 50 steps a cycle at 3.28 GHz moved the deviations by under 0.003 degrees at tt. The step is 5% under
-# that, because at exactly 50 steps the time points fell at the same place in every cycle of the lock window's
-# high end, and its 5 ns windows then swung by up to 0.1 degree against 0.02 at the shorter step (ff, -40 C).
-STEP = 0.95 * loop.max_step(loop.REF_RANGE[1] * loop.N)
+# The phases need no frequency accuracy, because trapezoidal integration slows both cores alike. At 36.5 steps
+# a cycle of 3.28 GHz every phase of the tt corner run moved by 0.02 degrees or less against 52.6 steps, for
+# 23% fewer time points. At a whole number of steps a cycle of the high end the time points kept their place
+# in its cycle, and its 5 ns windows swung by up to 0.12 degrees (ff, -40 C).
+STEP = 1 / (36.5 * loop.REF_RANGE[1] * loop.N)
 # The outputs are read over the last 10 ns of each run. From the I-first start a tt sample still moved by
 # 0.3 degrees between 40 and 90 ns in windows that agreed within 0.1 degrees from 55 ns on, and at tt the
 # Q-first phases fell by 0.3 degrees between 45 and 70 ns, so neither run is shorter than before.
@@ -383,8 +384,8 @@ def main():
     sequences = SAMPLE_SEQUENCES if sample else SEQUENCES
     if sample:
         print("# mismatch sample: the cores start from the I-first sequence alone, at the operating point alone, "
-              "because the Q-first start and the lock window's ends would take a sample from about 14,000 to "
-              "91,000 time points; the corner runs start from both and run the ends")
+              "because the Q-first start and the lock window's ends would take a sample from about 11,000 to "
+              "70,000 time points; the corner runs start from both and run the ends")
 
     # the code and VCTRL at which the loop bench locks at 3.2 GHz, by its rule, because the outputs are judged
     # where the product runs; both probes of a code are read in one stepped run, which costs half as much
