@@ -350,7 +350,7 @@ def sequence_figures(results):
         signed = deviations(result.phases)
         errors.append(abs(worst(signed)))
         wrong += wrong_way(result.phases)
-        print(f"# {label}: {result.frequency / 1e9:.4f} GHz, phases " + ", ".join(f"{phase:.2f}" for phase in result.phases)
+        print(f"# {label}: {result.frequency / 1e9:.4f} GHz at the bench's step, phases " + ", ".join(f"{phase:.2f}" for phase in result.phases)
               + f" degrees at {result.stop * 1e9:g} ns, last windows {result.drift:.3f} degrees apart")
         for (a, b), value in zip(zip(OUTPUTS, OUTPUTS[1:] + OUTPUTS[:1]), signed):
             figures[f"dev_{a}_{b}_{label}_deg"] = float(value)

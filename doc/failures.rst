@@ -320,8 +320,8 @@ Band bits stepped by piecewise-linear sources
 Time points locked to the cycle of the high end
   The iq bench's runs stepped at 50 steps a cycle of 3.28 GHz. At the lock window's high end at ff and -40 C the cores ran at 3.278 GHz, so the time points fell at nearly the same place in every cycle, and the phases of successive 5 ns windows swung by up to 0.12 degree with a period of about 10 ns. The run was taken as unsettled at 40 ns and ran on to 80 ns. At 0.98 and 0.95 of that step the same point's windows moved by at most 0.04 degree from one window to the next after 40 ns, without the swing. The bench steps at 0.95 of it (iq bench and a scratch copy of it through signoff sim, extracted core, commit 41bc02c).
 
-Coarser step in the iq runs
-  At twice the step of 50 steps a cycle at 3.28 GHz the ff corner run took 31,159 time points against 42,118, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 1.5 times it took 33,373 points and moved the error to 1.1214 degrees. Neither step was kept (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8).
+Twice the step in the iq runs
+  At 25 steps a cycle of 3.28 GHz the ff corner run took 31,159 time points against 42,118 at 50, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 33 steps it took 33,373 points and moved the error to 1.1214 degrees (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8). The bench now runs at 36.5 steps, at which every phase of the tt corner run moved by 0.02 degree or less against 52.6 steps (commit 740ed1b).
 
 Benches
 -------
