@@ -318,10 +318,10 @@ Band bits stepped by piecewise-linear sources
   The iq bench's table of the codes at the hold level first drove each band bit from a piecewise-linear source of its whole level. At ff and -40 C the operating point before that run failed in gmin and then in source stepping. Each bit is now a DC source of its first level in series with a step source that starts at zero, and the same deck finds its operating point by source stepping (iq bench through signoff sim at ff, extracted core, before commit f08a135).
 
 Time points locked to the cycle of the high end
-  The iq bench's runs stepped at 50 steps a cycle of 3.28 GHz. At the lock window's high end at ff and -40 C the cores ran at 3.278 GHz, so the time points fell at nearly the same place in every cycle, and the phases of successive 5 ns windows swung by up to 0.12 degree with a period of about 10 ns. The run was taken as unsettled at 40 ns and ran on to 80 ns. At 0.98 and 0.95 of that step the same point's windows moved by at most 0.04 degree from one window to the next after 40 ns, without the swing (iq bench and a scratch copy of it through signoff sim, extracted core, commit 41bc02c). The bench now takes 36.5 steps a cycle of 3.28 GHz, half-way between whole numbers.
+  The iq bench's runs stepped at 50 steps a cycle of 3.28 GHz. At the lock window's high end at ff and -40 C the cores ran at 3.278 GHz, so the time points fell at nearly the same place in every cycle, and the phases of successive 5 ns windows swung by up to 0.12 degree with a period of about 10 ns. The run was taken as unsettled at 40 ns and ran on to 80 ns. At 0.98 and 0.95 of that step the same point's windows moved by at most 0.04 degree from one window to the next after 40 ns, without the swing (iq bench and a scratch copy of it through signoff sim, extracted core, commit f08a135). The bench now takes 36.5 steps a cycle of 3.28 GHz, half-way between whole numbers.
 
 Twice the step in the iq runs
-  At 25 steps a cycle of 3.28 GHz the ff corner run took 31,159 time points against 42,118 at 50, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 33 steps it took 33,373 points and moved the error to 1.1214 degrees (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8). The bench now runs at 36.5 steps, at which every phase of the tt corner run moved by 0.02 degree or less against 52.6 steps (commit 740ed1b).
+  At 25 steps a cycle of 3.28 GHz the ff corner run took 31,159 time points against 42,118 at 50, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 33 steps it took 33,373 points and moved the error to 1.1214 degrees (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8). The bench now runs at 36.5 steps, at which every phase of the tt corner run moved by 0.02 degree or less against 52.6 steps (the bench and a scratch copy of it through signoff sim, extracted core, commit fa52b6b).
 
 Benches
 -------
