@@ -320,3 +320,13 @@ def test_holds_of_code_and_control_steps():
     # two codes apart, or a code and VCTRL together, is a large step
     assert holds_for([(3, 0.85), (5, 0.85)])[0] == pytest.approx([12e-9, 9e-9])
     assert holds_for([(3, 0.85), (4, 0.86)])[0] == pytest.approx([12e-9, 9e-9])
+
+
+def test_no_stop_to_read_fails():
+    with pytest.raises(ValueError, match="no stop"):
+        settled_stop(drifting(20.0, 10e-9, 260), VDD, [])
+
+
+def test_a_stop_past_the_waveform_fails():
+    with pytest.raises(ValueError, match="do not fit"):
+        settled_stop(drifting(20.0, 10e-9, 100), VDD, [40e-9])

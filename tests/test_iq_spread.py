@@ -74,18 +74,11 @@ def test_a_spread_that_fits_no_normal_fails(mean, sigma):
         tail(mean, sigma)
 
 
-def test_two_run_folders_give_a_corner_each(tmp_path, capsys):
-    for corner, scale in (("ss", 1), ("ff", 2)):
-        for number in (1, 2, 3):
-            folder = tmp_path / corner / "spec" / "iq" / f"{corner}_sample_{number}"
-            folder.mkdir(parents=True)
-            text = (CASES / "good" / "spec" / "iq" / f"tt_sample_{number}" / "command.log").read_text()
-            if scale == 2:
-                text = text.replace("_deg = 1\n", "_deg = 0\n").replace("_deg = 3\n", "_deg = 4\n")
-            (folder / "command.log").write_text(text)
-    assert main([str(tmp_path / "ss"), str(tmp_path / "ff")]) == 0
+def test_two_run_folders_give_a_corner_each(capsys):
+    # the ff case's first deviation reads 0, 2 and 4 degrees, twice the spread of the tt case's 1, 2 and 3
+    assert main([str(CASES / "good"), str(CASES / "wide")]) == 0
     out = capsys.readouterr().out
-    assert "ss_iq_sigma_deg = 1\n" in out
+    assert "tt_iq_sigma_deg = 1\n" in out
     assert "ff_iq_sigma_deg = 2\n" in out
 
 
