@@ -51,10 +51,13 @@ LIMIT_PER_NS = 10.0
 # ends of the lock window, each searched and run at its own temperature from the I-first start
 END_TEMPERATURES = (-40, 125)
 END_TARGETS = (3.12e9, 3.28e9)
-# After a code step at a fixed VCTRL every 1 ns window from 1 ns on lay within 0.01% of the last 2 ns of a 7 ns
-# hold (ff, both temperatures), so a code step is held 4 ns and read over its last 2 ns as it stands. The other
-# points are read in the oscillator bench's three 2 ns windows.
+# After a code step at a fixed VCTRL that changes one band bit, every 1 ns window from 1 ns on lay within 0.01%
+# of the last 2 ns of a 7 ns hold (ff, both temperatures), so such a step is held 4 ns and read over its last
+# 2 ns as it stands. A step that changes two or three bits at once upset the swing by up to 7% at ss, and its
+# frequency still moved by 0.03% in the last 2 ns of a 4 ns hold, so it is held 7 ns. The other points are read
+# in the oscillator bench's three 2 ns windows.
 CODE_HOLD = 4e-9
+CARRY_HOLD = tuning.SMALL_STEP_HOLD
 CODE_WINDOWS = 2
 READ_WIDTH = vco.WINDOW
 RUN_NUMBERS = itertools.count()
@@ -196,7 +199,7 @@ def holds_for(points):
     holds, windows = [tuning.FIRST_HOLD], [tuning.WINDOWS]
     for (code, vctrl), (following, level) in zip(points, points[1:]):
         if abs(following - code) == 1 and level == vctrl:
-            holds.append(CODE_HOLD)
+            holds.append(CODE_HOLD if bin(code ^ following).count("1") == 1 else CARRY_HOLD)
             windows.append(CODE_WINDOWS)
         elif code == following and abs(level - vctrl) <= tuning.SMALL_STEP:
             holds.append(tuning.SMALL_STEP_HOLD)

@@ -309,9 +309,11 @@ def test_end_vctrl_outside_the_control_range_fails(f_level, target):
 
 
 def test_holds_of_code_and_control_steps():
-    holds, windows = holds_for([(0, 0.85), (1, 0.85), (2, 0.85)])
-    assert holds == pytest.approx([12e-9, 4e-9, 4e-9])
-    assert windows == [3, 2, 2]
+    # 1 to 2 and 3 to 4 change more than one band bit
+    holds, windows = holds_for([(0, 0.85), (1, 0.85), (2, 0.85), (3, 0.85), (4, 0.85), (5, 0.85)])
+    assert holds == pytest.approx([12e-9, 4e-9, 7e-9, 4e-9, 7e-9, 4e-9])
+    assert windows == [3, 2, 2, 2, 2, 2]
+    assert holds_for([(4, 0.85), (3, 0.85)])[0] == pytest.approx([12e-9, 7e-9])
     holds, windows = holds_for([(3, 0.75), (3, 0.95)])
     assert holds == pytest.approx([12e-9, 7e-9])
     assert windows == [3, 3]
