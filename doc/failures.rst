@@ -323,6 +323,9 @@ Time points locked to the cycle of the high end
 Twice the step in the iq runs
   At 25 steps a cycle of 3.28 GHz the ff corner run took 31,159 time points against 42,118 at 50, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 33 steps it took 33,373 points and moved the error to 1.1214 degrees (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8). The bench now runs at 36.5 steps, at which every phase of the tt corner run moved by 0.02 degree or less against 52.6 steps (the bench and a scratch copy of it through signoff sim, extracted core, commit fa52b6b).
 
+Code steps with a carry held 4 ns
+  The iq bench's table of the codes at the hold level held every code step 4 ns, from ff readings in which each 1 ns window after 1 ns lay within 0.01% of a 7 ns hold. At ss and 125 C the steps that change two or three band bits at once (1 to 2, 3 to 4, 5 to 6) dropped the swing by up to 7% (code 4: 0.711 V in the first nanosecond against 0.761 V at 4 ns), the swing check stopped the bench, and code 4's frequency still fell by 0.03% over its last 2 ns. The single-bit steps had settled. The steps with a carry are now held 7 ns (iq bench through signoff sim at ss, extracted core, commit 1536c40).
+
 Benches
 -------
 
