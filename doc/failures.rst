@@ -327,7 +327,7 @@ Code steps with a carry held 4 ns
   The iq bench's table of the codes at the hold level held every code step 4 ns, from ff readings in which each 1 ns window after 1 ns lay within 0.01% of a 7 ns hold. At ss and 125 C the steps that change two or three band bits at once (1 to 2, 3 to 4, 5 to 6) dropped the swing by up to 7% (code 4: 0.711 V in the first nanosecond against 0.761 V at 4 ns), the swing check stopped the bench, and code 4's frequency still fell by 0.03% over its last 2 ns. The single-bit steps had settled. The steps with a carry are now held 7 ns (iq bench through signoff sim at ss, extracted core, commit 1536c40).
 
 Operating point from one stepped run, again
-  The iq bench now reads loop.operating_point's two probes of a code in one stepped run, a cut that CI over its budget on two cores dropped before, because the lock window's ends add about 35,000 time points to every corner run and the samples pay for them. At tt the two samples' operating points moved from 0.7737 and 0.7767 V to 0.7833 and 0.7865 V, and their errors from 1.487 and 1.686 degrees to 1.517 and 1.765 at the same step (a scratch copy of the bench at commit 6d7e7d8 and one at commit 85d4d73 through signoff sim, extracted core). A sample then took 11,131 time points against 17,779 at the new step. Sample 2 still moved by about 0.035 degree a window between 60 and 90 ns, so part of the difference may lie in how far it had settled.
+  The iq bench now reads loop.operating_point's two probes of a code in one stepped run, a cut that CI over its budget on two cores dropped before, because the lock window's ends add about 35,000 time points to every corner run and the samples pay for them. At tt the two samples' operating points moved from 0.7737 and 0.7767 V to 0.7833 and 0.7865 V, and their errors from 1.487 and 1.686 degrees to 1.517 and 1.765 at 52.6 in place of 50 steps a cycle of 3.28 GHz, and to 1.506 and 1.753 at the bench's 36.5 (scratch copies of the bench at commits 6d7e7d8 and 85d4d73 through signoff sim, extracted core). A sample took 17,779 time points before, 14,304 with the stepped operating point and 11,131 at 36.5 steps. Sample 2 still moved by about 0.035 degree a window between 60 and 90 ns, so part of the difference may lie in how far it had settled.
 
 Benches
 -------
