@@ -388,7 +388,7 @@ def main():
     if sample:
         print("# mismatch sample: the cores start from the I-first sequence alone, at the operating point alone, "
               "because the Q-first start and the lock window's ends would take a sample from about 11,000 to "
-              "70,000 time points; the corner runs start from both and run the ends")
+              "77,000 time points; the corner runs start from both and run the ends")
 
     # the code and VCTRL at which the loop bench locks at 3.2 GHz, by its rule, because the outputs are judged
     # where the product runs; both probes of a code are read in one stepped run, which costs half as much
