@@ -314,6 +314,21 @@ Q short of 90 degrees
 Buffer delay mismatch over the I/Q limit
   In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7). On the extracted core the worst sample rose to 3.237 degrees (CI run of commit 713a113). In the same one-buffer Monte Carlo, twice the width at the same length in the first three stages gave 0.513 ps, and the 20 samples' worst fell to 2.635 degrees, but the stronger third stage drove the driver's gate faster and its feedthrough lifted xbuf270.xmn4 to 1.952 V at ff, over the stress row (vco bench through signoff sim, uncommitted netlist on commit 713a113). Twice the width in the first two stages alone gave 0.490 ps with the third stage unchanged, and the worst sample was 2.944 degrees with device_stress at 1.944 V at ff (commit 0d12b30), which is kept. A doubled third stage would also need a slower driver gate edge.
 
+Band bits stepped by piecewise-linear sources
+  The iq bench's table of the codes at the hold level first drove each band bit from a piecewise-linear source of its whole level. At ff and -40 C the operating point before that run failed in gmin and then in source stepping. Each bit is now a DC source of its first level in series with a step source that starts at zero, and the same deck finds its operating point by source stepping (iq bench through signoff sim at ff, extracted core, before commit f08a135).
+
+Time points locked to the cycle of the high end
+  The iq bench's runs stepped at 50 steps a cycle of 3.28 GHz. At the lock window's high end at ff and -40 C the cores ran at 3.278 GHz, so the time points fell at nearly the same place in every cycle, and the phases of successive 5 ns windows swung by up to 0.12 degree with a period of about 10 ns. The run was taken as unsettled at 40 ns and ran on to 80 ns. At 0.98 and 0.95 of that step the same point's windows moved by at most 0.04 degree from one window to the next after 40 ns, without the swing (iq bench and a scratch copy of it through signoff sim, extracted core, commit f08a135). The bench now takes 36.5 steps a cycle of 3.28 GHz, half-way between whole numbers.
+
+Twice the step in the iq runs
+  At 25 steps a cycle of 3.28 GHz the ff corner run took 31,159 time points against 42,118 at 50, but its error moved from 1.0985 to 1.1699 degrees and the Q-first windows wandered by about 0.05 degree from window to window. At 33 steps it took 33,373 points and moved the error to 1.1214 degrees (scratch copy of the bench through signoff sim, extracted core, commit 6d7e7d8). The bench now runs at 36.5 steps, at which every phase of the tt corner run moved by 0.02 degree or less against 52.6 steps (the bench and a scratch copy of it through signoff sim, extracted core, commit fa52b6b).
+
+Code steps with a carry held 4 ns
+  The iq bench's table of the codes at the hold level held every code step 4 ns, from ff readings in which each 1 ns window after 1 ns lay within 0.01% of a 7 ns hold. At ss and 125 C the steps that change two or three band bits at once (1 to 2, 3 to 4, 5 to 6) dropped the swing by up to 7% (code 4: 0.711 V in the first nanosecond against 0.761 V at 4 ns), the swing check stopped the bench, and code 4's frequency still fell by 0.03% over its last 2 ns. The single-bit steps had settled. The steps with a carry are now held 7 ns (iq bench through signoff sim at ss, extracted core, commit 1536c40).
+
+Operating point from one stepped run, again
+  The iq bench now reads loop.operating_point's two probes of a code in one stepped run, a cut that CI over its budget on two cores dropped before, because the lock window's ends add about 35,000 time points to every corner run and the samples pay for them. At tt the two samples' operating points moved from 0.7737 and 0.7767 V to 0.7833 and 0.7865 V, and their errors from 1.487 and 1.686 degrees to 1.517 and 1.765 at 52.6 in place of 50 steps a cycle of 3.28 GHz, and to 1.506 and 1.753 at the bench's 36.5 (scratch copies of the bench at commits 6d7e7d8 and 85d4d73 through signoff sim, extracted core). A sample took 17,779 time points before, 14,304 with the stepped operating point and 11,131 at 36.5 steps. Sample 2 still moved by about 0.035 degree a window between 60 and 90 ns, so part of the difference may lie in how far it had settled.
+
 Benches
 -------
 
