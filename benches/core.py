@@ -27,8 +27,9 @@ def core_lines(corner):
     vdd = corner.vdd
     return [
         f".include {BIAS}",
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
         "rconsumer_div1 ib_div1 0 12k", "rconsumer_div2 ib_div2 0 12k", "rconsumer_dummy ib_dummy 0 12k",
+        "rconsumer_dummy2 ib_dummy2 0 12k",
         "rconsumer_cp ib_cp 0 12k",
         *oscillator(),
         f"vsupply vdd 0 {vdd}",

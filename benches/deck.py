@@ -91,7 +91,7 @@ def oscillator_lines(corner, bias_en):
     """Both cores with their coils, bias, and the loads that the top gives the tanks."""
     vdd = corner.vdd
     return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
         "rconsumer_cp ib_cp 0 12k",
         *oscillator(),
         "xbuf0 vdd 0 i_p i_n ck0 buffer",
@@ -100,7 +100,7 @@ def oscillator_lines(corner, bias_en):
         "xbuf270 vdd 0 q_n q_p ck270 buffer",
         "cload0 ck0 0 50f", "cload90 ck90 0 50f", "cload180 ck180 0 50f", "cload270 ck270 0 50f",
         "xdiv1 vdd 0 ib_div1 i_p i_n div1_p div1_n cml_div2",
-        "xdummy vdd 0 ib_dummy q_p q_n div_dummy",
+        "xdummy vdd 0 ib_dummy ib_dummy2 q_p q_n div_dummy",
         "xdiv2 vdd 0 ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow",
         f"vsupply vdd 0 {vdd}",
         f"vbiasen biasensource 0 {bias_en}", "rbiasen biasensource bias_en 1k",

@@ -192,9 +192,9 @@ def pump_current(corner, vctrl):
     currents = {}
     for name, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
         body = [
-            "xbias vdd 0 vdd ib1 ib2 ib3 ib4 ib5 ibcp vtail vmid vvar bias",
+            "xbias vdd 0 vdd ib1 ib2 ib3 ib4 ib5 ib6 ibcp vtail vmid vvar bias",
             "* consumers of the other bias outputs",
-            *[f"rconsumer{k} ib{k} 0 12k" for k in range(1, 6)],
+            *[f"rconsumer{k} ib{k} 0 12k" for k in range(1, 7)],
             "xcp vdd 0 ibcp up upb dn dnb vdd 0 vmid out cp",
             f"vsupply vdd 0 {vdd}",
             f"vup up 0 {up}", f"vupb upb 0 {vdd - up}",
@@ -214,8 +214,8 @@ def filter_impedance(corner, code, vctrl):
     """Transimpedance from the pump node to VCTRL, with both cores loading VCTRL."""
     vdd = corner.vdd
     body = [
-        "xbias vdd 0 vdd ibi ibq ib3 ib4 ib5 ib6 vtail vmid vvar bias",
-        *[f"rconsumer{k} ib{k} 0 12k" for k in range(3, 7)],
+        "xbias vdd 0 vdd ibi ibq ib3 ib4 ib5 ib6 ib7 vtail vmid vvar bias",
+        *[f"rconsumer{k} ib{k} 0 12k" for k in range(3, 8)],
         *oscillator("ibi", "ibq"),
         "xfilter 0 pump vctrl loop_filter",
         f"vsupply vdd 0 {vdd}",
@@ -465,9 +465,9 @@ def settling_lines(corner, vctrl, kvco, load, edge, delay):
     period = N / F_TARGET * 1e9
     fb_first = SETTLING_START * 1e9
     first = fb_first + period
-    consumers = ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")
+    consumers = ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy", "ib_dummy2")
     return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
         *[f"rconsumer_{name} {name} 0 12k" for name in consumers],
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 ib_cp dn dnb up upb cp_en hold vmid vcp cp",

@@ -140,9 +140,9 @@ def logic_level(bit):
 
 def pump_copy(name, up=0, dn=0, cp_en=0, hold=0):
     """A pump with its own bias, switched by fixed levels; its output is named NAME_out."""
-    lines = [f"xbias_{name} vdd 0 vdd {name}_a {name}_b {name}_c {name}_d {name}_e {name}_ib "
+    lines = [f"xbias_{name} vdd 0 vdd {name}_a {name}_b {name}_c {name}_d {name}_e {name}_f {name}_ib "
              f"{name}_vtail {name}_vmid {name}_vvar bias"]
-    lines += [f"rload_{name}_{k} {name}_{k} 0 12k" for k in "abcde"]
+    lines += [f"rload_{name}_{k} {name}_{k} 0 12k" for k in "abcdef"]
     levels = [logic_level(up), logic_level(not up), logic_level(dn), logic_level(not dn), logic_level(cp_en),
               logic_level(hold)]
     lines.append(f"xcp_{name} vdd 0 {name}_ib {' '.join(levels)} {name}_vmid {name}_out cp")
@@ -210,8 +210,8 @@ def filter_and_load(corner, temps, points, code, name="filter"):
         "* 1 Gohm only sets the dc level",
         f"vlevel level 0 {FILTER_LEVEL}", "rlevel level filter_in 1g",
         "iinject 0 filter_in dc 0 ac 1",
-        "xbias vdd 0 vdd ib_core_i ib_core_q f_c f_d f_e f_f vtail f_vmid vvar bias",
-        *[f"rload_f_{k} f_{k} 0 12k" for k in "cdef"],
+        "xbias vdd 0 vdd ib_core_i ib_core_q f_c f_d f_e f_f f_g vtail f_vmid vvar bias",
+        *[f"rload_f_{k} f_{k} 0 12k" for k in "cdefg"],
         *oscillator(),
         *band_sources(code, vdd),
         f"vdrive vctrl 0 dc {points[0]} ac 1",
@@ -406,8 +406,8 @@ def detector_body(corner, temps):
     edges = reference_wave(DETECTOR_EDGES, vdd, DETECTOR_STOP)
     body = [
         f"vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd p_a p_b p_c p_d p_e p_ib p_vtail p_vmid p_vvar bias",
-        *[f"rload_p_{k} p_{k} 0 12k" for k in "abcde"],
+        "xbias vdd 0 vdd p_a p_b p_c p_d p_e p_f p_ib p_vtail p_vmid p_vvar bias",
+        *[f"rload_p_{k} p_{k} 0 12k" for k in "abcdef"],
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 p_ib dn dnb up upb vdd 0 p_vmid pump_out cp",
         "vpin pump_out 0 0.85",
@@ -425,8 +425,8 @@ def divider_body(corner, temps):
     vdd = corner.vdd
     body = [
         f"vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd d_a d_b ib_div1 ib_div2 d_e d_f d_vtail d_vmid d_vvar bias",
-        *[f"rload_d_{k} d_{k} 0 12k" for k in "abef"],
+        "xbias vdd 0 vdd d_a d_b ib_div1 ib_div2 d_e d_f d_g d_vtail d_vmid d_vvar bias",
+        *[f"rload_d_{k} d_{k} 0 12k" for k in "abefg"],
         f"vtank_p tank_source_p 0 sin({vdd} {TANK_AMPLITUDE} {TANK_FREQUENCY:g} 0 0 0)",
         f"vtank_n tank_source_n 0 sin({vdd} {TANK_AMPLITUDE} {TANK_FREQUENCY:g} 0 0 180)",
         f"rtank_p tank_source_p tank_p {TANK_RESISTANCE}", f"rtank_n tank_source_n tank_n {TANK_RESISTANCE}",

@@ -347,8 +347,9 @@ def group_of(device, groups):
 
 def noise_lines(corner, op, levels):
     vdd = corner.vdd
-    lines = ["xbias vdd 0 vdd ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
-             *[f"rconsumer_{name} {name} 0 12k noisy=0" for name in ("ib_div1", "ib_div2", "ib_dummy", "ib_cp")],
+    lines = ["xbias vdd 0 vdd ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
+             *[f"rconsumer_{name} {name} 0 12k noisy=0"
+               for name in ("ib_div1", "ib_div2", "ib_dummy", "ib_dummy2", "ib_cp")],
              *[line for line in oscillator() if line.startswith("xcore_")],
              f"vsupply vdd 0 {vdd}", *band_sources(op.code, vdd), f"vforce vctrl 0 {op.vctrl}",
              "vnoisein noisein 0 dc 0 ac 1"]

@@ -108,8 +108,9 @@ def single_core_lines(corner, running=True):
     vdd = corner.vdd
     core_current = "ib_core_i" if running else "ib_parked"
     lines = [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
         "rconsumer_cp ib_cp 0 12k", "rconsumer_q ib_core_q 0 12k", "rconsumer_dummy ib_dummy 0 12k",
+        "rconsumer_dummy2 ib_dummy2 0 12k",
         f"xcore_i vdd 0 i_p i_n vtail vtail i_ct vctrl vvar band0 band1 band2 {core_current} vco_core",
         "xcoil_i i_p i_n i_ct q_gn q_gp vtail coil",
         "xbuf0 vdd 0 i_p i_n ck0 buffer",

@@ -282,8 +282,9 @@ def blocks(code, vdd, detector=True):
     else:
         inputs = logic("up", "up", "0") + logic("upb", "upb", f"{vdd}") + logic("dn", "dn", "0") + logic("dnb", "dnb", f"{vdd}")
     return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
-        *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
+        *[f"rconsumer_{name} {name} 0 12k"
+          for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy", "ib_dummy2")],
         # ib grounded, so the cores carry no current, load VCTRL with their varactor gates and never start
         *oscillator("0", "0"),
         # KLU lost the operating point of some ff mismatch samples with the cores idle, where the sparse solver
@@ -531,8 +532,9 @@ def ramp_times(levels):
 
 def dc_lines(vdd, wave):
     return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias",
-        *[f"rconsumer_{name} {name} 0 12k" for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy")],
+        "xbias vdd 0 bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
+        *[f"rconsumer_{name} {name} 0 12k"
+          for name in ("ib_core_i", "ib_core_q", "ib_div1", "ib_div2", "ib_dummy", "ib_dummy2")],
         "xcp vdd 0 ib_cp up upb dn dnb cp_en hold vmid out cp",
         f"vsupply vdd 0 {vdd}",
         f"vbiasen bias_en 0 {vdd}", f"vcpen cp_en 0 {vdd}", "vhold hold 0 0",

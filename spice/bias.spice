@@ -1,5 +1,5 @@
 * bias references with enable, cascoded output currents and oscillator levels
-.subckt bias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar
+.subckt bias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar
 
 * enable
 xinverter_p disable bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, light load on bias_en
@@ -90,6 +90,8 @@ xout_div2 mid_div2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64
 xcascode_div2 ib_div2 vbpc mid_div2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 xout_dummy mid_dummy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
 xcascode_dummy ib_dummy vbpc mid_dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
+xout_dummy2 mid_dummy2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA, for the dummy's second stage
+xcascode_dummy2 ib_dummy2 vbpc mid_dummy2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 xout_cp mid_cp sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror of the flat sum, 50 uA
 xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xsum_cascode
 
@@ -162,6 +164,7 @@ cwmid_core_q mid_core_q vss 2f $ wire estimate
 cwmid_div1 mid_div1 vss 2f $ wire estimate
 cwmid_div2 mid_div2 vss 2f $ wire estimate
 cwmid_dummy mid_dummy vss 2f $ wire estimate
+cwmid_dummy2 mid_dummy2 vss 2f $ wire estimate
 cwmid_cp mid_cp vss 2f $ wire estimate
 cwmid_ptat mid_ptat vss 2f $ wire estimate
 cwib_core_i ib_core_i vss 20f $ wire estimate, route to the core
@@ -169,6 +172,7 @@ cwib_core_q ib_core_q vss 20f $ wire estimate, route to the core
 cwib_div1 ib_div1 vss 20f $ wire estimate, route to the divider
 cwib_div2 ib_div2 vss 20f $ wire estimate, route to the divider
 cwib_dummy ib_dummy vss 20f $ wire estimate, route to the dummy
+cwib_dummy2 ib_dummy2 vss 20f $ wire estimate, route to the dummy
 cwib_cp ib_cp vss 20f $ wire estimate, route to the pump
 cwvtail vtail vss 30f $ wire estimate
 cwvmid vmid vss 30f $ wire estimate

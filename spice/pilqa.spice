@@ -3,7 +3,7 @@
 .subckt pilqa vdd vss ref ck0 ck90 ck180 ck270 fb band0 band1 band2 cp_en hold bias_en vctrl
 
 * bias
-xbias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_cp vtail vmid vvar bias
+xbias vdd vss bias_en ib_core_i ib_core_q ib_div1 ib_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias
 
 * quadrature cores
 * each coil's secondary drives the other core's split tails
@@ -21,7 +21,7 @@ xbuf270 vdd vss q_n q_p ck270 buffer
 
 * feedback divider
 xdiv1 vdd vss ib_div1 i_p i_n div1_p div1_n cml_div2
-xdummy vdd vss ib_dummy q_p q_n div_dummy
+xdummy vdd vss ib_dummy ib_dummy2 q_p q_n div_dummy
 xdiv2 vdd vss ib_div2 div1_p div1_n div2_p div2_n cml_div2_slow
 xconvert vdd vss div2_p div2_n clk8 cml2cmos
 xdiv8 vdd vss clk8 fb tspc_div8
