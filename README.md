@@ -131,7 +131,7 @@ The macro's ports, the control logic's ports and its registers are listed in the
 | buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF, with a duty-cycle loop; first stage and loop devices long for delay matching |
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
 | cml_div2_slow | spice/cml_div2_slow.spice | the second divide-by-2: cml_div2 with 40 fF of MIM on each latch node, so that its latches cannot run faster than their 1.6 GHz clock at ff, 1.71 V and 125 C |
-| div_dummy | spice/div_dummy.spice | a copy of the I tank's two CML divide-by-2 stages (cml_div2 into cml_div2_slow) on the Q tank, each stage on its own 50 uA bias output (ib_dummy, ib_dummy2), so that both tanks carry the same load at every corner |
+| div_dummy | spice/div_dummy.spice | a device-by-device copy of the I tank's two CML divide-by-2 stages (cml_div2 into cml_div2_slow) on the Q tank, each stage on its own 50 uA bias output (ib_dummy, ib_dummy2), so that both tanks carry the same load at every corner |
 | cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
 | tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
 | pfd | spice/pfd.spice | nine-NAND detector, reset pulse 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss (pump bench runs at commit 0aeab02, schematic) |
