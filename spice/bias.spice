@@ -90,7 +90,10 @@ xout_div2 mid_div2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64
 xcascode_div2 ib_div2 vbpc mid_div2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 xout_dummy mid_dummy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA
 xcascode_dummy ib_dummy vbpc mid_dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
-xout_dummy2 mid_dummy2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror, 50 uA, for the dummy's second stage
+* the dummy's second stage takes its current from the flat sum, because one more mirror on vbp slowed the beta
+* multiplier's start, and vvar then lagged the cores' start enough to take the bank switches 13 mV nearer the
+* stress limit at ff and -40 C
+xout_dummy2 mid_dummy2 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror of the flat sum, 50 uA
 xcascode_dummy2 ib_dummy2 vbpc mid_dummy2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit cascode
 xout_cp mid_cp sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ unit mirror of the flat sum, 50 uA
 xcascode_cp ib_cp vbpc mid_cp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xsum_cascode
@@ -154,7 +157,7 @@ cwflat_gate flat_gate vss 20f $ wire estimate
 cwflat_cascode flat_cascode vss 10f $ wire estimate
 cwflat_kick flat_kick vss 2f $ wire estimate
 cwsplit split vss 5f $ wire estimate
-cwsum sum vss 40f $ wire estimate, runs to the pump and core outputs
+cwsum sum vss 40f $ wire estimate, runs to the pump, core and second dummy outputs
 cwleft left vss 3f $ wire estimate
 cwright right vss 3f $ wire estimate
 cwdegenerate degenerate vss 3f $ wire estimate

@@ -125,13 +125,13 @@ The macro's ports, the control logic's ports and its registers are listed in the
 
 | Block | File | Circuit |
 |---|---|---|
-| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.472 VDD from a res_high_po divider), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast, whose gate is filtered at about 800 kHz against the bias core's noise and bypassed for about 280 ns after BIAS_EN) |
+| bias | spice/bias.spice | beta multiplier with start-up for the divider, dummy and VVAR currents; a second, temperature-flat reference on n-diffusion resistors (ptat plus ctat) for the pump and core currents and the dummy's second stage; cascoded 50 uA outputs, VTAIL (about 0.65 VDD), VMID (0.472 VDD from a res_high_po divider), VVAR (about 0.3 V with a positive temperature slope, driven by a source follower so that the varactor and bank feeds settle fast, whose gate is filtered at about 800 kHz against the bias core's noise and bypassed for about 280 ns after BIAS_EN) |
 | vco_core | spice/vco_core.spice, layout/vco_core.py | cross-coupled nfet pair with grounded lvt split tails below it, about 4 mA fed into the primary's centre tap from a cascoded lvt pfet source (tank near 0.9 V), 3-bit binary MIM bank of repeated 7.6 um unit cells with their off plates fed through res_high_po, inversion-mode nfet varactors AC-coupled and biased from VVAR; drawn in 98.7 by 198.6 um with its two halves mirrored about the cell's axis |
 | coil | spice/coil.spice | coupled pi model, Q of 10, 2 nH differential primary, secondary to the other core's split tails (a model, never drawn) |
 | buffer | spice/buffer.spice | AC-coupled self-biased lvt inverter chain into 50 fF, with a duty-cycle loop; first stage and loop devices long for delay matching |
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
 | cml_div2_slow | spice/cml_div2_slow.spice | the second divide-by-2: cml_div2 with 40 fF of MIM on each latch node, so that its latches cannot run faster than their 1.6 GHz clock at ff, 1.71 V and 125 C |
-| div_dummy | spice/div_dummy.spice | a device-by-device copy of the I tank's two CML divide-by-2 stages (cml_div2 into cml_div2_slow) on the Q tank, each stage on its own 50 uA bias output (ib_dummy, ib_dummy2), so that both tanks carry the same load at every corner |
+| div_dummy | spice/div_dummy.spice | a device-by-device copy of the I tank's two CML divide-by-2 stages (cml_div2 into cml_div2_slow) on the Q tank, each stage on its own 50 uA bias output (ib_dummy from the beta multiplier as for the divider, ib_dummy2 from the flat reference), so that both tanks carry the same load at every corner |
 | cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
 | tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
 | pfd | spice/pfd.spice | nine-NAND detector, reset pulse 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss (pump bench runs at commit 0aeab02, schematic) |
