@@ -316,7 +316,7 @@ Dummy load that followed the divider at tt only
 
   A copy of both stages, the second on a new bias output ib_dummy2 mirrored from vbp as the divider's are, brought CK0 to CK90 within 0.08 degrees of 90 at every corner and at both temperature extremes (error 0.104 degrees at ff and -40 C, commit 2456309). As two instances of the dividers it put their definitions twice into the vco bench's cells, and the stress check stopped the bench, so the stages are copied device by device (commit fa9d88a, the same figures at ff). The vco bench at ff then read every row met, but the bank switches of both cores reached 1.947 V in the cold start against 1.933 V before (device_stress 1.9469 V against 1.9438 V, commit fa9d88a against 6d7e7d8). The extra gate on vbp slowed the beta multiplier's start, and VVAR stood at 0.022 V against 0.042 V when the cores had started. A scratch rerun of that start deck with an ideal 50 uA in place of the new mirror read 1.934 V. Sharing the first stage's reference with the second stage's tails and clock bias, with no new output at all, read 0.346 degrees at ff and -40 C, CK90 0.22 to 0.25 beyond (uncommitted netlist on commit 15d1527).
 
-  ib_dummy2 now mirrors the flat sum (commit 5934ece). The error is 0.109 degrees at ff and -40 C, 0.101 at ff and 125 C, 0.180 at tt, 0.188 at ss and 125 C and 0.227 at ss and -40 C, with CK0 to CK90 within 0.08 degrees of 90 in every run. What remains is a shift of CK180 and CK270 together against CK0 and CK90, which the dummy does not touch. In the vco bench at ff every row is met, and device_stress reads 1.944 V on a buffer as before. The dummy draws 3.60 mW at ff and -40 C against 1.73 mW, and the iq deck 44.65 mW against 42.68 mW (39.69 against 37.93 mW at tt).
+  ib_dummy2 now mirrors the flat sum (commit 5934ece). The error is 0.109 degrees at ff and -40 C, 0.101 at ff and 125 C, 0.180 at tt, 0.188 at ss and 125 C and 0.227 at ss and -40 C, with CK0 to CK90 within 0.08 degrees of 90 in every run. What remains is a shift of CK180 and CK270 together against CK0 and CK90, which the dummy does not touch. The vco bench meets every row at tt, ss and ff, and device_stress reads 1.944 V at ff on a buffer as before. The dummy draws 3.60 mW at ff and -40 C against 1.73 mW, and the iq deck 44.65 mW against 42.68 mW (39.69 against 37.93 mW at tt). The loop bench at tt reads 42.14 mW (row power), with top_stress still set by the TSPC divider at 2.018 V and the dummy's worst device at 1.832 V beside xdiv1's 1.831 V.
 
 Buffer delay mismatch over the I/Q limit
   In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7). On the extracted core the worst sample rose to 3.237 degrees (CI run of commit 713a113). In the same one-buffer Monte Carlo, twice the width at the same length in the first three stages gave 0.513 ps, and the 20 samples' worst fell to 2.635 degrees, but the stronger third stage drove the driver's gate faster and its feedthrough lifted xbuf270.xmn4 to 1.952 V at ff, over the stress row (vco bench through signoff sim, uncommitted netlist on commit 713a113). Twice the width in the first two stages alone gave 0.490 ps with the third stage unchanged, and the worst sample was 2.944 degrees with device_stress at 1.944 V at ff (commit 0d12b30), which is kept. A doubled third stage would also need a slower driver gate edge.
