@@ -1,53 +1,118 @@
-* dummy of the divide-by-2 clock input load
-.subckt div_dummy vdd vss ib inp inn
+* dummy divider chain on the Q tank
+.subckt div_dummy vdd vss ib_first ib_second inp inn
 
+* The Q tank carries a copy of the I tank's whole divider chain, because a copy of the first stage's clock input
+* alone, trimmed at tt, left Q about 1 degree off quadrature at ff. The stages are copied device by device,
+* because a listed cell that instantiates another listed cell brings a second definition of it into every
+* bench's cells, which the stress check rejects. tests/test_div_dummy.py holds the copy to both dividers.
+
+* first stage, as xdiv1
 * tail reference
-xrshift ib ref vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ as in the divider, sets the clock gate bias
-xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as in the divider
-xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
-cwib ib vss 3f $ wire estimate
-cwref ref vss 3f $ wire estimate
+xrshift_first ib_first ref_first vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ as in cml_div2
+xmref_first ref_first ref_first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as in cml_div2
+xcib_first ib_first vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in cml_div2
+cwib_first ib_first vss 3f $ as in cml_div2
+cwref_first ref_first vss 3f $ as in cml_div2
 
 * clock gate bias
-xrbp ib ckgp vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in the divider
-xrbn ib ckgn vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in the divider
-xccp inp ckgp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
-xccn inn ckgn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in the divider
-cwckgp ckgp vss 3f $ wire and mim bottom plate estimate
-cwckgn ckgn vss 3f $ wire and mim bottom plate estimate
+xrbp_first ib_first ckgp_first vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in cml_div2
+xrbn_first ib_first ckgn_first vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in cml_div2
+xccp_first inp ckgp_first sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in cml_div2
+xccn_first inn ckgn_first sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in cml_div2
+cwckgp_first ckgp_first vss 3f $ as in cml_div2
+cwckgn_first ckgn_first vss 3f $ as in cml_div2
 
-* clock input trim
-* The divider's clock inputs load each tank node with about 2 fF more than the replicas below (45.4 against 43.4 fF at 3.2 GHz and tt), which left Q 1.75 degrees short of 90 behind I.
-xctrimp ckgp vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ about 3 fF on the gate side, 2 fF at the tank node
-xctrimn ckgn vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ matched to xctrimp
+* master latch, tracks while clkp is high
+xrcmm_first vdd mtop_first vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as in cml_div2
+xrmp_first mtop_first mp_first vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2
+xrmn_first mtop_first mn_first vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2
+cwmtop_first mtop_first vss 2f $ as in cml_div2
+xmtmp_first mn_first outn_first mst_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmtmn_first mp_first outp_first mst_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmhmp_first mn_first mp_first msh_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmhmn_first mp_first mn_first msh_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmcmt_first mst_first ckgp_first mtail_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmcmh_first msh_first ckgn_first mtail_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmtailm_first mtail_first ref_first vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in cml_div2
+cwmp_first mp_first vss 4f $ as in cml_div2
+cwmn_first mn_first vss 4f $ as in cml_div2
+cwmst_first mst_first vss 1f $ as in cml_div2
+cwmsh_first msh_first vss 1f $ as in cml_div2
+cwmtail_first mtail_first vss 2f $ as in cml_div2
 
-* clock pairs with their tails
-xmc1 d1 ckgp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
-xmc2 d2 ckgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
-xmc3 d3 ckgn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
-xmc4 d4 ckgp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in the divider
-xmtail1 tail1 ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in the divider
-xmtail2 tail2 ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in the divider
-cwtail1 tail1 vss 2f $ wire estimate
-cwtail2 tail2 vss 2f $ wire estimate
+* slave latch, tracks while clkn is high
+xrcms_first vdd stop_first vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as in cml_div2
+xrsp_first stop_first outp_first vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2
+xrsn_first stop_first outn_first vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2
+cwstop_first stop_first vss 2f $ as in cml_div2
+xmtsp_first outn_first mp_first sst_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmtsn_first outp_first mn_first sst_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmhsp_first outn_first outp_first ssh_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmhsn_first outp_first outn_first ssh_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmcst_first sst_first ckgn_first stail_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmcsh_first ssh_first ckgp_first stail_first vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2
+xmtails_first stail_first ref_first vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in cml_div2
+cwoutp_first outp_first vss 6f $ as in cml_div2
+cwoutn_first outn_first vss 6f $ as in cml_div2
+cwsst_first sst_first vss 1f $ as in cml_div2
+cwssh_first ssh_first vss 1f $ as in cml_div2
+cwstail_first stail_first vss 2f $ as in cml_div2
 
-* pair replicas
-* Each clock drain carries one conducting device with its gate at the high output level and one cut-off device, as a latch pair does, so the drain swing and the feedback through the gate-drain overlap follow the divider.
-* The replicas hang from a copy of the divider's shared load resistor, which sets that high level.
-xrtop1 vdd top1 vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as xrcmm in the divider
-xrtop2 vdd top2 vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as xrcms in the divider
-cwtop1 top1 vss 2f $ wire estimate
-cwtop2 top2 vss 2f $ wire estimate
-xmu1 top1 top1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
-xmo1 top1 d1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
-xmu2 top1 top1 d2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
-xmo2 top1 d2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
-xmu3 top2 top2 d3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
-xmo3 top2 d3 d3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
-xmu4 top2 top2 d4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ conducting pair device
-xmo4 top2 d4 d4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ cut-off pair device
-cwd1 d1 vss 1f $ wire estimate
-cwd2 d2 vss 1f $ wire estimate
-cwd3 d3 vss 1f $ wire estimate
-cwd4 d4 vss 1f $ wire estimate
+* second stage, as xdiv2
+* tail reference
+xrshift_second ib_second ref_second vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ as in cml_div2_slow
+xmref_second ref_second ref_second vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as in cml_div2_slow
+xcib_second ib_second vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in cml_div2_slow
+cwib_second ib_second vss 3f $ as in cml_div2_slow
+cwref_second ref_second vss 3f $ as in cml_div2_slow
+
+* clock gate bias
+xrbp_second ib_second ckgp_second vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in cml_div2_slow
+xrbn_second ib_second ckgn_second vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ as in cml_div2_slow
+xccp_second outp_first ckgp_second sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in cml_div2_slow
+xccn_second outn_first ckgn_second sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as in cml_div2_slow
+cwckgp_second ckgp_second vss 3f $ as in cml_div2_slow
+cwckgn_second ckgn_second vss 3f $ as in cml_div2_slow
+
+* master latch, tracks while clkp is high
+xrcmm_second vdd mtop_second vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as in cml_div2_slow
+xrmp_second mtop_second mp_second vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2_slow
+xrmn_second mtop_second mn_second vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2_slow
+cwmtop_second mtop_second vss 2f $ as in cml_div2_slow
+xmtmp_second mn_second outn_second mst_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmtmn_second mp_second outp_second mst_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmhmp_second mn_second mp_second msh_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmhmn_second mp_second mn_second msh_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmcmt_second mst_second ckgp_second mtail_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmcmh_second msh_second ckgn_second mtail_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmtailm_second mtail_second ref_second vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in cml_div2_slow
+cwmp_second mp_second vss 4f $ as in cml_div2_slow
+cwmn_second mn_second vss 4f $ as in cml_div2_slow
+cwmst_second mst_second vss 1f $ as in cml_div2_slow
+cwmsh_second msh_second vss 1f $ as in cml_div2_slow
+cwmtail_second mtail_second vss 2f $ as in cml_div2_slow
+
+* slave latch, tracks while clkn is high
+xrcms_second vdd stop_second vss sky130_fd_pr__res_high_po w=3.5 l=1 $ as in cml_div2_slow
+xrsp_second stop_second outp_second vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2_slow
+xrsn_second stop_second outn_second vss sky130_fd_pr__res_high_po w=1 l=2 $ as in cml_div2_slow
+cwstop_second stop_second vss 2f $ as in cml_div2_slow
+xmtsp_second outn_second mp_second sst_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmtsn_second outp_second mn_second sst_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmhsp_second outn_second outp_second ssh_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmhsn_second outp_second outn_second ssh_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmcst_second sst_second ckgn_second stail_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmcsh_second ssh_second ckgp_second stail_second vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 as=2.18 ad=2.18 ps=16.5 pd=16.5 $ as in cml_div2_slow
+xmtails_second stail_second ref_second vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 as=6.38 ad=6.38 ps=48.4 pd=48.4 $ as in cml_div2_slow
+cwoutp_second outp_second vss 6f $ as in cml_div2_slow
+cwoutn_second outn_second vss 6f $ as in cml_div2_slow
+cwsst_second sst_second vss 1f $ as in cml_div2_slow
+cwssh_second ssh_second vss 1f $ as in cml_div2_slow
+cwstail_second stail_second vss 2f $ as in cml_div2_slow
+
+* latch loads
+xloadmp_second mp_second vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ as in cml_div2_slow
+xloadmn_second mn_second vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ as in cml_div2_slow
+xloadoutp_second outp_second vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ as in cml_div2_slow
+xloadoutn_second outn_second vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ as in cml_div2_slow
 .ends div_dummy
