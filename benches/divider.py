@@ -174,9 +174,9 @@ def tank_for(corner_name):
 
 def bias_lines(vdd):
     """The bias block as in the top, its divider outputs through ammeters, the other outputs on resistive loads."""
-    consumers = ("ib_core_i", "ib_core_q", "ib_dummy", "ib_cp")
+    consumers = ("ib_core_i", "ib_core_q", "ib_dummy", "ib_dummy2", "ib_cp")
     return [
-        "xbias vdd 0 bias_en ib_core_i ib_core_q bias_div1 bias_div2 ib_dummy ib_cp vtail vmid vvar bias",
+        "xbias vdd 0 bias_en ib_core_i ib_core_q bias_div1 bias_div2 ib_dummy ib_dummy2 ib_cp vtail vmid vvar bias",
         *[f"rconsumer_{name} {name} 0 12k" for name in consumers],
         "vmeter_div1 bias_div1 ib_div1 0", "vmeter_div2 bias_div2 ib_div2 0",
         f"vbiasen biasensource 0 {vdd}", "rbiasen biasensource bias_en 1k",
