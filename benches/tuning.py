@@ -9,7 +9,7 @@ from deck import BenchError, band_sources, control, oscillator_lines, pwl, write
 from spice_run import read_wrdata, run_ngspice
 
 TANK = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
-STRESSED = ["xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv1", "xdummy"]
+STRESSED = ["xcore_i", "xcore_q", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xdiv1", "xdiv2", "xdummy"]
 
 # 50 steps a cycle up to 4 GHz
 MAX_STEP = 5e-12
