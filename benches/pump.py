@@ -305,9 +305,10 @@ def blocks(code, vdd, detector=True):
 REF_CELLS = ("sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_4")
 KIT_CELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 # FB comes through a copy of the divider's last stage: the third flip-flop's output devices, with b3 and q2 on
-# one input, and the output buffer with its wire estimates
+# one input, the output buffer with its wire estimates, and the divider's local supply
 DIVIDER = "tspc_div8"
-DIVIDER_OUTPUT = ("xp4c", "xn4c", "xn5c", "xp6", "xn6", "xp7", "xn7", "cwq3", "cwqb", "cwout")
+DIVIDER_OUTPUT = ("xrdrop", "xrbleed", "xcdecap", "xp4c", "xn4c", "xn5c", "xp6", "xn6", "xp7", "xn7", "cwq3", "cwqb",
+                  "cwout")
 DIVIDER_INPUTS = {"b3": "in", "q2": "in"}
 # wire to the pin on REF, and the control logic's load on the FB port as in the loop bench
 PIN_LOADS = ("cwireref ref 0 5f", "cloadfb fb 0 5f")

@@ -26,39 +26,50 @@ XMNQ2 bias_p vcn nq1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 p
 XMPR2 bias_p vcp pr1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the source cascode
 XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ six fingers of the source, 1:10, 1 um long for matching
 
+* local supply
+* the drivers' first stage takes up and dn at the detector's own level, about 0.15 V below vdd, and runs from
+* a supply of that level so that its nodes stay within the rating; the last stage runs from vdd and gives
+* the switch gates their full swing
+xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, 0.1 V at ff
+xrbleed vlocal vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 24 kohm, 70 uA bleed holds the level between pulses
+xcdecap0 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ four units, about 4 pF, so the 140 fC of an edge moves vlocal by about 35 mV
+xcdecap1 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
+xcdecap2 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
+xcdecap3 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
+
 * switch drivers
 * every switch gate has a stronger on edge than off edge, so each pair makes before it breaks
 * the cross-coupled pairs pull each complementary pair of inputs onto one crossing
 * en gates the first stage and parks both switch pairs on dump, so the current sources run on and nothing recharges at enable
 XMUA1 upn up upe vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
 XMUAE upe en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ static enable, four times the input device so the stack barely slows the edge
-XMUA2 upn up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
-XMUAP upn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the source dump switch on while disabled
+XMUA2 upn up vlocal vlocal sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUAP upn en vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the source dump switch on while disabled
 XMUB1 upbn upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
 XMUBN upbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the source out switch off while disabled
-XMUB2 upbn upb upbe vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
-XMUBE upbe enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static enable, four times the input device
+XMUB2 upbn upb upbe vlocal sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
+XMUBE upbe enb vlocal vlocal sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static enable, four times the input device
 XMUX1 upn upbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
-XMUX2 upn upbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
+XMUX2 upn upbn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
 XMUX3 upbn upn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
-XMUX4 upbn upn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
+XMUX4 upbn upn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
 XMUA3 upg upn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
 XMUA4 upg upn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
 XMUB3 upbg upbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
 XMUB4 upbg upbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
 XMDA1 dnn dn dne vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, as the source side, so up and dn carry equal loads
 XMDAE dne en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ static enable, four times the input device
-XMDA2 dnn dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, as the source side
-XMDAP dnn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink out switch off while disabled
+XMDA2 dnn dn vlocal vlocal sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, as the source side
+XMDAP dnn en vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink out switch off while disabled
 XMDB1 dnbn dnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, as the source side
 XMDBN dnbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sink dump switch on while disabled
-XMDB2 dnbn dnb dnbe vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, as the source side
-XMDBE dnbe enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static enable, four times the input device
+XMDB2 dnbn dnb dnbe vlocal sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, as the source side
+XMDBE dnbe enb vlocal vlocal sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static enable, four times the input device
 XMDX1 dnn dnbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
-XMDX2 dnn dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
+XMDX2 dnn dnbn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
 XMDX3 dnbn dnn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
-XMDX4 dnbn dnn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
-XMDA3 dng dnn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ off edge at about 0.65 of the on edge, trimmed so the sink's pulse is as wide as the source's
+XMDX4 dnbn dnn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
+XMDA3 dng dnn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off edge at about 0.65 of the on edge, trimmed so the sink's pulse is as wide as the source's
 XMDA4 dng dnn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
 XMDB3 dnbg dnbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off edge at about 0.7 of the on edge
 XMDB4 dnbg dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate

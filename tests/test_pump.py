@@ -385,11 +385,12 @@ def test_feedback_driver_copies_the_last_stage():
     devices = {line.split()[0]: line.split() for line in lines[1:-1]}
     assert sorted(devices) == sorted(DIVIDER_OUTPUT)
     # the flip-flop's gates share the input, and the continuation line is kept
-    assert devices["xp4c"][:5] == ["xp4c", "q3", "in", "vdd", "vdd"]
+    assert devices["xp4c"][:5] == ["xp4c", "q3", "in", "vlocal", "vlocal"]
+    assert devices["xrdrop"][:4] == ["xrdrop", "vdd", "vlocal", "vss"]
     assert devices["xn4c"][:5] == ["xn4c", "q3", "in", "n3c", "vss"]
     assert devices["xn5c"][:6] == ["xn5c", "n3c", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
     assert "w=5" in devices["xp7"] and "xb2" not in devices
-    with pytest.raises(BenchError, match="tspc_div8 has no xp7"):
+    with pytest.raises(BenchError, match="tspc_div8 has no xp7$"):
         feedback_driver(CASES / "divider_short.spice")
     with pytest.raises(BenchError, match="no subcircuit tspc_div8"):
         feedback_driver(CASES / "kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
