@@ -40,6 +40,8 @@ xcdecap3 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
 * switch drivers
 * every switch gate has a stronger on edge than off edge, so each pair makes before it breaks
 * the cross-coupled pairs pull each complementary pair of inputs onto one crossing
+* each last-stage pfet takes its gate through 1 kohm, because the first stage's edge through the pfet's gate-drain
+* charge lifted the switch gates about 70 mV above vdd while the pfet was still on
 * en gates the first stage and parks both switch pairs on dump, so the current sources run on and nothing recharges at enable
 XMUA1 upn up upe vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, to drive the larger lvt switch drivers
 XMUAE upe en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ static enable, four times the input device so the stack barely slows the edge
@@ -54,9 +56,11 @@ XMUX2 upn upbn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XMUX3 upbn upn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
 XMUX4 upbn upn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
 XMUA3 upg upn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
-XMUA4 upg upn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
+xrua4 upn upnp vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, slows the edge on the pfet's gate alone
+XMUA4 upg upnp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
 XMUB3 upbg upbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ on edge into 150 fF of lvt gate
-XMUB4 upbg upbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
+xrub4 upbn upbnp vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, slows the edge on the pfet's gate alone
+XMUB4 upbg upbnp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half-strength off edge
 XMDA1 dnn dn dne vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF on the pfd, as the source side, so up and dn carry equal loads
 XMDAE dne en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ static enable, four times the input device
 XMDA2 dnn dn vlocal vlocal sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF on the pfd, as the source side
@@ -69,10 +73,12 @@ XMDX1 dnn dnbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 XMDX2 dnn dnbn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
 XMDX3 dnbn dnn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of the input stage
 XMDX4 dnbn dnn vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the input stage
-XMDA3 dng dnn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off edge at about 0.65 of the on edge, trimmed so the sink's pulse is as wide as the source's
-XMDA4 dng dnn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
+XMDA3 dng dnn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ weak off edge, trimmed with dnn at the local level so the sink's pulse is as wide as the source's
+xrda4 dnn dnnp vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, slows the edge on the pfet's gate alone
+XMDA4 dng dnnp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
 XMDB3 dnbg dnbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off edge at about 0.7 of the on edge
-XMDB4 dnbg dnbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
+xrdb4 dnbn dnbnp vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, slows the edge on the pfet's gate alone
+XMDB4 dnbg dnbnp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on edge into 40 fF of switch gate
 
 * sink
 XMN1 ns ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 500 uA near 0.1 V overdrive for headroom at 0.40 V, 1 um long for matching

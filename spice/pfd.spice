@@ -10,9 +10,11 @@ xcdecap0 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ two units, about 2 pF
 xcdecap1 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
 
 * input filters
-* REF arrives with up to 0.13 V of overshoot from its driver, so both inputs reach their gates through a short low-pass
-xrinref ref refin vss sky130_fd_pr__res_high_po w=1 l=5.17 $ about 2 kohm, with xcinref about 30 ps
-xcinref refin vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF
+* REF comes at the full supply with up to 0.13 V of overshoot from its driver, and FB at the divider's local
+* supply, so REF is divided to about 0.9 of its swing and both inputs reach their gates through matched low-passes
+xrinref ref refin vss sky130_fd_pr__res_high_po w=1 l=5.17 $ about 2 kohm
+xrshref refin vss vss sky130_fd_pr__res_high_po w=0.35 l=18 $ about 18 kohm, REF's high level near the divider's own
+xcinref refin vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, about 30 ps with the resistors
 xrinfb fb fbin vss sky130_fd_pr__res_high_po w=1 l=5.17 $ same as REF, so the two edges keep their delay
 xcinfb fbin vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ same as REF
 

@@ -6,7 +6,7 @@
 * and stack nodes 0.17 to 0.24 V past the rails; the bleed sets the level before the clock starts
 xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=6.2 $ about 2.4 kohm, 0.2 V drop at ff with the bleed and the stages
 xrbleed vlocal vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 24 kohm, 70 uA bleed holds the drop with the clock stopped
-xcdecap vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, 30 fC a clock cycle moves vlocal by about 30 mV
+xcdecap vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, about 50 mV of ripple at the 0.8 GHz clock
 
 * stage 1
 xp1a n1a q1 vlocal vlocal sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two in series charge a1 within a 500 ps half period at ss
