@@ -42,9 +42,9 @@ xn4c q3 q2 n3c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26
 xn5c n3c b3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as stage 1
 
 * output buffer
-xp6 qb q3 vlocal vlocal sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small taper keeps the coupled overshoot on out low
-xn6 qb q3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.14 ad=0.14 ps=1.58 pd=1.58 $ as xp6
-xp7 out qb vlocal vlocal sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 as=0.72 ad=0.72 ps=5.58 pd=5.58 $ sharp fb edge into 30 fF keeps the pfd offset low
+xp6 qb q3 vlocal vlocal sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 as=0.64 ad=0.64 ps=4.98 pd=4.98 $ taper for xp7 on the local supply
+xn6 qb q3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as=0.32 ad=0.32 ps=2.78 pd=2.78 $ as xp6
+xp7 out qb vlocal vlocal sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ sharp fb rising edge from the local supply at ss keeps the detector's balance near zero
 xn7 out qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 as=0.36 ad=0.36 ps=3.08 pd=3.08 $ as xp7
 
 * wiring
