@@ -61,10 +61,10 @@ Detector latched at the operating point
   The first mismatch run of the pump bench (20 samples at tt, commit e4364eb) gave static errors up to 39 ps that jumped between neighbouring control voltages in one sample. With REF and FB low the detector's latches have no preferred DC state, and in those runs the operating point had up asserted, so the sink drove the filter, the source railed the dump node at 1.69 V, and the buffer took about 100 ns to bring it back, which polluted every measured cycle. Holding up and dn low at the operating point was not enough, because the flip-flops kept their state and asserted dn within 1 ns of release. The bench now sets the flip-flop nodes a and e low, the state that REF and FB leave after a reset, and measures the filter capacitance with the pump's inputs held idle. Sample 7 at 0.535 V then read -3.0 ps in place of -33.4 ps (scratch run of the bench's deck).
 
 Detector nodes over the stress limit
-  In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt, 1.94 V at ss and 2.14 V at ff (commit 374ebd8). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. This is open.
+  In the pump bench the detector put 2.05 V from drain to bulk of xnf1 at tt, 1.94 V at ss and 2.14 V at ff (commit 374ebd8). As c and g rise at the end of a reset, they bootstrap the latch nodes b and f about 250 mV above the supply, because both pull-ups of those nodes are off and the nfet that c drives couples its whole channel into b. The nodes inside the nfet stacks are pulled 0.2 to 0.38 V below ground by the channel charge of a device that turns off while its partner is already off. Every other fast node of the detector and of the switch drivers overshoots by 50 to 130 mV at ff and -40 C, against 60 mV of room at 1.89 V. Turning the c and g stacks over took b and f down to 140 mV but pulled sb 50 mV lower, and 4 fF on every stack node only took the deepest dip from 0.38 to 0.24 V. A chain of minimum inverters overshoots by 110 to 150 mV at ff and -40 C and a chain with a fan-out of four by 46 to 58 mV, so every detector node would need about four times its load. The detector now runs from a local supply (Local supplies for the divider and detector).
 
 Latch nodes lifted at the start of a reset
-  When rstd falls, c and upn (g and dnn on the FB side) rise together, and both couple into b (f) through the gates that b drives and through xpb2 as it turns off, while b has neither pull-up on and its pull-down has not yet started. At ff and -40 C b and f reached 2.142 V. Three changes were tried in turn, each on top of the last, in scratch runs of the pump bench's hand-over and aligned decks at code 3 and 0.85 V. Moving c and g to the drain-side nfet of the b and f stacks and halving xpc2 and xpg2 took b and f to 2.108 V, and the largest voltage became 2.124 V across xna1, because sa fell 0.23 V below ground as xna2 turned off with xna1 already off. Halving xnt2, which slows the falling edge of rstd, gave 2.121 V and widened the shortest up pulse at ff from 208 to 239 ps. About 9 fF of MIM on b, f, sa and se gave 2.031 V at ff, 1.930 V at tt and 1.838 V at ss, with the output skew unchanged (-4.4 and -3.7 ps at ff) and up pulses of 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss. The detector keeps all three changes. At ff every fast node still rises 110 to 140 mV above the 1.89 V supply (b and f, rst and t1, refb and fbb, and the pump's cross-coupled driver pair dnn and dnbn), against 60 mV of room, so the pump_stress row is still missed at ff. In the pump bench (commit 0aeab02, schematic) the largest device voltage is 1.926 V at tt (xnr1 in the hand-over run), 1.838 V at ss and 2.032 V at ff (xnf1, drain to bulk).
+  When rstd falls, c and upn (g and dnn on the FB side) rise together, and both couple into b (f) through the gates that b drives and through xpb2 as it turns off, while b has neither pull-up on and its pull-down has not yet started. At ff and -40 C b and f reached 2.142 V. Three changes were tried in turn, each on top of the last, in scratch runs of the pump bench's hand-over and aligned decks at code 3 and 0.85 V. Moving c and g to the drain-side nfet of the b and f stacks and halving xpc2 and xpg2 took b and f to 2.108 V, and the largest voltage became 2.124 V across xna1, because sa fell 0.23 V below ground as xna2 turned off with xna1 already off. Halving xnt2, which slows the falling edge of rstd, gave 2.121 V and widened the shortest up pulse at ff from 208 to 239 ps. About 9 fF of MIM on b, f, sa and se gave 2.031 V at ff, 1.930 V at tt and 1.838 V at ss, with the output skew unchanged (-4.4 and -3.7 ps at ff) and up pulses of 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss. The detector keeps all three changes. At ff every fast node still rises 110 to 140 mV above the 1.89 V supply (b and f, rst and t1, refb and fbb, and the pump's cross-coupled driver pair dnn and dnbn), against 60 mV of room, so the pump_stress row was still missed at ff, until the local supplies (Local supplies for the divider and detector). In the pump bench (commit 0aeab02, schematic) the largest device voltage is 1.926 V at tt (xnr1 in the hand-over run), 1.838 V at ss and 2.032 V at ff (xnf1, drain to bulk).
 
 Pump bench over its time budget
   The pump bench took 381 to 474 s of CPU a corner against its 2-minute budget, most of it in four oscillator points of 24 ns, each preceded by its own operating-point run, at about 3 s of CPU a simulated ns. The bench now starts each point with 0.6 pC into one tank node, runs it for 10 ns and reads the last two 2 ns windows once the swing has settled. A first kick of 60 fC left the swing still growing at 8 ns at ss (0.53 to 0.70 V over the last two windows), and the larger kick brings it within 1% of its final value by 7 ns there. On the cores of commit ea2c318, which still drifted, the points at tt read 0.1 to 0.7% below the 24 ns readings and the search kept code 2 in place of code 3. With the cores that settle within 10 to 20 ns (commit 0aeab02) it keeps code 3 at tt, as the 24 ns points did. A drift common to both points of the gain cancels in it. The gain is read from the searched code's VMID point and one point twice as far from VMID as the expected operating VCTRL (at least 0.1 V away), so that the operating VCTRL lies between them. The static error, the ripple and the skew come from the aligned run alone, as in the mismatch samples, and the HOLD runs use a 5 ns step limit, which changed the error by under 0.1 uV. At commit 0aeab02 the bench takes 164 s of CPU at tt, 148 s at ss and 136 s at ff, each on one thread.
@@ -115,7 +115,7 @@ Operating point singular at ff
 
 
 Feedback divider over the stress limit
-  With every device of the top watched in the loop bench (design review R25) the TSPC divide-by-8 reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks of the converter, divider and detector load at -40 C and 0.82 GHz. Clock feedthrough and charge sharing push the TSPC's floating and stack nodes 0.1 to 0.24 V past the rails. Static pass-gate toggle stages in its place reached 2.026 V, then 1.987 V with 8 fF on the latch nodes, 1.950 V with one local clock phase and lvt converter drivers, and 1.943 V at ff in the loop bench with loads on the replica and a wider pull-up (commits 6b421cb and f4d89bf), but the specification names a TSPC divider, so those stages were taken back (commit d0ada09). Widening their slave pass gate, to count a 0.95 GHz clock at ss and -40 C, had left the whole top without an operating point at tt. Within the TSPC form, kit MIM to ground on the dynamic nodes of the three stages (8 fF on a, b, n1 and n2, 18 fF on q) took the worst of the scratch deck from 2.131 to 1.982 V at ff and -40 C, and the divider still counted at ss from 0.72 to 0.92 GHz at both extremes, but in the loop bench it reached 1.969 V at ff with the converter at 1.958 V, and at tt FB's half period held 16.63 tank cycles in place of 16, so the bench stopped (commit d4f497e). lvt pull-downs in the converter's output and replica drivers on top of that took the scratch deck to 1.963 V, but left the loop bench's divider deck without an operating point at ff (commit 9a04089). Larger capacitors on the first stage stopped it counting 0.92 GHz at ss. Both changes were taken back. Capacitors chosen so that FB keeps its 16-cycle half period, checked in the loop bench's own divider deck at tt, are the next step. This is open.
+  With every device of the top watched in the loop bench (design review R25) the TSPC divide-by-8 reached 2.021 V at tt (loop bench through signoff sim, commit 28218de), and about 2.13 V at ff in scratch decks of the converter, divider and detector load at -40 C and 0.82 GHz. Clock feedthrough and charge sharing push the TSPC's floating and stack nodes 0.1 to 0.24 V past the rails. Static pass-gate toggle stages in its place reached 2.026 V, then 1.987 V with 8 fF on the latch nodes, 1.950 V with one local clock phase and lvt converter drivers, and 1.943 V at ff in the loop bench with loads on the replica and a wider pull-up (commits 6b421cb and f4d89bf), but the specification names a TSPC divider, so those stages were taken back (commit d0ada09). Widening their slave pass gate, to count a 0.95 GHz clock at ss and -40 C, had left the whole top without an operating point at tt. Within the TSPC form, kit MIM to ground on the dynamic nodes of the three stages (8 fF on a, b, n1 and n2, 18 fF on q) took the worst of the scratch deck from 2.131 to 1.982 V at ff and -40 C, and the divider still counted at ss from 0.72 to 0.92 GHz at both extremes, but in the loop bench it reached 1.969 V at ff with the converter at 1.958 V, and at tt FB's half period held 16.63 tank cycles in place of 16, so the bench stopped (commit d4f497e). lvt pull-downs in the converter's output and replica drivers on top of that took the scratch deck to 1.963 V, but left the loop bench's divider deck without an operating point at ff (commit 9a04089). Larger capacitors on the first stage stopped it counting 0.92 GHz at ss. Both changes were taken back. Capacitors chosen so that FB keeps its 16-cycle half period, checked in the loop bench's own divider deck at tt, were the next step. The divider now runs from a local supply instead (Local supplies for the divider and detector).
 
 Oscillator
 ----------
@@ -222,6 +222,63 @@ Unloaded third-stage output in the buffer
 
 Feedthrough above the supply in the last buffer stages
   At ff and -40 C out rose to 1.958 V and cp to 1.955 V (vco bench, commit b38db13), and every corner showed the same 65 to 70 mV above its supply. As the driver's gate rises, the driver's gate-drain capacitance, mostly the pfet's channel, pushes charge into out while the pfet still holds it high, and a standard nfet conducts only once its gate has passed about 0.5 V. cp takes the same kick from bp. These attempts were run on the buffer alone at ff and -40 C (3.45 GHz) and at ss and 125 C (3.28 and 3.42 GHz), where the buffer has the least speed to spare. A third stage of 4/1.45 um with 5 fF on cp took out to 1.942 V, but at ss and 125 C and 3.42 GHz the output gave runt pulses and its duty cycle fell to 28%. About 5 fF from cn to out, to cancel the feedthrough with the opposite phase, took out to 1.915 V, but the same capacitor coupled out's edges back into cn, which rose to 1.966 V, and at ss and 125 C out stopped 25 mV short of the supply. Cross capacitors from bn to cp and from bp to cn kept every node below 1.94 V at ff, but at ss and 125 C the buffer gave runt pulses at 3.28 GHz. A third stage split into two inverters, one for each driver gate and skewed so that each driver device turns off after the other has turned on, took out to 1.923 V, but its own outputs still reached 1.95 V, and at ss and 125 C the weak pull-down left the nfet gate at 0.62 V. The pull-downs of the third stage and the driver are now lvt at the same sizes, which shortens the time before the nfet conducts. The buffer alone then gave 1.939 V on out, 1.930 V on cp and 1.935 V on cn at ff and -40 C, and at ss and 125 C and 3.28 GHz its edges became faster (58.6 and 51.8 ps in place of 62.5 and 59.4 ps, 20 to 80%). Its duty cycle rose by 0.2 to 0.5% at the corners run (50.4 to 51.1%), because the duty loop's reference still allows for the old overshoot. In the vco bench's tuning deck at ff and -40 C (code 1 at 0.85 V) out reached 1.939 V, cn 1.937 V and cp 1.934 V. In the vco bench on commit 8626639 (schematic) out reached 1.941 V, cn 1.937 V and cp 1.936 V at ff, and out 1.859 V at tt, all at -40 C.
+
+Divider clock from the full supply
+  The TSPC divider alone on a supply 0.15 or 0.22 V below vdd, with the converter still on vdd, took its own stack nodes to 1.973 and under 1.95 V, but the converter's output swung to 1.937 V while a1 dipped below ground, so xp2a reached 2.040 V from gate to drain at ff and -40 C (scratch runs of the converter, divider and detector load behind both CML dividers, 3.2 GHz tank, in signoff's HSPICE-compatible mode). With the converter on the same drop the worst device was 1.968 V at 0.15 V and 1.914 V at 0.2 V. The converter now runs below vdd as well, so the divider's clock and its supply sit near the same level.
+
+Detector outputs as the level shift
+  With the detector's flip-flops, reset and first output stages on its local supply and its four output drivers on vdd, so that the pump saw full-swing inputs as before, the pump bench at ff (signoff sim, working tree before commit 02da0bc, extracted core) read 2.023 V from gate to source of xnir, REF's own overshoot at the pin, and 2.003 V between the pump's dnn and dnbn in the hand-over run. The static error moved from -0.68 to -5.28 ps and the output skew from -3.6 to -16.6 ps. The pump's first driver stage overshoots its supply by itself, so it moved to a local supply too, and the output drivers went back to the detector's own supply.
+
+Pump drivers on a local supply before the retrim
+  With the first stage of the pump's switch drivers on a local supply the balance gap at ff read 2.86 ps with a 2 kOhm drop and 3.05 ps with 1 kOhm, against 1 ps and against 0.43 ps before (pump bench at ff through signoff sim, working tree). The last stage, now driven from the lower level, switches the nfet sink switches and the pfet source switches later by different amounts. XMDA3 at 3.4 um in place of 2.8 gave 5.16 ps and at 2.0 um 0.36 ps, at about 3.5 to 4.6 ps a micron at ff and 7.3 ps a micron at tt. The first attempt's kick at tt read 2.11 mV against 2 mV (see REF overshoot into the detector on its local supply). XMDA3 is 2.2 um.
+
+Switch gates lifted by the last driver stage
+  With every other node of the detector and the drivers inside 1.93 V, the pump's switch gates dng, dnbg, upg and upbg still reached 1.956 to 1.960 V at ff and -40 C. The first stage's edge couples through the gate-drain charge of the last stage's pfet while that pfet is still on, about 5 fF at 27 V/ns into a few hundred ohms, and the same overshoot (upg at 1.968 V) was there before the local supplies. These were tried in scratch runs of the pump bench's aligned deck at ff. 9 to 38 fF of MIM on the four gates gave 1.952 V. The first stage's dnn pull-up at half width gave 1.945 V on dng and 1.964 V on dnbg. A 12 um pfet in place of 8 um gave 1.970 V on dng. 2 kOhm into each last-stage pfet's gate gave 1.915 to 1.924 V, but the gates then fell 0.06 V below ground as the nfet's own charge went unanswered, 1.952 V from vdd to dnbg in the pump bench. 1 kOhm gave 1.931 V and -0.044 V, and the drivers keep it.
+
+REF overshoot into the detector on its local supply
+  REF comes from two kit clock inverters at the full supply and rose to 2.018 V at ff, which no local supply removes. 22 and 32 fF of MIM on REF took it to 1.974 and 1.962 V (scratch runs). A 2, 3 or 4 kOhm resistor with 9 fF ahead of both input inverters took the gate to 1.957, 1.947 and under 1.947 V at ff, but at tt the kick rose to 1.55, 2.02 and 2.11 mV against 2 mV and the static error to -9.3, -11.5 and -13.4 ps, because REF swung to vdd and FB only to the divider's local supply, so the filter delayed FB more than REF. Thick-oxide (g5v0d10v5) input inverters with no filter took the gate overshoot off the thin devices, but their slow output lifted refb so that xpa1 reached 2.151 V at ff, and the static error read -17.1 ps at ff and -26.8 ps at tt, with the kick at 2.42 and 3.99 mV. REF is now divided to 0.9 of its swing (2 kOhm and 18 kOhm), close to FB's level, and both inputs pass 2 kOhm and 9 fF. The static error fell to 0.4 to 0.8 ps and the kick to 1.30 to 1.39 mV over the corners (pump bench, commit 0dbe0e9).
+
+Slow FB edge from the divider's local supply
+  In the loop bench at ss (commit 0dbe0e9) the transistor run's detector balance read -25.4 ps against 20 ps, so the run did not count as locked. FB's rising edge at ss took 84.5 ps over 20 to 80% of its swing against 41.3 ps on the full supply (scratch divider deck), because xp7 pulls up from 1.50 V. xp7 at 8 um with a wider xp6 and xn6 gave -20.1 ps. A diode-connected nfet in place of the bleed resistor, to draw less at ss, left the loop bench's step divider deck without an operating point at ss (source stepping failed). xp7 at 12 um, xp6 at 2.2 um and xn6 at 1.1 um gave -17.1 ps and every loop row met at ss (commit 67647f1).
+
+Local supplies for the divider and detector
+  The converter, the TSPC divider, the detector and the first stage of the pump's switch drivers each run from a local supply, a high_po drop resistor from vdd with a bleed resistor to ground and kit MIM decoupling, so the level is set before the first clock edge. The pump's last driver stage stays on vdd as the level shift, so the switch gates keep their full swing. The supplies need no bias. From the values their time constants are 0.5 to 4 ns, so they are up long before BIAS_EN takes effect (not simulated from power-up). The levels below are means over the active runs (scratch runs in signoff's HSPICE-compatible mode on commit 67647f1: the divider deck behind both CML dividers for the converter and divider, the pump bench's aligned deck for the detector and pump). The divider counted at every point, with a delay of 887 to 1,538 ps.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Block
+       - Drop and bleed
+       - Decoupling
+       - ff -40 C / 125 C
+       - tt -40 C / 125 C
+       - ss -40 C / 125 C
+     * - TSPC divider
+       - 2.4 kOhm, 24 kOhm
+       - 484 um\ :sup:`2` (1 pF)
+       - 1.678 / 1.669 V
+       - 1.587 / 1.579 V
+       - 1.501 / 1.493 V
+     * - Converter
+       - 1 kOhm, its own stages
+       - 256 um\ :sup:`2` (0.5 pF)
+       - 1.732 / 1.703 V
+       - 1.662 / 1.627 V
+       - 1.596 / 1.556 V
+     * - Detector
+       - 2 kOhm, 24 kOhm
+       - 968 um\ :sup:`2` (2 pF)
+       - 1.682 / 1.671 V
+       - 1.595 / 1.586 V
+       - 1.508 / 1.501 V
+     * - Pump driver first stage
+       - 1 kOhm, 24 kOhm
+       - 1,936 um\ :sup:`2` (4 pF)
+       - 1.773 / 1.765 V
+       - 1.686 / 1.681 V
+       - 1.598 / 1.595 V
+
+  The detector's supply dips by up to 80 mV at the edges and the divider's ripples by about 50 mV. On commit 67647f1, through signoff sim with the extracted core and the other blocks as schematics, pump_stress read 1.947 V at ff (xmnor1 of the pump's enable logic in the hand-over run), 1.861 V at tt and 1.778 V at ss, and top_stress 1.947 V at ff (xmie1 of the pump's enable logic), 1.863 V at tt and 1.775 V at ss, with the divider at 1.914 V and the detector at 1.864 V at ff. Every other row of the pump and loop benches was met at the three corners: balance gap 0.09, 0.43 and 0.88 ps, static error 6.1, 6.9 and 10.2 ps, kick 1.30, 1.22 and 1.64 mV, and the transistor run's detector balance -4.6, -9.8 and -17.1 ps at ff, tt and ss. The up and dn pulses are longer (281 to 287 ps at ff and 580 to 589 ps at ss with the pins aligned, against 238 ps and 458 to 470 ps), and the power at tt is 40.66 mW against 40.4. No mismatch samples, crossings, model bench or vco and iq benches were run on these blocks.
 
 Loop
 ----

@@ -4,7 +4,7 @@
 * local supply
 * the converter runs below vdd so that its output, the divider's clock, stays near the divider's own supply;
 * the self-biased stages draw a steady current, which sets the drop from the operating point on
-xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, 0.18 V at ff and 0.09 V at ss and -40 C
+xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, 0.11 to 0.19 V over the corners
 xcdecap vlocal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF against the output edges
 
 * input coupling

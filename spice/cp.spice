@@ -27,12 +27,12 @@ XMPR2 bias_p vcp pr1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 p
 XMPR1 pr1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ six fingers of the source, 1:10, 1 um long for matching
 
 * local supply
-* the drivers' first stage takes up and dn at the detector's own level, about 0.15 V below vdd, and runs from
+* the drivers' first stage takes up and dn at the detector's own level, about 0.2 V below vdd, and runs from
 * a supply of that level so that its nodes stay within the rating; the last stage runs from vdd and gives
 * the switch gates their full swing
-xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, 0.1 V at ff
+xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=2.6 $ about 1 kohm, 0.11 to 0.13 V with the bleed
 xrbleed vlocal vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 24 kohm, 70 uA bleed holds the level between pulses
-xcdecap0 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ four units, about 4 pF, so the 140 fC of an edge moves vlocal by about 35 mV
+xcdecap0 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ four units, about 4 pF, so an edge moves vlocal by about 45 mV
 xcdecap1 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
 xcdecap2 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit
 xcdecap3 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit

@@ -2,9 +2,9 @@
 .subckt pfd vdd vss ref fb up upb dn dnb
 
 * local supply
-* every stage runs about 0.15 V below vdd, because every fast node rises
-* 110 to 140 mV past its supply as the devices that drive it turn off; the bleed sets the level between edges
-xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=5.17 $ about 2 kohm
+* every stage runs about 0.2 V below vdd, because every fast node rose 110 to 140 mV past the supply
+* as the devices that drive it turn off; the bleed sets the level between edges
+xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=5.17 $ about 2 kohm, 0.20 to 0.22 V with the bleed
 xrbleed vlocal vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 24 kohm, 70 uA bleed, so the drop holds with REF stopped
 xcdecap0 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ two units, about 2 pF against the charge of a reset
 xcdecap1 vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decap unit

@@ -2,9 +2,9 @@
 .subckt tspc_div8 vdd vss clk out
 
 * local supply
-* every stage runs about 0.2 V below vdd at ff, because clock feedthrough and charge sharing lift the dynamic
+* every stage runs about 0.2 V below vdd, because clock feedthrough and charge sharing lift the dynamic
 * and stack nodes 0.17 to 0.24 V past the rails; the bleed sets the level before the clock starts
-xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=6.2 $ about 2.4 kohm, 0.2 V drop at ff with the bleed and the stages
+xrdrop vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=6.2 $ about 2.4 kohm, 0.21 to 0.22 V with the bleed and the stages
 xrbleed vlocal vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 24 kohm, 70 uA bleed holds the drop with the clock stopped
 xcdecap vlocal vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, about 50 mV of ripple at the 0.8 GHz clock
 
