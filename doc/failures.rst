@@ -278,7 +278,7 @@ Local supplies for the divider and detector
        - 1.686 / 1.681 V
        - 1.598 / 1.595 V
 
-  The detector's supply dips by up to 80 mV at the edges and the divider's ripples by about 50 mV. On commit 67647f1, through signoff sim with the extracted core and the other blocks as schematics, pump_stress read 1.947 V at ff (xmnor1 of the pump's enable logic in the hand-over run), 1.861 V at tt and 1.778 V at ss, and top_stress 1.947 V at ff (xmie1 of the pump's enable logic), 1.863 V at tt and 1.775 V at ss, with the divider at 1.914 V and the detector at 1.864 V at ff. Every other row of the pump and loop benches was met at the three corners: balance gap 0.09, 0.43 and 0.88 ps, static error 6.1, 6.9 and 10.2 ps, kick 1.30, 1.22 and 1.64 mV, and the transistor run's detector balance -4.6, -9.8 and -17.1 ps at ff, tt and ss. The up and dn pulses are longer (281 to 287 ps at ff and 580 to 589 ps at ss with the pins aligned, against 238 ps and 458 to 470 ps), and the power at tt is 40.66 mW against 40.4. No mismatch samples, crossings, model bench or vco and iq benches were run on these blocks.
+  The detector's supply dips by up to 80 mV at the edges and the divider's ripples by about 50 mV. On commit 67647f1, through signoff sim with the extracted core and the other blocks as schematics, pump_stress read 1.947 V at ff (xmnor1 of the pump's enable logic in the hand-over run), 1.861 V at tt and 1.778 V at ss, and top_stress 1.947 V at ff (xmie1 of the pump's enable logic), 1.863 V at tt and 1.775 V at ss, with the divider at 1.914 V and the detector at 1.864 V at ff. Every other row of the pump and loop benches was met at the three corners: balance gap 0.09, 0.43 and 0.88 ps, static error 6.1, 6.9 and 10.2 ps, kick 1.30, 1.22 and 1.64 mV, and the transistor run's detector balance -4.6, -9.8 and -17.1 ps at ff, tt and ss. The up and dn pulses are longer (281 to 287 ps at ff and 580 to 589 ps at ss with the pins aligned, against 238 ps and 458 to 470 ps), and the power at tt is 40.66 mW against 40.4. The model bench on the same commit met its rows at tt and ff, with the jitter estimate at 1.009 and 1.202 ps against 0.931 and 1.166 ps in the CI run of commit b498477 (fom_stretch missed as before). No mismatch samples, crossings, model bench at ss, or vco and iq benches were run on these blocks.
 
 Loop
 ----
