@@ -2,7 +2,7 @@
 .subckt buffer vdd vss inp inn out
 
 * input coupling
-xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, close to the first stage's gate load
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about five times the gate load
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xccp
 cwgp gp vss 2f $ wire and mim bottom plate estimate
 cwgn gn vss 2f $ wire and mim bottom plate estimate
@@ -12,23 +12,23 @@ cwgn gn vss 2f $ wire and mim bottom plate estimate
 * The feed resistors are the kit's linear high_po. Nodes fed only through the behavioural xhigh_po model made the top's operating point singular at ff.
 xrfp ap gp vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ about 73 kohm, holds the gate at the trip point
 xrfn an gn vss sky130_fd_pr__res_high_po w=0.35 l=72.6 $ matched to xrfp
-xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58 $ a faster edge on ap cuts the delay that the second stage's threshold spread moves
-xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=9.16 pd=4.58 $ long for matching, and strong, so ap sits lower and xmp2p has more overdrive
-xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58 $ matched to the other side
-xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=9.16 pd=4.58 $ matched to the other side
+xmp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.725 ps=6.16 pd=3.08 $ two 2.5 um fingers, because each stage's threshold spread adds to the outputs' delay mismatch
+xmn1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ strength of a 2 x 0.35 device at four times the area, because its threshold spread led the output delay spread
+xmp1n an gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.725 ps=6.16 pd=3.08 $ matched to the other side
+xmn1n an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ matched to the other side
 cwap ap vss 1f $ wire estimate
 cwan an vss 1f $ wire estimate
 
 * second stage
-xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 as=4.06 ad=2.03 ps=15.16 pd=7.58 $ largest share of the delay spread, so large, with more overdrive than the first stage's ratio gives
-xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.74 ad=0.87 ps=7.16 pd=3.58 $ two fingers for matching
+xmp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58 $ first stage ratio, so the same trip point
+xmn2p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ two fingers for matching, so stage two drives the third stage about twice as hard
 cwbp bp vss 1f $ wire estimate
 
 * second-stage load on an
 * The inn side drives nothing. Its second stage is kept only as gate load, so that inn loads the tank as inp does,
 * and nothing follows it, because a third stage and driver load there cost about a fifth of the buffer's power.
-xmp2n vdd an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 as=4.06 ad=2.03 ps=15.16 pd=7.58 $ as xmp2p
-xmn2n vss an vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 as=1.74 ad=0.87 ps=7.16 pd=3.58 $ as xmn2p
+xmp2n vdd an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58 $ as xmp2p
+xmn2n vss an vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 as=1.16 ad=0.58 ps=5.16 pd=2.58 $ as xmn2p
 
 * third stage
 * The pull-downs of the third stage and the driver are lvt. A standard nfet starts to conduct only once its gate has risen about 0.5 V, and until then the rising gate's feedthrough lifted the held-high output 60 to 70 mV above the supply at ff and -40 C.
