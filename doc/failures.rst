@@ -312,7 +312,22 @@ Q short of 90 degrees
   At tt the outputs stood 1.744 degrees from quadrature (commit 8c2f8dc). The divider's clock inputs load each I tank node with 45.2 and 45.6 fF at 3.2 GHz, and the dummy loaded each Q node with 43.4 fF. With a dummy on both tanks, or with neither, scratch runs put the cores at exactly 90.000 degrees. A MIM of about 3 fF on each dummy clock gate brings the Q load to 45.4 fF, and the error to 0.073 degrees at tt (commit 989fe1f). The trim does not track every corner exactly, and Q then stands 0.26 degrees short of 90 at ss and 0.95 beyond it at ff.
 
 Buffer delay mismatch over the I/Q limit
-  In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7). On the extracted core the worst sample rose to 3.237 degrees (CI run of commit 713a113). In the same one-buffer Monte Carlo, twice the width at the same length in the first three stages gave 0.513 ps, and the 20 samples' worst fell to 2.635 degrees, but the stronger third stage drove the driver's gate faster and its feedthrough lifted xbuf270.xmn4 to 1.952 V at ff, over the stress row (vco bench through signoff sim, uncommitted netlist on commit 713a113). Twice the width in the first two stages alone gave 0.490 ps with the third stage unchanged, and the worst sample was 2.944 degrees with device_stress at 1.944 V at ff (commit 0d12b30), which is kept. A doubled third stage would also need a slower driver gate edge.
+  In the 20-sample run at tt the worst sample was 6.178 degrees and 4 samples were over 3 degrees (commit 8c2f8dc). The saved waveforms put the buffer's delay mismatch at 0.96 ps sigma and the cores' own I-to-Q phase at 0.58 degrees sigma. A Monte Carlo of one buffer over 16 seeds gave 1.051 ps, led by the first-stage nfet (0.48 ps), the second-stage pfet and third-stage nfet (0.38 and 0.36 ps) and the duty-cycle loop's devices (0.24 ps each). In that Monte Carlo the loop at 4/4 with its mirror at 2/2 and a 4/0.3 third-stage nfet gave 0.995 ps, the first-stage nfet at 2/0.7 alone 0.836 ps, the first stage with the loop 0.730 ps, a 7.5/0.5 second-stage pfet 0.749 ps with 30 ps more delay, and a 10/0.7 one left the loop unsettled. The first-stage nfets are now 2/0.7 and the loop's devices 4/4 (0.705 ps), and the worst of the 20 samples at tt was 2.835 degrees (commit 0e71bc7). On the extracted core the worst sample rose to 3.237 degrees (CI run of commit 713a113). In the same one-buffer Monte Carlo, twice the width at the same length in the first three stages gave 0.513 ps, and the 20 samples' worst fell to 2.635 degrees, but the stronger third stage drove the driver's gate faster and its feedthrough lifted xbuf270.xmn4 to 1.952 V at ff, over the stress row (vco bench through signoff sim, uncommitted netlist on commit 713a113). Twice the width in the first two stages alone gave 0.490 ps with the third stage unchanged, and the worst sample was 2.944 degrees with device_stress at 1.944 V at ff (commit 0d12b30), which is kept. A doubled third stage would also need a slower driver gate edge. Later attempts to cut the spread further (the entries below) did not hold up in the iq bench at ff, and these sizes stand.
+
+Buffer delay spread by device
+  A scratch bench through signoff sim drove one buffer with an ideal differential sine at each corner's tank amplitude and common mode (0.454, 0.496 and 0.418 V a side at tt, ff and ss, read from the iq bench's corner runs) into 50 fF, and offset the gate of each device in turn by its one-sigma threshold mismatch from the kit's coefficients. On the sizes of commit 6d7e7d8 the summed spread of the rising edge was 0.527 ps at tt, 0.390 ps at ff and 0.677 ps at ss. At ss the third-stage nfet led (0.396 ps), then the second-stage pfet (0.372 ps), the first-stage nfet (0.221 ps), the driver nfet and third-stage pfet (0.164 and 0.160 ps) and the loop's four devices (0.11 ps each). A Monte Carlo of four buffers over 20 seeds at ff gave 0.35 to 0.40 ps a buffer and 0.56 to 0.64 degrees a deviation, as the sum predicts. The first stage is slow: at ss ap swings only 0.45 V and lags gp by 94 degrees, and the second-stage pfet switches on that edge at low overdrive.
+
+Where the ff spread comes from
+  In the iq bench's 20 seeds at ff on commit 6d7e7d8 with the extracted core (deviations 1.35 to 1.42 degrees sigma), the cores' own I-to-Q phase, read from the tanks' differential zero crossings, had a sigma of 0.976 degrees, and the difference between the I and Q buffers' delays 0.568 degrees, with a covariance of 0.29 square degrees between the two. The two buffers on one tank differed by 0.623 degrees, about 0.44 degrees a buffer, which agrees with the scratch Monte Carlo. The rest of the buffer part follows the cores: the I and Q tanks' amplitudes differ by 8.1 mV sigma, and at ff a buffer's delay moves by 30 fs a millivolt of amplitude. The cores' own share alone is above the aim of 0.8 degrees sigma at ff, so the buffers cannot bring the deviations there by themselves. A buffer's input capacitance spread, 7 to 14 aF in the same sensitivity bench, is far too small to move the cores' phase.
+
+Stronger first stage against the delay spread
+  With the first stage at 10/0.35 and 8/0.5, a 14/0.35 second-stage pfet, a 4/0.3 third-stage nfet, a 7/0.21 driver nfet, an 8/8 loop pair on an 8 x 8 um filter capacitor, and the inn side cut to its first stage with its second stage as gate load only, the summed spread fell to 0.372 ps at tt, 0.293 ps at ff and 0.464 ps at ss, at 2.68 mW a buffer at tt against 2.46. Each input then loaded the tank with 25.5 fF at 3.2 GHz against 19.8 fF, the ff operating point moved from code 5 to codes 3 and 4, and the 20 ff seeds' deviations rose to 1.85 to 1.89 degrees sigma, worst sample 4.379 degrees (commit ef5778e). The two buffers on one tank differed by 0.437 degrees, but the cores' own I-to-Q phase rose to 1.379 degrees sigma on the same core draws, so the cores' spread depends on their operating point.
+
+Later stages and loop resized for matching
+  With the first two stages as before and the rest as above (0.360 ps at ff and 0.582 ps at ss, and about 0.5 mW less a buffer), the 20 ff seeds read 1.48 to 1.57 degrees sigma, worst sample 4.607 degrees (commit 224faaf). The cores' phase was unchanged (0.975 degrees) and the buffers on one tank differed by 0.458 degrees, but the I and Q buffers by 0.689 degrees, because the slower chain (13 ps more delay) moved by 41 fs a millivolt of tank amplitude against 30. The last windows of each run still moved by 0.02 to 0.04 degrees, because the larger pair's gate on fo slowed the loop. In the vco bench at ff the 7/0.21 driver nfet's feedthrough lifted xbuf180.xmn4 to 1.9575 V, over the stress row (406.8 s of CPU, 180,080 points). The buffer went back to the sizes of commit 6d7e7d8 (commit 9e0f5cf).
+
+Other buffer sizes in the sensitivity bench
+  Each at ss against 0.677 ps: a 14/0.5 second-stage pfet with the old first stage gave 0.720 ps, because it loaded ap and the third-stage nfet's share rose to 0.454 ps. An 8/0.35 one after the stronger first stage gave 0.576 against 0.531 ps. A 7.7/0.21 third-stage pfet left the loop unsettled after 100 ns. The whole loop at 8/8 on the old capacitor gave 0.647 ps but slowed the loop. Feed resistors of 218 kOhm, for three times the loop gain, gave 0.326 ps, but the loop rang with a period near 60 ns and settled only after about 120 ns, because the feed resistor and the gate's capacitance put a pole near the loop's bandwidth. Three times the tail current on three times the filter capacitance gave 0.442 against 0.464 ps, with the edge still moving 0.18 ps between the last two 10 ns windows. The inn side's third stage and driver load drive nothing and cost about 0.46 mW a buffer at ss, but cutting them was run only together with the resizing above.
 
 Benches
 -------
