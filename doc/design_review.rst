@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level. The drawn-core work then fixed R29 and R30 on the extracted core, met the row for rest that R24 asked for, and measured R5 and C1 on the new iq bench. The crossing runs gave R31, the jitter budget R32, the work on CI's cost R33, and the I/Q spread of the last CI run R34.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand, and nothing was simulated at that stage (R1 to R12). A second reading of the plan and the specification added cases C1 and C2. The first loop on transistors was then read as a designer reads it, with short schematic runs of the landed design, which gave R13 to R18. The oscillator core re-centred for R13 changed the architecture, so one more reviewer with no part in it was given only the specification, the plan and the new core's netlist, and worked headroom, start-up and stress at the extreme corners by hand and in short scratch runs (R19 to R21, on the core of commit 6167c68). R22 came from the stress runs of the divider and buffers at ff. The logic, model and corners work (commit 17b5be1) was then read as a whole, with the waveforms of a clean-clone CI run, a fresh reading of the design and a profile of one oscillator deck, which gave R23 to R29. Each case was checked with the shortest run before it was fixed, and the table says where a case did not hold. R30 came from the band search at the measured hold level. The drawn-core work then fixed R29 and R30 on the extracted core, met the row for rest that R24 asked for, and measured R5 and C1 on the new iq bench. The crossing runs gave R31, the jitter budget R32, the work on CI's cost R33, and the I/Q spread of the last CI run R34. The drawn cores of commit 6d7e7d8 were then read as a whole (netlists, benches, datasheet, plots, the tt loop run's logs and the iq bench's 20 seeds at ss and ff), which gave R35 to R43.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the table says so, and that part is on the pending list.
 
@@ -194,3 +194,48 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - risk
      - Not fixed. The buffers' delay mismatch is the larger share, and wider buffers took the worst sample from 3.24 to 2.94 degrees at the cost of power and of stress at ff (Design failures, Buffer delay mismatch over the I/Q limit). The digitally trimmed quadrature correction that the specification leaves to later work would remove it.
      - Row iq_error (20 samples at tt), and benches/iq_spread.py on the same run for the means and sigmas.
+   * - R35
+     - signoff runs the iq bench's 20 fixed-seed samples at tt only, where the corner error is 0.24 degrees and the worst sample 2.55. The same seeds at ff on commit 6d7e7d8 give a worst sample of 3.68 degrees, means of +0.70, -0.74, +0.99 and -0.96 degrees and sigmas of 1.35 to 1.42 degrees for the four successive pairs; at ss three samples read 3.16 to 3.25 degrees and sample 11 stops with its phases still moving. Without mismatch ff reads +1.02, -0.94, +0.98 and -1.05 degrees, the Q pair about 1 degree off quadrature from the I pair. The case held: the ff corner run read 1.0985 degrees and the 20 ff seeds a worst of 3.685 degrees with the same sigmas (iq bench through signoff sim on commit 6d7e7d8). The ss sample 11 was not rerun.
+     - blocking
+     - The corner error is fixed at its cause. The dummy on the Q tank copied only the first divider's clock input, trimmed at tt, so its load did not follow the switching divider over process and temperature. It is now a device-by-device copy of both divider stages on bias outputs of their own, and the corner error at the operating point reads 0.11 degrees at ff and 0.18 to 0.23 degrees at tt and at ss at both temperature extremes (iq bench through signoff sim, commit 5934ece, Design failures, Dummy load that followed the divider at tt only). With the lock window's ends the ff corner run reads 0.112 degrees (commit 09ab09f). The iq bench also reads the codes that the search keeps for 3.12 and 3.28 GHz at -40 and 125 C, runs an unsettled run on to twice its length, and benches/iq_spread.py gives a union bound on the share of parts over 3 degrees; `make mismatch` runs the 20 seeds at ss and ff. The spread is not cut. Two resizings of the buffers made the ff spread worse (1.48 to 1.89 degrees sigma), and the waveforms of the 20 ff seeds put the cores' own I-to-Q phase at 0.976 degrees sigma, above the aim of 0.8 with perfect buffers (Design failures, I/Q outputs). The spread stays open on the pending list (iq_spread).
+     - Rows iq_error_corners and iq_sequence at tt, ss and ff with the lock window's ends, and iq_error (20 samples at tt), in the CI run of commit 09ab09f; `make mismatch` after it for ss and ff.
+   * - R36
+     - The cores' impulse sensitivity comes from 24 kicks 1.13 ns apart in one transient, told apart only by a fit of two transients near 1 and 5 ns, and Design failures (Kicks that traded their steps) records a spread of up to a factor of 2 in its rms, 6 dB, larger than the jitter margin at ff, where the oscillator devices carry 45% of 1.166 ps. No case checks the whole estimate against a known answer: the cores alone read about 15 dB worse than a Leeson figure of their own tank, and the coupled pair 4 dB worse than one core, where the original measured its pair 1.84 dB better (Noise Property of a Quadrature Balanced VCO, Section IV). The jitter runs only at each corner's own temperature.
+     - major
+     - Not fixed yet, and the case has not been rerun. An oscillator whose phase noise has a closed form (one tank of the coil model's values with a noiseless negative conductance, its loss the only source) is to be taken through the same kicks, fit and .noise and agree within 1 dB at 100 kHz, 1 MHz and 10 MHz; the kicks are to be spaced so that each one's transients end before the next is read, with two charges for linearity; the estimate is to run at both temperature extremes at every corner.
+     - The known-answer case in CI and row jitter (model bench), once built. Listed on the pending list (jitter_estimate).
+   * - R37
+     - The budget's loop transfer takes the oscillator gain from the fitted table's wide secant, where the local gain is up to 1.36 times it (R24), and it leaves out the coils' secondary losses and VTAIL's noise, the varactor and bank feeds' noise, which tunes the capacitors as VVAR does, the noise of the tank's loads (buffers, divider and dummy), and the divider chain's real edges.
+     - major
+     - Not fixed yet. The gain is to come from the 30 mV secant at the operating point, as the loop bench's, and the missing sources are to be added.
+     - Jitter by source in the datasheet, once built. Listed on the pending list (jitter_estimate).
+   * - R38
+     - The vco bench loads the second divider with nothing after it, the loop bench runs the operating code only, and the model times the divider at 3.2 GHz, while code 0 at 0.40 V puts about 917 MHz into the TSPC divider at ff and code 7 at 1.30 V puts the slowest clock into the second divider with its 40 fF loads. A miscount in a search window keeps the wrong band or sets CAL_FAIL at every retry.
+     - major (coverage)
+     - Fixed by a divider bench. The whole feedback chain, with the detector as FB's load, is driven by an ideal differential sine at the corner's smallest tank swing, swept from 5% below the lowest band to 5% above the highest at -40 and 125 C, and every FB period after the chain's start must hold 32 input cycles. The case did not hold: no miscount at tt, ss, ff or the four crossings (divider bench through signoff sim, commit e45b8b5), and none at tt, ss and ff on the local supplies of R42. The count does catch a real fault: with the second stage's 40 fF loads removed, ff_hot gave 27 miscounts at 125 C. The bench also prints the first stage's sensitivity curve and its free-running frequency.
+     - Row divider_count at tt, ss and ff in the CI run of commit 09ab09f, and the divider bench in `make crossings`.
+   * - R39
+     - BIAS_EN low for a short time (the control register's enable cleared and set, or a short reset): the VVAR follower's bypass delay discharges through 200 kOhm and 2 pF. In a scratch run of the bias block alone at ff (commit 6d7e7d8) the bypass held 193 ns after a first BIAS_EN rise, but after BIAS_EN was low for 300 ns it held only 49 ns, and VVAR was 0.025 V 90 ns after re-enable and 0.10 V after 190 ns, while the cores restart within about 56 ns at ff. That is the state that put 1.965 V on the bank switches at ff and -40 C (Design failures); the stress was not simulated with the cores.
+     - major
+     - Not fixed yet, and the case has not been run with the cores. The delay node is to be discharged at once when BIAS_EN falls, or the sequencer is to hold a minimum off time, with the case kept as a start case of the vco bench.
+     - A restart case with BIAS_EN low for 300 ns at ff and -40 C, stress watched, once built. Listed on the pending list (bias_restart).
+   * - R40
+     - The oscillator alone reads -99.1, -98.9 and -96.2 dBc/Hz at 1 MHz (tt, ss, ff), 25 to 30 dB above a Leeson figure of its tank (about -125 dBc/Hz for a Q of 10 and 4 mA a core), and its figure of merit -157.3, -157.6 and -154.0 dB against the stretch row's -172 dB. VVAR tunes the varactors at the full gain behind a filter whose 800 kHz corner lies inside the 2 MHz loop bandwidth, and leads the jitter at tt (51%) and ss; the pump leads in band (-94 dBc/Hz at 10 kHz, on a flicker slope); the pair's flicker leads at ff and -40 C. The bias spends 7.7 mW, most of it in VVAR's 2.8 mA follower and its ptat copy.
+     - major
+     - Not fixed yet. VVAR's filter corner is to lie far below the loop bandwidth, the bias power is to come down toward 2 mW, and the pump's and the pair's flicker are to be designed down, aiming at -115 dBc/Hz or lower at 1 MHz for the oscillator alone and 0.5 ps of jitter at every corner.
+     - Row fom_stretch (stretch, gates nothing) and the jitter shares by source, model bench at every corner.
+   * - R41
+     - The whole transistor run stops 10 REF cycles after the step, 26 ps from lock, while the specification's transistor loop runs for 40 REF cycles from near lock. At tt it took 181 CPU-seconds for 37,528 time points in the clean-clone CI of commit 6d7e7d8, so 40 cycles cost about 8 CPU-minutes a corner on that machine and about 20 on the landing machine, not the 30 minutes that the README gives as the reason for the two-run form.
+     - major
+     - Not fixed yet. The whole transistor top is to run 40 REF cycles after the step, be judged by the lock rule on its own last 8 cycles, and be compared with the model and the settling run over all 40.
+     - Rows lock_typical, lock_corners and model_agreement, once the run is lengthened. Listed on the pending list (transistor_loop_cycles).
+   * - R42
+     - top_stress and pump_stress stay open after three attempts: the TSPC divider reaches 2.018 V at tt and 2.129 V at ff, the detector 2.031 V at ff, and at the crossing ss_rlow pump_stress reads 2.056 V and top_stress 2.127 V. Each fast node rises 110 to 140 mV above its supply through the gate-drain charge of a device turning off.
+     - major
+     - Fixed. The converter, the TSPC divider, the detector and the first stage of the pump's switch drivers run from local supplies 0.11 to 0.22 V below VDD, each a drop resistor with a bleed and kit MIM decoupling inside its own block. The pump's last driver stage stays on VDD and shifts the level, so the switches keep full swing, and REF is divided to FB's level in the detector's input filter. pump_stress reads 1.947 V at ff and top_stress 1.947 V, with the worst devices now in the pump's enable logic, and every pump, loop and model row stays met (pump and loop benches through signoff sim, commit 67647f1, Design failures, Detector and TSPC divider). The margin at ff is 3 mV, and the crossings have not been run on the new supplies.
+     - Rows pump_stress and top_stress at tt, ss and ff in the CI run of commit 09ab09f, and divider_count for the count on the lower supplies.
+   * - R43
+     - benches/model.py and benches/noise.py import each other, and model.py holds about 1,200 lines of characterisation, fitting and scenarios. The budgets of the model and pump benches and of CI are given in seconds, which moved by a factor of 2.4 between two machines for the same time points.
+     - minor
+     - Not fixed yet. The imports are to go one way, model.py is to be split along its three jobs, and the budgets are to be counted in time points with the CPU a point beside them.
+     - Read, and the README's cost table.

@@ -134,10 +134,10 @@ The macro's ports, the control logic's ports and its registers are listed in the
 | cml_div2 | spice/cml_div2.spice | CML master-slave divide-by-2, AC-coupled clock |
 | cml_div2_slow | spice/cml_div2_slow.spice | the second divide-by-2: cml_div2 with 40 fF of MIM on each latch node, so that its latches cannot run faster than their 1.6 GHz clock at ff, 1.71 V and 125 C |
 | div_dummy | spice/div_dummy.spice | a device-by-device copy of the I tank's two CML divide-by-2 stages (cml_div2 into cml_div2_slow) on the Q tank, each stage on its own 50 uA bias output (ib_dummy from the beta multiplier as for the divider, ib_dummy2 from the flat reference), so that both tanks carry the same load at every corner |
-| cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS |
-| tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages |
-| pfd | spice/pfd.spice | nine-NAND detector, reset pulse 238 to 242 ps at ff, 317 to 322 ps at tt and 458 to 470 ps at ss (pump bench runs at commit 0aeab02, schematic) |
-| cp | spice/cp.spice | 500 uA cascoded current-steering pump with 1 um mirrors for matching, lvt folded-cascode charge-sharing buffer, HOLD |
+| cml2cmos | spice/cml2cmos.spice | 0.8 GHz CML to CMOS, on a local supply below VDD (1 kOhm drop, 0.5 pF of MIM) |
+| tspc_div8 | spice/tspc_div8.spice | three TSPC divide-by-2 stages on a local supply about 0.21 V below VDD (2.4 kOhm drop with a 24 kOhm bleed, 1 pF of MIM), so that the overshoot of a node whose device turns off stays within the rating |
+| pfd | spice/pfd.spice | nine-NAND detector on a local supply about 0.2 V below VDD (2 kOhm drop with a 24 kOhm bleed, 2 pF of MIM), REF divided to FB's level in its input filter; reset pulse 281 to 287 ps at ff and 580 to 589 ps at ss (pump bench through signoff sim, commit 67647f1, schematic) |
+| cp | spice/cp.spice | 500 uA cascoded current-steering pump with 1 um mirrors for matching, lvt folded-cascode charge-sharing buffer, HOLD; the first stage of its switch drivers on a local supply (1 kOhm drop, 4 pF of MIM) and the last stage on VDD, which shifts the level so that the switches keep full swing |
 | loop_filter | spice/loop_filter.spice | R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF, kit resistors and MIM |
 | pilqa | spice/pilqa.spice | the top |
 
@@ -149,7 +149,7 @@ The macro's ports, the control logic's ports and its registers are listed in the
 | pump | benches/pump.py | the detector driving the pump into the filter at the operating VCTRL, REF through two kit clock inverters and FB through a copy of the TSPC divider's last stage, with the oscillator gain measured in the same run: static phase error (each corner and 20 mismatch samples at tt), reference spur, pump current and matching and the dump node at 1.71 V at -40 and 125 C, HOLD settling from either rail, the CP_EN kick, the detector's output skew, device stress |
 | model | benches/loop.py model | the blocks at -40, 27 and 125 C, fitted into the real-number model's parameter file, then the model's loop margin, temperature ramps and cold starts in Icarus, and the random-jitter estimate (benches/noise.py and model/jitter.py): the cores' impulse sensitivity from 24 charge kicks in one transient at the operating point against an unkicked run, each device's noise from .noise at 12 bias points of the cycle, and every source through its closed-loop transfer from the measured pump current, oscillator gain and filter, integrated from 10 kHz to 40 MHz |
 | loop | benches/loop.py loop | the operating point at the corner, then the specification's two runs: a settling run of the transistor detector, pump and filter around a behavioural oscillator and divider fitted in the same bench run, through a 100 ps phase step and 200 REF cycles, and ten REF cycles of the whole transistor top from lock through the same step, with the model on that step and the stress of every device of the top |
-| iq | benches/iq.py | both cores with their coils, bias, the four buffers (50 fF each), the first CML divider on I and its dummy on Q, at the loop's operating point: the phase between successive buffered outputs from both start sequences (I kicked a quarter period before Q, and Q before I), the worst deviation from 90 degrees and the runs that settled with CK90 leading CK0; 20 fixed-seed mismatch samples at tt, each from the I-first start; in its corner runs, the power of each block from ammeters on the blocks' supply pins. benches/iq_spread.py gives the mean and sigma of the signed deviations over a mismatch run |
+| iq | benches/iq.py | both cores with their coils, bias, the four buffers (50 fF each), the divider chain's two CML stages on I and their copy on Q, at the loop's operating point: the phase between successive buffered outputs from both start sequences (I kicked a quarter period before Q, and Q before I), the worst deviation from 90 degrees and the runs that settled with CK90 leading CK0; in its corner runs also the I-first start at the codes that the band search keeps for 3.12 and 3.28 GHz at -40 and 125 C, and the power of each block from ammeters on the blocks' supply pins; 20 fixed-seed mismatch samples at tt, each from the I-first start. A run whose last two windows still differ by more than 0.1 degree runs on to twice its length and is read at the first window that settles. benches/iq_spread.py gives the mean and sigma of the signed deviations over mismatch runs, and a union bound on the share of parts with a deviation over 3 degrees from normal distributions with those means and sigmas |
 | core | benches/core.py | two extracted cores coupled through their coil models, with the bias block, code 0 at VCTRL 0.40 V at -40 and 125 C (configuration pilqa_vco) |
 | logic | benches/logic.py | the self-checking testbench of pilqa_ctrl around the real-number model over the corner range of its parameters, and the Icarus reset test |
 | flow | benches/flow.py | flow/run.sh, pilqa_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at its slow and fast corners with a 5% derate, then the route violations and the worst setup and hold slack of the two corners from the flow's reports |
@@ -177,9 +177,9 @@ There are two configurations. signoff/pilqa.toml judges the whole PLL, its bench
 | `make layout` | the core's GDS, build/gds/vco_core.gds, from layout/vco_core.py |
 | `make extract` | the core's extraction through signoff and its merged netlist in build/pex/ |
 | `make plots` | the tuning and lock plots in doc/ from the last `make vco` and `make lock` |
-| `make mismatch` | the pump bench's 20 fixed-seed mismatch samples at ss and at ff, outside CI |
+| `make mismatch` | the pump and iq benches' 20 fixed-seed mismatch samples at ss and at ff, then benches/iq_spread.py on the iq runs, outside CI |
 | `make flow` | the logic's stock-flow run and its figures, as the flow bench runs it |
-| `make crossings` | the pump, iq and loop benches once at each crossing that CI does not run (signoff/crossings/pilqa_crossings.toml), with a table of their rows, outside CI |
+| `make crossings` | the pump, iq, divider and loop benches once at each crossing that CI does not run (signoff/crossings/pilqa_crossings.toml), with a table of their rows, outside CI |
 | `make coil` | the vco and iq benches at ss on a copy of the tree whose coil loss follows the kit's top-metal temperature coefficients, outside CI |
 | `make pull` | the pull bench at tt, outside CI |
 
