@@ -329,6 +329,13 @@ Code steps with a carry held 4 ns
 Operating point from one stepped run, again
   The iq bench now reads loop.operating_point's two probes of a code in one stepped run, a cut that CI over its budget on two cores dropped before, because the lock window's ends add about 35,000 time points to every corner run and the samples pay for them. At tt the two samples' operating points moved from 0.7737 and 0.7767 V to 0.7833 and 0.7865 V, and their errors from 1.487 and 1.686 degrees to 1.517 and 1.765 at 52.6 in place of 50 steps a cycle of 3.28 GHz, and to 1.506 and 1.753 at the bench's 36.5 (scratch copies of the bench at commits 6d7e7d8 and 85d4d73 through signoff sim, extracted core). A sample took 17,779 time points before, 14,304 with the stepped operating point and 11,131 at 36.5 steps. Sample 2 still moved by about 0.035 degree a window between 60 and 90 ns, so part of the difference may lie in how far it had settled.
 
+Tank mismatch behind the cores' own I-to-Q spread
+  At ff the iq bench's 20 samples put the cores' own I-to-Q phase (the tanks' differential zero crossings) at 0.976 degree sigma. A scratch bench ran both extracted cores and the bias at code 5 and 0.83 V, kicked I first as in the iq bench, and read that phase over 50 to 60 ns with one device of the I core offset at a time (threshold for MOSFETs, area for MIMs, by the kit's mismatch coefficients). The phase per one sigma, with the top's buffers and dividers on the tanks, was 0.30 degree for the fixed capacitor xcf0 (0.037% of its area), 0.14 for each varactor xvp and xvn (0.34 mV), 0.045 for each of the 10 bank MIMs switched in at code 5, 0.057 and 0.059 for xm1 and xm2, 0.016 for each varactor coupling MIM, 0.004 for each split tail and under 0.001 for a bank switch. Offsetting either device of a pair moved the phase the same way, so the spread comes from detuning one core against the other, not from asymmetry inside a core. These figures come from five-sigma offsets. With matched 40 fF loads in place of the buffers and dividers they agreed within 0.006 degree, and the pair's, a varactor's and xcf0's did so at one and at minus five sigma as well.
+
+  The current path is not linear. At one sigma the bias's xout_core_i moved the phase by -0.079 degree, and xreference, xsource_diode, xcopy and xsource of the core's own mirror by 0.01 to 0.03. With the matched loads the same offsets gave +0.090 for xout_core_i and -0.11 for xsource_diode, and five sigma of xout_core_i gave -0.007 degree a sigma one way and +0.21 the other. Taking the Q core's devices as equal to the I core's, the devices above give 0.58 degree over both cores, against 0.664 degree sigma from 20 samples of the same deck and 0.464 with the matched loads (scratch bench through signoff sim at ff and -40 C, extracted core, commit 23cc950). The sum leaves out the bank's off units, the resistors, the cascodes and every mismatch parameter other than threshold and MIM area. The buffers' and divider's inputs add about 0.47 degree on the tanks, and the rest of the 0.976 was not separated (the iq samples ran at their own operating points, code 4 in half of them). Of the cores' own variance the MIMs carry about two thirds (0.33 degree a core), the varactors a quarter, and the pair and the current path about 5% each.
+
+  One core's xcf0 offset by 0.037% of 0.33 pF detunes its tank by about 49 ppm (2 nH across the tank at 3.195 GHz) and moved the phase by 0.30 degree, so the phase is about 54 times the tanks' relative capacitance difference. In the usual analysis of coupled LC oscillators this ratio is of the order of the tank's Q over the coupling strength, which puts the coupling near 0.2 of the core current for the coil's Q of 10. No cheap change was found. A MIM's relative mismatch falls only with its own area, so at a fixed tank capacitance the MIMs' share is the same however the capacitance is split. Halving it needs four times the tank capacitance at a quarter of the inductance, and about four times the core current for the same swing. Twice the coupling strength halves every tank term, but it raises the phase noise, because the tanks then run further from resonance, and it needs wider split tails, which load the tank and narrow the tuning range. Four times the varactors' area halves their share, at the cost of Q at a longer channel or of range at a wider one. A bias output mirror of four times the area would halve a term of about 5% of the variance, so it was left alone.
+
 Benches
 -------
 
