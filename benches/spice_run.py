@@ -2,6 +2,7 @@ import fcntl
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor, wait
@@ -180,9 +181,17 @@ def run_ngspice_alone(deck, cwd, timeout):
     )
     expired = threading.Event()
 
+    # the child is killed by its pid, because Popen.kill() polls first and may reap an exited child, after
+    # which wait4 below finds no child and the run's usage is lost
+    def kill():
+        try:
+            os.kill(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
     def expire():
         expired.set()
-        process.kill()
+        kill()
 
     timer = threading.Timer(timeout, expire)
     timer.start()
@@ -193,7 +202,7 @@ def run_ngspice_alone(deck, cwd, timeout):
             lines.append(line)
             if any(pattern.search(line) for pattern in FALLBACK_PATTERNS):
                 fallback = line.strip()
-                process.kill()
+                kill()
                 break
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -306,6 +306,9 @@ Detector balance is not where the loop rests
 Detector start from the operating point
   The loop bench starts the top from a forced operating point with the detector free, and in the first 5 ns at tt the detector's xnr1 reached 2.146 V (commit 3610868). The stress of the top is judged from 10 ns on, and the peaks of the start are printed apart.
 
+Top's operating point lost with KLU at ff
+  With the dummy's copy of both divider stages on the Q tank, the loop bench's whole-top deck at ff stopped with "source stepping failed" in the CI run of commit 09ab09f, and every loop row at ff gave no value. tt and ss converged. The same deck's operating point alone failed in both gmin methods and in source stepping with KLU, converged by source stepping with the sparse solver, converged with KLU once the dummy was taken out, and converged with KLU and 1 TOhm from every node to ground, while gminsteps and srcsteps of 200 or a gmin of 1e-11 did not help (scratch runs of that deck under signoff's start-up file). The whole-top decks now keep the sparse solver, as the pump bench's decks with idle cores do, at 10 to 12% more CPU a time point for those runs.
+
 Crossings
 ---------
 
@@ -520,6 +523,9 @@ CI over its budget on two cores
   Four cuts were tried and dropped. The iq bench's operating point read from one stepped run saved 30% a sample but moved VCTRL by 8 mV and the worst sample by 0.020 degrees, a third of its margin. The loop bench's settling run at a largest step of 50 or 100 ps in place of 25 ps moved settling_rest_ps from 0.54 to 0.26 and 0.71 ps. The vco bench's codes 1 to 6 fitted from codes 0, 3 and 7 missed by up to 0.15%, and the model bench's points at 14 ns moved by up to 0.054% and its 30 mV gains by up to 3.7%.
 
   The jitter budget then added 120 to 215 s of CPU to each model bench run, which the filter fault repeats at every corner, and the flow bench about 5 minutes. The CI run of commit 2ca63e4 took 269 CPU-minutes (15,868 s user and 251 s system) and 45.5 minutes on 8 cores: the vco bench 51 CPU-minutes over three corners, the model bench 44, the loop bench 42, the iq bench 39 (30 of them its 20 samples), the pump bench 21 (15 of them its samples), the flow 5, and the faults' reruns about 55. On 2 cores that is about 135 minutes. The rest lies in runs whose length the specification or their numerics fix, and in the 20 samples and the faults' reruns at every corner, so the budget is open.
+
+Child reaped before its usage was read
+  The test of the operating-point fallback failed in the CI run of commit 1265e92 with "No child processes" from wait4. Popen.kill() polls the child first, and a small deck that had already exited was reaped there, so the wait for its usage found no child. The fallback and the time limit now kill the child by its pid, which stays valid until the one wait4 reaps it. The test failed 19 times in 40 on an idle machine before and none in 40 after.
 
 Divider sensitivity from rounded counts
   The divider bench first judged each period by its count rounded to the nearest input cycle. Its sensitivity runs at tt then found the first stage dividing on 25 mV at 2.74, 3.21 and 3.69 GHz alike (signoff sim, commit da7543b), although the stage runs free at 3.07 to 3.25 GHz at its clock. A stage running free within about a quarter of half its clock gives 2.3 input cycles a period, which rounds to 2, and its edges slip against the input without a single miscount. Every count is now judged to a quarter cycle, as the loop bench's lock rule is, and a run at a steady frequency also fails when its periods together slip a quarter cycle. The same runs then needed 76 mV at both ends of the sweep (commit 792cb1d). The sweep's counts were 0 miscounts in both versions.
