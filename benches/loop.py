@@ -271,9 +271,9 @@ def top_lines(corner, code, vctrl):
     # the detector is left free at the start, because up and dn held low fought its outputs and stopped
     # source stepping at ff; the first REF edge resets it before the pump is enabled
     lines += [f".ic v(vctrl)={vctrl} v(xtop.vcp)={vctrl}", f"ikick 0 xtop.i_p {KICK}"]
-    # with the dummy's copy of both divider stages, KLU lost the top's operating point at ff in source stepping,
-    # where the sparse solver found it, so the top keeps the sparse solver
-    return lines + [".option sparse"]
+    # with the dummy's copy of both divider stages the top's transient operating point at ff failed in source
+    # stepping on either solver; 1 TOhm from every node to ground, about 2 pA a node, lets source stepping finish
+    return lines + [".option rshunt=1e12"]
 
 
 def alignment(vdd, cycles):

@@ -306,8 +306,8 @@ Detector balance is not where the loop rests
 Detector start from the operating point
   The loop bench starts the top from a forced operating point with the detector free, and in the first 5 ns at tt the detector's xnr1 reached 2.146 V (commit 3610868). The stress of the top is judged from 10 ns on, and the peaks of the start are printed apart.
 
-Top's operating point lost with KLU at ff
-  With the dummy's copy of both divider stages on the Q tank, the loop bench's whole-top deck at ff stopped with "source stepping failed" in the CI run of commit 09ab09f, and every loop row at ff gave no value. tt and ss converged. The same deck's operating point alone failed in both gmin methods and in source stepping with KLU, converged by source stepping with the sparse solver, converged with KLU once the dummy was taken out, and converged with KLU and 1 TOhm from every node to ground, while gminsteps and srcsteps of 200 or a gmin of 1e-11 did not help (scratch runs of that deck under signoff's start-up file). The whole-top decks now keep the sparse solver, as the pump bench's decks with idle cores do, at 10 to 12% more CPU a time point for those runs.
+Top's operating point lost at ff
+  With the dummy's copy of both divider stages on the Q tank, the loop bench's whole-top deck at ff stopped with "source stepping failed" in the CI run of commit 09ab09f, and every loop row at ff gave no value. tt and ss converged. The sparse solver in place of KLU found the operating point of an op analysis of that deck, but not the transient's, which holds VCTRL by .ic, and the CI run of commit 7a566ff failed the same way. With 1 TOhm from every node to ground (rshunt), the transient's operating point was found by source stepping on either solver, while gminsteps and srcsteps of 200 or a gmin of 1e-11 did not help (scratch runs of those decks under signoff's start-up file). The whole-top decks now carry the shunt, about 2 pA a node, and keep KLU.
 
 Crossings
 ---------
