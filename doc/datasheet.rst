@@ -18,7 +18,7 @@ Operation
 
 The oscillator is two balanced LC cores locked in quadrature by their switched tails. Each core has an nfet cross-coupled pair whose sources each feed one transistor of a split tail, and the gates of those tail transistors are driven from the other core's tank through a coupling transformer. A branch of a core conducts only while the other core allows it, which both switches the tail current and holds the two cores 90 degrees apart, with Q lagging I. About 4 mA is fed into each primary's centre tap from a cascoded pfet source, so the tank rests near 0.9 V and its peaks stay inside the 1.95 V stress limit. Each core tunes with a 3-bit MIM bank (code 0 is the highest band, each step about 2%) and an inversion-mode nfet varactor on VCTRL. The gain is negative: the frequency falls as VCTRL rises.
 
-The loop is an integer-N charge-pump PLL. A nine-NAND phase-frequency detector with a delayed reset drives a 500 uA cascoded current-steering pump with a unity-gain charge-sharing buffer, into a passive third-order filter (R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF) with a bandwidth near 2 MHz. The divider is two CML divide-by-2 stages on the I tank, a CML-to-CMOS converter and a TSPC divide-by-8. The Q tank carries a dummy of the first divider's input so that both tanks see the same load. A CML-to-CMOS buffer with a duty-cycle loop on each of the four tank phases drives the serializer's clock inputs.
+The loop is an integer-N charge-pump PLL. A nine-NAND phase-frequency detector with a delayed reset drives a 500 uA cascoded current-steering pump with a unity-gain charge-sharing buffer, into a passive third-order filter (R1 2.4 kOhm, C1 200 pF, C2 5.6 pF, R3 0.8 kOhm, C3 0.5 pF) with a bandwidth near 2 MHz. The divider is two CML divide-by-2 stages on the I tank, a CML-to-CMOS converter and a TSPC divide-by-8. The Q tank carries a copy of both CML divide-by-2 stages, device by device and on bias outputs of their own, so that both tanks see the same load at every corner and temperature. The converter, the TSPC divider, the detector and the first stage of the pump's switch drivers run from local supplies 0.1 to 0.2 V below VDD, each a drop resistor with MIM decoupling inside its block, which keeps the overshoot of their fast nodes within the devices' rating. A CML-to-CMOS buffer with a duty-cycle loop on each of the four tank phases drives the serializer's clock inputs.
 
 The control logic, pilqa_ctrl, runs on REF except for an FB edge counter and a REF watchdog on FB. After reset it enables the bias, waits the configured bias settle, then holds VCTRL at VMID through the pump's hold buffer (HOLD) for 96 REF cycles and searches the bank code bit by bit, counting FB edges over windows of 1024 REF cycles, and then measures the neighbour on the side of the target. The code nearer 1024 counts is kept, and a kept count more than 12 off 1024 sets CAL_FAIL and restarts the hold settle. HOLD is then released and the pump enabled (CP_EN), and LOCKED is asserted after four windows in a row within 1 count of 1024. A window more than 1 count off, three slipped cycles, a missing REF or a missing FB start a new hold settle and search. A cold start reaches LOCKED about 93.6 us after reset at 100 MHz. The sequence, the search, the lock detector and the watchdog are described in Control logic and real-number model.
 

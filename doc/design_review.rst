@@ -198,7 +198,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - signoff runs the iq bench's 20 fixed-seed samples at tt only, where the corner error is 0.24 degrees and the worst sample 2.55. The same seeds at ff on commit 6d7e7d8 give a worst sample of 3.68 degrees, means of +0.70, -0.74, +0.99 and -0.96 degrees and sigmas of 1.35 to 1.42 degrees for the four successive pairs; at ss three samples read 3.16 to 3.25 degrees and sample 11 stops with its phases still moving. Without mismatch ff reads +1.02, -0.94, +0.98 and -1.05 degrees, the Q pair about 1 degree off quadrature from the I pair. The case held: the ff corner run read 1.0985 degrees and the 20 ff seeds a worst of 3.685 degrees with the same sigmas (iq bench through signoff sim on commit 6d7e7d8). The ss sample 11 was not rerun.
      - blocking
      - The corner error is fixed at its cause. The dummy on the Q tank copied only the first divider's clock input, trimmed at tt, so its load did not follow the switching divider over process and temperature. It is now a device-by-device copy of both divider stages on bias outputs of their own, and the corner error at the operating point reads 0.11 degrees at ff and 0.18 to 0.23 degrees at tt and at ss at both temperature extremes (iq bench through signoff sim, commit 5934ece, Design failures, Dummy load that followed the divider at tt only). With the lock window's ends the ff corner run reads 0.112 degrees (commit 09ab09f). The iq bench also reads the codes that the search keeps for 3.12 and 3.28 GHz at -40 and 125 C, runs an unsettled run on to twice its length, and benches/iq_spread.py gives a union bound on the share of parts over 3 degrees; `make mismatch` runs the 20 seeds at ss and ff. The spread is not cut. Two resizings of the buffers made the ff spread worse (1.48 to 1.89 degrees sigma), and the waveforms of the 20 ff seeds put the cores' own I-to-Q phase at 0.976 degrees sigma, above the aim of 0.8 with perfect buffers (Design failures, I/Q outputs). The spread stays open on the pending list (iq_spread).
-     - Rows iq_error_corners and iq_sequence at tt, ss and ff with the lock window's ends, and iq_error (20 samples at tt), in the CI run of commit 1265e92; `make mismatch` after it for ss and ff.
+     - Rows iq_error_corners and iq_sequence at tt, ss and ff with the lock window's ends, and iq_error (20 samples at tt), in the CI run of commit 57f5ec2; `make mismatch` on the same commit for ss and ff.
    * - R36
      - The cores' impulse sensitivity comes from 24 kicks 1.13 ns apart in one transient, told apart only by a fit of two transients near 1 and 5 ns, and Design failures (Kicks that traded their steps) records a spread of up to a factor of 2 in its rms, 6 dB, larger than the jitter margin at ff, where the oscillator devices carry 45% of 1.166 ps. No case checks the whole estimate against a known answer: the cores alone read about 15 dB worse than a Leeson figure of their own tank, and the coupled pair 4 dB worse than one core, where the original measured its pair 1.84 dB better (Noise Property of a Quadrature Balanced VCO, Section IV). The jitter runs only at each corner's own temperature.
      - major
@@ -213,7 +213,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - The vco bench loads the second divider with nothing after it, the loop bench runs the operating code only, and the model times the divider at 3.2 GHz, while code 0 at 0.40 V puts about 917 MHz into the TSPC divider at ff and code 7 at 1.30 V puts the slowest clock into the second divider with its 40 fF loads. A miscount in a search window keeps the wrong band or sets CAL_FAIL at every retry.
      - major (coverage)
      - Fixed by a divider bench. The whole feedback chain, with the detector as FB's load, is driven by an ideal differential sine at the corner's smallest tank swing, swept from 5% below the lowest band to 5% above the highest at -40 and 125 C, and every FB period after the chain's start must hold 32 input cycles. The case did not hold: no miscount at tt, ss, ff or the four crossings (divider bench through signoff sim, commit e45b8b5), and none at tt, ss and ff on the local supplies of R42. The count does catch a real fault: with the second stage's 40 fF loads removed, ff_hot gave 27 miscounts at 125 C. The bench also prints the first stage's sensitivity curve and its free-running frequency.
-     - Row divider_count at tt, ss and ff in the CI run of commit 1265e92, and the divider bench in `make crossings`.
+     - Row divider_count at tt, ss and ff in the CI run of commit 57f5ec2, and the divider bench in `make crossings`.
    * - R39
      - BIAS_EN low for a short time (the control register's enable cleared and set, or a short reset): the VVAR follower's bypass delay discharges through 200 kOhm and 2 pF. In a scratch run of the bias block alone at ff (commit 6d7e7d8) the bypass held 193 ns after a first BIAS_EN rise, but after BIAS_EN was low for 300 ns it held only 49 ns, and VVAR was 0.025 V 90 ns after re-enable and 0.10 V after 190 ns, while the cores restart within about 56 ns at ff. That is the state that put 1.965 V on the bank switches at ff and -40 C (Design failures); the stress was not simulated with the cores.
      - major
@@ -233,7 +233,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
      - top_stress and pump_stress stay open after three attempts: the TSPC divider reaches 2.018 V at tt and 2.129 V at ff, the detector 2.031 V at ff, and at the crossing ss_rlow pump_stress reads 2.056 V and top_stress 2.127 V. Each fast node rises 110 to 140 mV above its supply through the gate-drain charge of a device turning off.
      - major
      - Fixed. The converter, the TSPC divider, the detector and the first stage of the pump's switch drivers run from local supplies 0.11 to 0.22 V below VDD, each a drop resistor with a bleed and kit MIM decoupling inside its own block. The pump's last driver stage stays on VDD and shifts the level, so the switches keep full swing, and REF is divided to FB's level in the detector's input filter. pump_stress reads 1.947 V at ff and top_stress 1.947 V, with the worst devices now in the pump's enable logic, and every pump, loop and model row stays met (pump and loop benches through signoff sim, commit 67647f1, Design failures, Detector and TSPC divider). The margin at ff is 3 mV, and the crossings have not been run on the new supplies.
-     - Rows pump_stress and top_stress at tt, ss and ff in the CI run of commit 1265e92, and divider_count for the count on the lower supplies.
+     - Rows pump_stress and top_stress at tt, ss and ff in the CI run of commit 57f5ec2, and divider_count for the count on the lower supplies.
    * - R43
      - benches/model.py and benches/noise.py import each other, and model.py holds about 1,200 lines of characterisation, fitting and scenarios. The budgets of the model and pump benches and of CI are given in seconds, which moved by a factor of 2.4 between two machines for the same time points.
      - minor

@@ -18,52 +18,52 @@ The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequen
 
 ## Results
 
-Every figure below comes from the CI script's whole `signoff run` on a clean clone of commit b498477. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run, and jitter and fom_stretch are estimates from simulated sensitivities and device noise. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner. doc/datasheet.rst gives the same rows with more of each bench's figures.
+Every figure of the table below comes from the CI script's whole `signoff run` on a clean clone of commit 57f5ec2. The other tables and figures of this section, unless they name another run, come from the CI run of commit b498477 and are not yet redrawn from the later one. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run, and jitter and fom_stretch are estimates from simulated sensitivities and device noise. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner. doc/datasheet.rst gives the same rows with more of each bench's figures.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| tuning_low | at most 3.12 GHz | 2.889 | 2.778 | 3.007 | vco, extracted core | met |
-| tuning_high | at least 3.28 GHz | 3.493 | 3.394 | 3.598 | vco, extracted core | met |
-| band_overlap | at least 1 MHz | 144.8 | 132.8 | 157.6 | vco, extracted core | met |
-| varactor_spare | at least 15% | 38.6 | 31.4 | 31.2 | vco, extracted core, searched at the measured hold level | met |
+| tuning_low | at most 3.12 GHz | 2.888 | 2.777 | 3.007 | vco, extracted core | met |
+| tuning_high | at least 3.28 GHz | 3.492 | 3.394 | 3.598 | vco, extracted core | met |
+| band_overlap | at least 1 MHz | 144.7 | 132.8 | 157.5 | vco, extracted core | met |
+| varactor_spare | at least 15% | 38.9 | 31.4 | 31.3 | vco, extracted core, searched at the measured hold level | met |
 | band_search_calibrates | 0 searches with CAL_FAIL | 0 | 0 | 0 | vco, extracted core | met |
 | device_stress | at most 1.95 V | 1.869 | 1.788 | 1.944 | vco, extracted core | met |
 | start_cold, start_hot | started | 80, 78 ns | 113, 105 ns | 56, 60 ns | vco, extracted core, from BIAS_EN | met |
 | quadrature_sequence | Q lags I | 87.9 to 91.4 deg | 87.5 to 91.5 deg | 88.9 to 91.0 deg | vco, extracted core | met |
-| tuning_settled | at most 0.1% | 0.030 | 0.039 | 0.021 | vco, extracted core | met |
+| tuning_settled | at most 0.1% | 0.031 | 0.042 | 0.023 | vco, extracted core | met |
 | core_fmax | at least 3.28 GHz | 3.558 | 3.459 | 3.666 | core (pilqa_vco), two extracted cores finger by finger, worst of -40 and 125 C | met |
-| iq_error | at most 3 deg, 20 samples | 2.55 (worst sample) | | | iq, extracted core, mismatch, I-first start | met |
-| iq_error_corners | at most 3 deg | 0.24 | 0.45 | 1.10 | iq, extracted core, worst of both start sequences | met |
-| iq_sequence | 0 wrong-way runs | 0 | 0 | 0 | iq, extracted core, both start sequences | met |
-| static_error | at most 50 ps, 20 samples | 15.35 (worst sample) | | | pump, extracted core, mismatch | met |
-| static_error_corners | at most 50 ps | 2.89 | 2.79 | 0.68 | pump, extracted core | met |
-| spur | at most -42 dBc | -73.8 | -71.6 | -83.5 | pump, extracted core | met |
+| iq_error | at most 3 deg, 20 samples | 2.60 (worst sample) | | | iq, extracted core, mismatch, I-first start | met |
+| iq_error_corners | at most 3 deg | 0.18 | 0.19 | 0.11 | iq, extracted core, worst of both start sequences at the operating point and the I-first start at the lock window's ends at -40 and 125 C | met |
+| iq_sequence | 0 wrong-way runs | 0 | 0 | 0 | iq, extracted core, both start sequences and the lock window's ends | met |
+| static_error | at most 50 ps, 20 samples | 34.56 (worst sample) | | | pump, extracted core, mismatch | met |
+| static_error_corners | at most 50 ps | 7.00 | 10.25 | 6.26 | pump, extracted core | met |
+| spur | at most -42 dBc | -69.3 | -66.9 | -72.6 | pump, extracted core | met |
 | pump_current_low, pump_current_high | 450 to 550 uA | 485.0 to 512.3 | 471.6 to 501.6 | 514.8 to 525.9 | pump, extracted core, 1.71 V, -40 and 125 C | met |
-| pump_matching | at most 5% | 2.24 | 2.62 | 2.13 | pump, extracted core | met |
+| pump_matching | at most 5% | 2.24 | 2.62 | 2.14 | pump, extracted core | met |
 | pump_dump_error | at most 5 mV | 2.41 | 2.68 | 2.12 | pump, extracted core | met |
 | pump_hold_error | at most 2 mV | 0.34 | 0.35 | 0.27 | pump, extracted core | met |
-| pump_kick | at most 2 mV | 1.07 | 0.94 | 1.19 | pump, extracted core | met |
-| pump_balance_gap | at most 1 ps | 0.07 | 0.89 | 0.43 | pump, extracted core, aligned run | met |
-| pump_stress | at most 1.95 V | 1.936 | 1.859 | 2.031 | pump, extracted core | missed at ff (pending) |
-| loop_margin | at least 45 deg | 61.2 | 60.6 | 56.4 | model | met |
-| jitter | at most 1.5 ps | 0.931 | 1.010 | 1.166 | model, estimate from impulse sensitivity and .noise on the extracted core | met |
-| fom_stretch | at most -172 dB (stretch) | -157.3 | -157.6 | -154.0 | model, estimate, extracted core | missed (stretch, gates nothing) |
+| pump_kick | at most 2 mV | 1.22 | 1.64 | 1.30 | pump, extracted core | met |
+| pump_balance_gap | at most 1 ps | 0.56 | 0.88 | 0.04 | pump, extracted core, aligned run | met |
+| pump_stress | at most 1.95 V | 1.861 | 1.778 | 1.947 | pump, extracted core, detector and pump drivers on local supplies | met |
+| loop_margin | at least 45 deg | 61.2 | 60.6 | 56.5 | model | met |
+| jitter | at most 1.5 ps | 1.007 | 1.156 | 1.186 | model, estimate from impulse sensitivity and .noise on the extracted core | met |
+| fom_stretch | at most -172 dB (stretch) | -157.3 | -157.5 | -154.2 | model, estimate, extracted core | missed (stretch, gates nothing) |
 | ramp_lock | 0 losses | 0 | 0 | 0 | model | met |
-| ramp_error | at most 30 ps | 1.15 | 3.64 | 2.96 | model | met |
+| ramp_error | at most 30 ps | 1.56 | 5.39 | 3.51 | model | met |
 | cold_start | locked | locked | locked | locked | model, at 97.5, 100 and 102.5 MHz | met |
 | lock_typical, lock_corners | locked | locked | locked | locked | loop, extracted core, settling run (behavioural oscillator and divider) and the whole transistor run's count and signs | met |
-| settling_rest | at most 2 ps | 0.39 | 0.63 | 0.32 | loop, extracted core, settling run, last 8 of 200 cycles from the detector's balance | met |
-| settling_rest_charge | at most 2 ps | 0.51 | 0.63 | 0.23 | loop, extracted core, settling run, last 8 of 200 cycles from the charge balance | met |
-| top_stress | at most 1.95 V | 2.018 | 1.911 | 2.129 | loop, extracted core, whole transistor run from 10 ns, every device of the top | missed at ff and tt (pending) |
+| settling_rest | at most 2 ps | 0.58 | 0.73 | 0.16 | loop, extracted core, settling run, last 8 of 200 cycles from the detector's balance | met |
+| settling_rest_charge | at most 2 ps | 0.35 | 0.62 | 0.28 | loop, extracted core, settling run, last 8 of 200 cycles from the charge balance | met |
+| top_stress | at most 1.95 V | 1.863 | 1.776 | 1.947 | loop, extracted core, whole transistor run from 10 ns, every device of the top | met |
 | divider_count | 0 miscounts | 0 | 0 | 0 | divider, schematic chain without cores on an ideal sine at the tank's smallest swing, swept over the bands at -40 and 125 C | met |
-| power | at most 50 mW | 40.4 | | | loop, extracted core, whole transistor run, last 10 REF cycles | met |
-| model_agreement | at most 20% | 3.73 | 3.24 | 3.09 | loop, extracted core, whole transistor run against model, 10 REF cycles | met |
+| power | at most 50 mW | 42.4 | | | loop, extracted core, whole transistor run, last 10 REF cycles | met |
+| model_agreement | at most 20% | 4.06 | 8.08 | 1.93 | loop, extracted core, whole transistor run against model, 10 REF cycles | met |
 | logic_bench | 0 failures | 0 | | | logic, RTL and model in Icarus | met |
 | logic_reset | 0 unknowns | 0 | | | logic, Icarus | met |
 | flow_route | 0 violations | 0 | | | flow, pilqa_ctrl through the stock OpenROAD flow on sky130hd | met |
 | flow_setup, flow_hold | at least 0 ns, worst of slow and fast | 1.346, 0.094 ns | | | flow, 5% derate | met |
 
-divider_count is the one row not from that CI run. Its figures come from signoff sim runs of the divider bench on commit e45b8b5, and doc/datasheet.rst (Feedback divider) gives the bench's other figures. The worst device of top_stress is the TSPC divider, xn2a at tt (2.018 V, drain to gate) and xn2b at ff (2.129 V, drain to source). At ff the detector's xnf1 follows at 2.032 V. The worst I/Q sample leaves 0.45 degrees to the limit. The fixed-seed draws fall on other devices than in earlier runs, because the bias block and the second divider gained devices, and the worst sample of the CI run of commit 0d12b30 was 2.94 degrees. Over the 20 samples each deviation from 90 degrees has a sigma of 1.16 to 1.28 degrees and a mean of -0.22 to +0.25 degrees (benches/iq_spread.py on the same run), so the mean plus three sigma of the worst pair is 4.1 degrees, and normal distributions with those means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs (design review R34). The buffers' delay mismatch is the larger share (Design failures, Buffer delay mismatch over the I/Q limit).
+The worst device of top_stress at ff is the pump's CP_EN inverter and that of pump_stress its CP_EN NOR, 3 mV inside the rating, since the converter, TSPC divider, detector and the pump drivers' first stage moved to local supplies (design review R42). The corner I/Q error is 0.11 to 0.19 degrees at every corner, the lock window's ends at -40 and 125 C included, since the Q tank carries a copy of both divider stages (design review R35). Over the 20 samples at tt each deviation from 90 degrees has a sigma of 0.99 to 1.25 degrees and a mean of -0.14 to +0.28 degrees (benches/iq_spread.py on the same run), and a union bound of normal distributions with those means and sigmas puts at most 2.7% of parts over 3 degrees. `make mismatch` on the same commit gave a worst sample of 2.30 degrees at ff (sigmas 0.87 to 1.09, bound 0.89%) and 3.13 degrees at ss (sample 7, sigmas 1.16 to 1.45, bound 8.8%), so the row misses at ss, which the pending list holds (iq_spread). The pump's 20 samples gave a worst static error of 34.6 ps at tt in CI, and 46.9 ps at ss and 27.3 ps at ff in `make mismatch`, against 50 ps; the longer detector pulses of the local supplies raised the static error from 0.7 to 2.9 ps to 6 to 10 ps at the corners. The cores' own I-to-Q phase is the larger share of the spread at ff (Design failures, Tank mismatch behind the cores' own I-to-Q spread).
 
 The core is drawn in 98.7 by 198.6 um (19,608 um2), with its two halves mirrored about the cell's vertical axis. pilqa_vco signs it off with SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and core_fmax met at every corner.
 
