@@ -170,7 +170,7 @@ A new CAL_FAIL or REF_MISSING event in the same cycle as its clear wins.
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI script's whole `signoff run` on a clean clone of commit b498477, except divider_count, which comes from signoff sim runs of commit e45b8b5 on the schematic chain (Feedback divider). The last column names the bench and whether its circuit is the extracted oscillator core with the other blocks as schematics (extracted), the real-number model fitted in the same bench run (model), or the RTL. The jitter and the figure of merit are estimates from the cores' impulse sensitivity and the devices' .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. tt is 1.80 V and 27 C; ss is 1.71 V and 125 C with resistors and capacitors high; ff is 1.89 V and -40 C with both low. Every bench that bears on temperature also runs at -40 and 125 C at each corner.
+Every figure of this section comes from the CI script's whole `signoff run` on a clean clone of commit b498477 (the README gives the rows of the later CI run of commit 57f5ec2), except divider_count, which comes from signoff sim runs of commit e45b8b5 on the schematic chain (Feedback divider). The last column names the bench and whether its circuit is the extracted oscillator core with the other blocks as schematics (extracted), the real-number model fitted in the same bench run (model), or the RTL. The jitter and the figure of merit are estimates from the cores' impulse sensitivity and the devices' .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. tt is 1.80 V and 27 C; ss is 1.71 V and 125 C with resistors and capacitors high; ff is 1.89 V and -40 C with both low. Every bench that bears on temperature also runs at -40 and 125 C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +411,7 @@ Every figure comes from the CI script's whole `signoff run` on a clean clone of 
      -
      - flow, slow and fast Liberty
 
-The two stress rows missed are open on the pending list with three recorded attempts each: the TSPC divider's and the detector's fast nodes rise 110 to 140 mV above the supply at ff. The figure of merit is a stretch row and gates nothing.
+The figures of this table are those of the CI run of commit b498477 and have not been redrawn. In the CI run of commit 57f5ec2, with the local supplies and the divider-chain dummy, every row is met: pump_stress reads 1.861, 1.778 and 1.947 V and top_stress 1.863, 1.776 and 1.947 V (tt, ss, ff), the I/Q error at the corner 0.18, 0.19 and 0.11 degrees with the lock window's ends, and the README's table gives every row of that run. The figure of merit is a stretch row and gates nothing.
 
 Random jitter and phase noise
 -----------------------------
