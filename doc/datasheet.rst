@@ -170,7 +170,7 @@ A new CAL_FAIL or REF_MISSING event in the same cycle as its clear wins.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI script's whole `signoff run` on a clean clone of commit b498477 (the README gives the rows of the later CI run of commit 57f5ec2), except divider_count, which comes from signoff sim runs of commit e45b8b5 on the schematic chain (Feedback divider). The last column names the bench and whether its circuit is the extracted oscillator core with the other blocks as schematics (extracted), the real-number model fitted in the same bench run (model), or the RTL. The jitter and the figure of merit are estimates from the cores' impulse sensitivity and the devices' .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. tt is 1.80 V and 27 C; ss is 1.71 V and 125 C with resistors and capacitors high; ff is 1.89 V and -40 C with both low. Every bench that bears on temperature also runs at -40 and 125 C at each corner.
+Every figure of this section comes from the CI script's whole `signoff run` on a clean clone of commit b498477 (the README gives the rows of the later CI run of commit 57f5ec2), except divider_count, which comes from signoff sim runs of commit e45b8b5 on the schematic chain (Feedback divider), and the ss and ff cells of the I/Q mismatch row, which come from `make mismatch` on commit 57f5ec2 with the extracted cores. The last column names the bench and whether its circuit is the extracted oscillator core with the other blocks as schematics (extracted), the real-number model fitted in the same bench run (model), or the RTL. The jitter and the figure of merit are estimates from the cores' impulse sensitivity and the devices' .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. tt is 1.80 V and 27 C; ss is 1.71 V and 125 C with resistors and capacitors high; ff is 1.89 V and -40 C with both low. Every bench that bears on temperature also runs at -40 and 125 C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -245,9 +245,9 @@ Every figure of this section comes from the CI script's whole `signoff run` on a
    * - I/Q error, worst of 20 mismatch samples
      - at most 3 deg
      - 2.55
-     -
-     -
-     - iq, extracted
+     - 3.13 (missed)
+     - 2.30
+     - iq, extracted; ss and ff from make mismatch, commit 57f5ec2
    * - I/Q error at the corner
      - at most 3 deg
      - 0.24
@@ -411,7 +411,7 @@ Every figure of this section comes from the CI script's whole `signoff run` on a
      -
      - flow, slow and fast Liberty
 
-The figures of this table are those of the CI run of commit b498477 and have not been redrawn. In the CI run of commit 57f5ec2, with the local supplies and the divider-chain dummy, every row is met: pump_stress reads 1.861, 1.778 and 1.947 V and top_stress 1.863, 1.776 and 1.947 V (tt, ss, ff), the I/Q error at the corner 0.18, 0.19 and 0.11 degrees with the lock window's ends, and the README's table gives every row of that run. The figure of merit is a stretch row and gates nothing.
+Apart from the ss and ff cells of the I/Q mismatch row, the figures of this table are those of the CI run of commit b498477 and have not been redrawn. In the CI run of commit 57f5ec2, with the local supplies and the divider-chain dummy, every row that CI runs is met; the I/Q row misses at ss (3.13 degrees, make mismatch on the same commit). In that CI run pump_stress reads 1.861, 1.778 and 1.947 V and top_stress 1.863, 1.776 and 1.947 V (tt, ss, ff), the I/Q error at the corner 0.18, 0.19 and 0.11 degrees with the lock window's ends, and the README's table gives every row of that run. The figure of merit is a stretch row and gates nothing.
 
 Random jitter and phase noise
 -----------------------------
@@ -480,7 +480,7 @@ The iq bench runs 20 fixed-seed mismatch samples at tt, each from the I-first st
      - -0.16 deg
      - 1.27 deg
 
-Normal distributions with these means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs, so the row, met over the specification's 20 samples, does not by itself show a production yield (design review R34). The buffers' delay mismatch is the larger share. The CI run of commit 0d12b30, with the same cores and buffers but other draws, read 2.94 degrees at its worst sample and sigmas of 1.01 to 1.26 degrees.
+Normal distributions with these means and sigmas put up to about 6% of parts over 3 degrees on one of the four pairs. The row is met over the 20 samples at tt and missed at ss (3.13 degrees, make mismatch on commit 57f5ec2), which the pending list holds (design review R34). At ff the cores' own I-to-Q phase is the larger share of the spread and the buffers' delay mismatch the smaller (Design failures, Tank mismatch behind the cores' own I-to-Q spread). The CI run of commit 0d12b30, with the same cores and buffers but other draws, read 2.94 degrees at its worst sample and sigmas of 1.01 to 1.26 degrees.
 
 Power by block
 --------------
@@ -704,7 +704,7 @@ Integration notes
 -----------------
 
 - REF must be driven by a clock buffer at least as strong as sky130_fd_sc_hd__clkinv_4 next to the pin. The static phase error is measured under that drive, with 20 to 80% edges of about 26 ps at tt, 37 ps at ss and 21 ps at ff.
-- Each of CK0 to CK270 is sized for 50 fF. A heavier load slows the buffers' last stage and moves their delay match, which is the larger share of the I/Q error.
+- Each of CK0 to CK270 is sized for 50 fF. A heavier load slows the buffers' last stage and moves their delay match, which is a large share of the I/Q error.
 - The coils and the coupling transformers are placed outside the drawn cores. The figures hold for 2 nH differential primaries with a Q of 10, equal secondaries, a coupling of 0.6, and the I coil's secondary crossed onto core Q's tail gates so that only Q lagging I is stable. The secondaries' centre taps go to VTAIL and the primaries' to each core's CT.
 - pilqa_ctrl must be placed with its REF and FB domains treated as asynchronous and bounded by maximum delays, as flow/constraint.sdc sets them. FB is a CMOS clock of 97.5 to 102.5 MHz when locked and up to about 112 MHz while the search tries code 0 at ff.
 - VCTRL carries the varactors' harmonics of the tank (about 5 mV peak at four times the oscillator frequency). They repeat every oscillator cycle and put no spur at the reference offset.

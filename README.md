@@ -18,7 +18,7 @@ The control logic, pilqa_ctrl, is synthesisable SystemVerilog in rtl/. It sequen
 
 ## Results
 
-Every figure of the table below comes from the CI script's whole `signoff run` on a clean clone of commit 57f5ec2. The other tables and figures of this section, unless they name another run, come from the CI run of commit b498477 and are not yet redrawn from the later one. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run, and jitter and fom_stretch are estimates from simulated sensitivities and device noise. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner. doc/datasheet.rst gives the same rows with more of each bench's figures.
+Every figure of the table below comes from the CI script's whole `signoff run` on a clean clone of commit 57f5ec2, except the ss and ff cells of iq_error, which come from `make mismatch` on the same commit. The other tables and figures of this section, unless they name another run, come from the CI run of commit b498477 and are not yet redrawn from the later one. Every bench that holds the oscillator cores simulates the drawn core's extraction (capacitance only, with its fingers merged into multi-finger devices, as Sign-off describes), and the other blocks are hand-written SPICE with junction areas and estimated wire loads. Rows that say model come from the real-number model fitted in the same bench run, and jitter and fom_stretch are estimates from simulated sensitivities and device noise. signoff's own table labels these runs schematic, because every block but the core is. tt is tt, 1.80 V, 27 C; ss is ss, 1.71 V, 125 C with resistors and capacitors high; ff is ff, 1.89 V, -40 C with both low. Benches that bear on temperature run at -40 and 125 C at every corner. doc/datasheet.rst gives the same rows with more of each bench's figures.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every figure of the table below comes from the CI script's whole `signoff run` o
 | quadrature_sequence | Q lags I | 87.9 to 91.4 deg | 87.5 to 91.5 deg | 88.9 to 91.0 deg | vco, extracted core | met |
 | tuning_settled | at most 0.1% | 0.031 | 0.042 | 0.023 | vco, extracted core | met |
 | core_fmax | at least 3.28 GHz | 3.558 | 3.459 | 3.666 | core (pilqa_vco), two extracted cores finger by finger, worst of -40 and 125 C | met |
-| iq_error | at most 3 deg, 20 samples | 2.60 (worst sample) | | | iq, extracted core, mismatch, I-first start | met |
+| iq_error | at most 3 deg, 20 samples | 2.60 (worst sample) | 3.13 (worst sample) | 2.30 (worst sample) | iq, extracted core, mismatch, I-first start; ss and ff from `make mismatch` on commit 57f5ec2 | missed at ss (pending) |
 | iq_error_corners | at most 3 deg | 0.18 | 0.19 | 0.11 | iq, extracted core, worst of both start sequences at the operating point and the I-first start at the lock window's ends at -40 and 125 C | met |
 | iq_sequence | 0 wrong-way runs | 0 | 0 | 0 | iq, extracted core, both start sequences and the lock window's ends | met |
 | static_error | at most 50 ps, 20 samples | 34.56 (worst sample) | | | pump, extracted core, mismatch | met |
@@ -63,7 +63,7 @@ Every figure of the table below comes from the CI script's whole `signoff run` o
 | flow_route | 0 violations | 0 | | | flow, pilqa_ctrl through the stock OpenROAD flow on sky130hd | met |
 | flow_setup, flow_hold | at least 0 ns, worst of slow and fast | 1.346, 0.094 ns | | | flow, 5% derate | met |
 
-The worst device of top_stress at ff is the pump's CP_EN inverter and that of pump_stress its CP_EN NOR, 3 mV inside the rating, since the converter, TSPC divider, detector and the pump drivers' first stage moved to local supplies (design review R42). The corner I/Q error is 0.11 to 0.19 degrees at every corner, the lock window's ends at -40 and 125 C included, since the Q tank carries a copy of both divider stages (design review R35). Over the 20 samples at tt each deviation from 90 degrees has a sigma of 0.99 to 1.25 degrees and a mean of -0.14 to +0.28 degrees (benches/iq_spread.py on the same run), and a union bound of normal distributions with those means and sigmas puts at most 2.7% of parts over 3 degrees. `make mismatch` on the same commit gave a worst sample of 2.30 degrees at ff (sigmas 0.87 to 1.09, bound 0.89%) and 3.13 degrees at ss (sample 7, sigmas 1.16 to 1.45, bound 8.8%), so the row misses at ss, which the pending list holds (iq_spread). The pump's 20 samples gave a worst static error of 34.6 ps at tt in CI, and 46.9 ps at ss and 27.3 ps at ff in `make mismatch`, against 50 ps; the longer detector pulses of the local supplies raised the static error from 0.7 to 2.9 ps to 6 to 10 ps at the corners. The cores' own I-to-Q phase is the larger share of the spread at ff (Design failures, Tank mismatch behind the cores' own I-to-Q spread).
+The worst device of top_stress at ff is the pump's CP_EN inverter and that of pump_stress its CP_EN NOR, 3 mV inside the rating, since the converter, TSPC divider, detector and the pump drivers' first stage moved to local supplies (design review R42). The corner I/Q error is 0.11 to 0.19 degrees at every corner, the lock window's ends at -40 and 125 C included, since the Q tank carries a copy of both divider stages (design review R35). Over the 20 samples at tt each deviation from 90 degrees has a sigma of 0.99 to 1.25 degrees and a mean of -0.14 to +0.28 degrees (benches/iq_spread.py on the same run), and a union bound of normal distributions with those means and sigmas puts at most 2.7% of parts over 3 degrees. In `make mismatch` the sigmas were 0.87 to 1.09 degrees at ff (bound 0.89%) and 1.16 to 1.45 degrees at ss (bound 8.8%), and the ss worst sample is sample 7; the pending list holds the miss (iq_spread). The pump's 20 samples gave a worst static error of 34.6 ps at tt in CI, and 46.9 ps at ss and 27.3 ps at ff in `make mismatch`, against 50 ps; the longer detector pulses of the local supplies raised the static error from 0.7 to 2.9 ps to 6 to 10 ps at the corners. The cores' own I-to-Q phase is the larger share of the spread at ff (Design failures, Tank mismatch behind the cores' own I-to-Q spread).
 
 The core is drawn in 98.7 by 198.6 um (19,608 um2), with its two halves mirrored about the cell's vertical axis. pilqa_vco signs it off with SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and core_fmax met at every corner.
 
